@@ -1,0 +1,110 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst   Review findings and what covers them
+.. ----------------------------------------------------------------------
+
+==============================
+gendramclock design review
+==============================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it. Each finding is listed below with its failing case, its severity, the fix that the design carries and the run that covers it. Where the covering run is not built yet, the row of signoff/pending that stands for it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - With the control common mode at 1.25 V the mixer's degenerated steering pair leaves its tail 0.05 to 0.2 V at fast_cold, so Kvco and band span collapse.
+     - high
+     - vcm_ref 1.55 V, nodes 1.30 to 1.80 V, clamps at 1.2 and 1.9 V, at most 0.2 V across the degeneration at balance.
+     - signoff bench vco at fast_cold; crossing runs pending (``crossings``)
+   * - DR-02
+     - A follower-fed lower pair at 2.375 V and -40 C keeps only about 0.2 V across a transistor tail.
+     - medium
+     - Headroom counted with the kit's Vbe at the device's current density, rppd tails on follower-fed lower pairs.
+     - signoff bench loop at fast_cold (dividers inside the loop)
+   * - DR-03
+     - A four-probe search on 64-cycle counts over bands 6% apart can keep a band whose centre is 7.6% from the target.
+     - high
+     - 32 bands at most 4% apart, a 128-cycle neighbour probe, cal_err when the target lies outside the chosen band's cal_lo and cal_hi counts.
+     - band search emulated in the loop bench (``gendramclock.tuning``); logic bench pending (``logic``)
+   * - DR-04
+     - The bandwidth spread after trim was understated and reached 2.9 MHz.
+     - medium
+     - Gain stated relative to the carrier, pump nominal 220 uA with C1 100 pF and Rz 3.6 kohm, curvature within 5% over the chord, centre 4.0 MHz.
+     - pending ``gendramclock:spec:loop_bandwidth`` and ``model``
+   * - DR-05
+     - The gain count settled for 320 ns against Rz C1 of 376 ns, so C1 still charged through Rz during the count.
+     - medium
+     - Precharge and cal switches on both ends of Rz, 48 cycles of settling, low-impedance references.
+     - loopfilter circuit; filter settling in the model bench pending (``model``)
+   * - DR-06
+     - The old preset pump code gave 10.3 MHz sampled bandwidth at the highest gain and N = 24.
+     - medium
+     - Preset at the nominal code 21 and a ceiling row over every pump code and band.
+     - pending ``gendramclock:spec:bandwidth_ceiling``
+   * - DR-07
+     - Unfiltered noise of the delta-Vbe core modulates the ring at about -73 dBc/Hz at 1 MHz, 12.6 ps integrated.
+     - high
+     - RC low-pass at or below 100 kHz on the tail, replica and pump references, bypassed by its own signal during precharge.
+     - vco and chargepump circuits; pending ``gendramclock:spec:random_jitter``
+   * - DR-08
+     - A 2 ns starting error leaves 11 to 14 ps at 1.2 us, and a 2 us run exceeds 30 minutes a corner.
+     - high
+     - Start at 0.5 ns with the control from the same corner's oscillator tuning, and judge phase and spur over the last 200 ns once the drift is below 2 ps.
+     - signoff bench loop, rows static_phase_error and reference_spur
+   * - DR-09
+     - CI needs 175 to 225 CPU minutes.
+     - medium
+     - Corners run side by side, each command bench runs its simulations in turn on one thread, loop bench within 25 minutes a corner.
+     - loop bench CPU time in the README
+   * - DR-10
+     - The follower and route on I alone skew I by about 3.3 ps, 1.9 degrees at 1.6 GHz.
+     - medium
+     - Matched followers on I and Q, the one on Q into a dummy with div2's clock load, both in div2_quad.
+     - div2_quad circuit; divider bench pending (``divider_bench``)
+   * - DR-11
+     - Count windows on REFCLK rising edges close where the locked fb edges are, so a locked loop counts 31, 32 or 33.
+     - high
+     - Windows on REFCLK falling edges, lock after 4 windows at 32, loss of lock after 2 outside 32 +/- 1.
+     - pending ``logic``
+   * - Divider range
+     - In precharge the fastest band at the fast corner can run above what a divider can follow, and a miscount drives the search further up.
+     - high
+     - Every divider works up to the highest frequency of the fastest band with clamped control, which the vco bench prints as fmax_all_ghz.
+     - signoff bench vco (fmax_all_ghz); divider bench pending (``divider_bench``)
+
+2. Second review
+================
+
+A second reading of the plan found the cases below. Each is kept here in short form with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Case
+     - Failing case
+     - State
+   * - 1
+     - A band chosen cold drifts with the PTAT tail current as the die warms, and can pass the control range that the search left.
+     - The ring's swing reference is the same PTAT current through an rppd resistor, so the frequency at a fixed code follows R C rather than the tail current. The bench that picks the band at one temperature and locks at the other is pending (``band_temperature_hold``).
+   * - 2
+     - A window count of 31 or 32 never declares loss of lock for a 3% frequency error.
+     - The rule is carried into the logic's description: the fb minus REFCLK count difference is kept across windows and loss of lock is declared when it moves by 2 from its value at lock. Pending with the logic (``logic``).
+   * - 3
+     - I/Q spacing and duty measured at the CML divider outputs hide the skew and threshold offset of the two converters.
+     - The divider bench will measure at ck_i and ck_q at mid-supply, with both cml2cmos loaded and inside the mismatch samples. Pending (``divider_bench``).
+   * - 4
+     - Count resolution in the band search can keep a band from which cal_lo and cal_hi cannot reach the target.
+     - The rule that both candidate bands are counted over 128 cycles on VCO/8 is carried into the logic's description. Pending with the logic (``logic``).
+   * - 5
+     - pre held through the gain count halves the calibrated gain, and the vco and chargepump have no pre port for the bias bypass.
+     - Fixed in the ports: vco and chargepump take their own bypass input, and pre, cal_lo and cal_hi never overlap. The sequencer's part is pending with the logic (``logic``).

@@ -1,0 +1,187 @@
+* ----------------------------------------------------------------------
+* vco.sp   Delay-interpolating CML ring oscillator with band DAC
+* ----------------------------------------------------------------------
+.subckt vco avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0 iptat vco_p vco_m bypass
+
+* ----------------------------------------------------------------------
+* Reference input and low-pass
+* ----------------------------------------------------------------------
+xp_ref  iptat iptat avdd avdd sg13_hv_pmos w=16u l=4u ng=16   $ 16 units of 1.25 uA, long for matching and low flicker
+xr_flt  iptat fg avss rhigh w=0.5u l=74u                      $ 220 kohm with the 10 pF below, pole at 72 kHz
+xc_flt  fg avdd cap_cmim w=82u l=82u                          $ 10 pF
+xp_byp  fg xbyp iptat avdd sg13_hv_pmos w=2u l=0.45u ng=1     $ shorts the filter resistor while bypass is high
+
+* ----------------------------------------------------------------------
+* Level shifters
+* ----------------------------------------------------------------------
+* Each input pulls its own node low against a 1 uA pull-up, so a high
+* DVDD input gives a low AVDD-level output with no DVDD supply needed.
+xn_ls4  xb4  band4  avss avss sg13_hv_nmos w=2u l=0.45u ng=1  $ on at 1.14 V gate drive, far stronger than the pull-up
+xp_ls4  xb4  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1  $ 1.2 uA pull-up
+xn_ls3  xb3  band3  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_ls3  xb3  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
+xn_ls2  xb2  band2  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_ls2  xb2  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
+xn_ls1  xb1  band1  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_ls1  xb1  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
+xn_ls0  xb0  band0  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_ls0  xb0  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
+xn_lsb  xbyp bypass avss avss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_lsb  xbyp avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
+
+* ----------------------------------------------------------------------
+* Band DAC
+* ----------------------------------------------------------------------
+xp_base vm  fg  avdd avdd sg13_hv_pmos w={nbase*1u} l=4u ng={nbase}  $ band 0 current
+xp_b4   d4  fg  avdd avdd sg13_hv_pmos w=16u l=4u ng=16
+xp_b3   d3  fg  avdd avdd sg13_hv_pmos w=8u  l=4u ng=8
+xp_b2   d2  fg  avdd avdd sg13_hv_pmos w=4u  l=4u ng=4
+xp_b1   d1  fg  avdd avdd sg13_hv_pmos w=2u  l=4u ng=2
+xp_b0   d0  fg  avdd avdd sg13_hv_pmos w=1u  l=4u ng=1         $ 1.25 uA least significant bit
+xp_s4   vm  xb4 d4   avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_s3   vm  xb3 d3   avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_s2   vm  xb2 d2   avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_s1   vm  xb1 d1   avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_s0   vm  xb0 d0   avdd sg13_hv_pmos w=2u l=0.45u ng=1
+
+* tail master
+xq_m    vm  vm  md1  avss npn13G2 Nx=1                        $ a quarter of each Nx=4 tail
+xr_m1   md1 md2 avss rppd w=2u l=3u                           $ four tail resistors in series
+xr_m2   md2 md3 avss rppd w=2u l=3u
+xr_m3   md3 md4 avss rppd w=2u l=3u
+xr_m4   md4 avss avss rppd w=2u l=3u
+xc_vm   vm  avss cap_cmim w=26u l=26u                         $ 1 pF holds the tail line against ring kickback
+
+* ----------------------------------------------------------------------
+* Fixed current line
+* ----------------------------------------------------------------------
+xp_fix  vs  fg  avdd avdd sg13_hv_pmos w=16u l=4u ng=16       $ 20 uA
+xq_vs   vs  vs  sd   avss npn13G2 Nx=1
+xr_vs   sd  avss avss rppd w=0.5u l=19u                       $ 10 kohm, 0.2 V
+xc_vs   vs  avss cap_cmim w=26u l=26u
+
+* ----------------------------------------------------------------------
+* Replica and swing loop
+* ----------------------------------------------------------------------
+* swing reference, 20 uA in 15 kohm
+xq_sw   vref vs  swd  avss npn13G2 Nx=1
+xr_swd  swd avss avss rppd w=0.5u l=19u
+xr_sw   avdd vref avss rppd w=0.5u l=29u                      $ 15 kohm, 0.3 V below AVDD
+
+* replica half cell
+xm_r    rep vg   avdd avdd sg13_hv_pmos w=12u l=0.45u ng=4
+xq_r    rep avdd rt   avss npn13G2 Nx=1
+xq_rt   rt  vm   rtd  avss npn13G2 Nx=4
+xr_rt   rtd avss avss rppd w=2u l=3u
+
+* level shift to the amplifier
+xq_er   avdd rep  reps avss npn13G2 Nx=1
+xq_es   reps vs   erd  avss npn13G2 Nx=1
+xr_es   erd avss avss rppd w=0.5u l=19u
+xq_ef   avdd vref refs avss npn13G2 Nx=1
+xq_fs   refs vs   efd  avss npn13G2 Nx=1
+xr_fs   efd avss avss rppd w=0.5u l=19u
+
+* amplifier
+xq_aa   avdd refs at  avss npn13G2 Nx=1
+xq_ab   pd   reps at  avss npn13G2 Nx=1
+xq_at   at   vs   atd avss npn13G2 Nx=1                       $ 20 uA tail
+xr_at   atd avss avss rppd w=0.5u l=19u
+xp_pd   pd   pd   avdd avdd sg13_hv_pmos w=2u l=1u ng=1
+xp_po   vg   pd   avdd avdd sg13_hv_pmos w=2u l=1u ng=1
+xr_pd   vg   avss avss rhigh w=0.5u l=27u                     $ 80 kohm, gate range 0 to 1.6 V
+xc_vg   vg   avdd cap_cmim w=26u l=26u                        $ 1 pF, dominant pole of the swing loop
+
+* ----------------------------------------------------------------------
+* Ring
+* ----------------------------------------------------------------------
+* The mixer output enters the first cell crossed, which gives the ring its
+* net inversion on both paths.
+xmix    avdd avss n3_p n3_m n6_p n6_m mx_p mx_m vctrl_p vctrl_m vg vm vco_mixer
+xd1     avdd avss mx_m mx_p n1_p n1_m vg vm vco_delay
+xd2     avdd avss n1_p n1_m n2_p n2_m vg vm vco_delay
+xd3     avdd avss n2_p n2_m n3_p n3_m vg vm vco_delay
+xd4     avdd avss n3_p n3_m n4_p n4_m vg vm vco_delay
+xd5     avdd avss n4_p n4_m n5_p n5_m vg vm vco_delay
+xd6     avdd avss n5_p n5_m n6_p n6_m vg vm vco_delay
+
+* ----------------------------------------------------------------------
+* Output buffer
+* ----------------------------------------------------------------------
+xq_bp   bo_m n6_p bt  avss npn13G2 Nx=1
+xq_bm   bo_p n6_m bt  avss npn13G2 Nx=1
+xr_bp   avdd bo_p avss rppd w=1u l=3u                         $ 845 ohm, 300 mV at 0.36 mA
+xr_bm   avdd bo_m avss rppd w=1u l=3u
+xq_bt   bt   vs   btd avss npn13G2 Nx=8                       $ 18 times the fixed line
+xr_bt   btd  avss avss rppd w=2u l=3.5u                       $ 490 ohm
+
+* emitter followers
+xq_fp   avdd bo_p vco_p avss npn13G2 Nx=1
+xq_fm   avdd bo_m vco_m avss npn13G2 Nx=1
+xr_fp   vco_p avss avss rppd w=1u l=19u                       $ 5 kohm, 0.3 mA at 1.5 V
+xr_fm   vco_m avss avss rppd w=1u l=19u
+
+
+* ----------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------
+xw_iptat   iptat    avss cparasitic c=4f
+xw_fg      fg       avss cparasitic c=10f
+xw_xbyp    xbyp     avss cparasitic c=3f
+xw_xb4     xb4      avss cparasitic c=3f
+xw_band4   band4    avss cparasitic c=2f
+xw_xb3     xb3      avss cparasitic c=3f
+xw_band3   band3    avss cparasitic c=2f
+xw_xb2     xb2      avss cparasitic c=3f
+xw_band2   band2    avss cparasitic c=2f
+xw_xb1     xb1      avss cparasitic c=3f
+xw_band1   band1    avss cparasitic c=2f
+xw_xb0     xb0      avss cparasitic c=3f
+xw_band0   band0    avss cparasitic c=2f
+xw_bypass  bypass   avss cparasitic c=2f
+xw_vm      vm       avss cparasitic c=20f
+xw_d4      d4       avss cparasitic c=2f
+xw_d3      d3       avss cparasitic c=2f
+xw_d2      d2       avss cparasitic c=2f
+xw_d1      d1       avss cparasitic c=2f
+xw_d0      d0       avss cparasitic c=2f
+xw_md1     md1      avss cparasitic c=2f
+xw_md2     md2      avss cparasitic c=2f
+xw_md3     md3      avss cparasitic c=2f
+xw_md4     md4      avss cparasitic c=2f
+xw_vs      vs       avss cparasitic c=9f
+xw_sd      sd       avss cparasitic c=2f
+xw_vref    vref     avss cparasitic c=3f
+xw_swd     swd      avss cparasitic c=2f
+xw_rep     rep      avss cparasitic c=3f
+xw_vg      vg       avss cparasitic c=14f
+xw_rt      rt       avss cparasitic c=2f
+xw_rtd     rtd      avss cparasitic c=2f
+xw_reps    reps     avss cparasitic c=3f
+xw_erd     erd      avss cparasitic c=2f
+xw_refs    refs     avss cparasitic c=3f
+xw_efd     efd      avss cparasitic c=2f
+xw_at      at       avss cparasitic c=3f
+xw_pd      pd       avss cparasitic c=4f
+xw_atd     atd      avss cparasitic c=2f
+xw_n3_p    n3_p     avss cparasitic c=10f
+xw_n3_m    n3_m     avss cparasitic c=10f
+xw_n6_p    n6_p     avss cparasitic c=11f
+xw_n6_m    n6_m     avss cparasitic c=11f
+xw_mx_p    mx_p     avss cparasitic c=10f
+xw_mx_m    mx_m     avss cparasitic c=10f
+xw_n1_p    n1_p     avss cparasitic c=10f
+xw_n1_m    n1_m     avss cparasitic c=10f
+xw_n2_p    n2_p     avss cparasitic c=10f
+xw_n2_m    n2_m     avss cparasitic c=10f
+xw_n4_p    n4_p     avss cparasitic c=10f
+xw_n4_m    n4_m     avss cparasitic c=10f
+xw_n5_p    n5_p     avss cparasitic c=10f
+xw_n5_m    n5_m     avss cparasitic c=10f
+xw_bo_m    bo_m     avss cparasitic c=3f
+xw_bt      bt       avss cparasitic c=3f
+xw_bo_p    bo_p     avss cparasitic c=3f
+xw_btd     btd      avss cparasitic c=2f
+xw_vco_p   vco_p    avss cparasitic c=2f
+xw_vco_m   vco_m    avss cparasitic c=2f
+.ends vco

@@ -1,0 +1,61 @@
+* ----------------------------------------------------------------------
+* vco_mixer.sp   Interpolating mixer with translinear weight
+* ----------------------------------------------------------------------
+.subckt vco_mixer avdd avss s_p s_m l_p l_m out_p out_m vctrl_p vctrl_m vg vt
+
+* loads
+xm_p   out_p vg avdd avdd sg13_hv_pmos w=12u l=0.45u ng=4   $ same load as vco_delay, total current equals one delay tail
+xm_m   out_m vg avdd avdd sg13_hv_pmos w=12u l=0.45u ng=4
+
+* short-path pair
+xq_sp  out_m s_p ts avss npn13G2 Nx=1
+xq_sm  out_p s_m ts avss npn13G2 Nx=1
+
+* long-path pair
+xq_lp  out_m l_p tl avss npn13G2 Nx=1
+xq_lm  out_p l_m tl avss npn13G2 Nx=1
+
+* weight split
+* The split pair copies the ratio of the diode currents, so the weight does
+* not move with the band current.
+xq_ws  ts wb tail avss npn13G2 Nx=1
+xq_wl  tl wa tail avss npn13G2 Nx=1
+
+* tail
+xq_t   tail vt deg avss npn13G2 Nx=4
+xr_t   deg avss avss rppd w=2u l=3u                         $ 425 ohm, as in vco_delay
+
+* weight diodes
+xq_da  avdd avdd wa avss npn13G2 Nx=1
+xq_db  avdd avdd wb avss npn13G2 Nx=1
+xr_da  wa avss avss rppd w=0.5u l={ldil}                      $ fixed share of the diode current
+xr_db  wb avss avss rppd w=0.5u l={ldil}
+
+* steering pair
+xq_cp  wa vctrl_p ep avss npn13G2 Nx=1
+xq_cm  wb vctrl_m em avss npn13G2 Nx=1
+xr_ep  ep ct avss rppd w=0.5u l={ldeg}                        $ degeneration
+xr_em  em ct avss rppd w=0.5u l={ldeg}
+xr_ct  ct avss avss rppd w=0.5u l={ltail}                      $ steering tail
+
+* wire load
+xc_op  out_p avss cparasitic c=4f
+xc_om  out_m avss cparasitic c=4f
+xc_sp  s_p   avss cparasitic c=2f
+xc_sm  s_m   avss cparasitic c=2f
+xc_lp  l_p   avss cparasitic c=2f
+xc_lm  l_m   avss cparasitic c=2f
+xc_ts  ts    avss cparasitic c=3f
+xc_tl  tl    avss cparasitic c=3f
+xc_tn  tail  avss cparasitic c=3f
+xc_dg  deg   avss cparasitic c=2f
+xc_wa  wa    avss cparasitic c=4f
+xc_wb  wb    avss cparasitic c=4f
+xc_ep  ep    avss cparasitic c=2f
+xc_em  em    avss cparasitic c=2f
+xc_ct  ct    avss cparasitic c=3f
+xc_cp  vctrl_p avss cparasitic c=2f
+xc_cm  vctrl_m avss cparasitic c=2f
+xc_vg  vg    avss cparasitic c=2f
+xc_vt  vt    avss cparasitic c=2f
+.ends vco_mixer
