@@ -7,7 +7,7 @@ from gendramclock import ngspice, tuning
 
 import oscillator
 
-CONTROLS = (-tuning.RANGE_VDIFF, -tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF, tuning.RANGE_VDIFF)
+CONTROLS = (-tuning.RANGE_VDIFF, -tuning.CAL_VDIFF, tuning.CAL_VDIFF, tuning.RANGE_VDIFF)
 
 
 def main():

@@ -6,7 +6,8 @@
 * ----------------------------------------------------------------------
 * Up flip-flop, set by ref
 * ----------------------------------------------------------------------
-* edge-triggered with D tied high and asynchronous clear (clear_n low)
+* Edge-triggered with d tied high. clear_n low clears it at once, and a
+* ref still high after the clear cannot set it until its next rising edge.
 
 * up_g2 = nand3(up_g1, clear_n, ref)
 xmp_up_g2a  up_g2   up_g1    dvdd    dvdd  sg13_lv_pmos w=1.0u l=0.13u ng=1   $ matches one stacked nand pull-down
@@ -99,9 +100,10 @@ xmn_dn_qbc  dn_qbs2 clear_n  dvss    dvss  sg13_lv_nmos w=1.5u l=0.13u ng=1
 * ----------------------------------------------------------------------
 * Reset path
 * ----------------------------------------------------------------------
-* The three inverters set the overlap of up and dn to about 180 ps at
-* the pump switches, so that both halves of the pump reach full current
-* before the flip-flops clear and no dead zone remains.
+* The reset pulse is about 0.6 ns, longer than usual, because the pump's
+* hv level shifters need 0.35 ns to flip and their switches must reach
+* full current on both halves before the clear. A shorter pulse leaves
+* the shifters half flipped and the charge no longer tracks the phase.
 
 * both_n = nand2(up_q, dn_q)
 xmp_both_a  both_n  up_q     dvdd    dvdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
@@ -109,9 +111,13 @@ xmp_both_b  both_n  dn_q     dvdd    dvdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
 xmn_both_a  both_n  up_q     both_s  dvss  sg13_lv_nmos w=2.0u l=0.13u ng=1
 xmn_both_b  both_s  dn_q     dvss    dvss  sg13_lv_nmos w=2.0u l=0.13u ng=1
 
-* and, doubling as the reset delay
-xmp_both    both    both_n   dvdd    dvdd  sg13_lv_pmos w=3.0u l=0.13u ng=1
-xmn_both    both    both_n   dvss    dvss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+* delay, then and
+xmp_delay1  delay1  both_n   dvdd    dvdd  sg13_lv_pmos w=0.5u l=0.26u ng=1   $ double length sets the delay per stage
+xmn_delay1  delay1  both_n   dvss    dvss  sg13_lv_nmos w=0.3u l=0.26u ng=1
+xmp_delay2  delay2  delay1   dvdd    dvdd  sg13_lv_pmos w=0.5u l=0.26u ng=1
+xmn_delay2  delay2  delay1   dvss    dvss  sg13_lv_nmos w=0.3u l=0.26u ng=1
+xmp_both    both    delay2   dvdd    dvdd  sg13_lv_pmos w=3.0u l=0.13u ng=1
+xmn_both    both    delay2   dvss    dvss  sg13_lv_nmos w=1.0u l=0.13u ng=1
 
 * clear_n = nor2(both, rst)
 xmp_clear_a clear_s both     dvdd    dvdd  sg13_lv_pmos w=4.0u l=0.13u ng=2   $ drives six clear inputs
@@ -123,25 +129,25 @@ xmn_clear_b clear_n rst      dvss    dvss  sg13_lv_nmos w=1.5u l=0.13u ng=1
 * Complementary outputs
 * ----------------------------------------------------------------------
 * The always-on transmission gate stands in for the first inverter of
-* the true path, so that up and upb cross within a few picoseconds.
+* the true path, so that up and upb cross within 10 ps.
 
-xmp_up_inv1 up_inv   up_q    dvdd    dvdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xmn_up_inv1 up_inv   up_q    dvss    dvss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp_up_out  up       up_inv  dvdd    dvdd  sg13_lv_pmos w=2.0u l=0.13u ng=1   $ drives the pump level shifter
-xmn_up_out  up       up_inv  dvss    dvss  sg13_lv_nmos w=1.0u l=0.13u ng=1
-xmp_up_pass up_pass  dvss    up_q    dvdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xmn_up_pass up_pass  dvdd    up_q    dvss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp_upb_out upb      up_pass dvdd    dvdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
-xmn_upb_out upb      up_pass dvss    dvss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmp_up_inv1 up_inv   up_q    dvdd    dvdd  sg13_lv_pmos w=3.0u l=0.13u ng=1
+xmn_up_inv1 up_inv   up_q    dvss    dvss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmp_up_out  up       up_inv  dvdd    dvdd  sg13_lv_pmos w=6.0u l=0.13u ng=2   $ drives a 20 um hv shifter gate
+xmn_up_out  up       up_inv  dvss    dvss  sg13_lv_nmos w=3.0u l=0.13u ng=1
+xmp_up_pass up_pass  dvss    up_q    dvdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
+xmn_up_pass up_pass  dvdd    up_q    dvss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmp_upb_out upb      up_pass dvdd    dvdd  sg13_lv_pmos w=6.0u l=0.13u ng=2
+xmn_upb_out upb      up_pass dvss    dvss  sg13_lv_nmos w=3.0u l=0.13u ng=1
 
-xmp_dn_inv1 dn_inv   dn_q    dvdd    dvdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xmn_dn_inv1 dn_inv   dn_q    dvss    dvss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp_dn_out  dn       dn_inv  dvdd    dvdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
-xmn_dn_out  dn       dn_inv  dvss    dvss  sg13_lv_nmos w=1.0u l=0.13u ng=1
-xmp_dn_pass dn_pass  dvss    dn_q    dvdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xmn_dn_pass dn_pass  dvdd    dn_q    dvss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp_dnb_out dnb      dn_pass dvdd    dvdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
-xmn_dnb_out dnb      dn_pass dvss    dvss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmp_dn_inv1 dn_inv   dn_q    dvdd    dvdd  sg13_lv_pmos w=3.0u l=0.13u ng=1
+xmn_dn_inv1 dn_inv   dn_q    dvss    dvss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmp_dn_out  dn       dn_inv  dvdd    dvdd  sg13_lv_pmos w=6.0u l=0.13u ng=2
+xmn_dn_out  dn       dn_inv  dvss    dvss  sg13_lv_nmos w=3.0u l=0.13u ng=1
+xmp_dn_pass dn_pass  dvss    dn_q    dvdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
+xmn_dn_pass dn_pass  dvdd    dn_q    dvss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmp_dnb_out dnb      dn_pass dvdd    dvdd  sg13_lv_pmos w=6.0u l=0.13u ng=2
+xmn_dnb_out dnb      dn_pass dvss    dvss  sg13_lv_nmos w=3.0u l=0.13u ng=1
 
 * ----------------------------------------------------------------------
 * Wire load
@@ -182,6 +188,8 @@ xcw_dn_qbs1 dn_qbs1 dvss  cparasitic c=2f
 xcw_dn_qbs2 dn_qbs2 dvss  cparasitic c=2f
 xcw_both_n  both_n  dvss  cparasitic c=5f
 xcw_both_s  both_s  dvss  cparasitic c=2f
+xcw_delay1  delay1  dvss  cparasitic c=4f
+xcw_delay2  delay2  dvss  cparasitic c=4f
 xcw_both    both    dvss  cparasitic c=4f
 xcw_clear_s clear_s dvss  cparasitic c=2f
 xcw_rst     rst     dvss  cparasitic c=2f

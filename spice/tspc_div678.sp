@@ -6,7 +6,7 @@
 * ----------------------------------------------------------------------
 * Reset and ratio decode
 * ----------------------------------------------------------------------
-xnrst    rstb   rst    dvss   dvss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnrst    rstb   rst    dvss   dvss  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ static, minimum drive
 xprst    rstb   rst    dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
 xnu2     use2   nsel1  dvss   dvss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpu2     use2   nsel1  dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
@@ -20,12 +20,14 @@ xpu3     use3   use3b  dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
 * ----------------------------------------------------------------------
 * Feedback gate
 * ----------------------------------------------------------------------
-xnf2a    d0     q2     f2     dvss  sg13_lv_nmos w=1u l=0.13u ng=1
+* The four flip-flops form a Johnson ring. d0 takes q2 alone for 6,
+* the NOR of q2 and q3 for 7 and q3 alone for 8, and rst holds d0 low.
+xnf2a    d0     q2     f2     dvss  sg13_lv_nmos w=1u l=0.13u ng=1    $ two in series, one clk period to settle
 xnf2b    f2     use2   dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1
 xnf3a    d0     q3     f3     dvss  sg13_lv_nmos w=1u l=0.13u ng=1
 xnf3b    f3     use3   dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1
 xnfr     d0     rst    dvss   dvss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpf2a    h2     q2     dvdd   dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
+xpf2a    h2     q2     dvdd   dvdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ three-high pull-up at twice the nmos
 xpf2b    h2     use2   dvdd   dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
 xpf3a    h3     q3     h2     dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
 xpf3b    h3     use3   h2     dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
@@ -34,19 +36,22 @@ xpfr     d0     rst    h3     dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
 * ----------------------------------------------------------------------
 * Flip-flop 0
 * ----------------------------------------------------------------------
-xp0a     x0     d0     dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
+* rst pulls qb high and opens the foot of the output stage, so every q
+* is low at once without a clk edge. Release has to come about 40 ps
+* before a rising clk edge for that edge to count.
+xp0a     x0     d0     dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1    $ input stage, series pair
 xp0b     a0     clk    x0     dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
 xn0a     a0     d0     dvss   dvss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xp0c     b0     clk    dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
-xn0b     b0     a0     y0     dvss  sg13_lv_nmos w=1u l=0.13u ng=1
+xp0c     b0     clk    dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1    $ precharge
+xn0b     b0     a0     y0     dvss  sg13_lv_nmos w=1u l=0.13u ng=1    $ evaluates within half a period at slow_hot
 xn0c     y0     clk    dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1
 xp0d     qb0    b0     dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
-xp0e     qb0    rstb   dvdd   dvdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
-xn0d     qb0    clk    z0     dvss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+xp0e     qb0    rstb   dvdd   dvdd  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ reset pull-up
+xn0d     qb0    clk    z0     dvss  sg13_lv_nmos w=1.5u l=0.13u ng=1  $ three-high stack with the reset foot
 xn0e     z0     b0     w0     dvss  sg13_lv_nmos w=1.5u l=0.13u ng=1
 xn0f     w0     rstb   dvss   dvss  sg13_lv_nmos w=1.5u l=0.13u ng=1
 xn0g     q0     qb0    dvss   dvss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xp0g     q0     qb0    dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
+xp0g     q0     qb0    dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1    $ q for the next stage and the gate
 
 * ----------------------------------------------------------------------
 * Flip-flop 1
@@ -102,7 +107,7 @@ xp3g     q3     qb3    dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
 * ----------------------------------------------------------------------
 * Output driver
 * ----------------------------------------------------------------------
-xnfb     fb     qb3    dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1
+xnfb     fb     qb3    dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1    $ 20 fF and the pfd input
 xpfb     fb     qb3    dvdd   dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
 
 * ----------------------------------------------------------------------

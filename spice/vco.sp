@@ -6,7 +6,7 @@
 * ----------------------------------------------------------------------
 * Reference input and low-pass
 * ----------------------------------------------------------------------
-xp_ref  iptat iptat avdd avdd sg13_hv_pmos w=16u l=4u ng=16   $ 16 units of 1.25 uA, long for matching and low flicker
+xp_ref  iptat iptat avdd avdd sg13_hv_pmos w=14u l=4u ng=14   $ 14 units of 1.43 uA, long for matching and low flicker
 xr_flt  iptat fg avss rhigh w=0.5u l=74u                      $ 220 kohm with the 10 pF below, pole at 72 kHz
 xc_flt  fg avdd cap_cmim w=82u l=82u                          $ 10 pF
 xp_byp  fg xbyp iptat avdd sg13_hv_pmos w=2u l=0.45u ng=1     $ shorts the filter resistor while bypass is high
@@ -32,30 +32,37 @@ xp_lsb  xbyp avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
 * ----------------------------------------------------------------------
 * Band DAC
 * ----------------------------------------------------------------------
-xp_base vm  fg  avdd avdd sg13_hv_pmos w={nbase*1u} l=4u ng={nbase}  $ band 0 current
+xp_base vm  fg  avdd avdd sg13_hv_pmos w=44u l=4u ng=44         $ band 0 current, 63 uA
 xp_b4   d4  fg  avdd avdd sg13_hv_pmos w=16u l=4u ng=16
 xp_b3   d3  fg  avdd avdd sg13_hv_pmos w=8u  l=4u ng=8
 xp_b2   d2  fg  avdd avdd sg13_hv_pmos w=4u  l=4u ng=4
 xp_b1   d1  fg  avdd avdd sg13_hv_pmos w=2u  l=4u ng=2
-xp_b0   d0  fg  avdd avdd sg13_hv_pmos w=1u  l=4u ng=1         $ 1.25 uA least significant bit
-xp_s4   vm  xb4 d4   avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xp_s3   vm  xb3 d3   avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xp_s2   vm  xb2 d2   avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xp_s1   vm  xb1 d1   avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xp_s0   vm  xb0 d0   avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_b0   d0  fg  avdd avdd sg13_hv_pmos w=1u  l=4u ng=1         $ 1.43 uA least significant bit
+xp_s4   vm  xb4   d4 avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_s3   vm  xb3   d3 avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_s2   vm  xb2   d2 avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_s1   vm  xb1   d1 avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_s0   vm  xb0   d0 avdd sg13_hv_pmos w=2u l=0.45u ng=1
+
+* An unselected bit is dumped to avss rather than left open, so its
+* mirror stays biased. The dump gate takes the DVDD input directly: with
+* the bit on, its source sits near 0.9 V, below the input high level.
+xp_u4   avss band4 d4 avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_u3   avss band3 d3 avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_u2   avss band2 d2 avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_u1   avss band1 d1 avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xp_u0   avss band0 d0 avdd sg13_hv_pmos w=2u l=0.45u ng=1
 
 * tail master
-xq_m    vm  vm  md1  avss npn13G2 Nx=1                        $ a quarter of each Nx=4 tail
-xr_m1   md1 md2 avss rppd w=2u l=3u                           $ four tail resistors in series
-xr_m2   md2 md3 avss rppd w=2u l=3u
-xr_m3   md3 md4 avss rppd w=2u l=3u
-xr_m4   md4 avss avss rppd w=2u l=3u
+xq_m    vm  vm  md1  avss npn13G2 Nx=1                        $ half of each Nx=2 tail
+xr_m1   md1 md2 avss rppd w=1u l=2.6u                         $ two tail resistors in series
+xr_m2   md2 avss avss rppd w=1u l=2.6u
 xc_vm   vm  avss cap_cmim w=26u l=26u                         $ 1 pF holds the tail line against ring kickback
 
 * ----------------------------------------------------------------------
 * Fixed current line
 * ----------------------------------------------------------------------
-xp_fix  vs  fg  avdd avdd sg13_hv_pmos w=16u l=4u ng=16       $ 20 uA
+xp_fix  vs  fg  avdd avdd sg13_hv_pmos w=14u l=4u ng=14       $ 20 uA
 xq_vs   vs  vs  sd   avss npn13G2 Nx=1
 xr_vs   sd  avss avss rppd w=0.5u l=19u                       $ 10 kohm, 0.2 V
 xc_vs   vs  avss cap_cmim w=26u l=26u
@@ -69,10 +76,10 @@ xr_swd  swd avss avss rppd w=0.5u l=19u
 xr_sw   avdd vref avss rppd w=0.5u l=29u                      $ 15 kohm, 0.3 V below AVDD
 
 * replica half cell
-xm_r    rep vg   avdd avdd sg13_hv_pmos w=12u l=0.45u ng=4
+xm_r    rep vg   avdd avdd sg13_hv_pmos w=8u l=0.45u ng=4
 xq_r    rep avdd rt   avss npn13G2 Nx=1
-xq_rt   rt  vm   rtd  avss npn13G2 Nx=4
-xr_rt   rtd avss avss rppd w=2u l=3u
+xq_rt   rt  vm   rtd  avss npn13G2 Nx=2
+xr_rt   rtd avss avss rppd w=1u l=2.6u
 
 * level shift to the amplifier
 xq_er   avdd rep  reps avss npn13G2 Nx=1
@@ -118,8 +125,8 @@ xr_bt   btd  avss avss rppd w=2u l=3.5u                       $ 490 ohm
 * emitter followers
 xq_fp   avdd bo_p vco_p avss npn13G2 Nx=1
 xq_fm   avdd bo_m vco_m avss npn13G2 Nx=1
-xr_fp   vco_p avss avss rppd w=1u l=19u                       $ 5 kohm, 0.3 mA at 1.5 V
-xr_fm   vco_m avss avss rppd w=1u l=19u
+xr_fp   vco_p avss avss rppd w=1u l=12.6u                     $ 3.3 kohm, 0.45 mA at 1.5 V
+xr_fm   vco_m avss avss rppd w=1u l=12.6u
 
 
 * ----------------------------------------------------------------------
@@ -140,15 +147,13 @@ xw_xb0     xb0      avss cparasitic c=3f
 xw_band0   band0    avss cparasitic c=2f
 xw_bypass  bypass   avss cparasitic c=2f
 xw_vm      vm       avss cparasitic c=20f
-xw_d4      d4       avss cparasitic c=2f
-xw_d3      d3       avss cparasitic c=2f
-xw_d2      d2       avss cparasitic c=2f
-xw_d1      d1       avss cparasitic c=2f
-xw_d0      d0       avss cparasitic c=2f
+xw_d4      d4       avss cparasitic c=3f
+xw_d3      d3       avss cparasitic c=3f
+xw_d2      d2       avss cparasitic c=3f
+xw_d1      d1       avss cparasitic c=3f
+xw_d0      d0       avss cparasitic c=3f
 xw_md1     md1      avss cparasitic c=2f
 xw_md2     md2      avss cparasitic c=2f
-xw_md3     md3      avss cparasitic c=2f
-xw_md4     md4      avss cparasitic c=2f
 xw_vs      vs       avss cparasitic c=9f
 xw_sd      sd       avss cparasitic c=2f
 xw_vref    vref     avss cparasitic c=3f

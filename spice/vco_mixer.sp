@@ -4,8 +4,8 @@
 .subckt vco_mixer avdd avss s_p s_m l_p l_m out_p out_m vctrl_p vctrl_m vg vt
 
 * loads
-xm_p   out_p vg avdd avdd sg13_hv_pmos w=12u l=0.45u ng=4   $ same load as vco_delay, total current equals one delay tail
-xm_m   out_m vg avdd avdd sg13_hv_pmos w=12u l=0.45u ng=4
+xm_p   out_p vg avdd avdd sg13_hv_pmos w=8u l=0.45u ng=4    $ same load as vco_delay, total current equals one delay tail
+xm_m   out_m vg avdd avdd sg13_hv_pmos w=8u l=0.45u ng=4
 
 * short-path pair
 xq_sp  out_m s_p ts avss npn13G2 Nx=1
@@ -16,31 +16,33 @@ xq_lp  out_m l_p tl avss npn13G2 Nx=1
 xq_lm  out_p l_m tl avss npn13G2 Nx=1
 
 * weight split
-* The split pair copies the ratio of the diode currents, so the weight does
-* not move with the band current.
+* The split pair copies the ratio of the two diode currents, so the weight
+* does not move with the band current.
 xq_ws  ts wb tail avss npn13G2 Nx=1
 xq_wl  tl wa tail avss npn13G2 Nx=1
 
 * tail
-xq_t   tail vt deg avss npn13G2 Nx=4
-xr_t   deg avss avss rppd w=2u l=3u                         $ 425 ohm, as in vco_delay
+xq_t   tail vt deg avss npn13G2 Nx=2
+xr_t   deg avss avss rppd w=1u l=2.6u                       $ 740 ohm, as in vco_delay
 
 * weight diodes
+* The fixed shares hold the weight near 0.7, where the frequency is most
+* nearly linear in the weight, and keep it between 0.6 and 0.8 at the clamps.
 xq_da  avdd avdd wa avss npn13G2 Nx=1
 xq_db  avdd avdd wb avss npn13G2 Nx=1
-xr_da  wa avss avss rppd w=0.5u l={ldil}                      $ fixed share of the diode current
-xr_db  wb avss avss rppd w=0.5u l={ldil}
+xr_da  wa avss avss rppd w=0.5u l=56u                         $ 29 kohm, 60 uA fixed share
+xr_db  wb avss avss rppd w=0.5u l=170.6u                      $ 88 kohm, 20 uA fixed share
 
 * steering pair
 xq_cp  wa vctrl_p ep avss npn13G2 Nx=1
 xq_cm  wb vctrl_m em avss npn13G2 Nx=1
-xr_ep  ep ct avss rppd w=0.5u l={ldeg}                        $ degeneration
-xr_em  em ct avss rppd w=0.5u l={ldeg}
-xr_ct  ct avss avss rppd w=0.5u l={ltail}                      $ steering tail
+xr_tp  ep avss avss rppd w=0.5u l=155.4u                      $ 80 kohm, 10 uA a side
+xr_tm  em avss avss rppd w=0.5u l=155.4u
+xr_dg  ep em   avss rppd w=0.5u l=311.1u                      $ 160 kohm, carries nothing at balance
 
 * wire load
-xc_op  out_p avss cparasitic c=4f
-xc_om  out_m avss cparasitic c=4f
+xc_op  out_p avss cparasitic c=3f
+xc_om  out_m avss cparasitic c=3f
 xc_sp  s_p   avss cparasitic c=2f
 xc_sm  s_m   avss cparasitic c=2f
 xc_lp  l_p   avss cparasitic c=2f
@@ -51,9 +53,8 @@ xc_tn  tail  avss cparasitic c=3f
 xc_dg  deg   avss cparasitic c=2f
 xc_wa  wa    avss cparasitic c=4f
 xc_wb  wb    avss cparasitic c=4f
-xc_ep  ep    avss cparasitic c=2f
-xc_em  em    avss cparasitic c=2f
-xc_ct  ct    avss cparasitic c=3f
+xc_ep  ep    avss cparasitic c=3f
+xc_em  em    avss cparasitic c=3f
 xc_cp  vctrl_p avss cparasitic c=2f
 xc_cm  vctrl_m avss cparasitic c=2f
 xc_vg  vg    avss cparasitic c=2f

@@ -148,8 +148,8 @@ def test_static_phase_short_record_raises():
 # ----------------------------------------------------------------------
 # Reference spur
 # ----------------------------------------------------------------------
-def vco_pair(beta, carrier=3.2e9, stop=300e-9, lower=0.0, upper=0.0):
-    """Differential VCO output phase modulated at 100 MHz with index beta,
+def vco_output(beta, carrier=3.2e9, stop=300e-9, lower=0.0, upper=0.0):
+    """Differential VCO output, phase modulated at 100 MHz with index beta,
     plus tones of relative amplitude lower and upper at carrier -/+ 100 MHz,
     sampled on steps that repeat every reference cycle like breakpoints do."""
     t = uneven_time(stop, seed=2, shortest=1e-12, longest=5e-12)
@@ -160,38 +160,38 @@ def vco_pair(beta, carrier=3.2e9, stop=300e-9, lower=0.0, upper=0.0):
     v = np.cos(phase) + lower * np.cos(2 * np.pi * (carrier - 100e6) * t) \
         + upper * np.cos(2 * np.pi * (carrier + 100e6) * t)
     v *= 0.3
-    return t, 0.9 + v / 2, 0.9 - v / 2
+    return t, v
 
 
 @pytest.mark.parametrize("level", [-40.0, -30.0])
 def test_spur_known_level(level):
     beta = 2 * 10 ** (level / 20)
-    t, vco_p, vco_m = vco_pair(beta)
-    assert measure.reference_spur(t, vco_p, vco_m) == pytest.approx(level, abs=0.5)
+    t, v = vco_output(beta)
+    assert measure.reference_spur(t, v) == pytest.approx(level, abs=0.5)
 
 
 def test_spur_catches_factor_of_two():
-    t, vco_p, vco_m = vco_pair(2 * 2 * 10 ** (-40 / 20))
-    spur = measure.reference_spur(t, vco_p, vco_m)
+    t, v = vco_output(2 * 2 * 10 ** (-40 / 20))
+    spur = measure.reference_spur(t, v)
     assert spur == pytest.approx(-40 + 20 * np.log10(2), abs=0.5)
     assert abs(spur - -40) > 5
 
 
 @pytest.mark.parametrize("lower, upper", [(-35.0, -45.0), (-45.0, -35.0)])
 def test_spur_takes_larger_sideband(lower, upper):
-    t, vco_p, vco_m = vco_pair(0.0, lower=10 ** (lower / 20), upper=10 ** (upper / 20))
-    assert measure.reference_spur(t, vco_p, vco_m) == pytest.approx(-35, abs=0.5)
+    t, v = vco_output(0.0, lower=10 ** (lower / 20), upper=10 ** (upper / 20))
+    assert measure.reference_spur(t, v) == pytest.approx(-35, abs=0.5)
 
 
 def test_spur_off_bin_carrier():
-    t, vco_p, vco_m = vco_pair(2 * 10 ** (-40 / 20), carrier=3.2023e9)
-    assert measure.reference_spur(t, vco_p, vco_m) == pytest.approx(-40, abs=0.5)
+    t, v = vco_output(2 * 10 ** (-40 / 20), carrier=3.2023e9)
+    assert measure.reference_spur(t, v) == pytest.approx(-40, abs=0.5)
 
 
 def test_spur_short_record_raises():
-    t, vco_p, vco_m = vco_pair(0.02, stop=150e-9)
+    t, v = vco_output(0.02, stop=150e-9)
     with pytest.raises(MeasurementError):
-        measure.reference_spur(t, vco_p, vco_m)
+        measure.reference_spur(t, v)
 
 
 # ----------------------------------------------------------------------

@@ -85,7 +85,8 @@ def locked(t, ref, fb, threshold, cycles=LOCK_CYCLES, limit=LOCK_LIMIT):
     half_period = np.median(np.diff(edges)) / 2
     edges, error = edges[-cycles:], error[-cycles:]
     fb_edges = rising_edges(t, fb, threshold)
-    fb_count = np.count_nonzero((fb_edges >= edges[0] - half_period) & (fb_edges < edges[-1] + half_period))
+    in_window = (fb_edges >= edges[0] - half_period) & (fb_edges < edges[-1] + half_period)
+    fb_count = np.count_nonzero(in_window)
     return int(fb_count == cycles and np.all(np.abs(error) < limit))
 
 
@@ -114,11 +115,11 @@ def static_phase_error(t, ref, fb, threshold, window=SETTLE_WINDOW, drift_limit=
 # ----------------------------------------------------------------------
 # Reference spur
 # ----------------------------------------------------------------------
-def reference_spur(t, vco_p, vco_m, fref=REFERENCE_FREQUENCY, cycles=SPUR_CYCLES):
+def reference_spur(t, v, fref=REFERENCE_FREQUENCY, cycles=SPUR_CYCLES):
     """Larger of the sidebands at carrier +/- fref, in dBc, over the last
-    `cycles` reference cycles of v(vco_p) - v(vco_m)."""
+    `cycles` reference cycles of the differential VCO output v."""
     t = np.asarray(t, dtype=float)
-    v = np.asarray(vco_p, dtype=float) - np.asarray(vco_m, dtype=float)
+    v = np.asarray(v, dtype=float)
     span = cycles / fref
     inside = final_window(t, span)
 

@@ -6,7 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
-OSDI_MODELS = ("psp103.osdi", "r3_cmc.osdi")
+OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
 
@@ -36,6 +36,8 @@ def corner_from_environment():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "dvdd": float(os.environ["SIGNOFF_DVDD"]),
         "corner": os.environ["SIGNOFF_CORNER"],
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "res": os.environ.get("SIGNOFF_RES") or "typ",
     }
 
 
@@ -56,3 +58,4 @@ def run(deck_text, folder, name):
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise SimulationError(f"{deck}: {detail} (see {log})")
     return text
+

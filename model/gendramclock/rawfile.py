@@ -93,7 +93,8 @@ def check_layout(path):
                 variables = int(fields["No. Variables"])
                 flags     = fields.get("Flags", "real").lower()
             except (KeyError, ValueError) as error:
-                raise MeasurementError(f"{path}: header at byte {offset} is garbled ({error})") from error
+                raise MeasurementError(f"{path}: header at byte {offset} is garbled "
+                                       f"({error})") from error
             if points <= 0 or variables <= 0:
                 raise MeasurementError(f"{path}: header at byte {offset} gives {points} points "
                                        f"of {variables} variables")
