@@ -20,7 +20,7 @@ PHASE_ERROR   = 0.5e-9          # ref leads fb at the start
 REF_PERIOD    = 1 / tuning.FREF
 REF_EDGE      = 200e-12         # 10-90 rise and fall of the reference source
 DIV_RELEASE   = 8e-9            # dividers released once the ring has settled
-PROBE_TIME    = 22e-9
+PROBE_TIME    = 18e-9
 PROBE_REF     = 5e-9
 SETTLE_TIME   = 1.2e-6          # settling run
 CHECK_CYCLES  = 10              # transistor run
@@ -29,7 +29,7 @@ SPUR_CYCLES   = 20
 FINAL_WINDOW  = 200e-9
 POWER_WINDOW  = 50e-9
 VCO_STEP      = 1 / (N_RATIO * tuning.FREF) / 50
-SETTLE_STEP   = 100e-12
+SETTLE_STEP   = 150e-12
 
 # Bias core at 27 C, typical. Gmin and source stepping lose the delta-Vbe
 # core unless its nodes are hinted, and a 1 Gohm shunt on every node (1 nA
@@ -230,7 +230,7 @@ SETTLING_NETS = ("up", "upb", "dn", "dnb", "outp", "outm", "vcm_ref", "vcal_lo",
                  "ib_bleed", "iz_pump")
 
 
-def deck(template, corner, choice, timing, stop, raw, start=None, control=None, **extra):
+def deck(template, corner, choice, timing, stop, raw, start=None, control=None, coarse=False, **extra):
     ref_delay, pfd_release = timing
     sources = SOURCES.format(
         vdd=corner["vdd"], dvdd=corner["dvdd"],
@@ -240,7 +240,7 @@ def deck(template, corner, choice, timing, stop, raw, start=None, control=None, 
         div_release=DIV_RELEASE, div_release_end=DIV_RELEASE + 50e-12)
     transistor = template is TRANSISTOR_DECK
     nets = ("ck_i", "ck_q", "clk_mc", "ref", "fb") if transistor else ("ref", "fb")
-    maxstep = VCO_STEP if transistor else SETTLE_STEP
+    maxstep = (VCO_STEP if transistor else SETTLE_STEP) * (2 if coarse else 1)
     if start is None:
         nodeset = nodeset_line("xpll.xbias" if transistor else "xbias")
     else:
@@ -287,8 +287,13 @@ def fitted_law(points):
 # Runs
 # ----------------------------------------------------------------------
 def start_timing(template, corner, choice, folder, start, **extra):
-    """Reference source delay and PFD release that give the starting phase error."""
-    text = deck(template, corner, choice, (PROBE_REF, PROBE_TIME), PROBE_TIME, "start.raw", start, **extra)
+    """Reference source delay and PFD release that give the starting phase error.
+
+    The probe runs at twice the main run's step, which moves the first fb
+    edge by a few picoseconds at most.
+    """
+    text = deck(template, corner, choice, (PROBE_REF, PROBE_TIME), PROBE_TIME, "start.raw", start,
+                coarse=True, **extra)
     ngspice.run(text, folder, "start")
     time, traces = measure.read_raw(folder / "start.raw", ["v(ref)", "v(fb)"])
     half = corner["dvdd"] / 2

@@ -1,0 +1,68 @@
+# gendramclock
+
+gendramclock is the clock generator of a DRAM PHY on IHP SG13G2. It is an integer-N charge-pump PLL that locks a delay-interpolating HBT CML ring oscillator at 2.4, 2.8 or 3.2 GHz to a 100 MHz reference. A CML divide-by-2 gives quadrature clocks at 1.2 to 1.6 GHz for CK and DQS timing, and a second CML divide-by-2 gives VCO/4 for the memory controller and for the TSPC divider by 6, 7 or 8 that closes the loop. The oscillator's control is differential end to end: a three-cell short path and a six-cell long path meet in one interpolating mixer whose weight the control sets, and 32 tail-current codes form the bands. AVDD is 2.5 V for the CML blocks, bias, pump and filter, and DVDD is 1.2 V for the PFD, divider and buffers.
+
+## 1. Block diagram
+
+The signal path is shown below. Every block is a hand-written ngspice subcircuit in spice/, described in spice/README.md with its levels and ports.
+
+```
+REFCLK -> refclk_rx -> ref -> pfd -> up,upb,dn,dnb -> chargepump -> outp,outm
+  -> loopfilter (Rz, C1, C2, clamps, precharge and cal, CM bleed) -> vctrl_p,vctrl_m
+  -> vco (vco_delay x6, vco_mixer, band DAC, filtered tail reference) -> vco_p,vco_m
+  -> div2_quad -> I -> cml2cmos -> ck_i        Q -> cml2cmos -> ck_q
+               -> I (follower) -> div2         Q (follower) -> dummy load
+  div2 -> VCO/4 -> cml2cmos -> clk_mc
+                -> cml2cmos -> tspc_div678 -> fb -> pfd
+bias_ptat feeds every AVDD block; pll_analog.sp wires them.
+```
+
+## 2. Results
+
+The table below gives every row of the specification with its limit, the figure measured, its source and the run that made it. Schematic figures come from `signoff run signoff/gendramclock.toml` (configuration gendramclock, kind models) at the corner named. Rows not met yet stand in signoff/pending with their reasons.
+
+RESULTS_TABLE
+
+The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). The settling run closes the loop for 1.2 us with the oscillator and dividers as models fitted at that corner (benches/behavioural/) around the transistor bias, receiver, PFD, pump and filter, and gives locked, static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck (spice/pll_analog.sp) for ten reference cycles from the same preset and 0.5 ns error, and must count exactly as many fb edges as REFCLK edges and move the control and the phase error in the right direction. It gives power_mw, averaged over its last 50 ns. locked is 1 only when the settling run holds the phase within 100 ps with equal counts over its last 40 reference cycles and the transistor run passes both checks.
+
+## 3. Use
+
+Two commands do all the set-up on a fresh clone (Python packages pinned in pyproject.toml):
+
+| Command | What it does |
+|---|---|
+| `make loop` | Runs the loop bench at the typical corner and prints its figures |
+| `make test` | Runs the pytest cases of the measurement code and the calibration arithmetic |
+
+`make vco` runs the oscillator tuning bench at typical, `make plots` redraws doc/tuning_curves.png and doc/lock_transient.png from the last vco and loop runs, and `make signoff` runs the whole sign-off. CI runs .ci/run, which installs everything on a fresh machine, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
+
+The project needs the `signoff` tool, which judges the benches against the locked limits in signoff/gendramclock.limits.toml at the typical, slow_hot and fast_cold corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of rows and parts not yet met.
+
+## 4. Benches
+
+The benches are command benches that run their ngspice jobs one after another on one thread, in their own folder, with the corner's models, supplies and temperature from signoff. Their CPU time per corner is given in the following table.
+
+CPU_TABLE
+
+The vco bench runs the transistor oscillator, loaded by the transistor div2_quad, at each of the 32 bands and at -0.5, -0.25, +0.25 and +0.5 V differential control, and at the fastest band with the control at its clamps. The oscillator's reference sink is fed by a bench current equal to the bias core's VT ln(10) / R with the corner's rppd (doc/notes/bias-operating-point.md). It prints fmin_ghz, fmax_ghz, overlap_pct and fmax_all_ghz and writes the tuning table.
+
+The loop bench first repeats the calibration at the corner: it probes the oscillator as the band search and gain count would, picks the band and pump code by the sequencer's arithmetic (model/gendramclock/tuning.py) and fits the control voltage for 3.2 GHz with N = 32. REFCLK comes from a 50 ohm source with 200 ps edges into 200 fF, and ck_i, ck_q, clk_mc, ref and fb drive their next stage's inputs.
+
+## 5. Tree
+
+The source tree is listed in the following table.
+
+| Folder | Contents |
+|---|---|
+| spice/ | Cells, one subcircuit a file, and pll_analog.sp |
+| benches/ | The vco and loop bench scripts and the fitted behavioural models |
+| model/gendramclock/ | Measurement code, calibration arithmetic, the ngspice runner and the plots |
+| signoff/ | The configuration, the copy of the locked limits and the pending list |
+| tests/ | pytest cases |
+| doc/ | design_review.rst, notes/ with one note a design failure, and the plots |
+
+The plots in doc/ are generated by `make plots` from a vco and a loop run at typical.
+
+## 6. Packages
+
+Every package named by the specification is served and pinned: numpy 2.4.6, scipy 1.17.1, control 0.10.2, matplotlib 3.11.2, spicelib 1.6.4, pytest 9.2.0 and cocotb 2.1.0.
