@@ -230,7 +230,7 @@ SETTLING_NETS = ("up", "upb", "dn", "dnb", "outp", "outm", "vcm_ref", "vcal_lo",
                  "ib_bleed", "iz_pump")
 
 
-def deck(template, corner, choice, timing, stop, raw, start=None, control=None, coarse=False, **extra):
+def deck(template, corner, choice, timing, stop, raw, start=None, control=None, **extra):
     ref_delay, pfd_release = timing
     sources = SOURCES.format(
         vdd=corner["vdd"], dvdd=corner["dvdd"],
@@ -240,7 +240,7 @@ def deck(template, corner, choice, timing, stop, raw, start=None, control=None, 
         div_release=DIV_RELEASE, div_release_end=DIV_RELEASE + 50e-12)
     transistor = template is TRANSISTOR_DECK
     nets = ("ck_i", "ck_q", "clk_mc", "ref", "fb") if transistor else ("ref", "fb")
-    maxstep = (VCO_STEP if transistor else SETTLE_STEP) * (2 if coarse else 1)
+    maxstep = VCO_STEP if transistor else SETTLE_STEP
     if start is None:
         nodeset = nodeset_line("xpll.xbias" if transistor else "xbias")
     else:
@@ -287,13 +287,8 @@ def fitted_law(points):
 # Runs
 # ----------------------------------------------------------------------
 def start_timing(template, corner, choice, folder, start, **extra):
-    """Reference source delay and PFD release that give the starting phase error.
-
-    The probe runs at twice the main run's step, which moves the first fb
-    edge by a few picoseconds at most.
-    """
-    text = deck(template, corner, choice, (PROBE_REF, PROBE_TIME), PROBE_TIME, "start.raw", start,
-                coarse=True, **extra)
+    """Reference source delay and PFD release that give the starting phase error."""
+    text = deck(template, corner, choice, (PROBE_REF, PROBE_TIME), PROBE_TIME, "start.raw", start, **extra)
     ngspice.run(text, folder, "start")
     time, traces = measure.read_raw(folder / "start.raw", ["v(ref)", "v(fb)"])
     half = corner["dvdd"] / 2

@@ -13,7 +13,9 @@ MAXSTEP  = 4e-12
 
 # rppd sheet resistance of each resistor corner, which sets the PTAT current
 SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
-SOLVER = ".option method=trap"
+# KLU with a 1 Tohm shunt finds the cold ring's operating point, where the
+# sparse solver's gmin and source stepping fail.
+SOLVER = ".option method=trap klu rshunt=1e12"
 
 DECK = """\
 * oscillator tuning point
