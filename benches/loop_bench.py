@@ -318,6 +318,14 @@ def transistor_run(corner, choice):
 
     edge_times, errors = measure.phase_errors(time, traces["v(ref)"], traces["v(fb)"], half)
     vdiff = traces["v(vctrl_p)"] - traces["v(vctrl_m)"]
+
+    # The control's response to the first error is its mean over the first
+    # four reference cycles against its value just before the first edge.
+    # The last sample alone can fall inside a pump pulse of either sign.
+    before = np.interp(edge_times[0] - 1e-9, time, vdiff)
+    early = (time >= edge_times[0]) & (time < edge_times[0] + 4 * REF_PERIOD)
+    response = np.trapezoid(vdiff[early], time[early]) / (time[early][-1] - time[early][0]) - before
+
     power = measure.average_power(time, [(corner["vdd"], traces["i(vavdd)"]),
                                          (corner["dvdd"], traces["i(vdvdd)"])], POWER_WINDOW)
     vco = traces["v(xpll.vco_p)"] - traces["v(xpll.vco_m)"]
@@ -326,7 +334,7 @@ def transistor_run(corner, choice):
         "fb_edges": len(fb_count),
         "first_error": errors[0],
         "last_error": errors[-1],
-        "vdiff_change": vdiff[-1] - vdiff[0],
+        "control_response": response,
         "power_mw": power,
         "vco_ghz": measure.frequency(time[time > stop - 3 * REF_PERIOD], vco[time > stop - 3 * REF_PERIOD]) / 1e9,
         "errors": list(zip(edge_times, errors)),
@@ -382,11 +390,11 @@ def main():
     delay = divider_delay(corner, choice)
     print(f"transistor run: {check['ref_edges']} ref and {check['fb_edges']} fb edges, phase error "
           f"{check['first_error'] * 1e12:+.1f} ps to {check['last_error'] * 1e12:+.1f} ps, control "
-          f"{check['vdiff_change'] * 1e3:+.2f} mV, vco {check['vco_ghz']:.4f} GHz, divider delay "
+          f"response {check['control_response'] * 1e3:+.2f} mV, vco {check['vco_ghz']:.4f} GHz, divider delay "
           f"{delay * 1e12:.1f} ps", file=sys.stderr)
     counted = check["ref_edges"] == check["fb_edges"]
     corrected = (abs(check["last_error"]) < abs(check["first_error"])
-                 and np.sign(check["vdiff_change"]) == np.sign(check["first_error"]))
+                 and np.sign(check["control_response"]) == np.sign(check["first_error"]))
 
     time, traces = settling_run(corner, choice, start, law, delay)
     half = corner["dvdd"] / 2

@@ -13,9 +13,10 @@ MAXSTEP  = 4e-12
 
 # rppd sheet resistance of each resistor corner, which sets the PTAT current
 SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
-# KLU with a 1 Tohm shunt finds the cold ring's operating point, where the
-# sparse solver's gmin and source stepping fail.
-SOLVER = ".option method=trap klu rshunt=1e12"
+# KLU with a 1 Gohm shunt on every node (1 nA at 1 V, below junction
+# leakage) finds the ring's operating point at the corners, where the sparse
+# solver's gmin and source stepping fail. The sparse solver is tried second.
+SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap rshunt=1e9")
 
 DECK = """\
 * oscillator tuning point
@@ -79,13 +80,19 @@ def frequencies(points, corner, folder):
     result = {}
     for band, vdiff in points:
         point_folder = Path(folder) / f"b{band:02d}_v{vdiff:+.2f}"
-        deck = DECK.format(header=corner["header"], netlist=corner["netlist"], root=ROOT,
-                           vdd=corner["vdd"], dvdd=corner["dvdd"],
-                           vctrl_p=1.55 + vdiff / 2, vctrl_m=1.55 - vdiff / 2,
-                           bands=band_sources(band, corner["dvdd"]),
-                           iptat=ptat_current(corner), solver=SOLVER,
-                           maxstep=MAXSTEP, stop=SETTLE + WINDOW)
-        ngspice.run(deck, point_folder, "point")
+        for attempt, solver in enumerate(SOLVERS):
+            deck = DECK.format(header=corner["header"], netlist=corner["netlist"], root=ROOT,
+                               vdd=corner["vdd"], dvdd=corner["dvdd"],
+                               vctrl_p=1.55 + vdiff / 2, vctrl_m=1.55 - vdiff / 2,
+                               bands=band_sources(band, corner["dvdd"]),
+                               iptat=ptat_current(corner), solver=solver,
+                               maxstep=MAXSTEP, stop=SETTLE + WINDOW)
+            try:
+                ngspice.run(deck, point_folder, "point")
+                break
+            except ngspice.SimulationError:
+                if attempt == len(SOLVERS) - 1:
+                    raise
         time, traces = measure.read_raw(point_folder / "point.raw", ["v(vco_p)", "v(vco_m)"])
         window = time >= SETTLE
         result[(band, vdiff)] = measure.frequency(time[window], traces["v(vco_p)"][window] - traces["v(vco_m)"][window])

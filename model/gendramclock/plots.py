@@ -19,7 +19,7 @@ def read_columns(path):
     return {key: [float(row[key]) for row in rows] for key in rows[0]}
 
 
-def tuning_curves(table_path, output):
+def tuning_curves(table_path, output, run="typical corner, schematic"):
     columns = read_columns(table_path)
     bands = sorted(set(int(b) for b in columns["band"]))
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
@@ -30,14 +30,14 @@ def tuning_curves(table_path, output):
     axes.axhspan(2.4, 3.2, color="tab:orange", alpha=0.15, label="2.4 to 3.2 GHz")
     axes.set_xlabel("vctrl_p - vctrl_m (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Oscillator tuning, 32 bands")
+    axes.set_title(f"Oscillator tuning, 32 bands ({run})")
     axes.legend(loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
 
 
-def lock_transient(lock_path, output):
+def lock_transient(lock_path, output, run="typical corner, settling run"):
     columns = read_columns(lock_path)
     figure, (phase, control) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     phase.plot(columns["time_us"], columns["phase_error_ps"], marker=".", linewidth=0.8)
@@ -47,7 +47,7 @@ def lock_transient(lock_path, output):
     control.set_ylabel("vctrl_p - vctrl_m (V)")
     control.set_xlabel("time (us)")
     control.grid(alpha=0.3)
-    phase.set_title("Transistor loop from preset, 3.2 GHz")
+    phase.set_title(f"Loop from preset at 3.2 GHz ({run})")
     figure.tight_layout()
     figure.savefig(output)
 
