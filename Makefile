@@ -28,7 +28,7 @@ test: build/.setup
 # Tuning curves and lock transient from the last vco and loop runs
 plots: build/.setup
 	$(PYTHON) -m gendramclock.plots $(SIMRUNS).vco/spec/vco/typical/tuning.csv \
-	    $(SIMRUNS).loop/spec/loop/typical/lock.csv doc
+	    $(SIMRUNS).loop/spec/loop/typical doc
 
 signoff: build/.setup
 	signoff run $(CONFIG)

@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 from gendramclock import measure, ngspice, tuning
 
@@ -319,12 +318,7 @@ def transistor_run(corner, choice):
     edge_times, errors = measure.phase_errors(time, traces["v(ref)"], traces["v(fb)"], half)
     vdiff = traces["v(vctrl_p)"] - traces["v(vctrl_m)"]
 
-    # The control's response to the first error is its mean over the first
-    # four reference cycles against its value just before the first edge.
-    # The last sample alone can fall inside a pump pulse of either sign.
-    before = np.interp(edge_times[0] - 1e-9, time, vdiff)
-    early = (time >= edge_times[0]) & (time < edge_times[0] + 4 * REF_PERIOD)
-    response = np.trapezoid(vdiff[early], time[early]) / (time[early][-1] - time[early][0]) - before
+    response = measure.control_response(time, vdiff, edge_times[0], REF_PERIOD)
 
     power = measure.average_power(time, [(corner["vdd"], traces["i(vavdd)"]),
                                          (corner["dvdd"], traces["i(vdvdd)"])], POWER_WINDOW)
@@ -350,15 +344,6 @@ def settling_run(corner, choice, start, law, delay):
     ngspice.run(deck(SETTLING_DECK, corner, choice, timing, stop, "loop.raw", start, **extra), folder, "loop")
     time, traces = measure.read_raw(folder / "loop.raw", ["v(ref)", "v(fb)", "v(phase)", "v(vctrl_p)", "v(vctrl_m)"])
     return time, traces
-
-
-def oscillator_waveform(time, phase, fref, cycles):
-    """VCO output rebuilt from the fitted model's phase, on a uniform grid of the final cycles."""
-    start = time[-1] - cycles / fref
-    keep = time >= start - 1e-9
-    spline = CubicSpline(time[keep], phase[keep])
-    grid = np.linspace(start, time[-1], 1 << 17)
-    return grid, np.sin(2 * np.pi * spline(grid))
 
 
 def divider_delay(corner, choice):
@@ -420,7 +405,7 @@ def main():
     except measure.MeasurementError as error:
         print(f"static phase not printed: {error}", file=sys.stderr)
 
-    grid, wave = oscillator_waveform(time, traces["v(phase)"], tuning.FREF, SPUR_CYCLES)
+    grid, wave = measure.phase_waveform(time, traces["v(phase)"], tuning.FREF, SPUR_CYCLES)
     print(f"spur_dbc = {measure.reference_spur(grid, wave, tuning.FREF, SPUR_CYCLES):.2f}")
     print(f"power_mw = {check['power_mw']:.3f}")
 

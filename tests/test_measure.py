@@ -358,3 +358,49 @@ def test_trailing_garbage_raises(raw_folder, tmp_path):
     garbled.write_bytes((raw_folder / "binary.raw").read_bytes() + b"\x00\x17garbage" * 8)
     with pytest.raises(MeasurementError, match="garbled.raw"):
         measure.read_raw(garbled, ["v(ref)"])
+
+
+# ----------------------------------------------------------------------
+# Control response and rebuilt oscillator
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("step", [0.05, -0.05])
+def test_control_response_sign_and_size(step):
+    t = np.linspace(0, 60e-9, 6001)
+    vdiff = np.where(t < 10e-9, -0.1, -0.1 + step)
+    assert measure.control_response(t, vdiff, 10e-9, 10e-9) == pytest.approx(step, rel=0.01)
+
+
+def test_control_response_ignores_last_sample():
+    t = np.linspace(0, 120e-9, 12001)
+    vdiff = np.where(t < 10e-9, 0.0, 0.04)
+    vdiff[-1] = -1.0
+    assert measure.control_response(t, vdiff, 10e-9, 10e-9) == pytest.approx(0.04, rel=0.01)
+
+
+def test_control_response_short_record_raises():
+    t = np.linspace(0, 5e-9, 501)
+    with pytest.raises(MeasurementError):
+        measure.control_response(t, np.zeros_like(t), 10e-9, 10e-9)
+
+
+@pytest.mark.parametrize("level", [-40.0, -30.0])
+def test_spur_from_phase_known_level(level):
+    beta = 2 * 10 ** (level / 20)
+    t = np.sort(np.concatenate([np.linspace(0, 300e-9, 6001), np.linspace(1e-12, 299e-9, 977)]))
+    phase = 3.2e9 * t + beta / (2 * np.pi) * np.sin(2 * np.pi * 100e6 * t)
+    grid, wave = measure.phase_waveform(t, phase)
+    assert measure.reference_spur(grid, wave) == pytest.approx(level, abs=0.5)
+
+
+def test_spur_from_phase_catches_factor_of_two():
+    t = np.linspace(0, 300e-9, 6001)
+    beta = 2 * 10 ** (-40 / 20)
+    phase = 3.2e9 * t + 2 * beta / (2 * np.pi) * np.sin(2 * np.pi * 100e6 * t)
+    grid, wave = measure.phase_waveform(t, phase)
+    assert abs(measure.reference_spur(grid, wave) + 40) > 5
+
+
+def test_phase_waveform_short_record_raises():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError):
+        measure.phase_waveform(t, 3.2e9 * t)

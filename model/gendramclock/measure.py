@@ -9,7 +9,7 @@ from .rawfile import MeasurementError, read_raw
 
 __all__ = ["MeasurementError", "read_raw", "final_window", "rising_edges", "phase_errors",
            "locked", "static_phase_error", "reference_spur", "average_power", "frequency",
-           "worst"]
+           "control_response", "phase_waveform", "worst"]
 
 # ----------------------------------------------------------------------
 # Limits and windows
@@ -182,6 +182,39 @@ def frequency(t, v, window=None):
     if edges.size < 2:
         raise MeasurementError("fewer than two rising zero crossings")
     return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def control_response(t, vdiff, first_edge, period, cycles=4):
+    """Mean control over the first cycles after the first reference edge, less
+    its value 1 ns before that edge.
+
+    The last sample alone can fall inside a pump pulse of either sign, so the
+    direction of a correction is judged on this mean.
+    """
+    t = np.asarray(t, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    inside = (t >= first_edge) & (t < first_edge + cycles * period)
+    if np.count_nonzero(inside) < 2 or first_edge - 1e-9 < t[0]:
+        raise MeasurementError("record does not cover the first reference cycles")
+    span = t[inside][-1] - t[inside][0]
+    return float(np.trapezoid(vdiff[inside], t[inside]) / span - np.interp(first_edge - 1e-9, t, vdiff))
+
+
+def phase_waveform(t, phase, fref=REFERENCE_FREQUENCY, cycles=SPUR_CYCLES, points=1 << 17):
+    """Oscillator output rebuilt from a phase in cycles, on a uniform grid over
+    the final reference cycles.
+
+    The phase is smooth where the waveform is not, so it is the phase that is
+    interpolated between the simulator's uneven points.
+    """
+    t = np.asarray(t, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    start = t[-1] - cycles / fref
+    if start <= t[0]:
+        raise MeasurementError(f"record is shorter than {cycles} reference cycles")
+    keep = t >= start - 2.0 / fref
+    grid = np.linspace(start, t[-1], points)
+    return grid, np.sin(2 * np.pi * CubicSpline(t[keep], phase[keep])(grid))
 
 
 # ----------------------------------------------------------------------

@@ -37,10 +37,16 @@ def tuning_curves(table_path, output, run="typical corner, schematic"):
     figure.savefig(output)
 
 
-def lock_transient(lock_path, output, run="typical corner, settling run"):
+def lock_transient(lock_path, output, transistor_path=None, run="typical corner"):
     columns = read_columns(lock_path)
     figure, (phase, control) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    phase.plot(columns["time_us"], columns["phase_error_ps"], marker=".", linewidth=0.8)
+    phase.plot(columns["time_us"], columns["phase_error_ps"], marker=".", linewidth=0.8,
+               label="settling run, fitted oscillator")
+    if transistor_path is not None:
+        transistor = read_columns(transistor_path)
+        phase.plot(transistor["time_us"], transistor["phase_error_ps"], marker="x", linewidth=0.8,
+                   label="transistor run, whole deck")
+    phase.legend(loc="upper right")
     phase.set_ylabel("REF - FB (ps)")
     phase.grid(alpha=0.3)
     control.plot(columns["time_us"], columns["vdiff_v"], linewidth=0.8)
@@ -53,6 +59,7 @@ def lock_transient(lock_path, output, run="typical corner, settling run"):
 
 
 if __name__ == "__main__":
-    tuning_table, lock_table, folder = sys.argv[1:4]
+    tuning_table, loop_folder, folder = sys.argv[1:4]
     tuning_curves(tuning_table, Path(folder) / "tuning_curves.png")
-    lock_transient(lock_table, Path(folder) / "lock_transient.png")
+    lock_transient(Path(loop_folder) / "lock.csv", Path(folder) / "lock_transient.png",
+                   Path(loop_folder) / "transistor.csv")

@@ -21,7 +21,29 @@ bias_ptat feeds every AVDD block; pll_analog.sp wires them.
 
 The table below gives every row of the specification with its limit, the figure measured, its source and the run that made it. Schematic figures come from `signoff run signoff/gendramclock.toml` (configuration gendramclock, kind models) at the corner named. Rows not met yet stand in signoff/pending with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Source | Run | Status |
+|---|---|---|---|---|---|
+| vco_low_edge | at most 2.4 GHz | 2.232 GHz at typical; no value at slow_hot and fast_cold | schematic | gendramclock, vco, each corner | met at typical, pending at the extremes |
+| vco_high_edge | at least 3.2 GHz | 3.536 GHz at typical; no value at slow_hot and fast_cold | schematic | gendramclock, vco, each corner | met at typical, pending at the extremes |
+| vco_band_overlap | at least 5% | 13.38% at typical; no value at slow_hot and fast_cold | schematic | gendramclock, vco, each corner | met at typical, pending at the extremes |
+| loop_bandwidth | 3.0 to 5.0 MHz | not built | model | none | pending |
+| loop_peaking | at most 1.5 dB | not built | model | none | pending |
+| bandwidth_ceiling | at most 10 MHz | not built | model | none | pending |
+| random_jitter | at most 6 ps rms | not built | model estimate | none | pending |
+| cold_start_lock | at most 20 us | not built | model | none | pending |
+| lock_typical | locked = 1 | 1 | schematic, two runs | gendramclock, loop, typical | met |
+| lock_corners | locked = 1 | 1 at typical; no value at slow_hot and fast_cold | schematic, two runs | gendramclock, loop, each corner | pending |
+| reference_spur | at most -32 dBc | -69.93 dBc at typical; no value at the extremes | schematic, settling run | gendramclock, loop, typical | met at typical, pending at the extremes |
+| static_phase_error | at most 80 ps | 29.33 ps at typical; no value at the extremes | schematic, settling run | gendramclock, loop, typical | met at typical, pending at the extremes |
+| model_agreement | at most 20% | not built | model against schematic | none | pending |
+| power | at most 40 mW | 23.32 mW | schematic, transistor run | gendramclock, loop, typical | met |
+| iq_spacing_error | at most 3 degrees | not built | extracted | none | pending |
+| duty_cycle_low, duty_cycle_high | 48 to 52% | not built | extracted | none | pending |
+| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | not built | RTL | none | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | not built | flow | none | pending |
+| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | not built | model | none | stretch, gates nothing |
+
+The figures above come from .ci/run on a clean clone of commit fba5cfa (signoff run signoff/gendramclock.toml, all three corners). At typical the calibration picked band 25 and pump code 18 (Kvco 13.97 %/V over the cal chord), and the control for 3.2 GHz was -0.047 V. The transistor run counted 11 REFCLK and 11 fb edges, its phase error fell from +500 ps to +29 ps in ten reference cycles, the control rose by 47 mV on average over the first four, and the ring ran at 3.2074 GHz. At slow_hot the fastest band reaches only 2.70 GHz at cal_hi, so calibration fails there, and at fast_cold the whole deck's operating point does not converge (doc/notes/vco-corner-coverage.md, doc/notes/bias-operating-point.md).
 
 The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). The settling run closes the loop for 1.2 us with the oscillator and dividers as models fitted at that corner (benches/behavioural/) around the transistor bias, receiver, PFD, pump and filter, and gives locked, static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck (spice/pll_analog.sp) for ten reference cycles from the same preset and 0.5 ns error, and must count exactly as many fb edges as REFCLK edges and move the control and the phase error in the right direction. It gives power_mw, averaged over its last 50 ns. locked is 1 only when the settling run holds the phase within 100 ps with equal counts over its last 40 reference cycles and the transistor run passes both checks.
 
@@ -42,7 +64,12 @@ The project needs the `signoff` tool, which judges the benches against the locke
 
 The benches are command benches that run their ngspice jobs one after another on one thread, in their own folder, with the corner's models, supplies and temperature from signoff. Their CPU time per corner is given in the following table.
 
-CPU_TABLE
+| Bench | Typical | slow_hot | fast_cold |
+|---|---|---|---|
+| vco | 12.2 minutes | stops at an operating point that fails | stops at an operating point that fails |
+| loop | 23.2 minutes (probes 1.0, operating point 0.3, transistor run 16.0, settling run 5.9) | stops at calibration | stops at the whole deck's operating point |
+
+The loop bench stays within the 25 minutes a corner that the plan allows, and its time-out in the configuration is the specification's 30 minutes, beyond which the two-run form applies anyway. The vco bench's time-out is 25 minutes. The times are wall-clock on one thread while the other benches ran beside it on the 8 cores.
 
 The vco bench runs the transistor oscillator, loaded by the transistor div2_quad, at each of the 32 bands and at -0.5, -0.25, +0.25 and +0.5 V differential control, and at the fastest band with the control at its clamps. The oscillator's reference sink is fed by a bench current equal to the bias core's VT ln(10) / R with the corner's rppd (doc/notes/bias-operating-point.md). It prints fmin_ghz, fmax_ghz, overlap_pct and fmax_all_ghz and writes the tuning table.
 

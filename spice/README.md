@@ -24,7 +24,7 @@ The cal and precharge references pair as follows: cal_lo connects vctrl_p to vca
 
 ## 2. Cells and ports
 
-The ports of each cell, in order, are listed in the following table. The table follows the architecture's block table, with buses written bit by bit and the bypass port added at the end of vco and chargepump.
+The ports of each cell, in order, are listed in the following table. Buses are written bit by bit, and vco and chargepump carry a bypass port at the end.
 
 | Cell | Ports |
 |---|---|
@@ -47,7 +47,7 @@ The bias sinks are assigned in pll_analog as follows: iptat7 to vco, iptat6 to d
 
 Schematic nets carry an estimated wire capacitance to ground, drawn with the kit's cparasitic element so that it follows the capacitance corner. The rule is applied once, as follows:
 - every net inside a leaf cell carries 1 fF for each device terminal on it, and at least 2 fF (supply and ground nets excepted);
-- every net between cells carries 10 fF in pll_analog.
+- every net between cells carries 10 fF in the level above that wires them (pll_analog, and vco for its ring).
 
 A port net of a leaf cell is counted in the cell for the terminals inside it, so a net between cells carries both.
 
