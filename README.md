@@ -66,10 +66,10 @@ The benches are command benches that run their ngspice jobs one after another on
 
 | Bench | Typical | slow_hot | fast_cold |
 |---|---|---|---|
-| vco | 12.2 minutes | stops at an operating point that fails | stops at an operating point that fails |
-| loop | 23.2 minutes (probes 1.0, operating point 0.3, transistor run 16.0, settling run 5.9) | stops at calibration | stops at the whole deck's operating point |
+| vco | 12.2 and 12.7 minutes | stops at an operating point that fails | stops at an operating point that fails |
+| loop | 23.2 and 25.0 minutes (in the first: probes 1.0, operating point 0.3, transistor run 16.0, settling run 5.9) | stops at calibration | stops at the whole deck's operating point |
 
-The loop bench stays within the 25 minutes a corner that "gendramclock architecture", section 7 (Verification), allows, and its time-out in the configuration is the specification's 30 minutes, beyond which the two-run form applies anyway. The vco bench's time-out is 25 minutes. The times are wall-clock on one thread while the other benches ran beside it on the 8 cores.
+The two times of each bench come from the CI runs of commits fba5cfa and afc881b. The loop bench sits at the edge of the 25 minutes a corner that "gendramclock architecture", section 7 (Verification), allows, so its time-out in the configuration is the specification's 30 minutes, beyond which the two-run form applies anyway. The vco bench's time-out is 25 minutes. The times are wall-clock on one thread while the other benches ran beside it on the 8 cores.
 
 The vco bench runs the transistor oscillator, loaded by the transistor div2_quad, at each of the 32 bands and at -0.5, -0.25, +0.25 and +0.5 V differential control, and at the fastest band with the control at its clamps. The oscillator's reference sink is fed by a bench current equal to the bias core's VT ln(10) / R with the corner's rppd (doc/notes/bias-operating-point.md). It prints fmin_ghz, fmax_ghz, overlap_pct and fmax_all_ghz and writes the tuning table.
 
