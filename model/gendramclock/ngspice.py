@@ -25,7 +25,7 @@ def spiceinit_text():
 def corner_from_environment():
     """Corner settings that signoff passes to a command bench."""
     missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                               "SIGNOFF_VDD", "SIGNOFF_DVDD", "SIGNOFF_CORNER")
+                               "SIGNOFF_VDD", "SIGNOFF_DVDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
                if not os.environ.get(key)]
     if missing:
         raise SimulationError("bench needs " + ", ".join(missing) + " from signoff")
@@ -36,7 +36,7 @@ def corner_from_environment():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "dvdd": float(os.environ["SIGNOFF_DVDD"]),
         "corner": os.environ["SIGNOFF_CORNER"],
-        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
         "res": os.environ.get("SIGNOFF_RES") or "typ",
     }
 
@@ -58,4 +58,3 @@ def run(deck_text, folder, name):
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise SimulationError(f"{deck}: {detail} (see {log})")
     return text
-
