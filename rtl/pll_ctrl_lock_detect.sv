@@ -1,0 +1,81 @@
+// ----------------------------------------------------------------------
+// pll_ctrl_lock_detect.sv   Lock and loss of lock from carried counts
+// ----------------------------------------------------------------------
+`timescale 1ns / 1fs
+
+module pll_ctrl_lock_detect (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic [7:0] fb_count,
+    output logic       locked,
+    output logic       lost
+);
+
+    localparam int WINDOW_CYCLES = 32;
+    localparam int STABLE_WINDOWS = 8;
+    localparam int LOSS_STEP = 2;
+
+    logic [4:0]        window_timer;
+    logic              primed;
+    logic [7:0]        fb_previous;
+    logic signed [9:0] difference;
+    logic signed [9:0] difference_at_lock;
+    logic [3:0]        stable_windows;
+
+    logic [7:0]         fb_step;
+    logic signed [9:0]  difference_next;
+    logic signed [10:0] moved;
+    logic               window_end;
+
+    // fb_count is captured on falling edges of REFCLK, half a period from
+    // the locked fb edges, so every window boundary falls on a falling edge.
+    assign window_end      = window_timer == 5'(WINDOW_CYCLES - 1);
+    assign fb_step         = fb_count - fb_previous;
+    assign difference_next = difference + $signed({2'b00, fb_step}) - 10'sd32;
+    assign moved           = difference_next - difference_at_lock;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            window_timer       <= '0;
+            primed             <= 1'b0;
+            fb_previous        <= '0;
+            difference         <= '0;
+            difference_at_lock <= '0;
+            stable_windows     <= '0;
+            locked             <= 1'b0;
+            lost               <= 1'b0;
+        end else begin
+            lost <= 1'b0;
+            if (!enable) begin
+                window_timer   <= '0;
+                primed         <= 1'b0;
+                difference     <= '0;
+                stable_windows <= '0;
+                locked         <= 1'b0;
+            end else begin
+                window_timer <= window_timer + 1'b1;
+                if (window_end) begin
+                    fb_previous <= fb_count;
+                    primed      <= 1'b1;
+                    if (primed) begin
+                        difference <= difference_next;
+                        if (!locked) begin
+                            if (fb_step != 8'(WINDOW_CYCLES)) begin
+                                stable_windows <= '0;
+                            end else if (stable_windows == 4'(STABLE_WINDOWS - 1)) begin
+                                locked             <= 1'b1;
+                                difference_at_lock <= difference_next;
+                            end else begin
+                                stable_windows <= stable_windows + 1'b1;
+                            end
+                        end else if (moved >= 11'sd0 + LOSS_STEP || moved <= 11'sd0 - LOSS_STEP) begin
+                            locked <= 1'b0;
+                            lost   <= 1'b1;
+                        end
+                    end
+                end
+            end
+        end
+
+endmodule

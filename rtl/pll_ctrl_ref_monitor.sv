@@ -1,0 +1,56 @@
+// ----------------------------------------------------------------------
+// pll_ctrl_ref_monitor.sv   VCO/8 counter and reference loss detector
+// ----------------------------------------------------------------------
+`timescale 1ns / 1fs
+
+module pll_ctrl_ref_monitor #(
+    parameter int WIDTH = 12,
+    parameter int LIMIT = 16
+) (
+    input  logic             clk_mc,
+    input  logic             rst_n,
+    input  logic             ref_toggle,
+    output logic [WIDTH-1:0] vco_gray,
+    output logic             ref_lost
+);
+
+    logic       half;
+    logic [2:0] ref_sync;
+    logic [4:0] since_edge;
+    logic       ref_edge;
+
+    // VCO/8 tick
+    always_ff @(posedge clk_mc or negedge rst_n)
+        if (!rst_n) half <= 1'b0;
+        else        half <= ~half;
+
+    pll_ctrl_gray_counter #(.WIDTH(WIDTH)) u_vco_counter (
+        .clk    (clk_mc),
+        .rst_n  (rst_n),
+        .enable (half),
+        .gray   (vco_gray)
+    );
+
+    // Reference edges
+    always_ff @(posedge clk_mc or negedge rst_n)
+        if (!rst_n) ref_sync <= 3'b000;
+        else        ref_sync <= {ref_sync[1:0], ref_toggle};
+
+    assign ref_edge = ref_sync[2] ^ ref_sync[1];
+
+    // LIMIT ticks is two reference periods with the oscillator at its
+    // highest frequency (6.4 GHz), so a slow oscillator only delays the
+    // detection and never raises a false loss.
+    always_ff @(posedge clk_mc or negedge rst_n)
+        if (!rst_n) begin
+            since_edge <= '0;
+            ref_lost   <= 1'b0;
+        end else begin
+            if (ref_edge)
+                since_edge <= '0;
+            else if (half && since_edge != 5'(LIMIT))
+                since_edge <= since_edge + 1'b1;
+            ref_lost <= !ref_edge && since_edge == 5'(LIMIT);
+        end
+
+endmodule

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# run_logic.py   Logic bench: cocotb cases and the reset test
+# ----------------------------------------------------------------------
+import argparse
+import json
+import os
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parent.parent
+TB = ROOT / "tb"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "pll_ctrl_tb"
+RESET_TOP = "pll_ctrl_reset_test"
+
+
+def build_folder(name):
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build"))
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# ----------------------------------------------------------------------
+# cocotb cases
+# ----------------------------------------------------------------------
+def run_cases(folder, environment):
+    runner = get_runner("icarus")
+    runner.build(sources=RTL + [TB / "pll_ctrl_tb.sv"], hdl_toplevel=TOP,
+                 build_dir=folder, build_args=["-g2012"], timescale=("1fs", "1fs"),
+                 always=True, log_file=folder / "build.log")
+    summary = folder / "summary.jsonl"
+    summary.unlink(missing_ok=True)
+    results = folder / "results.xml"
+    results.unlink(missing_ok=True)
+    runner.test(test_module="test_pll_ctrl", hdl_toplevel=TOP, build_dir=folder,
+                test_dir=TB, results_xml=str(results), seed=1,
+                extra_env={**environment, "LOGIC_SUMMARY": str(summary)},
+                log_file=folder / "run.log")
+    if not results.exists():
+        raise RuntimeError(f"no results from the cocotb run (see {folder / 'run.log'})")
+
+    cases = []
+    for case in ElementTree.parse(results).iter("testcase"):
+        failure = case.find("failure")
+        if failure is None:
+            failure = case.find("error")
+        message = None if failure is None else (failure.get("message") or "failed")
+        cases.append((case.get("name"), message))
+    figures = []
+    if summary.exists():
+        figures = [json.loads(line) for line in summary.read_text().splitlines() if line]
+    return cases, figures
+
+
+# ----------------------------------------------------------------------
+# Reset test
+# ----------------------------------------------------------------------
+def run_reset_test(folder):
+    image = folder / "reset_test.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", RESET_TOP, "-o", str(image),
+                    *map(str, RTL), str(TB / "pll_ctrl_reset_test.sv")],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    (folder / "reset_test.log").write_text(result.stdout + result.stderr)
+    for line in result.stdout.splitlines():
+        if line.startswith("unknown_outputs = "):
+            return int(line.split("=")[1])
+    raise RuntimeError("reset test printed no unknown_outputs")
+
+
+# ----------------------------------------------------------------------
+# Modes
+# ----------------------------------------------------------------------
+def cold_start(params, ratio):
+    if ratio not in (24, 28, 32):
+        raise SystemExit(f"ratio must be 24, 28 or 32, not {ratio}")
+    folder = build_folder("logic_cold_start")
+    cases, figures = run_cases(folder, {"LOGIC_COLD_PARAMS": str(Path(params).resolve()),
+                                        "LOGIC_COLD_RATIO": str(ratio)})
+    lock_us = figures[-1].get("lock_us") if figures else None
+    if lock_us is None or len(cases) != 1 or cases[0][1] is not None:
+        reason = cases[0][1] if cases else "no case ran"
+        print(f"cold start did not lock: {reason}", file=sys.stderr)
+        return 1
+    print(f"lock_us = {lock_us:.3f}")
+    return 0
+
+
+def whole_bench(case_folder):
+    folder = build_folder("logic")
+    cases, figures = run_cases(folder, {"LOGIC_CASES": str(Path(case_folder).resolve())})
+    unknown = run_reset_test(folder)
+
+    for name, message in cases:
+        print(f"case {name}: {'pass' if message is None else 'FAIL ' + message}")
+    print(f"case reset_test: {'pass' if unknown == 0 else 'FAIL unknown outputs'}")
+    for entry in figures:
+        print("figures " + json.dumps(entry))
+
+    failures = sum(message is not None for _, message in cases) + (unknown != 0)
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases) + 1}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="pll_ctrl cocotb cases and reset test")
+    parser.add_argument("--cold-start", metavar="PARAMS.json")
+    parser.add_argument("--ratio", type=int, default=32)
+    parser.add_argument("--cases", default=str(ROOT / "tests" / "cases"),
+                        help="folder of loop_CORNER.json parameter sets")
+    args = parser.parse_args()
+    if args.cold_start:
+        return cold_start(args.cold_start, args.ratio)
+    return whole_bench(args.cases)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
