@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gendramclock.toml
 SIMRUNS := build/signoff/gendramclock.sim
 
-.PHONY: setup loop vco test plots signoff pending
+.PHONY: setup loop vco logic test plots signoff pending
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -21,6 +21,10 @@ loop: build/.setup
 # Oscillator tuning at the typical corner
 vco: build/.setup
 	signoff sim $(CONFIG) vco --corner typical
+
+# pll_ctrl cocotb cases around the loop model and the reset test
+logic: build/.setup
+	$(PYTHON) tb/run_logic.py
 
 test: build/.setup
 	$(PYTHON) -m pytest -q tests

@@ -45,7 +45,7 @@ module pll_ctrl (
     logic       icp_override;
     logic [4:0] icp_value;
     logic       restart;
-    logic       loop_running;
+    logic       lock_enable;
     logic       lock_lost;
     logic [11:0] gain_count;
     logic [4:0]  state_code;
@@ -129,7 +129,7 @@ module pll_ctrl (
         .pfd_rst       (pfd_rst),
         .div_rst       (div_rst),
         .cal_err       (cal_err),
-        .loop_running  (loop_running),
+        .lock_enable   (lock_enable),
         .gain_count    (gain_count),
         .state_code    (state_code)
     );
@@ -137,7 +137,7 @@ module pll_ctrl (
     pll_ctrl_lock_detect u_lock_detect (
         .clk      (refclk),
         .rst_n    (sequencer_rst_n),
-        .enable   (loop_running),
+        .enable   (lock_enable),
         .fb_count (fb_count),
         .locked   (locked),
         .lost     (lock_lost)

@@ -23,7 +23,7 @@ module pll_ctrl_sequencer (
     output logic        pfd_rst,
     output logic        div_rst,
     output logic        cal_err,
-    output logic        loop_running,
+    output logic        lock_enable,
     output logic [11:0] gain_count,
     output logic [4:0]  state_code
 );
@@ -383,6 +383,10 @@ module pll_ctrl_sequencer (
     logic running_next;
     logic div_rst_next;
 
+    // The lock detector takes the state itself, so locked falls on the
+    // same edge on which pfd_rst rises.
+    assign lock_enable = state == S_RUN;
+
     always_comb begin
         pre_next     = state == S_PRECHARGE || state == S_SEARCH || state == S_CHOICE_LOW
                     || state == S_CHOICE_HIGH || state == S_ERROR;
@@ -400,7 +404,6 @@ module pll_ctrl_sequencer (
             bypass       <= 1'b1;
             pfd_rst      <= 1'b1;
             div_rst      <= 1'b1;
-            loop_running <= 1'b0;
         end else begin
             pre          <= pre_next;
             cal_lo       <= cal_lo_next;
@@ -408,7 +411,6 @@ module pll_ctrl_sequencer (
             bypass       <= !running_next;
             pfd_rst      <= !running_next;
             div_rst      <= div_rst_next;
-            loop_running <= state == S_RUN;
         end
 
     assign state_code = state;

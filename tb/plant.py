@@ -325,13 +325,14 @@ class Plant:
         if self.forced is not None:
             first, offset, error = self.forced
             fb_period = self.period / (1.0 + error)
+            # Every edge is emitted once; float rounding may put one a
+            # hair before start, and dropping it would slip a cycle.
             while True:
-                edge = first + offset + self.forced_index * fb_period
+                edge = max(first + offset + self.forced_index * fb_period, start)
                 if edge >= end:
                     break
-                if edge >= start:
-                    edges.append((edge, 1))
-                    edges.append((edge + fb_period / 2.0, 0))
+                edges.append((edge, 1))
+                edges.append((edge + fb_period / 2.0, 0))
                 self.forced_index += 1
             frequency = self.ratio * self.fref * (1.0 + error)
             self.phase += frequency * self.period

@@ -29,7 +29,7 @@ def build_folder(name):
 # ----------------------------------------------------------------------
 # cocotb cases
 # ----------------------------------------------------------------------
-def run_cases(folder, environment):
+def run_cases(folder, environment, testcase=None):
     runner = get_runner("icarus")
     runner.build(sources=RTL + [TB / "pll_ctrl_tb.sv"], hdl_toplevel=TOP,
                  build_dir=folder, build_args=["-g2012"], timescale=("1fs", "1fs"),
@@ -39,7 +39,7 @@ def run_cases(folder, environment):
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
     runner.test(test_module="test_pll_ctrl", hdl_toplevel=TOP, build_dir=folder,
-                test_dir=TB, results_xml=str(results), seed=1,
+                test_dir=TB, results_xml=str(results), seed=1, test_filter=testcase,
                 extra_env={**environment, "LOGIC_SUMMARY": str(summary)},
                 log_file=folder / "run.log")
     if not results.exists():
@@ -92,9 +92,9 @@ def cold_start(params, ratio):
     return 0
 
 
-def whole_bench(case_folder):
+def whole_bench(case_folder, testcase=None):
     folder = build_folder("logic")
-    cases, figures = run_cases(folder, {"LOGIC_CASES": str(Path(case_folder).resolve())})
+    cases, figures = run_cases(folder, {"LOGIC_CASES": str(Path(case_folder).resolve())}, testcase)
     unknown = run_reset_test(folder)
 
     for name, message in cases:
@@ -116,10 +116,11 @@ def main():
     parser.add_argument("--ratio", type=int, default=32)
     parser.add_argument("--cases", default=str(ROOT / "tests" / "cases"),
                         help="folder of loop_CORNER.json parameter sets")
+    parser.add_argument("--case", help="run only the cases whose names match this pattern")
     args = parser.parse_args()
     if args.cold_start:
         return cold_start(args.cold_start, args.ratio)
-    return whole_bench(args.cases)
+    return whole_bench(args.cases, args.case)
 
 
 if __name__ == "__main__":

@@ -199,7 +199,7 @@ class Bench:
         self.push(middle, "wdata", data)
         self.push(middle, "we", 1)
         self.push(middle + self.period_fs, "we", 0)
-        await self.run(2)
+        await self.run(5)
 
     async def read(self, address):
         self.dut.addr.value = address
