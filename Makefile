@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gendramclock.toml
 SIMRUNS := build/signoff/gendramclock.sim
 
-.PHONY: setup loop vco test plots signoff pending
+.PHONY: setup loop vco test plots signoff pending model cases sweep
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -36,3 +36,27 @@ signoff: build/.setup
 
 pending:
 	cat signoff/pending
+
+# ----------------------------------------------------------------------
+# Loop model
+# ----------------------------------------------------------------------
+MODELRUNS := build/signoff/gendramclock.sim.model/spec/model
+CORNERS   := typical slow_hot fast_cold
+
+# Model bench at typical, figures and the trimmed loop of each ratio
+model: build/.setup
+	signoff sim $(CONFIG) model --corner typical
+	cat $(MODELRUNS)/typical/loops.csv
+
+# Parameter sets of the three corners for the logic's plant
+cases: build/.setup
+	@for corner in $(CORNERS); do \
+	    rm -f $(MODELRUNS)/$$corner/parameters.json; \
+	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    $(PYTHON) -m gendramclock.cases $(MODELRUNS)/$$corner/parameters.json \
+	        tests/cases/loop_$$corner.json || exit 1; \
+	done
+
+# Every corner, ratio and pump code from the parameter sets
+sweep: build/.setup
+	$(PYTHON) -m gendramclock.sweep tests/cases doc/sweep.md

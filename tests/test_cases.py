@@ -161,7 +161,9 @@ def test_parameter_set_round_trip(tmp_path):
     cases.write(pset, tmp_path / "set.json")
     text = (tmp_path / "set.json").read_text()
     assert text.startswith('{\n "run": ')
-    assert cases.load(tmp_path / "set.json") == pset
+    loaded = cases.load(tmp_path / "set.json")
+    assert loaded == {name: cases.rounded(value) for name, value in pset.items()}
+    assert loaded["band_freq_hz"][7][1] == pytest.approx(pset["band_freq_hz"][7][1], rel=1e-6)
 
 
 @pytest.mark.parametrize("change", [

@@ -1,0 +1,215 @@
+# ----------------------------------------------------------------------
+# model_bench.py   Block figures at the corner, then the loop model
+# ----------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+from gendramclock import cases, ngspice, tuning
+from gendramclock.cases import CalibrationError, MeasurementError
+
+import oscillator
+
+ROOT        = Path(__file__).resolve().parent.parent
+LOGIC       = ROOT / "tb" / "run_logic.py"
+COMMON      = 1.55          # V, control common mode
+COMMON_STEP = 0.1           # V, either side of COMMON for the common-mode gain
+TYPICAL     = "typical"
+PRESET_CODE = 21            # pump code before trim, used when the trim fails
+
+
+# ----------------------------------------------------------------------
+# Oscillator
+# ----------------------------------------------------------------------
+class Oscillator:
+    """probe(band, vdiff) for the calibration, one transistor run a band.
+
+    A band's first probe measures it at every table control, because the
+    ring's start-up dominates a run and the band then enters the table.
+    """
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.points = {}
+
+    def __call__(self, band, vdiff):
+        if (band, vdiff) not in self.points:
+            controls = sorted(set(cases.TABLE_VDIFF) | {vdiff})
+            self.points.update(oscillator.frequencies([(band, v) for v in controls], self.corner,
+                                                      self.folder / f"band{band:02d}", common=COMMON))
+        return self.points[(band, vdiff)]
+
+    def common_gain(self, bands):
+        """Frequency change per volt of control common mode at zero differential control."""
+        shifted = {}
+        for sign in (-1, 1):
+            shifted[sign] = oscillator.frequencies([(band, 0.0) for band in bands], self.corner,
+                                                   self.folder / f"common{sign:+d}",
+                                                   common=COMMON + sign * COMMON_STEP)
+        return {band: (shifted[1][(band, 0.0)] - shifted[-1][(band, 0.0)]) / (2 * COMMON_STEP)
+                for band in bands}
+
+
+# ----------------------------------------------------------------------
+# Runs that other parts own
+# ----------------------------------------------------------------------
+def run_name(corner):
+    """Which run made a parameter set: bench, corner, folder and commit."""
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        return result.stdout.strip() if result.returncode == 0 else ""
+
+    commit = git("rev-parse", "--short", "HEAD") or "an unknown commit"
+    if git("status", "--porcelain", "--untracked-files=no"):
+        commit += " with uncommitted changes"
+    folder = corner["folder"]
+    where = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    return f"model bench at {corner['corner']}, run folder {where}, commit {commit}"
+
+
+def cold_start(parameters, n):
+    """lock_us of the logic's cold start around the model at ratio n."""
+    if not LOGIC.exists():
+        raise MeasurementError(f"{LOGIC.relative_to(ROOT)} is missing, so no cold start ran")
+    result = subprocess.run([sys.executable, str(LOGIC), "--cold-start", str(parameters), "--ratio", str(n)],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise MeasurementError(f"cold start at N = {n} did not lock (exit {result.returncode}): "
+                               + " | ".join(tail))
+    return cases.figure(result.stdout, "lock_us")
+
+
+def jitter_estimate(corner, folder, parameters):
+    try:
+        import jitter
+    except ImportError as error:
+        raise MeasurementError(f"benches/jitter.py cannot be imported: {error}") from None
+    return jitter.estimate(corner, folder, parameters)
+
+
+# ----------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------
+def main():
+    import pump_filter
+
+    corner = ngspice.corner_from_environment()
+    folder = corner["folder"]
+    figures = {}
+    missing = []
+
+    # oscillator at the calibration's picks, band 0 and the top band
+    probe = Oscillator(corner, folder / "oscillator")
+    picks = {}
+    for n in cases.RATIOS:
+        try:
+            picks[n] = tuning.calibrate(probe, n)["band"]
+        except CalibrationError as error:
+            missing.append(f"calibration at N = {n}: {error}")
+    probe(0, 0.0)
+    probe(tuning.BANDS - 1, 0.0)
+    common_bands = sorted({0, tuning.BANDS - 1, *picks.values()})
+    common = probe.common_gain(common_bands)
+    table, measured = cases.band_table(probe.points)
+
+    # pump, filter, clamps and switches
+    lock_band = picks.get(32, max(picks.values(), default=tuning.BANDS // 2))
+    count = cases.gain_count(probe(lock_band, -tuning.CAL_VDIFF), probe(lock_band, tuning.CAL_VDIFF))
+    try:
+        trim = cases.trim_code(count, 32)
+    except CalibrationError as error:
+        missing.append(f"trim at N = 32: {error}")
+        trim = PRESET_CODE
+    currents = pump_filter.pump_currents(corner, folder / "pump_currents")
+    transfer = pump_filter.pump_transfer(corner, folder / "pump_transfer", trim)
+    values = pump_filter.filter_values(corner, folder / "filter")
+    clamps = pump_filter.clamps(corner, folder / "clamps")
+    release = pump_filter.switch_release(corner, folder / "switches")
+    if len(currents) != cases.CODES:
+        raise MeasurementError(f"pump_currents gave {len(currents)} values, not {cases.CODES}")
+
+    pset = {
+        "run": run_name(corner),
+        "corner": corner["corner"],
+        "fref_hz": tuning.FREF,
+        "band_freq_hz": table,
+        "clamp_vdiff_v": clamps["hold_max_v"] - clamps["hold_min_v"],
+        "kvco_cm_hz_per_v": common[lock_band],
+        "icp_a": [float(current) for current in currents],
+        "pump_gain_ratio": transfer["slope_c_per_s"] / transfer["ideal_c_per_s"],
+        "rz_ohm": values["rz_ohm"],
+        "c1_f": values["c1_f"],
+        "c2_f": values["c2_f"],
+        "static_offset_s": transfer["offset_s"],
+        "measured_bands": measured,
+    }
+    parameters = folder / "parameters.json"
+    cases.write(pset, parameters)
+
+    # loop model after trim
+    if len(picks) == len(cases.RATIOS):
+        try:
+            bandwidth, peaking, rows = cases.trimmed_figures(probe, pset)
+            figures["bw_mhz"] = bandwidth / 1e6
+            figures["peaking_db"] = peaking
+            with open(folder / "loops.csv", "w") as out:
+                out.write("n,count_slip,band,count,code,kvco_rel_pct,vdiff_v,bandwidth_mhz,peaking_db\n")
+                for row in rows:
+                    out.write(f"{row['n']},{row['slip']:+d},{row['band']},{row['count']},{row['code']},"
+                              f"{row['kvco_rel'] * 100:.3f},{row['vdiff']:+.4f},"
+                              f"{row['bandwidth_hz'] / 1e6:.4f},{row['peaking_db']:.4f}\n")
+        except (CalibrationError, MeasurementError) as error:
+            missing.append(f"trimmed loop: {error}")
+    figures["bw_ceiling_mhz"] = cases.ceiling(pset) / 1e6
+
+    # logic cold start around the model
+    try:
+        figures["lock_us"] = max(cold_start(parameters, n) for n in cases.RATIOS)
+    except MeasurementError as error:
+        missing.append(f"lock_us: {error}")
+
+    # jitter at typical, loop of N = 32 after trim
+    if corner["corner"] == TYPICAL:
+        try:
+            loop32, _ = cases.calibrated_loop(probe, 32, pset)
+            estimate = jitter_estimate(corner, folder / "jitter", loop32)
+            figures["rj_ps"] = estimate["rj_ps"]
+            for source, share in estimate["shares"].items():
+                figures[f"rj_{source}_ps"] = share
+        except (CalibrationError, MeasurementError) as error:
+            missing.append(f"rj_ps: {error}")
+
+    # block figures and measured parameters
+    figures["pump_slope_err_pct"] = abs(pset["pump_gain_ratio"] - 1) * 100
+    figures["clamp_hold_min_v"] = clamps["hold_min_v"]
+    figures["clamp_hold_max_v"] = clamps["hold_max_v"]
+    figures["clamp_leak_na"] = clamps["leak_max_na"]
+    figures["switch_release_ns"] = release
+    figures["kvco_rel_pct"] = (probe(lock_band, tuning.CAL_VDIFF) - probe(lock_band, -tuning.CAL_VDIFF)) \
+        / (2 * tuning.CAL_VDIFF) / (32 * tuning.FREF) * 100
+    figures["kcm_hz_per_v"] = common[lock_band]
+    figures["icp_trim_ua"] = pset["icp_a"][trim] * 1e6
+    figures["rz_kohm"] = pset["rz_ohm"] / 1e3
+    figures["c1_pf"] = pset["c1_f"] * 1e12
+    figures["c2_pf"] = pset["c2_f"] * 1e12
+    figures["offset_ps"] = pset["static_offset_s"] * 1e12
+
+    print(f"picks {picks}, gain count {count}, trim code {trim}, bands measured {measured}",
+          file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # A figure that could not be made is left unprinted, so its row reads as
+    # not measured, while the block simulations' own figures still count.
+    for reason in missing:
+        print(f"not printed: {reason}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
