@@ -7,6 +7,9 @@ import math
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from gendramclock import cases
+from gendramclock.loop import LoopParameters, MeasurementError, closed_loop
+
 # ----------------------------------------------------------------------
 # Constants
 # ----------------------------------------------------------------------
@@ -15,23 +18,9 @@ CODES        = 32
 VDIFF_POINTS = (-0.5, -0.25, 0.0, 0.25, 0.5)
 CAL_VDIFF    = 0.25
 RATIOS       = {0: 24, 1: 28, 2: 32, 3: 32}
-TRIM_K       = 0.965 * 42.24
+TRIM_K       = cases.TRIM_K
 
-SCHEMA = {
-    "corner":           str,
-    "run":              str,
-    "fref_hz":          float,
-    "band_freq_hz":     list,
-    "clamp_vdiff_v":    float,
-    "kvco_cm_hz_per_v": float,
-    "icp_a":            list,
-    "pump_gain_ratio":  float,
-    "rz_ohm":           float,
-    "c1_f":             float,
-    "c2_f":             float,
-    "static_offset_s":  float,
-    "measured_bands":   list,
-}
+SCHEMA = cases.FIELDS
 
 
 class ParameterError(ValueError):
@@ -41,58 +30,25 @@ class ParameterError(ValueError):
 # ----------------------------------------------------------------------
 # Parameter set
 # ----------------------------------------------------------------------
-def _number(data, key, positive=True):
-    value = data[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ParameterError(f"{key} is not a finite number: {value!r}")
-    if positive and value <= 0:
-        raise ParameterError(f"{key} must be positive: {value!r}")
-    return float(value)
-
-
 def check_parameters(data):
-    """Parameter set as read from loop_CORNER.json, checked key by key."""
+    """Parameter set as read from loop_CORNER.json, held to its form."""
     if not isinstance(data, dict):
         raise ParameterError("parameter set is not an object")
-    missing = sorted(set(SCHEMA) - set(data))
     extra = sorted(set(data) - set(SCHEMA))
-    if missing or extra:
-        raise ParameterError(f"keys missing {missing}, unknown {extra}")
+    if extra:
+        raise ParameterError(f"unknown keys {extra}")
+    try:
+        cases.check(data, bands=BANDS)
+    except MeasurementError as error:
+        raise ParameterError(str(error)) from error
 
     for key in ("corner", "run"):
         if not isinstance(data[key], str) or not data[key]:
             raise ParameterError(f"{key} must be a non-empty string")
-    for key in ("fref_hz", "clamp_vdiff_v", "pump_gain_ratio", "rz_ohm", "c1_f", "c2_f"):
-        _number(data, key)
-    _number(data, "kvco_cm_hz_per_v", positive=False)
-    _number(data, "static_offset_s", positive=False)
     if data["clamp_vdiff_v"] < max(VDIFF_POINTS):
         raise ParameterError("clamp_vdiff_v lies inside the tabulated control range")
-
-    table = data["band_freq_hz"]
-    if not isinstance(table, list) or len(table) != BANDS:
-        raise ParameterError(f"band_freq_hz must hold {BANDS} bands")
-    for band, row in enumerate(table):
-        if not isinstance(row, list) or len(row) != len(VDIFF_POINTS):
-            raise ParameterError(f"band {band} must hold {len(VDIFF_POINTS)} frequencies")
-        for value in row:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value) or value <= 0:
-                raise ParameterError(f"band {band} holds a frequency that is not positive: {value!r}")
-
-    currents = data["icp_a"]
-    if not isinstance(currents, list) or len(currents) != CODES:
-        raise ParameterError(f"icp_a must hold {CODES} currents")
-    for code, value in enumerate(currents):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise ParameterError(f"icp_a[{code}] is not a positive current: {value!r}")
-
-    bands = data["measured_bands"]
-    if not isinstance(bands, list) or not bands:
-        raise ParameterError("measured_bands must list at least one band")
-    for band in bands:
-        if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
-            raise ParameterError(f"measured_bands holds an invalid band: {band!r}")
+    if any(isinstance(band, bool) for band in data["measured_bands"]):
+        raise ParameterError("measured_bands holds a boolean")
     return data
 
 
@@ -369,43 +325,12 @@ class Plant:
 # Sampled loop at an operating point
 # ----------------------------------------------------------------------
 def closed_loop_bandwidth(params, band, vdiff, icp_code, ratio, scale=1.0):
-    """-3 dB bandwidth (Hz) and peaking (dB) of the sampled loop.
-
-    The charge of one comparison lands at the reference edge, the filter
-    then moves freely for a period, and the oscillator integrates the
-    control, with the filter equations of the plant above."""
+    """Bandwidth (Hz) and peaking (dB) of the sampled loop model with the
+    band's local gain at vdiff."""
     oscillator = Oscillator(params["band_freq_hz"], params["clamp_vdiff_v"])
     oscillator.scale = scale
-    kvco = oscillator.gain(band, vdiff)
-    f0 = oscillator.frequency(band, vdiff)
-    c1, c2, rz = params["c1_f"], params["c2_f"], params["rz_ohm"]
-    tau = rz * c1 * c2 / (c1 + c2)
-    period = 1.0 / params["fref_hz"]
-    current = params["pump_gain_ratio"] * params["icp_a"][icp_code]
-    decay = math.exp(-period / tau)
-
-    # State: side charge, voltage across Rz, fb delay in seconds. The
-    # charge I (y - r) lands at the edge, then the filter runs free and
-    # the oscillator's extra cycles pull fb earlier.
-    impulse = np.array([[1.0, 0.0, current], [0.0, 1.0, current / c2], [0.0, 0.0, 1.0]])
-    reference = np.array([-current, -current / c2, 0.0])
-    pull = 2.0 * kvco / f0 / (c1 + c2)
-    free = np.array([[1.0, 0.0, 0.0],
-                     [0.0, decay, 0.0],
-                     [-pull * period, -pull * c1 * tau * (1.0 - decay), 1.0]])
-    a = free @ impulse
-    b = free @ reference
-
-    frequencies = np.logspace(4, math.log10(params["fref_hz"] / 2.0 * 0.999), 1500)
-    gains = []
-    for f in frequencies:
-        z = np.exp(2j * math.pi * f * period)
-        response = np.linalg.solve(z * np.eye(3) - a, b)
-        gains.append(abs(response[2]))
-    gains = np.array(gains)
-    peaking = 20.0 * math.log10(max(gains.max(), 1.0))
-    below = np.nonzero(gains < 1.0 / math.sqrt(2.0))[0]
-    if len(below) == 0:
-        raise ValueError("closed loop never falls 3 dB below its low-frequency gain")
-    bandwidth = frequencies[below[0]]
-    return bandwidth, peaking
+    loop = LoopParameters(icp_a=params["icp_a"][icp_code], kvco_hz_per_v=oscillator.gain(band, vdiff),
+                          n=ratio, rz_ohm=params["rz_ohm"], c1_f=params["c1_f"], c2_f=params["c2_f"],
+                          pump_gain_ratio=params["pump_gain_ratio"], fref_hz=params["fref_hz"],
+                          offset_s=params["static_offset_s"])
+    return closed_loop(loop)

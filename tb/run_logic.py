@@ -5,6 +5,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -51,7 +52,10 @@ def run_cases(folder, environment, testcase=None):
         if failure is None:
             failure = case.find("error")
         message = None if failure is None else (failure.get("message") or "failed")
-        cases.append((case.get("name"), message))
+        # cocotb names parametrised cases key=value; keep only the values
+        # so that no case line reads as a printed figure
+        name = re.sub(r"\w+=", "", case.get("name"))
+        cases.append((name, message and " ".join(message.split())))
     figures = []
     if summary.exists():
         figures = [json.loads(line) for line in summary.read_text().splitlines() if line]

@@ -76,7 +76,7 @@ The register map is given in the following table. A write to CONTROL, BAND_OVR o
 | 0x3 | STATUS | read, write 1 to clear lol | [0] locked, [1] lol, [2] cal_err | 0x00 |
 | 0x4 | BAND | read | [5:0] band output | 0x20 |
 | 0x5 | ICP | read | [4:0] icp output | 0x15 |
-| 0x6 | GAIN_LOW | read | [7:0] of the last gain count d | 0x00 |
+| 0x6 | GAIN_LOW | read | [7:0] of the last gain count d, two's complement | 0x00 |
 | 0x7 | GAIN_HIGH | read | [3:0] = [11:8] of d | 0x00 |
 | 0x8 | STATE | read | [4:0] sequencer state | 0x00 |
 | 0x9 to 0xF | | read | 0 | 0x00 |
