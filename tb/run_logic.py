@@ -55,7 +55,7 @@ def run_cases(folder, environment, testcase=None):
         # cocotb names parametrised cases key=value; keep only the values
         # so that no case line reads as a printed figure
         name = re.sub(r"\w+=", "", case.get("name"))
-        cases.append((name, message and " ".join(message.split())))
+        cases.append((name, message and message.splitlines()[0]))
     figures = []
     if summary.exists():
         figures = [json.loads(line) for line in summary.read_text().splitlines() if line]
