@@ -14,6 +14,10 @@ from pathlib import Path
 from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# The runner hands sys.path to the simulator, so the plant imports this
+# tree's loop model even where another copy is installed.
+sys.path.insert(0, str(ROOT / "model"))
 TB = ROOT / "tb"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "pll_ctrl_tb"
@@ -55,7 +59,9 @@ def run_cases(folder, environment, testcase=None):
         # cocotb names parametrised cases key=value; keep only the values
         # so that no case line reads as a printed figure
         name = re.sub(r"\w+=", "", case.get("name"))
-        cases.append((name, message and message.splitlines()[0]))
+        if message:
+            message = message.splitlines()[0].replace("==", " equals ").replace("=", " ")
+        cases.append((name, message))
     figures = []
     if summary.exists():
         figures = [json.loads(line) for line in summary.read_text().splitlines() if line]
