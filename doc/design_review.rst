@@ -108,3 +108,108 @@ A second reading of the plan found the cases below. Each is kept here in short f
    * - 5
      - pre held through the gain count halves the calibrated gain, and the vco and chargepump have no pre port for the bias bypass.
      - Fixed in the ports: vco and chargepump take their own bypass input, and pre, cal_lo and cal_hi never overlap. The sequencer's part is pending with the logic (``logic``).
+
+3. Review of the first transistor loop
+======================================
+
+The first loop was read cell by cell, with short runs of single cells at single corners, and its measurement code was run against known answers. The findings are listed below with the run or test that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - The swing replica drove the load gates through 87.7 kohm, so the gate could not rise above about 1.30 V at fast_cold, and band 31 stopped at 2.70 GHz at slow_hot.
+     - high
+     - @DR12FIX@
+     - @DR12COV@
+   * - DR-13
+     - At a fixed code the ring moved -5.8% from -40 to 105 C with a PTAT swing and +22% with a flat one, so a band chosen cold loses lock hot.
+     - high
+     - @DR13FIX@
+     - @DR13COV@
+   * - DR-14
+     - PFD and pump delivered 1.25 times 2·Icp·Δt near lock, about 8 fC of surplus a pulse, so the nominal loop ran near 5.0 MHz.
+     - high
+     - @DR14FIX@
+     - @DR14COV@
+   * - DR-15
+     - The transistor run passed on the last error alone, which a dead pump with a 0.5% preset error also meets, and its preset came from a bench current 1.55% off the core's.
+     - high
+     - @DR15FIX@
+     - @DR15COV@
+   * - DR-16
+     - The lower clamp's sense transistor saturated at slow_hot, so outp fell to 0.758 V at 320 uA and the clamped control reached 1.24 V.
+     - medium
+     - @DR16FIX@
+     - @DR16COV@
+   * - DR-17
+     - The TSPC divider started in some states divided by 2 for good, or gave periods of 2, 3 and 3 clocks.
+     - medium
+     - @DR17FIX@
+     - @DR17COV@
+   * - DR-18
+     - The filter's switch shifters released in 25.5 ns at slow_hot, so pre and cal changed on adjacent edges shorted vcm_ref to vcal for about 23 ns.
+     - medium
+     - @DR18FIX@
+     - @DR18COV@
+   * - DR-19
+     - The fitted oscillator ignored the mixer's common-mode gain, so the pump's common-mode charge never reached the spur figure, and the 29 ps static phase error was unexplained.
+     - medium
+     - @DR19FIX@
+     - @DR19COV@
+   * - DR-20
+     - The track pairs of div2_quad and div2 dipped to a transient Vce of 0.28 and 0.21 V at 2.625 V and 105 C.
+     - low
+     - @DR20FIX@
+     - @DR20COV@
+   * - DR-21
+     - An ASCII raw file whose header stated one point fewer than it held was read short with no error.
+     - low
+     - @DR21FIX@
+     - @DR21COV@
+
+4. Review of the revised plan
+=============================
+
+The plan as revised after the first loop was reviewed by reading, arithmetic and a small sampled model of the loop. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-22
+     - A degenerated steering pair reaches only 0.45·Kvco_rel either side of a band's centre, so a band kept 1.6% off target at fast_cold cannot follow the die warming by 145 C.
+     - high
+     - @DR22FIX@
+     - @DR22COV@
+   * - DR-23
+     - The trim stack was stated in continuous time and missed the pump slope term, so a slope 5% high reached 5.11 MHz sampled.
+     - medium
+     - @DR23FIX@
+     - @DR23COV@
+   * - DR-24
+     - A passive clamp that holds 320 uA at 105 C leaks 0.69 to 3.2 uA inside the control range, worth 24 to 180 ps of static phase.
+     - medium
+     - @DR24FIX@
+     - @DR24COV@
+   * - DR-25
+     - The largest phase-error difference over the first edges reads only 10.8% for a loop 1.25 times too fast.
+     - medium
+     - @DR25FIX@
+     - @DR25COV@
+   * - DR-26
+     - With a dead steering pair both gain counts are equal, the trim divides by 0 or 1 and an open loop is declared locked.
+     - medium
+     - @DR26FIX@
+     - @DR26COV@
