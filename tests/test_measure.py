@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_measure.py   Known answers for the bench measurements
 # ----------------------------------------------------------------------
+import re
 import shutil
 import subprocess
 
@@ -351,6 +352,30 @@ def test_truncated_ascii_raises(raw_folder, tmp_path, keep):
     cut = cut_copy(raw_folder / "ascii.raw", tmp_path / "cut.raw", keep)
     with pytest.raises(MeasurementError, match="cut.raw"):
         measure.read_raw(cut, ["v(ref)"])
+
+
+def recount_copy(source, target, change):
+    text = source.read_bytes()
+    points = int(re.search(rb"No. Points: *(\d+)", text).group(1))
+    target.write_bytes(text.replace(b"No. Points: %d" % points, b"No. Points: %d" % (points + change), 1))
+    return target
+
+
+@pytest.mark.parametrize("change", [-1, 1], ids=["header_short", "header_long"])
+def test_ascii_point_count_raises(raw_folder, tmp_path, change):
+    miscounted = recount_copy(raw_folder / "ascii.raw", tmp_path / "miscounted.raw", change)
+    with pytest.raises(MeasurementError, match="miscounted.raw.*header gives"):
+        measure.read_raw(miscounted, ["v(ref)"])
+
+
+def test_ascii_garbled_value_raises(raw_folder, tmp_path):
+    text = (raw_folder / "ascii.raw").read_bytes()
+    cut = text.index(b"Values:")
+    line = text.index(b"\n\t", cut + 200) + 2
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(text[:line] + b"1.2x" + text[line + 4:])
+    with pytest.raises(MeasurementError, match="garbled.raw.*garbled"):
+        measure.read_raw(garbled, ["v(ref)"])
 
 
 def test_trailing_garbage_raises(raw_folder, tmp_path):

@@ -8,6 +8,7 @@ import numpy as np
 from spicelib import RawRead
 
 HEADER_END  = re.compile(rb"^(Binary|Values):\r?\n", re.MULTILINE)
+NEXT_PLOT   = re.compile(rb"\nTitle:")
 VALUE_BYTES = {"real": 8, "complex": 16}
 CHUNK       = 1 << 16
 
@@ -99,12 +100,14 @@ def check_layout(path):
                 raise MeasurementError(f"{path}: header at byte {offset} gives {points} points "
                                        f"of {variables} variables")
 
-            # ASCII values are counted by spicelib
             if kind == b"Values":
-                handle.seek(size - 1)
-                if handle.read(1) != b"\n":
-                    raise MeasurementError(f"{path}: ASCII data ends inside a line, the file is cut")
-                return
+                offset = check_ascii_block(handle, data_start, points, variables, path)
+                if offset >= size:
+                    handle.seek(size - 1)
+                    if handle.read(1) != b"\n":
+                        raise MeasurementError(f"{path}: ASCII data ends inside a line, the file is cut")
+                    return
+                continue
 
             record = variables * VALUE_BYTES["complex" if "complex" in flags else "real"]
             present = size - data_start
@@ -112,6 +115,55 @@ def check_layout(path):
                 raise MeasurementError(f"{path}: binary block is cut, {present // record} of {points} "
                                        f"points present ({present} of {points * record} bytes)")
             offset = data_start + points * record
+
+
+def check_ascii_block(handle, data_start, points, variables, path):
+    """Count the points of an ASCII plot against its header, and return the next plot's offset.
+
+    spicelib stops reading at the header's count, so a header one point short
+    would silently lose the last point. Each point opens with its index at the
+    line start and continues on lines that begin with a tab.
+    """
+    handle.seek(data_start)
+    data = handle.read()
+    following = NEXT_PLOT.search(data)
+    end = following.start() + 1 if following else len(data)
+
+    counted = 0
+    values = 0
+    for number, line in enumerate(data[:end].splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if not line.startswith(b"\t"):
+            if len(fields) != 2 or not fields[0].isdigit() or int(fields[0]) != counted:
+                raise MeasurementError(f"{path}: ASCII line {number} of the data is garbled "
+                                       f"({line[:40].decode(errors='replace')!r})")
+            if counted and values != variables:
+                raise MeasurementError(f"{path}: ASCII point {counted - 1} holds {values} values "
+                                       f"of {variables}")
+            counted += 1
+            values = 0
+            fields = fields[1:]
+        if len(fields) != 1 or not is_number(fields[0]):
+            raise MeasurementError(f"{path}: ASCII line {number} of the data is garbled "
+                                   f"({line[:40].decode(errors='replace')!r})")
+        values += 1
+
+    if counted and values != variables:
+        raise MeasurementError(f"{path}: ASCII point {counted - 1} holds {values} values of {variables}")
+    if counted != points:
+        raise MeasurementError(f"{path}: header gives {points} points, the ASCII data holds {counted}")
+    return data_start + end
+
+
+def is_number(field):
+    try:
+        for part in field.split(b","):
+            float(part)
+    except ValueError:
+        return False
+    return True
 
 
 def read_header(handle, offset, path):
