@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # loop_bench.py   Closed loop from preset codes, two runs
 # ----------------------------------------------------------------------
+import math
 import re
 import sys
 from pathlib import Path
@@ -11,254 +12,137 @@ from gendramclock import measure, ngspice, tuning
 
 import oscillator
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT    = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 
-N_RATIO       = 32
-NSEL          = (1, 0)          # nsel1, nsel0: divide by 8
-PHASE_ERROR   = 0.5e-9          # ref leads fb at the start
-REF_PERIOD    = 1 / tuning.FREF
-REF_EDGE      = 200e-12         # 10-90 rise and fall of the reference source
-DIV_RELEASE   = 8e-9            # dividers released once the ring has settled
-PROBE_TIME    = 18e-9
-PROBE_REF     = 5e-9
-SETTLE_TIME   = 1.2e-6          # settling run
-CHECK_CYCLES  = 10              # transistor run
-LOCK_CYCLES   = 40
-SPUR_CYCLES   = 20
-FINAL_WINDOW  = 200e-9
-POWER_WINDOW  = 50e-9
-VCO_STEP      = 1 / (N_RATIO * tuning.FREF) / 50
-SETTLE_STEP   = 150e-12
+TRANSISTOR_DECK = "loop_transistor.sp"
+SETTLING_DECK   = "loop_settling.sp"
 
-# Bias core at 27 C, typical. Gmin and source stepping lose the delta-Vbe
-# core unless its nodes are hinted, and a 1 Gohm shunt on every node (1 nA
-# at 1 V, below junction leakage) keeps the weak start-up legs solvable.
-BIAS_HINTS = {"vbn": 0.745, "vbp": 1.425, "vbn2": 0.915, "vbz": 1.4245, "nz": 0.916, "ca": 1.48, "su": 0.03}
-SOLVER     = ".option method=trap rshunt=1e9"
+N_RATIO        = 32
+NSEL           = 2               # divide by 8
+PHASE_ERROR    = 0.5e-9          # ref leads fb at the start
+REF_PERIOD     = 1 / tuning.FREF
+REF_EDGE       = 250e-12         # source ramp for 200 ps from 10 to 90%
+DIV_RELEASE    = 8e-9            # dividers released once the ring has settled
+PROBE_TIME     = 18e-9
+PROBE_REF      = 5e-9
+RING_SETTLE    = 3e-9            # ring start-up before its frequency is read
+SETTLE_TIME    = 1.2e-6          # settling run
+CHECK_CYCLES   = 10              # transistor run
+MODEL_EDGES    = 60              # settling-run edges fitted for model_error_pct
+LOCK_CYCLES    = 40
+SPUR_CYCLES    = 20
+FINAL_WINDOW   = 200e-9
+POWER_WINDOW   = 50e-9
+COMMON_STEP    = 0.05            # common-mode probe either side of vcm_ref
+VCM_REF        = 1.55
+VCO_STEP       = 1 / (N_RATIO * tuning.FREF) / 50
+SETTLE_STEP    = 150e-12
 
-SOURCES = """\
-vavdd   avdd   0  {vdd}
-vdvdd   dvdd   0  {dvdd}
-vload   dload  0  {dvdd}
-vref    refsrc 0  pulse(0 {dvdd} {ref_delay:.6e} {edge:.3e} {edge:.3e} {ref_high:.6e} {ref_period:.6e})
-rref    refsrc refclk 50
-xpad    refclk 0 cparasitic c=200f
-ven     en     0  {dvdd}
-{codes}
-vpfdrst pfd_rst 0 pwl(0 {dvdd} {pfd_release:.6e} {dvdd} {pfd_release_end:.6e} 0)
-vdivrst div_rst 0 pwl(0 {dvdd} {div_release:.6e} {dvdd} {div_release_end:.6e} 0)
-"""
+# Nets that the fitted clock_path drives differently, left out of the
+# settling run's start.
+CLOCK_OUTPUTS = ("fb", "ck_i", "ck_q", "clk_mc", "out_fb", "out_cki", "out_ckq", "out_mc")
 
-TRANSISTOR_DECK = """\
-* gendramclock loop, whole transistor deck
-* ----------------------------------------------------------------------
-* Include
-* ----------------------------------------------------------------------
-.include {header}
-.include {netlist}
-.include {root}/spice/vco.sp
-.include {root}/spice/pll_analog.sp
-
-* ----------------------------------------------------------------------
-* Sources
-* ----------------------------------------------------------------------
-{sources}
-* ----------------------------------------------------------------------
-* Device under test and its loads
-* ----------------------------------------------------------------------
-xpll avdd 0 dvdd 0 refclk en band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0
-+    nsel1 nsel0 pre cal_lo cal_hi bypass pfd_rst div_rst
-+    ck_i ck_q clk_mc ref fb vctrl_p vctrl_m pll_analog
-{loads}
-.ic v(vctrl_p)={vctrl_p:.6f} v(vctrl_m)={vctrl_m:.6f}
-
-* ----------------------------------------------------------------------
-* Control
-* ----------------------------------------------------------------------
-{solver}
-{nodeset}
-{control}
-"""
-
-TRANSIENT = """\
-.save {save}
-.control
-tran {maxstep:.4e} {stop:.6e} 0 {maxstep:.4e}
-write {raw}
-.endc
-.end"""
+NODE_LINE = re.compile(r"^\s*(\S+) = ([-+0-9.eE]+)$")
 
 OPERATING_POINT = """\
 .control
 op
 print all
-.endc
-.end"""
+.endc"""
 
-TRANSISTOR_SAVE = "v(ref) v(fb) v(xpll.vco_p) v(xpll.vco_m) v(vctrl_p) v(vctrl_m) i(vavdd) i(vdvdd)"
-SETTLING_SAVE   = "v(ref) v(fb) v(phase) v(vctrl_p) v(vctrl_m)"
-
-NODE_LINE = re.compile(r"^\s*(\S+) = ([-+0-9.eE]+)$")
-
-SETTLING_DECK = """\
-* gendramclock loop, settling run with fitted oscillator and dividers
-* ----------------------------------------------------------------------
-* Include
-* ----------------------------------------------------------------------
-.include {header}
-.include {netlist}
-.include {root}/benches/behavioural/vco_behav.sp
-.include {root}/benches/behavioural/divider_behav.sp
-
-* ----------------------------------------------------------------------
-* Sources
-* ----------------------------------------------------------------------
-{sources}
-* ----------------------------------------------------------------------
-* Device under test and its loads
-* ----------------------------------------------------------------------
-xbias   avdd 0 en ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ib_bleed
-+       iz_pump vcm_ref vcal_lo vcal_hi bias_ptat
-xrx     dvdd 0 refclk ref refclk_rx
-xpfd    dvdd 0 ref fb pfd_rst up upb dn dnb pfd
-xpump   avdd 0 dvdd up upb dn dnb icp4 icp3 icp2 icp1 icp0 iz_pump outp outm bypass chargepump
-xfilter avdd 0 outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi ib_bleed vctrl_p vctrl_m loopfilter
-xvco    avdd 0 vctrl_p vctrl_m band4 band3 band2 band1 band0 ib_vco vco_p vco_m bypass phase
-+       vco_behav_phase f0={f0:.6e} step=0 k1={k1:.6f} k2={k2:.6f}
-xdiv    dvdd 0 phase nsel1 nsel0 div_rst fb divider_behav td={td:.4e}
-* sinks of the cells that are fitted models here
-rl_quad avdd ib_quad 50k
-rl_div  avdd ib_div  50k
-rl_cki  avdd ib_cki  50k
-rl_ckq  avdd ib_ckq  50k
-rl_mc   avdd ib_mc   50k
-rl_fb   avdd ib_fb   50k
-* wire load between cells
-xw_ref  ref     0 cparasitic c=10f
-xw_fb   fb      0 cparasitic c=10f
-xw_up   up      0 cparasitic c=10f
-xw_upb  upb     0 cparasitic c=10f
-xw_dn   dn      0 cparasitic c=10f
-xw_dnb  dnb     0 cparasitic c=10f
-xw_outp outp    0 cparasitic c=10f
-xw_outm outm    0 cparasitic c=10f
-xw_vcp  vctrl_p 0 cparasitic c=10f
-xw_vcm  vctrl_m 0 cparasitic c=10f
-{loads}
-.ic v(vctrl_p)={vctrl_p:.6f} v(vctrl_m)={vctrl_m:.6f}
-
-* ----------------------------------------------------------------------
-* Control
-* ----------------------------------------------------------------------
-{solver}
-{nodeset}
-{control}
-"""
-
-LOAD = """\
-* {name}: {what}
-xlp_{name} out_{name} {net} dload dload sg13_lv_pmos w={wp} l=0.13u
-xln_{name} out_{name} {net} 0 0 sg13_lv_nmos w={wn} l=0.13u
-xlw_{name} {net} 0 cparasitic c={cap}
-"""
+TRANSIENT = """\
+.control
+run
+write {raw}
+.endc"""
 
 
 class LoopError(RuntimeError):
     pass
 
 
-def code_sources(choice, dvdd):
-    levels = {}
-    for bit in range(5):
-        levels[f"band{bit}"] = dvdd if choice["band"] >> bit & 1 else 0.0
-        levels[f"icp{bit}"] = dvdd if choice["icp_code"] >> bit & 1 else 0.0
-    levels["nsel1"] = dvdd * NSEL[0]
-    levels["nsel0"] = dvdd * NSEL[1]
-    for name in ("pre", "cal_lo", "cal_hi", "bypass"):
-        levels[name] = 0.0
-    return "\n".join(f"v{name:<7} {name:<7} 0  {level}" for name, level in sorted(levels.items()))
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+def band_bits():
+    bits = int(round(math.log2(tuning.BANDS)))
+    if 1 << bits != tuning.BANDS:
+        raise LoopError(f"BANDS = {tuning.BANDS} is not a power of two")
+    return bits
 
 
-def output_loads(nets):
-    loads = {"ck_i": ("cki", "phy clock input", "4u", "2u", "20f"),
-             "ck_q": ("ckq", "phy clock input", "4u", "2u", "20f"),
-             "clk_mc": ("mc", "memory controller clock input", "4u", "2u", "20f"),
-             "ref": ("ref", "logic input", "1u", "0.5u", "10f"),
-             "fb": ("fb", "logic input", "1u", "0.5u", "10f")}
-    return "".join(LOAD.format(net=net, name=loads[net][0], what=loads[net][1], wp=loads[net][2],
-                               wn=loads[net][3], cap=loads[net][4]) for net in nets)
+def check_band_ports(text, name):
+    """Raise unless the deck drives exactly the band pins that pll_analog has."""
+    ports = re.search(r"^\.subckt pll_analog\b(.*?)^(?!\+)", (ROOT / "spice/pll_analog.sp").read_text(),
+                      re.MULTILINE | re.DOTALL).group(1)
+    wanted = [f"band{bit}" for bit in reversed(range(band_bits()))]
+    in_top = re.findall(r"\bband\d+\b", ports)
+    in_deck = re.findall(r"^vband\d+\s+(band\d+)\b", text, re.MULTILINE)
+    if in_top != wanted or sorted(in_deck) != sorted(wanted):
+        raise LoopError(f"{name}: band pins {in_deck} and pll_analog's {in_top} do not match "
+                        f"{tuning.BANDS} bands")
 
 
-def nodeset_line(instance):
-    return ".nodeset " + " ".join(f"v({instance}.{node})={value}" for node, value in BIAS_HINTS.items())
+def replace_block(text, label, lines, name):
+    """Swap the lines under a label comment, up to the next blank line."""
+    pattern = re.compile(rf"^\* {re.escape(label)}\n(?:[^\n]+\n)*", re.MULTILINE)
+    text, count = pattern.subn(lambda _: lines + "\n", text)
+    if count != 1:
+        raise LoopError(f"{name}: no block labelled '{label}'")
+    return text
 
 
-def operating_point(corner, choice):
-    """Node voltages of the whole transistor deck, as a start for the settling run.
+def fill(name, corner, values, control=None, nodeset=None):
+    """The plain deck with the corner's kit and cells, the given parameters and control."""
+    text = (BENCHES / name).read_text()
+    check_band_ports(text, name)
 
-    The delta-Vbe core, the pump's dump followers and the filter's clamp
-    reference each converge alone, but without the fitted oscillator's
-    neighbours gmin and source stepping fail unless the solver starts from
-    this solution.
-    """
-    folder = corner["folder"] / "operating_point"
-    text = deck(TRANSISTOR_DECK, corner, choice, (PROBE_REF, PROBE_TIME), 0, "", control=OPERATING_POINT)
-    log = ngspice.run(text, folder, "op")
-    values = {}
-    for line in log.split("No. of Data Rows")[-1].splitlines():
-        match = NODE_LINE.match(line)
-        if match and "#" not in match.group(1):
-            values[match.group(1)] = float(match.group(2))
-    if not any(name.startswith("xpll.xbias.") for name in values):
-        raise LoopError(f"{folder}: operating point printed no bias nodes")
-    return values
+    text = replace_block(text, "kit corner", f".include {corner['header']}", name)
+    text = replace_block(text, "leaf cells", f".include {corner['netlist']}", name)
+    text = re.sub(r"^\.include (?!/)(\S+)", lambda m: f".include {(BENCHES / m.group(1)).resolve()}",
+                  text, flags=re.MULTILINE)
+
+    for key, value in values.items():
+        text, count = re.subn(rf"^\.param {key}\s*=\s*\S+", f".param {key:<11} = {value:.9g}",
+                              text, flags=re.MULTILINE)
+        if count != 1:
+            raise LoopError(f"{name}: no parameter {key}")
+
+    if nodeset is not None:
+        text, count = re.subn(r"^\.nodeset .*\n(?:\+.*\n)*", nodeset + "\n", text, flags=re.MULTILINE)
+        if count != 1:
+            raise LoopError(f"{name}: no .nodeset to replace")
+    if control is not None:
+        text, count = re.subn(r"^\.control\n.*?^\.endc\n", control + "\n", text,
+                              flags=re.MULTILINE | re.DOTALL)
+        if count != 1:
+            raise LoopError(f"{name}: no .control block to replace")
+    return text
+
+
+def run_values(choice, vdiff, timing, stop, maxstep):
+    ref_delay, pfd_release = timing
+    return {
+        "band": choice["band"], "icp": choice["icp_code"], "nsel": NSEL,
+        "vctrl_p0": VCM_REF + vdiff / 2, "vctrl_m0": VCM_REF - vdiff / 2,
+        "ref_delay": ref_delay, "pfd_release": pfd_release, "div_release": DIV_RELEASE,
+        "ref_edge": REF_EDGE, "ref_period": REF_PERIOD, "stop": stop, "maxstep": maxstep,
+    }
 
 
 def nodeset_of(values):
-    """The whole deck's operating point as a .nodeset for the settling deck."""
-    lines = []
-    for name, value in values.items():
-        if name.startswith(("xpll.xbias.", "xpll.xrx.", "xpll.xpfd.", "xpll.xpump.", "xpll.xfilter.")):
-            lines.append(f"+ v({name[5:]})={value:.6g}")
-        elif name.startswith("xpll.") and name[5:] in SETTLING_NETS:
-            lines.append(f"+ v({name[5:]})={value:.6g}")
+    """The whole deck's operating point as a .nodeset, less the clock path."""
+    lines = [f"+ v({node})={value:.6g}" for node, value in values.items()
+             if not node.startswith("xpll.xclock.") and node not in CLOCK_OUTPUTS]
     return ".nodeset\n" + "\n".join(lines)
-
-
-SETTLING_NETS = ("up", "upb", "dn", "dnb", "outp", "outm", "vcm_ref", "vcal_lo", "vcal_hi",
-                 "ib_bleed", "iz_pump")
-
-
-def deck(template, corner, choice, timing, stop, raw, start=None, control=None, **extra):
-    ref_delay, pfd_release = timing
-    sources = SOURCES.format(
-        vdd=corner["vdd"], dvdd=corner["dvdd"],
-        ref_delay=ref_delay, edge=REF_EDGE / 0.8, ref_high=REF_PERIOD / 2 - REF_EDGE / 0.8,
-        ref_period=REF_PERIOD, codes=code_sources(choice, corner["dvdd"]),
-        pfd_release=pfd_release, pfd_release_end=pfd_release + 50e-12,
-        div_release=DIV_RELEASE, div_release_end=DIV_RELEASE + 50e-12)
-    transistor = template is TRANSISTOR_DECK
-    nets = ("ck_i", "ck_q", "clk_mc", "ref", "fb") if transistor else ("ref", "fb")
-    maxstep = VCO_STEP if transistor else SETTLE_STEP
-    if start is None:
-        nodeset = nodeset_line("xpll.xbias" if transistor else "xbias")
-    else:
-        nodeset = nodeset_of(start)
-    if control is None:
-        save = TRANSISTOR_SAVE if transistor else SETTLING_SAVE
-        control = TRANSIENT.format(save=save, maxstep=maxstep, stop=stop, raw=raw)
-    return template.format(
-        header=corner["header"], netlist=corner["netlist"], root=ROOT, sources=sources,
-        loads=output_loads(nets), solver=SOLVER, nodeset=nodeset, control=control,
-        vctrl_p=1.55 + choice["vdiff"] / 2, vctrl_m=1.55 - choice["vdiff"] / 2,
-        maxstep=maxstep, stop=stop, raw=raw, **extra)
 
 
 # ----------------------------------------------------------------------
 # Preset
 # ----------------------------------------------------------------------
 def preset(corner):
-    """Band, pump code and control that calibration gives at this corner, and the tuning seen."""
+    """Band and pump code that calibration gives at this corner, with the tuning seen."""
     seen = {}
 
     def probe(band, vdiff):
@@ -268,8 +152,7 @@ def preset(corner):
 
     choice = tuning.calibrate(probe, N_RATIO)
     band = choice["band"]
-    points = [(-tuning.CAL_VDIFF, probe(band, -tuning.CAL_VDIFF)), (0.0, probe(band, 0.0)),
-              (tuning.CAL_VDIFF, probe(band, tuning.CAL_VDIFF))]
+    points = [(vdiff, probe(band, vdiff)) for vdiff in (-tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF)]
     return choice, points
 
 
@@ -282,122 +165,211 @@ def fitted_law(points):
     return {"f0": f0, "k1": k1, "k2": k2}
 
 
+def law_frequency(law, vdiff):
+    return law["f0"] * (1 + law["k1"] * vdiff + law["k2"] * vdiff ** 2)
+
+
+def law_gain(law, vdiff):
+    """Differential gain in Hz per volt at vdiff."""
+    return law["f0"] * (law["k1"] + 2 * law["k2"] * vdiff)
+
+
+def common_mode_gain(corner, band, vdiff, f_centre):
+    """Relative frequency change per volt of control common mode, on the transistor oscillator."""
+    folder = corner["folder"] / "probe_common"
+    low = oscillator.frequencies([(band, vdiff)], corner, folder / "low", common=VCM_REF - COMMON_STEP)
+    high = oscillator.frequencies([(band, vdiff)], corner, folder / "high", common=VCM_REF + COMMON_STEP)
+    return (high[(band, vdiff)] - low[(band, vdiff)]) / (2 * COMMON_STEP) / f_centre
+
+
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
-def start_timing(template, corner, choice, folder, start, **extra):
-    """Reference source delay and PFD release that give the starting phase error."""
-    text = deck(template, corner, choice, (PROBE_REF, PROBE_TIME), PROBE_TIME, "start.raw", start, **extra)
-    ngspice.run(text, folder, "start")
-    time, traces = measure.read_raw(folder / "start.raw", ["v(ref)", "v(fb)"])
+def operating_point(corner, choice, vdiff):
+    """Node voltages of the whole transistor deck at the preset."""
+    folder = corner["folder"] / "operating_point"
+    values = run_values(choice, vdiff, (PROBE_REF, PROBE_TIME), PROBE_TIME, VCO_STEP)
+    log = ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=OPERATING_POINT), folder, "op")
+    nodes = {}
+    for line in log.split("No. of Data Rows")[-1].splitlines():
+        match = NODE_LINE.match(line)
+        if match and "#" not in match.group(1):
+            nodes[match.group(1)] = float(match.group(2))
+    if not any(name.startswith("xpll.xbias.") for name in nodes):
+        raise LoopError(f"{folder}: operating point printed no bias nodes")
+    return nodes
+
+
+def start_probe(name, corner, choice, vdiff, folder, nodeset=None, extra=None):
+    """First fb edge, receiver delay and ring frequency with the PFD held in reset.
+
+    Returns the reference delay and PFD release that give the starting phase
+    error, the VCO-edge-to-fb delay and the ring frequency (None for the
+    fitted oscillator, which is known).
+    """
+    values = run_values(choice, vdiff, (PROBE_REF, PROBE_TIME), PROBE_TIME,
+                        VCO_STEP if name == TRANSISTOR_DECK else SETTLE_STEP)
+    values.update(extra or {})
+    ngspice.run(fill(name, corner, values, control=TRANSIENT.format(raw="start.raw"), nodeset=nodeset),
+                folder, "start")
+    transistor = name == TRANSISTOR_DECK
+    names = ["v(ref)", "v(fb)"] + (["v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)"] if transistor else [])
+    time, traces = measure.read_raw(folder / "start.raw", names)
     half = corner["dvdd"] / 2
-    receiver_delay = measure.rising_edges(time, traces["v(ref)"], half)[0] - (PROBE_REF + REF_EDGE / 0.8 / 2)
+
+    receiver_delay = measure.rising_edges(time, traces["v(ref)"], half)[0] - (PROBE_REF + REF_EDGE / 2)
     fb_edges = measure.rising_edges(time, traces["v(fb)"], half)
-    first_fb = fb_edges[fb_edges > DIV_RELEASE][0]
-    ref_delay = first_fb - PHASE_ERROR - receiver_delay - REF_EDGE / 0.8 / 2
-    return ref_delay, first_fb - 2e-9
+    fb_edges = fb_edges[fb_edges > DIV_RELEASE]
+    if fb_edges.size == 0:
+        raise LoopError(f"{folder}: no fb edge after the divider release")
+    first_fb = fb_edges[0]
+    timing = (first_fb - PHASE_ERROR - receiver_delay - REF_EDGE / 2, first_fb - 2e-9)
+    if not transistor:
+        return timing, None, None
+
+    vco = traces["v(xpll.xclock.vco_p)"] - traces["v(xpll.xclock.vco_m)"]
+    ring = time >= RING_SETTLE
+    ring_hz = measure.frequency(time[ring], vco[ring])
+    vco_edges = measure.rising_edges(time, vco, 0.0)
+    earlier = vco_edges[vco_edges < first_fb]
+    delay = (first_fb - earlier[-1]) % (1 / ring_hz)
+    return timing, delay, ring_hz
 
 
-def transistor_run(corner, choice):
+def transistor_run(corner, choice, vdiff, timing):
     """Whole transistor loop for ten reference cycles from the preset."""
     folder = corner["folder"] / "transistor"
-    timing = start_timing(TRANSISTOR_DECK, corner, choice, folder, None)
-    stop = timing[0] + (CHECK_CYCLES + 0.5) * REF_PERIOD
-    ngspice.run(deck(TRANSISTOR_DECK, corner, choice, timing, stop, "loop.raw"), folder, "loop")
-    names = ["v(ref)", "v(fb)", "v(xpll.vco_p)", "v(xpll.vco_m)", "v(vctrl_p)", "v(vctrl_m)",
-             "i(vavdd)", "i(vdvdd)"]
+    stop = timing[0] + (CHECK_CYCLES + 0.75) * REF_PERIOD
+    values = run_values(choice, vdiff, timing, stop, VCO_STEP)
+    ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw")),
+                folder, "loop")
+    names = ["v(ref)", "v(fb)", "v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)", "v(vctrl_p)",
+             "v(vctrl_m)", "i(vavdd)", "i(vdvdd)"]
     time, traces = measure.read_raw(folder / "loop.raw", names)
     half = corner["dvdd"] / 2
 
-    start = timing[0]
-    ref_count = measure.rising_edges(time, traces["v(ref)"], half)
-    fb_count = measure.rising_edges(time, traces["v(fb)"], half)
-    ref_count = ref_count[ref_count >= start - REF_PERIOD / 2]
-    fb_count = fb_count[fb_count >= start - REF_PERIOD / 2]
-
+    counted_from = timing[0] - REF_PERIOD / 2
+    ref_edges = measure.rising_edges(time, traces["v(ref)"], half)
+    fb_edges = measure.rising_edges(time, traces["v(fb)"], half)
     edge_times, errors = measure.phase_errors(time, traces["v(ref)"], traces["v(fb)"], half)
-    vdiff = traces["v(vctrl_p)"] - traces["v(vctrl_m)"]
 
-    response = measure.control_response(time, vdiff, edge_times[0], REF_PERIOD)
+    # ring before the PFD is released
+    vco = traces["v(xpll.xclock.vco_p)"] - traces["v(xpll.xclock.vco_m)"]
+    free = (time >= RING_SETTLE) & (time <= timing[1])
+    start_hz = measure.frequency(time[free], vco[free])
 
     power = measure.average_power(time, [(corner["vdd"], traces["i(vavdd)"]),
                                          (corner["dvdd"], traces["i(vdvdd)"])], POWER_WINDOW)
-    vco = traces["v(xpll.vco_p)"] - traces["v(xpll.vco_m)"]
+    last = time > stop - 3 * REF_PERIOD
     return {
-        "ref_edges": len(ref_count),
-        "fb_edges": len(fb_count),
-        "first_error": errors[0],
-        "last_error": errors[-1],
-        "control_response": response,
+        "ref_edges": int(np.count_nonzero(ref_edges >= counted_from)),
+        "fb_edges": int(np.count_nonzero(fb_edges >= counted_from)),
+        "edges": edge_times,
+        "errors": errors,
+        "start_hz": start_hz,
         "power_mw": power,
-        "vco_ghz": measure.frequency(time[time > stop - 3 * REF_PERIOD], vco[time > stop - 3 * REF_PERIOD]) / 1e9,
-        "errors": list(zip(edge_times, errors)),
+        "vco_ghz": measure.frequency(time[last], vco[last]) / 1e9,
     }
 
 
-def settling_run(corner, choice, start, law, delay):
-    """Fitted oscillator and dividers around the transistor pump, filter and PFD, for 1.2 us."""
+def settling_run(corner, choice, vdiff, nodeset, law, kcm, delay, stop_after=SETTLE_TIME):
+    """Fitted clock path around the transistor bias, receiver, PFD, pump and filter."""
     folder = corner["folder"] / "settling"
-    extra = dict(f0=law["f0"], k1=law["k1"], k2=law["k2"], td=delay)
-    timing = start_timing(SETTLING_DECK, corner, choice, folder, start, **extra)
-    stop = timing[0] + SETTLE_TIME
-    ngspice.run(deck(SETTLING_DECK, corner, choice, timing, stop, "loop.raw", start, **extra), folder, "loop")
-    time, traces = measure.read_raw(folder / "loop.raw", ["v(ref)", "v(fb)", "v(phase)", "v(vctrl_p)", "v(vctrl_m)"])
-    return time, traces
+    extra = {"vco_f0": law["f0"], "vco_k1": law["k1"], "vco_k2": law["k2"], "vco_kcm": kcm,
+             "div_td": delay}
+    timing, _, _ = start_probe(SETTLING_DECK, corner, choice, vdiff, folder, nodeset, extra)
+    stop = timing[0] + stop_after
+    values = run_values(choice, vdiff, timing, stop, SETTLE_STEP)
+    values.update(extra)
+    ngspice.run(fill(SETTLING_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw"),
+                     nodeset=nodeset), folder, "loop")
+    names = ["v(ref)", "v(fb)", "v(xpll.xclock.phase)", "v(vctrl_p)", "v(vctrl_m)"]
+    return measure.read_raw(folder / "loop.raw", names)
 
 
-def divider_delay(corner, choice):
-    """Delay from a VCO rising edge to the fb edge it makes, less whole VCO periods."""
-    folder = corner["folder"] / "transistor"
-    time, traces = measure.read_raw(folder / "start.raw", ["v(fb)", "v(xpll.vco_p)", "v(xpll.vco_m)"])
-    fb = measure.rising_edges(time, traces["v(fb)"], corner["dvdd"] / 2)
-    vco = measure.rising_edges(time, traces["v(xpll.vco_p)"] - traces["v(xpll.vco_m)"], 0.0)
-    fb_edge = fb[fb > DIV_RELEASE][-1]
-    earlier = vco[vco < fb_edge]
-    period = np.mean(np.diff(earlier[-10:]))
-    return (fb_edge - earlier[-1]) % period
+# ----------------------------------------------------------------------
+# Model on the same start
+# ----------------------------------------------------------------------
+def loop_parameters(choice, law, vdiff):
+    """Loop model parameters from what this bench measured at the corner."""
+    from gendramclock import loop
+
+    return loop.LoopParameters(
+        icp_a=(choice["icp_code"] + 1) * tuning.ICP_STEP, pump_gain_ratio=1.0,
+        kvco_hz_per_v=law_gain(law, vdiff), n=N_RATIO, rz_ohm=3.6e3, c1_f=100e-12, c2_f=2.5e-12,
+        fref_hz=tuning.FREF)
+
+
+def predicted(params, start_error, edges, freq_error_rel):
+    from gendramclock import loop
+
+    return np.asarray(loop.phase_step(params, start_error, edges, freq_error_rel), dtype=float)
 
 
 # ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
+def write_csv(path, header, rows):
+    with open(path, "w") as out:
+        out.write(header + "\n")
+        for row in rows:
+            out.write(",".join(f"{value:.6g}" for value in row) + "\n")
+
+
 def main():
+    from gendramclock import loop
+
     corner = ngspice.corner_from_environment()
     folder = corner["folder"]
-
-    choice, points = preset(corner)
-    law = fitted_law(points)
-    print(f"preset: band {choice['band']}, pump code {choice['icp_code']}, "
-          f"kvco {choice['kvco_rel'] * 100:.2f} %/V, control {choice['vdiff']:+.4f} V", file=sys.stderr)
-
-    start = operating_point(corner, choice)
-    check = transistor_run(corner, choice)
-    delay = divider_delay(corner, choice)
-    print(f"transistor run: {check['ref_edges']} ref and {check['fb_edges']} fb edges, phase error "
-          f"{check['first_error'] * 1e12:+.1f} ps to {check['last_error'] * 1e12:+.1f} ps, control "
-          f"response {check['control_response'] * 1e3:+.2f} mV, vco {check['vco_ghz']:.4f} GHz, divider delay "
-          f"{delay * 1e12:.1f} ps", file=sys.stderr)
-    counted = check["ref_edges"] == check["fb_edges"]
-    corrected = (abs(check["last_error"]) < abs(check["first_error"])
-                 and np.sign(check["control_response"]) == np.sign(check["first_error"]))
-
-    time, traces = settling_run(corner, choice, start, law, delay)
+    target = N_RATIO * tuning.FREF
     half = corner["dvdd"] / 2
-    edge_times, errors = measure.phase_errors(time, traces["v(ref)"], traces["v(fb)"], half)
-    vdiff = traces["v(vctrl_p)"] - traces["v(vctrl_m)"]
-    with open(folder / "lock.csv", "w") as out:
-        out.write("time_us,phase_error_ps,vdiff_v\n")
-        for when, error in zip(edge_times, errors):
-            out.write(f"{when * 1e6:.5f},{error * 1e12:.3f},{np.interp(when, time, vdiff):.5f}\n")
-    with open(folder / "transistor.csv", "w") as out:
-        out.write("time_us,phase_error_ps\n")
-        for when, error in check["errors"]:
-            out.write(f"{when * 1e6:.5f},{error * 1e12:.3f}\n")
 
+    # preset from the oscillator probes
+    choice, points = preset(corner)
+    probe_law = fitted_law(points)
+    probe_vdiff = choice["vdiff"]
+    print(f"preset: band {choice['band']}, pump code {choice['icp_code']}, kvco "
+          f"{choice['kvco_rel'] * 100:.2f} %/V, control {probe_vdiff:+.4f} V", file=sys.stderr)
+
+    # ring on the whole deck's own bias
+    start = operating_point(corner, choice, probe_vdiff)
+    timing, delay, ring_hz = start_probe(TRANSISTOR_DECK, corner, choice, probe_vdiff,
+                                         folder / "transistor")
+    scale = ring_hz / law_frequency(probe_law, probe_vdiff)
+    law = dict(probe_law, f0=probe_law["f0"] * scale)
+    vdiff = tuning.control_for(target, (-tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF),
+                               [law_frequency(law, v) for v in (-tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF)])
+    kcm = common_mode_gain(corner, choice["band"], vdiff, law_frequency(law, vdiff))
+    print(f"whole deck ring {ring_hz / 1e9:.5f} GHz at the probe preset ({(scale - 1) * 100:+.3f}% from "
+          f"the probes), control {vdiff:+.4f} V, divider delay {delay * 1e12:.1f} ps, common-mode gain "
+          f"{kcm * 100:+.2f} %/V", file=sys.stderr)
+
+    # transistor run
+    check = transistor_run(corner, choice, vdiff, timing)
+    freq_error = check["start_hz"] / target - 1
+    params = loop_parameters(choice, law, vdiff)
+    measured = check["errors"][:CHECK_CYCLES + 1]
+    model = predicted(params, measured[0], CHECK_CYCLES, freq_error)
+    counted = check["ref_edges"] == check["fb_edges"]
+    follows = bool(loop.trajectory_ok(measured, model, measured[0]))
+    write_csv(folder / "transistor.csv", "time_us,phase_error_ps,model_ps",
+              [(t * 1e6, e * 1e12, m * 1e12) for t, e, m in zip(check["edges"], measured, model)])
+    print(f"transistor run: {check['ref_edges']} ref and {check['fb_edges']} fb edges, start "
+          f"{check['start_hz'] / 1e9:.5f} GHz ({freq_error * 100:+.3f}%), phase error "
+          f"{measured[0] * 1e12:+.1f} to {measured[-1] * 1e12:+.1f} ps, model "
+          f"{model[-1] * 1e12:+.1f} ps, trajectory {'within' if follows else 'outside'} 30% of the start",
+          file=sys.stderr)
+
+    # settling run
+    time, traces = settling_run(corner, choice, vdiff, nodeset_of(start), law, kcm, delay)
+    edges, errors = measure.phase_errors(time, traces["v(ref)"], traces["v(fb)"], half)
+    control = traces["v(vctrl_p)"] - traces["v(vctrl_m)"]
+    write_csv(folder / "lock.csv", "time_us,phase_error_ps,vdiff_v",
+              [(t * 1e6, e * 1e12, np.interp(t, time, control)) for t, e in zip(edges, errors)])
     settled = measure.locked(time, traces["v(ref)"], traces["v(fb)"], half, LOCK_CYCLES)
-    print(f"settling run locked {settled}; transistor run count {'right' if counted else 'wrong'}, "
-          f"correction {'right' if corrected else 'wrong'}", file=sys.stderr)
-    print(f"locked = {int(settled == 1 and counted and corrected)}")
+    print(f"settling run locked {settled}; transistor run count {'right' if counted else 'wrong'}",
+          file=sys.stderr)
+    print(f"locked = {int(settled == 1 and counted and follows)}")
 
     try:
         static = measure.static_phase_error(time, traces["v(ref)"], traces["v(fb)"], half, FINAL_WINDOW)
@@ -405,9 +377,13 @@ def main():
     except measure.MeasurementError as error:
         print(f"static phase not printed: {error}", file=sys.stderr)
 
-    grid, wave = measure.phase_waveform(time, traces["v(phase)"], tuning.FREF, SPUR_CYCLES)
+    grid, wave = measure.phase_waveform(time, traces["v(xpll.xclock.phase)"], tuning.FREF, SPUR_CYCLES)
     print(f"spur_dbc = {measure.reference_spur(grid, wave, tuning.FREF, SPUR_CYCLES):.2f}")
     print(f"power_mw = {check['power_mw']:.3f}")
+
+    # model against both runs
+    settling_model = predicted(params, errors[0], MODEL_EDGES - 1, 0.0)
+    print(f"model_error_pct = {loop.model_error_pct(errors[:MODEL_EDGES], settling_model, errors[0]):.2f}")
 
 
 if __name__ == "__main__":

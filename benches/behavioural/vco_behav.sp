@@ -10,7 +10,7 @@
 * one volt is one cycle and the state never needs a subtraction.
 .subckt vco_behav_phase avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0
 + iptat vco_p vco_m bypass phase
-+ f0=2.2e9 step=0.02 k1=0.14 k2=0 vlim=0.7 vth=0.6
++ f0=2.2e9 step=0.02 k1=0.14 k2=0 kcm=0 cm0=1.55 vlim=0.7 vth=0.6
 + vcm=1.4 swing=0.15 sharp=3 riptat=50k
 
 * band code
@@ -22,8 +22,10 @@ bcode    code    0  v = 16*(0.5 + 0.5*tanh((v(band4,avss) - {vth})*50))
 
 * tuning law
 bvdiff   vdiff   0  v = min({vlim}, max({-vlim}, v(vctrl_p,vctrl_m)))
+bcm      cm      0  v = 0.5*(v(vctrl_p,avss) + v(vctrl_m,avss)) - {cm0}
 bfreq    fghz    0  v = {f0/1e9}*exp(v(code)*ln(1 + {step}))
 +                     * (1 + {k1}*v(vdiff) + {k2}*v(vdiff)*v(vdiff))
++                     * (1 + {kcm}*v(cm))
 
 * phase integrator
 * The current is held at zero in the operating point so that the phase
@@ -51,10 +53,10 @@ rbyp     bypass  avss   1g
 * ----------------------------------------------------------------------
 .subckt vco_behav avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0
 + iptat vco_p vco_m bypass
-+ f0=2.2e9 step=0.02 k1=0.14 k2=0 vlim=0.7 vth=0.6
++ f0=2.2e9 step=0.02 k1=0.14 k2=0 kcm=0 cm0=1.55 vlim=0.7 vth=0.6
 + vcm=1.4 swing=0.15 sharp=3 riptat=50k
 xcore    avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0
 +        iptat vco_p vco_m bypass phase vco_behav_phase
-+        f0={f0} step={step} k1={k1} k2={k2} vlim={vlim} vth={vth}
++        f0={f0} step={step} k1={k1} k2={k2} kcm={kcm} cm0={cm0} vlim={vlim} vth={vth}
 +        vcm={vcm} swing={swing} sharp={sharp} riptat={riptat}
 .ends vco_behav
