@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gendramclock import measure, ngspice, tuning
+from gendramclock import loop, measure, ngspice, tuning
 
 import oscillator
 
@@ -27,6 +27,7 @@ DIV_RELEASE    = 8e-9            # dividers released once the ring has settled
 PROBE_TIME     = 18e-9
 PROBE_REF      = 5e-9
 RING_SETTLE    = 3e-9            # ring start-up before its frequency is read
+RING_TIME      = 9e-9
 SETTLE_TIME    = 1.2e-6          # settling run
 CHECK_CYCLES   = 10              # transistor run
 MODEL_EDGES    = 60              # settling-run edges fitted for model_error_pct
@@ -47,6 +48,7 @@ NODE_LINE = re.compile(r"^\s*(\S+) = ([-+0-9.eE]+)$")
 
 OPERATING_POINT = """\
 .control
+save all
 op
 print all
 .endc"""
@@ -200,6 +202,17 @@ def operating_point(corner, choice, vdiff):
     return nodes
 
 
+def ring_probe(corner, choice, vdiff):
+    """Ring frequency of the whole transistor deck, on its own bias, with the PFD held in reset."""
+    folder = corner["folder"] / "ring"
+    values = run_values(choice, vdiff, (PROBE_REF, PROBE_TIME), RING_TIME, VCO_STEP)
+    ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=TRANSIENT.format(raw="ring.raw")), folder, "ring")
+    time, traces = measure.read_raw(folder / "ring.raw", ["v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)"])
+    ring = time >= RING_SETTLE
+    vco = traces["v(xpll.xclock.vco_p)"] - traces["v(xpll.xclock.vco_m)"]
+    return measure.frequency(time[ring], vco[ring])
+
+
 def start_probe(name, corner, choice, vdiff, folder, nodeset=None, extra=None):
     """First fb edge, receiver delay and ring frequency with the PFD held in reset.
 
@@ -284,7 +297,13 @@ def settling_run(corner, choice, vdiff, nodeset, law, kcm, delay, stop_after=SET
     ngspice.run(fill(SETTLING_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw"),
                      nodeset=nodeset), folder, "loop")
     names = ["v(ref)", "v(fb)", "v(xpll.xclock.phase)", "v(vctrl_p)", "v(vctrl_m)"]
-    return measure.read_raw(folder / "loop.raw", names)
+    time, traces = measure.read_raw(folder / "loop.raw", names)
+
+    # fitted ring before the PFD is released, from its phase in cycles
+    phase = traces["v(xpll.xclock.phase)"]
+    ends = np.interp([RING_SETTLE, timing[1]], time, phase)
+    start_hz = (ends[1] - ends[0]) / (timing[1] - RING_SETTLE)
+    return time, traces, start_hz / (N_RATIO * tuning.FREF) - 1
 
 
 # ----------------------------------------------------------------------
@@ -292,18 +311,10 @@ def settling_run(corner, choice, vdiff, nodeset, law, kcm, delay, stop_after=SET
 # ----------------------------------------------------------------------
 def loop_parameters(choice, law, vdiff):
     """Loop model parameters from what this bench measured at the corner."""
-    from gendramclock import loop
-
     return loop.LoopParameters(
         icp_a=(choice["icp_code"] + 1) * tuning.ICP_STEP, pump_gain_ratio=1.0,
         kvco_hz_per_v=law_gain(law, vdiff), n=N_RATIO, rz_ohm=3.6e3, c1_f=100e-12, c2_f=2.5e-12,
         fref_hz=tuning.FREF)
-
-
-def predicted(params, start_error, edges, freq_error_rel):
-    from gendramclock import loop
-
-    return np.asarray(loop.phase_step(params, start_error, edges, freq_error_rel), dtype=float)
 
 
 # ----------------------------------------------------------------------
@@ -317,8 +328,6 @@ def write_csv(path, header, rows):
 
 
 def main():
-    from gendramclock import loop
-
     corner = ngspice.corner_from_environment()
     folder = corner["folder"]
     target = N_RATIO * tuning.FREF
@@ -332,13 +341,16 @@ def main():
           f"{choice['kvco_rel'] * 100:.2f} %/V, control {probe_vdiff:+.4f} V", file=sys.stderr)
 
     # ring on the whole deck's own bias
+    # The ring's start-up phase changes with the preset, so the start probe
+    # runs at the corrected control, exactly as the run does up to the PFD
+    # release.
     start = operating_point(corner, choice, probe_vdiff)
-    timing, delay, ring_hz = start_probe(TRANSISTOR_DECK, corner, choice, probe_vdiff,
-                                         folder / "transistor")
+    ring_hz = ring_probe(corner, choice, probe_vdiff)
     scale = ring_hz / law_frequency(probe_law, probe_vdiff)
     law = dict(probe_law, f0=probe_law["f0"] * scale)
     vdiff = tuning.control_for(target, (-tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF),
                                [law_frequency(law, v) for v in (-tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF)])
+    timing, delay, _ = start_probe(TRANSISTOR_DECK, corner, choice, vdiff, folder / "transistor")
     kcm = common_mode_gain(corner, choice["band"], vdiff, law_frequency(law, vdiff))
     print(f"whole deck ring {ring_hz / 1e9:.5f} GHz at the probe preset ({(scale - 1) * 100:+.3f}% from "
           f"the probes), control {vdiff:+.4f} V, divider delay {delay * 1e12:.1f} ps, common-mode gain "
@@ -349,27 +361,25 @@ def main():
     freq_error = check["start_hz"] / target - 1
     params = loop_parameters(choice, law, vdiff)
     measured = check["errors"][:CHECK_CYCLES + 1]
-    model = predicted(params, measured[0], CHECK_CYCLES, freq_error)
-    counted = check["ref_edges"] == check["fb_edges"]
-    follows = bool(loop.trajectory_ok(measured, model, measured[0]))
+    follows, gain_transistor = measure.transistor_check(check["ref_edges"], check["fb_edges"], measured,
+                                                        params, freq_error, CHECK_CYCLES)
+    model = loop.phase_step(params, measured[0], measured.size, freq_error)
     write_csv(folder / "transistor.csv", "time_us,phase_error_ps,model_ps",
               [(t * 1e6, e * 1e12, m * 1e12) for t, e, m in zip(check["edges"], measured, model)])
     print(f"transistor run: {check['ref_edges']} ref and {check['fb_edges']} fb edges, start "
           f"{check['start_hz'] / 1e9:.5f} GHz ({freq_error * 100:+.3f}%), phase error "
-          f"{measured[0] * 1e12:+.1f} to {measured[-1] * 1e12:+.1f} ps, model "
-          f"{model[-1] * 1e12:+.1f} ps, trajectory {'within' if follows else 'outside'} 30% of the start",
-          file=sys.stderr)
+          f"{measured[0] * 1e12:+.1f} to {measured[-1] * 1e12:+.1f} ps against the model's "
+          f"{model[-1] * 1e12:+.1f} ps, {'passed' if follows else 'failed'}", file=sys.stderr)
 
     # settling run
-    time, traces = settling_run(corner, choice, vdiff, nodeset_of(start), law, kcm, delay)
+    time, traces, settling_error = settling_run(corner, choice, vdiff, nodeset_of(start), law, kcm, delay)
     edges, errors = measure.phase_errors(time, traces["v(ref)"], traces["v(fb)"], half)
     control = traces["v(vctrl_p)"] - traces["v(vctrl_m)"]
     write_csv(folder / "lock.csv", "time_us,phase_error_ps,vdiff_v",
               [(t * 1e6, e * 1e12, np.interp(t, time, control)) for t, e in zip(edges, errors)])
     settled = measure.locked(time, traces["v(ref)"], traces["v(fb)"], half, LOCK_CYCLES)
-    print(f"settling run locked {settled}; transistor run count {'right' if counted else 'wrong'}",
-          file=sys.stderr)
-    print(f"locked = {int(settled == 1 and counted and follows)}")
+    print(f"settling run locked {settled}", file=sys.stderr)
+    print(f"locked = {int(settled == 1 and follows)}")
 
     try:
         static = measure.static_phase_error(time, traces["v(ref)"], traces["v(fb)"], half, FINAL_WINDOW)
@@ -382,8 +392,9 @@ def main():
     print(f"power_mw = {check['power_mw']:.3f}")
 
     # model against both runs
-    settling_model = predicted(params, errors[0], MODEL_EDGES - 1, 0.0)
-    print(f"model_error_pct = {loop.model_error_pct(errors[:MODEL_EDGES], settling_model, errors[0]):.2f}")
+    settling_model = loop.prediction(params, errors[0], MODEL_EDGES, settling_error)
+    print(f"model_error_pct = {loop.model_error_pct(errors, settling_model, errors[0]):.2f}")
+    print(f"loop_gain_transistor = {gain_transistor:.3f}")
 
 
 if __name__ == "__main__":

@@ -7,8 +7,9 @@ import subprocess
 
 import numpy as np
 import pytest
+from scipy import signal
 
-from gendramclock import measure
+from gendramclock import loop, measure
 from gendramclock.measure import MeasurementError
 
 PERIOD    = 10e-9      # s, 100 MHz reference
@@ -429,3 +430,70 @@ def test_phase_waveform_short_record_raises():
     t = np.linspace(0, 100e-9, 1001)
     with pytest.raises(MeasurementError):
         measure.phase_waveform(t, 3.2e9 * t)
+
+
+# ----------------------------------------------------------------------
+# Transistor run against the model
+# ----------------------------------------------------------------------
+LOOP = loop.LoopParameters(icp_a=190e-6, kvco_hz_per_v=0.1397 * 3.2e9, n=32,
+                           rz_ohm=3.6e3, c1_f=100e-12, c2_f=2.5e-12)
+START = 500e-12
+
+
+def reversed_sign(p, start, edges, freq_error_rel):
+    """Trajectory of the same loop with the pump's sign swapped."""
+    open_loop = loop.open_loop(p)
+    numerator = np.ravel(open_loop.num[0][0])
+    denominator = np.ravel(open_loop.den[0][0])
+    numerator = np.concatenate((np.zeros(denominator.size - numerator.size), numerator))
+    drive = start - freq_error_rel * p.period * np.arange(edges)
+    return signal.lfilter(denominator, denominator - numerator, drive)
+
+
+@pytest.mark.parametrize("freq_error", [0.0, 0.005, -0.002])
+def test_transistor_check_follows_model(freq_error):
+    errors = loop.phase_step(LOOP, START, 11, freq_error) + 5e-12 * np.cos(np.arange(11))
+    passed, gain = measure.transistor_check(11, 11, errors, LOOP, freq_error)
+    assert passed
+    assert gain == pytest.approx(1.0, abs=0.1)
+
+
+def test_transistor_check_dead_pump():
+    # a dead pump with the ring 0.5% fast walks 500 ps to zero in ten cycles
+    errors = START - 0.005 * 10e-9 * np.arange(11)
+    passed, _ = measure.transistor_check(11, 11, errors, LOOP, 0.005)
+    assert not passed
+
+
+def test_transistor_check_reversed_sign():
+    errors = reversed_sign(LOOP, START, 11, 0.0)
+    assert abs(errors[-1]) > START
+    passed, _ = measure.transistor_check(11, 11, errors, LOOP, 0.0)
+    assert not passed
+
+
+def test_transistor_check_wrong_model_frequency():
+    # the same trajectory judged without the ring's measured 0.5% error
+    errors = loop.phase_step(LOOP, START, 11, 0.005)
+    assert measure.transistor_check(11, 11, errors, LOOP, 0.005)[0]
+    assert not measure.transistor_check(11, 11, errors, LOOP, -0.005)[0]
+
+
+@pytest.mark.parametrize("scale", [1.25, 0.8])
+def test_transistor_check_fitted_gain(scale):
+    faster = loop.LoopParameters(**{**LOOP.__dict__, "pump_gain_ratio": scale})
+    errors = loop.phase_step(faster, START, 11, 0.0)
+    _, gain = measure.transistor_check(11, 11, errors, LOOP, 0.0)
+    assert gain == pytest.approx(scale, rel=0.02)
+
+
+@pytest.mark.parametrize("counts", [(11, 10), (10, 11)])
+def test_transistor_check_count(counts):
+    errors = loop.phase_step(LOOP, START, 11, 0.0)
+    passed, _ = measure.transistor_check(*counts, errors, LOOP, 0.0)
+    assert not passed
+
+
+def test_transistor_check_short_run_raises():
+    with pytest.raises(MeasurementError):
+        measure.transistor_check(11, 11, loop.phase_step(LOOP, START, 9, 0.0), LOOP, 0.0)

@@ -5,11 +5,12 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.signal import windows
 
+from . import loop
 from .rawfile import MeasurementError, read_raw
 
 __all__ = ["MeasurementError", "read_raw", "final_window", "rising_edges", "phase_errors",
            "locked", "static_phase_error", "reference_spur", "average_power", "frequency",
-           "control_response", "phase_waveform", "worst"]
+           "control_response", "phase_waveform", "worst", "transistor_check"]
 
 # ----------------------------------------------------------------------
 # Limits and windows
@@ -233,3 +234,28 @@ def worst(values, sense):
     if sense == "min":
         return float(values.min())
     raise ValueError(f"sense must be 'max' or 'min', not {sense!r}")
+
+
+# ----------------------------------------------------------------------
+# Transistor run against the model
+# ----------------------------------------------------------------------
+def transistor_check(ref_count, fb_count, errors, params, freq_error_rel, edges=loop.CHECK_EDGES):
+    """(passed, fitted gain) of the short transistor run.
+
+    errors holds the phase error at the starting reference edge and at each
+    edge after it. The run passes when the fb and reference counts are equal
+    and each of the following edges lies within 30% of the starting error of
+    the model's prediction from the same start and frequency error. The
+    starting edge itself is left out of the check, because the model starts
+    there by construction.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < edges + 1:
+        raise MeasurementError(f"transistor run gives {errors.size} edges, the check needs {edges + 1}")
+    errors = errors[:edges + 1]
+    start = errors[0]
+
+    predict = loop.prediction(params, start, edges + 1, freq_error_rel)
+    follows = loop.trajectory_ok(errors[1:], predict(1.0)[1:], start)
+    gain, _, _ = loop.fit_gain(errors, predict, start, count=edges + 1)
+    return bool(ref_count == fb_count and follows), gain
