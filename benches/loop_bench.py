@@ -280,16 +280,17 @@ def transistor_run(corner, choice, vdiff, timing):
         "edges": edge_times,
         "errors": errors,
         "start_hz": start_hz,
+        "fb_rise": measure.rise_time(time, traces["v(fb)"], 0.1 * corner["dvdd"], 0.9 * corner["dvdd"]),
         "power_mw": power,
         "vco_ghz": measure.frequency(time[last], vco[last]) / 1e9,
     }
 
 
-def settling_run(corner, choice, vdiff, nodeset, law, kcm, delay, stop_after=SETTLE_TIME):
+def settling_run(corner, choice, vdiff, nodeset, law, kcm, delay, fb_rise, stop_after=SETTLE_TIME):
     """Fitted clock path around the transistor bias, receiver, PFD, pump and filter."""
     folder = corner["folder"] / "settling"
     extra = {"vco_f0": law["f0"], "vco_k1": law["k1"], "vco_k2": law["k2"], "vco_kcm": kcm,
-             "div_td": delay}
+             "div_td": delay, "div_tr": fb_rise}
     timing, _, _ = start_probe(SETTLING_DECK, corner, choice, vdiff, folder, nodeset, extra)
     stop = timing[0] + stop_after
     values = run_values(choice, vdiff, timing, stop, SETTLE_STEP)
@@ -369,10 +370,12 @@ def main():
     print(f"transistor run: {check['ref_edges']} ref and {check['fb_edges']} fb edges, start "
           f"{check['start_hz'] / 1e9:.5f} GHz ({freq_error * 100:+.3f}%), phase error "
           f"{measured[0] * 1e12:+.1f} to {measured[-1] * 1e12:+.1f} ps against the model's "
-          f"{model[-1] * 1e12:+.1f} ps, {'passed' if follows else 'failed'}", file=sys.stderr)
+          f"{model[-1] * 1e12:+.1f} ps, {'passed' if follows else 'failed'}, fb edge "
+          f"{check['fb_rise'] * 1e12:.1f} ps", file=sys.stderr)
 
     # settling run
-    time, traces, settling_error = settling_run(corner, choice, vdiff, nodeset_of(start), law, kcm, delay)
+    time, traces, settling_error = settling_run(corner, choice, vdiff, nodeset_of(start), law, kcm, delay,
+                                                  check["fb_rise"])
     edges, errors = measure.phase_errors(time, traces["v(ref)"], traces["v(fb)"], half)
     control = traces["v(vctrl_p)"] - traces["v(vctrl_m)"]
     write_csv(folder / "lock.csv", "time_us,phase_error_ps,vdiff_v",

@@ -55,6 +55,7 @@
 .param vco_k2      = 0
 .param vco_kcm     = 0                 $ relative gain per volt of common mode
 .param div_td      = 400p              $ VCO edge to fb edge, whole periods off
+.param div_tr      = 150p              $ fb rise and fall, 10 to 90%
 
 * supplies
 vavdd    avdd    0  {vdd}

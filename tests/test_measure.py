@@ -79,6 +79,33 @@ def test_phase_step_inside_record():
     assert error[edges > 100e-9] == pytest.approx(300e-12, abs=1e-15)
 
 
+@pytest.mark.parametrize("rise", [40e-12, 150e-12])
+def test_rise_time_known_edges(rise):
+    t = uneven_time(60e-9)
+    edges = np.array([5e-9, 15e-9, 25e-9, 35e-9, 45e-9])
+    v = np.zeros_like(t)
+    for edge in edges:
+        v += np.clip((t - edge) / (rise / 0.8) + 0.5, 0, 1)
+        v -= np.clip((t - edge - PERIOD / 2) / (rise / 0.8) + 0.5, 0, 1)
+    assert measure.rise_time(t, HIGH * v, 0.1 * HIGH, 0.9 * HIGH) == pytest.approx(rise, rel=1e-3)
+
+
+def test_rise_time_skips_edge_cut_by_record():
+    t = uneven_time(40e-9)
+    v = HIGH * np.clip((t - 2e-9) / 1e-9, 0, 1) - HIGH * np.clip((t - 20e-9) / 1e-9, 0, 1)
+    v += HIGH * np.clip((t - 30e-9) / 100e-12, 0, 1)
+    v[t < 2.5e-9] = 0.7 * HIGH   # first edge starts above the low level
+    assert measure.rise_time(t, v, 0.1 * HIGH, 0.9 * HIGH) == pytest.approx(80e-12, rel=1e-3)
+
+
+def test_rise_time_flat_raises():
+    t = uneven_time(20e-9)
+    with pytest.raises(MeasurementError):
+        measure.rise_time(t, np.full_like(t, 0.5), 0.12, 1.08)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, np.zeros_like(t), 1.08, 0.12)
+
+
 # ----------------------------------------------------------------------
 # Lock
 # ----------------------------------------------------------------------

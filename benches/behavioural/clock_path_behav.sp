@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 * Same name and ports as spice/clock_path.sp, so that a deck includes
 * one or the other. The fitted values come from global parameters that
-* the settling deck sets: vco_f0, vco_k1, vco_k2, vco_kcm and div_td.
+* the settling deck sets: vco_f0, vco_k1, vco_k2, vco_kcm, div_td and div_tr.
 .subckt clock_path avdd avss dvdd dvss vctrl_p vctrl_m
 + band4 band3 band2 band1 band0 bypass nsel1 nsel0 div_rst
 + ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ck_i ck_q clk_mc fb
@@ -16,7 +16,9 @@ xvco      avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0 ib_vco
 +         f0={vco_f0} step=0 k1={vco_k1} k2={vco_k2} kcm={vco_kcm}
 
 * divide by N
-xdiv      dvdd dvss phase nsel1 nsel0 div_rst fb divider_behav td={div_td}
+* The fb edge rate is fitted too, because the PFD's delay grows with its
+* input's transition time, about 35 ps from a 40 to a 150 ps edge.
+xdiv      dvdd dvss phase nsel1 nsel0 div_rst fb divider_behav td={div_td} tr={div_tr}
 
 * bias sinks of the modelled cells
 rl_quad   avdd ib_quad 50k                $ 20 uA at a 1 V drop

@@ -10,7 +10,7 @@ from .rawfile import MeasurementError, read_raw
 
 __all__ = ["MeasurementError", "read_raw", "final_window", "rising_edges", "phase_errors",
            "locked", "static_phase_error", "reference_spur", "average_power", "frequency",
-           "control_response", "phase_waveform", "worst", "transistor_check"]
+           "control_response", "phase_waveform", "worst", "transistor_check", "rise_time"]
 
 # ----------------------------------------------------------------------
 # Limits and windows
@@ -71,6 +71,26 @@ def phase_errors(t, ref, fb, threshold):
     late = fb_edges[after] - ref_edges
     early = fb_edges[before] - ref_edges
     return ref_edges, np.where(np.abs(early) < np.abs(late), early, late)
+
+
+def rise_time(t, v, low, high):
+    """Mean time from the low to the high level over the rising edges, in seconds.
+
+    Each edge is timed from its last low crossing before its high crossing,
+    so a record that starts or ends inside an edge drops that edge.
+    """
+    if not low < high:
+        raise ValueError(f"low level {low:g} V must lie below high level {high:g} V")
+    starts = rising_edges(t, v, low)
+    ends = rising_edges(t, v, high)
+    times = []
+    for end in ends:
+        before = starts[starts < end]
+        if before.size:
+            times.append(end - before[-1])
+    if not times:
+        raise MeasurementError(f"no complete rising edge from {low:g} to {high:g} V")
+    return float(np.mean(times))
 
 
 # ----------------------------------------------------------------------
