@@ -292,7 +292,9 @@ def settling_run(corner, choice, vdiff, nodeset, law, kcm, delay, fb_rise, stop_
     extra = {"vco_f0": law["f0"], "vco_k1": law["k1"], "vco_k2": law["k2"], "vco_kcm": kcm,
              "div_td": delay, "div_tr": fb_rise}
     timing, _, _ = start_probe(SETTLING_DECK, corner, choice, vdiff, folder, nodeset, extra)
-    stop = timing[0] + stop_after
+    # A stop on a reference edge's breakpoint ends the run with a time step
+    # too small, so it falls a quarter period later.
+    stop = timing[0] + stop_after + REF_PERIOD / 4
     values = run_values(choice, vdiff, timing, stop, SETTLE_STEP)
     values.update(extra)
     ngspice.run(fill(SETTLING_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw"),
