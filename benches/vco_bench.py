@@ -7,21 +7,61 @@ from gendramclock import ngspice, tuning
 
 import oscillator
 
-CONTROLS = (-tuning.RANGE_VDIFF, -tuning.CAL_VDIFF, tuning.CAL_VDIFF, tuning.RANGE_VDIFF)
+CONTROLS      = (-tuning.RANGE_VDIFF, -tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF, tuning.RANGE_VDIFF)
+AVDD_NOMINAL  = 2.5
+AVDD_SHARE    = 0.05
+TEMP_LOW      = -40.0
+TEMP_HIGH     = 105.0
+DRIFT_TARGET  = 3.2e9
+
+
+def other_temperature(temp):
+    return TEMP_LOW if temp > (TEMP_LOW + TEMP_HIGH) / 2 else TEMP_HIGH
+
+
+def other_supplies(vdd):
+    """AVDD moved 5% the other way; both ways from the nominal supply."""
+    low, high = AVDD_NOMINAL * (1 - AVDD_SHARE), AVDD_NOMINAL * (1 + AVDD_SHARE)
+    if vdd > AVDD_NOMINAL + 1e-6:
+        return (low,)
+    if vdd < AVDD_NOMINAL - 1e-6:
+        return (high,)
+    return (low, high)
+
+
+def moved_frequency(band, corner, folder, vdd=None, temperature=None):
+    """Band at zero control with the supply or temperature moved, bias rerun to match."""
+    iref = oscillator.vco_reference(corner, folder / "bias", vdd, temperature)
+    run = oscillator.band_run(band, [0.0], corner, folder, iref, vdd=vdd, temperature=temperature)
+    return run[0.0]
 
 
 def main():
     corner = ngspice.corner_from_environment()
+    folder = corner["folder"]
     points = [(band, vdiff) for band in range(tuning.BANDS) for vdiff in CONTROLS]
     points.append((tuning.BANDS - 1, tuning.CLAMP_VDIFF))
-    table = oscillator.frequencies(points, corner, corner["folder"])
+    table = oscillator.frequencies(points, corner, folder)
 
-    with open(corner["folder"] / "tuning.csv", "w") as out:
+    with open(folder / "tuning.csv", "w") as out:
         out.write("band,vdiff_v,frequency_ghz\n")
         for (band, vdiff), frequency in sorted(table.items()):
             out.write(f"{band},{vdiff:.3f},{frequency / 1e9:.6f}\n")
 
-    for name, value in tuning.band_figures(table).items():
+    figures = tuning.band_figures(table)
+
+    # drift of the band nearest 3.2 GHz
+    band = tuning.nearest_band(table, DRIFT_TARGET)
+    centre = table[(band, 0.0)]
+    temperature = other_temperature(corner["temp"])
+    hot_or_cold = moved_frequency(band, corner, folder / "drift_temperature", temperature=temperature)
+    figures["drift_pct"] = tuning.drift_percent(centre, hot_or_cold)
+    figures["supply_drift_pct"] = max(
+        tuning.drift_percent(centre, moved_frequency(band, corner, folder / f"drift_supply_{vdd:.3f}", vdd=vdd))
+        for vdd in other_supplies(corner["vdd"]))
+
+    print(f"drift_band = {band}")
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
 

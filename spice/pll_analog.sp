@@ -2,7 +2,7 @@
 * pll_analog.sp   Analog top level of the clock generator
 * ----------------------------------------------------------------------
 .subckt pll_analog avdd avss dvdd dvss refclk en
-+ band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 nsel1 nsel0
++ band5 band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 nsel1 nsel0
 + pre cal_lo cal_hi bypass pfd_rst div_rst
 + ck_i ck_q clk_mc ref fb vctrl_p vctrl_m
 
@@ -25,7 +25,7 @@ xfilter   avdd avss outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi
 * ----------------------------------------------------------------------
 * Oscillator and dividers
 * ----------------------------------------------------------------------
-xvco      avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0 ib_vco
+xvco      avdd avss vctrl_p vctrl_m band5 band4 band3 band2 band1 band0 ib_vco
 +         vco_p vco_m bypass vco
 xquad     avdd avss vco_p vco_m ib_quad i_p i_m q_p q_m div2_quad
 xdiv      avdd avss i_p i_m ib_div d4_p d4_m div2

@@ -1,13 +1,14 @@
 * ----------------------------------------------------------------------
 * vco.sp   Delay-interpolating CML ring oscillator with band DAC
 * ----------------------------------------------------------------------
-.subckt vco avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0 iptat vco_p vco_m bypass
+.subckt vco avdd avss vctrl_p vctrl_m band5 band4 band3 band2 band1 band0 iptat vco_p vco_m
++ bypass
 
 * ----------------------------------------------------------------------
 * Reference input and low-pass
 * ----------------------------------------------------------------------
-xp_ref  iptat iptat avdd avdd sg13_hv_pmos w=14u l=4u ng=14   $ 14 units of 1.43 uA, long for matching and low flicker
-xr_flt  iptat fg avss rhigh w=0.5u l=74u                      $ 220 kohm with the 10 pF below, pole at 72 kHz
+xp_ref  iptat iptat avdd avdd sg13_hv_pmos w=13u l=4u ng=13   $ 13 units of 1.54 uA, long for matching and low flicker
+xr_flt  iptat fg avss rhigh w=0.5u l=74u                      $ 240 kohm with the 10 pF below, pole at 66 kHz
 xc_flt  fg avdd cap_cmim w=82u l=82u                          $ 10 pF
 xp_byp  fg xbyp iptat avdd sg13_hv_pmos w=2u l=0.45u ng=1     $ shorts the filter resistor while bypass is high
 
@@ -16,8 +17,10 @@ xp_byp  fg xbyp iptat avdd sg13_hv_pmos w=2u l=0.45u ng=1     $ shorts the filte
 * ----------------------------------------------------------------------
 * Each input pulls its own node low against a 1 uA pull-up, so a high
 * DVDD input gives a low AVDD-level output with no DVDD supply needed.
-xn_ls4  xb4  band4  avss avss sg13_hv_nmos w=2u l=0.45u ng=1  $ on at 1.14 V gate drive, far stronger than the pull-up
-xp_ls4  xb4  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1  $ 1.2 uA pull-up
+xn_ls5  xb5  band5  avss avss sg13_hv_nmos w=2u l=0.45u ng=1  $ on at 1.14 V gate drive, far stronger than the pull-up
+xp_ls5  xb5  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1  $ 1.2 uA pull-up
+xn_ls4  xb4  band4  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_ls4  xb4  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
 xn_ls3  xb3  band3  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
 xp_ls3  xb3  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
 xn_ls2  xb2  band2  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
@@ -32,12 +35,16 @@ xp_lsb  xbyp avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
 * ----------------------------------------------------------------------
 * Band DAC
 * ----------------------------------------------------------------------
-xp_base vm  fg  avdd avdd sg13_hv_pmos w=44u l=4u ng=44         $ band 0 current, 63 uA
+* 33 base units and a linear 6-bit code give a 96:33 (2.9:1) tail span,
+* so the largest step, at band 0, stays near 2.3% of frequency.
+xp_base vm  fg  avdd avdd sg13_hv_pmos w=33u l=4u ng=33         $ band 0 current, 51 uA
+xp_b5   d5  fg  avdd avdd sg13_hv_pmos w=32u l=4u ng=32
 xp_b4   d4  fg  avdd avdd sg13_hv_pmos w=16u l=4u ng=16
 xp_b3   d3  fg  avdd avdd sg13_hv_pmos w=8u  l=4u ng=8
 xp_b2   d2  fg  avdd avdd sg13_hv_pmos w=4u  l=4u ng=4
 xp_b1   d1  fg  avdd avdd sg13_hv_pmos w=2u  l=4u ng=2
-xp_b0   d0  fg  avdd avdd sg13_hv_pmos w=1u  l=4u ng=1         $ 1.43 uA least significant bit
+xp_b0   d0  fg  avdd avdd sg13_hv_pmos w=1u  l=4u ng=1         $ 1.54 uA least significant bit
+xp_s5   vm  xb5   d5 avdd sg13_hv_pmos w=2u l=0.45u ng=1
 xp_s4   vm  xb4   d4 avdd sg13_hv_pmos w=2u l=0.45u ng=1
 xp_s3   vm  xb3   d3 avdd sg13_hv_pmos w=2u l=0.45u ng=1
 xp_s2   vm  xb2   d2 avdd sg13_hv_pmos w=2u l=0.45u ng=1
@@ -47,6 +54,7 @@ xp_s0   vm  xb0   d0 avdd sg13_hv_pmos w=2u l=0.45u ng=1
 * An unselected bit is dumped to avss rather than left open, so its
 * mirror stays biased. The dump gate takes the DVDD input directly: with
 * the bit on, its source sits near 0.9 V, below the input high level.
+xp_u5   avss band5 d5 avdd sg13_hv_pmos w=2u l=0.45u ng=1
 xp_u4   avss band4 d4 avdd sg13_hv_pmos w=2u l=0.45u ng=1
 xp_u3   avss band3 d3 avdd sg13_hv_pmos w=2u l=0.45u ng=1
 xp_u2   avss band2 d2 avdd sg13_hv_pmos w=2u l=0.45u ng=1
@@ -62,26 +70,39 @@ xc_vm   vm  avss cap_cmim w=26u l=26u                         $ 1 pF holds the t
 * ----------------------------------------------------------------------
 * Fixed current line
 * ----------------------------------------------------------------------
-xp_fix  vs  fg  avdd avdd sg13_hv_pmos w=14u l=4u ng=14       $ 20 uA
+xp_fix  vs  fg  avdd avdd sg13_hv_pmos w=13u l=4u ng=13       $ 20 uA
 xq_vs   vs  vs  sd   avss npn13G2 Nx=1
 xr_vs   sd  avss avss rppd w=0.5u l=19u                       $ 10 kohm, 0.2 V
 xc_vs   vs  avss cap_cmim w=26u l=26u
 
 * ----------------------------------------------------------------------
-* Replica and swing loop
+* Swing reference
 * ----------------------------------------------------------------------
-* swing reference, 20 uA in 15 kohm
-xq_sw   vref vs  swd  avss npn13G2 Nx=1
+* The swing is a PTAT share plus a Vbe/R share in the same rppd type, so
+* it is free of sheet resistance. The Vbe/R share sets the temperature
+* slope of the frequency at a fixed band, since a PTAT swing alone
+* slows the ring when hot and a flat one speeds it up.
+xq_sw   vref vs  swd  avss npn13G2 Nx=1                       $ 20 uA PTAT share, 0.23 V
 xr_swd  swd avss avss rppd w=0.5u l=19u
-xr_sw   avdd vref avss rppd w=0.5u l=29u                      $ 15 kohm, 0.3 V below AVDD
+xr_sw   avdd vref avss rppd w=0.5u l=22.2u                    $ 11.5 kohm, 0.3 V below AVDD with both shares
 
+* Vbe/R share: Qb holds Qa's Vbe across xr_vx at Qa's PTAT current
+xp_vx   cx  fg   avdd avdd sg13_hv_pmos w=2u l=4u ng=2        $ 3.1 uA keeps Qa near the Vbe of the core
+xq_xa   cx  nx   avss avss npn13G2 Nx=1
+xq_xb   vref cx  nx   avss npn13G2 Nx=1
+xr_vx   nx  avss avss rppd w=0.5u l=226u                      $ 117 kohm, 6 uA or about a quarter of the swing
+xc_cx   cx  avss cap_cmim w=7u l=7u                           $ 74 fF, pole of the Qa-Qb loop
+
+* ----------------------------------------------------------------------
+* Replica and swing OTA
+* ----------------------------------------------------------------------
 * replica half cell
-xm_r    rep vg   avdd avdd sg13_hv_pmos w=8u l=0.45u ng=4
+xm_r    rep vg   avdd avdd sg13_hv_pmos w=12u l=0.45u ng=6    $ same load as a ring cell
 xq_r    rep avdd rt   avss npn13G2 Nx=1
 xq_rt   rt  vm   rtd  avss npn13G2 Nx=2
 xr_rt   rtd avss avss rppd w=1u l=2.6u
 
-* level shift to the amplifier
+* level shift to the OTA
 xq_er   avdd rep  reps avss npn13G2 Nx=1
 xq_es   reps vs   erd  avss npn13G2 Nx=1
 xr_es   erd avss avss rppd w=0.5u l=19u
@@ -89,15 +110,22 @@ xq_ef   avdd vref refs avss npn13G2 Nx=1
 xq_fs   refs vs   efd  avss npn13G2 Nx=1
 xr_fs   efd avss avss rppd w=0.5u l=19u
 
-* amplifier
-xq_aa   avdd refs at  avss npn13G2 Nx=1
-xq_ab   pd   reps at  avss npn13G2 Nx=1
+* input pair
+xq_aa   na   refs at  avss npn13G2 Nx=1
+xq_ab   nb   reps at  avss npn13G2 Nx=1
 xq_at   at   vs   atd avss npn13G2 Nx=1                       $ 20 uA tail
 xr_at   atd avss avss rppd w=0.5u l=19u
-xp_pd   pd   pd   avdd avdd sg13_hv_pmos w=2u l=1u ng=1
-xp_po   vg   pd   avdd avdd sg13_hv_pmos w=2u l=1u ng=1
-xr_pd   vg   avss avss rhigh w=0.5u l=27u                     $ 80 kohm, gate range 0 to 1.6 V
-xc_vg   vg   avdd cap_cmim w=26u l=26u                        $ 1 pF, dominant pole of the swing loop
+
+* The output mirrors source and sink up to 10 uA into vg, which holds the
+* gate anywhere from 0.1 V to AVDD - 0.3 V. Their saturation voltages
+* near 0.2 V set both ends of that range.
+xp_na   na   na   avdd avdd sg13_hv_pmos w=16u l=1u ng=4
+xp_nb   nb   nb   avdd avdd sg13_hv_pmos w=16u l=1u ng=4
+xp_up   vg   nb   avdd avdd sg13_hv_pmos w=16u l=1u ng=4      $ pull-up follows the replica side
+xp_nc   nc   na   avdd avdd sg13_hv_pmos w=16u l=1u ng=4
+xn_nc   nc   nc   avss avss sg13_hv_nmos w=8u l=1u ng=2
+xn_dn   vg   nc   avss avss sg13_hv_nmos w=8u l=1u ng=2       $ pull-down follows the reference side
+xc_vg   vg   avss cap_cmim w=26u l=26u                        $ 1 pF integrates the OTA current, dominant pole
 
 * ----------------------------------------------------------------------
 * Ring
@@ -135,6 +163,8 @@ xr_fm   vco_m avss avss rppd w=1u l=12.6u
 xw_iptat   iptat    avss cparasitic c=4f
 xw_fg      fg       avss cparasitic c=10f
 xw_xbyp    xbyp     avss cparasitic c=3f
+xw_xb5     xb5      avss cparasitic c=3f
+xw_band5   band5    avss cparasitic c=2f
 xw_xb4     xb4      avss cparasitic c=3f
 xw_band4   band4    avss cparasitic c=2f
 xw_xb3     xb3      avss cparasitic c=3f
@@ -147,6 +177,7 @@ xw_xb0     xb0      avss cparasitic c=3f
 xw_band0   band0    avss cparasitic c=2f
 xw_bypass  bypass   avss cparasitic c=2f
 xw_vm      vm       avss cparasitic c=20f
+xw_d5      d5       avss cparasitic c=3f
 xw_d4      d4       avss cparasitic c=3f
 xw_d3      d3       avss cparasitic c=3f
 xw_d2      d2       avss cparasitic c=3f
@@ -156,10 +187,10 @@ xw_md1     md1      avss cparasitic c=2f
 xw_md2     md2      avss cparasitic c=2f
 xw_vs      vs       avss cparasitic c=9f
 xw_sd      sd       avss cparasitic c=2f
-xw_vref    vref     avss cparasitic c=3f
+xw_vref    vref     avss cparasitic c=5f
 xw_swd     swd      avss cparasitic c=2f
 xw_rep     rep      avss cparasitic c=3f
-xw_vg      vg       avss cparasitic c=14f
+xw_vg      vg       avss cparasitic c=17f
 xw_rt      rt       avss cparasitic c=2f
 xw_rtd     rtd      avss cparasitic c=2f
 xw_reps    reps     avss cparasitic c=3f
@@ -167,7 +198,11 @@ xw_erd     erd      avss cparasitic c=2f
 xw_refs    refs     avss cparasitic c=3f
 xw_efd     efd      avss cparasitic c=2f
 xw_at      at       avss cparasitic c=3f
-xw_pd      pd       avss cparasitic c=4f
+xw_na      na       avss cparasitic c=4f
+xw_nb      nb       avss cparasitic c=4f
+xw_nc      nc       avss cparasitic c=3f
+xw_cx      cx       avss cparasitic c=4f
+xw_nx      nx       avss cparasitic c=3f
 xw_atd     atd      avss cparasitic c=2f
 xw_n3_p    n3_p     avss cparasitic c=10f
 xw_n3_m    n3_m     avss cparasitic c=10f

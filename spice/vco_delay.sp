@@ -4,16 +4,16 @@
 .subckt vco_delay avdd avss in_p in_m out_p out_m vg vt
 
 * loads
-xm_p   out_p vg avdd avdd sg13_hv_pmos w=8u l=0.45u ng=4    $ about 1.5 kohm in triode at 0.2 mA, gate set by the replica
-xm_m   out_m vg avdd avdd sg13_hv_pmos w=8u l=0.45u ng=4
+xm_p   out_p vg avdd avdd sg13_hv_pmos w=12u l=0.45u ng=6   $ 1.1 to 3.2 kohm in triode over the bands, gate set by the replica
+xm_m   out_m vg avdd avdd sg13_hv_pmos w=12u l=0.45u ng=6
 
 * pair
-xq_p   out_m in_p tail avss npn13G2 Nx=1                    $ 0.13 to 0.21 mA, small for low node capacitance
+xq_p   out_m in_p tail avss npn13G2 Nx=1                    $ 0.09 to 0.27 mA, small for low node capacitance
 xq_m   out_p in_m tail avss npn13G2 Nx=1
 
 * tail
 xq_t   tail vt deg avss npn13G2 Nx=2                        $ twice the Nx=1 master at equal current density
-xr_t   deg avss avss rppd w=1u l=2.6u                       $ 740 ohm, 0.15 V at the top band
+xr_t   deg avss avss rppd w=1u l=2.6u                       $ 740 ohm, 0.2 V at the top band
 
 * wire load
 xc_op  out_p avss cparasitic c=2f

@@ -4,8 +4,8 @@
 .subckt vco_mixer avdd avss s_p s_m l_p l_m out_p out_m vctrl_p vctrl_m vg vt
 
 * loads
-xm_p   out_p vg avdd avdd sg13_hv_pmos w=8u l=0.45u ng=4    $ same load as vco_delay, total current equals one delay tail
-xm_m   out_m vg avdd avdd sg13_hv_pmos w=8u l=0.45u ng=4
+xm_p   out_p vg avdd avdd sg13_hv_pmos w=12u l=0.45u ng=6   $ same load as vco_delay, total current equals one delay tail
+xm_m   out_m vg avdd avdd sg13_hv_pmos w=12u l=0.45u ng=6
 
 * short-path pair
 xq_sp  out_m s_p ts avss npn13G2 Nx=1
@@ -38,7 +38,7 @@ xq_cp  wa vctrl_p ep avss npn13G2 Nx=1
 xq_cm  wb vctrl_m em avss npn13G2 Nx=1
 xr_tp  ep avss avss rppd w=0.5u l=155.4u                      $ 80 kohm, 10 uA a side
 xr_tm  em avss avss rppd w=0.5u l=155.4u
-xr_dg  ep em   avss rppd w=0.5u l=311.1u                      $ 160 kohm, carries nothing at balance
+xr_dg  ep em   avss rppd w=0.5u l=388.9u                      $ 200 kohm, carries nothing at balance
 
 * wire load
 xc_op  out_p avss cparasitic c=3f

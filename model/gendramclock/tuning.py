@@ -5,7 +5,8 @@ import math
 
 import numpy as np
 
-BANDS          = 32
+BITS           = 6
+BANDS          = 1 << BITS
 FREF           = 100e6
 CAL_VDIFF      = 0.25        # cal_lo and cal_hi, differential volts
 RANGE_VDIFF    = 0.5         # usable control, differential volts
@@ -23,21 +24,88 @@ class CalibrationError(RuntimeError):
     pass
 
 
+class TuningError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Frequency over a window
+# ----------------------------------------------------------------------
+def window_frequency(t, v, start, end):
+    """Frequency in Hz of v about zero between start and end, from both
+    crossing directions over whole periods.
+
+    Half periods are counted in pairs, so a duty cycle away from 50% does
+    not bias the figure. At least one whole period must lie in the window.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size != v.size or t.size < 2:
+        raise TuningError("time and trace differ in length or are empty")
+    if start < t[0] or end > t[-1] + 1e-15 or end <= start:
+        raise TuningError(f"window {start * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the record")
+    inside = (t >= start) & (t <= end)
+    t, v = t[inside], v[inside]
+    k = np.flatnonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))
+    crossings = t[k] + (0.0 - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    halves = (crossings.size - 1) // 2 * 2
+    if halves < 2:
+        raise TuningError(f"fewer than one whole period between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    return float(halves / 2 / (crossings[-1] - crossings[-1 - halves]))
+
+
 def band_figures(table):
-    """Coverage figures from a tuning table {(band, vdiff): frequency in Hz}."""
-    fmin = table[(0, -CAL_VDIFF)]
-    fmax = table[(BANDS - 1, CAL_VDIFF)]
-    overlaps = []
-    for band in range(BANDS - 1):
-        top = table[(band, RANGE_VDIFF)]
-        bottom = table[(band + 1, -RANGE_VDIFF)]
-        overlaps.append((top - bottom) / bottom * 100.0)
+    """Coverage and gain figures from a tuning table {(band, vdiff): frequency in Hz}.
+
+    Every band needs its frequency at 0, +/- CAL_VDIFF and +/- RANGE_VDIFF.
+    Kvco is the chord over +/- CAL_VDIFF relative to the band's centre,
+    in percent a differential volt.
+    """
+    needed = (-RANGE_VDIFF, -CAL_VDIFF, 0.0, CAL_VDIFF, RANGE_VDIFF)
+    missing = [(band, vdiff) for band in range(BANDS) for vdiff in needed if (band, vdiff) not in table]
+    if missing:
+        raise TuningError(f"{len(missing)} tuning points missing, first band {missing[0][0]} "
+                          f"at {missing[0][1]:+.2f} V")
+    if any(not value > 0 for value in table.values()):
+        raise TuningError("a tuning point is not a positive frequency")
+
+    centre = [table[(band, 0.0)] for band in range(BANDS)]
+    overlaps, steps, halfspans, kvcos = [], [], [], []
+    for band in range(BANDS):
+        low, high = table[(band, -RANGE_VDIFF)], table[(band, RANGE_VDIFF)]
+        halfspans.append(min(high - centre[band], centre[band] - low) / centre[band] * 100.0)
+        chord = table[(band, CAL_VDIFF)] - table[(band, -CAL_VDIFF)]
+        kvcos.append(chord / (2 * CAL_VDIFF) / centre[band] * 100.0)
+        if band < BANDS - 1:
+            bottom = table[(band + 1, -RANGE_VDIFF)]
+            overlaps.append((high - bottom) / bottom * 100.0)
+            lower, upper = sorted((centre[band], centre[band + 1]))
+            steps.append((upper - lower) / lower * 100.0)
     return {
-        "fmin_ghz": fmin / 1e9,
-        "fmax_ghz": fmax / 1e9,
+        "fmin_ghz": table[(0, -CAL_VDIFF)] / 1e9,
+        "fmax_ghz": table[(BANDS - 1, CAL_VDIFF)] / 1e9,
         "overlap_pct": min(overlaps),
         "fmax_all_ghz": max(table.values()) / 1e9,
+        "step_pct": max(steps),
+        "halfspan_pct": min(halfspans),
+        "kvco_min_pct": min(kvcos),
+        "kvco_max_pct": max(kvcos),
     }
+
+
+def nearest_band(table, target):
+    """Band whose frequency at zero control lies nearest the target."""
+    centres = {band: f for (band, vdiff), f in table.items() if vdiff == 0.0}
+    if not centres:
+        raise TuningError("no band has a point at zero control")
+    return min(centres, key=lambda band: abs(centres[band] - target))
+
+
+def drift_percent(reference, moved):
+    """Size of the frequency change from reference to moved, in percent of reference."""
+    if not reference > 0 or not moved > 0:
+        raise TuningError("drift needs two positive frequencies")
+    return abs(moved - reference) / reference * 100.0
 
 
 def gain_constant(n_nominal=32):
