@@ -10,16 +10,24 @@ ROOT      = Path(__file__).resolve().parent.parent
 VCO_DECK  = ROOT / "benches" / "vco.sp"
 BIAS_DECK = ROOT / "benches" / "bias.sp"
 
-TFIRST    = 2.3e-9       # first level, ring start-up included
-TLEVEL    = 1.4e-9       # each later level, ramp and settling included
+TFIRST    = 2.0e-9       # first level, ring start-up included
+TLEVEL    = 2.75e-9      # each later level, ramp and settling included
 TRISE     = 50e-12       # control ramp between levels
-WINDOW    = 1.0e-9       # count window at the end of each level
+WINDOW    = 1.1e-9       # count window at the end of each level
 LEVELS    = 6            # steps that the deck provides
 
-# The ring's operating point is found by a different solver at different
-# corners, so three are tried in turn. The 1 Gohm shunt on every node is
-# 1 nA at 1 V, below junction leakage.
-SOLVERS = (".option klu", ".option rshunt=1e9", ".option klu rshunt=1e9")
+# Below about 27 C the operating point of ring and divider together fails
+# with every stepping method, while each converges alone. It is then
+# seeded with the two solutions of the same corner and band.
+SOLVERS = (".option klu", ".option klu", "")
+SEEDED  = (False, True, True)
+_first_solver = [0]
+
+RING_LINES    = re.compile(r"^(xvco\s|\+\s+bypass vco|iref\s|ikick\s).*\n", re.MULTILINE)
+DIVIDER_LINES = re.compile(r"^(xquad\s|iquad\s|xw_ip\s|xw_im\s|xw_qp\s|xw_qm\s).*\n", re.MULTILINE)
+CONTROL_LINES = re.compile(r"^tran\s.*\n(write\s.*\n)?", re.MULTILINE)
+NODE_VALUE    = re.compile(r"^\s*([^\s#=]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+DRIVEN        = re.compile(r"^(avdd|bypass|band\d|vctrl_[pm])$")
 
 
 # ----------------------------------------------------------------------
@@ -71,13 +79,47 @@ def bias_run(corner, folder, vdd=None, temperature=None):
     return time, traces
 
 
+_references = {}
+
+
 def vco_reference(corner, folder, vdd=None, temperature=None):
-    """Current of the vco's sink (iptat7) at the end of the bias ramp."""
-    time, traces = bias_run(corner, folder, vdd, temperature)
-    current = float(traces["i(vm7)"][-1])
-    if not 5e-6 < current < 60e-6:
-        raise measure.MeasurementError(f"iptat7 ends at {current * 1e6:.2f} uA, the core did not start")
-    return current
+    """Current of the vco's sink (iptat7) at the end of the bias ramp, run once a process."""
+    key = (str(corner["header"]), str(corner["netlist"]), vdd, temperature)
+    if key not in _references:
+        time, traces = bias_run(corner, folder, vdd, temperature)
+        current = float(traces["i(vm7)"][-1])
+        if not 5e-6 < current < 60e-6:
+            raise measure.MeasurementError(f"iptat7 ends at {current * 1e6:.2f} uA, the core did not start")
+        _references[key] = current
+    return _references[key]
+
+
+def ptat_current(corner):
+    """The bias core's own iptat7 current at the corner."""
+    return vco_reference(corner, Path(corner["folder"]) / "bias")
+
+
+# ----------------------------------------------------------------------
+# Operating point seed
+# ----------------------------------------------------------------------
+def solved_nodes(text, folder, name):
+    """Node voltages of the deck's operating point."""
+    text = CONTROL_LINES.sub(f"op\nprint all > {name}.txt\n", text)
+    ngspice.run(text, folder, name)
+    values = {node: float(value) for node, value in NODE_VALUE.findall((Path(folder) / f"{name}.txt").read_text())}
+    if "vco_p" not in values:
+        raise ngspice.SimulationError(f"{folder}/{name}.txt holds no operating point")
+    return values
+
+
+def seed(text, folder):
+    """.nodeset lines from the ring alone and the divider alone at the ring's output levels."""
+    ring = solved_nodes(DIVIDER_LINES.sub("", text), folder, "ring_op")
+    divider_text = RING_LINES.sub("", text).replace(
+        "\nxquad", f"\nvseed_p vco_p 0 {ring['vco_p']:.6f}\nvseed_m vco_m 0 {ring['vco_m']:.6f}\nxquad", 1)
+    divider = solved_nodes(divider_text, folder, "divider_op")
+    nodes = {**divider, **ring}
+    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items() if not DRIVEN.match(node))
 
 
 # ----------------------------------------------------------------------
@@ -101,11 +143,15 @@ def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperat
     windows = level_windows(len(vdiffs))
     stop = windows[-1][1]
 
-    for attempt, solver in enumerate(SOLVERS):
-        text = fill(VCO_DECK.read_text(), values, includes, temperature, stop)
-        text = text.replace(".option method=trap", f".option method=trap\n{solver}")
+    text = fill(VCO_DECK.read_text(), values, includes, temperature, stop)
+    # Later bands start from the solver that last worked.
+    for attempt in range(_first_solver[0], len(SOLVERS)):
+        options = SOLVERS[attempt]
         try:
-            ngspice.run(text, folder, "point")
+            if SEEDED[attempt]:
+                options += "\n" + seed(text.replace(".option method=trap", ".option method=trap\n.option klu"), folder)
+            ngspice.run(text.replace(".option method=trap", f".option method=trap\n{options}"), folder, "point")
+            _first_solver[0] = attempt
             break
         except ngspice.SimulationError:
             if attempt == len(SOLVERS) - 1:
@@ -124,7 +170,7 @@ def frequencies(points, corner, folder, common=1.55):
     are stepped in ascending order in one transient.
     """
     folder = Path(folder)
-    iref = vco_reference(corner, folder / "bias")
+    iref = ptat_current(corner)
     by_band = {}
     for band, vdiff in points:
         by_band.setdefault(band, set()).add(vdiff)

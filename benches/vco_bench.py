@@ -50,9 +50,10 @@ def main():
 
     figures = tuning.band_figures(table)
 
-    # drift of the band nearest 3.2 GHz
+    # drift of the band nearest 3.2 GHz, every point of it run at one level
+    # so that the three share their settling
     band = tuning.nearest_band(table, DRIFT_TARGET)
-    centre = table[(band, 0.0)]
+    centre = moved_frequency(band, corner, folder / "drift_reference")
     temperature = other_temperature(corner["temp"])
     hot_or_cold = moved_frequency(band, corner, folder / "drift_temperature", temperature=temperature)
     figures["drift_pct"] = tuning.drift_percent(centre, hot_or_cold)

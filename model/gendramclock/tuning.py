@@ -11,13 +11,16 @@ FREF           = 100e6
 CAL_VDIFF      = 0.25        # cal_lo and cal_hi, differential volts
 RANGE_VDIFF    = 0.5         # usable control, differential volts
 CLAMP_VDIFF    = 0.7         # clamps at 1.2 and 1.9 V
-KVCO_NOMINAL   = 0.12        # relative gain per volt that code 21 serves
+KVCO_NOMINAL   = 0.12        # relative gain per volt that code 21 serves in continuous time
 ICP_NOMINAL    = 220e-6
 ICP_STEP       = 10e-6
-SEARCH_CYCLES  = 64
+ICP_CODES      = 32
+TRIM_SAMPLED   = 0.965       # trim constant against its continuous-time value
+KVCO_FLOOR     = 0.09        # least chord that the gain count accepts
+SEARCH_CYCLES  = 32
 NEIGHBOUR_CYCLES = 128
 GAIN_CYCLES    = 256
-GAIN_PRESCALE  = 8           # gain count runs on VCO/8
+PRESCALE       = 8           # every count runs on VCO/8
 
 
 class CalibrationError(RuntimeError):
@@ -109,43 +112,56 @@ def drift_percent(reference, moved):
 
 
 def gain_constant(n_nominal=32):
-    """K of the pump trim, icp = round(K N / count) - 1, so that KVCO_NOMINAL gives ICP_NOMINAL."""
+    """K of the pump trim, icp = round(K N / count) - 1.
+
+    In continuous time KVCO_NOMINAL would give ICP_NOMINAL. The sampled
+    loop runs faster, so K is TRIM_SAMPLED of that value (40.76).
+    """
     target = n_nominal * FREF
-    count = KVCO_NOMINAL * 2 * CAL_VDIFF * target / GAIN_PRESCALE * GAIN_CYCLES / FREF
-    return (ICP_NOMINAL / ICP_STEP) * count / n_nominal
+    count = KVCO_NOMINAL * 2 * CAL_VDIFF * target / PRESCALE * GAIN_CYCLES / FREF
+    return TRIM_SAMPLED * (ICP_NOMINAL / ICP_STEP) * count / n_nominal
 
 
-def fb_count(frequency, n, cycles):
-    return math.floor(frequency / n / FREF * cycles)
+def vco_count(frequency, cycles):
+    """VCO/8 edges counted over `cycles` reference periods."""
+    return math.floor(frequency / PRESCALE / FREF * cycles)
 
 
 def calibrate(probe, n):
     """Band, gain and pump code that the sequencer picks, probe(band, vdiff) giving Hz."""
     target = n * FREF
 
+    # binary search, one probe a bit
     band = 0
-    for bit in reversed(range(5)):
+    for bit in reversed(range(BITS)):
         trial = band | (1 << bit)
-        if fb_count(probe(trial, 0.0), n, SEARCH_CYCLES) <= SEARCH_CYCLES:
+        if vco_count(probe(trial, 0.0), SEARCH_CYCLES) <= vco_count(target, SEARCH_CYCLES):
             band = trial
 
+    # band choice, the nearer of the band and the next one up
     if band < BANDS - 1:
-        here = fb_count(probe(band, 0.0), n, NEIGHBOUR_CYCLES)
-        above = fb_count(probe(band + 1, 0.0), n, NEIGHBOUR_CYCLES)
-        if abs(above - NEIGHBOUR_CYCLES) < abs(here - NEIGHBOUR_CYCLES):
+        goal = vco_count(target, NEIGHBOUR_CYCLES)
+        here = vco_count(probe(band, 0.0), NEIGHBOUR_CYCLES)
+        above = vco_count(probe(band + 1, 0.0), NEIGHBOUR_CYCLES)
+        if abs(above - goal) < abs(here - goal):
             band += 1
 
+    # gain count and its checks, all made before the division
     f_lo = probe(band, -CAL_VDIFF)
     f_hi = probe(band, CAL_VDIFF)
-    if not f_lo <= target <= f_hi:
+    count_lo = vco_count(f_lo, GAIN_CYCLES)
+    count_hi = vco_count(f_hi, GAIN_CYCLES)
+    goal = vco_count(target, GAIN_CYCLES)
+    if not count_lo <= goal <= count_hi:
         raise CalibrationError(
             f"target {target / 1e9:.4f} GHz outside band {band} "
             f"({f_lo / 1e9:.4f} to {f_hi / 1e9:.4f} GHz at cal_lo and cal_hi)")
-
-    count_lo = math.floor(f_lo / GAIN_PRESCALE / FREF * GAIN_CYCLES)
-    count_hi = math.floor(f_hi / GAIN_PRESCALE / FREF * GAIN_CYCLES)
     count = count_hi - count_lo
-    icp_code = min(max(round(gain_constant() * n / count) - 1, 0), 31)
+    if count < PRESCALE * 2 * n * KVCO_FLOOR:
+        raise CalibrationError(f"gain count {count} below {PRESCALE * 2 * n * KVCO_FLOOR:.1f}")
+    icp_code = round(gain_constant() * n / count) - 1
+    if not 0 <= icp_code < ICP_CODES:
+        raise CalibrationError(f"pump code {icp_code} outside 0 to {ICP_CODES - 1}")
 
     f_mid = probe(band, 0.0)
     vdiff = control_for(target, (-CAL_VDIFF, 0.0, CAL_VDIFF), (f_lo, f_mid, f_hi))
