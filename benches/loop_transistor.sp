@@ -35,7 +35,7 @@
 * Sources
 * ----------------------------------------------------------------------
 * preset and start, written by the bench script
-.param band        = 25
+.param band        = 39
 .param icp         = 18
 .param nsel        = 2
 .param vctrl_p0    = 1.5265
@@ -60,6 +60,7 @@ xpad     refclk  0  cparasitic c=200f
 
 * static codes
 ven      en      0  {dvdd}
+vband5   band5   0  {dvdd*floor(band/32)}
 vband4   band4   0  {dvdd*(floor(band/16) - 2*floor(band/32))}
 vband3   band3   0  {dvdd*(floor(band/8) - 2*floor(band/16))}
 vband2   band2   0  {dvdd*(floor(band/4) - 2*floor(band/8))}
@@ -77,6 +78,11 @@ vcal_lo  cal_lo  0  0
 vcal_hi  cal_hi  0  0
 vbypass  bypass  0  0
 
+* ring start
+* A 50 ps kick into the first ring cell starts the ring at once, so that
+* its phase at the divider release does not hang on numerical noise.
+ikick    xpll.xclock.xvco.n1_p 0 pulse(0 100u 10p 10p 10p 50p)
+
 * resets
 * The dividers start once the ring has settled, and the PFD 2 ns before
 * the first fb edge, so that the first pump pulse is the preset error.
@@ -86,7 +92,7 @@ vdivrst  div_rst 0  pwl(0 {dvdd} {div_release} {dvdd} {div_release + 50p} 0)
 * ----------------------------------------------------------------------
 * Device under test and its loads
 * ----------------------------------------------------------------------
-xpll     avdd 0 dvdd 0 refclk en band4 band3 band2 band1 band0
+xpll     avdd 0 dvdd 0 refclk en band5 band4 band3 band2 band1 band0
 +        icp4 icp3 icp2 icp1 icp0 nsel1 nsel0 pre cal_lo cal_hi bypass
 +        pfd_rst div_rst ck_i ck_q clk_mc ref fb vctrl_p vctrl_m pll_analog
 

@@ -1,99 +1,186 @@
 # ----------------------------------------------------------------------
 # oscillator.py   Transistor oscillator frequency at given codes
 # ----------------------------------------------------------------------
+import re
 from pathlib import Path
 
-from gendramclock import measure, ngspice
+from gendramclock import measure, ngspice, tuning
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT      = Path(__file__).resolve().parent.parent
+VCO_DECK  = ROOT / "benches" / "vco.sp"
+BIAS_DECK = ROOT / "benches" / "bias.sp"
 
-SETTLE   = 2.0e-9        # start-up before the count window
-WINDOW   = 1.5e-9        # frequency window
-MAXSTEP  = 4e-12
+TFIRST    = 2.0e-9       # first level, ring start-up included
+TLEVEL    = 2.75e-9      # each later level, ramp and settling included
+TRISE     = 50e-12       # control ramp between levels
+WINDOW    = 1.1e-9       # count window at the end of each level
+LEVELS    = 6            # steps that the deck provides
 
-# rppd sheet resistance of each resistor corner, which sets the PTAT current
-SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
-# KLU with a 1 Gohm shunt on every node (1 nA at 1 V, below junction
-# leakage) finds the ring's operating point at the corners, where the sparse
-# solver's gmin and source stepping fail. The sparse solver is tried second.
-SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap rshunt=1e9")
+# Below about 27 C the operating point of ring and divider together fails
+# with every stepping method, while each converges alone. It is then
+# seeded with the two solutions of the same corner and band.
+SOLVERS = (".option klu", ".option klu", "")
+SEEDED  = (False, True, True)
+_first_solver = [0]
 
-DECK = """\
-* oscillator tuning point
-* ----------------------------------------------------------------------
-* Include
-* ----------------------------------------------------------------------
-.include {header}
-.include {netlist}
-.include {root}/spice/vco.sp
+RING_LINES    = re.compile(r"^(xvco\s|\+\s+bypass vco|iref\s|ikick\s).*\n", re.MULTILINE)
+DIVIDER_LINES = re.compile(r"^(xquad\s|iquad\s|xw_ip\s|xw_im\s|xw_qp\s|xw_qm\s).*\n", re.MULTILINE)
+CONTROL_LINES = re.compile(r"^tran\s.*\n(write\s.*\n)?", re.MULTILINE)
+NODE_VALUE    = re.compile(r"^\s*([^\s#=]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+DRIVEN        = re.compile(r"^(avdd|bypass|band\d|vctrl_[pm])$")
 
-* ----------------------------------------------------------------------
-* Sources
-* ----------------------------------------------------------------------
-vavdd  avdd    0  {vdd}
-vdvdd  dvdd    0  {dvdd}
-ven    en      0  {dvdd}
-vbyp   bypass  0  0
-vctp   vctrl_p 0  {vctrl_p:.6f}
-vctm   vctrl_m 0  {vctrl_m:.6f}
-{bands}
 
-* ----------------------------------------------------------------------
-* Device under test and its loads
-* ----------------------------------------------------------------------
-* The delta-Vbe sinks are copied by bench sources, VT ln(10) / R with the
-* corner's rppd, because the operating point of bias_ptat with the ring does
-* not converge at every band (doc/notes/bias-operating-point.md).
-iref   ib_vco  0  {iptat:.4e}
-iquad  ib_quad 0  {iptat:.4e}
-xvco   avdd 0 vctrl_p vctrl_m band4 band3 band2 band1 band0 ib_vco vco_p vco_m bypass vco
-xquad  avdd 0 vco_p vco_m ib_quad i_p i_m q_p q_m div2_quad
-xw1    vco_p 0 cparasitic c=10f
-xw2    vco_m 0 cparasitic c=10f
-xw3    i_p   0 cparasitic c=10f
-xw4    i_m   0 cparasitic c=10f
-xw5    q_p   0 cparasitic c=10f
-xw6    q_m   0 cparasitic c=10f
+# ----------------------------------------------------------------------
+# Deck filling
+# ----------------------------------------------------------------------
+def fill(text, values, includes, temperature=None, stop=None):
+    """Deck text with .param values, include paths, temperature and stop time replaced."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE)
+        if not pattern.search(text):
+            raise ValueError(f"deck has no .param {name}")
+        text = pattern.sub(f".param {name} = {value:.6g}", text)
+    # A second .temp after the header's overrides the corner's.
+    if temperature is not None:
+        text, count = re.subn(r"^(\.include\s+header\.spice\s*)$", rf"\1\n.temp {temperature:g}",
+                              text, flags=re.MULTILINE)
+        if count != 1:
+            raise ValueError("deck has no single .include header.spice")
+    for name, path in includes.items():
+        pattern = re.compile(rf"^\.include\s+{re.escape(name)}\s*$", re.MULTILINE)
+        if not pattern.search(text):
+            raise ValueError(f"deck has no .include {name}")
+        text = pattern.sub(f".include {path}", text)
+    if stop is not None:
+        text, count = re.subn(r"^tran\s+(\S+)\s+\S+", lambda m: f"tran {m.group(1)} {stop:.4e}",
+                              text, flags=re.MULTILINE)
+        if count != 1:
+            raise ValueError("deck has no single tran line")
+    return text
 
-* ----------------------------------------------------------------------
-* Control
-* ----------------------------------------------------------------------
-{solver}
-.control
-tran {maxstep:.3e} {stop:.3e} 0 {maxstep:.3e}
-write point.raw v(vco_p) v(vco_m)
-.endc
-.end
-"""
+
+def corner_includes(corner):
+    return {"header.spice": corner["header"], "cells.spice": corner["netlist"]}
+
+
+# ----------------------------------------------------------------------
+# Bias current
+# ----------------------------------------------------------------------
+def bias_run(corner, folder, vdd=None, temperature=None):
+    """Supply ramp of bias_ptat alone; time and sink currents (A, positive into the sink)."""
+    text = fill(BIAS_DECK.read_text(),
+                {"avdd_v": vdd or corner["vdd"], "dvdd_v": corner["dvdd"]},
+                corner_includes(corner), temperature)
+    ngspice.run(text, folder, "bias")
+    names = [f"i(vm{sink})" for sink in "76543210z"]
+    time, traces = measure.read_raw(Path(folder) / "bias.raw", ["v(avdd)"] + names)
+    # The zero-volt meters run from the load to the sink, so a sinking
+    # current reads positive.
+    return time, traces
+
+
+_references = {}
+
+
+def vco_reference(corner, folder, vdd=None, temperature=None):
+    """Current of the vco's sink (iptat7) at the end of the bias ramp, run once a process."""
+    key = (str(corner["header"]), str(corner["netlist"]), vdd, temperature)
+    if key not in _references:
+        time, traces = bias_run(corner, folder, vdd, temperature)
+        current = float(traces["i(vm7)"][-1])
+        if not 5e-6 < current < 60e-6:
+            raise measure.MeasurementError(f"iptat7 ends at {current * 1e6:.2f} uA, the core did not start")
+        _references[key] = current
+    return _references[key]
 
 
 def ptat_current(corner):
-    return 20e-6 * (corner["temp"] + 273.15) / 300.15 * SHEET["typ"] / SHEET[corner["res"]]
+    """The bias core's own iptat7 current at the corner."""
+    return vco_reference(corner, Path(corner["folder"]) / "bias")
 
 
-def band_sources(band, dvdd):
-    return "\n".join(f"vb{bit}    band{bit}   0  {dvdd if band >> bit & 1 else 0.0}" for bit in range(5))
+# ----------------------------------------------------------------------
+# Operating point seed
+# ----------------------------------------------------------------------
+def solved_nodes(text, folder, name):
+    """Node voltages of the deck's operating point."""
+    text = CONTROL_LINES.sub(f"op\nprint all > {name}.txt\n", text)
+    ngspice.run(text, folder, name)
+    values = {node: float(value) for node, value in NODE_VALUE.findall((Path(folder) / f"{name}.txt").read_text())}
+    if "vco_p" not in values:
+        raise ngspice.SimulationError(f"{folder}/{name}.txt holds no operating point")
+    return values
 
 
-def frequencies(points, corner, folder):
-    """Frequency in Hz of each (band, vdiff) point at the corner, one ngspice run a point."""
-    result = {}
+def seed(text, folder):
+    """.nodeset lines from the ring alone and the divider alone at the ring's output levels."""
+    ring = solved_nodes(DIVIDER_LINES.sub("", text), folder, "ring_op")
+    divider_text = RING_LINES.sub("", text).replace(
+        "\nxquad", f"\nvseed_p vco_p 0 {ring['vco_p']:.6f}\nvseed_m vco_m 0 {ring['vco_m']:.6f}\nxquad", 1)
+    divider = solved_nodes(divider_text, folder, "divider_op")
+    nodes = {**divider, **ring}
+    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items() if not DRIVEN.match(node))
+
+
+# ----------------------------------------------------------------------
+# Stepped-control tuning run
+# ----------------------------------------------------------------------
+def level_windows(count):
+    """(start, end) of the count window of each control level."""
+    ends = [TFIRST + k * TLEVEL for k in range(count)]
+    return [(end - WINDOW, end) for end in ends]
+
+
+def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperature=None):
+    """Frequencies in Hz at one band for up to six controls stepped in one transient."""
+    if not 1 <= len(vdiffs) <= LEVELS:
+        raise ValueError(f"one run takes 1 to {LEVELS} controls, not {len(vdiffs)}")
+    levels = list(vdiffs) + [vdiffs[-1]] * (LEVELS - len(vdiffs))
+    values = {"avdd_v": vdd or corner["vdd"], "dvdd_v": corner["dvdd"], "iref": iref,
+              "common": common, "band": band, "tfirst": TFIRST, "tlevel": TLEVEL, "trise": TRISE}
+    values.update({f"level{k + 1}": level for k, level in enumerate(levels)})
+    includes = dict(corner_includes(corner), **{"vco.sp": ROOT / "spice" / "vco.sp"})
+    windows = level_windows(len(vdiffs))
+    stop = windows[-1][1]
+
+    text = fill(VCO_DECK.read_text(), values, includes, temperature, stop)
+    # Later bands start from the solver that last worked.
+    for attempt in range(_first_solver[0], len(SOLVERS)):
+        options = SOLVERS[attempt]
+        try:
+            if SEEDED[attempt]:
+                options += "\n" + seed(text.replace(".option method=trap", ".option method=trap\n.option klu"), folder)
+            ngspice.run(text.replace(".option method=trap", f".option method=trap\n{options}"), folder, "point")
+            _first_solver[0] = attempt
+            break
+        except ngspice.SimulationError:
+            if attempt == len(SOLVERS) - 1:
+                raise
+
+    time, traces = measure.read_raw(Path(folder) / "point.raw", ["v(vco_p)", "v(vco_m)"])
+    vdiff_out = traces["v(vco_p)"] - traces["v(vco_m)"]
+    return {vdiff: tuning.window_frequency(time, vdiff_out, start, end)
+            for vdiff, (start, end) in zip(vdiffs, windows)}
+
+
+def frequencies(points, corner, folder, common=1.55):
+    """Frequency in Hz of each (band, vdiff) point at the corner, one run a band.
+
+    `common` is the control common mode in volts. The controls of a band
+    are stepped in ascending order in one transient.
+    """
+    folder = Path(folder)
+    iref = ptat_current(corner)
+    by_band = {}
     for band, vdiff in points:
-        point_folder = Path(folder) / f"b{band:02d}_v{vdiff:+.2f}"
-        for attempt, solver in enumerate(SOLVERS):
-            deck = DECK.format(header=corner["header"], netlist=corner["netlist"], root=ROOT,
-                               vdd=corner["vdd"], dvdd=corner["dvdd"],
-                               vctrl_p=1.55 + vdiff / 2, vctrl_m=1.55 - vdiff / 2,
-                               bands=band_sources(band, corner["dvdd"]),
-                               iptat=ptat_current(corner), solver=solver,
-                               maxstep=MAXSTEP, stop=SETTLE + WINDOW)
-            try:
-                ngspice.run(deck, point_folder, "point")
-                break
-            except ngspice.SimulationError:
-                if attempt == len(SOLVERS) - 1:
-                    raise
-        time, traces = measure.read_raw(point_folder / "point.raw", ["v(vco_p)", "v(vco_m)"])
-        window = time >= SETTLE
-        result[(band, vdiff)] = measure.frequency(time[window], traces["v(vco_p)"][window] - traces["v(vco_m)"][window])
+        by_band.setdefault(band, set()).add(vdiff)
+
+    result = {}
+    for band, vdiffs in sorted(by_band.items()):
+        ordered = sorted(vdiffs)
+        for first in range(0, len(ordered), LEVELS):
+            chunk = ordered[first:first + LEVELS]
+            run = band_run(band, chunk, corner, folder / f"b{band:02d}_{first // LEVELS}",
+                           iref, common)
+            result.update({(band, vdiff): f for vdiff, f in run.items()})
     return result

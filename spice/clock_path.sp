@@ -2,13 +2,13 @@
 * clock_path.sp   Oscillator, dividers and CML-to-CMOS buffers
 * ----------------------------------------------------------------------
 .subckt clock_path avdd avss dvdd dvss vctrl_p vctrl_m
-+ band4 band3 band2 band1 band0 bypass nsel1 nsel0 div_rst
++ band5 band4 band3 band2 band1 band0 bypass nsel1 nsel0 div_rst
 + ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ck_i ck_q clk_mc fb
 
 * ----------------------------------------------------------------------
 * Oscillator and dividers
 * ----------------------------------------------------------------------
-xvco      avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0 ib_vco
+xvco      avdd avss vctrl_p vctrl_m band5 band4 band3 band2 band1 band0 ib_vco
 +         vco_p vco_m bypass vco
 xquad     avdd avss vco_p vco_m ib_quad i_p i_m q_p q_m div2_quad
 xdiv      avdd avss i_p i_m ib_div d4_p d4_m div2

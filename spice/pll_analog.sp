@@ -2,7 +2,7 @@
 * pll_analog.sp   Analog top level of the clock generator
 * ----------------------------------------------------------------------
 .subckt pll_analog avdd avss dvdd dvss refclk en
-+ band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 nsel1 nsel0
++ band5 band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 nsel1 nsel0
 + pre cal_lo cal_hi bypass pfd_rst div_rst
 + ck_i ck_q clk_mc ref fb vctrl_p vctrl_m
 
@@ -27,7 +27,7 @@ xfilter   avdd avss outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi
 * ----------------------------------------------------------------------
 * The settling run of the loop bench swaps this level for its fitted
 * model by including a different clock_path.
-xclock    avdd avss dvdd dvss vctrl_p vctrl_m band4 band3 band2 band1 band0
+xclock    avdd avss dvdd dvss vctrl_p vctrl_m band5 band4 band3 band2 band1 band0
 +         bypass nsel1 nsel0 div_rst ib_vco ib_quad ib_div ib_cki ib_ckq
 +         ib_mc ib_fb ck_i ck_q clk_mc fb clock_path
 

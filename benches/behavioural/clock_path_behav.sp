@@ -5,13 +5,13 @@
 * one or the other. The fitted values come from global parameters that
 * the settling deck sets: vco_f0, vco_k1, vco_k2, vco_kcm, div_td and div_tr.
 .subckt clock_path avdd avss dvdd dvss vctrl_p vctrl_m
-+ band4 band3 band2 band1 band0 bypass nsel1 nsel0 div_rst
++ band5 band4 band3 band2 band1 band0 bypass nsel1 nsel0 div_rst
 + ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ck_i ck_q clk_mc fb
 
 * oscillator at the chosen band
 * step = 0 and f0 at the band's own frequency, so the band pins only
 * load the code sources.
-xvco      avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0 ib_vco
+xvco      avdd avss vctrl_p vctrl_m band5 band4 band3 band2 band1 band0 ib_vco
 +         vco_p vco_m bypass phase vco_behav_phase
 +         f0={vco_f0} step=0 k1={vco_k1} k2={vco_k2} kcm={vco_kcm}
 

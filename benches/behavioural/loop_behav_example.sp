@@ -96,8 +96,8 @@ bbleed_m 0       vctrl_m i = 1u*({vcm} - 0.5*v(vctrl_p) - 0.5*v(vctrl_m))
 * ----------------------------------------------------------------------
 * Oscillator and divider
 * ----------------------------------------------------------------------
-* band 19 (10011) puts 3.2 GHz at -11 mV
-xvco     avdd 0 vctrl_p vctrl_m hi lo lo hi hi iptat vco_p vco_m lo phase
+* band 19 (010011) puts 3.2 GHz at -11 mV
+xvco     avdd 0 vctrl_p vctrl_m lo hi lo lo hi hi iptat vco_p vco_m lo phase
 +        vco_behav_phase f0={f0} step={step} k1={k1}
 xdiv     dvdd 0 phase hi lo rst fb divider_behav
 

@@ -8,13 +8,14 @@
 * The phase node is referred to ground and holds the oscillator phase in
 * cycles. A frequency in GHz, as a current in amperes, charges 1 nF, so
 * one volt is one cycle and the state never needs a subtraction.
-.subckt vco_behav_phase avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0
+.subckt vco_behav_phase avdd avss vctrl_p vctrl_m band5 band4 band3 band2 band1 band0
 + iptat vco_p vco_m bypass phase
 + f0=2.2e9 step=0.02 k1=0.14 k2=0 kcm=0 cm0=1.55 vlim=0.7 vth=0.6
 + vcm=1.4 swing=0.15 sharp=3 riptat=50k
 
 * band code
-bcode    code    0  v = 16*(0.5 + 0.5*tanh((v(band4,avss) - {vth})*50))
+bcode    code    0  v = 32*(0.5 + 0.5*tanh((v(band5,avss) - {vth})*50))
++                     + 16*(0.5 + 0.5*tanh((v(band4,avss) - {vth})*50))
 +                     +  8*(0.5 + 0.5*tanh((v(band3,avss) - {vth})*50))
 +                     +  4*(0.5 + 0.5*tanh((v(band2,avss) - {vth})*50))
 +                     +  2*(0.5 + 0.5*tanh((v(band1,avss) - {vth})*50))
@@ -40,6 +41,7 @@ bout_m   vco_m   avss   v = {vcm} - {swing}*tanh({sharp}*sin(6.283185307179586*(
 
 * pin loads
 riptat   iptat   avdd   {riptat}              $ 20 uA from the bias sink at 1 V drop
+rb5      band5   avss   1g
 rb4      band4   avss   1g
 rb3      band3   avss   1g
 rb2      band2   avss   1g
@@ -51,11 +53,11 @@ rbyp     bypass  avss   1g
 * ----------------------------------------------------------------------
 * Drop-in for the transistor vco
 * ----------------------------------------------------------------------
-.subckt vco_behav avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0
+.subckt vco_behav avdd avss vctrl_p vctrl_m band5 band4 band3 band2 band1 band0
 + iptat vco_p vco_m bypass
 + f0=2.2e9 step=0.02 k1=0.14 k2=0 kcm=0 cm0=1.55 vlim=0.7 vth=0.6
 + vcm=1.4 swing=0.15 sharp=3 riptat=50k
-xcore    avdd avss vctrl_p vctrl_m band4 band3 band2 band1 band0
+xcore    avdd avss vctrl_p vctrl_m band5 band4 band3 band2 band1 band0
 +        iptat vco_p vco_m bypass phase vco_behav_phase
 +        f0={f0} step={step} k1={k1} k2={k2} kcm={kcm} cm0={cm0} vlim={vlim} vth={vth}
 +        vcm={vcm} swing={swing} sharp={sharp} riptat={riptat}

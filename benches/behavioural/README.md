@@ -18,7 +18,7 @@ divider_behav (ports dvdd dvss phase nsel1 nsel0 rst fb) produces the feedback c
 
 Two switches in divider_behav have their controls on ramps that cross zero at the fb edges. Their step control puts a time point within 0.5 ps of every fb edge, whatever the time step is elsewhere, so neither model needs a small maximum step. The vco_p and vco_m waveforms are only sampled at the simulator's points. They need a maximum step of 1/50 of the VCO period when a transistor stage is driven from them, and they can stay unloaded when divider_behav makes fb.
 
-clock_path_behav (the ports of clock_path) joins vco_behav_phase at the chosen band (step = 0) and divider_behav. Its fitted values come from global parameters of the settling deck (vco_f0, vco_k1, vco_k2, vco_kcm and div_td). The bias sinks of the modelled cells are 50 kohm resistors to avdd, and ck_i, ck_q and clk_mc are held low through 1 Mohm.
+clock_path_behav (the ports of clock_path) joins vco_behav_phase at the chosen band (step = 0) and divider_behav. Its fitted values come from global parameters of the settling deck (vco_f0, vco_k1, vco_k2, vco_kcm, div_td and div_tr). The bias sinks of the modelled cells are 50 kohm resistors to avdd, and ck_i, ck_q and clk_mc are held low through 1 Mohm.
 
 loop_behav_example.sp closes the loop with these models, a B-source PFD and pump, and a plain Rz, C1, C2 filter on each side.
 
@@ -57,8 +57,9 @@ The oscillator parameters are fitted at each corner from the vco bench's tuning 
 1. f0 and step come from a least-squares line through ln f(band, 0) against the band code. The worst band's residual should be checked, because the transistor band DAC is not exactly geometric.
 2. k1 and k2 come from a least-squares quadratic through f(band, vdiff)/f(band, 0) − 1 against vdiff, taken at the band that the run uses.
 3. For a run at one band, step can be set to 0 and f0 to that band's own frequency at vdiff 0. The local fit then holds exactly.
-4. kcm is the chord of f(band, vdiff) over a control common mode of 1.50 and 1.60 V at the run's band and control, relative to the frequency there.
-5. The loop bench scales f0 by the ratio of the whole transistor deck's ring frequency at the preset to the fitted law, because the oscillator points are fed by a bench current in place of the bias core.
+4. The divider's td and tr are measured on the transistor fb of the loop bench's transistor run at the same corner (tr from 10 to 90% of DVDD, as a mean over its edges).
+5. kcm is the chord of f(band, vdiff) over a control common mode of 1.50 and 1.60 V at the run's band and control, relative to the frequency there.
+6. The loop bench scales f0 by the ratio of the whole transistor deck's ring frequency at the preset to the fitted law, because the oscillator points are fed by a bench current in place of the bias core.
 
 The divider delay td is measured on the transistor chain (div2_quad, div2, cml2cmos and tspc_div678) at the same corner and the lock frequency. It is the time from the rising zero crossing of vco_p − vco_m to the 50% point of the next fb rising edge, with whole VCO periods taken off. A fixed delay only shifts the oscillator phase at lock, so td matters to the loop through the frequency steps alone. The parameter first is fitted to the transistor divider's first edge after reset when the reset path matters to the run.
 
