@@ -125,18 +125,19 @@ def fill(name, corner, values, control=None, nodeset=None):
 
 def run_values(choice, vdiff, timing, stop, maxstep):
     ref_delay, pfd_release = timing
+    common = choice.get("common", VCM_REF)
     return {
         "band": choice["band"], "icp": choice["icp_code"], "nsel": NSEL,
-        "vctrl_p0": VCM_REF + vdiff / 2, "vctrl_m0": VCM_REF - vdiff / 2,
+        "vctrl_p0": common + vdiff / 2, "vctrl_m0": common - vdiff / 2,
         "ref_delay": ref_delay, "pfd_release": pfd_release, "div_release": DIV_RELEASE,
         "ref_edge": REF_EDGE, "ref_period": REF_PERIOD, "stop": stop, "maxstep": maxstep,
     }
 
 
-def nodeset_of(values):
-    """The whole deck's operating point as a .nodeset, less the clock path."""
+def nodeset_of(values, clock_path=False):
+    """The whole deck's operating point as a .nodeset, with or without the clock path."""
     lines = [f"+ v({node})={value:.6g}" for node, value in values.items()
-             if not node.startswith("xpll.xclock.") and node not in CLOCK_OUTPUTS]
+             if clock_path or not (node.startswith("xpll.xclock.") or node in CLOCK_OUTPUTS)]
     return ".nodeset\n" + "\n".join(lines)
 
 
@@ -202,11 +203,12 @@ def operating_point(corner, choice, vdiff):
     return nodes
 
 
-def ring_probe(corner, choice, vdiff):
+def ring_probe(corner, choice, vdiff, nodeset):
     """Ring frequency of the whole transistor deck, on its own bias, with the PFD held in reset."""
     folder = corner["folder"] / "ring"
     values = run_values(choice, vdiff, (PROBE_REF, PROBE_TIME), RING_TIME, VCO_STEP)
-    ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=TRANSIENT.format(raw="ring.raw")), folder, "ring")
+    ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=TRANSIENT.format(raw="ring.raw"),
+                     nodeset=nodeset), folder, "ring")
     time, traces = measure.read_raw(folder / "ring.raw", ["v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)"])
     ring = time >= RING_SETTLE
     vco = traces["v(xpll.xclock.vco_p)"] - traces["v(xpll.xclock.vco_m)"]
@@ -249,13 +251,13 @@ def start_probe(name, corner, choice, vdiff, folder, nodeset=None, extra=None):
     return timing, delay, ring_hz
 
 
-def transistor_run(corner, choice, vdiff, timing):
+def transistor_run(corner, choice, vdiff, timing, nodeset):
     """Whole transistor loop for ten reference cycles from the preset."""
     folder = corner["folder"] / "transistor"
     stop = timing[0] + (CHECK_CYCLES + 0.75) * REF_PERIOD
     values = run_values(choice, vdiff, timing, stop, VCO_STEP)
-    ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw")),
-                folder, "loop")
+    ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw"),
+                     nodeset=nodeset), folder, "loop")
     names = ["v(ref)", "v(fb)", "v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)", "v(vctrl_p)",
              "v(vctrl_m)", "i(vavdd)", "i(vdvdd)"]
     time, traces = measure.read_raw(folder / "loop.raw", names)
@@ -290,6 +292,7 @@ def settling_run(corner, choice, vdiff, nodeset, law, kcm, delay, fb_rise, stop_
     """Fitted clock path around the transistor bias, receiver, PFD, pump and filter."""
     folder = corner["folder"] / "settling"
     extra = {"vco_f0": law["f0"], "vco_k1": law["k1"], "vco_k2": law["k2"], "vco_kcm": kcm,
+             "vco_cm0": choice.get("common", VCM_REF),
              "div_td": delay, "div_tr": fb_rise}
     timing, _, _ = start_probe(SETTLING_DECK, corner, choice, vdiff, folder, nodeset, extra)
     # A stop on a reference edge's breakpoint ends the run with a time step
@@ -347,20 +350,25 @@ def main():
     # The ring's start-up phase changes with the preset, so the start probe
     # runs at the corrected control, exactly as the run does up to the PFD
     # release.
+    # The control nodes start about the filter's own common mode, because
+    # the pump's balance follows it and a preset at vcm_ref would drift the
+    # static phase for a microsecond while the common-mode loop settles.
     start = operating_point(corner, choice, probe_vdiff)
-    ring_hz = ring_probe(corner, choice, probe_vdiff)
+    choice = dict(choice, common=(start["vctrl_p"] + start["vctrl_m"]) / 2)
+    whole = nodeset_of(start, clock_path=True)
+    ring_hz = ring_probe(corner, choice, probe_vdiff, whole)
     scale = ring_hz / law_frequency(probe_law, probe_vdiff)
     law = dict(probe_law, f0=probe_law["f0"] * scale)
     vdiff = tuning.control_for(target, (-tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF),
                                [law_frequency(law, v) for v in (-tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF)])
-    timing, delay, _ = start_probe(TRANSISTOR_DECK, corner, choice, vdiff, folder / "transistor")
+    timing, delay, _ = start_probe(TRANSISTOR_DECK, corner, choice, vdiff, folder / "transistor", whole)
     kcm = common_mode_gain(corner, choice["band"], vdiff, law_frequency(law, vdiff))
     print(f"whole deck ring {ring_hz / 1e9:.5f} GHz at the probe preset ({(scale - 1) * 100:+.3f}% from "
-          f"the probes), control {vdiff:+.4f} V, divider delay {delay * 1e12:.1f} ps, common-mode gain "
-          f"{kcm * 100:+.2f} %/V", file=sys.stderr)
+          f"the probes), control {vdiff:+.4f} V about {choice['common']:.4f} V, divider delay "
+          f"{delay * 1e12:.1f} ps, common-mode gain {kcm * 100:+.2f} %/V", file=sys.stderr)
 
     # transistor run
-    check = transistor_run(corner, choice, vdiff, timing)
+    check = transistor_run(corner, choice, vdiff, timing, whole)
     freq_error = check["start_hz"] / target - 1
     params = loop_parameters(choice, law, vdiff)
     measured = check["errors"][:CHECK_CYCLES + 1]

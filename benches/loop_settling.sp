@@ -54,6 +54,7 @@
 .param vco_k1      = 0.1397            $ relative gain per differential volt
 .param vco_k2      = 0
 .param vco_kcm     = 0                 $ relative gain per volt of common mode
+.param vco_cm0     = 1.557             $ control common mode where f0 holds
 .param div_td      = 400p              $ VCO edge to fb edge, whole periods off
 .param div_tr      = 150p              $ fb rise and fall, 10 to 90%
 

@@ -43,7 +43,7 @@ def test_fitted_clock_path_has_transistor_ports():
 @pytest.mark.parametrize("name", DECKS)
 def test_both_decks_wire_through_pll_analog(name):
     text = filled(name, **({"vco_f0": 3.2e9, "vco_k1": 0.14, "vco_k2": 0.0, "vco_kcm": 0.05,
-                            "div_td": 4e-10, "div_tr": 1.5e-10} if name == loop_bench.SETTLING_DECK else {}))
+                            "div_td": 4e-10, "div_tr": 1.5e-10, "vco_cm0": 1.557} if name == loop_bench.SETTLING_DECK else {}))
     assert re.search(r"^xpll .*", text, re.MULTILINE)
     assert f".include {CORNER['header']}" in text and f".include {CORNER['netlist']}" in text
     assert not re.search(r"^\.lib |^\.temp |^\.include (?!/)", text, re.MULTILINE)

@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------
 * Same name and ports as spice/clock_path.sp, so that a deck includes
 * one or the other. The fitted values come from global parameters that
-* the settling deck sets: vco_f0, vco_k1, vco_k2, vco_kcm, div_td and div_tr.
+* the settling deck sets: vco_f0, vco_k1, vco_k2, vco_kcm, vco_cm0, div_td
+* and div_tr.
 .subckt clock_path avdd avss dvdd dvss vctrl_p vctrl_m
 + band5 band4 band3 band2 band1 band0 bypass nsel1 nsel0 div_rst
 + ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ck_i ck_q clk_mc fb
@@ -13,7 +14,7 @@
 * load the code sources.
 xvco      avdd avss vctrl_p vctrl_m band5 band4 band3 band2 band1 band0 ib_vco
 +         vco_p vco_m bypass phase vco_behav_phase
-+         f0={vco_f0} step=0 k1={vco_k1} k2={vco_k2} kcm={vco_kcm}
++         f0={vco_f0} step=0 k1={vco_k1} k2={vco_k2} kcm={vco_kcm} cm0={vco_cm0}
 
 * divide by N
 * The fb edge rate is fitted too, because the PFD's delay grows with its

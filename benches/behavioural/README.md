@@ -18,7 +18,7 @@ divider_behav (ports dvdd dvss phase nsel1 nsel0 rst fb) produces the feedback c
 
 Two switches in divider_behav have their controls on ramps that cross zero at the fb edges. Their step control puts a time point within 0.5 ps of every fb edge, whatever the time step is elsewhere, so neither model needs a small maximum step. The vco_p and vco_m waveforms are only sampled at the simulator's points. They need a maximum step of 1/50 of the VCO period when a transistor stage is driven from them, and they can stay unloaded when divider_behav makes fb.
 
-clock_path_behav (the ports of clock_path) joins vco_behav_phase at the chosen band (step = 0) and divider_behav. Its fitted values come from global parameters of the settling deck (vco_f0, vco_k1, vco_k2, vco_kcm, div_td and div_tr). The bias sinks of the modelled cells are 50 kohm resistors to avdd, and ck_i, ck_q and clk_mc are held low through 1 Mohm.
+clock_path_behav (the ports of clock_path) joins vco_behav_phase at the chosen band (step = 0) and divider_behav. Its fitted values come from global parameters of the settling deck (vco_f0, vco_k1, vco_k2, vco_kcm, vco_cm0, div_td and div_tr). The bias sinks of the modelled cells are 50 kohm resistors to avdd, and ck_i, ck_q and clk_mc are held low through 1 Mohm.
 
 loop_behav_example.sp closes the loop with these models, a B-source PFD and pump, and a plain Rz, C1, C2 filter on each side.
 

@@ -3,8 +3,12 @@
 ## Seen
 The settling run at typical settled at +29 to +30 ps of static phase error, against 0.2 to 0.4 ps of PFD and pump offset and 0.2 ps of leakage in the block runs. Run to 3 us, the error fell from +500 ps to -18 ps at 0.2 us, rose to +29 ps by 1.0 us and then stayed within +28.5 to +31.2 ps up to 3 us. At lock the up pulse was 4 to 5 ps shorter than the dn pulse, so the PFD itself saw fb 4 to 5 ps early while fb crossed DVDD/2 30 ps after ref.
 
+With the fb edge fitted (below), the same run ended at -7.5 ps but still drifted by 4.6 ps over its last 200 ns, so no static error could be quoted at 1.2 us. Over the run the control common mode rose from 1.552 to 1.558 V, and the slow rise of the phase error followed it.
+
 ## Cause
-The fitted divider drove fb with a 43 ps edge (10 to 90%), while the receiver drives ref with a 139 ps edge and the transistor TSPC drives fb with a 151 ps edge. The PFD's delay from its input grows with the input's transition time, and its ref to up delay measured 429 ps against 393 ps from fb to dn. The 35 ps difference was an artefact of the fitted divider, so the figure was not the transistor loop's static error. The rise from -18 ps to +29 ps is the loop's slow closed-loop pole near the filter zero (Rz C1 = 360 ns), which the sampled model reproduces from the same start.
+Two bench effects, neither of them in the transistor loop:
+1. The fitted divider drove fb with a 43 ps edge (10 to 90%), while the receiver drives ref with a 139 ps edge and the transistor TSPC drives fb with a 151 ps edge. The PFD's delay grows with its input's transition time, and its ref to up delay measured 429 ps against 393 ps from fb to dn. That 35 ps made the 29 ps figure.
+2. The control nodes were preset about vcm_ref (1.550 V), while the filter's common-mode loop holds them at 1.557 V in the whole deck's operating point. The common mode then walked to its own level over about a microsecond, and because the pump's up and dn currents follow the output common mode, the net charge a cycle and so the phase error moved with it. This is the slow rise from -20 ps.
 
 ## Fix
-The bench measures the fb edge of the transistor run (10 to 90%, mean over its edges) and gives it to the fitted divider (div_tr). The remaining static error is what the PFD, pump and filter leave, which is the figure the row asks for.
+The bench measures the fb edge of the transistor run (10 to 90%, mean over its edges) and gives it to the fitted divider (div_tr), and it presets both runs about the common mode of the whole deck's operating point, with the fitted oscillator's cm0 at the same level. The remaining static error is what the PFD, pump, bleed and filter leave, which is the figure the row asks for.
