@@ -27,7 +27,6 @@ DIV_RELEASE    = 8e-9            # dividers released once the ring has settled
 PROBE_TIME     = 18e-9
 PROBE_REF      = 5e-9
 RING_SETTLE    = 3e-9            # ring start-up before its frequency is read
-RING_TIME      = 9e-9
 SETTLE_TIME    = 1.2e-6          # settling run
 CHECK_CYCLES   = 10              # transistor run
 MODEL_EDGES    = 60              # settling-run edges fitted for model_error_pct
@@ -45,6 +44,10 @@ SETTLE_STEP    = 150e-12
 CLOCK_OUTPUTS = ("fb", "ck_i", "ck_q", "clk_mc", "out_fb", "out_cki", "out_ckq", "out_mc")
 
 NODE_LINE = re.compile(r"^\s*(\S+) = ([-+0-9.eE]+)$")
+
+# KLU fails the whole deck's operating point where the sparse solver finds
+# it, and the sparse solver fails its transients from the .ic preset.
+SPARSE = ".option method=trap rshunt=1e9"
 
 OPERATING_POINT = """\
 .control
@@ -95,7 +98,7 @@ def replace_block(text, label, lines, name):
     return text
 
 
-def fill(name, corner, values, control=None, nodeset=None):
+def fill(name, corner, values, control=None, nodeset=None, options=None):
     """The plain deck with the corner's kit and cells, the given parameters and control."""
     text = (BENCHES / name).read_text()
     check_band_ports(text, name)
@@ -115,6 +118,10 @@ def fill(name, corner, values, control=None, nodeset=None):
         text, count = re.subn(r"^\.nodeset .*\n(?:\+.*\n)*", nodeset + "\n", text, flags=re.MULTILINE)
         if count != 1:
             raise LoopError(f"{name}: no .nodeset to replace")
+    if options is not None:
+        text, count = re.subn(r"^\.option .*$", options, text, flags=re.MULTILINE)
+        if count != 1:
+            raise LoopError(f"{name}: no single .option line to replace")
     if control is not None:
         text, count = re.subn(r"^\.control\n.*?^\.endc\n", control + "\n", text,
                               flags=re.MULTILINE | re.DOTALL)
@@ -188,11 +195,12 @@ def common_mode_gain(corner, band, vdiff, f_centre):
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
-def operating_point(corner, choice, vdiff):
-    """Node voltages of the whole transistor deck at the preset."""
+def operating_point(corner, choice):
+    """Node voltages of the whole transistor deck with the control free."""
     folder = corner["folder"] / "operating_point"
-    values = run_values(choice, vdiff, (PROBE_REF, PROBE_TIME), PROBE_TIME, VCO_STEP)
-    log = ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=OPERATING_POINT), folder, "op")
+    values = run_values(choice, 0.0, (PROBE_REF, PROBE_TIME), PROBE_TIME, VCO_STEP)
+    log = ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=OPERATING_POINT, options=SPARSE),
+                      folder, "op")
     nodes = {}
     for line in log.split("No. of Data Rows")[-1].splitlines():
         match = NODE_LINE.match(line)
@@ -201,18 +209,6 @@ def operating_point(corner, choice, vdiff):
     if not any(name.startswith("xpll.xbias.") for name in nodes):
         raise LoopError(f"{folder}: operating point printed no bias nodes")
     return nodes
-
-
-def ring_probe(corner, choice, vdiff, nodeset):
-    """Ring frequency of the whole transistor deck, on its own bias, with the PFD held in reset."""
-    folder = corner["folder"] / "ring"
-    values = run_values(choice, vdiff, (PROBE_REF, PROBE_TIME), RING_TIME, VCO_STEP)
-    ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=TRANSIENT.format(raw="ring.raw"),
-                     nodeset=nodeset), folder, "ring")
-    time, traces = measure.read_raw(folder / "ring.raw", ["v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)"])
-    ring = time >= RING_SETTLE
-    vco = traces["v(xpll.xclock.vco_p)"] - traces["v(xpll.xclock.vco_m)"]
-    return measure.frequency(time[ring], vco[ring])
 
 
 def start_probe(name, corner, choice, vdiff, folder, nodeset=None, extra=None):
@@ -346,31 +342,33 @@ def main():
     print(f"preset: band {choice['band']}, pump code {choice['icp_code']}, kvco "
           f"{choice['kvco_rel'] * 100:.2f} %/V, control {probe_vdiff:+.4f} V", file=sys.stderr)
 
-    # ring on the whole deck's own bias
-    # The ring's start-up phase changes with the preset, so the start probe
-    # runs at the corrected control, exactly as the run does up to the PFD
-    # release.
-    # The control nodes start about the filter's own common mode, because
-    # the pump's balance follows it and a preset at vcm_ref would drift the
-    # static phase for a microsecond while the common-mode loop settles.
-    start = operating_point(corner, choice, probe_vdiff)
-    choice = dict(choice, common=(start["vctrl_p"] + start["vctrl_m"]) / 2)
-    whole = nodeset_of(start, clock_path=True)
-    ring_hz = ring_probe(corner, choice, probe_vdiff, whole)
+    # start on the whole deck's own bias
+    # The transistor run starts at the control that the probes predict, and
+    # the model is given the frequency error that the whole deck shows
+    # there. A transient from a corrected .ic preset fails its start on the
+    # second-cut oscillator. The control nodes start about the filter's own
+    # common mode, because the pump's balance follows it and a preset at
+    # vcm_ref drifts the static phase for a microsecond.
+    free = operating_point(corner, choice)
+    choice = dict(choice, common=(free["vctrl_p"] + free["vctrl_m"]) / 2)
+    whole = nodeset_of(free, clock_path=True)
+    timing, delay, ring_hz = start_probe(TRANSISTOR_DECK, corner, choice, probe_vdiff,
+                                         folder / "transistor", whole)
+
+    # fitted law on the whole deck's ring, for the settling run
     scale = ring_hz / law_frequency(probe_law, probe_vdiff)
     law = dict(probe_law, f0=probe_law["f0"] * scale)
     vdiff = tuning.control_for(target, (-tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF),
                                [law_frequency(law, v) for v in (-tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF)])
-    timing, delay, _ = start_probe(TRANSISTOR_DECK, corner, choice, vdiff, folder / "transistor", whole)
-    kcm = common_mode_gain(corner, choice["band"], vdiff, law_frequency(law, vdiff))
-    print(f"whole deck ring {ring_hz / 1e9:.5f} GHz at the probe preset ({(scale - 1) * 100:+.3f}% from "
-          f"the probes), control {vdiff:+.4f} V about {choice['common']:.4f} V, divider delay "
+    kcm = common_mode_gain(corner, choice["band"], probe_vdiff, law_frequency(law, probe_vdiff))
+    print(f"whole deck ring {ring_hz / 1e9:.5f} GHz at the preset ({(scale - 1) * 100:+.3f}% from the "
+          f"probes) about {choice['common']:.4f} V, settling run control {vdiff:+.4f} V, divider delay "
           f"{delay * 1e12:.1f} ps, common-mode gain {kcm * 100:+.2f} %/V", file=sys.stderr)
 
     # transistor run
-    check = transistor_run(corner, choice, vdiff, timing, whole)
+    check = transistor_run(corner, choice, probe_vdiff, timing, whole)
     freq_error = check["start_hz"] / target - 1
-    params = loop_parameters(choice, law, vdiff)
+    params = loop_parameters(choice, law, probe_vdiff)
     measured = check["errors"][:CHECK_CYCLES + 1]
     follows, gain_transistor = measure.transistor_check(check["ref_edges"], check["fb_edges"], measured,
                                                         params, freq_error, CHECK_CYCLES)
@@ -384,7 +382,7 @@ def main():
           f"{check['fb_rise'] * 1e12:.1f} ps", file=sys.stderr)
 
     # settling run
-    time, traces, settling_error = settling_run(corner, choice, vdiff, nodeset_of(start), law, kcm, delay,
+    time, traces, settling_error = settling_run(corner, choice, vdiff, nodeset_of(free), law, kcm, delay,
                                                   check["fb_rise"])
     edges, errors = measure.phase_errors(time, traces["v(ref)"], traces["v(fb)"], half)
     control = traces["v(vctrl_p)"] - traces["v(vctrl_m)"]
