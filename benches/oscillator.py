@@ -15,6 +15,7 @@ TLEVEL    = 2.75e-9      # each later level, ramp and settling included
 TRISE     = 50e-12       # control ramp between levels
 WINDOW    = 1.1e-9       # count window at the end of each level
 LEVELS    = 6            # steps that the deck provides
+START_VDIFF = -0.5       # control at the operating point
 
 # Below about 27 C the operating point of ring and divider together fails
 # with every stepping method, while each converges alone. It is then
@@ -133,19 +134,25 @@ def level_windows(count):
 
 def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperature=None):
     """Frequencies in Hz at one band for up to six controls stepped in one transient."""
-    if not 1 <= len(vdiffs) <= LEVELS:
-        raise ValueError(f"one run takes 1 to {LEVELS} controls, not {len(vdiffs)}")
-    levels = list(vdiffs) + [vdiffs[-1]] * (LEVELS - len(vdiffs))
+    # The operating point converges far more often at -0.5 V than at
+    # balance, so a run that starts elsewhere holds -0.5 V first, unmeasured.
+    vdiffs = list(vdiffs)
+    lead = [] if vdiffs and vdiffs[0] == START_VDIFF else [START_VDIFF]
+    if not 1 <= len(vdiffs) <= LEVELS - len(lead):
+        raise ValueError(f"one run takes 1 to {LEVELS - len(lead)} controls, not {len(vdiffs)}")
+    levels = lead + vdiffs
+    levels += [levels[-1]] * (LEVELS - len(levels))
     values = {"avdd_v": vdd or corner["vdd"], "dvdd_v": corner["dvdd"], "iref": iref,
               "common": common, "band": band, "tfirst": TFIRST, "tlevel": TLEVEL, "trise": TRISE}
     values.update({f"level{k + 1}": level for k, level in enumerate(levels)})
     includes = dict(corner_includes(corner), **{"vco.sp": ROOT / "spice" / "vco.sp"})
-    windows = level_windows(len(vdiffs))
+    windows = level_windows(len(lead) + len(vdiffs))[len(lead):]
     stop = windows[-1][1]
 
     text = fill(VCO_DECK.read_text(), values, includes, temperature, stop)
-    # Later bands start from the solver that last worked.
-    for attempt in range(_first_solver[0], len(SOLVERS)):
+    # The solver that last worked is tried first.
+    order = [_first_solver[0]] + [k for k in range(len(SOLVERS)) if k != _first_solver[0]]
+    for count, attempt in enumerate(order):
         options = SOLVERS[attempt]
         try:
             if SEEDED[attempt]:
@@ -154,7 +161,7 @@ def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperat
             _first_solver[0] = attempt
             break
         except ngspice.SimulationError:
-            if attempt == len(SOLVERS) - 1:
+            if count == len(order) - 1:
                 raise
 
     time, traces = measure.read_raw(Path(folder) / "point.raw", ["v(vco_p)", "v(vco_m)"])
@@ -178,9 +185,10 @@ def frequencies(points, corner, folder, common=1.55):
     result = {}
     for band, vdiffs in sorted(by_band.items()):
         ordered = sorted(vdiffs)
-        for first in range(0, len(ordered), LEVELS):
-            chunk = ordered[first:first + LEVELS]
-            run = band_run(band, chunk, corner, folder / f"b{band:02d}_{first // LEVELS}",
+        size = LEVELS if ordered[0] == START_VDIFF else LEVELS - 1
+        for first in range(0, len(ordered), size):
+            chunk = ordered[first:first + size]
+            run = band_run(band, chunk, corner, folder / f"b{band:02d}_{first // size}",
                            iref, common)
             result.update({(band, vdiff): f for vdiff, f in run.items()})
     return result

@@ -36,8 +36,7 @@ def moved_frequency(band, corner, folder, vdd=None, temperature=None):
     return run[0.0]
 
 
-def main():
-    corner = ngspice.corner_from_environment()
+def coverage(corner):
     folder = corner["folder"]
     points = [(band, vdiff) for band in range(tuning.BANDS) for vdiff in CONTROLS]
     points.append((tuning.BANDS - 1, tuning.CLAMP_VDIFF))
@@ -47,21 +46,31 @@ def main():
         out.write("band,vdiff_v,frequency_ghz\n")
         for (band, vdiff), frequency in sorted(table.items()):
             out.write(f"{band},{vdiff:.3f},{frequency / 1e9:.6f}\n")
+    return tuning.band_figures(table)
 
-    figures = tuning.band_figures(table)
 
-    # drift of the band nearest 3.2 GHz, every point of it run at one level
-    # so that the three share their settling
-    band = tuning.nearest_band(table, DRIFT_TARGET)
+def drift(corner):
+    """Band nearest 3.2 GHz at zero control, moved in temperature and in supply.
+
+    The three runs of the band share one control history, so their
+    settling is alike.
+    """
+    folder = corner["folder"]
+    band = tuning.bisect_band(lambda code: moved_frequency(code, corner, folder / f"search_b{code:02d}"),
+                              DRIFT_TARGET)
     centre = moved_frequency(band, corner, folder / "drift_reference")
     temperature = other_temperature(corner["temp"])
     hot_or_cold = moved_frequency(band, corner, folder / "drift_temperature", temperature=temperature)
-    figures["drift_pct"] = tuning.drift_percent(centre, hot_or_cold)
-    figures["supply_drift_pct"] = max(
-        tuning.drift_percent(centre, moved_frequency(band, corner, folder / f"drift_supply_{vdd:.3f}", vdd=vdd))
-        for vdd in other_supplies(corner["vdd"]))
+    supply = max(tuning.drift_percent(centre, moved_frequency(band, corner, folder / f"drift_supply_{vdd:.3f}",
+                                                              vdd=vdd))
+                 for vdd in other_supplies(corner["vdd"]))
+    return {"drift_band": band, "drift_pct": tuning.drift_percent(centre, hot_or_cold),
+            "supply_drift_pct": supply}
 
-    print(f"drift_band = {band}")
+
+def main():
+    corner = ngspice.corner_from_environment()
+    figures = drift(corner) if "--drift" in sys.argv[1:] else coverage(corner)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

@@ -78,20 +78,15 @@ xc_vs   vs  avss cap_cmim w=26u l=26u
 * ----------------------------------------------------------------------
 * Swing reference
 * ----------------------------------------------------------------------
-* The swing is a PTAT share plus a Vbe/R share in the same rppd type, so
-* it is free of sheet resistance. The Vbe/R share sets the temperature
-* slope of the frequency at a fixed band, since a PTAT swing alone
-* slows the ring when hot and a flat one speeds it up.
-xq_sw   vref vs  swd  avss npn13G2 Nx=1                       $ 20 uA PTAT share, 0.23 V
+* The swing is a PTAT share plus a share that xr_sup draws from AVDD, both
+* in rppd, so it is free of sheet resistance. The AVDD share is flat over
+* temperature and nulls the frequency's slope there, since a PTAT swing
+* alone slows the ring when hot. It also grows with AVDD, which cancels
+* the rise of the band currents with the supply.
+xq_sw   vref vs  swd  avss npn13G2 Nx=1                       $ 20 uA PTAT share, 0.19 V
 xr_swd  swd avss avss rppd w=0.5u l=19u
-xr_sw   avdd vref avss rppd w=0.5u l=22.2u                    $ 11.5 kohm, 0.3 V below AVDD with both shares
-
-* Vbe/R share: Qb holds Qa's Vbe across xr_vx at Qa's PTAT current
-xp_vx   cx  fg   avdd avdd sg13_hv_pmos w=2u l=4u ng=2        $ 3.1 uA keeps Qa near the Vbe of the core
-xq_xa   cx  nx   avss avss npn13G2 Nx=1
-xq_xb   vref cx  nx   avss npn13G2 Nx=1
-xr_vx   nx  avss avss rppd w=0.5u l=226u                      $ 117 kohm, 6 uA or about a quarter of the swing
-xc_cx   cx  avss cap_cmim w=7u l=7u                           $ 74 fF, pole of the Qa-Qb loop
+xr_sw   avdd vref avss rppd w=0.5u l=18.9u                    $ 9.7 kohm, 0.3 V below AVDD with both shares
+xr_sup  vref avss avss rppd w=0.5u l=400u                     $ 207 kohm, 11 uA from AVDD, a third of the swing
 
 * ----------------------------------------------------------------------
 * Replica and swing OTA
@@ -187,7 +182,7 @@ xw_md1     md1      avss cparasitic c=2f
 xw_md2     md2      avss cparasitic c=2f
 xw_vs      vs       avss cparasitic c=9f
 xw_sd      sd       avss cparasitic c=2f
-xw_vref    vref     avss cparasitic c=5f
+xw_vref    vref     avss cparasitic c=4f
 xw_swd     swd      avss cparasitic c=2f
 xw_rep     rep      avss cparasitic c=3f
 xw_vg      vg       avss cparasitic c=17f
@@ -201,8 +196,6 @@ xw_at      at       avss cparasitic c=3f
 xw_na      na       avss cparasitic c=4f
 xw_nb      nb       avss cparasitic c=4f
 xw_nc      nc       avss cparasitic c=3f
-xw_cx      cx       avss cparasitic c=4f
-xw_nx      nx       avss cparasitic c=3f
 xw_atd     atd      avss cparasitic c=2f
 xw_n3_p    n3_p     avss cparasitic c=10f
 xw_n3_m    n3_m     avss cparasitic c=10f

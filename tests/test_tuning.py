@@ -202,3 +202,21 @@ def test_weak_control_fails_before_trim():
 def test_dead_control_fails():
     with pytest.raises(tuning.CalibrationError):
         tuning.calibrate(law(kvco=0.0), 32)
+
+
+def test_bisect_finds_nearest_band_either_side():
+    probe = law()
+    for target in (2.5e9, 3.2e9, 3.9e9):
+        expected = tuning.nearest_band(table_of(probe), target)
+        assert tuning.bisect_band(lambda band: probe(band, 0.0), target) == expected
+
+
+def test_bisect_clamps_at_the_ends():
+    probe = lambda band: law()(band, 0.0)
+    assert tuning.bisect_band(probe, 1.0e9) == 0
+    assert tuning.bisect_band(probe, 9.0e9) == tuning.BANDS - 1
+
+
+def test_bisect_of_a_falling_code_fails():
+    with pytest.raises(tuning.TuningError):
+        tuning.bisect_band(lambda band: 4e9 - band * 1e7, 3.2e9)

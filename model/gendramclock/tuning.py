@@ -104,6 +104,29 @@ def nearest_band(table, target):
     return min(centres, key=lambda band: abs(centres[band] - target))
 
 
+def bisect_band(probe, target):
+    """Band whose frequency at zero control lies nearest the target, probe(band) giving Hz.
+
+    The frequency must rise with the band code, as the search assumes.
+    """
+    low, high = 0, BANDS - 1
+    f_low, f_high = probe(low), probe(high)
+    if not f_low < f_high:
+        raise TuningError("frequency does not rise from the lowest band to the highest")
+    if target <= f_low:
+        return low
+    if target >= f_high:
+        return high
+    while high - low > 1:
+        middle = (low + high) // 2
+        f_middle = probe(middle)
+        if f_middle <= target:
+            low, f_low = middle, f_middle
+        else:
+            high, f_high = middle, f_middle
+    return low if target - f_low <= f_high - target else high
+
+
 def drift_percent(reference, moved):
     """Size of the frequency change from reference to moved, in percent of reference."""
     if not reference > 0 or not moved > 0:
