@@ -40,71 +40,14 @@ xsw_hi_p  avdd avss outp c1p vcal_hi hi_h  hi_hb  loopfilter_switch_pair
 xsw_hi_m  avdd avss outm c1m vcal_lo hi_h  hi_hb  loopfilter_switch_pair
 
 * ----------------------------------------------------------------------
-* Clamp reference current
-* ----------------------------------------------------------------------
-* 1.8 uA = (vcal_hi - vcal_lo) / 138 kohm. xmp_cg and xmp_cr run at the
-* same current, so the source of xmp_cg sits at vcal_lo.
-xr_d      vcal_hi nd      avss         rhigh w=1u l=93u                  $ 138 kohm
-xmp_cg    ni      gcg     nd     nd    sg13_hv_pmos w=4u  l=2u
-xmp_cr    gcg     gcg     vcal_lo vcal_lo sg13_hv_pmos w=4u  l=2u
-xmn_c     ni      ni      avss   avss  sg13_hv_nmos w=2u  l=4u  ng=2     $ 0.9 uA a finger
-xmn_cr    gcg     ni      avss   avss  sg13_hv_nmos w=2u  l=4u  ng=2
-xmn_cy    pc      ni      avss   avss  sg13_hv_nmos w=2u  l=4u  ng=2
-xmp_c     pc      pc      avdd   avdd  sg13_hv_pmos w=2u  l=4u
-
-* start-up of the self-biased loop, kicked from the CM amplifier
-xmp_ks    ks      na      avdd   avdd  sg13_hv_pmos w=0.5u l=16u         $ about 0.3 uA of kick current
-xmn_ks    ks      ni      avss   avss  sg13_hv_nmos w=2u  l=4u  ng=2     $ 1.8 uA holds ks low once running
-xmn_kick  gcg     ks      avss   avss  sg13_hv_nmos w=0.5u l=4u
-
-* ----------------------------------------------------------------------
 * Clamps
 * ----------------------------------------------------------------------
-* Each threshold comes from a replica of its sense device at the same
-* density, 0.9 uA at 1.9 V and at 1.2 V. Above about 1.5 uA a knee resistor
-* hands the current to a gain device, so 220 uA costs only tens of mV.
-xmp_u     su      pc      avdd   avdd  sg13_hv_pmos w=2u  l=4u           $ 1.8 uA
-xr_u      su      vcal_hi avss         rhigh w=1u l=167u                 $ 1.8 x xr_d, 0.9 uA gives 225 mV
-xmp_ru    gu      gu      su     su    sg13_hv_pmos w=4u  l=0.5u         $ replica of the upper sense device
-xmn_ru    gu      ni      avss   avss  sg13_hv_nmos w=1u  l=4u           $ 0.9 uA
-
-xmp_l     bl      pc      avdd   avdd  sg13_hv_pmos w=4u  l=4u  ng=2     $ 3.6 uA
-xq_rla    bl      bl      vl     avss  npn13G2 Nx=1                      $ replica, four units at 3.6 uA
-xq_rlb    bl      bl      vl     avss  npn13G2 Nx=1
-xq_rlc    bl      bl      vl     avss  npn13G2 Nx=1
-xq_rld    bl      bl      vl     avss  npn13G2 Nx=1
-xr_l      vcal_lo vl      avss         rhigh w=1u l=167u
-xmn_l     vl      ni      avss   avss  sg13_hv_nmos w=5u  l=4u  ng=5     $ 3.6 uA replica plus 0.9 uA in xr_l
-xc_bl     bl      avss                 cap_cmim w=20u l=20u              $ 0.6 pF
-
-* upper, p and m
-* The sense PMOS feeds a 490 kohm knee, above which the npn sinks the
-* pump current. The knee cap is the dominant pole of this local loop and
-* the emitter resistor limits its gain, so it crosses below the C2 pole.
-xmp_usp   bup     gu      outp   outp  sg13_hv_pmos w=4u  l=0.5u
-xr_kup    bup     avss    avss         rhigh w=0.5u l=150u               $ 490 kohm knee, npn takes over near 1.5 uA
-xc_bup    bup     avss                 cap_cmim w=36.5u l=36.5u          $ 2 pF
-xq_up     outp    bup     eup    avss  npn13G2 Nx=1
-xr_eup    eup     avss    avss         rppd w=2u l=7.6u                  $ 1 kohm
-xmp_usm   bum     gu      outm   outm  sg13_hv_pmos w=4u  l=0.5u
-xr_kum    bum     avss    avss         rhigh w=0.5u l=150u
-xc_bum    bum     avss                 cap_cmim w=36.5u l=36.5u
-xq_um     outm    bum     eum    avss  npn13G2 Nx=1
-xr_eum    eum     avss    avss         rppd w=2u l=7.6u
-
-* lower, p and m
-* Mirror image of the upper clamp: the sense npn feeds a 680 kohm knee
-* from avdd, above which a degenerated PMOS sources the pump current.
-xq_lsp    xlp     bl      outp   avss  npn13G2 Nx=1                      $ 0.9 uA at 1.2 V, replica density
-xr_klp    avdd    xlp     avss         rhigh w=0.5u l=210u               $ 680 kohm knee
-xc_klp    xlp     avdd                 cap_cmim w=50u l=50u              $ 3.8 pF, dominant pole
-xmp_lyp   outp    xlp     slp    avdd  sg13_hv_pmos w=50u l=0.5u ng=5
-xr_lyp    avdd    slp     avss         rppd w=2u l=7.6u                  $ 1 kohm
-xq_lsm    xlm     bl      outm   avss  npn13G2 Nx=1
-xr_klm    avdd    xlm     avss         rhigh w=0.5u l=210u
-xc_klm    xlm     avdd                 cap_cmim w=50u l=50u
-xmp_lym   outm    xlm     slm    avdd  sg13_hv_pmos w=50u l=0.5u ng=5
-xr_lym    avdd    slm     avss         rppd w=2u l=7.6u
+* Each node has a comparator clamp at 1.9 V and at 1.2 V. Inside the range
+* only comparator gates and cut-off devices touch the node, so the clamps
+* leak picoamperes where a passive knee would leak microamperes.
+xcb       avdd avss vcal_hi vcal_lo ni pc vhi vlo na loopfilter_clamp_bias
+xcl_p     avdd avss outp ni vhi vlo loopfilter_clamp
+xcl_m     avdd avss outm ni vhi vlo loopfilter_clamp
 
 * ----------------------------------------------------------------------
 * Common-mode control
@@ -137,59 +80,132 @@ xr_bm     sbm     avss    avss         rhigh w=1u l=36u
 * Wire loads
 * ----------------------------------------------------------------------
 xw_avg       avg       avss cparasitic c=5f
-xw_bl        bl        avss cparasitic c=12f
-xw_bum       bum       avss cparasitic c=4f
-xw_bup       bup       avss cparasitic c=4f
 xw_c1m       c1m       avss cparasitic c=11f
 xw_c1p       c1p       avss cparasitic c=11f
 xw_cal_hi    cal_hi    avss cparasitic c=2f
 xw_cal_lo    cal_lo    avss cparasitic c=2f
-xw_eum       eum       avss cparasitic c=2f
-xw_eup       eup       avss cparasitic c=2f
-xw_gcg       gcg       avss cparasitic c=5f
-xw_gu        gu        avss cparasitic c=5f
 xw_hi_h      hi_h      avss cparasitic c=6f
 xw_hi_hb     hi_hb     avss cparasitic c=8f
 xw_ibleed    ibleed    avss cparasitic c=2f
-xw_ks        ks        avss cparasitic c=3f
 xw_lo_h      lo_h      avss cparasitic c=6f
 xw_lo_hb     lo_hb     avss cparasitic c=8f
 xw_na        na        avss cparasitic c=5f
-xw_nd        nd        avss cparasitic c=3f
-xw_ni        ni        avss cparasitic c=8f
+xw_ni        ni        avss cparasitic c=12f
 xw_outm      outm      avss cparasitic c=16f
 xw_outp      outp      avss cparasitic c=16f
-xw_pc        pc        avss cparasitic c=7f
+xw_pc        pc        avss cparasitic c=3f
+xw_vhi       vhi       avss cparasitic c=3f
+xw_vlo       vlo       avss cparasitic c=3f
 xw_pre       pre       avss cparasitic c=2f
 xw_pre_h     pre_h     avss cparasitic c=6f
 xw_pre_hb    pre_hb    avss cparasitic c=8f
 xw_sbm       sbm       avss cparasitic c=2f
 xw_sbp       sbp       avss cparasitic c=2f
-xw_slm       slm       avss cparasitic c=2f
-xw_slp       slp       avss cparasitic c=2f
-xw_su        su        avss cparasitic c=4f
 xw_vcal_hi   vcal_hi   avss cparasitic c=10f
 xw_vcal_lo   vcal_lo   avss cparasitic c=11f
 xw_vcm_ref   vcm_ref   avss cparasitic c=9f
 xw_vctrl_m   vctrl_m   avss cparasitic c=3f
 xw_vctrl_p   vctrl_p   avss cparasitic c=3f
-xw_vl        vl        avss cparasitic c=6f
 xw_vo        vo        avss cparasitic c=5f
-xw_xlm       xlm       avss cparasitic c=4f
-xw_xlp       xlp       avss cparasitic c=4f
 .ends loopfilter
+
+* ----------------------------------------------------------------------
+* Clamp thresholds and bias
+* ----------------------------------------------------------------------
+.subckt loopfilter_clamp_bias avdd avss vcal_hi vcal_lo ni pc vhi vlo na
+
+* 1.8 uA = (vcal_hi - vcal_lo) / 138 kohm. xmp_cg and xmp_cr run at the
+* same current, so the source of xmp_cg sits at vcal_lo.
+xr_d      vcal_hi nd      avss         rhigh w=1u l=93u                  $ 138 kohm
+xmp_cg    ni      gcg     nd     nd    sg13_hv_pmos w=4u  l=2u
+xmp_cr    gcg     gcg     vcal_lo vcal_lo sg13_hv_pmos w=4u  l=2u
+xmn_c     ni      ni      avss   avss  sg13_hv_nmos w=2u  l=4u  ng=2     $ 0.9 uA a finger
+xmn_cr    gcg     ni      avss   avss  sg13_hv_nmos w=2u  l=4u  ng=2
+xmn_cy    pc      ni      avss   avss  sg13_hv_nmos w=2u  l=4u  ng=2
+xmp_c     pc      pc      avdd   avdd  sg13_hv_pmos w=2u  l=4u
+
+* start-up of the self-biased loop, kicked from the CM amplifier
+xmp_ks    ks      na      avdd   avdd  sg13_hv_pmos w=0.5u l=16u         $ about 0.3 uA of kick current
+xmn_ks    ks      ni      avss   avss  sg13_hv_nmos w=2u  l=4u  ng=2     $ 1.8 uA holds ks low once running
+xmn_kick  gcg     ks      avss   avss  sg13_hv_nmos w=0.5u l=4u
+
+* thresholds, 0.9 uA through 1.8 times xr_d either side of the cal levels
+xmp_u     vhi     pc      avdd   avdd  sg13_hv_pmos w=1u  l=4u           $ 0.9 uA
+xr_u      vhi     vcal_hi avss         rhigh w=1u l=167u                 $ 225 mV above vcal_hi, 1.90 V
+xmn_l     vlo     ni      avss   avss  sg13_hv_nmos w=1u  l=4u           $ 0.9 uA
+xr_l      vcal_lo vlo     avss         rhigh w=1u l=167u                 $ 225 mV below vcal_lo, 1.20 V
+xc_vhi    vhi     avss                 cap_cmim w=20u l=20u              $ 0.6 pF, holds the threshold against kickback
+xc_vlo    vlo     avss                 cap_cmim w=20u l=20u
+
+* ----------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------
+xw_nd        nd        avss cparasitic c=2f
+xw_gcg       gcg       avss cparasitic c=5f
+xw_ni        ni        avss cparasitic c=6f
+xw_pc        pc        avss cparasitic c=4f
+xw_ks        ks        avss cparasitic c=3f
+xw_vhi       vhi       avss cparasitic c=3f
+xw_vlo       vlo       avss cparasitic c=3f
+.ends loopfilter_clamp_bias
+
+* ----------------------------------------------------------------------
+* Comparator clamps of one node
+* ----------------------------------------------------------------------
+.subckt loopfilter_clamp avdd avss node ni vhi vlo
+
+* upper comparator, ux falls once node passes vhi
+xmn_ut    ut      ni      avss   avss  sg13_hv_nmos w=2u  l=4u  ng=2     $ 1.8 uA tail
+xmn_u1    ux      node    ut     avss  sg13_hv_nmos w=4u  l=1u
+xmn_u2    ud      vhi     ut     avss  sg13_hv_nmos w=4u  l=1u
+xmp_ud    ud      ud      avdd   avdd  sg13_hv_pmos w=2u  l=2u
+xmp_ux    ux      ud      avdd   avdd  sg13_hv_pmos w=2u  l=2u
+xc_ux     ux      avdd                 cap_cmim w=26u l=26u              $ 1 pF, dominant pole of the clamp loop
+
+* upper clamp, a mirror that is cut off while ux sits at avdd
+xmp_ug    ug      ux      avdd   avdd  sg13_hv_pmos w=8u  l=0.5u ng=2
+xmn_ug    ug      ug      avss   avss  sg13_hv_nmos w=2u  l=0.5u
+xmn_us    node    ug      avss   avss  sg13_hv_nmos w=20u l=0.5u ng=4    $ ten times xmn_ug, 320 uA at 32 uA
+
+* lower comparator, lx falls once node drops below vlo
+xmn_lt    lt      ni      avss   avss  sg13_hv_nmos w=2u  l=4u  ng=2     $ 1.8 uA tail
+xmn_l1    ld      node    lt     avss  sg13_hv_nmos w=4u  l=1u
+xmn_l2    lx      vlo     lt     avss  sg13_hv_nmos w=4u  l=1u
+xmp_ld    ld      ld      avdd   avdd  sg13_hv_pmos w=2u  l=2u
+xmp_lx    lx      ld      avdd   avdd  sg13_hv_pmos w=2u  l=2u
+xc_lx     lx      avdd                 cap_cmim w=26u l=26u              $ 1 pF
+
+* lower clamp, degenerated so that its gain stays below the upper one
+xmp_ls    node    lx      ls     avdd  sg13_hv_pmos w=50u l=0.5u ng=5
+xr_ls     avdd    ls      avss         rppd w=2u l=7.6u                  $ 1 kohm
+
+* ----------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------
+xw_node      node      avss cparasitic c=5f
+xw_ut        ut        avss cparasitic c=3f
+xw_ux        ux        avss cparasitic c=4f
+xw_ud        ud        avss cparasitic c=4f
+xw_ug        ug        avss cparasitic c=4f
+xw_lt        lt        avss cparasitic c=3f
+xw_lx        lx        avss cparasitic c=4f
+xw_ld        ld        avss cparasitic c=4f
+xw_ls        ls        avss cparasitic c=2f
+.ends loopfilter_clamp
 
 * ----------------------------------------------------------------------
 * DVDD to AVDD level shift
 * ----------------------------------------------------------------------
-* No DVDD pin reaches the cell, so the input pulls down against a 1 uA
-* long-channel load. Release is about 12 ns slower than assertion.
+* No DVDD pin reaches the cell, so the input pulls nl down against a
+* constant load. The load is strong enough to release within 2 ns, and the
+* weak xmp_i1 delays assertion past release so that switches break before
+* they make. The load draws about 10 uA only while the input is asserted.
 .subckt loopfilter_shift avdd avss in out_h out_hb
-xmn_in    nl      in      avss   avss  sg13_hv_nmos w=2u   l=0.5u
-xmp_ld    nl      avss    avdd   avdd  sg13_hv_pmos w=0.5u l=20u
-xmp_i1    nh      nl      avdd   avdd  sg13_hv_pmos w=2u   l=0.5u
-xmn_i1    nh      nl      avss   avss  sg13_hv_nmos w=1u   l=0.5u
-xmp_i2    out_hb  nh      avdd   avdd  sg13_hv_pmos w=8u   l=0.5u        $ drives six PMOS switch gates
+xmn_in    nl      in      avss   avss  sg13_hv_nmos w=8u   l=0.5u        $ wins against the load at 1.14 V gate drive
+xmp_ld    nl      avss    avdd   avdd  sg13_hv_pmos w=1u   l=4u          $ about 10 uA
+xmp_i1    nh      nl      avdd   avdd  sg13_hv_pmos w=0.5u l=4u          $ weak, slow rise of nh on assertion
+xmn_i1    nh      nl      avss   avss  sg13_hv_nmos w=2u   l=0.5u
+xmp_i2    out_hb  nh      avdd   avdd  sg13_hv_pmos w=8u   l=0.5u        $ drives two switch pairs, 14 PMOS fingers
 xmn_i2    out_hb  nh      avss   avss  sg13_hv_nmos w=4u   l=0.5u
 xmp_i3    out_h   out_hb  avdd   avdd  sg13_hv_pmos w=8u   l=0.5u
 xmn_i3    out_h   out_hb  avss   avss  sg13_hv_nmos w=4u   l=0.5u
