@@ -124,7 +124,7 @@ def pump_transfer(corner, folder, code):
     """Charge a reference cycle against the fb less ref offset at the PFD.
 
     slope_c_per_s is the chord from zero offset that strays furthest from
-    the straight-line fit over 20 ps to 1 ns, and fit_c_per_s that fit.
+    2 Icp over 20 ps to 1 ns, and fit_c_per_s the straight-line fit there.
     """
     folder = Path(folder) / f"pump_transfer_{code:02d}"
     offsets = (0.0,) * WARM_CYCLES + OFFSETS
@@ -148,12 +148,12 @@ def pump_transfer(corner, folder, code):
                                      [rise + 0.5e-9 for rise in measured], 2.5e-9)
     charges = [pumpfilter.window_charge(time, difference, rise - CHARGE_BEFORE, rise - CHARGE_BEFORE + REF_PERIOD)
                for rise in measured]
-    worst, fit, _ = pumpfilter.transfer_fit(delays, charges)
+    chords, fit, _ = pumpfilter.transfer_fit(delays, charges)
     with open(folder / "transfer.csv", "w") as out:
         out.write("offset_ps,charge_fc\n")
         for delay, charge in zip(delays, charges):
             out.write(f"{delay * 1e12:.3f},{charge * 1e15:.4f}\n")
-    return {"slope_c_per_s": worst, "ideal_c_per_s": 2 * icp, "fit_c_per_s": fit,
+    return {"slope_c_per_s": pumpfilter.worst_chord(chords, 2 * icp), "ideal_c_per_s": 2 * icp, "fit_c_per_s": fit,
             "offset_s": pumpfilter.zero_charge_offset(delays, charges)}
 
 

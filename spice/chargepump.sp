@@ -76,6 +76,15 @@ xmp_dn_dump   dump_m    dn_pd     src_dn    avdd  sg13_hv_pmos w=16u  l=0.45u ng
 xmn_up_out    outm      up_ng     snk_up    avss  sg13_hv_nmos w=16u  l=0.45u ng=4
 xmn_up_dump   dump_m    up_nd     snk_up    avss  sg13_hv_nmos w=16u  l=0.45u ng=4
 
+* gate feedthrough dummies
+* Each output carries a half-size dummy, source and drain on the output,
+* gated by the dump gate of the switch beside it. The dump gate moves
+* against the out gate, so the two overlap charges cancel on the output.
+xmp_up_dmy    outp      up_pd     outp      avdd  sg13_hv_pmos w=8u   l=0.45u ng=2
+xmn_dn_dmy    outp      dn_nd     outp      avss  sg13_hv_nmos w=8u   l=0.45u ng=2
+xmp_dn_dmy    outm      dn_pd     outm      avdd  sg13_hv_pmos w=8u   l=0.45u ng=2
+xmn_up_dmy    outm      up_nd     outm      avss  sg13_hv_nmos w=8u   l=0.45u ng=2
+
 * ----------------------------------------------------------------------
 * Switch drivers
 * ----------------------------------------------------------------------
@@ -137,7 +146,7 @@ xmn_bufp_fb   dump_p    dump_p    bufp_t    avss  sg13_hv_nmos w=10u  l=1u    ng
 xmp_bufp_d    bufp_d    bufp_d    avdd      avdd  sg13_hv_pmos w=10u  l=1u    ng=2
 xmp_bufp_o    dump_p    bufp_d    avdd      avdd  sg13_hv_pmos w=10u  l=1u    ng=2
 xmn_bufp_tail bufp_t    nref      avss      avss  sg13_hv_nmos w=20u  l=2u    ng=8    $ 20 uA, eight dac units
-xc_dump_p     dump_p    avss                      cap_cmim     w=63u  l=63u           $ 6 pF, 40 mV droop in a 1 ns one-sided pulse
+xc_dump_p     dump_p    avss                      cap_cmim     w=126u l=126u          $ 24 pF, 10 mV droop in a 1 ns one-sided pulse
 
 * outm side
 xmn_bufm_in   bufm_d    outm      bufm_t    avss  sg13_hv_nmos w=10u  l=1u    ng=2
@@ -145,7 +154,7 @@ xmn_bufm_fb   dump_m    dump_m    bufm_t    avss  sg13_hv_nmos w=10u  l=1u    ng
 xmp_bufm_d    bufm_d    bufm_d    avdd      avdd  sg13_hv_pmos w=10u  l=1u    ng=2
 xmp_bufm_o    dump_m    bufm_d    avdd      avdd  sg13_hv_pmos w=10u  l=1u    ng=2
 xmn_bufm_tail bufm_t    nref      avss      avss  sg13_hv_nmos w=20u  l=2u    ng=8
-xc_dump_m     dump_m    avss                      cap_cmim     w=63u  l=63u
+xc_dump_m     dump_m    avss                      cap_cmim     w=126u l=126u
 
 * ----------------------------------------------------------------------
 * Wire load
@@ -176,18 +185,18 @@ xcw_src_up   src_up   avss  cparasitic c=3f
 xcw_src_dn   src_dn   avss  cparasitic c=3f
 xcw_snk_up   snk_up   avss  cparasitic c=3f
 xcw_snk_dn   snk_dn   avss  cparasitic c=3f
-xcw_outp     outp     avss  cparasitic c=3f
+xcw_outp     outp     avss  cparasitic c=7f
 xcw_up_pg    up_pg    avss  cparasitic c=5f
 xcw_dump_p   dump_p   avss  cparasitic c=6f
-xcw_up_pd    up_pd    avss  cparasitic c=5f
+xcw_up_pd    up_pd    avss  cparasitic c=6f
 xcw_dn_ng    dn_ng    avss  cparasitic c=3f
-xcw_dn_nd    dn_nd    avss  cparasitic c=3f
-xcw_outm     outm     avss  cparasitic c=3f
+xcw_dn_nd    dn_nd    avss  cparasitic c=4f
+xcw_outm     outm     avss  cparasitic c=7f
 xcw_dn_pg    dn_pg    avss  cparasitic c=5f
 xcw_dump_m   dump_m   avss  cparasitic c=6f
-xcw_dn_pd    dn_pd    avss  cparasitic c=5f
+xcw_dn_pd    dn_pd    avss  cparasitic c=6f
 xcw_up_ng    up_ng    avss  cparasitic c=3f
-xcw_up_nd    up_nd    avss  cparasitic c=3f
+xcw_up_nd    up_nd    avss  cparasitic c=4f
 xcw_up_lsa   up_lsa   avss  cparasitic c=5f
 xcw_up       up       avss  cparasitic c=2f
 xcw_up_lsb   up_lsb   avss  cparasitic c=5f

@@ -80,30 +80,30 @@ xr_bm     sbm     avss    avss         rhigh w=1u l=36u
 * Wire loads
 * ----------------------------------------------------------------------
 xw_avg       avg       avss cparasitic c=5f
-xw_c1m       c1m       avss cparasitic c=11f
-xw_c1p       c1p       avss cparasitic c=11f
+xw_c1m       c1m       avss cparasitic c=5f
+xw_c1p       c1p       avss cparasitic c=5f
 xw_cal_hi    cal_hi    avss cparasitic c=2f
 xw_cal_lo    cal_lo    avss cparasitic c=2f
-xw_hi_h      hi_h      avss cparasitic c=6f
-xw_hi_hb     hi_hb     avss cparasitic c=8f
+xw_hi_h      hi_h      avss cparasitic c=2f
+xw_hi_hb     hi_hb     avss cparasitic c=2f
 xw_ibleed    ibleed    avss cparasitic c=2f
-xw_lo_h      lo_h      avss cparasitic c=6f
-xw_lo_hb     lo_hb     avss cparasitic c=8f
-xw_na        na        avss cparasitic c=5f
-xw_ni        ni        avss cparasitic c=12f
-xw_outm      outm      avss cparasitic c=16f
-xw_outp      outp      avss cparasitic c=16f
-xw_pc        pc        avss cparasitic c=3f
-xw_vhi       vhi       avss cparasitic c=3f
-xw_vlo       vlo       avss cparasitic c=3f
+xw_lo_h      lo_h      avss cparasitic c=2f
+xw_lo_hb     lo_hb     avss cparasitic c=2f
+xw_na        na        avss cparasitic c=4f
+xw_ni        ni        avss cparasitic c=2f
+xw_outm      outm      avss cparasitic c=5f
+xw_outp      outp      avss cparasitic c=5f
+xw_pc        pc        avss cparasitic c=2f
+xw_vhi       vhi       avss cparasitic c=2f
+xw_vlo       vlo       avss cparasitic c=2f
 xw_pre       pre       avss cparasitic c=2f
-xw_pre_h     pre_h     avss cparasitic c=6f
-xw_pre_hb    pre_hb    avss cparasitic c=8f
+xw_pre_h     pre_h     avss cparasitic c=2f
+xw_pre_hb    pre_hb    avss cparasitic c=2f
 xw_sbm       sbm       avss cparasitic c=2f
 xw_sbp       sbp       avss cparasitic c=2f
-xw_vcal_hi   vcal_hi   avss cparasitic c=10f
-xw_vcal_lo   vcal_lo   avss cparasitic c=11f
-xw_vcm_ref   vcm_ref   avss cparasitic c=9f
+xw_vcal_hi   vcal_hi   avss cparasitic c=2f
+xw_vcal_lo   vcal_lo   avss cparasitic c=2f
+xw_vcm_ref   vcm_ref   avss cparasitic c=2f
 xw_vctrl_m   vctrl_m   avss cparasitic c=3f
 xw_vctrl_p   vctrl_p   avss cparasitic c=3f
 xw_vo        vo        avss cparasitic c=5f
@@ -140,13 +140,16 @@ xc_vlo    vlo     avss                 cap_cmim w=20u l=20u
 * ----------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------
-xw_nd        nd        avss cparasitic c=2f
+xw_nd        nd        avss cparasitic c=3f
 xw_gcg       gcg       avss cparasitic c=5f
-xw_ni        ni        avss cparasitic c=6f
+xw_ni        ni        avss cparasitic c=7f
 xw_pc        pc        avss cparasitic c=4f
 xw_ks        ks        avss cparasitic c=3f
 xw_vhi       vhi       avss cparasitic c=3f
 xw_vlo       vlo       avss cparasitic c=3f
+xw_na        na        avss cparasitic c=2f
+xw_vcal_hi   vcal_hi   avss cparasitic c=2f
+xw_vcal_lo   vcal_lo   avss cparasitic c=3f
 .ends loopfilter_clamp_bias
 
 * ----------------------------------------------------------------------
@@ -182,7 +185,7 @@ xr_ls     avdd    ls      avss         rppd w=2u l=7.6u                  $ 1 koh
 * ----------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------
-xw_node      node      avss cparasitic c=5f
+xw_node      node      avss cparasitic c=4f
 xw_ut        ut        avss cparasitic c=3f
 xw_ux        ux        avss cparasitic c=4f
 xw_ud        ud        avss cparasitic c=4f
@@ -191,6 +194,9 @@ xw_lt        lt        avss cparasitic c=3f
 xw_lx        lx        avss cparasitic c=4f
 xw_ld        ld        avss cparasitic c=4f
 xw_ls        ls        avss cparasitic c=2f
+xw_ni        ni        avss cparasitic c=2f
+xw_vhi       vhi       avss cparasitic c=2f
+xw_vlo       vlo       avss cparasitic c=2f
 .ends loopfilter_clamp
 
 * ----------------------------------------------------------------------
@@ -215,6 +221,9 @@ xmn_i3    out_h   out_hb  avss   avss  sg13_hv_nmos w=4u   l=0.5u
 * ----------------------------------------------------------------------
 xw_nh        nh        avss cparasitic c=4f
 xw_nl        nl        avss cparasitic c=4f
+xw_in        in        avss cparasitic c=2f
+xw_out_h     out_h     avss cparasitic c=2f
+xw_out_hb    out_hb    avss cparasitic c=4f
 .ends loopfilter_shift
 
 * ----------------------------------------------------------------------
@@ -225,4 +234,13 @@ xmn_o     out     on      ref    avss  sg13_hv_nmos w=10u  l=0.45u       $ C2 si
 xmp_o     out     onb     ref    avdd  sg13_hv_pmos w=10u  l=0.45u
 xmn_c     c1      on      ref    avss  sg13_hv_nmos w=60u  l=0.45u ng=6  $ C1 side, about 250 ohm
 xmp_c     c1      onb     ref    avdd  sg13_hv_pmos w=60u  l=0.45u ng=6
+
+* ----------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------
+xw_c1        c1        avss cparasitic c=2f
+xw_on        on        avss cparasitic c=2f
+xw_onb       onb       avss cparasitic c=2f
+xw_out       out       avss cparasitic c=2f
+xw_ref       ref       avss cparasitic c=4f
 .ends loopfilter_switch_pair

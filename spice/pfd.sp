@@ -100,10 +100,10 @@ xmn_dn_qbc  dn_qbs2 clear_n  dvss    dvss  sg13_lv_nmos w=1.5u l=0.13u ng=1
 * ----------------------------------------------------------------------
 * Reset path
 * ----------------------------------------------------------------------
-* The reset pulse is about 0.6 ns, longer than usual, because the pump's
-* hv level shifters need 0.35 ns to flip and their switches must reach
-* full current on both halves before the clear. A shorter pulse leaves
-* the shifters half flipped and the charge no longer tracks the phase.
+* The reset pulse is about 1.3 ns. The pump's shifters and switch nodes
+* settle within about 1 ns of each edge, and a pulse shorter than that
+* gives a charge that depends on the width of the other pulse: at 0.6 ns
+* the transfer near lock was 1.2 times 2 Icp.
 
 * both_n = nand2(up_q, dn_q)
 xmp_both_a  both_n  up_q     dvdd    dvdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
@@ -112,10 +112,10 @@ xmn_both_a  both_n  up_q     both_s  dvss  sg13_lv_nmos w=2.0u l=0.13u ng=1
 xmn_both_b  both_s  dn_q     dvss    dvss  sg13_lv_nmos w=2.0u l=0.13u ng=1
 
 * delay, then and
-xmp_delay1  delay1  both_n   dvdd    dvdd  sg13_lv_pmos w=0.5u l=0.26u ng=1   $ double length sets the delay per stage
-xmn_delay1  delay1  both_n   dvss    dvss  sg13_lv_nmos w=0.3u l=0.26u ng=1
-xmp_delay2  delay2  delay1   dvdd    dvdd  sg13_lv_pmos w=0.5u l=0.26u ng=1
-xmn_delay2  delay2  delay1   dvss    dvss  sg13_lv_nmos w=0.3u l=0.26u ng=1
+xmp_delay1  delay1  both_n   dvdd    dvdd  sg13_lv_pmos w=0.5u l=0.8u  ng=1   $ long channel sets the delay per stage
+xmn_delay1  delay1  both_n   dvss    dvss  sg13_lv_nmos w=0.3u l=0.8u  ng=1
+xmp_delay2  delay2  delay1   dvdd    dvdd  sg13_lv_pmos w=0.5u l=0.8u  ng=1
+xmn_delay2  delay2  delay1   dvss    dvss  sg13_lv_nmos w=0.3u l=0.8u  ng=1
 xmp_both    both    delay2   dvdd    dvdd  sg13_lv_pmos w=3.0u l=0.13u ng=1
 xmn_both    both    delay2   dvss    dvss  sg13_lv_nmos w=1.0u l=0.13u ng=1
 

@@ -61,8 +61,9 @@ def test_edge_offsets_missing_fb_edge_fails():
 # ----------------------------------------------------------------------
 def test_transfer_fit_recovers_the_slope():
     charges = 2 * ICP * OFFSETS + 1e-15
-    worst, fit, zero = pumpfilter.transfer_fit(OFFSETS, charges)
-    assert worst == pytest.approx(2 * ICP, rel=1e-6)
+    chords, fit, zero = pumpfilter.transfer_fit(OFFSETS, charges)
+    assert chords == pytest.approx(np.full(chords.size, 2 * ICP), rel=1e-6)
+    assert chords.size == 14
     assert fit == pytest.approx(2 * ICP, rel=1e-6)
     assert zero == pytest.approx(1e-15, rel=1e-3)
 
@@ -70,7 +71,8 @@ def test_transfer_fit_recovers_the_slope():
 def test_transfer_fit_sees_a_surplus_that_saturates():
     # 8 fC that adds a quarter near lock, as in the first pump
     charges = 2 * ICP * OFFSETS + np.sign(OFFSETS) * 8e-15 * (1 - np.exp(-np.abs(OFFSETS) / 73e-12))
-    worst, fit, _ = pumpfilter.transfer_fit(OFFSETS, charges)
+    chords, fit, _ = pumpfilter.transfer_fit(OFFSETS, charges)
+    worst = pumpfilter.worst_chord(chords, 2 * ICP)
     assert pumpfilter.slope_error_pct(worst, 2 * ICP) > 20
     assert pumpfilter.slope_error_pct(fit, 2 * ICP) < 3
 
@@ -78,8 +80,23 @@ def test_transfer_fit_sees_a_surplus_that_saturates():
 def test_transfer_fit_ignores_points_outside_the_range():
     charges = 2 * ICP * OFFSETS
     charges[np.abs(OFFSETS) > 1.1e-9] = 0.0
-    worst, _, _ = pumpfilter.transfer_fit(np.append(OFFSETS, 2e-9), np.append(charges, 0.0))
-    assert worst == pytest.approx(2 * ICP, rel=1e-6)
+    chords, _, _ = pumpfilter.transfer_fit(np.append(OFFSETS, 2e-9), np.append(charges, 0.0))
+    assert pumpfilter.worst_chord(chords, 2 * ICP) == pytest.approx(2 * ICP, rel=1e-6)
+
+
+def test_worst_chord_in_either_order():
+    chords = np.array([0.95, 1.02, 1.04]) * 2 * ICP
+    assert pumpfilter.worst_chord(chords, 2 * ICP) == pytest.approx(0.95 * 2 * ICP)
+    assert pumpfilter.worst_chord(chords[::-1], 2 * ICP) == pytest.approx(0.95 * 2 * ICP)
+    chords = np.array([0.99, 1.06, 0.97]) * 2 * ICP
+    assert pumpfilter.worst_chord(chords, 2 * ICP) == pytest.approx(1.06 * 2 * ICP)
+
+
+def test_long_pulse_deficit_is_caught():
+    # 5% short at 1 ns and exact near lock
+    charges = 2 * ICP * OFFSETS * (1 - 0.05 * np.abs(OFFSETS) / 1e-9)
+    chords, fit, _ = pumpfilter.transfer_fit(OFFSETS, charges)
+    assert pumpfilter.slope_error_pct(pumpfilter.worst_chord(chords, 2 * ICP), 2 * ICP) == pytest.approx(5.0, rel=0.02)
 
 
 def test_transfer_fit_needs_both_signs():

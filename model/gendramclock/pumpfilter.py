@@ -8,7 +8,7 @@ from .measure import rising_edges
 from .rawfile import MeasurementError
 
 __all__ = ["falling_edges", "window_charge", "edge_offsets", "transfer_fit", "zero_charge_offset",
-           "slope_error_pct", "pump_current", "fit_filter", "filter_impedance", "hold_range",
+           "worst_chord", "slope_error_pct", "pump_current", "fit_filter", "filter_impedance", "hold_range",
            "largest_leak", "release_time", "read_table"]
 
 # ----------------------------------------------------------------------
@@ -65,13 +65,14 @@ def edge_offsets(t, ref, fb, threshold, nominal, tolerance):
 # Transfer
 # ----------------------------------------------------------------------
 def transfer_fit(offsets, charges, low=FIT_LOW, high=FIT_HIGH):
-    """Slopes in C/s of the charge against offset over |offset| from low to high.
+    """Chord slopes and the fitted slope of charge against offset, in C/s,
+    over |offset| from low to high.
 
-    Returns (worst, fit, zero): the chord slope from the charge at zero offset
-    to each point that lies furthest from the fitted slope, the least-squares
-    slope of those points, and the charge at zero offset. A chord is used
-    because a surplus that saturates within the range moves a straight-line
-    fit by only a tenth of its effect near lock.
+    Returns (chords, fit, zero): the slope from the charge at zero offset to
+    each point in the range, the least-squares slope of those points, and the
+    charge at zero offset. Chords are kept because a surplus that saturates
+    within the range moves a straight-line fit by only a tenth of its effect
+    near lock.
     """
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
@@ -98,8 +99,15 @@ def transfer_fit(offsets, charges, low=FIT_LOW, high=FIT_HIGH):
 
     fit = np.polyfit(offsets[use], charges[use], 1)[0]
     chords = (charges[use] - zero) / offsets[use]
-    worst = chords[np.argmax(np.abs(chords - fit))]
-    return float(worst), float(fit), float(zero)
+    return chords, float(fit), float(zero)
+
+
+def worst_chord(chords, ideal):
+    """The chord slope furthest from the ideal slope."""
+    chords = np.asarray(chords, dtype=float)
+    if chords.size == 0 or not np.all(np.isfinite(chords)):
+        raise MeasurementError("no chord slopes")
+    return float(chords[np.argmax(np.abs(chords - ideal))])
 
 
 def zero_charge_offset(offsets, charges):
