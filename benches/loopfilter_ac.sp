@@ -47,7 +47,7 @@ xl_vcm  vctrl_m  0 cparasitic c=40f
 .option method=trap rshunt=1e9
 .control
 op
-ac dec 10 100k 2g
+ac dec 10 100k 1g
 let zp = v(outp)
 let zm = -v(outm)
 wrdata impedance_p.txt zp

@@ -20,14 +20,89 @@ vdvdd   dvdd    0  pwl(0 0 200n {dvdd})
 ven     en      0  pwl(0 0 200n {dvdd})
 vbypass bypass  0  {dvdd}
 
-* one code a slot, every code with up held and then every code with dn
+* one code a slot, codes 0 to 31 with up held and then 31 to 0 with dn
 * held. A swap of up and dn drives the dump nodes from rail to rail, so it
-* happens once only.
-vicp0   icp0    0  pulse(0 {dvdd} {start + 1*slot}  {edge} {edge} {1*slot - edge}  {2*slot})
-vicp1   icp1    0  pulse(0 {dvdd} {start + 2*slot}  {edge} {edge} {2*slot - edge}  {4*slot})
-vicp2   icp2    0  pulse(0 {dvdd} {start + 4*slot}  {edge} {edge} {4*slot - edge}  {8*slot})
-vicp3   icp3    0  pulse(0 {dvdd} {start + 8*slot}  {edge} {edge} {8*slot - edge}  {16*slot})
-vicp4   icp4    0  pulse(0 {dvdd} {start + 16*slot} {edge} {edge} {16*slot - edge} {32*slot})
+* happens once only, at code 31 where the DAC settles fastest.
+vicp4   icp4    0  pwl(0 0 {start + 16*slot} 0 {start + 16*slot + edge} {dvdd}
++ {start + 48*slot} {dvdd} {start + 48*slot + edge} 0)
+vicp3   icp3    0  pwl(0 0 {start + 8*slot} 0 {start + 8*slot + edge} {dvdd}
++ {start + 16*slot} {dvdd} {start + 16*slot + edge} 0 {start + 24*slot} 0
++ {start + 24*slot + edge} {dvdd} {start + 40*slot} {dvdd} {start + 40*slot + edge} 0
++ {start + 48*slot} 0 {start + 48*slot + edge} {dvdd} {start + 56*slot} {dvdd}
++ {start + 56*slot + edge} 0)
+vicp2   icp2    0  pwl(0 0 {start + 4*slot} 0 {start + 4*slot + edge} {dvdd}
++ {start + 8*slot} {dvdd} {start + 8*slot + edge} 0 {start + 12*slot} 0
++ {start + 12*slot + edge} {dvdd} {start + 16*slot} {dvdd} {start + 16*slot + edge} 0
++ {start + 20*slot} 0 {start + 20*slot + edge} {dvdd} {start + 24*slot} {dvdd}
++ {start + 24*slot + edge} 0 {start + 28*slot} 0 {start + 28*slot + edge} {dvdd}
++ {start + 36*slot} {dvdd} {start + 36*slot + edge} 0 {start + 40*slot} 0
++ {start + 40*slot + edge} {dvdd} {start + 44*slot} {dvdd} {start + 44*slot + edge} 0
++ {start + 48*slot} 0 {start + 48*slot + edge} {dvdd} {start + 52*slot} {dvdd}
++ {start + 52*slot + edge} 0 {start + 56*slot} 0 {start + 56*slot + edge} {dvdd}
++ {start + 60*slot} {dvdd} {start + 60*slot + edge} 0)
+vicp1   icp1    0  pwl(0 0 {start + 2*slot} 0 {start + 2*slot + edge} {dvdd}
++ {start + 4*slot} {dvdd} {start + 4*slot + edge} 0 {start + 6*slot} 0
++ {start + 6*slot + edge} {dvdd} {start + 8*slot} {dvdd} {start + 8*slot + edge} 0
++ {start + 10*slot} 0 {start + 10*slot + edge} {dvdd} {start + 12*slot} {dvdd}
++ {start + 12*slot + edge} 0 {start + 14*slot} 0 {start + 14*slot + edge} {dvdd}
++ {start + 16*slot} {dvdd} {start + 16*slot + edge} 0 {start + 18*slot} 0
++ {start + 18*slot + edge} {dvdd} {start + 20*slot} {dvdd} {start + 20*slot + edge} 0
++ {start + 22*slot} 0 {start + 22*slot + edge} {dvdd} {start + 24*slot} {dvdd}
++ {start + 24*slot + edge} 0 {start + 26*slot} 0 {start + 26*slot + edge} {dvdd}
++ {start + 28*slot} {dvdd} {start + 28*slot + edge} 0 {start + 30*slot} 0
++ {start + 30*slot + edge} {dvdd} {start + 34*slot} {dvdd} {start + 34*slot + edge} 0
++ {start + 36*slot} 0 {start + 36*slot + edge} {dvdd} {start + 38*slot} {dvdd}
++ {start + 38*slot + edge} 0 {start + 40*slot} 0 {start + 40*slot + edge} {dvdd}
++ {start + 42*slot} {dvdd} {start + 42*slot + edge} 0 {start + 44*slot} 0
++ {start + 44*slot + edge} {dvdd} {start + 46*slot} {dvdd} {start + 46*slot + edge} 0
++ {start + 48*slot} 0 {start + 48*slot + edge} {dvdd} {start + 50*slot} {dvdd}
++ {start + 50*slot + edge} 0 {start + 52*slot} 0 {start + 52*slot + edge} {dvdd}
++ {start + 54*slot} {dvdd} {start + 54*slot + edge} 0 {start + 56*slot} 0
++ {start + 56*slot + edge} {dvdd} {start + 58*slot} {dvdd} {start + 58*slot + edge} 0
++ {start + 60*slot} 0 {start + 60*slot + edge} {dvdd} {start + 62*slot} {dvdd}
++ {start + 62*slot + edge} 0)
+vicp0   icp0    0  pwl(0 0 {start + 1*slot} 0 {start + 1*slot + edge} {dvdd}
++ {start + 2*slot} {dvdd} {start + 2*slot + edge} 0 {start + 3*slot} 0
++ {start + 3*slot + edge} {dvdd} {start + 4*slot} {dvdd} {start + 4*slot + edge} 0
++ {start + 5*slot} 0 {start + 5*slot + edge} {dvdd} {start + 6*slot} {dvdd}
++ {start + 6*slot + edge} 0 {start + 7*slot} 0 {start + 7*slot + edge} {dvdd}
++ {start + 8*slot} {dvdd} {start + 8*slot + edge} 0 {start + 9*slot} 0
++ {start + 9*slot + edge} {dvdd} {start + 10*slot} {dvdd} {start + 10*slot + edge} 0
++ {start + 11*slot} 0 {start + 11*slot + edge} {dvdd} {start + 12*slot} {dvdd}
++ {start + 12*slot + edge} 0 {start + 13*slot} 0 {start + 13*slot + edge} {dvdd}
++ {start + 14*slot} {dvdd} {start + 14*slot + edge} 0 {start + 15*slot} 0
++ {start + 15*slot + edge} {dvdd} {start + 16*slot} {dvdd} {start + 16*slot + edge} 0
++ {start + 17*slot} 0 {start + 17*slot + edge} {dvdd} {start + 18*slot} {dvdd}
++ {start + 18*slot + edge} 0 {start + 19*slot} 0 {start + 19*slot + edge} {dvdd}
++ {start + 20*slot} {dvdd} {start + 20*slot + edge} 0 {start + 21*slot} 0
++ {start + 21*slot + edge} {dvdd} {start + 22*slot} {dvdd} {start + 22*slot + edge} 0
++ {start + 23*slot} 0 {start + 23*slot + edge} {dvdd} {start + 24*slot} {dvdd}
++ {start + 24*slot + edge} 0 {start + 25*slot} 0 {start + 25*slot + edge} {dvdd}
++ {start + 26*slot} {dvdd} {start + 26*slot + edge} 0 {start + 27*slot} 0
++ {start + 27*slot + edge} {dvdd} {start + 28*slot} {dvdd} {start + 28*slot + edge} 0
++ {start + 29*slot} 0 {start + 29*slot + edge} {dvdd} {start + 30*slot} {dvdd}
++ {start + 30*slot + edge} 0 {start + 31*slot} 0 {start + 31*slot + edge} {dvdd}
++ {start + 33*slot} {dvdd} {start + 33*slot + edge} 0 {start + 34*slot} 0
++ {start + 34*slot + edge} {dvdd} {start + 35*slot} {dvdd} {start + 35*slot + edge} 0
++ {start + 36*slot} 0 {start + 36*slot + edge} {dvdd} {start + 37*slot} {dvdd}
++ {start + 37*slot + edge} 0 {start + 38*slot} 0 {start + 38*slot + edge} {dvdd}
++ {start + 39*slot} {dvdd} {start + 39*slot + edge} 0 {start + 40*slot} 0
++ {start + 40*slot + edge} {dvdd} {start + 41*slot} {dvdd} {start + 41*slot + edge} 0
++ {start + 42*slot} 0 {start + 42*slot + edge} {dvdd} {start + 43*slot} {dvdd}
++ {start + 43*slot + edge} 0 {start + 44*slot} 0 {start + 44*slot + edge} {dvdd}
++ {start + 45*slot} {dvdd} {start + 45*slot + edge} 0 {start + 46*slot} 0
++ {start + 46*slot + edge} {dvdd} {start + 47*slot} {dvdd} {start + 47*slot + edge} 0
++ {start + 48*slot} 0 {start + 48*slot + edge} {dvdd} {start + 49*slot} {dvdd}
++ {start + 49*slot + edge} 0 {start + 50*slot} 0 {start + 50*slot + edge} {dvdd}
++ {start + 51*slot} {dvdd} {start + 51*slot + edge} 0 {start + 52*slot} 0
++ {start + 52*slot + edge} {dvdd} {start + 53*slot} {dvdd} {start + 53*slot + edge} 0
++ {start + 54*slot} 0 {start + 54*slot + edge} {dvdd} {start + 55*slot} {dvdd}
++ {start + 55*slot + edge} 0 {start + 56*slot} 0 {start + 56*slot + edge} {dvdd}
++ {start + 57*slot} {dvdd} {start + 57*slot + edge} 0 {start + 58*slot} 0
++ {start + 58*slot + edge} {dvdd} {start + 59*slot} {dvdd} {start + 59*slot + edge} 0
++ {start + 60*slot} 0 {start + 60*slot + edge} {dvdd} {start + 61*slot} {dvdd}
++ {start + 61*slot + edge} 0 {start + 62*slot} 0 {start + 62*slot + edge} {dvdd}
++ {start + 63*slot} {dvdd} {start + 63*slot + edge} 0)
 vup     up      0  pwl(0 {dvdd} {start + 32*slot} {dvdd} {start + 32*slot + edge} 0)
 vupb    upb     0  pwl(0 0 {start + 32*slot} 0 {start + 32*slot + edge} {dvdd})
 vdn     dn      0  pwl(0 0 {start + 32*slot} 0 {start + 32*slot + edge} {dvdd})
@@ -63,7 +138,7 @@ xw_izp  iz_pump 0 cparasitic c=10f
 * code 21 at the end of its up and dn slots, and the bias cell's pump reference
 .meas tran iztc  find i(viztc) at={start - 10n}
 .meas tran iup21 find i(vop) at={start + 22*slot - 2n}
-.meas tran idn21 find i(vop) at={start + 54*slot - 2n}
+.meas tran idn21 find i(vop) at={start + 43*slot - 2n}
 
 * ----------------------------------------------------------------------
 * Control

@@ -108,7 +108,7 @@ def pump_currents(corner, folder):
     currents = []
     for code in range(32):
         up = CURRENT_START + (code + 1) * CURRENT_SLOT - CURRENT_READ
-        dn = CURRENT_START + (code + 33) * CURRENT_SLOT - CURRENT_READ
+        dn = CURRENT_START + (64 - code) * CURRENT_SLOT - CURRENT_READ
         if dn > time[-1]:
             raise measure.MeasurementError(f"{folder}: record ends before code {code}")
         # source current is positive into the + terminal, which is the pump output

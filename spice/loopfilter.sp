@@ -208,7 +208,7 @@ xw_vlo       vlo       avss cparasitic c=2f
 * they make. The load draws about 10 uA only while the input is asserted.
 .subckt loopfilter_shift avdd avss in out_h out_hb
 xmn_in    nl      in      avss   avss  sg13_hv_nmos w=8u   l=0.5u        $ wins against the load at 1.14 V gate drive
-xmp_ld    nl      avss    avdd   avdd  sg13_hv_pmos w=1u   l=4u          $ about 10 uA
+xmp_ld    nl      avss    avdd   avdd  sg13_hv_pmos w=2u   l=4u          $ about 20 uA
 xmp_i1    nh      nl      avdd   avdd  sg13_hv_pmos w=0.5u l=4u          $ weak, slow rise of nh on assertion
 xmn_i1    nh      nl      avss   avss  sg13_hv_nmos w=2u   l=0.5u
 xmp_i2    out_hb  nh      avdd   avdd  sg13_hv_pmos w=8u   l=0.5u        $ drives two switch pairs, 14 PMOS fingers

@@ -166,6 +166,15 @@ def test_fit_filter_tells_c1_from_c2():
     assert fit["rz_ohm"] == pytest.approx(7.2e3, rel=1e-3)
 
 
+def test_fit_filter_with_a_shunt():
+    frequency = np.logspace(5, 9, 41)
+    impedance = pumpfilter.filter_impedance(frequency, 4.0e3, 110e-12, 3.1e-12, 4e-7)
+    fit = pumpfilter.fit_filter(frequency, impedance)
+    assert fit["rz_ohm"] == pytest.approx(4.0e3, rel=1e-3)
+    assert fit["c1_f"] == pytest.approx(110e-12, rel=1e-3)
+    assert fit["shunt_s"] == pytest.approx(4e-7, rel=0.05)
+
+
 def test_fit_filter_of_a_resistor_fails():
     frequency = np.logspace(4, 9.3, 54)
     with pytest.raises(MeasurementError):

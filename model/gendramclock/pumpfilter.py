@@ -154,15 +154,17 @@ def pump_current(outp_up, outp_dn, outm_up, outm_dn):
 # ----------------------------------------------------------------------
 # Filter
 # ----------------------------------------------------------------------
-def filter_impedance(frequency, rz, c1, c2):
-    """Impedance of C2 in parallel with Rz in series with C1."""
+def filter_impedance(frequency, rz, c1, c2, shunt=0.0):
+    """Impedance of C2 in parallel with Rz in series with C1, and a shunt
+    conductance."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return 1 / (s * c2 + s * c1 / (1 + s * rz * c1))
+    return 1 / (s * c2 + s * c1 / (1 + s * rz * c1) + shunt)
 
 
 def fit_filter(frequency, impedance):
-    """Rz, C1 and C2 that fit the complex impedance of one side in the least
-    relative error. Raises when the fit leaves more than 5% at any point."""
+    """Rz, C1, C2 and a shunt conductance that fit the complex impedance of
+    one side in the least relative error. Raises when the fit leaves more
+    than 5% at any point."""
     frequency = np.asarray(frequency, dtype=float)
     impedance = np.asarray(impedance, dtype=complex)
     if frequency.size < 6 or frequency.shape != impedance.shape:
@@ -179,19 +181,21 @@ def fit_filter(frequency, impedance):
     c2 = -1 / (2 * np.pi * frequency[high] * impedance[high].imag)
     if total <= c2 or c2 <= 0:
         raise MeasurementError("impedance is not that of a capacitive filter")
-    middle = np.argmax(impedance.real)
-    guess = np.log([max(impedance.real[middle], 1.0) * (total / (total - c2)) ** 2 * 2,
-                    total - c2, c2])
+    # the mid-band plateau of the real part is close to Rz
+    plateau = max(impedance.real.max(), 1.0) * (total / (total - c2)) ** 2
 
     def residual(parameters):
         error = filter_impedance(frequency, *np.exp(parameters)) / impedance - 1
         return np.concatenate((error.real, error.imag))
 
-    result = least_squares(residual, guess, method="lm")
-    rz, c1, c2 = np.exp(result.x)
-    if np.max(np.abs(filter_impedance(frequency, rz, c1, c2) / impedance - 1)) > 0.05:
+    # a few starts, because a poor one can end in a local minimum
+    shunt = 1e-3 / plateau
+    starts = [np.log([plateau * scale, total - c2, c2, shunt]) for scale in (1.0, 0.5, 2.0)]
+    result = min((least_squares(residual, start, method="lm") for start in starts), key=lambda fit: fit.cost)
+    rz, c1, c2, shunt = np.exp(result.x)
+    if np.max(np.abs(filter_impedance(frequency, rz, c1, c2, shunt) / impedance - 1)) > 0.05:
         raise MeasurementError("the filter does not fit Rz, C1 and C2 within 5%")
-    return {"rz_ohm": float(rz), "c1_f": float(c1), "c2_f": float(c2)}
+    return {"rz_ohm": float(rz), "c1_f": float(c1), "c2_f": float(c2), "shunt_s": float(shunt)}
 
 
 # ----------------------------------------------------------------------
