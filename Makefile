@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gendramclock.toml
 SIMRUNS := build/signoff/gendramclock.sim
 
-.PHONY: setup loop vco test plots signoff pending
+.PHONY: setup loop vco pumpfilter test plots signoff pending
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -21,6 +21,11 @@ loop: build/.setup
 # Oscillator tuning at the typical corner
 vco: build/.setup
 	signoff sim $(CONFIG) vco --corner typical
+
+# PFD, pump and filter block figures at one corner (CORNER=slow_hot for another)
+CORNER ?= typical
+pumpfilter: build/.setup
+	signoff sim $(CONFIG) pumpfilter --corner $(CORNER)
 
 test: build/.setup
 	$(PYTHON) -m pytest -q tests

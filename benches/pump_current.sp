@@ -11,7 +11,7 @@
 .param start = 1.5u
 .param slot  = 150n
 .param vout  = 1.55
-.param edge  = 1n
+.param edge  = 5n
 
 * Both supplies ramp from zero, which starts the delta-Vbe core at every
 * corner without node hints.

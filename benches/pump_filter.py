@@ -9,8 +9,7 @@ import numpy as np
 
 from gendramclock import measure, ngspice, pumpfilter
 
-ROOT    = Path(__file__).resolve().parent
-CELLS   = ("bias_ptat", "refclk_rx", "pfd", "chargepump", "loopfilter")
+ROOT          = Path(__file__).resolve().parent
 
 REF_PERIOD    = 10e-9
 PAD_EDGE      = 250e-12     # 0-100 ramp of the pad source, 200 ps 10-90
@@ -23,7 +22,7 @@ CLOCK_START   = 50e-9       # start parameter of pump_transfer.sp
 
 CURRENT_START = 1.5e-6      # start and slot parameters of pump_current.sp
 CURRENT_SLOT  = 150e-9
-CURRENT_READ  = 2e-9        # read this long before the end of each half slot
+CURRENT_READ  = 2e-9        # read this long before the end of each slot
 
 LEAK_LOW      = 1.30
 LEAK_HIGH     = 1.80
@@ -126,6 +125,7 @@ def pump_transfer(corner, folder, code):
     slope_c_per_s is the chord from zero offset that strays furthest from
     2 Icp over 20 ps to 1 ns, and fit_c_per_s the straight-line fit there.
     """
+    params = code_params(code)
     folder = Path(folder) / f"pump_transfer_{code:02d}"
     offsets = (0.0,) * WARM_CYCLES + OFFSETS
     rises = [CLOCK_START + k * REF_PERIOD for k in range(len(offsets))]
@@ -134,8 +134,8 @@ def pump_transfer(corner, folder, code):
                   pad_points([rise + offset for rise, offset in zip(rises, offsets)], REF_PERIOD / 2))
     stop = rises[-1] + REF_PERIOD
     icp, reference = pump_current_at(corner, folder, code)
-    params = code_params(code) | {"start": f"{CLOCK_START:.6e}", "iztc": f"{reference:.6e}",
-                                  "ibleed": f"{bleed_current(corner):.4e}"}
+    params |= {"start": f"{CLOCK_START:.6e}", "iztc": f"{reference:.6e}",
+               "ibleed": f"{bleed_current(corner):.4e}"}
     elements = {"vref_src": ref, "vfb_src": fb, ".meas": None, "tran": f"tran 0.1n {stop:.6e} 0 20p"}
     run_deck(corner, folder, "pump_transfer", params, elements)
 
