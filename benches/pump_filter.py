@@ -137,17 +137,23 @@ def pump_transfer(corner, folder, code):
     params |= {"start": f"{CLOCK_START:.6e}", "iztc": f"{reference:.6e}",
                "ibleed": f"{bleed_current(corner):.4e}"}
     elements = {"vref_src": ref, "vfb_src": fb, ".meas": None, "tran": f"tran 0.1n {stop:.6e} 0 20p"}
-    run_deck(corner, folder, "pump_transfer", params, elements)
+    log = run_deck(corner, folder, "pump_transfer", params, elements)
+    capacitance = [printed_value(log, name) for name in ("cap_p", "cap_m")]
 
-    names = ["v(ref)", "v(fb)", "i(vsense_p)", "i(vsense_m)"]
+    names = ["v(ref)", "v(fb)", "i(vsense_p)", "i(vsense_m)", "v(pump_p)", "v(pump_m)"]
     time, traces = measure.read_raw(folder / "pump_transfer.raw", names)
     # vsense carries the pump's output current from + to -, into the filter
     difference = traces["i(vsense_p)"] - traces["i(vsense_m)"]
     measured = rises[WARM_CYCLES:]
     delays = pumpfilter.edge_offsets(time, traces["v(ref)"], traces["v(fb)"], corner["dvdd"] / 2,
                                      [rise + 0.5e-9 for rise in measured], 2.5e-9)
-    charges = [pumpfilter.window_charge(time, difference, rise - CHARGE_BEFORE, rise - CHARGE_BEFORE + REF_PERIOD)
-               for rise in measured]
+    charges = []
+    for rise in measured:
+        start = rise - CHARGE_BEFORE
+        stop = start + REF_PERIOD
+        charges.append(pumpfilter.window_charge(time, difference, start, stop)
+                       + pumpfilter.held_charge(time, [traces["v(pump_p)"], traces["v(pump_m)"]],
+                                                capacitance, start, stop))
     chords, fit, _ = pumpfilter.transfer_fit(delays, charges)
     with open(folder / "transfer.csv", "w") as out:
         out.write("offset_ps,charge_fc\n")
@@ -155,6 +161,14 @@ def pump_transfer(corner, folder, code):
             out.write(f"{delay * 1e12:.3f},{charge * 1e15:.4f}\n")
     return {"slope_c_per_s": pumpfilter.worst_chord(chords, 2 * icp), "ideal_c_per_s": 2 * icp, "fit_c_per_s": fit,
             "offset_s": pumpfilter.zero_charge_offset(delays, charges)}
+
+
+def printed_value(log, name):
+    """A value that the deck printed as `name = number`."""
+    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"{len(found)} printed values of {name}, expected one")
+    return float(found[0])
 
 
 def pump_current_at(corner, folder, code):

@@ -65,6 +65,11 @@ xfilter avdd 0 outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi ib_bleed
 vsense_p pump_p outp 0
 vsense_m pump_m outm 0
 
+* differential test current for the pump's own output capacitance, which
+* holds part of each pulse's charge at the end of a cycle
+iacp    0 pump_p dc 0 ac 1
+iacm    pump_m 0 dc 0 ac 1
+
 * wire load between cells, and the vco's control inputs
 xw_ref  ref      0 cparasitic c=10f
 xw_fb   fb       0 cparasitic c=10f
@@ -88,7 +93,8 @@ xl_vcm  vctrl_m  0 cparasitic c=40f
 * ----------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------
-* differential charge of the cycle with fb 200 ps late
+* differential charge into the filter of the cycle with fb 200 ps late; the
+* charge left on the pump's own output capacitance is added by the script
 .meas tran charge_200ps integ par('i(vsense_p) - i(vsense_m)') from=77n to=87n
 
 * ----------------------------------------------------------------------
@@ -96,7 +102,11 @@ xl_vcm  vctrl_m  0 cparasitic c=40f
 * ----------------------------------------------------------------------
 .option method=trap rshunt=1e9
 .control
+ac lin 1 10meg 10meg
+let cap_p = imag((1 - i(vsense_p)) / v(pump_p)) / (2 * pi * 10e6)
+let cap_m = imag((-1 - i(vsense_m)) / v(pump_m)) / (2 * pi * 10e6)
+print cap_p cap_m
 tran 0.1n 110n 0 20p
-write pump_transfer.raw v(ref) v(fb) i(vsense_p) i(vsense_m) v(outp) v(outm)
+write pump_transfer.raw v(ref) v(fb) i(vsense_p) i(vsense_m) v(pump_p) v(pump_m)
 .endc
 .end

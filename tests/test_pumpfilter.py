@@ -40,6 +40,24 @@ def test_window_charge_outside_the_record_fails():
         pumpfilter.window_charge(t, np.zeros_like(t), 5e-9, 12e-9)
 
 
+def test_held_charge_of_a_differential_step():
+    t = np.linspace(0, 10e-9, 1001)
+    outp = 1.55 + 0.05 * (t > 5e-9)
+    outm = 1.55 - 0.05 * (t > 5e-9)
+    held = pumpfilter.held_charge(t, [outp, outm], [100e-15, 200e-15], 1e-9, 9e-9)
+    assert held == pytest.approx(100e-15 * 0.05 + 200e-15 * 0.05)
+    held = pumpfilter.held_charge(t, [outm, outp], [100e-15, 200e-15], 1e-9, 9e-9)
+    assert held < 0
+
+
+def test_held_charge_of_a_garbled_capacitance_fails():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasurementError):
+        pumpfilter.held_charge(t, [t, t], [float("nan"), 1e-13], 1e-9, 9e-9)
+    with pytest.raises(MeasurementError):
+        pumpfilter.held_charge(t, [t, t], [1e-13, 1e-13], 1e-9, 12e-9)
+
+
 def test_edge_offsets_sign():
     t = np.linspace(0, 20e-9, 20001)
     ref = np.clip((t - 5e-9) / 50e-12, 0, 1) + np.clip((t - 15e-9) / 50e-12, 0, 1) - np.clip((t - 10e-9) / 50e-12, 0, 1)

@@ -7,7 +7,7 @@ from scipy.optimize import least_squares
 from .measure import rising_edges
 from .rawfile import MeasurementError
 
-__all__ = ["falling_edges", "window_charge", "edge_offsets", "transfer_fit", "zero_charge_offset",
+__all__ = ["falling_edges", "window_charge", "held_charge", "edge_offsets", "transfer_fit", "zero_charge_offset",
            "worst_chord", "slope_error_pct", "pump_current", "fit_filter", "filter_impedance", "hold_range",
            "largest_leak", "release_time", "read_table"]
 
@@ -40,6 +40,24 @@ def window_charge(t, current, start, stop):
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
     return float(np.trapezoid(values, times))
+
+
+def held_charge(t, voltages, capacitance, start, stop):
+    """Differential charge taken up by the output capacitances over a window.
+
+    voltages and capacitance hold the p and m outputs in that order. The
+    pump's own output capacitance sits on the filter node, so the charge it
+    holds at the end of a window belongs to the cycle's charge.
+    """
+    if len(voltages) != 2 or len(capacitance) != 2:
+        raise MeasurementError("held charge needs the p and m outputs")
+    if any(not np.isfinite(value) or value < 0 or value > 10e-12 for value in capacitance):
+        raise MeasurementError(f"output capacitance {capacitance} is not plausible")
+    t = np.asarray(t, dtype=float)
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError("window lies outside the record")
+    steps = [np.interp(stop, t, v) - np.interp(start, t, v) for v in voltages]
+    return float(capacitance[0] * steps[0] - capacitance[1] * steps[1])
 
 
 def edge_offsets(t, ref, fb, threshold, nominal, tolerance):
