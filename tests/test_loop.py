@@ -32,6 +32,40 @@ def event_sum(p, start, edges, freq_error=0.0, sign=1.0):
     return np.array(errors)
 
 
+def pulse_run(p, start, edges):
+    """Edge by edge with each pump pulse as a current of its own width, the
+    fb edge solved where its own pulse has already started to move it."""
+    t, tau, c = p.period, p.tau2, p.c1_f + p.c2_f
+    spread = p.c1_f / p.c2_f * tau
+    current = 2 * p.icp_a * p.pump_gain_ratio
+    charge_to_advance = t * p.kvco_hz_per_v / p.n
+
+    def twice_integrated(time):
+        if time <= 0:
+            return 0.0
+        return (time ** 2 / 2 + spread * (time - tau * (1 - math.exp(-time / tau)))) / c
+
+    def advance(when, pulses):
+        return charge_to_advance * current * sum(
+            sign * (twice_integrated(when - begin) - twice_integrated(when - end))
+            for begin, end, sign in pulses)
+
+    def pulse(edge, error):
+        return (edge, edge + error, 1) if error > 0 else (edge + error, edge, -1)
+
+    errors, pulses = [], []
+    for k in range(edges):
+        error = start
+        for _ in range(100):
+            moved = start - advance(k * t + error, pulses + [pulse(k * t, error)])
+            if abs(moved - error) < 1e-18:
+                break
+            error = moved
+        errors.append(error)
+        pulses.append(pulse(k * t, error))
+    return np.array(errors)
+
+
 # ----------------------------------------------------------------------
 # Hand loop
 # ----------------------------------------------------------------------
@@ -87,6 +121,12 @@ def test_bad_parameter_raises(field, value):
 def test_phase_step_matches_event_sum(start, freq_error):
     model = loop.phase_step(HAND, start, 40, freq_error)
     assert model == pytest.approx(event_sum(HAND, start, 40, freq_error), abs=1e-16)
+
+
+@pytest.mark.parametrize("start", [START, -START])
+def test_impulse_pump_close_to_pulses_of_their_own_width(start):
+    pulses = pulse_run(HAND, start, 11)
+    assert loop.phase_step(HAND, start, 11) == pytest.approx(pulses, abs=3e-12)
 
 
 def test_phase_step_sign_and_settling():
