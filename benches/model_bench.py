@@ -22,23 +22,52 @@ PRESET_CODE = 21            # pump code before trim, used when the trim fails
 # Oscillator
 # ----------------------------------------------------------------------
 class Oscillator:
-    """probe(band, vdiff) for the calibration, one transistor run a band.
+    """probe(band, vdiff) for the calibration from transistor runs.
 
-    A band's first probe measures it at every table control, because the
-    ring's start-up dominates a run and the band then enters the table.
+    Every band is measured at all table controls in one transient, because
+    the ring's start-up dominates a run and the band then enters the table.
     """
 
     def __init__(self, corner, folder):
         self.corner = corner
         self.folder = Path(folder)
         self.points = {}
+        self.calls = 0
+
+    def measure(self, bands):
+        points = [(band, v) for band in sorted(bands) for v in cases.TABLE_VDIFF
+                  if (band, v) not in self.points]
+        if points:
+            self.calls += 1
+            self.points.update(oscillator.frequencies(points, self.corner, self.folder / f"call{self.calls:02d}",
+                                                      common=COMMON))
 
     def __call__(self, band, vdiff):
         if (band, vdiff) not in self.points:
-            controls = sorted(set(cases.TABLE_VDIFF) | {vdiff})
-            self.points.update(oscillator.frequencies([(band, v) for v in controls], self.corner,
+            self.measure([band])
+        if (band, vdiff) not in self.points:
+            self.points.update(oscillator.frequencies([(band, vdiff)], self.corner,
                                                       self.folder / f"band{band:02d}", common=COMMON))
         return self.points[(band, vdiff)]
+
+    def prefetch(self):
+        """Measure the bands that the searches will probe, as predicted from
+        the ends and the middle, so each bias run serves many bands."""
+        self.measure([0, tuning.BANDS // 2, tuning.BANDS - 1])
+        table, _ = cases.band_table(self.points)
+        predicted = cases.table_probe({"band_freq_hz": table})
+        wanted = set()
+
+        def recording(band, vdiff):
+            wanted.add(band)
+            return predicted(band, vdiff)
+
+        for n in cases.RATIOS:
+            try:
+                tuning.calibrate(recording, n)
+            except CalibrationError:
+                pass
+        self.measure(wanted)
 
     def common_gain(self, bands):
         """Frequency change per volt of control common mode at zero differential control."""
@@ -102,6 +131,7 @@ def main():
 
     # oscillator at the calibration's picks, band 0 and the top band
     probe = Oscillator(corner, folder / "oscillator")
+    probe.prefetch()
     picks = {}
     for n in cases.RATIOS:
         try:
@@ -196,7 +226,8 @@ def main():
     figures["c2_pf"] = pset["c2_f"] * 1e12
     figures["offset_ps"] = pset["static_offset_s"] * 1e12
 
-    print(f"picks {picks}, gain count {count}, trim code {trim}, bands measured {measured}",
+    print(f"picks {picks}, gain count {count}, trim code {trim}, bands measured {measured} "
+          f"in {probe.calls} oscillator runs",
           file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
