@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gendramclock.toml
 SIMRUNS := build/signoff/gendramclock.sim
 
-.PHONY: setup loop vco test plots signoff pending
+.PHONY: setup loop vco test plots phase-noise signoff pending
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -29,6 +29,12 @@ test: build/.setup
 plots: build/.setup
 	$(PYTHON) -m gendramclock.plots $(SIMRUNS).vco/spec/vco/typical/tuning.csv \
 	    $(SIMRUNS).loop/spec/loop/typical doc
+
+# Random jitter estimate at typical, and doc/phase_noise.png from that run
+phase-noise: build/.setup
+	JITTER_RUN="make phase-noise, commit $$(git rev-parse --short HEAD)" \
+	    $(PYTHON) benches/jitter.py --typical build/jitter
+	$(PYTHON) benches/jitter.py --plot build/jitter/jitter/jitter.json doc/phase_noise.png
 
 signoff: build/.setup
 	signoff run $(CONFIG)

@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------
+# jitter.py   Impulse sensitivity, phase noise and rms jitter
+# ----------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+from .rawfile import MeasurementError
+
+__all__ = ["MeasurementError", "crossings", "kick_phases", "isf_from_crossings", "isf_terms",
+           "resample_periodic", "ring_phase_noise", "fit_white_flicker", "frequency_to_phase",
+           "shaped", "integrate_power_law", "rms_jitter", "dbc_per_hz", "read_spectrum", "edge_jitter"]
+
+# Phase noise is carried as the one-sided spectral density of phase, S_phi in
+# rad^2/Hz, throughout. L(f) = S_phi / 2 is used only for printing and plots.
+
+BAND_LOW      = 10e3          # Hz, integration band of the random jitter row
+BAND_HIGH     = 50e6
+LINEAR_LIMIT  = 0.05          # largest relative change of the ISF at twice the kick
+
+
+def _finite(name, *arrays):
+    out = []
+    for values in arrays:
+        values = np.asarray(values, dtype=float)
+        if values.size == 0:
+            raise MeasurementError(f"{name}: no values")
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{name}: values that are not finite")
+        out.append(values)
+    return out if len(out) > 1 else out[0]
+
+
+# ----------------------------------------------------------------------
+# Crossings and kick phases
+# ----------------------------------------------------------------------
+def crossings(t, v):
+    """Rising and falling zero crossings of v, interpolated, in time order,
+    with +1 for rising and -1 for falling."""
+    t, v = _finite("crossings", t, v)
+    if t.size != v.size or t.size < 2:
+        raise MeasurementError("crossings: time and trace differ in length or are too short")
+    k = np.flatnonzero(np.sign(v[:-1]) * np.sign(v[1:]) < 0)
+    if k.size < 4:
+        raise MeasurementError(f"crossings: {k.size} zero crossings, the record holds no cycles")
+    times = t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return times, np.where(v[k + 1] > v[k], 1, -1)
+
+
+def kick_phases(rising, kick_times):
+    """Phase of each kick in cycles (0 to 1) after the rising crossing before
+    it, from the unkicked run's rising crossings."""
+    rising, kick_times = _finite("kick phases", rising, kick_times)
+    after = np.searchsorted(rising, kick_times)
+    if np.any(after == 0) or np.any(after >= rising.size):
+        raise MeasurementError("kick phases: a kick lies outside the crossings of the record")
+    start, end = rising[after - 1], rising[after]
+    return (kick_times - start) / (end - start)
+
+
+def isf_from_crossings(reference, kicked, kick_times, charges, period):
+    """ISF in rad/C at each kick, from the crossing times of an unkicked and a
+    kicked run of the same deck.
+
+    The shift of the kicked crossings is averaged over each gap between kicks,
+    from one period after a kick to the next kick, and each kick is given the
+    step in that average. A later crossing is a phase lag, so it gives a
+    negative ISF.
+    """
+    reference, kicked, kick_times, charges = _finite(
+        "ISF", reference, kicked, kick_times, np.broadcast_to(charges, np.shape(kick_times)))
+    if reference.size != kicked.size:
+        raise MeasurementError(f"ISF: {reference.size} crossings unkicked and {kicked.size} kicked; "
+                               "a kick too large or a cycle slip")
+    if np.any(np.diff(kick_times) <= period):
+        raise MeasurementError("ISF: kicks closer than one period")
+    if np.any(charges == 0):
+        raise MeasurementError("ISF: a kick of zero charge")
+    shift = kicked - reference
+
+    def settled(start, end):
+        inside = (reference > start) & (reference < end)
+        if np.count_nonzero(inside) < 1:
+            raise MeasurementError(f"ISF: no crossing between {start * 1e9:.4f} and {end * 1e9:.4f} ns")
+        return shift[inside].mean()
+
+    before = settled(kick_times[0] - 2 * period, kick_times[0])
+    ends = np.append(kick_times[1:], reference[-1] + period / 4)
+    levels = np.array([settled(start + period, end) for start, end in zip(kick_times, ends)])
+    steps = np.diff(np.concatenate(([before], levels)))
+    return -2 * np.pi * steps / period / charges
+
+
+def resample_periodic(phases, values, points=256):
+    """Values at phases (cycles) on a uniform grid over one cycle, linear
+    between points and wrapped at the ends."""
+    phases, values = _finite("resample", phases, values)
+    if phases.size != values.size:
+        raise MeasurementError("resample: phases and values differ in length")
+    phases = np.mod(phases, 1.0)
+    order = np.argsort(phases)
+    phases, values = phases[order], values[order]
+    if np.any(np.diff(phases) > 0.25) or phases[0] + 1 - phases[-1] > 0.25:
+        raise MeasurementError("resample: the points leave a gap of over a quarter cycle")
+    grid = (np.arange(points) + 0.5) / points
+    return grid, np.interp(grid, phases, values, period=1.0)
+
+
+def isf_terms(phases, gamma):
+    """rms and mean (DC) of an ISF sampled at phases over one cycle."""
+    _, uniform = resample_periodic(phases, gamma)
+    return float(np.sqrt(np.mean(uniform ** 2))), float(np.mean(uniform))
+
+
+# ----------------------------------------------------------------------
+# Device noise
+# ----------------------------------------------------------------------
+def fit_white_flicker(f, density):
+    """White level and flicker coefficient of a current noise density,
+    S(f) = white + flicker / f, by least squares weighted to each point."""
+    f, density = _finite("noise fit", f, density)
+    if f.size != density.size or f.size < 3:
+        raise MeasurementError("noise fit: fewer than three points or lengths differ")
+    if np.any(f <= 0) or np.any(density <= 0):
+        raise MeasurementError("noise fit: frequencies and densities must be positive")
+    design = np.column_stack((np.ones_like(f), 1 / f)) / density[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(design, np.ones_like(f), rcond=None)
+    return float(max(white, 0.0)), float(max(flicker, 0.0))
+
+
+def ring_phase_noise(f, gamma, white, flicker):
+    """S_phi of one node from its ISF and its noise over the cycle.
+
+    gamma, white and flicker are on one uniform phase grid: the ISF in rad/C,
+    the white density in A^2/Hz and the flicker coefficient in A^2 (S = k/f).
+    White noise is weighted by the mean square of the effective ISF, flicker
+    only by the square of its mean, which is the flicker upconversion.
+    """
+    f, gamma, white, flicker = _finite("ring phase noise", f, gamma, white, flicker)
+    if not gamma.size == white.size == flicker.size:
+        raise MeasurementError("ring phase noise: ISF and noise grids differ")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise MeasurementError("ring phase noise: a negative noise density")
+    omega2 = (2 * np.pi * f) ** 2
+    white_term = np.mean(gamma ** 2 * white)
+    flicker_term = np.mean(gamma * np.sqrt(flicker)) ** 2
+    return (white_term + flicker_term / f) / omega2
+
+
+def frequency_to_phase(f, frequency_density):
+    """S_phi from a density of frequency fluctuation in Hz^2/Hz."""
+    f, frequency_density = _finite("frequency noise", f, frequency_density)
+    return frequency_density / f ** 2
+
+
+def shaped(source_density, transfer):
+    """A source density through the magnitude of a transfer at each frequency."""
+    source_density, magnitude = _finite("shaped", source_density, np.abs(np.asarray(transfer)))
+    if source_density.shape != magnitude.shape:
+        raise MeasurementError("shaped: density and transfer differ in length")
+    return source_density * magnitude ** 2
+
+
+def read_spectrum(path, rows):
+    """Frequency and value columns of an ngspice wrdata file, whose row count
+    must be the one that its analysis gives."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if data.shape[0] != rows or data.shape[1] < 2:
+        raise MeasurementError(f"{path}: {data.shape[0]} rows, expected {rows}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    return data[:, 0], data[:, 1:]
+
+
+def edge_jitter(spectra, slew):
+    """rms timing noise of one edge in seconds.
+
+    spectra holds, for each input level across the edge, the frequencies and
+    the input-referred and output noise densities (V/sqrt(Hz)) as wrdata
+    gives them (f, inoise, f, onoise). The level of highest gain stands for
+    the crossing. Its output noise, integrated over the stage's own band, is
+    divided by the output slope, the gain times the input slew in V/s.
+    """
+    if slew <= 0 or not np.isfinite(slew):
+        raise MeasurementError("edge jitter: input slew must be positive")
+    best = None
+    for f, values in spectra:
+        if values.shape[1] < 3:
+            raise MeasurementError("edge jitter: a spectrum lacks the output noise column")
+        gain = values[0, 2] / values[0, 0]
+        if best is None or gain > best[0]:
+            best = (gain, np.trapezoid(values[:, 2] ** 2, f))
+    if best is None:
+        raise MeasurementError("edge jitter: no spectra")
+    gain, output_power = best
+    if gain < 1:
+        raise MeasurementError("edge jitter: no input level gives a gain above 1")
+    return float(np.sqrt(output_power) / (gain * slew))
+
+
+# ----------------------------------------------------------------------
+# Integration
+# ----------------------------------------------------------------------
+def integrate_power_law(f, density, low=BAND_LOW, high=BAND_HIGH):
+    """Integral of a density from low to high, exact for a power law between
+    neighbouring points."""
+    f, density = _finite("integration", f, density)
+    if f.size != density.size or f.size < 2 or np.any(np.diff(f) <= 0):
+        raise MeasurementError("integration: frequencies must rise and match the densities")
+    if f[0] > low * (1 + 1e-9) or f[-1] < high * (1 - 1e-9):
+        raise MeasurementError(f"integration: {f[0]:g} to {f[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    if np.any(density < 0):
+        raise MeasurementError("integration: a negative density")
+    density = np.maximum(density, 1e-300)
+    logs, logd = np.log(f), np.log(density)
+    grid = np.unique(np.concatenate(([low, high], f[(f > low) & (f < high)])))
+    values = np.exp(np.interp(np.log(grid), logs, logd))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        slope = np.log(s2 / s1) / np.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * np.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return float(total)
+
+
+def rms_jitter(f, phase_density, carrier, low=BAND_LOW, high=BAND_HIGH):
+    """rms jitter in seconds of a carrier from S_phi over the band."""
+    if carrier <= 0:
+        raise MeasurementError("rms jitter: carrier must be positive")
+    return float(np.sqrt(integrate_power_law(f, phase_density, low, high)) / (2 * np.pi * carrier))
+
+
+def dbc_per_hz(phase_density):
+    """L(f) in dBc/Hz from S_phi."""
+    return 10 * np.log10(np.asarray(phase_density, dtype=float) / 2)
