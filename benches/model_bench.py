@@ -204,7 +204,7 @@ def main():
     if corner["corner"] == TYPICAL:
         try:
             loop32, _ = cases.calibrated_loop(probe, 32, pset)
-            estimate = jitter_estimate(corner, folder / "jitter", loop32)
+            estimate = jitter_estimate(corner, folder, loop32)
             figures["rj_ps"] = estimate["rj_ps"]
             for source, share in estimate["shares"].items():
                 figures[f"rj_{source}_ps"] = share
