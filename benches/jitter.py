@@ -68,9 +68,9 @@ FIT_HIGH       = 1e8
 GRID           = np.geomspace(1e3, tuning.FREF / 2, 95)
 PUMP_ON_TIME   = 0.6e-9         # both pump switches on in lock, set by the pfd reset delay
 REF_EDGE       = 200e-12        # 10-90 edge of the REFCLK source
-PAD_POINTS     = np.linspace(0.40, 0.80, 9)
-CML_POINTS     = np.linspace(-0.03, 0.03, 7)
+PAD_POINTS     = np.linspace(0.30, 0.90, 25)
 CML_COMMON     = 1.40
+SINK_LEVEL     = 1.2            # V, about the vco's reference input
 
 # Bias core at 27 C, typical, as the loop bench hints it
 BIAS_HINTS = {"vbn": 0.745, "vbp": 1.425, "vbn2": 0.915, "vbz": 1.4245, "nz": 0.916, "ca": 1.48, "su": 0.03}
@@ -121,6 +121,29 @@ def pulse_train(times, current):
                    f"{start + KICK_EDGE + KICK_FLAT:.6e} {current:.4e}",
                    f"{start + 2 * KICK_EDGE + KICK_FLAT:.6e} 0"]
     return "pwl(" + " ".join(points) + ")"
+
+
+NODE_LINE = re.compile(r"^\s*(\S+) = ([-+0-9.eE]+)$")
+
+
+def run_noise(template, corner, point, folder, name, analyses, hints="", **fields):
+    """Operating point first, then the noise analyses from that point.
+
+    Every noise analysis solves the operating point again from scratch, which
+    needs gmin stepping in these decks, so the whole solution of a first run
+    is given to the second as a .nodeset.
+    """
+    deck = fill(template, corner, point, nodeset=hints, analyses="print all", **fields)
+    log = ngspice.run(deck, folder, f"{name}_op")
+    values = []
+    for line in log.split("No. of Data Rows")[-1].splitlines():
+        match = NODE_LINE.match(line)
+        if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "@")):
+            values.append(f"+ v({match.group(1)})={float(match.group(2)):.6g}")
+    if len(values) < 10:
+        raise ngspice.SimulationError(f"{folder}: the operating point printed {len(values)} nodes")
+    nodeset = ".nodeset\n" + "\n".join(values)
+    ngspice.run(fill(template, corner, point, nodeset=nodeset, analyses=analyses, **fields), folder, name)
 
 
 def noise_rows(low, high, per_decade):
@@ -308,22 +331,22 @@ def ring_noise(corner, folder, point, isf):
             tag, block = cell_block(node, index, spec, isf["voltages"])
             blocks.append(block)
             tags.append((node, index, tag))
-            analyses.append(noise_analysis(f"v({tag}_op,{tag}_om)", f"ii{tag}", tag, plot, "inoise_spectrum"))
+            analyses.append(noise_analysis(f"v({tag}_op,{tag}_om)", f"ii{tag}", tag, plot, "inoise_spectrum",
+                                           FIT_LOW, FIT_HIGH, 5))
             plot += 2
     for line in LINES:
         analyses.append(noise_analysis(f"v(xvt.{line})", f"iv{line[1]}", f"line_{line}", plot,
-                                       "onoise_spectrum"))
+                                       "onoise_spectrum", FIT_LOW, FIT_HIGH, 5))
         plot += 2
-    deck = fill("noise_points.sp", corner, point, cells="\n".join(blocks), analyses="\n".join(analyses))
     run_folder = Path(folder) / "noise"
-    ngspice.run(deck, run_folder, "noise_points")
+    run_noise("noise_points.sp", corner, point, run_folder, "noise_points", "\n".join(analyses),
+              cells="\n".join(blocks))
 
-    rows = noise_rows(1e3, 1e9, 10)
+    rows = noise_rows(FIT_LOW, FIT_HIGH, 5)
     cells = {node: {"white": np.zeros(NOISE_POINTS), "flicker": np.zeros(NOISE_POINTS)} for node in RING_NODES}
     for node, index, tag in tags:
         f, values = jitter.read_spectrum(run_folder / f"{tag}.txt", rows)
-        fit = (f >= FIT_LOW) & (f <= FIT_HIGH)
-        white, flicker = jitter.fit_white_flicker(f[fit], values[fit, 0] ** 2)
+        white, flicker = jitter.fit_white_flicker(f, values[:, 0] ** 2)
         cells[node]["white"][index] = white
         cells[node]["flicker"][index] = flicker
     lines = {}
@@ -343,10 +366,10 @@ def ring_phase_noise(isf, cells, lines, sense):
         _, flicker = jitter.resample_periodic(phases, cells[node]["flicker"], grid.size)
         groups[spec["group"]] += spec["count"] * jitter.ring_phase_noise(GRID, gamma, white, flicker)
 
-    # Both lines are summed in power. Their noise is partly correlated through
+    # The lines are summed in power. Their noise is partly correlated through
     # the replica, so the sum is on the high side.
-    frequency_noise = sum(sense[f"df_dv_{line}"] ** 2 * lines[line] for line in LINES)
-    groups["tail lines"] = jitter.frequency_to_phase(GRID, frequency_noise)
+    for line in LINES:
+        groups[f"line {line}"] = jitter.frequency_to_phase(GRID, sense[f"df_dv_{line}"] ** 2 * lines[line])
     return groups
 
 
@@ -361,48 +384,53 @@ def source_noise(corner, folder, point, p, isf):
     icp = "\n".join(f"v{pin:<6} {pin:<6} 0  {corner['dvdd'] if icp_code >> int(pin[3:]) & 1 else 0.0}"
                     for pin in icp_pins)
 
-    analyses = [noise_analysis("v(xvb.fg)", "iib", "bias", 1, "inoise_spectrum onoise_spectrum"),
-                noise_analysis("v(outp,outm)", "iip", "pump", 3, "inoise_spectrum")]
-    plot = 5
-    for index, level in enumerate(PAD_POINTS):
-        analyses.append(f"alter vpad dc = {level:.4f}\n"
-                        + noise_analysis("v(ref)", "vpad", f"pad{index}", plot,
-                                         "inoise_spectrum onoise_spectrum", 1e3, 1e11))
-        plot += 2
-    for index, level in enumerate(CML_POINTS):
-        analyses.append(f"alter vinp dc = {CML_COMMON + level / 2:.4f}\n"
-                        f"alter vinm dc = {CML_COMMON - level / 2:.4f}\n"
-                        + noise_analysis("v(d4c)", "vinp", f"cml{index}", plot,
-                                         "inoise_spectrum onoise_spectrum", 1e3, 1e11))
-        plot += 2
+    analyses = [noise_analysis("v(ib_noise)", "vsink", "bias", 1, "onoise_spectrum"),
+                noise_analysis("v(xvb.fg)", "iib", "filter", 3, "inoise_spectrum onoise_spectrum"),
+                noise_analysis("v(outp,outm)", "iip", "pump", 5, "inoise_spectrum")]
 
-    nodeset = ".nodeset " + " ".join(f"v(xbias.{node})={value}" for node, value in BIAS_HINTS.items())
-    deck = fill("noise_sources.sp", corner, point, icp=icp, icp_pins=" ".join(icp_pins),
-                pad=PAD_POINTS[0], cml_p=CML_COMMON, cml_m=CML_COMMON, nodeset=nodeset,
-                analyses="\n".join(analyses))
+    hints = ".nodeset " + " ".join(f"v(xbias.{node})={value}" for node, value in BIAS_HINTS.items())
     run_folder = Path(folder) / "sources"
-    ngspice.run(deck, run_folder, "noise_sources")
+    run_noise("noise_sources.sp", corner, point, run_folder, "noise_sources", "\n".join(analyses),
+              hints=hints, icp=icp, icp_pins=" ".join(icp_pins), sink_level=SINK_LEVEL)
 
     rows = noise_rows(1e3, 1e9, 10)
+    # The core's sink noise and the filter's own noise, referred to the
+    # vco's reference input, both pass the filter's shape.
     f, values = jitter.read_spectrum(run_folder / "bias.txt", rows)
-    # columns: f, inoise, f, onoise
-    input_noise, gain = values[:, 0], values[:, 2] / values[:, 0]
-    bias_current = np.interp(np.log(GRID), np.log(f), input_noise ** 2)
+    sink = values[:, 0] ** 2
+    f, values = jitter.read_spectrum(run_folder / "filter.txt", rows)
+    filter_input, gain = values[:, 0] ** 2, values[:, 2] / values[:, 0]
+    bias_current = np.interp(np.log(GRID), np.log(f), sink + filter_input)
     shape = np.interp(np.log(GRID), np.log(f), gain / gain[0]) ** 2
 
     f, values = jitter.read_spectrum(run_folder / "pump.txt", rows)
     pump_current = np.interp(np.log(GRID), np.log(f), values[:, 0] ** 2)
 
-    wide = noise_rows(1e3, 1e11, 10)
-    pad_jitter = edge_jitter(run_folder, "pad", len(PAD_POINTS), wide, 0.8 * corner["dvdd"] / REF_EDGE)
-    cml_jitter = edge_jitter(run_folder, "cml", len(CML_POINTS), wide, isf["cml_slew_v_per_s"])
-    return {"bias_current": bias_current, "bias_shape": shape, "pump_current": pump_current,
-            "pad_jitter_s": pad_jitter, "cml_jitter_s": cml_jitter, "icp_code": icp_code}
+    return {"bias_current": bias_current, "bias_shape": shape, "pump_current": pump_current, "icp_code": icp_code}
 
 
-def edge_jitter(folder, stem, count, rows, slew):
-    spectra = [jitter.read_spectrum(Path(folder) / f"{stem}{index}.txt", rows) for index in range(count)]
-    return jitter.edge_jitter(spectra, slew)
+def edge_noise(corner, folder, point, isf):
+    """Timing noise of one REFCLK edge at the receiver and one fb edge at the buffer."""
+    analyses = [f"alter vpad dc = {level:.4f}\n"
+                + noise_analysis("v(rx_noise)", "vpad", f"pad{index}", 1 + 2 * index,
+                                 "inoise_spectrum onoise_spectrum", 1e3, 1e10)
+                for index, level in enumerate(PAD_POINTS)]
+    analyses.append(noise_analysis("v(d4c)", "vinp", "buffer", 1 + 2 * len(PAD_POINTS),
+                                   "inoise_spectrum onoise_spectrum", 1e3, 1e11))
+    run_folder = Path(folder) / "edges"
+    run_noise("noise_edges.sp", corner, point, run_folder, "noise_edges", "\n".join(analyses),
+              pad=PAD_POINTS[0], cml_common=CML_COMMON, hold=corner["dvdd"] / 2)
+
+    rows = noise_rows(1e3, 1e10, 10)
+    spectra = []
+    for index in range(len(PAD_POINTS)):
+        f, values = jitter.read_spectrum(run_folder / f"pad{index}.txt", rows)
+        spectra.append((f, values[:, 0], values[:, 2]))
+    pad = jitter.held_edge_jitter(spectra, 0.8 * corner["dvdd"] / REF_EDGE, REF_EDGE)
+
+    f, values = jitter.read_spectrum(run_folder / "buffer.txt", noise_rows(1e3, 1e11, 10))
+    buffer = jitter.edge_jitter(f, values[:, 0], values[:, 2], isf["cml_slew_v_per_s"])
+    return {"pad_jitter_s": pad, "cml_jitter_s": buffer}
 
 
 # ----------------------------------------------------------------------
@@ -463,6 +491,7 @@ def estimate(corner, folder, p):
     cells, lines = ring_noise(corner, folder, point, isf)
     free = ring_phase_noise(isf, cells, lines, sense)
     sources = source_noise(corner, folder, point, p, isf)
+    sources.update(edge_noise(corner, folder, point, isf))
     shapes = transfers(p)
     shaped = shaped_sources(free, sources, sense, p, shapes)
 
@@ -471,7 +500,13 @@ def estimate(corner, folder, p):
     total = sum(shaped.values())
     rj_ps = jitter.rms_jitter(GRID, total, carrier) * 1e12
 
+    ring_parts = {name: jitter.rms_jitter(GRID, jitter.shaped(values, shapes["vco"]), carrier) * 1e12
+                  for name, values in free.items()}
     record = {
+        "kind": "estimate from the impulse sensitivity function and .noise, never a transient",
+        "ring_parts_ps": ring_parts, "loop": {key: getattr(p, key) for key in
+                                              ("icp_a", "kvco_hz_per_v", "n", "rz_ohm", "c1_f", "c2_f",
+                                               "pump_gain_ratio", "fref_hz")},
         "corner": corner["corner"], "run": os.environ.get("JITTER_RUN", str(folder)),
         "point": point, "carrier_hz": carrier, "rj_ps": rj_ps, "shares": shares,
         "budget_ps": BUDGET_PS, "linearity": isf["linearity"],
@@ -482,7 +517,7 @@ def estimate(corner, folder, p):
         "shaped": {name: values.tolist() for name, values in shaped.items()},
     }
     (folder / "jitter.json").write_text(json.dumps(record, indent=1))
-    return {"rj_ps": rj_ps, "shares": shares}
+    return {"rj_ps": rj_ps, "shares": shares, "ring_parts_ps": ring_parts}
 
 
 # ----------------------------------------------------------------------
@@ -527,6 +562,8 @@ def plot(record_path, image):
         total += values
         axes.semilogx(f, jitter.dbc_per_hz(values), label=f"{source} ({record['shares'][source]:.2f} ps)")
     axes.semilogx(f, jitter.dbc_per_hz(total), "k", linewidth=2, label=f"total ({record['rj_ps']:.2f} ps)")
+    free = sum(np.array(values) for values in record["free_running"].values())
+    axes.semilogx(f, jitter.dbc_per_hz(free), "k:", linewidth=1, label="ring, free-running")
     axes.axvspan(jitter.BAND_LOW, jitter.BAND_HIGH, color="0.93", zorder=0)
     axes.set_xlabel("Offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
@@ -553,6 +590,8 @@ def main():
     print(f"rj_ps = {result['rj_ps']:.4f}")
     for name, value in result["shares"].items():
         print(f"rj_{name}_ps = {value:.4f}")
+    for name, value in result["ring_parts_ps"].items():
+        print(f"rj_ring_{name.replace(' ', '_')}_ps = {value:.4f}")
 
 
 if __name__ == "__main__":

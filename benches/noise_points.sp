@@ -44,6 +44,7 @@ ivg    0 xvt.vg dc 0 ac 1
 * Control
 * ----------------------------------------------------------------------
 .option rshunt=1e9
+{nodeset}
 .control
 op
 {analyses}

@@ -1,4 +1,4 @@
-* bias, pump and edge noise of the loop's other blocks
+* bias and pump noise
 * Fields in braces are filled in by benches/jitter.py, which leaves the
 * filled deck in its run folder, where it runs by hand.
 * ----------------------------------------------------------------------
@@ -24,18 +24,21 @@ vupb   upb     0  0
 vdn    dn      0  {dvdd}
 vdnb   dnb     0  0
 vcm    vcm     0  1.55
-vpad   padsrc  0  {pad:.4f}
-rpad   padsrc  pad 50
-vinp   cin_p   0  {cml_p:.4f}
-vinm   cin_m   0  {cml_m:.4f}
 
 * ----------------------------------------------------------------------
 * Device under test and its loads
 * ----------------------------------------------------------------------
-* bias core into the vco's reference input and the pump, other sinks
-* held at AVDD
-xbias  avdd 0 en ib_vco avdd avdd avdd avdd avdd avdd avdd iz_pump
+* Bias core. Its vco sink draws from a bench source near the vco's input
+* level, and a noiseless transresistance of 1 ohm copies that current
+* into ib_noise for the noise analysis. The other sinks are held at AVDD.
+xbias  avdd 0 en ib_sink avdd avdd avdd avdd avdd avdd avdd iz_pump
 +      vcm_ref vcal_lo vcal_hi bias_ptat
+vsink  ib_level 0 dc {sink_level:.4f} ac 1
+vmeas  ib_level ib_sink 0
+hsink  ib_noise 0 vmeas 1
+
+* vco reference input and low-pass, fed by a noiseless bench sink
+iref   ib_vco  0  {iptat:.5e}
 xvb    avdd 0 vctrl_p vctrl_m {band_pins} ib_vco vb_p vb_m bypass vco
 iib    0 ib_vco dc 0 ac 1
 
@@ -44,15 +47,6 @@ xpump  avdd 0 dvdd up upb dn dnb {icp_pins} iz_pump outp outm bypass chargepump
 rop    outp vcm 10k
 rom    outm vcm 10k
 iip    outm outp dc 0 ac 1
-
-* receiver at its input threshold, loaded by the pfd input
-xrx    dvdd 0 pad ref refclk_rx
-cref   ref  0 10f
-
-* fb buffer at its input crossing, into the divider clock
-iibf   ib_fb 0 {iptat:.5e}
-xbuf   avdd 0 dvdd 0 cin_p cin_m ib_fb d4c cml2cmos
-cd4c   d4c  0 10f
 
 * ----------------------------------------------------------------------
 * Measures

@@ -208,24 +208,32 @@ def test_frequency_noise_to_phase():
     assert jitter.frequency_to_phase(np.array([1e6]), np.array([1e4])) == pytest.approx([1e-8])
 
 
-def test_edge_jitter_from_spectra():
+def test_edge_jitter_of_a_buffer():
     # 1 mV rms at the output over a flat 1 GHz band, gain 4, 1 V/ns input
     f = np.linspace(0, 1e9, 1001)
     onoise = np.full_like(f, 1e-3 / math.sqrt(1e9))
-    low = np.column_stack((onoise / 2, f, onoise))
-    high = np.column_stack((onoise / 4, f, onoise))
-    sigma = jitter.edge_jitter([(f, low), (f, high)], 1e9)
-    assert sigma == pytest.approx(1e-3 / (4 * 1e9), rel=1e-6)
-    assert jitter.edge_jitter([(f, high), (f, low)], 1e9) == pytest.approx(sigma)
+    inoise = onoise / np.where(f > 5e8, 4.0, 2.0)
+    assert jitter.edge_jitter(f, inoise, onoise, 1e9) == pytest.approx(1e-3 / (4 * 1e9), rel=1e-6)
 
 
 def test_edge_jitter_without_gain_fails():
     f = np.linspace(0, 1e9, 11)
-    flat = np.column_stack((np.ones_like(f), f, np.full_like(f, 0.5)))
     with pytest.raises(MeasurementError):
-        jitter.edge_jitter([(f, flat)], 1e9)
+        jitter.edge_jitter(f, np.ones_like(f), np.full_like(f, 0.5), 1e9)
     with pytest.raises(MeasurementError):
-        jitter.edge_jitter([], 1e9)
+        jitter.edge_jitter(f, np.ones_like(f), np.ones_like(f) * 2, 0.0)
+
+
+def test_held_edge_takes_the_crossing_in_either_order():
+    # 1e-17 V^2/Hz at the crossing over 0.55 / 200 ps, 4.8 V/ns
+    f = np.geomspace(1e3, 1e10, 71)
+    crossing = (f, np.full_like(f, math.sqrt(1e-17)), np.full_like(f, 1e-3 * math.sqrt(1e-17)))
+    aside = (f, np.full_like(f, math.sqrt(4e-17)), np.full_like(f, 1e-5 * math.sqrt(4e-17)))
+    expected = math.sqrt(1e-17 * 0.55 / 200e-12) / 4.8e9
+    assert jitter.held_edge_jitter([crossing, aside], 4.8e9, 200e-12) == pytest.approx(expected, rel=1e-9)
+    assert jitter.held_edge_jitter([aside, crossing], 4.8e9, 200e-12) == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        jitter.held_edge_jitter([], 4.8e9, 200e-12)
 
 
 def test_spectrum_file_cut_short_fails(tmp_path):

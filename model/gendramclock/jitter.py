@@ -9,7 +9,7 @@ from .rawfile import MeasurementError
 
 __all__ = ["MeasurementError", "crossings", "kick_phases", "isf_from_crossings", "isf_terms",
            "resample_periodic", "ring_phase_noise", "fit_white_flicker", "frequency_to_phase",
-           "shaped", "integrate_power_law", "rms_jitter", "dbc_per_hz", "read_spectrum", "edge_jitter"]
+           "shaped", "integrate_power_law", "rms_jitter", "dbc_per_hz", "read_spectrum", "edge_jitter", "held_edge_jitter"]
 
 # Phase noise is carried as the one-sided spectral density of phase, S_phi in
 # rad^2/Hz, throughout. L(f) = S_phi / 2 is used only for printing and plots.
@@ -178,30 +178,42 @@ def read_spectrum(path, rows):
     return data[:, 0], data[:, 1:]
 
 
-def edge_jitter(spectra, slew):
-    """rms timing noise of one edge in seconds.
-
-    spectra holds, for each input level across the edge, the frequencies and
-    the input-referred and output noise densities (V/sqrt(Hz)) as wrdata
-    gives them (f, inoise, f, onoise). The level of highest gain stands for
-    the crossing. Its output noise, integrated over the stage's own band, is
-    divided by the output slope, the gain times the input slew in V/s.
-    """
+def edge_jitter(f, inoise, onoise, slew):
+    """rms timing noise in seconds of an edge through a stage biased at its
+    crossing: output noise over the stage's own band, divided by the output
+    slope (the stage's largest gain times the input slew in V/s)."""
+    f, inoise, onoise = _finite("edge jitter", f, inoise, onoise)
+    if not f.size == inoise.size == onoise.size or f.size < 2:
+        raise MeasurementError("edge jitter: spectra differ in length")
     if slew <= 0 or not np.isfinite(slew):
         raise MeasurementError("edge jitter: input slew must be positive")
+    gain = np.max(onoise / inoise)
+    if gain < 1:
+        raise MeasurementError(f"edge jitter: largest gain {gain:.3g} is below 1, the stage is not at its crossing")
+    return float(np.sqrt(np.trapezoid(onoise ** 2, f)) / (gain * slew))
+
+
+def held_edge_jitter(spectra, slew, edge_time, at=1e6):
+    """rms timing noise in seconds of a regenerating stage whose switching
+    node is held.
+
+    spectra holds (f, inoise, onoise) at each input level, the output being
+    the held node's current. The level of largest transconductance at `at`
+    is the crossing. Its input-referred white noise (the least density
+    above `at`) is taken over the noise bandwidth of the input edge,
+    0.55 / edge_time for a 10-90 time, and divided by the input slew.
+    """
+    if slew <= 0 or edge_time <= 0:
+        raise MeasurementError("edge jitter: slew and edge time must be positive")
     best = None
-    for f, values in spectra:
-        if values.shape[1] < 3:
-            raise MeasurementError("edge jitter: a spectrum lacks the output noise column")
-        gain = values[0, 2] / values[0, 0]
+    for f, inoise, onoise in spectra:
+        f, inoise, onoise = _finite("edge jitter", f, inoise, onoise)
+        gain = np.interp(np.log(at), np.log(f), onoise / inoise)
         if best is None or gain > best[0]:
-            best = (gain, np.trapezoid(values[:, 2] ** 2, f))
+            best = (gain, np.min(inoise[f >= at] ** 2))
     if best is None:
         raise MeasurementError("edge jitter: no spectra")
-    gain, output_power = best
-    if gain < 1:
-        raise MeasurementError("edge jitter: no input level gives a gain above 1")
-    return float(np.sqrt(output_power) / (gain * slew))
+    return float(np.sqrt(best[1] * 0.55 / edge_time) / slew)
 
 
 # ----------------------------------------------------------------------
