@@ -110,13 +110,15 @@ def trimmed_figures(probe, pset, ratios=RATIOS, slips=COUNT_SLIPS):
 
 
 def band_gains(pset):
-    """Largest relative gain per volt of each measured band over the usable control,
-    from the slopes between adjacent table points."""
+    """Chord gain of each measured band over cal_lo to cal_hi, relative to its
+    frequency at zero control, as the calibration defines Kvco_rel."""
+    low = TABLE_VDIFF.index(-tuning.CAL_VDIFF)
+    middle = TABLE_VDIFF.index(0.0)
+    high = TABLE_VDIFF.index(tuning.CAL_VDIFF)
     gains = {}
     for band in pset["measured_bands"]:
-        f = np.array(pset["band_freq_hz"][band])
-        v = np.array(TABLE_VDIFF)
-        gains[band] = float(np.max(np.diff(f) / np.diff(v) / ((f[1:] + f[:-1]) / 2)))
+        f = pset["band_freq_hz"][band]
+        gains[band] = (f[high] - f[low]) / (2 * tuning.CAL_VDIFF) / f[middle]
     return gains
 
 
