@@ -154,7 +154,7 @@ def main():
         trim = PRESET_CODE
     currents = pump_filter.pump_currents(corner, folder / "pump_currents")
     transfer = pump_filter.pump_transfer(corner, folder / "pump_transfer", trim)
-    values = pump_filter.filter_values(corner, folder / "filter")
+    values = cases.filter_sides(pump_filter.filter_values(corner, folder / "filter"))
     clamps = pump_filter.clamps(corner, folder / "clamps")
     release = pump_filter.switch_release(corner, folder / "switches")
     if len(currents) != cases.CODES:

@@ -130,6 +130,22 @@ def test_target_outside_every_band_fails_calibration():
         cases.calibrated_loop(probe, 24, parameter_set(probe))
 
 
+def test_filter_sides_take_the_mean():
+    sides = {"p": {"rz_ohm": 3.5e3, "c1_f": 98e-12, "c2_f": 2.4e-12},
+             "m": {"rz_ohm": 3.7e3, "c1_f": 102e-12, "c2_f": 2.6e-12}}
+    assert cases.filter_sides(sides) == pytest.approx({"rz_ohm": 3.6e3, "c1_f": 100e-12, "c2_f": 2.5e-12})
+    assert cases.filter_sides(sides["p"]) == sides["p"]
+
+
+@pytest.mark.parametrize("values", [{}, {"p": {"rz_ohm": 3.6e3, "c1_f": 1e-10, "c2_f": 2.5e-12}},
+                                    {"rz_ohm": 3.6e3, "c1_f": 1e-10, "c2_f": float("nan")},
+                                    {"p": {"rz_ohm": 3.6e3, "c1_f": 1e-10, "c2_f": 2.5e-12},
+                                     "m": {"rz_ohm": 3.6e3, "c1_f": 1e-10}}])
+def test_filter_sides_garbled_fail(values):
+    with pytest.raises(MeasurementError):
+        cases.filter_sides(values)
+
+
 # ----------------------------------------------------------------------
 # Band table and parameter sets
 # ----------------------------------------------------------------------

@@ -134,6 +134,28 @@ def ceiling(pset, n=CEILING_RATIO):
     return highest
 
 
+def filter_sides(values):
+    """Per-side Rz, C1 and C2, the mean of the two sides where both are given.
+
+    The differential control sees (Zp + Zm) i, so the mean of the sides is
+    what the loop sees, to first order in their mismatch.
+    """
+    names = ("rz_ohm", "c1_f", "c2_f")
+    if set(values) == {"p", "m"}:
+        sides = [values["p"], values["m"]]
+    elif all(name in values for name in names):
+        sides = [values]
+    else:
+        raise MeasurementError(f"filter values in an unknown form: {sorted(values)}")
+    result = {}
+    for name in names:
+        numbers = [side.get(name) for side in sides]
+        if not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in numbers):
+            raise MeasurementError(f"{name} of the filter is missing or not a positive number")
+        result[name] = float(sum(numbers) / len(numbers))
+    return result
+
+
 # ----------------------------------------------------------------------
 # Band table
 # ----------------------------------------------------------------------
