@@ -24,8 +24,9 @@ PRESET_CODE = 21            # pump code before trim, used when the trim fails
 class Oscillator:
     """probe(band, vdiff) for the calibration from transistor runs.
 
-    Every band is measured at all table controls in one transient, because
-    the ring's start-up dominates a run and the band then enters the table.
+    A band asked at zero control is run at that control alone, since the
+    searches need no more. A band asked at any other control is run at every
+    table control, because it is a calibration pick and enters the table.
     """
 
     def __init__(self, corner, folder):
@@ -34,9 +35,10 @@ class Oscillator:
         self.points = {}
         self.calls = 0
 
-    def measure(self, bands):
-        points = [(band, v) for band in sorted(bands) for v in cases.TABLE_VDIFF
-                  if (band, v) not in self.points]
+    def measure(self, centre_bands=(), full_bands=()):
+        points = {(band, 0.0) for band in centre_bands}
+        points |= {(band, v) for band in full_bands for v in cases.TABLE_VDIFF}
+        points = sorted(point for point in points if point not in self.points)
         if points:
             self.calls += 1
             self.points.update(oscillator.frequencies(points, self.corner, self.folder / f"call{self.calls:02d}",
@@ -44,22 +46,25 @@ class Oscillator:
 
     def __call__(self, band, vdiff):
         if (band, vdiff) not in self.points:
-            self.measure([band])
+            if vdiff == 0.0:
+                self.measure(centre_bands=[band])
+            else:
+                self.measure(full_bands=[band])
         if (band, vdiff) not in self.points:
             self.points.update(oscillator.frequencies([(band, vdiff)], self.corner,
                                                       self.folder / f"band{band:02d}", common=COMMON))
         return self.points[(band, vdiff)]
 
     def prefetch(self):
-        """Measure the bands that the searches will probe, as predicted from
-        the ends and the middle, so each bias run serves many bands."""
-        self.measure([0, tuning.BANDS // 2, tuning.BANDS - 1])
+        """Measure the bands that the calibrations will ask for, as predicted
+        from the ends and the middle, so one bias run serves them all."""
+        self.measure(full_bands=[0, tuning.BANDS // 4, tuning.BANDS // 2, 3 * tuning.BANDS // 4, tuning.BANDS - 1])
         table, _ = cases.band_table(self.points)
         predicted = cases.table_probe({"band_freq_hz": table})
-        wanted = set()
+        centre, full = set(), set()
 
         def recording(band, vdiff):
-            wanted.add(band)
+            (centre if vdiff == 0.0 else full).add(band)
             return predicted(band, vdiff)
 
         for n in cases.RATIOS:
@@ -67,7 +72,7 @@ class Oscillator:
                 tuning.calibrate(recording, n)
             except CalibrationError:
                 pass
-        self.measure(wanted)
+        self.measure(centre, full)
 
     def common_gain(self, bands):
         """Frequency change per volt of control common mode at zero differential control."""
