@@ -565,6 +565,9 @@ def plot(record_path, image):
     free = sum(np.array(values) for values in record["free_running"].values())
     axes.semilogx(f, jitter.dbc_per_hz(free), "k:", linewidth=1, label="ring, free-running")
     axes.axvspan(jitter.BAND_LOW, jitter.BAND_HIGH, color="0.93", zorder=0)
+    # The free-running ring passes 0 dBc/Hz near 1 kHz, where L(f) no longer
+    # holds, so the axis stops well below that.
+    axes.set_ylim(-180, -40)
     axes.set_xlabel("Offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Phase noise at {record['carrier_hz'] / 1e9:.3f} GHz, {record['corner']}, estimate\n"
