@@ -338,6 +338,7 @@ def ring_noise(corner, folder, point, isf):
         analyses.append(noise_analysis(f"v(xvt.{line})", f"iv{line[1]}", f"line_{line}", plot,
                                        "onoise_spectrum", FIT_LOW, FIT_HIGH, 5))
         plot += 2
+    analyses.append(noise_analysis("v(xvf.fg)", "iib", "filter", plot, "inoise_spectrum onoise_spectrum"))
     run_folder = Path(folder) / "noise"
     run_noise("noise_points.sp", corner, point, run_folder, "noise_points", "\n".join(analyses),
               cells="\n".join(blocks))
@@ -385,8 +386,7 @@ def source_noise(corner, folder, point, p, isf):
                     for pin in icp_pins)
 
     analyses = [noise_analysis("v(ib_noise)", "vsink", "bias", 1, "onoise_spectrum"),
-                noise_analysis("v(xvb.fg)", "iib", "filter", 3, "inoise_spectrum onoise_spectrum"),
-                noise_analysis("v(outp,outm)", "iip", "pump", 5, "inoise_spectrum")]
+                noise_analysis("v(outp,outm)", "iip", "pump", 3, "inoise_spectrum")]
 
     hints = ".nodeset " + " ".join(f"v(xbias.{node})={value}" for node, value in BIAS_HINTS.items())
     run_folder = Path(folder) / "sources"
@@ -398,7 +398,7 @@ def source_noise(corner, folder, point, p, isf):
     # vco's reference input, both pass the filter's shape.
     f, values = jitter.read_spectrum(run_folder / "bias.txt", rows)
     sink = values[:, 0] ** 2
-    f, values = jitter.read_spectrum(run_folder / "filter.txt", rows)
+    f, values = jitter.read_spectrum(Path(folder) / "noise" / "filter.txt", rows)
     filter_input, gain = values[:, 0] ** 2, values[:, 2] / values[:, 0]
     bias_current = np.interp(np.log(GRID), np.log(f), sink + filter_input)
     shape = np.interp(np.log(GRID), np.log(f), gain / gain[0]) ** 2
@@ -459,7 +459,7 @@ def transfers(p):
     return shapes
 
 
-def shaped_sources(free, sources, sense, p, shapes):
+def shaped_sources(free, sources, sense, p, shapes, temp=27.0):
     fref = p.fref_hz
     duty = PUMP_ON_TIME * fref
     out = {}
@@ -467,7 +467,7 @@ def shaped_sources(free, sources, sense, p, shapes):
     bias_frequency = sense["df_di_ref"] ** 2 * sources["bias_current"] * sources["bias_shape"]
     out["bias"] = jitter.shaped(bias_frequency, shapes["bias"])
     out["pump"] = jitter.shaped(duty * sources["pump_current"], shapes["pump"])
-    out["rz"] = jitter.shaped(np.full_like(GRID, 2 * 4 * BOLTZMANN * 300.15 * p.rz_ohm), shapes["rz"])
+    out["rz"] = jitter.shaped(np.full_like(GRID, 2 * 4 * BOLTZMANN * (temp + 273.15) * p.rz_ohm), shapes["rz"])
 
     # Edge timing noise sampled once a reference cycle is white up to fref / 2.
     def edge_phase(sigma):
@@ -493,7 +493,7 @@ def estimate(corner, folder, p):
     sources = source_noise(corner, folder, point, p, isf)
     sources.update(edge_noise(corner, folder, point, isf))
     shapes = transfers(p)
-    shaped = shaped_sources(free, sources, sense, p, shapes)
+    shaped = shaped_sources(free, sources, sense, p, shapes, corner["temp"])
 
     carrier = isf["frequency_hz"]
     shares = {source: jitter.rms_jitter(GRID, shaped[source], carrier) * 1e12 for source in SOURCES}

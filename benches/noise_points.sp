@@ -35,6 +35,12 @@ cfg    xvt.fg avdd 1
 ivm    0 xvt.vm dc 0 ac 1
 ivg    0 xvt.vg dc 0 ac 1
 
+* Whole vco for its reference low-pass, driven by a test current at its
+* reference input
+iflt   ib_flt  0  {iptat:.5e}
+xvf    avdd 0 vctrl_p vctrl_m {band_pins} ib_flt vf_p vf_m bypass vco
+iib    0 ib_flt dc 0 ac 1
+
 * ----------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------

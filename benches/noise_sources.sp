@@ -6,7 +6,6 @@
 * ----------------------------------------------------------------------
 .include {header}
 .include {netlist}
-.include {root}/spice/vco.sp
 
 * ----------------------------------------------------------------------
 * Sources
@@ -14,14 +13,11 @@
 vavdd  avdd    0  {vdd}
 vdvdd  dvdd    0  {dvdd}
 ven    en      0  {dvdd}
-vbyp   bypass  0  0
-vctp   vctrl_p 0  {vctrl_p:.6f}
-vctm   vctrl_m 0  {vctrl_m:.6f}
-{bands}
 {icp}
 vup    up      0  {dvdd}
 vupb   upb     0  0
 vdn    dn      0  {dvdd}
+vbyp   bypass  0  0
 vdnb   dnb     0  0
 vcm    vcm     0  1.55
 
@@ -36,11 +32,6 @@ xbias  avdd 0 en ib_sink avdd avdd avdd avdd avdd avdd avdd iz_pump
 vsink  ib_level 0 dc {sink_level:.4f} ac 1
 vmeas  ib_level ib_sink 0
 hsink  ib_noise 0 vmeas 1
-
-* vco reference input and low-pass, fed by a noiseless bench sink
-iref   ib_vco  0  {iptat:.5e}
-xvb    avdd 0 vctrl_p vctrl_m {band_pins} ib_vco vb_p vb_m bypass vco
-iib    0 ib_vco dc 0 ac 1
 
 * pump with both switches on, outputs held near vcm by 10 kohm
 xpump  avdd 0 dvdd up upb dn dnb {icp_pins} iz_pump outp outm bypass chargepump
