@@ -21,6 +21,10 @@ vctm   vctrl_m 0  {vctrl_m:.6f}
 iref   ib_vco  0  {iptat:.5e}
 iquad  ib_quad 0  {iptat:.5e}
 
+* A 50 ps kick into the first ring cell starts the ring at once, in every
+* run alike.
+istart xvco.n1_p 0 pulse(0 100u 10p 10p 10p 50p)
+
 * Charge kicks, each a short current pulse between the two nodes of a
 * differential pair (or into a single line). They sit outside the vco and
 * are left out of the unkicked run.

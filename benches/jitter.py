@@ -29,7 +29,7 @@ PERIOD         = 1 / CARRIER
 # Impulse sensitivity run
 # ----------------------------------------------------------------------
 SETTLE         = 2.0e-9         # ring start-up before the first kick
-KICKS          = 24             # kicks a node, spread over one cycle
+KICKS          = 20             # kicks a node, spread over one cycle
 KICK_SPACING   = 2              # cycles between kicks
 KICK_CURRENT   = 20e-6          # A, 0.12 fC, about 1 ps of shift
 KICK_EDGE      = 2e-12
@@ -156,11 +156,13 @@ def noise_rows(low, high, per_decade):
 def operating_point(corner, folder):
     cache = {}
 
+    # Each band is run once at all three calibration controls, because a
+    # run costs about as much for three levels as for one.
     def probe(band, vdiff):
-        key = (band, round(vdiff, 6))
-        if key not in cache:
-            cache[key] = oscillator.frequencies([(band, vdiff)], corner, Path(folder) / "probe")[(band, vdiff)]
-        return cache[key]
+        if (band, vdiff) not in cache:
+            points = [(band, level) for level in (-tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF)]
+            cache.update(oscillator.frequencies(points, corner, Path(folder) / "probe"))
+        return cache[(band, vdiff)]
 
     choice = tuning.calibrate(probe, N_RATIO)
     return {"band": choice["band"], "vdiff": float(choice["vdiff"]), "kvco_rel": choice["kvco_rel"]}
