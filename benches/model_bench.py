@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from gendramclock import cases, ngspice, tuning
+from gendramclock import cases, ngspice, pumpfilter, tuning
 from gendramclock.cases import CalibrationError, MeasurementError
 
 import oscillator
@@ -16,6 +16,7 @@ COMMON      = 1.55          # V, control common mode
 COMMON_STEP = 0.1           # V, either side of COMMON for the common-mode gain
 TYPICAL     = "typical"
 PRESET_CODE = 21            # pump code before trim, used when the trim fails
+SLOPE_CODES = (0, 21, 31)   # codes whose transfer slope is held to its row
 
 
 # ----------------------------------------------------------------------
@@ -158,7 +159,9 @@ def main():
         missing.append(f"trim at N = 32: {error}")
         trim = PRESET_CODE
     currents = pump_filter.pump_currents(corner, folder / "pump_currents")
-    transfer = pump_filter.pump_transfer(corner, folder / "pump_transfer", trim)
+    transfers = {code: pump_filter.pump_transfer(corner, folder / "pump_transfer", code)
+                 for code in sorted({*SLOPE_CODES, trim})}
+    transfer = transfers[trim]
     values = cases.filter_sides(pump_filter.filter_values(corner, folder / "filter"))
     clamps = pump_filter.clamps(corner, folder / "clamps")
     release = pump_filter.switch_release(corner, folder / "switches")
@@ -170,7 +173,7 @@ def main():
         "corner": corner["corner"],
         "fref_hz": tuning.FREF,
         "band_freq_hz": table,
-        "clamp_vdiff_v": clamps["hold_max_v"] - clamps["hold_min_v"],
+        "clamp_vdiff_v": clamps.get("clamped_vdiff_v", clamps["hold_max_v"] - clamps["hold_min_v"]),
         "kvco_cm_hz_per_v": common[lock_band],
         "icp_a": [float(current) for current in currents],
         "pump_gain_ratio": transfer["slope_c_per_s"] / transfer["ideal_c_per_s"],
@@ -217,7 +220,10 @@ def main():
             missing.append(f"rj_ps: {error}")
 
     # block figures and measured parameters
-    figures["pump_slope_err_pct"] = abs(pset["pump_gain_ratio"] - 1) * 100
+    figures["pump_slope_err_pct"] = max(pumpfilter.slope_error_pct(transfers[code]["slope_c_per_s"],
+                                                                  transfers[code]["ideal_c_per_s"])
+                                        for code in SLOPE_CODES)
+    figures["pump_gain_ratio"] = pset["pump_gain_ratio"]
     figures["clamp_hold_min_v"] = clamps["hold_min_v"]
     figures["clamp_hold_max_v"] = clamps["hold_max_v"]
     figures["clamp_leak_na"] = clamps["leak_max_na"]
