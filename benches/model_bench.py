@@ -13,7 +13,7 @@ import oscillator
 ROOT        = Path(__file__).resolve().parent.parent
 LOGIC       = ROOT / "tb" / "run_logic.py"
 COMMON      = 1.55          # V, control common mode
-COMMON_STEP = 0.1           # V, either side of COMMON for the common-mode gain
+COMMON_STEPS = (0.1, 0.05)  # V, either side of COMMON for the common-mode gain, second on failure
 TYPICAL     = "typical"
 PRESET_CODE = 21            # pump code before trim, used when the trim fails
 SLOPE_CODES = (0, 21, 31)   # codes whose transfer slope is held to its row
@@ -76,14 +76,22 @@ class Oscillator:
         self.measure(centre, full)
 
     def common_gain(self, bands):
-        """Frequency change per volt of control common mode at zero differential control."""
-        shifted = {}
-        for sign in (-1, 1):
-            shifted[sign] = oscillator.frequencies([(band, 0.0) for band in bands], self.corner,
-                                                   self.folder / f"common{sign:+d}",
-                                                   common=COMMON + sign * COMMON_STEP)
-        return {band: (shifted[1][(band, 0.0)] - shifted[-1][(band, 0.0)]) / (2 * COMMON_STEP)
-                for band in bands}
+        """Frequency change per volt of control common mode at zero differential
+        control, with the reason for each band that gave none."""
+        gains, failures = {}, {}
+        for band in bands:
+            for step in COMMON_STEPS:
+                try:
+                    shifted = {sign: oscillator.frequencies(
+                        [(band, 0.0)], self.corner, self.folder / f"common_b{band:02d}_{sign * step:+.2f}",
+                        common=COMMON + sign * step)[(band, 0.0)] for sign in (-1, 1)}
+                except ngspice.SimulationError as error:
+                    failures[band] = f"{error}"
+                    continue
+                gains[band] = (shifted[1] - shifted[-1]) / (2 * step)
+                failures.pop(band, None)
+                break
+        return gains, failures
 
 
 # ----------------------------------------------------------------------
@@ -147,7 +155,9 @@ def main():
     probe(0, 0.0)
     probe(tuning.BANDS - 1, 0.0)
     common_bands = sorted({0, tuning.BANDS - 1, *picks.values()})
-    common = probe.common_gain(common_bands)
+    common, common_failures = probe.common_gain(common_bands)
+    for band, reason in common_failures.items():
+        missing.append(f"common-mode gain of band {band}: {reason}")
     table, measured = cases.band_table(probe.points)
 
     # pump, filter, clamps and switches
@@ -158,6 +168,11 @@ def main():
     except CalibrationError as error:
         missing.append(f"trim at N = 32: {error}")
         trim = PRESET_CODE
+    if not common:
+        raise MeasurementError("no band gave a common-mode gain")
+    common_band = min(common, key=lambda band: abs(band - lock_band))
+    if common_band != lock_band:
+        missing.append(f"kcm_hz_per_v: taken from band {common_band}, the lock band {lock_band} gave none")
     currents = pump_filter.pump_currents(corner, folder / "pump_currents")
     transfers = {code: pump_filter.pump_transfer(corner, folder / "pump_transfer", code)
                  for code in sorted({*SLOPE_CODES, trim})}
@@ -174,7 +189,7 @@ def main():
         "fref_hz": tuning.FREF,
         "band_freq_hz": table,
         "clamp_vdiff_v": clamps.get("clamped_vdiff_v", clamps["hold_max_v"] - clamps["hold_min_v"]),
-        "kvco_cm_hz_per_v": common[lock_band],
+        "kvco_cm_hz_per_v": common[common_band],
         "icp_a": [float(current) for current in currents],
         "pump_gain_ratio": transfer["slope_c_per_s"] / transfer["ideal_c_per_s"],
         "rz_ohm": values["rz_ohm"],
@@ -230,7 +245,7 @@ def main():
     figures["switch_release_ns"] = release
     figures["kvco_rel_pct"] = (probe(lock_band, tuning.CAL_VDIFF) - probe(lock_band, -tuning.CAL_VDIFF)) \
         / (2 * tuning.CAL_VDIFF) / (32 * tuning.FREF) * 100
-    figures["kcm_hz_per_v"] = common[lock_band]
+    figures["kcm_hz_per_v"] = common[common_band]
     figures["icp_trim_ua"] = pset["icp_a"][trim] * 1e6
     figures["rz_kohm"] = pset["rz_ohm"] / 1e3
     figures["c1_pf"] = pset["c1_f"] * 1e12
