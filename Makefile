@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gendramclock.toml
 SIMRUNS := build/signoff/gendramclock.sim
 
-.PHONY: setup loop vco pumpfilter test plots signoff pending
+.PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -27,6 +27,10 @@ CORNER ?= typical
 pumpfilter: build/.setup
 	signoff sim $(CONFIG) pumpfilter --corner $(CORNER)
 
+# pll_ctrl cocotb cases around the loop model and the reset test
+logic: build/.setup
+	$(PYTHON) tb/run_logic.py
+
 test: build/.setup
 	$(PYTHON) -m pytest -q tests
 
@@ -35,9 +39,39 @@ plots: build/.setup
 	$(PYTHON) -m gendramclock.plots $(SIMRUNS).vco/spec/vco/typical/tuning.csv \
 	    $(SIMRUNS).loop/spec/loop/typical doc
 
+# Random jitter estimate at typical, and doc/phase_noise.png from that run
+phase-noise: build/.setup
+	JITTER_RUN="make phase-noise, commit $$(git rev-parse --short HEAD)" \
+	    $(PYTHON) benches/jitter.py --typical build/jitter
+	$(PYTHON) benches/jitter.py --plot build/jitter/jitter/jitter.json doc/phase_noise.png
+
 signoff: build/.setup
 	signoff run $(CONFIG)
 	cat signoff/pending
 
 pending:
 	cat signoff/pending
+
+# ----------------------------------------------------------------------
+# Loop model
+# ----------------------------------------------------------------------
+MODELRUNS := build/signoff/gendramclock.sim.model/spec/model
+CORNERS   := typical slow_hot fast_cold
+
+# Model bench at typical, figures and the trimmed loop of each ratio
+model: build/.setup
+	signoff sim $(CONFIG) model --corner typical
+	cat $(MODELRUNS)/typical/loops.csv
+
+# Parameter sets of the three corners for the logic's plant
+cases: build/.setup
+	@for corner in $(CORNERS); do \
+	    rm -f $(MODELRUNS)/$$corner/parameters.json; \
+	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    $(PYTHON) -m gendramclock.cases $(MODELRUNS)/$$corner/parameters.json \
+	        tests/cases/loop_$$corner.json || exit 1; \
+	done
+
+# Every corner, ratio and pump code from the parameter sets
+sweep: build/.setup
+	$(PYTHON) -m gendramclock.sweep tests/cases doc/sweep.md
