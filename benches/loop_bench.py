@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # loop_bench.py   Closed loop from preset codes, two runs
 # ----------------------------------------------------------------------
+import dataclasses
 import math
 import re
 import sys
@@ -8,9 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from gendramclock import loop, measure, ngspice, tuning
+from gendramclock import cases, loop, measure, ngspice, tuning
 
 import oscillator
+import pump_filter
 
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -27,7 +29,7 @@ DIV_RELEASE    = 8e-9            # dividers released once the ring has settled
 PROBE_TIME     = 18e-9
 PROBE_REF      = 5e-9
 RING_SETTLE    = 3e-9            # ring start-up before its frequency is read
-SETTLE_TIME    = 1.2e-6          # settling run
+SETTLE_TIME    = 1.5e-6          # settling run
 CHECK_CYCLES   = 10              # transistor run
 MODEL_EDGES    = 60              # settling-run edges fitted for model_error_pct
 LOCK_CYCLES    = 40
@@ -311,12 +313,25 @@ def settling_run(corner, choice, vdiff, nodeset, law, kcm, delay, fb_rise, stop_
 # ----------------------------------------------------------------------
 # Model on the same start
 # ----------------------------------------------------------------------
-def loop_parameters(choice, law, vdiff):
-    """Loop model parameters from what this bench measured at the corner."""
-    return loop.LoopParameters(
-        icp_a=(choice["icp_code"] + 1) * tuning.ICP_STEP, pump_gain_ratio=1.0,
-        kvco_hz_per_v=law_gain(law, vdiff), n=N_RATIO, rz_ohm=3.6e3, c1_f=100e-12, c2_f=2.5e-12,
-        fref_hz=tuning.FREF)
+def loop_parameters(corner, choice, law, vdiff):
+    """Loop model parameters from what this bench measured at the corner.
+
+    The pump gain is the PFD-and-pump charge slope at the preset code over
+    2 Icp, and the filter the mean of its two sides.
+    """
+    folder = corner["folder"] / "blocks"
+    transfer = pump_filter.pump_transfer(corner, folder, choice["icp_code"])
+    sides = cases.filter_sides(pump_filter.filter_values(corner, folder))
+    params = loop.LoopParameters(
+        icp_a=transfer["ideal_c_per_s"] / 2,
+        pump_gain_ratio=transfer["slope_c_per_s"] / transfer["ideal_c_per_s"],
+        kvco_hz_per_v=law_gain(law, vdiff), n=N_RATIO, rz_ohm=sides["rz_ohm"], c1_f=sides["c1_f"],
+        c2_f=sides["c2_f"], fref_hz=tuning.FREF, offset_s=transfer["offset_s"])
+    print(f"model: icp {params.icp_a * 1e6:.1f} uA, pump gain {params.pump_gain_ratio:.3f}, offset "
+          f"{params.offset_s * 1e12:+.2f} ps, kvco {params.kvco_hz_per_v / 1e6:.1f} MHz/V, rz "
+          f"{params.rz_ohm:.0f} ohm, c1 {params.c1_f * 1e12:.1f} pF, c2 {params.c2_f * 1e12:.2f} pF",
+          file=sys.stderr)
+    return params
 
 
 # ----------------------------------------------------------------------
@@ -368,7 +383,7 @@ def main():
     # transistor run
     check = transistor_run(corner, choice, probe_vdiff, timing, whole)
     freq_error = check["start_hz"] / target - 1
-    params = loop_parameters(choice, law, probe_vdiff)
+    params = loop_parameters(corner, choice, law, probe_vdiff)
     measured = check["errors"][:CHECK_CYCLES + 1]
     follows, gain_transistor = measure.transistor_check(check["ref_edges"], check["fb_edges"], measured,
                                                         params, freq_error, CHECK_CYCLES)
@@ -403,7 +418,8 @@ def main():
     print(f"power_mw = {check['power_mw']:.3f}")
 
     # model against both runs
-    settling_model = loop.prediction(params, errors[0], MODEL_EDGES, settling_error)
+    settling_params = dataclasses.replace(params, kvco_hz_per_v=law_gain(law, vdiff))
+    settling_model = loop.prediction(settling_params, errors[0], MODEL_EDGES, settling_error)
     print(f"model_error_pct = {loop.model_error_pct(errors, settling_model, errors[0]):.2f}")
     print(f"loop_gain_transistor = {gain_transistor:.3f}")
 

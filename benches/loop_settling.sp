@@ -46,7 +46,7 @@
 .param div_release = 8n
 .param ref_edge    = 250p              $ 200 ps from 10 to 90%
 .param ref_period  = 10n
-.param stop        = 1.21u
+.param stop        = 1.5025u
 .param maxstep     = 150p              $ fb edges are placed by divider_behav
 
 * fitted oscillator and dividers, written by the bench script
