@@ -7,7 +7,7 @@ A 20 ns run of the whole transistor deck at typical took about 100 s on one thre
 The deck holds about 460 PSP transistors, 120 VBIC transistors and 100 r3_cmc resistors, all compiled models that are evaluated at every iteration. The digital cells (pfd, tspc_div678, chargepump drivers, four cml2cmos) hold most of the transistors, and a faster matrix solver would not help because the solve is under 10% of the time.
 
 ## Fix
-The loop bench uses the two runs that the specification allows when a corner's whole loop would exceed 30 minutes: a settling run with the oscillator, dividers and buffers as fitted models (the clock_path level swapped) around the transistor bias, receiver, PFD, pump and filter, and ten reference cycles of the whole transistor deck from the preset with the same 0.5 ns error, judged against the loop model from the same start. The steps of one corner and their times at typical are listed in the following table (hand runs of benches/loop_bench.py on one thread, other helpers' benches running beside it).
+The loop bench uses the two runs that the specification allows when a corner's whole loop would exceed 30 minutes: a settling run with the oscillator, dividers and buffers as fitted models (the clock_path level swapped) around the transistor bias, receiver, PFD, pump and filter, and ten reference cycles of the whole transistor deck from the preset with the same 0.5 ns error, judged against the loop model from the same start. The steps of one corner and their times at typical are listed in the following table (hand runs of benches/loop_bench.py on one thread, with other benches running beside it on the machine).
 
 | Step | Time |
 |---|---|
@@ -18,4 +18,4 @@ The loop bench uses the two runs that the specification allows when a corner's w
 | Transistor run, whole deck for 10.75 reference cycles (KLU) | about 10 minutes |
 | Settling run with its start probe, 1.5 us | about 6.5 minutes |
 
-The first cut's bench took 17.8 minutes at typical without the transfer run and with a 1.2 us settling run. The bench's limit is 25 minutes a corner.
+The whole bench took 17.8 minutes at typical on the second-cut oscillator without the transfer run and with a 1.2 us settling run. The transfer run and the longer settling run add about 3.5 minutes, which was not timed in one piece. The bench's limit is 25 minutes a corner.
