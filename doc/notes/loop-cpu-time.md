@@ -11,11 +11,12 @@ The loop bench uses the two runs that the specification allows when a corner's w
 
 | Step | Time |
 |---|---|
-| Calibration probes, oscillator with the core's current (part of them repeated for the common-mode gain) | about 2.5 minutes |
-| Whole deck's operating point (sparse solver) | 14 s |
-| Start probe, whole deck for 18 ns (KLU) | about 1.5 minutes |
-| PFD-and-pump transfer at the preset code, filter fit | about 2 minutes |
-| Transistor run, whole deck for 10.75 reference cycles (KLU) | about 10 minutes |
-| Settling run with its start probe, 1.5 us | about 6.5 minutes |
+| Calibration probes on the oscillator with the core's current | 37 s |
+| Whole deck's operating point (sparse solver) | 17 s |
+| Start probe, whole deck for 18 ns (KLU) | 110 s |
+| Common-mode gain, two oscillator points | 5 s |
+| Transistor run, whole deck for 10.75 reference cycles (KLU) | 9.5 minutes |
+| Settling run with its start probe, 1.2 us | 5.4 minutes |
+| Whole bench | 17.7 minutes |
 
-The whole bench took 17.8 minutes at typical on the second-cut oscillator without the transfer run and with a 1.2 us settling run. The transfer run and the longer settling run add about 3.5 minutes, which was not timed in one piece. The bench's limit is 25 minutes a corner.
+These times come from the run at typical before the PFD-and-pump transfer run was added and the settling run was lengthened to 1.5 us. Neither addition has been timed in the bench. By proportion the longer settling run adds about 1.3 minutes, and one transfer run took about 2 minutes in the model bench, so the bench should stay near 21 minutes a corner against its limit of 25.
