@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------
 # test_measure.py   Known answers for the bench measurements
 # ----------------------------------------------------------------------
+import re
 import shutil
 import subprocess
 
 import numpy as np
 import pytest
+from scipy import signal
 
-from gendramclock import measure
+from gendramclock import loop, measure
 from gendramclock.measure import MeasurementError
 
 PERIOD    = 10e-9      # s, 100 MHz reference
@@ -75,6 +77,33 @@ def test_phase_step_inside_record():
     edges, error = measure.phase_errors(t, ref, fb, THRESHOLD)
     assert error[edges < 100e-9] == pytest.approx(0.0, abs=1e-15)
     assert error[edges > 100e-9] == pytest.approx(300e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("rise", [40e-12, 150e-12])
+def test_rise_time_known_edges(rise):
+    t = uneven_time(60e-9)
+    edges = np.array([5e-9, 15e-9, 25e-9, 35e-9, 45e-9])
+    v = np.zeros_like(t)
+    for edge in edges:
+        v += np.clip((t - edge) / (rise / 0.8) + 0.5, 0, 1)
+        v -= np.clip((t - edge - PERIOD / 2) / (rise / 0.8) + 0.5, 0, 1)
+    assert measure.rise_time(t, HIGH * v, 0.1 * HIGH, 0.9 * HIGH) == pytest.approx(rise, rel=1e-3)
+
+
+def test_rise_time_skips_edge_cut_by_record():
+    t = uneven_time(40e-9)
+    v = HIGH * np.clip((t - 2e-9) / 1e-9, 0, 1) - HIGH * np.clip((t - 20e-9) / 1e-9, 0, 1)
+    v += HIGH * np.clip((t - 30e-9) / 100e-12, 0, 1)
+    v[t < 2.5e-9] = 0.7 * HIGH   # first edge starts above the low level
+    assert measure.rise_time(t, v, 0.1 * HIGH, 0.9 * HIGH) == pytest.approx(80e-12, rel=1e-3)
+
+
+def test_rise_time_flat_raises():
+    t = uneven_time(20e-9)
+    with pytest.raises(MeasurementError):
+        measure.rise_time(t, np.full_like(t, 0.5), 0.12, 1.08)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, np.zeros_like(t), 1.08, 0.12)
 
 
 # ----------------------------------------------------------------------
@@ -353,6 +382,30 @@ def test_truncated_ascii_raises(raw_folder, tmp_path, keep):
         measure.read_raw(cut, ["v(ref)"])
 
 
+def recount_copy(source, target, change):
+    text = source.read_bytes()
+    points = int(re.search(rb"No. Points: *(\d+)", text).group(1))
+    target.write_bytes(text.replace(b"No. Points: %d" % points, b"No. Points: %d" % (points + change), 1))
+    return target
+
+
+@pytest.mark.parametrize("change", [-1, 1], ids=["header_short", "header_long"])
+def test_ascii_point_count_raises(raw_folder, tmp_path, change):
+    miscounted = recount_copy(raw_folder / "ascii.raw", tmp_path / "miscounted.raw", change)
+    with pytest.raises(MeasurementError, match="miscounted.raw.*header gives"):
+        measure.read_raw(miscounted, ["v(ref)"])
+
+
+def test_ascii_garbled_value_raises(raw_folder, tmp_path):
+    text = (raw_folder / "ascii.raw").read_bytes()
+    cut = text.index(b"Values:")
+    line = text.index(b"\n\t", cut + 200) + 2
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(text[:line] + b"1.2x" + text[line + 4:])
+    with pytest.raises(MeasurementError, match="garbled.raw.*garbled"):
+        measure.read_raw(garbled, ["v(ref)"])
+
+
 def test_trailing_garbage_raises(raw_folder, tmp_path):
     garbled = tmp_path / "garbled.raw"
     garbled.write_bytes((raw_folder / "binary.raw").read_bytes() + b"\x00\x17garbage" * 8)
@@ -404,3 +457,70 @@ def test_phase_waveform_short_record_raises():
     t = np.linspace(0, 100e-9, 1001)
     with pytest.raises(MeasurementError):
         measure.phase_waveform(t, 3.2e9 * t)
+
+
+# ----------------------------------------------------------------------
+# Transistor run against the model
+# ----------------------------------------------------------------------
+LOOP = loop.LoopParameters(icp_a=190e-6, kvco_hz_per_v=0.1397 * 3.2e9, n=32,
+                           rz_ohm=3.6e3, c1_f=100e-12, c2_f=2.5e-12)
+START = 500e-12
+
+
+def reversed_sign(p, start, edges, freq_error_rel):
+    """Trajectory of the same loop with the pump's sign swapped."""
+    open_loop = loop.open_loop(p)
+    numerator = np.ravel(open_loop.num[0][0])
+    denominator = np.ravel(open_loop.den[0][0])
+    numerator = np.concatenate((np.zeros(denominator.size - numerator.size), numerator))
+    drive = start - freq_error_rel * p.period * np.arange(edges)
+    return signal.lfilter(denominator, denominator - numerator, drive)
+
+
+@pytest.mark.parametrize("freq_error", [0.0, 0.005, -0.002])
+def test_transistor_check_follows_model(freq_error):
+    errors = loop.phase_step(LOOP, START, 11, freq_error) + 5e-12 * np.cos(np.arange(11))
+    passed, gain = measure.transistor_check(11, 11, errors, LOOP, freq_error)
+    assert passed
+    assert gain == pytest.approx(1.0, abs=0.1)
+
+
+def test_transistor_check_dead_pump():
+    # a dead pump with the ring 0.5% fast walks 500 ps to zero in ten cycles
+    errors = START - 0.005 * 10e-9 * np.arange(11)
+    passed, _ = measure.transistor_check(11, 11, errors, LOOP, 0.005)
+    assert not passed
+
+
+def test_transistor_check_reversed_sign():
+    errors = reversed_sign(LOOP, START, 11, 0.0)
+    assert abs(errors[-1]) > START
+    passed, _ = measure.transistor_check(11, 11, errors, LOOP, 0.0)
+    assert not passed
+
+
+def test_transistor_check_wrong_model_frequency():
+    # the same trajectory judged without the ring's measured 0.5% error
+    errors = loop.phase_step(LOOP, START, 11, 0.005)
+    assert measure.transistor_check(11, 11, errors, LOOP, 0.005)[0]
+    assert not measure.transistor_check(11, 11, errors, LOOP, -0.005)[0]
+
+
+@pytest.mark.parametrize("scale", [1.25, 0.8])
+def test_transistor_check_fitted_gain(scale):
+    faster = loop.LoopParameters(**{**LOOP.__dict__, "pump_gain_ratio": scale})
+    errors = loop.phase_step(faster, START, 11, 0.0)
+    _, gain = measure.transistor_check(11, 11, errors, LOOP, 0.0)
+    assert gain == pytest.approx(scale, rel=0.02)
+
+
+@pytest.mark.parametrize("counts", [(11, 10), (10, 11)])
+def test_transistor_check_count(counts):
+    errors = loop.phase_step(LOOP, START, 11, 0.0)
+    passed, _ = measure.transistor_check(*counts, errors, LOOP, 0.0)
+    assert not passed
+
+
+def test_transistor_check_short_run_raises():
+    with pytest.raises(MeasurementError):
+        measure.transistor_check(11, 11, loop.phase_step(LOOP, START, 9, 0.0), LOOP, 0.0)

@@ -110,13 +110,15 @@ def trimmed_figures(probe, pset, ratios=RATIOS, slips=COUNT_SLIPS):
 
 
 def band_gains(pset):
-    """Largest relative gain per volt of each measured band over the usable control,
-    from the slopes between adjacent table points."""
+    """Chord gain of each measured band over cal_lo to cal_hi, relative to its
+    frequency at zero control, as the calibration defines Kvco_rel."""
+    low = TABLE_VDIFF.index(-tuning.CAL_VDIFF)
+    middle = TABLE_VDIFF.index(0.0)
+    high = TABLE_VDIFF.index(tuning.CAL_VDIFF)
     gains = {}
     for band in pset["measured_bands"]:
-        f = np.array(pset["band_freq_hz"][band])
-        v = np.array(TABLE_VDIFF)
-        gains[band] = float(np.max(np.diff(f) / np.diff(v) / ((f[1:] + f[:-1]) / 2)))
+        f = pset["band_freq_hz"][band]
+        gains[band] = (f[high] - f[low]) / (2 * tuning.CAL_VDIFF) / f[middle]
     return gains
 
 
@@ -130,6 +132,28 @@ def ceiling(pset, n=CEILING_RATIO):
                                   pump_gain_ratio=pset["pump_gain_ratio"], fref_hz=pset["fref_hz"])
             highest = max(highest, closed_loop(loop)[0])
     return highest
+
+
+def filter_sides(values):
+    """Per-side Rz, C1 and C2, the mean of the two sides where both are given.
+
+    The differential control sees (Zp + Zm) i, so the mean of the sides is
+    what the loop sees, to first order in their mismatch.
+    """
+    names = ("rz_ohm", "c1_f", "c2_f")
+    if set(values) == {"p", "m"}:
+        sides = [values["p"], values["m"]]
+    elif all(name in values for name in names):
+        sides = [values]
+    else:
+        raise MeasurementError(f"filter values in an unknown form: {sorted(values)}")
+    result = {}
+    for name in names:
+        numbers = [side.get(name) for side in sides]
+        if not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in numbers):
+            raise MeasurementError(f"{name} of the filter is missing or not a positive number")
+        result[name] = float(sum(numbers) / len(numbers))
+    return result
 
 
 # ----------------------------------------------------------------------

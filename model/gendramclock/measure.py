@@ -5,11 +5,12 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.signal import windows
 
+from . import loop
 from .rawfile import MeasurementError, read_raw
 
 __all__ = ["MeasurementError", "read_raw", "final_window", "rising_edges", "phase_errors",
            "locked", "static_phase_error", "reference_spur", "average_power", "frequency",
-           "control_response", "phase_waveform", "worst"]
+           "control_response", "phase_waveform", "worst", "transistor_check", "rise_time"]
 
 # ----------------------------------------------------------------------
 # Limits and windows
@@ -70,6 +71,26 @@ def phase_errors(t, ref, fb, threshold):
     late = fb_edges[after] - ref_edges
     early = fb_edges[before] - ref_edges
     return ref_edges, np.where(np.abs(early) < np.abs(late), early, late)
+
+
+def rise_time(t, v, low, high):
+    """Mean time from the low to the high level over the rising edges, in seconds.
+
+    Each edge is timed from its last low crossing before its high crossing,
+    so a record that starts or ends inside an edge drops that edge.
+    """
+    if not low < high:
+        raise ValueError(f"low level {low:g} V must lie below high level {high:g} V")
+    starts = rising_edges(t, v, low)
+    ends = rising_edges(t, v, high)
+    times = []
+    for end in ends:
+        before = starts[starts < end]
+        if before.size:
+            times.append(end - before[-1])
+    if not times:
+        raise MeasurementError(f"no complete rising edge from {low:g} to {high:g} V")
+    return float(np.mean(times))
 
 
 # ----------------------------------------------------------------------
@@ -233,3 +254,28 @@ def worst(values, sense):
     if sense == "min":
         return float(values.min())
     raise ValueError(f"sense must be 'max' or 'min', not {sense!r}")
+
+
+# ----------------------------------------------------------------------
+# Transistor run against the model
+# ----------------------------------------------------------------------
+def transistor_check(ref_count, fb_count, errors, params, freq_error_rel, edges=loop.CHECK_EDGES):
+    """(passed, fitted gain) of the short transistor run.
+
+    errors holds the phase error at the starting reference edge and at each
+    edge after it. The run passes when the fb and reference counts are equal
+    and each of the following edges lies within 30% of the starting error of
+    the model's prediction from the same start and frequency error. The
+    starting edge itself is left out of the check, because the model starts
+    there by construction.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < edges + 1:
+        raise MeasurementError(f"transistor run gives {errors.size} edges, the check needs {edges + 1}")
+    errors = errors[:edges + 1]
+    start = errors[0]
+
+    predict = loop.prediction(params, start, edges + 1, freq_error_rel)
+    follows = loop.trajectory_ok(errors[1:], predict(1.0)[1:], start)
+    gain, _, _ = loop.fit_gain(errors, predict, start, count=edges + 1)
+    return bool(ref_count == fb_count and follows), gain

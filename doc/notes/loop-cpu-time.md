@@ -7,4 +7,16 @@ A 20 ns run of the whole transistor deck at typical took about 100 s on one thre
 The deck holds about 460 PSP transistors, 120 VBIC transistors and 100 r3_cmc resistors, all compiled models that are evaluated at every iteration. The digital cells (pfd, tspc_div678, chargepump drivers, four cml2cmos) hold most of the transistors, and a faster matrix solver would not help because the solve is under 10% of the time.
 
 ## Fix
-The loop bench uses the two runs that the specification allows when a corner's whole loop would exceed 30 minutes: a 1.2 us settling run with the oscillator and dividers as fitted models around the transistor bias, receiver, PFD, pump and filter, and ten reference cycles of the whole transistor deck from the preset with the same 0.5 ns error, which must count right and correct in the right direction. Fewer transistors in the digital cells would bring the single run closer; that is open work.
+The loop bench uses the two runs that the specification allows when a corner's whole loop would exceed 30 minutes: a settling run with the oscillator, dividers and buffers as fitted models (the clock_path level swapped) around the transistor bias, receiver, PFD, pump and filter, and ten reference cycles of the whole transistor deck from the preset with the same 0.5 ns error, judged against the loop model from the same start. The steps of one corner and their times at typical are listed in the following table (hand runs of benches/loop_bench.py on one thread, with other benches running beside it on the machine).
+
+| Step | Time |
+|---|---|
+| Calibration probes on the oscillator with the core's current | 37 s |
+| Whole deck's operating point (sparse solver) | 17 s |
+| Start probe, whole deck for 18 ns (KLU) | 110 s |
+| Common-mode gain, two oscillator points | 5 s |
+| Transistor run, whole deck for 10.75 reference cycles (KLU) | 9.5 minutes |
+| Settling run with its start probe, 1.2 us | 5.4 minutes |
+| Whole bench | 17.7 minutes |
+
+These times come from the run at typical before the PFD-and-pump transfer run was added and the settling run was lengthened to 1.5 us. Neither addition has been timed in the bench. By proportion the longer settling run adds about 1.3 minutes, and one transfer run took about 2 minutes in the model bench, so the bench should stay near 21 minutes a corner against its limit of 25.
