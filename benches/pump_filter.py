@@ -107,7 +107,7 @@ def pump_currents(corner, folder):
     currents = []
     for code in range(32):
         up = CURRENT_START + (code + 1) * CURRENT_SLOT - CURRENT_READ
-        dn = CURRENT_START + (64 - code) * CURRENT_SLOT - CURRENT_READ
+        dn = CURRENT_START + (65 - code) * CURRENT_SLOT - CURRENT_READ
         if dn > time[-1]:
             raise measure.MeasurementError(f"{folder}: record ends before code {code}")
         # source current is positive into the + terminal, which is the pump output
@@ -124,6 +124,8 @@ def pump_transfer(corner, folder, code):
 
     slope_c_per_s is the chord from zero offset that strays furthest from
     2 Icp over 20 ps to 1 ns, and fit_c_per_s the straight-line fit there.
+    output_capacitance_f holds the pump's own capacitance on outp and outm,
+    which lies in parallel with the filter's C2.
     """
     params = code_params(code)
     folder = Path(folder) / f"pump_transfer_{code:02d}"
@@ -160,7 +162,7 @@ def pump_transfer(corner, folder, code):
         for delay, charge in zip(delays, charges):
             out.write(f"{delay * 1e12:.3f},{charge * 1e15:.4f}\n")
     return {"slope_c_per_s": pumpfilter.worst_chord(chords, 2 * icp), "ideal_c_per_s": 2 * icp, "fit_c_per_s": fit,
-            "offset_s": pumpfilter.zero_charge_offset(delays, charges)}
+            "offset_s": pumpfilter.zero_charge_offset(delays, charges), "output_capacitance_f": capacitance}
 
 
 def printed_value(log, name):
