@@ -21,17 +21,24 @@ xpu3     use3   use3b  dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
 * Feedback gate
 * ----------------------------------------------------------------------
 * The four flip-flops form a Johnson ring. d0 takes q2 alone for 6,
-* the NOR of q2 and q3 for 7 and q3 alone for 8, and rst holds d0 low.
-xnf2a    d0     q2     f2     dvss  sg13_lv_nmos w=1u l=0.13u ng=1    $ two in series, one clk period to settle
+* the NOR of q2 and q3 for 7 and q3 alone for 8. The terms q1.qb0 and
+* q2.qb1 are always on: they clear the lock-up loops of 6 and 8 (010 and
+* 0100 among them) and fall only on states that already force d0 low.
+* rst is left out of this gate, since rst clears every q directly.
+xnf2a    d0     q2     f2     dvss  sg13_lv_nmos w=1u l=0.13u ng=1    $ two in series, width doubled
 xnf2b    f2     use2   dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1
+xnf2c    f2     qb1    dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1
 xnf3a    d0     q3     f3     dvss  sg13_lv_nmos w=1u l=0.13u ng=1
 xnf3b    f3     use3   dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1
-xnfr     d0     rst    dvss   dvss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpf2a    h2     q2     dvdd   dvdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ three-high pull-up at twice the nmos
-xpf2b    h2     use2   dvdd   dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
-xpf3a    h3     q3     h2     dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
-xpf3b    h3     use3   h2     dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
-xpfr     d0     rst    h3     dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
+xnf1a    d0     q1     f1     dvss  sg13_lv_nmos w=1u l=0.13u ng=1
+xnf1b    f1     qb0    dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1
+xpf1a    h1     q1     dvdd   dvdd  sg13_lv_pmos w=2.5u l=0.13u ng=1  $ four-high pull-up, 2.5 times the nmos
+xpf1b    h1     qb0    dvdd   dvdd  sg13_lv_pmos w=2.5u l=0.13u ng=1
+xpf3a    h3     q3     h1     dvdd  sg13_lv_pmos w=2.5u l=0.13u ng=1
+xpf3b    h3     use3   h1     dvdd  sg13_lv_pmos w=2.5u l=0.13u ng=1
+xpf2b    g2     use2   h3     dvdd  sg13_lv_pmos w=2.5u l=0.13u ng=1
+xpf2c    d0     qb1    g2     dvdd  sg13_lv_pmos w=2.5u l=0.13u ng=1
+xpf2a    d0     q2     h3     dvdd  sg13_lv_pmos w=2.5u l=0.13u ng=1
 
 * ----------------------------------------------------------------------
 * Flip-flop 0
@@ -114,26 +121,26 @@ xpfb     fb     qb3    dvdd   dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
 * Estimated wire load
 * ----------------------------------------------------------------------
 xw1      rstb   dvss   cparasitic c=10f
-xw2      rst    dvss   cparasitic c=4f
+xw2      rst    dvss   cparasitic c=2f
 xw3      use2   dvss   cparasitic c=4f
 xw4      nsel1  dvss   cparasitic c=4f
 xw5      use3b  dvss   cparasitic c=5f
 xw6      nsel0  dvss   cparasitic c=2f
 xw7      u3mid  dvss   cparasitic c=2f
 xw8      use3   dvss   cparasitic c=4f
-xw9      d0     dvss   cparasitic c=6f
+xw9      d0     dvss   cparasitic c=7f
 xw10     q2     dvss   cparasitic c=6f
-xw11     f2     dvss   cparasitic c=2f
+xw11     f2     dvss   cparasitic c=3f
 xw12     q3     dvss   cparasitic c=4f
 xw13     f3     dvss   cparasitic c=2f
-xw14     h2     dvss   cparasitic c=4f
-xw15     h3     dvss   cparasitic c=3f
+xw14     h1     dvss   cparasitic c=4f
+xw15     h3     dvss   cparasitic c=4f
 xw16     x0     dvss   cparasitic c=2f
 xw17     a0     dvss   cparasitic c=3f
 xw18     clk    dvss   cparasitic c=16f
 xw19     b0     dvss   cparasitic c=4f
 xw20     y0     dvss   cparasitic c=2f
-xw21     qb0    dvss   cparasitic c=5f
+xw21     qb0    dvss   cparasitic c=7f
 xw22     z0     dvss   cparasitic c=2f
 xw23     w0     dvss   cparasitic c=2f
 xw24     q0     dvss   cparasitic c=4f
@@ -141,10 +148,10 @@ xw25     x1     dvss   cparasitic c=2f
 xw26     a1     dvss   cparasitic c=3f
 xw27     b1     dvss   cparasitic c=4f
 xw28     y1     dvss   cparasitic c=2f
-xw29     qb1    dvss   cparasitic c=5f
+xw29     qb1    dvss   cparasitic c=7f
 xw30     z1     dvss   cparasitic c=2f
 xw31     w1     dvss   cparasitic c=2f
-xw32     q1     dvss   cparasitic c=4f
+xw32     q1     dvss   cparasitic c=6f
 xw33     x2     dvss   cparasitic c=2f
 xw34     a2     dvss   cparasitic c=3f
 xw35     b2     dvss   cparasitic c=4f
@@ -160,4 +167,6 @@ xw44     qb3    dvss   cparasitic c=7f
 xw45     z3     dvss   cparasitic c=2f
 xw46     w3     dvss   cparasitic c=2f
 xw47     fb     dvss   cparasitic c=2f
+xw48     f1     dvss   cparasitic c=2f
+xw49     g2     dvss   cparasitic c=2f
 .ends tspc_div678

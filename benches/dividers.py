@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------
+# dividers.py   Divider chain check from the ring to fb
+# ----------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gendramclock import division, measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "dividers.sp"
+
+# rppd sheet resistance of each resistor corner, which sets the PTAT current
+SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
+
+CML_LEVELS = (-0.15, 0.15)     # V differential that every period must reach
+
+# collector and emitter of each CML pair that DR-20 watches
+PAIRS = {
+    "div2_quad track": [("xquad.lat_i_m", "xquad.mst_track"), ("xquad.lat_i_p", "xquad.mst_track"),
+                        ("xquad.lat_q_m", "xquad.slv_track"), ("xquad.lat_q_p", "xquad.slv_track")],
+    "div2_quad hold":  [("xquad.lat_i_m", "xquad.mst_hold"), ("xquad.lat_i_p", "xquad.mst_hold"),
+                        ("xquad.lat_q_m", "xquad.slv_hold"), ("xquad.lat_q_p", "xquad.slv_hold")],
+    "div2 track":      [("xdiv.lat_mst_m", "xdiv.mst_track"), ("xdiv.lat_mst_p", "xdiv.mst_track"),
+                        ("xdiv.lat_slv_m", "xdiv.slv_track"), ("xdiv.lat_slv_p", "xdiv.slv_track")],
+    "div2 hold":       [("xdiv.lat_mst_m", "xdiv.mst_hold"), ("xdiv.lat_mst_p", "xdiv.mst_hold"),
+                        ("xdiv.lat_slv_m", "xdiv.slv_hold"), ("xdiv.lat_slv_p", "xdiv.slv_hold")],
+}
+SETTLE = 2e-9                  # s, start-up left out of the Vce figures
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def ptat_current(corner):
+    return 20e-6 * (corner["temp"] + 273.15) / 300.15 * SHEET["typ"] / SHEET[corner["res"]]
+
+
+def corner_deck(corner, f_hz):
+    text = DECK.read_text()
+    include = re.compile(r"^\.lib cornerMOSlv.*?^\.include \.\./spice/tspc_div678\.sp$", re.MULTILINE | re.DOTALL)
+    settings = re.compile(r"^\.param fclk=\S+\s+iptat=\S+$", re.MULTILINE)
+    if not include.search(text) or not settings.search(text):
+        raise BenchError(f"{DECK}: Include section or .param line of fclk not in the expected form")
+    text = include.sub(f".include {corner['header']}\n.include {corner['netlist']}", text)
+    return settings.sub(f".param fclk={f_hz:.6e}  iptat={ptat_current(corner):.4e}", text)
+
+
+def run_chain(corner, folder, f_hz):
+    """Run the chain deck at f_hz and return (time, traces)."""
+    run_folder = Path(folder) / f"chain_{f_hz / 1e9:.3f}ghz"
+    ngspice.run(corner_deck(corner, f_hz), run_folder, "dividers")
+    names = ["v(vco_p)", "v(vco_m)", "v(i_p)", "v(i_m)", "v(q_p)", "v(q_m)", "v(d4_p)", "v(d4_m)",
+             "v(ck_i)", "v(ck_q)", "v(clk_mc)", "v(fb6)", "v(fb7)", "v(fb8)"]
+    names += sorted({f"v({node})" for pairs in PAIRS.values() for pair in pairs for node in pair})
+    return measure.read_raw(run_folder / "dividers.raw", names)
+
+
+def chain_results(t, traces, dvdd):
+    """Pass or fail of each divider and converter, by name."""
+    def diff(name):
+        return traces[f"v({name}_p)"] - traces[f"v({name}_m)"]
+
+    vco, i, q, d4 = diff("vco"), diff("i"), diff("q"), diff("d4")
+    cmos = (0.0, dvdd)
+    return {
+        "div2_quad": (division.divides_by(t, vco, i, 2, 0.0, levels=CML_LEVELS)
+                      and division.divides_by(t, vco, q, 2, 0.0, levels=CML_LEVELS)),
+        "div2": division.divides_by(t, i, d4, 2, 0.0, levels=CML_LEVELS),
+        "cml2cmos_i": division.divides_by(t, i, traces["v(ck_i)"], 1, 0.0, levels=cmos),
+        "cml2cmos_q": division.divides_by(t, q, traces["v(ck_q)"], 1, 0.0, levels=cmos),
+        "cml2cmos_vco4": division.divides_by(t, d4, traces["v(clk_mc)"], 1, 0.0, levels=cmos),
+        "tspc_6": division.divides_by(t, d4, traces["v(fb6)"], 6, 0.0, levels=cmos),
+        "tspc_7": division.divides_by(t, d4, traces["v(fb7)"], 7, 0.0, levels=cmos),
+        "tspc_8": division.divides_by(t, d4, traces["v(fb8)"], 8, 0.0, levels=cmos),
+    }
+
+
+def least_vce(t, traces, start=SETTLE):
+    """Least collector-emitter voltage of each group of CML pairs after start-up."""
+    after = t >= start
+    return {group: min(float(np.min(traces[f"v({collector})"][after] - traces[f"v({emitter})"][after]))
+                       for collector, emitter in pairs)
+            for group, pairs in PAIRS.items()}
+
+
+def chain_check(corner, folder, f_hz):
+    """Number of dividers and converters that fail to divide correctly with the ring at f_hz.
+
+    corner is the dict of gendramclock.ngspice.corner_from_environment(). A
+    failed simulation or an unreadable record raises.
+    """
+    t, traces = run_chain(corner, folder, f_hz)
+    results = chain_results(t, traces, corner["dvdd"])
+    return sum(not passed for passed in results.values())
+
+
+def main(frequencies):
+    corner = ngspice.corner_from_environment()
+    for f_hz in frequencies:
+        t, traces = run_chain(corner, corner["folder"], f_hz)
+        results = chain_results(t, traces, corner["dvdd"])
+        tag = f"{f_hz / 1e9:.2f}ghz".replace(".", "p")
+        for name, passed in results.items():
+            print(f"{tag} {name}: {'divides' if passed else 'fails'}", file=sys.stderr)
+        for group, vce in least_vce(t, traces).items():
+            print(f"vce_{group.replace(' ', '_')}_{tag} = {vce:.4f}")
+        print(f"chain_failures_{tag} = {sum(not passed for passed in results.values())}")
+
+
+if __name__ == "__main__":
+    try:
+        main([float(value) for value in sys.argv[1:]] or [3.2e9])
+    except Exception as error:
+        print(f"divider chain bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
