@@ -65,17 +65,17 @@ def chain_results(t, traces, dvdd):
         return traces[f"v({name}_p)"] - traces[f"v({name}_m)"]
 
     vco, i, q, d4 = diff("vco"), diff("i"), diff("q"), diff("d4")
-    cmos = (0.0, dvdd)
+    cmos = {"levels": (0.0, dvdd), "output_threshold": dvdd / 2}
     return {
         "div2_quad": (division.divides_by(t, vco, i, 2, 0.0, levels=CML_LEVELS)
                       and division.divides_by(t, vco, q, 2, 0.0, levels=CML_LEVELS)),
         "div2": division.divides_by(t, i, d4, 2, 0.0, levels=CML_LEVELS),
-        "cml2cmos_i": division.divides_by(t, i, traces["v(ck_i)"], 1, 0.0, levels=cmos),
-        "cml2cmos_q": division.divides_by(t, q, traces["v(ck_q)"], 1, 0.0, levels=cmos),
-        "cml2cmos_vco4": division.divides_by(t, d4, traces["v(clk_mc)"], 1, 0.0, levels=cmos),
-        "tspc_6": division.divides_by(t, d4, traces["v(fb6)"], 6, 0.0, levels=cmos),
-        "tspc_7": division.divides_by(t, d4, traces["v(fb7)"], 7, 0.0, levels=cmos),
-        "tspc_8": division.divides_by(t, d4, traces["v(fb8)"], 8, 0.0, levels=cmos),
+        "cml2cmos_i": division.divides_by(t, i, traces["v(ck_i)"], 1, 0.0, **cmos),
+        "cml2cmos_q": division.divides_by(t, q, traces["v(ck_q)"], 1, 0.0, **cmos),
+        "cml2cmos_vco4": division.divides_by(t, d4, traces["v(clk_mc)"], 1, 0.0, **cmos),
+        "tspc_6": division.divides_by(t, d4, traces["v(fb6)"], 6, 0.0, **cmos),
+        "tspc_7": division.divides_by(t, d4, traces["v(fb7)"], 7, 0.0, **cmos),
+        "tspc_8": division.divides_by(t, d4, traces["v(fb8)"], 8, 0.0, **cmos),
     }
 
 

@@ -25,7 +25,9 @@
 
 vavdd    avdd    0  {vdd}
 vdvdd    dvdd    0  {dvdd}
-vrst     rst     0  0
+* div_rst as the sequencer pulses it, which also fixes the TSPC's
+* operating point, since its dynamic nodes float at DC
+vrst     rst     0  pwl(0 {dvdd} 1n {dvdd} 1.05n 0)
 vsel1_6  sel1_6  0  0
 vsel0_6  sel0_6  0  0
 vsel1_7  sel1_7  0  0
@@ -128,7 +130,6 @@ xw_fb8   fb8      0 cparasitic c=14f
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------
-* The TSPC's dynamic nodes float at DC, so every node gets a 1 Gohm shunt.
 .option method=trap klu rshunt=1e9
 .save v(vco_p) v(vco_m) v(i_p) v(i_m) v(q_p) v(q_m) v(d4_p) v(d4_m)
 .save v(ck_i) v(ck_q) v(clk_mc) v(fb6) v(fb7) v(fb8)

@@ -126,6 +126,17 @@ def test_differential_output_about_zero():
     assert not division.divides_by(t, clk_diff, np.full_like(t, 0.01), 2, 0.0)
 
 
+def test_cml_clock_into_cmos_output_needs_its_own_threshold():
+    clocks = 16 + 3 * 1 + 2
+    t = time_axis(clocks)
+    rises, clk = clock(t, clocks)
+    clk_diff = clk / HIGH * 0.6 - 0.3
+    out = square(t, rises + DELAY, rises + DELAY + PERIOD / 2) - 0.05
+    assert division.divides_by(t, clk_diff, out, 1, 0.0, levels=(0, HIGH), output_threshold=THRESHOLD)
+    out_by_2 = divided(t, rises, [2] * 40) - 0.05
+    assert not division.divides_by(t, clk_diff, out_by_2, 1, 0.0, output_threshold=THRESHOLD)
+
+
 # ----------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------

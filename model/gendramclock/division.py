@@ -22,22 +22,26 @@ def checked_trace(name, values, size):
     return values
 
 
-def clocks_per_period(t, clock, output, threshold, start=0.0):
+def clocks_per_period(t, clock, output, threshold, start=0.0, output_threshold=None):
     """Output rising edges from `start` on, and the clock rising edges counted in
     each output period between them (from one output edge up to the next)."""
+    if output_threshold is None:
+        output_threshold = threshold
     clock_edges = rising_edges(t, clock, threshold)
-    output_edges = rising_edges(t, output, threshold)
+    output_edges = rising_edges(t, output, output_threshold)
     output_edges = output_edges[output_edges >= start]
     counts = np.searchsorted(clock_edges, output_edges[1:]) - np.searchsorted(clock_edges, output_edges[:-1])
     return output_edges, counts
 
 
 def divides_by(t, clock, output, ratio, threshold, levels=None,
-               settle_clocks=SETTLE_CLOCKS, periods=CHECK_PERIODS):
+               settle_clocks=SETTLE_CLOCKS, periods=CHECK_PERIODS, output_threshold=None):
     """True when every output period that starts after the first `settle_clocks`
     clock edges spans exactly `ratio` clock edges, and at least `periods` of
     them fit in the record.
 
+    threshold applies to the clock, and to the output unless
+    output_threshold is given (a CML clock into a CMOS output).
     levels = (low, high) also asks each of those periods to reach within 10%
     of both levels, so that a runt output fails. A record too short to hold
     the settling clocks and the periods raises MeasurementError, because it
@@ -60,7 +64,7 @@ def divides_by(t, clock, output, ratio, threshold, levels=None,
     start = clock_edges[settle_clocks - 1] if settle_clocks > 0 else t[0]
 
     try:
-        output_edges, counts = clocks_per_period(t, clock, output, threshold, start)
+        output_edges, counts = clocks_per_period(t, clock, output, threshold, start, output_threshold)
     except MeasurementError:
         return False
     if counts.size < periods or np.any(counts != ratio):
