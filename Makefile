@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gendramclock.toml
 SIMRUNS := build/signoff/gendramclock.sim
 
-.PHONY: setup loop vco test plots signoff pending
+.PHONY: setup loop vco tspc test plots signoff pending
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -21,6 +21,10 @@ loop: build/.setup
 # Oscillator tuning at the typical corner
 vco: build/.setup
 	signoff sim $(CONFIG) vco --corner typical
+
+# TSPC divider from every starting state at the typical corner
+tspc: build/.setup
+	signoff sim $(CONFIG) tspc --corner typical
 
 test: build/.setup
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gendramclock import division, measure, ngspice
+from gendramclock import division, headroom, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dividers.sp"
@@ -17,17 +17,39 @@ SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
 
 CML_LEVELS = (-0.15, 0.15)     # V differential that every period must reach
 
-# collector and emitter of each CML pair that DR-20 watches
-PAIRS = {
-    "div2_quad track": [("xquad.lat_i_m", "xquad.mst_track"), ("xquad.lat_i_p", "xquad.mst_track"),
-                        ("xquad.lat_q_m", "xquad.slv_track"), ("xquad.lat_q_p", "xquad.slv_track")],
-    "div2_quad hold":  [("xquad.lat_i_m", "xquad.mst_hold"), ("xquad.lat_i_p", "xquad.mst_hold"),
-                        ("xquad.lat_q_m", "xquad.slv_hold"), ("xquad.lat_q_p", "xquad.slv_hold")],
-    "div2 track":      [("xdiv.lat_mst_m", "xdiv.mst_track"), ("xdiv.lat_mst_p", "xdiv.mst_track"),
-                        ("xdiv.lat_slv_m", "xdiv.slv_track"), ("xdiv.lat_slv_p", "xdiv.slv_track")],
-    "div2 hold":       [("xdiv.lat_mst_m", "xdiv.mst_hold"), ("xdiv.lat_mst_p", "xdiv.mst_hold"),
-                        ("xdiv.lat_slv_m", "xdiv.slv_hold"), ("xdiv.lat_slv_p", "xdiv.slv_hold")],
-}
+# collector, base and emitter of every switching transistor of both dividers
+def latch_devices(cell, own_p, own_m, other_p, other_m, track, hold, tail, clock_track, clock_hold, crossed):
+    data_p, data_m = (other_m, other_p) if crossed else (other_p, other_m)
+    return {
+        "track": [(f"{cell}.{own_m}", f"{cell}.{data_m}", f"{cell}.{track}"),
+                  (f"{cell}.{own_p}", f"{cell}.{data_p}", f"{cell}.{track}")],
+        "hold":  [(f"{cell}.{own_m}", f"{cell}.{own_p}", f"{cell}.{hold}"),
+                  (f"{cell}.{own_p}", f"{cell}.{own_m}", f"{cell}.{hold}")],
+        "clock": [(f"{cell}.{track}", clock_track, f"{cell}.{tail}"),
+                  (f"{cell}.{hold}", clock_hold, f"{cell}.{tail}")],
+    }
+
+
+def divider_devices():
+    groups = {}
+    cells = {
+        "div2_quad": [("xquad", "lat_i_p", "lat_i_m", "lat_q_p", "lat_q_m", "mst_track", "mst_hold", "mst_tail",
+                       "vco_p", "vco_m", False),
+                      ("xquad", "lat_q_p", "lat_q_m", "lat_i_p", "lat_i_m", "slv_track", "slv_hold", "slv_tail",
+                       "vco_m", "vco_p", True)],
+        "div2":      [("xdiv", "lat_mst_p", "lat_mst_m", "lat_slv_p", "lat_slv_m", "mst_track", "mst_hold", "mst_tail",
+                       "i_p", "i_m", False),
+                      ("xdiv", "lat_slv_p", "lat_slv_m", "lat_mst_p", "lat_mst_m", "slv_track", "slv_hold", "slv_tail",
+                       "i_m", "i_p", True)],
+    }
+    for name, latches in cells.items():
+        for latch in latches:
+            for kind, devices in latch_devices(*latch).items():
+                groups.setdefault(f"{name} {kind}", []).extend(devices)
+    return groups
+
+
+DEVICES = divider_devices()
 SETTLE = 2e-9                  # s, start-up left out of the Vce figures
 
 
@@ -55,7 +77,7 @@ def run_chain(corner, folder, f_hz):
     ngspice.run(corner_deck(corner, f_hz), run_folder, "dividers")
     names = ["v(vco_p)", "v(vco_m)", "v(i_p)", "v(i_m)", "v(q_p)", "v(q_m)", "v(d4_p)", "v(d4_m)",
              "v(ck_i)", "v(ck_q)", "v(clk_mc)", "v(fb6)", "v(fb7)", "v(fb8)"]
-    names += sorted({f"v({node})" for pairs in PAIRS.values() for pair in pairs for node in pair})
+    names += sorted({f"v({node})" for devices in DEVICES.values() for device in devices for node in device})
     return measure.read_raw(run_folder / "dividers.raw", names)
 
 
@@ -79,12 +101,14 @@ def chain_results(t, traces, dvdd):
     }
 
 
-def least_vce(t, traces, start=SETTLE):
-    """Least collector-emitter voltage of each group of CML pairs after start-up."""
+def least_vce(t, traces, temp_c, start=SETTLE):
+    """Least Vce of each group of divider transistors while they conduct, after start-up."""
     after = t >= start
-    return {group: min(float(np.min(traces[f"v({collector})"][after] - traces[f"v({emitter})"][after]))
-                       for collector, emitter in pairs)
-            for group, pairs in PAIRS.items()}
+    def trace(node):
+        return traces[f"v({node})"][after]
+    return {group: min(headroom.least_vce(trace(collector), trace(base), trace(emitter), temp_c)
+                       for collector, base, emitter in devices)
+            for group, devices in DEVICES.items()}
 
 
 def chain_check(corner, folder, f_hz):
@@ -106,7 +130,7 @@ def main(frequencies):
         tag = f"{f_hz / 1e9:.2f}ghz".replace(".", "p")
         for name, passed in results.items():
             print(f"{tag} {name}: {'divides' if passed else 'fails'}", file=sys.stderr)
-        for group, vce in least_vce(t, traces).items():
+        for group, vce in least_vce(t, traces, corner["temp"]).items():
             print(f"vce_{group.replace(' ', '_')}_{tag} = {vce:.4f}")
         print(f"chain_failures_{tag} = {sum(not passed for passed in results.values())}")
 

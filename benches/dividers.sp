@@ -85,6 +85,16 @@ xln_ckq  ld_ckq  ck_q   0    0    sg13_lv_nmos w=2u   l=0.13u
 xlp_mc   ld_mc   clk_mc dvdd dvdd sg13_lv_pmos w=4u   l=0.13u
 xln_mc   ld_mc   clk_mc 0    0    sg13_lv_nmos w=2u   l=0.13u
 
+* pll_ctrl inputs on clk_mc and fb
+xlp_cmc  lc_mc   clk_mc dvdd dvdd sg13_lv_pmos w=1u   l=0.13u
+xln_cmc  lc_mc   clk_mc 0    0    sg13_lv_nmos w=0.5u l=0.13u
+xlp_cf6  lc6     fb6    dvdd dvdd sg13_lv_pmos w=1u   l=0.13u
+xln_cf6  lc6     fb6    0    0    sg13_lv_nmos w=0.5u l=0.13u
+xlp_cf7  lc7     fb7    dvdd dvdd sg13_lv_pmos w=1u   l=0.13u
+xln_cf7  lc7     fb7    0    0    sg13_lv_nmos w=0.5u l=0.13u
+xlp_cf8  lc8     fb8    dvdd dvdd sg13_lv_pmos w=1u   l=0.13u
+xln_cf8  lc8     fb8    0    0    sg13_lv_nmos w=0.5u l=0.13u
+
 * fb loads, the two gates of the pfd that fb drives
 xlpa6    lda6    fb6    dvdd dvdd sg13_lv_pmos w=1u   l=0.13u
 xlna6    lda6    fb6    0    0    sg13_lv_nmos w=1.5u l=0.13u
@@ -124,8 +134,8 @@ xw_fb8   fb8      0 cparasitic c=14f
 * Measures
 * ----------------------------------------------------------------------
 * benches/dividers.py counts the input edges in each output period and
-* takes the least collector-emitter voltage of the CML pairs from the raw
-* file.
+* takes the least Vce of every switching transistor while it conducts,
+* from the raw file.
 
 * ----------------------------------------------------------------------
 * Control
@@ -134,9 +144,11 @@ xw_fb8   fb8      0 cparasitic c=14f
 .save v(vco_p) v(vco_m) v(i_p) v(i_m) v(q_p) v(q_m) v(d4_p) v(d4_m)
 .save v(ck_i) v(ck_q) v(clk_mc) v(fb6) v(fb7) v(fb8)
 .save v(xquad.lat_i_p) v(xquad.lat_i_m) v(xquad.lat_q_p) v(xquad.lat_q_m)
-.save v(xquad.mst_track) v(xquad.mst_hold) v(xquad.slv_track) v(xquad.slv_hold)
+.save v(xquad.mst_track) v(xquad.mst_hold) v(xquad.mst_tail)
+.save v(xquad.slv_track) v(xquad.slv_hold) v(xquad.slv_tail)
 .save v(xdiv.lat_mst_p) v(xdiv.lat_mst_m) v(xdiv.lat_slv_p) v(xdiv.lat_slv_m)
-.save v(xdiv.mst_track) v(xdiv.mst_hold) v(xdiv.slv_track) v(xdiv.slv_hold)
+.save v(xdiv.mst_track) v(xdiv.mst_hold) v(xdiv.mst_tail)
+.save v(xdiv.slv_track) v(xdiv.slv_hold) v(xdiv.slv_tail)
 .control
 tran $&step $&stop
 write dividers.raw

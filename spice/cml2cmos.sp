@@ -26,7 +26,7 @@ xr2      avdd   col_p  avss   rppd  w=1u l=9.4u
 * inverter then holds its own input at its threshold through rhigh.
 xc1      col_p  g_p    cap_cmim w=8u l=8u                           $ 96 fF, about 8 times the gate node
 xc2      col_m  g_m    cap_cmim w=8u l=8u
-xr3      a_m    g_p    dvss   rhigh w=0.5u l=18u                    $ 50 kohm, 33 MHz high-pass with 96 fF
+xr3      a_m    g_p    dvss   rhigh w=0.5u l=18u                    $ 58.6 kohm, 28 MHz high-pass with 96 fF
 xr4      a_p    g_m    dvss   rhigh w=0.5u l=18u
 
 * ----------------------------------------------------------------------

@@ -114,7 +114,7 @@ xp3g     q3     qb3    dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
 * ----------------------------------------------------------------------
 * Output driver
 * ----------------------------------------------------------------------
-xnfb     fb     qb3    dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1    $ 20 fF and the pfd input
+xnfb     fb     qb3    dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1    $ 14 fF of route and the pfd input
 xpfb     fb     qb3    dvdd   dvdd  sg13_lv_pmos w=2u l=0.13u ng=1
 
 * ----------------------------------------------------------------------
