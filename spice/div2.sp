@@ -7,11 +7,15 @@
 * Master latch
 * ----------------------------------------------------------------------
 * loads
-xr_mst_p    avdd      lat_mst_p avss  rppd     w=1u  l=3.7u    $ 1.02 kohm, 300 mV swing at 0.29 mA
-xr_mst_m    avdd      lat_mst_m avss  rppd     w=1u  l=3.7u
+* rhigh, not rppd, because its -2300 ppm/K offsets the rise of the
+* resistor tail's current at high supply and hot. The swing then stays at
+* 0.32 V at 2.625 V and 105 C, against 0.39 V with rppd loads, and the
+* conducting track pair keeps 0.4 V of Vce there.
+xr_mst_p    avdd      lat_mst_p avss  rhigh    w=2u  l=1.33u   $ 1.02 kohm, 300 mV swing at 0.29 mA
+xr_mst_m    avdd      lat_mst_m avss  rhigh    w=2u  l=1.33u
 
 * track pair, data from the inverted slave
-xq_mst_tp   lat_mst_m lat_slv_m mst_track  avss  npn13G2  Nx=1   $ 0.27 mA, ample for a 2.3 GHz clock
+xq_mst_tp   lat_mst_m lat_slv_m mst_track  avss  npn13G2  Nx=1   $ 0.27 mA, divides a 3.25 GHz clock at fast_cold
 xq_mst_tm   lat_mst_p lat_slv_p mst_track  avss  npn13G2  Nx=1
 
 * hold pair
@@ -31,8 +35,8 @@ xr_mst_tail mst_tail  avss      avss  rppd     w=1u  l=11.8u   $ 3.1 kohm, 0.27 
 * Slave latch
 * ----------------------------------------------------------------------
 * loads
-xr_slv_p    avdd      lat_slv_p avss  rppd     w=1u  l=3.7u
-xr_slv_m    avdd      lat_slv_m avss  rppd     w=1u  l=3.7u
+xr_slv_p    avdd      lat_slv_p avss  rhigh    w=2u  l=1.33u
+xr_slv_m    avdd      lat_slv_m avss  rhigh    w=2u  l=1.33u
 
 * track pair, data from the master
 xq_slv_tp   lat_slv_m lat_mst_p slv_track  avss  npn13G2  Nx=1
