@@ -16,8 +16,12 @@ DECK = ROOT / "benches" / "dividers.sp"
 SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
 
 CML_LEVELS = (-0.15, 0.15)     # V differential that every period must reach
+SETTLE     = 2e-9              # s, start-up left out of the Vce figures
 
-# collector, base and emitter of every switching transistor of both dividers
+
+# ----------------------------------------------------------------------
+# Switching transistors, as collector, base and emitter
+# ----------------------------------------------------------------------
 def latch_devices(cell, own_p, own_m, other_p, other_m, track, hold, tail, clock_track, clock_hold, crossed):
     data_p, data_m = (other_m, other_p) if crossed else (other_p, other_m)
     return {
@@ -50,7 +54,6 @@ def divider_devices():
 
 
 DEVICES = divider_devices()
-SETTLE = 2e-9                  # s, start-up left out of the Vce figures
 
 
 class BenchError(RuntimeError):

@@ -21,10 +21,10 @@ xpu3     use3   use3b  dvdd   dvdd  sg13_lv_pmos w=1u l=0.13u ng=1
 * Feedback gate
 * ----------------------------------------------------------------------
 * The four flip-flops form a Johnson ring. d0 takes q2 alone for 6,
-* the NOR of q2 and q3 for 7 and q3 alone for 8. The terms q1.qb0 and
-* q2.qb1 are always on: they clear the lock-up loops of 6 and 8 (010 and
-* 0100 among them) and fall only on states that already force d0 low.
-* rst is left out of this gate, since rst clears every q directly.
+* the NOR of q2 and q3 for 7 and q3 alone for 8. The correcting terms
+* q1.qb0 and q2.qb1 pull d0 low in every ratio, which breaks the lock-up
+* loops of 6 and 8. In each count sequence they are true only where d0 is
+* low anyway. rst stays out of this gate, because it clears every q.
 xnf2a    d0     q2     f2     dvss  sg13_lv_nmos w=1u l=0.13u ng=1    $ two in series, width doubled
 xnf2b    f2     use2   dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1
 xnf2c    f2     qb1    dvss   dvss  sg13_lv_nmos w=1u l=0.13u ng=1

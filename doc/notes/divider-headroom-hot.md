@@ -26,10 +26,11 @@ The attempts are listed in the following table (least Vce while conducting, ring
 | 2 | div2 loads in rhigh, 0.30 V typical swing (kept) | 2.625 V, 105 C | 0.417 V, 0.417 V | 0.258 V, 0.308 V |
 | 2 | same | slow_hot | 0.497 V, 0.453 V | 0.345 V, 0.353 V |
 | 2 | same | typical | 0.555 V, 0.508 V | 0.430 V, 0.421 V |
+| 3 | div2 loads in rhigh at 0.79 kohm, 0.235 V typical swing (0.251 V hot), not kept | 2.625 V, 105 C | 0.417 V, 0.481 V | 0.258 V, 0.379 V |
 
 With the rhigh loads every divider and converter of the chain still divides at 3.2 GHz at typical, at 2.625 V and 105 C and at slow_hot, and at 6.5 GHz at fast_cold.
 
 PTAT tails were not tried. A PTAT current rises by 26% from 27 to 105 C, about as much as the rppd tail's current at 2.625 V, and it would remove only the supply term, which at 2.375 V lowers the swing today. Scaled from the runs above, the swing at slow_hot would grow from 0.30 to about 0.37 V and the hold pairs there would lose about 0.07 V. This is an estimate, not a run.
 
 ## Open
-The hold pairs stay below 0.4 V at 105 C (0.258 V in div2_quad at 2.625 V). A cross-coupled pair conducts with Vce = Vbe - swing, so 0.4 V at 105 C needs a swing below about 0.2 V there, which the 300 mV CML level does not allow. The least figures are kept here until the level or the headroom rule is revised.
+The hold pairs stay below 0.4 V at 105 C (0.258 V in div2_quad at 2.625 V). A cross-coupled pair conducts with Vce = Vbe - swing, so 0.4 V at 105 C needs a swing below about 0.23 V there. Attempt 3 shows it: with div2's swing cut to 0.25 V at 2.625 V and 105 C its hold pair still reached only 0.379 V, while its typical swing of 0.235 V broke the 300 mV CML level. The least figures are kept here until the level or the headroom rule is revised.
