@@ -28,7 +28,12 @@ The attempts are listed in the following table (least Vce while conducting, ring
 | 2 | same | typical | 0.555 V, 0.508 V | 0.430 V, 0.421 V |
 | 3 | div2 loads in rhigh at 0.79 kohm, 0.235 V typical swing (0.251 V hot), not kept | 2.625 V, 105 C | 0.417 V, 0.481 V | 0.258 V, 0.379 V |
 
-With the rhigh loads every divider and converter of the chain still divides at 3.2 GHz at typical, at 2.625 V and 105 C and at slow_hot, and at 6.5 GHz at fast_cold.
+With the rhigh loads every divider and converter of the chain still divides at 3.2 GHz at typical, at 2.625 V and 105 C and at slow_hot, and at 6.5 GHz at fast_cold. The chain was also run once at two crossings with the committed cells, and divided there as well. Its least figures are given in the following table.
+
+| Crossing | Ring | Track pairs (quad, div2) | Hold pairs (quad, div2) | Clock pairs (quad, div2) |
+|---|---|---|---|---|
+| slow models, 2.375 V, -40 C | 3.2 GHz | 0.686 V, 0.583 V | 0.589 V, 0.516 V | 0.882 V, 0.847 V |
+| fast models, 2.375 V, 105 C | 5.0 GHz | 0.474 V, 0.497 V | 0.321 V, 0.396 V | 0.739 V, 0.720 V |
 
 PTAT tails were not tried. A PTAT current rises by 26% from 27 to 105 C, about as much as the rppd tail's current at 2.625 V, and it would remove only the supply term, which at 2.375 V lowers the swing today. Scaled from the runs above, the swing at slow_hot would grow from 0.30 to about 0.37 V and the hold pairs there would lose about 0.07 V. This is an estimate, not a run.
 
