@@ -17,3 +17,4 @@ The tspc bench starts the divider from each of the 16 states in each ratio, at 8
 | Corrected divider, `signoff sim` of bench tspc | typical | 0 |
 | Corrected divider, `signoff sim` of bench tspc | slow_hot | 0 |
 | Corrected divider, `signoff sim` of bench tspc | fast_cold | 0 |
+| Corrected divider, the bench's deck by hand | slow models, 1.14 V, -40 C | 0 |
