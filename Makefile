@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gendramclock.toml
 SIMRUNS := build/signoff/gendramclock.sim
 
-.PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep
+.PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -30,6 +30,10 @@ pumpfilter: build/.setup
 # pll_ctrl cocotb cases around the loop model and the reset test
 logic: build/.setup
 	$(PYTHON) tb/run_logic.py
+
+# TSPC divider from every starting state at the typical corner
+tspc: build/.setup
+	signoff sim $(CONFIG) tspc --corner typical
 
 test: build/.setup
 	$(PYTHON) -m pytest -q tests
