@@ -35,7 +35,7 @@ KICK_CURRENT   = 20e-6          # A, 0.12 fC, about 1 ps of shift
 KICK_EDGE      = 2e-12
 KICK_FLAT      = 4e-12
 KICK_CHARGE    = KICK_CURRENT * (KICK_FLAT + KICK_EDGE)
-LINEAR_PHASES  = (0.0, 0.25)    # a kick and its double in adjacent slots at each
+LINEAR_PHASES  = (0.0, 0.25)    # a kick, its double and the kick again, in adjacent slots
 TAIL_TIME      = 1.0e-9
 ISF_STEP       = 1.5e-12        # about 200 steps a cycle
 
@@ -182,7 +182,7 @@ def kick_plan():
         # a spare slot, so that a whole period follows the group's last kick
         slot += 1
     for phase in LINEAR_PHASES:
-        for scale in (1, 2):
+        for scale in (1, 2, 1):
             plan.append(("linear", SETTLE + (slot * KICK_SPACING + phase) * PERIOD, scale * KICK_CHARGE))
             slot += 1
     return plan, SETTLE + slot * KICK_SPACING * PERIOD + TAIL_TIME
@@ -236,12 +236,16 @@ def isf_from_runs(plan, runs):
         result["nodes"][node] = {"phase": phases[mask].tolist(), "gamma": gamma[mask].tolist(),
                                  "rms": rms, "dc": mean}
 
-    # linearity of n2 at twice the charge, where its ISF is larger
-    pairs = np.flatnonzero(nodes == "linear").reshape(-1, 2)
-    single_gamma, double_gamma = gamma[pairs[:, 0]], gamma[pairs[:, 1]]
+    # Linearity of n2 at twice the charge, where its ISF is larger. The ring
+    # runs a little off the nominal period, so the kicks drift by up to 1% of
+    # a cycle between slots, and the double kick is compared with the mean of
+    # the single kicks on either side of it.
+    triples = np.flatnonzero(nodes == "linear").reshape(-1, 3)
+    single_gamma = (gamma[triples[:, 0]] + gamma[triples[:, 2]]) / 2
+    double_gamma = gamma[triples[:, 1]]
     at = int(np.argmax(np.abs(single_gamma)))
     error = abs(double_gamma[at] / single_gamma[at] - 1)
-    result["linearity"] = {"phase": float(phases[pairs[at, 0]]), "single": float(single_gamma[at]),
+    result["linearity"] = {"phase": float(phases[triples[at, 1]]), "single": float(single_gamma[at]),
                            "double": float(double_gamma[at]), "error": float(error)}
     if error > jitter.LINEAR_LIMIT:
         raise measure.MeasurementError(f"ISF at twice the kick differs by {error * 100:.1f}%, "
