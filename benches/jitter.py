@@ -340,14 +340,17 @@ def ring_noise(corner, folder, point, isf):
             analyses.append(noise_analysis(f"v({tag}_op,{tag}_om)", f"ii{tag}", tag, plot, "inoise_spectrum",
                                            FIT_LOW, FIT_HIGH, 5))
             plot += 2
-    for line in LINES:
-        analyses.append(noise_analysis(f"v(xvt.{line})", f"iv{line[1]}", f"line_{line}", plot,
-                                       "onoise_spectrum", FIT_LOW, FIT_HIGH, 5))
-        plot += 2
-    analyses.append(noise_analysis("v(xvf.fg)", "iib", "filter", plot, "inoise_spectrum onoise_spectrum"))
     run_folder = Path(folder) / "noise"
     run_noise("noise_points.sp", corner, point, run_folder, "noise_points", "\n".join(analyses),
               cells="\n".join(blocks))
+
+    # The whole vco has its own deck, because its operating point is slow to
+    # solve and every analysis solves it again.
+    analyses = [noise_analysis(f"v(xvt.{line})", f"iv{line[1]}", f"line_{line}", 1 + 2 * index,
+                               "onoise_spectrum", FIT_LOW, FIT_HIGH, 5) for index, line in enumerate(LINES)]
+    analyses.append(noise_analysis("v(xvf.fg)", "iib", "filter", 1 + 2 * len(LINES),
+                                   "inoise_spectrum onoise_spectrum"))
+    run_noise("noise_lines.sp", corner, point, run_folder, "noise_lines", "\n".join(analyses))
 
     rows = noise_rows(FIT_LOW, FIT_HIGH, 5)
     cells = {node: {"white": np.zeros(NOISE_POINTS), "flicker": np.zeros(NOISE_POINTS)} for node in RING_NODES}

@@ -6,17 +6,13 @@
 * ----------------------------------------------------------------------
 .include {header}
 .include {netlist}
-.include {root}/spice/vco.sp
 
 * ----------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------
 vavdd  avdd    0  {vdd}
-vbyp   bypass  0  0
 vctp   vctrl_p 0  {vctrl_p:.6f}
 vctm   vctrl_m 0  {vctrl_m:.6f}
-{bands}
-iref   ib_vco  0  {iptat:.5e}
 
 * ----------------------------------------------------------------------
 * Device under test and its loads
@@ -26,20 +22,6 @@ iref   ib_vco  0  {iptat:.5e}
 * cell shows only its own devices' noise. A copy of the next cell loads
 * the outputs, and the noise is read through a test current between them.
 {cells}
-
-* Whole vco for the tail lines. The 1 F bench capacitor holds the
-* reference gate line still at every noise frequency, so the filter and
-* reference noise stay with the bias and are not counted twice.
-xvt    avdd 0 vctrl_p vctrl_m {band_pins} ib_vco vt_p vt_m bypass vco
-cfg    xvt.fg avdd 1
-ivm    0 xvt.vm dc 0 ac 1
-ivg    0 xvt.vg dc 0 ac 1
-
-* Whole vco for its reference low-pass, driven by a test current at its
-* reference input
-iflt   ib_flt  0  {iptat:.5e}
-xvf    avdd 0 vctrl_p vctrl_m {band_pins} ib_flt vf_p vf_m bypass vco
-iib    0 ib_flt dc 0 ac 1
 
 * ----------------------------------------------------------------------
 * Measures
