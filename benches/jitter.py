@@ -491,8 +491,18 @@ def shaped_sources(free, sources, sense, p, shapes, temp=27.0):
 # Estimate
 # ----------------------------------------------------------------------
 def estimate(corner, folder, p):
-    """Random jitter estimate at 3.2 GHz: {"rj_ps": total, "shares": {source: ps}}."""
-    folder = Path(folder) / "jitter"
+    """Random jitter estimate at 3.2 GHz: {"rj_ps": total, "shares": {source: ps}}.
+
+    A failed simulation or calibration is raised as a MeasurementError, so
+    that a caller that reports missing figures can report this one.
+    """
+    try:
+        return run_estimate(corner, Path(folder) / "jitter", p)
+    except (ngspice.SimulationError, tuning.CalibrationError) as error:
+        raise measure.MeasurementError(f"jitter estimate: {error}") from error
+
+
+def run_estimate(corner, folder, p):
     point = operating_point(corner, folder)
     plan, runs, _ = isf_runs(corner, folder, point)
     isf = isf_from_runs(plan, runs)
