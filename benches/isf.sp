@@ -26,8 +26,8 @@ iquad  ib_quad 0  {iptat:.5e}
 istart xvco.n1_p 0 pulse(0 100u 10p 10p 10p 50p)
 
 * Charge kicks, each a short current pulse between the two nodes of a
-* differential pair (or into a single line). They sit outside the vco and
-* are left out of the unkicked run.
+* differential pair. They sit outside the vco and are left out of the
+* unkicked run. The sensitivity runs put their DC steps here instead.
 {kicks}
 
 * ----------------------------------------------------------------------
