@@ -152,7 +152,7 @@ def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperat
     text = fill(VCO_DECK.read_text(), values, includes, temperature, stop)
     # The solver that last worked is tried first.
     order = [_first_solver[0]] + [k for k in range(len(SOLVERS)) if k != _first_solver[0]]
-    for count, attempt in enumerate(order):
+    for attempt in order:
         options = SOLVERS[attempt]
         try:
             if SEEDED[attempt]:
@@ -161,8 +161,9 @@ def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperat
             _first_solver[0] = attempt
             break
         except ngspice.SimulationError:
-            if count == len(order) - 1:
-                raise
+            pass
+    else:
+        raise ngspice.SimulationError(f"{folder}: no solver found the operating point")
 
     time, traces = measure.read_raw(Path(folder) / "point.raw", ["v(vco_p)", "v(vco_m)"])
     vdiff_out = traces["v(vco_p)"] - traces["v(vco_m)"]

@@ -49,28 +49,44 @@ def coverage(corner):
     return tuning.band_figures(table)
 
 
-def drift(corner):
-    """Band nearest 3.2 GHz at zero control, moved in temperature and in supply.
+def drift_band(corner):
+    folder = corner["folder"]
+    return tuning.bisect_band(lambda code: moved_frequency(code, corner, folder / f"search_b{code:02d}"),
+                              DRIFT_TARGET)
 
-    The three runs of the band share one control history, so their
-    settling is alike.
+
+def temperature_drift(corner):
+    """Band nearest 3.2 GHz at zero control, moved to the other end of the temperature range.
+
+    The runs of the band share one control history, so their settling is alike.
     """
     folder = corner["folder"]
-    band = tuning.bisect_band(lambda code: moved_frequency(code, corner, folder / f"search_b{code:02d}"),
-                              DRIFT_TARGET)
+    band = drift_band(corner)
     centre = moved_frequency(band, corner, folder / "drift_reference")
-    temperature = other_temperature(corner["temp"])
-    hot_or_cold = moved_frequency(band, corner, folder / "drift_temperature", temperature=temperature)
-    supply = max(tuning.drift_percent(centre, moved_frequency(band, corner, folder / f"drift_supply_{vdd:.3f}",
-                                                              vdd=vdd))
-                 for vdd in other_supplies(corner["vdd"]))
-    return {"drift_band": band, "drift_pct": tuning.drift_percent(centre, hot_or_cold),
-            "supply_drift_pct": supply}
+    moved = moved_frequency(band, corner, folder / "drift_temperature",
+                            temperature=other_temperature(corner["temp"]))
+    return {"drift_band": band, "drift_pct": tuning.drift_percent(centre, moved)}
+
+
+def supply_drift(corner):
+    """Band nearest 3.2 GHz at zero control with AVDD moved 5% the other way."""
+    folder = corner["folder"]
+    band = drift_band(corner)
+    centre = moved_frequency(band, corner, folder / "drift_reference")
+    worst = max(tuning.drift_percent(centre, moved_frequency(band, corner, folder / f"drift_supply_{vdd:.3f}",
+                                                             vdd=vdd))
+                for vdd in other_supplies(corner["vdd"]))
+    return {"drift_band": band, "supply_drift_pct": worst}
 
 
 def main():
     corner = ngspice.corner_from_environment()
-    figures = drift(corner) if "--drift" in sys.argv[1:] else coverage(corner)
+    if "--temperature" in sys.argv[1:]:
+        figures = temperature_drift(corner)
+    elif "--supply" in sys.argv[1:]:
+        figures = supply_drift(corner)
+    else:
+        figures = coverage(corner)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
