@@ -15,20 +15,22 @@ A segmented DAC was tried in a scratch copy (band4 switching half the tail maste
 ## Second cut
 The band DAC now has six bits on 33 base units (the tail spans 96:33, or 2.9:1), so every step stays near 2.3% of frequency. The load PMOS are 1.5 times wider (12/0.45 um). The swing loop drives the load gates from an OTA that integrates on a 1 pF gate node through PMOS and NMOS output mirrors, so the gate can sit anywhere from about 0.1 V to AVDD - 0.3 V, in place of the first cut's 80 kohm pull-down. The swing reference is the PTAT current plus a third drawn from AVDD through an rppd (doc/notes/vco-supply-drift.md). The steering pair's degeneration is 200 kohm (160 before), which holds the chord below 15 %/V at the low bands.
 
-The vco bench results of this cut are listed in the following table (signoff sim, configuration gendramclock, schematic, commit 6170c7e, drift runs from the same commit with the combined drift command).
+The vco bench results of this cut are listed in the following table (signoff sim, configuration gendramclock, schematic, benches vco, vco_drift and vco_supply, cell of commit 6170c7e).
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| fmin_ghz (band 0 at cal_lo) | 1.750 | 1.485 | FC_FMIN |
-| fmax_ghz (band 63 at cal_hi) | 4.228 | 3.540 | FC_FMAX |
-| overlap_pct | 11.98 | 10.86 | FC_OVERLAP |
-| fmax_all_ghz | 4.453 | 3.719 | FC_FMAXALL |
-| step_pct | 2.256 | 2.235 | FC_STEP |
-| halfspan_pct | 5.945 | 5.348 | FC_HALF |
-| kvco_min_pct | 12.26 | 11.23 | FC_KMIN |
-| kvco_max_pct | 13.91 | 13.47 | FC_KMAX |
-| drift_pct | 0.306 | not measured | FC_DRIFT |
-| supply_drift_pct | 0.117 | SH_SUPPLY | FC_SUPPLY |
-| bench time | 11.6 min | 15.0 min | FC_TIME |
+| fmin_ghz (band 0 at cal_lo) | 1.750 | 1.485 | 2.003 |
+| fmax_ghz (band 63 at cal_hi) | 4.228 | 3.540 | 4.895 |
+| overlap_pct | 11.98 | 10.86 | 13.13 |
+| fmax_all_ghz | 4.453 | 3.719 | 4.895ALL |
+| step_pct | 2.256 | 2.235 | 2.258 |
+| halfspan_pct | 5.945 | 5.348 | 6.559 |
+| kvco_min_pct | 12.26 | 11.23 | 13.27 |
+| kvco_max_pct | 13.91 | 13.47 | 14.84 |
+| drift_pct | 0.306 | not measured | not measured |
+| supply_drift_pct | 0.117 | 0.176 | 0.070 |
+| bench time | 11.6 min | 15.0 min | 16.1 min |
 
 The chord falls with the band at every corner, from 13.9 to 12.3 %/V at typical and from 13.5 to 11.2 %/V at slow_hot, so kvco_min misses 12 %/V at slow_hot above about band 36. A uniform change of the degeneration cannot fit the 12 to 15 %/V window at every band and corner, because the spread over the bands alone is 12 to 17%. Emitter resistance in the Nx=1 split pair (up to 190 uA a device at band 63) compresses the translinear weight ratio at the high bands and is the first suspect. Over +/- 0.25 V the local gain stays within 2.7% of the chord at every band at typical.
+
+At slow_hot (moved to -40 C) and fast_cold (moved to 105 C) the drift run's operating point fails with every solver and seed, so drift_pct has no value at those corners (doc/notes/vco-operating-point-cold.md). The bench takes 15.0 min at slow_hot and 16.1 min at fast_cold, where most of the extra time is the operating-point seed of every band, against 15 min asked.

@@ -8,3 +8,8 @@ The ring alone converges at fast_cold with KLU, and div2_quad alone converges by
 
 ## Fix
 When the direct solution fails, benches/oscillator.py solves the ring alone and then div2_quad alone at the ring's output levels, both at the same corner, band and supply, and gives the whole deck those node voltages as .nodeset. The whole deck then converges with either solver and without shunts. Nothing is taken from another corner. At typical and slow_hot the direct solution with KLU converges and no seed is used. The bias ramp runs with a 2 ns step limit and starts from zero with uic. The dummy stage's slow emitter nodes are reported to the divider's owners, since a ramped start of the whole transistor deck at fast_cold will meet them too.
+
+## Crossings
+The drift runs move a corner to the other end of the temperature range, so they simulate the ss models at -40 C and 2.375 V and the ff models at 105 C and 2.625 V. There the operating point fails with KLU and with the sparse solver, and the ring alone fails too, so the seed cannot be made. A seed from the same corner's solution at its own temperature does not help, nor does a DC sweep of temperature from that solution, whose first point already fails. The first singular node reported is the internal noise node of a PSP device (xvco.xp_byp), then the tail master again. A start from zero (uic) with AVDD applied at once stops in the first picosecond at the OTA's input pair, and a slower supply ramp needs most of a microsecond for the reference filter (10 pF charged by about 14 uA), which does not fit the bench.
+
+The temperature drift is therefore measured at typical only (0.31%), and vco_drift fails at slow_hot and fast_cold, which keeps its rows unmet there. The supply drift runs at the corner's own temperature and converges at every corner.
