@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gendramclock.toml
 SIMRUNS := build/signoff/gendramclock.sim
 
-.PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc
+.PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc crossings
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -34,6 +34,10 @@ logic: build/.setup
 # TSPC divider from every starting state at the typical corner
 tspc: build/.setup
 	signoff sim $(CONFIG) tspc --corner typical
+
+# Shortest block benches at the crossing corners, outside CI
+crossings: build/.setup
+	$(PYTHON) benches/crossings.py
 
 test: build/.setup
 	$(PYTHON) -m pytest -q tests
