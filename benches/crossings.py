@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------
 # crossings.py   Block benches at the crossing corners
 # ----------------------------------------------------------------------
-import os
 import subprocess
 import sys
 import tomllib
@@ -69,9 +68,17 @@ def write(results, corners):
 def main():
     corners = [name for name in crossing_corners() if name not in ("typical", "slow_hot", "fast_cold")]
     jobs = [(bench, corner) for corner in corners for bench in BENCHES]
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "4"))) as pool:
-        results = {(bench, corner): (bench, corner, figures, rows)
-                   for bench, corner, figures, rows in pool.map(lambda job: run(*job), jobs)}
+
+    # One worker a bench, corners in turn, because signoff sim keeps one
+    # run folder a bench.
+    def corners_of(bench):
+        return [run(bench, corner) for corner in corners]
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
+        for runs in pool.map(corners_of, BENCHES):
+            results.update({(bench, corner): (bench, corner, figures, rows)
+                            for bench, corner, figures, rows in runs})
     write(results, corners)
     failed = [job for job, (_, _, _, rows) in results.items() if any(row.startswith("run failed") for row in rows)]
     print(f"wrote {OUTPUT.relative_to(ROOT)}: {len(jobs)} runs, {len(failed)} failed to run")
