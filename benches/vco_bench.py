@@ -5,7 +5,9 @@ import sys
 
 from gendramclock import ngspice, tuning
 
+import dividers
 import oscillator
+import pump_filter
 
 CONTROLS      = (-tuning.RANGE_VDIFF, -tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF, tuning.RANGE_VDIFF)
 AVDD_NOMINAL  = 2.5
@@ -79,10 +81,22 @@ def supply_drift(corner):
     return {"drift_band": band, "supply_drift_pct": worst}
 
 
+def divider_range(corner):
+    """Dividers and converters at the top band with the control at the clamps that the filter holds."""
+    folder = corner["folder"]
+    clamped = pump_filter.clamps(corner, folder / "clamps")["clamped_vdiff_v"]
+    top = tuning.BANDS - 1
+    f_top = oscillator.frequencies([(top, clamped)], corner, folder / "top")[(top, clamped)]
+    failures = dividers.chain_check(corner, folder / "chain", f_top)
+    return {"clamped_vdiff_v": clamped, "fmax_all_ghz": f_top / 1e9, "divider_failures": failures}
+
+
 def main():
     corner = ngspice.corner_from_environment()
     if "--temperature" in sys.argv[1:]:
         figures = temperature_drift(corner)
+    elif "--dividers" in sys.argv[1:]:
+        figures = divider_range(corner)
     elif "--supply" in sys.argv[1:]:
         figures = supply_drift(corner)
     else:
