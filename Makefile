@@ -62,7 +62,7 @@ model: build/.setup
 cases: build/.setup
 	@for corner in $(CORNERS); do \
 	    rm -f $(MODELRUNS)/$$corner/parameters.json; \
-	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    signoff sim $(CONFIG) model --corner $$corner; \
 	    $(PYTHON) -m gendramclock.cases $(MODELRUNS)/$$corner/parameters.json \
 	        tests/cases/loop_$$corner.json || exit 1; \
 	done

@@ -77,20 +77,34 @@ class Oscillator:
 
     def common_gain(self, bands):
         """Frequency change per volt of control common mode at zero differential
-        control, with the reason for each band that gave none."""
+        control, with the reason for each band that gave none.
+
+        The gain is taken across COMMON where both sides run. Where the lowered
+        side's operating point fails, it is taken one-sided against the band's
+        own point at COMMON.
+        """
         gains, failures = {}, {}
         for band in bands:
+            shifted = {}
             for step in COMMON_STEPS:
-                try:
-                    shifted = {sign: oscillator.frequencies(
-                        [(band, 0.0)], self.corner, self.folder / f"common_b{band:02d}_{sign * step:+.2f}",
-                        common=COMMON + sign * step)[(band, 0.0)] for sign in (-1, 1)}
-                except ngspice.SimulationError as error:
-                    failures[band] = f"{error}"
+                for sign in (1, -1):
+                    try:
+                        shifted[sign * step] = oscillator.frequencies(
+                            [(band, 0.0)], self.corner, self.folder / f"common_b{band:02d}_{sign * step:+.2f}",
+                            common=COMMON + sign * step)[(band, 0.0)]
+                    except ngspice.SimulationError as error:
+                        failures[band] = f"{error}"
+                if step in shifted and -step in shifted:
+                    gains[band] = (shifted[step] - shifted[-step]) / (2 * step)
+                    break
+            if band not in gains:
+                highest = max((step for step in shifted if step > 0), default=None)
+                if highest is not None:
+                    gains[band] = (shifted[highest] - self(band, 0.0)) / highest
+                    failures[band] = f"one-sided from {COMMON:.2f} to {COMMON + highest:.2f} V, " + failures[band]
                     continue
-                gains[band] = (shifted[1] - shifted[-1]) / (2 * step)
-                failures.pop(band, None)
-                break
+            if band in gains and band in failures and not failures[band].startswith("one-sided"):
+                failures.pop(band)
         return gains, failures
 
 
