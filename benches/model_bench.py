@@ -182,10 +182,10 @@ def main():
     except CalibrationError as error:
         missing.append(f"trim at N = 32: {error}")
         trim = PRESET_CODE
-    if not common:
-        raise MeasurementError("no band gave a common-mode gain")
-    common_band = min(common, key=lambda band: abs(band - lock_band))
-    if common_band != lock_band:
+    common_band = min(common, key=lambda band: abs(band - lock_band)) if common else None
+    if common_band is None:
+        missing.append("kcm_hz_per_v and the parameter set: no band gave a common-mode gain")
+    elif common_band != lock_band:
         missing.append(f"kcm_hz_per_v: taken from band {common_band}, the lock band {lock_band} gave none")
     currents = pump_filter.pump_currents(corner, folder / "pump_currents")
     # The loop takes its gain ratio from the slope code nearest the trim,
@@ -207,7 +207,7 @@ def main():
         "fref_hz": tuning.FREF,
         "band_freq_hz": table,
         "clamp_vdiff_v": clamps.get("clamped_vdiff_v", clamps["hold_max_v"] - clamps["hold_min_v"]),
-        "kvco_cm_hz_per_v": common[common_band],
+        "kvco_cm_hz_per_v": common.get(common_band, 0.0),
         "icp_a": [float(current) for current in currents],
         "pump_gain_ratio": transfer["slope_c_per_s"] / transfer["ideal_c_per_s"],
         "rz_ohm": values["rz_ohm"],
@@ -216,8 +216,11 @@ def main():
         "static_offset_s": transfer["offset_s"],
         "measured_bands": measured,
     }
+    # A set without its common-mode gain is not written, so the plant never
+    # runs on a made-up value.
     parameters = folder / "parameters.json"
-    cases.write(pset, parameters)
+    if common_band is not None:
+        cases.write(pset, parameters)
 
     # loop model after trim
     if len(picks) == len(cases.RATIOS):
@@ -237,6 +240,8 @@ def main():
 
     # logic cold start around the model
     try:
+        if common_band is None:
+            raise MeasurementError("no parameter set")
         figures["lock_us"] = max(cold_start(parameters, n) for n in cases.RATIOS)
     except MeasurementError as error:
         missing.append(f"lock_us: {error}")
@@ -263,7 +268,8 @@ def main():
     figures["switch_release_ns"] = release
     figures["kvco_rel_pct"] = (probe(lock_band, tuning.CAL_VDIFF) - probe(lock_band, -tuning.CAL_VDIFF)) \
         / (2 * tuning.CAL_VDIFF) / (32 * tuning.FREF) * 100
-    figures["kcm_hz_per_v"] = common[common_band]
+    if common_band is not None:
+        figures["kcm_hz_per_v"] = common[common_band]
     figures["icp_trim_ua"] = pset["icp_a"][trim] * 1e6
     figures["rz_kohm"] = pset["rz_ohm"] / 1e3
     figures["c1_pf"] = pset["c1_f"] * 1e12
