@@ -8,3 +8,5 @@ Not found. The failure follows the lowered common mode, at the slowest band at t
 
 ## Fix
 The bench measures each band on its own and tries a 0.05 V step when the 0.1 V step fails. Where the lowered side still fails, the gain is taken one-sided from 1.55 V to the highest common mode that ran, and the bench says so on its error output. A band that gives no gain at all is reported there and left out. At typical and slow_hot the parameter set takes the gain of the lock band at N = 32, which ran. At fast_cold the bench prints its loop figures without kcm_hz_per_v and writes no parameter set, so the logic's cold start does not run there and tests/cases/loop_fast_cold.json is missing. The operating point with the common mode moved stays open for the oscillator's benches.
+
+The run at commit 1caa5e1 got past the oscillator at fast_cold and then stopped in the pump current deck at code 21 ("incomplete or empty netlist"), so fast_cold has no model figures yet.
