@@ -77,20 +77,34 @@ class Oscillator:
 
     def common_gain(self, bands):
         """Frequency change per volt of control common mode at zero differential
-        control, with the reason for each band that gave none."""
+        control, with the reason for each band that gave none.
+
+        The gain is taken across COMMON where both sides run. Where the lowered
+        side's operating point fails, it is taken one-sided against the band's
+        own point at COMMON.
+        """
         gains, failures = {}, {}
         for band in bands:
+            shifted = {}
             for step in COMMON_STEPS:
-                try:
-                    shifted = {sign: oscillator.frequencies(
-                        [(band, 0.0)], self.corner, self.folder / f"common_b{band:02d}_{sign * step:+.2f}",
-                        common=COMMON + sign * step)[(band, 0.0)] for sign in (-1, 1)}
-                except ngspice.SimulationError as error:
-                    failures[band] = f"{error}"
+                for sign in (1, -1):
+                    try:
+                        shifted[sign * step] = oscillator.frequencies(
+                            [(band, 0.0)], self.corner, self.folder / f"common_b{band:02d}_{sign * step:+.2f}",
+                            common=COMMON + sign * step)[(band, 0.0)]
+                    except ngspice.SimulationError as error:
+                        failures[band] = f"{error}"
+                if step in shifted and -step in shifted:
+                    gains[band] = (shifted[step] - shifted[-step]) / (2 * step)
+                    break
+            if band not in gains:
+                highest = max((step for step in shifted if step > 0), default=None)
+                if highest is not None:
+                    gains[band] = (shifted[highest] - self(band, 0.0)) / highest
+                    failures[band] = f"one-sided from {COMMON:.2f} to {COMMON + highest:.2f} V, " + failures[band]
                     continue
-                gains[band] = (shifted[1] - shifted[-1]) / (2 * step)
-                failures.pop(band, None)
-                break
+            if band in gains and band in failures and not failures[band].startswith("one-sided"):
+                failures.pop(band)
         return gains, failures
 
 
@@ -168,10 +182,10 @@ def main():
     except CalibrationError as error:
         missing.append(f"trim at N = 32: {error}")
         trim = PRESET_CODE
-    if not common:
-        raise MeasurementError("no band gave a common-mode gain")
-    common_band = min(common, key=lambda band: abs(band - lock_band))
-    if common_band != lock_band:
+    common_band = min(common, key=lambda band: abs(band - lock_band)) if common else None
+    if common_band is None:
+        missing.append("kcm_hz_per_v and the parameter set: no band gave a common-mode gain")
+    elif common_band != lock_band:
         missing.append(f"kcm_hz_per_v: taken from band {common_band}, the lock band {lock_band} gave none")
     currents = pump_filter.pump_currents(corner, folder / "pump_currents")
     # The loop takes its gain ratio from the slope code nearest the trim,
@@ -193,7 +207,7 @@ def main():
         "fref_hz": tuning.FREF,
         "band_freq_hz": table,
         "clamp_vdiff_v": clamps.get("clamped_vdiff_v", clamps["hold_max_v"] - clamps["hold_min_v"]),
-        "kvco_cm_hz_per_v": common[common_band],
+        "kvco_cm_hz_per_v": common.get(common_band, 0.0),
         "icp_a": [float(current) for current in currents],
         "pump_gain_ratio": transfer["slope_c_per_s"] / transfer["ideal_c_per_s"],
         "rz_ohm": values["rz_ohm"],
@@ -202,8 +216,11 @@ def main():
         "static_offset_s": transfer["offset_s"],
         "measured_bands": measured,
     }
+    # A set without its common-mode gain is not written, so the plant never
+    # runs on a made-up value.
     parameters = folder / "parameters.json"
-    cases.write(pset, parameters)
+    if common_band is not None:
+        cases.write(pset, parameters)
 
     # loop model after trim
     if len(picks) == len(cases.RATIOS):
@@ -223,6 +240,8 @@ def main():
 
     # logic cold start around the model
     try:
+        if common_band is None:
+            raise MeasurementError("no parameter set")
         figures["lock_us"] = max(cold_start(parameters, n) for n in cases.RATIOS)
     except MeasurementError as error:
         missing.append(f"lock_us: {error}")
@@ -249,7 +268,8 @@ def main():
     figures["switch_release_ns"] = release
     figures["kvco_rel_pct"] = (probe(lock_band, tuning.CAL_VDIFF) - probe(lock_band, -tuning.CAL_VDIFF)) \
         / (2 * tuning.CAL_VDIFF) / (32 * tuning.FREF) * 100
-    figures["kcm_hz_per_v"] = common[common_band]
+    if common_band is not None:
+        figures["kcm_hz_per_v"] = common[common_band]
     figures["icp_trim_ua"] = pset["icp_a"][trim] * 1e6
     figures["rz_kohm"] = pset["rz_ohm"] / 1e3
     figures["c1_pf"] = pset["c1_f"] * 1e12
