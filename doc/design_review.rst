@@ -34,27 +34,27 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - A four-probe search on 64-cycle counts over bands 6% apart can keep a band whose centre is 7.6% from the target.
      - high
      - 32 bands at most 4% apart, a 128-cycle neighbour probe, cal_err when the target lies outside the chosen band's cal_lo and cal_hi counts.
-     - band search emulated in the loop bench (``gendramclock.tuning``); logic bench pending (``logic``)
+     - logic cases target_between_bands and calibration_out_of_range; cold start in the model bench at every corner and ratio
    * - DR-04
      - The bandwidth spread after trim was understated and reached 2.9 MHz.
      - medium
      - Gain stated relative to the carrier, pump nominal 220 uA with C1 100 pF and Rz 3.6 kohm, curvature within 5% over the chord, centre 4.0 MHz.
-     - pending ``gendramclock:spec:loop_bandwidth`` and ``model``
+     - model bench rows loop_bandwidth and loop_peaking
    * - DR-05
      - The gain count settled for 320 ns against Rz C1 of 376 ns, so C1 still charged through Rz during the count.
      - medium
      - Precharge and cal switches on both ends of Rz, 48 cycles of settling, low-impedance references.
-     - loopfilter circuit; filter settling in the model bench pending (``model``)
+     - loopfilter circuit; no bench measures the filter's settling during the gain count yet
    * - DR-06
      - The old preset pump code gave 10.3 MHz sampled bandwidth at the highest gain and N = 24.
      - medium
      - Preset at the nominal code 21 and a ceiling row over every pump code and band.
-     - pending ``gendramclock:spec:bandwidth_ceiling``
+     - model bench row bandwidth_ceiling
    * - DR-07
      - Unfiltered noise of the delta-Vbe core modulates the ring at about -73 dBc/Hz at 1 MHz, 12.6 ps integrated.
      - high
      - RC low-pass at or below 100 kHz on the tail, replica and pump references, bypassed by its own signal during precharge.
-     - vco and chargepump circuits; pending ``gendramclock:spec:random_jitter``
+     - jitter estimate (make phase-noise, model bench row random_jitter); bias noise after the low-pass 0.68 ps
    * - DR-08
      - A 2 ns starting error leaves 11 to 14 ps at 1.2 us, and a 2 us run exceeds 30 minutes a corner.
      - high
@@ -74,12 +74,12 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Count windows on REFCLK rising edges close where the locked fb edges are, so a locked loop counts 31, 32 or 33.
      - high
      - Windows on REFCLK falling edges, lock after 4 windows at 32, loss of lock after 2 outside 32 +/- 1.
-     - pending ``logic``
+     - logic case fb_edge_on_reference
    * - Divider range
      - In precharge the fastest band at the fast corner can run above what a divider can follow, and a miscount drives the search further up.
      - high
      - Every divider works up to the highest frequency of the fastest band with clamped control, which the vco bench prints as fmax_all_ghz.
-     - signoff bench vco (fmax_all_ghz); divider bench pending (``divider_bench``)
+     - signoff bench vco_dividers (row divider_range) at every corner
 
 2. Second review
 ================
@@ -95,19 +95,19 @@ A second reading of the plan found the cases below. Each is kept here in short f
      - State
    * - 1
      - A band chosen cold drifts with the PTAT tail current as the die warms, and can pass the control range that the search left.
-     - The ring's swing reference is the same PTAT current through an rppd resistor, so the frequency at a fixed code follows R C rather than the tail current. The bench that picks the band at one temperature and locks at the other is pending (``band_temperature_hold``).
+     - The ring's swing reference is the same PTAT current through an rppd resistor, so the frequency at a fixed code follows R C rather than the tail current. The second cut blends the swing reference from PTAT and flat currents, and the drift at a fixed band is a row of its own (vco_drift_temperature, met at typical, pending at the extremes).
    * - 2
      - A window count of 31 or 32 never declares loss of lock for a 3% frequency error.
-     - The rule is carried into the logic's description: the fb minus REFCLK count difference is kept across windows and loss of lock is declared when it moves by 2 from its value at lock. Pending with the logic (``logic``).
+     - The rule is carried into the logic's description: the fb minus REFCLK count difference is kept across windows and loss of lock is declared when it moves by 2 from its value at lock. The logic cases frequency_error_after_lock and small_frequency_error cover it.
    * - 3
      - I/Q spacing and duty measured at the CML divider outputs hide the skew and threshold offset of the two converters.
      - The divider bench will measure at ck_i and ck_q at mid-supply, with both cml2cmos loaded and inside the mismatch samples. Pending (``divider_bench``).
    * - 4
      - Count resolution in the band search can keep a band from which cal_lo and cal_hi cannot reach the target.
-     - The rule that both candidate bands are counted over 128 cycles on VCO/8 is carried into the logic's description. Pending with the logic (``logic``).
+     - The rule that both candidate bands are counted over 128 cycles on VCO/8 is built into pll_ctrl, and the logic case target_between_bands covers it.
    * - 5
      - pre held through the gain count halves the calibrated gain, and the vco and chargepump have no pre port for the bias bypass.
-     - Fixed in the ports: vco and chargepump take their own bypass input, and pre, cal_lo and cal_hi never overlap. The sequencer's part is pending with the logic (``logic``).
+     - Fixed in the ports: vco and chargepump take their own bypass input, and pre, cal_lo and cal_hi never overlap. The sequencer keeps 4 REFCLK cycles between pre and cal, which every logic case checks on every cycle.
 
 3. Review of the first transistor loop
 ======================================
@@ -126,53 +126,53 @@ The first loop was read cell by cell, with short runs of single cells at single 
    * - DR-12
      - The swing replica drove the load gates through 87.7 kohm, so the gate could not rise above about 1.30 V at fast_cold, and band 31 stopped at 2.70 GHz at slow_hot.
      - high
-     - @DR12FIX@
-     - @DR12COV@
+     - Swing OTA integrating on a 1 pF gate node with range 0.1 V to AVDD - 0.4 V, load PMOS 1.5 times wider, a 6-bit linear band DAC whose tail spans 2.9:1.
+     - signoff bench vco at every corner (rows vco_low_edge, vco_high_edge, vco_band_overlap, vco_fmin_margin, vco_fmax_margin, vco_band_step)
    * - DR-13
      - At a fixed code the ring moved -5.8% from -40 to 105 C with a PTAT swing and +22% with a flat one, so a band chosen cold loses lock hot.
      - high
-     - @DR13FIX@
-     - @DR13COV@
+     - Swing reference of the PTAT current plus about a third drawn from AVDD through an rppd, flat over temperature, made inside the vco.
+     - signoff bench vco_drift (row vco_drift_temperature, met at typical, no operating point at the extremes and pending); logic case drift_to_clamp
    * - DR-14
      - PFD and pump delivered 1.25 times 2·Icp·Δt near lock, about 8 fC of surplus a pulse, so the nominal loop ran near 5.0 MHz.
      - high
-     - @DR14FIX@
-     - @DR14COV@
+     - PFD reset pulse 1.3 ns, half-size feedthrough dummies on the pump outputs, 24 pF dump capacitors. The worst chord still lies 15 to 22% from 2·Icp, and the model takes the pump gain from the measured transfer.
+     - model bench row pump_slope (pending, doc/notes/pump-transfer-surplus.md); tests/test_pumpfilter.py
    * - DR-15
      - The transistor run passed on the last error alone, which a dead pump with a 0.5% preset error also meets, and its preset came from a bench current 1.55% off the core's.
      - high
-     - @DR15FIX@
-     - @DR15COV@
+     - Transistor run preset from the whole deck's own bias, each of its ten edges within 30% of the starting error of the model's prediction with the measured frequency error.
+     - signoff bench loop (loop.locked); tests test_dead_pump_fails_trajectory and test_reversed_sign_fails_trajectory
    * - DR-16
      - The lower clamp's sense transistor saturated at slow_hot, so outp fell to 0.758 V at 320 uA and the clamped control reached 1.24 V.
      - medium
-     - @DR16FIX@
-     - @DR16COV@
+     - Comparator clamps at 1.20 and 1.90 V that turn on only beyond their knee.
+     - model bench rows clamp_hold_low and clamp_hold_high at every corner; bench vco_dividers takes fmax_all at the clamped control
    * - DR-17
      - The TSPC divider started in some states divided by 2 for good, or gave periods of 2, 3 and 3 clocks.
      - medium
-     - @DR17FIX@
-     - @DR17COV@
+     - Correcting terms in the TSPC's first stage in every ratio, and div_rst pulsed at every sequence start.
+     - signoff bench tspc, row tspc_self_correction at every corner; logic case ratio_change
    * - DR-18
      - The filter's switch shifters released in 25.5 ns at slow_hot, so pre and cal changed on adjacent edges shorted vcm_ref to vcal for about 23 ns.
      - medium
-     - @DR18FIX@
-     - @DR18COV@
+     - Break-before-make shifters with a 20 uA load that release within 3.8 ns, and at least 4 REFCLK cycles between pre and cal in the sequencer.
+     - model bench row filter_switch_release at every corner; the overlap and gap check on every cycle of every logic case; fault sequencer_slip
    * - DR-19
      - The fitted oscillator ignored the mixer's common-mode gain, so the pump's common-mode charge never reached the spur figure, and the 29 ps static phase error was unexplained.
      - medium
-     - @DR19FIX@
-     - @DR19COV@
+     - Common-mode gain in the fitted oscillator. The fitted divider's fb edge follows the TSPC's, which removed 35 ps of PFD slew dependence, and the preset follows the filter's own common mode.
+     - signoff bench loop, rows reference_spur and static_phase_error; doc/notes/settling-static-phase.md
    * - DR-20
      - The track pairs of div2_quad and div2 dipped to a transient Vce of 0.28 and 0.21 V at 2.625 V and 105 C.
      - low
-     - @DR20FIX@
-     - @DR20COV@
+     - div2 loads in rhigh for a lower swing hot. The track pairs keep at least 0.417 V, while the hold pairs stay at 0.26 to 0.35 V hot, which the 300 mV CML level cannot avoid.
+     - divider chain runs at 2.625 V and 105 C and at slow_hot (doc/notes/divider-headroom-hot.md); hold pairs open
    * - DR-21
      - An ASCII raw file whose header stated one point fewer than it held was read short with no error.
      - low
-     - @DR21FIX@
-     - @DR21COV@
+     - The ASCII reader counts points against the header and fails on a short, long or garbled record.
+     - tests test_ascii_point_count_raises
 
 4. Review of the revised plan
 =============================
@@ -191,25 +191,25 @@ The plan as revised after the first loop was reviewed by reading, arithmetic and
    * - DR-22
      - A degenerated steering pair reaches only 0.45·Kvco_rel either side of a band's centre, so a band kept 1.6% off target at fast_cold cannot follow the die warming by 145 C.
      - high
-     - @DR22FIX@
-     - @DR22COV@
+     - Chord 12 to 15 %/V, band choice over 128 cycles, drift at most 2% over temperature and 0.5% over supply, least half-span 5%.
+     - rows vco_halfspan, vco_drift_supply, vco_kvco_min (pending at slow_hot) and vco_drift_temperature (pending at the extremes); logic case drift_holds_lock
    * - DR-23
      - The trim stack was stated in continuous time and missed the pump slope term, so a slope 5% high reached 5.11 MHz sampled.
      - medium
-     - @DR23FIX@
-     - @DR23COV@
+     - Trim constant 40.76, 0.965 of its continuous-time value, and the bandwidth judged in the sampled model over the three ratios with the count off by one.
+     - model bench rows loop_bandwidth and loop_peaking; tests test_sampled_loop_near_the_hand_loop and test_trim_constant_gives_nominal_sampled_bandwidth
    * - DR-24
      - A passive clamp that holds 320 uA at 105 C leaks 0.69 to 3.2 uA inside the control range, worth 24 to 180 ps of static phase.
      - medium
-     - @DR24FIX@
-     - @DR24COV@
+     - Active clamps, at most 20 nA a node from 1.30 to 1.80 V.
+     - model bench row clamp_leakage at every corner
    * - DR-25
      - The largest phase-error difference over the first edges reads only 10.8% for a loop 1.25 times too fast.
      - medium
-     - @DR25FIX@
-     - @DR25COV@
+     - model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the first 60 edges, with the transistor run's fitted gain beside it.
+     - signoff bench loop, row model_agreement; test test_model_error_reads_the_gain_error
    * - DR-26
      - With a dead steering pair both gain counts are equal, the trim divides by 0 or 1 and an open loop is declared locked.
      - medium
-     - @DR26FIX@
-     - @DR26COV@
+     - cal_err when the count difference is below 16·N·0.09 or the unclamped code falls outside 0 to 31, tested before the division.
+     - logic cases dead_control_path and weak_control_path; test test_trim_refuses_weak_gain_or_code_outside_range
