@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT   = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 OUTPUT = ROOT / "doc" / "crossings.md"
+LOGS   = ROOT / "build" / "crossings"
 
 # shortest bench of each block
 BENCHES = {
@@ -32,10 +33,12 @@ def run(bench, corner):
     lines = (result.stdout + result.stderr).splitlines()
     rows = [line for line in lines if line.startswith("row ")]
     figures = [line.split(":", 1)[1].strip() for line in lines if line.startswith(f"{bench} {corner}:")]
-    if result.returncode != 0 or not rows:
-        reason = next((line for line in reversed(lines) if line.strip()), "no output")
-        return bench, corner, figures, [f"run failed (exit {result.returncode}): {reason}"]
-    return bench, corner, figures, rows
+    (LOGS / f"{bench}.{corner}.log").write_text("\n".join(lines) + "\n")
+    if rows:
+        return bench, corner, figures, rows
+    if result.returncode != 0:
+        return bench, corner, figures, [f"run failed (exit {result.returncode}), see build/crossings/{bench}.{corner}.log"]
+    return bench, corner, figures, ["no row of the configuration reads this bench's figures"]
 
 
 def commit():
@@ -66,6 +69,7 @@ def write(results, corners):
 
 
 def main():
+    LOGS.mkdir(parents=True, exist_ok=True)
     corners = [name for name in crossing_corners() if name not in ("typical", "slow_hot", "fast_cold")]
     jobs = [(bench, corner) for corner in corners for bench in BENCHES]
 
@@ -80,7 +84,7 @@ def main():
             results.update({(bench, corner): (bench, corner, figures, rows)
                             for bench, corner, figures, rows in runs})
     write(results, corners)
-    failed = [job for job, (_, _, _, rows) in results.items() if any(row.startswith("run failed") for row in rows)]
+    failed = [job for job, (_, _, _, rows) in results.items() if rows[0].startswith("run failed")]
     print(f"wrote {OUTPUT.relative_to(ROOT)}: {len(jobs)} runs, {len(failed)} failed to run")
     return 1 if failed else 0
 
