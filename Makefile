@@ -25,7 +25,7 @@ vco: build/.setup
 # PFD, pump and filter block figures at one corner (CORNER=slow_hot for another)
 CORNER ?= typical
 pumpfilter: build/.setup
-	signoff sim $(CONFIG) pumpfilter --corner $(CORNER)
+	signoff sim benches/crossings.toml pumpfilter --corner $(CORNER)
 
 # pll_ctrl cocotb cases around the loop model and the reset test
 logic: build/.setup
