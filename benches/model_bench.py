@@ -79,32 +79,22 @@ class Oscillator:
         """Frequency change per volt of control common mode at zero differential
         control, with the reason for each band that gave none.
 
-        The gain is taken across COMMON where both sides run. Where the lowered
-        side's operating point fails, it is taken one-sided against the band's
-        own point at COMMON.
+        The common mode is stepped either side of COMMON in one transient that
+        starts from the operating point at COMMON, because a shifted common
+        mode has no operating point of its own at some corners.
         """
         gains, failures = {}, {}
         for band in bands:
-            shifted = {}
             for step in COMMON_STEPS:
-                for sign in (1, -1):
-                    try:
-                        shifted[sign * step] = oscillator.frequencies(
-                            [(band, 0.0)], self.corner, self.folder / f"common_b{band:02d}_{sign * step:+.2f}",
-                            common=COMMON + sign * step)[(band, 0.0)]
-                    except ngspice.SimulationError as error:
-                        failures[band] = f"{error}"
-                if step in shifted and -step in shifted:
-                    gains[band] = (shifted[step] - shifted[-step]) / (2 * step)
-                    break
-            if band not in gains:
-                highest = max((step for step in shifted if step > 0), default=None)
-                if highest is not None:
-                    gains[band] = (shifted[highest] - self(band, 0.0)) / highest
-                    failures[band] = f"one-sided from {COMMON:.2f} to {COMMON + highest:.2f} V, " + failures[band]
+                try:
+                    _, raised, lowered = oscillator.common_frequencies(
+                        band, (step, -step), self.corner, self.folder / f"common_b{band:02d}_{step:.2f}", COMMON)
+                except ngspice.SimulationError as error:
+                    failures[band] = f"{error}"
                     continue
-            if band in gains and band in failures and not failures[band].startswith("one-sided"):
-                failures.pop(band)
+                gains[band] = (raised - lowered) / (2 * step)
+                failures.pop(band, None)
+                break
         return gains, failures
 
 

@@ -134,6 +134,13 @@ def level_windows(count):
 
 def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperature=None):
     """Frequencies in Hz at one band for up to six controls stepped in one transient."""
+    vdiffs = list(vdiffs)
+    run = stepped_run(band, vdiffs, [0.0] * len(vdiffs), corner, folder, iref, common, vdd, temperature)
+    return dict(zip(vdiffs, run))
+
+
+def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=None, temperature=None):
+    """Frequencies in Hz, in order, at one band for controls and common-mode shifts stepped in one transient."""
     # The operating point converges far more often at -0.5 V than at
     # balance, so a run that starts elsewhere holds -0.5 V first, unmeasured.
     vdiffs = list(vdiffs)
@@ -142,9 +149,12 @@ def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperat
         raise ValueError(f"one run takes 1 to {LEVELS - len(lead)} controls, not {len(vdiffs)}")
     levels = lead + vdiffs
     levels += [levels[-1]] * (LEVELS - len(levels))
+    offsets = [0.0] * len(lead) + list(shifts)
+    offsets += [offsets[-1]] * (LEVELS - len(offsets))
     values = {"avdd_v": vdd or corner["vdd"], "dvdd_v": corner["dvdd"], "iref": iref,
               "common": common, "band": band, "tfirst": TFIRST, "tlevel": TLEVEL, "trise": TRISE}
     values.update({f"level{k + 1}": level for k, level in enumerate(levels)})
+    values.update({f"shift{k + 1}": offset for k, offset in enumerate(offsets)})
     includes = dict(corner_includes(corner), **{"vco.sp": ROOT / "spice" / "vco.sp"})
     windows = level_windows(len(lead) + len(vdiffs))[len(lead):]
     stop = windows[-1][1]
@@ -167,8 +177,18 @@ def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperat
 
     time, traces = measure.read_raw(Path(folder) / "point.raw", ["v(vco_p)", "v(vco_m)"])
     vdiff_out = traces["v(vco_p)"] - traces["v(vco_m)"]
-    return {vdiff: tuning.window_frequency(time, vdiff_out, start, end)
-            for vdiff, (start, end) in zip(vdiffs, windows)}
+    return [tuning.window_frequency(time, vdiff_out, start, end) for start, end in windows]
+
+
+def common_frequencies(band, shifts, corner, folder, common=1.55):
+    """Frequencies in Hz at one band and zero control, at `common` and then
+    with the common mode stepped by each shift, in one transient.
+
+    The operating point is solved at `common`, so a shifted common mode that
+    has no operating point of its own still runs.
+    """
+    return stepped_run(band, [0.0] * (len(shifts) + 1), [0.0, *shifts], corner, Path(folder),
+                       ptat_current(corner), common)
 
 
 def frequencies(points, corner, folder, common=1.55):

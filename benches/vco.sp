@@ -30,6 +30,12 @@
 .param level4  = 0.25
 .param level5  = 0.5
 .param level6  = 0.7
+.param shift1  = 0
+.param shift2  = 0
+.param shift3  = 0
+.param shift4  = 0
+.param shift5  = 0
+.param shift6  = 0
 
 vavdd  avdd    0  {avdd_v}
 vbyp   bypass  0  0
@@ -43,31 +49,32 @@ vb1    band1   0  {dvdd_v * (floor(band / 2) - 2 * floor(band / 4))}
 vb0    band0   0  {dvdd_v * (band - 2 * floor(band / 2))}
 
 * Each control level is held for tlevel after a ramp of trise, the first
-* for tfirst while the ring starts. The two sides move about common.
+* for tfirst while the ring starts. The two sides move about common,
+* which each level can shift for the common-mode gain.
 vctp   vctrl_p 0  pwl(
-+ 0                            {common + level1 / 2}
-+ {tfirst}                     {common + level1 / 2}
-+ {tfirst + trise}             {common + level2 / 2}
-+ {tfirst + tlevel}            {common + level2 / 2}
-+ {tfirst + tlevel + trise}    {common + level3 / 2}
-+ {tfirst + 2 * tlevel}        {common + level3 / 2}
-+ {tfirst + 2 * tlevel + trise} {common + level4 / 2}
-+ {tfirst + 3 * tlevel}        {common + level4 / 2}
-+ {tfirst + 3 * tlevel + trise} {common + level5 / 2}
-+ {tfirst + 4 * tlevel}        {common + level5 / 2}
-+ {tfirst + 4 * tlevel + trise} {common + level6 / 2} )
++ 0                            {common + shift1 + level1 / 2}
++ {tfirst}                     {common + shift1 + level1 / 2}
++ {tfirst + trise}             {common + shift2 + level2 / 2}
++ {tfirst + tlevel}            {common + shift2 + level2 / 2}
++ {tfirst + tlevel + trise}    {common + shift3 + level3 / 2}
++ {tfirst + 2 * tlevel}        {common + shift3 + level3 / 2}
++ {tfirst + 2 * tlevel + trise} {common + shift4 + level4 / 2}
++ {tfirst + 3 * tlevel}        {common + shift4 + level4 / 2}
++ {tfirst + 3 * tlevel + trise} {common + shift5 + level5 / 2}
++ {tfirst + 4 * tlevel}        {common + shift5 + level5 / 2}
++ {tfirst + 4 * tlevel + trise} {common + shift6 + level6 / 2} )
 vctm   vctrl_m 0  pwl(
-+ 0                            {common - level1 / 2}
-+ {tfirst}                     {common - level1 / 2}
-+ {tfirst + trise}             {common - level2 / 2}
-+ {tfirst + tlevel}            {common - level2 / 2}
-+ {tfirst + tlevel + trise}    {common - level3 / 2}
-+ {tfirst + 2 * tlevel}        {common - level3 / 2}
-+ {tfirst + 2 * tlevel + trise} {common - level4 / 2}
-+ {tfirst + 3 * tlevel}        {common - level4 / 2}
-+ {tfirst + 3 * tlevel + trise} {common - level5 / 2}
-+ {tfirst + 4 * tlevel}        {common - level5 / 2}
-+ {tfirst + 4 * tlevel + trise} {common - level6 / 2} )
++ 0                            {common + shift1 - level1 / 2}
++ {tfirst}                     {common + shift1 - level1 / 2}
++ {tfirst + trise}             {common + shift2 - level2 / 2}
++ {tfirst + tlevel}            {common + shift2 - level2 / 2}
++ {tfirst + tlevel + trise}    {common + shift3 - level3 / 2}
++ {tfirst + 2 * tlevel}        {common + shift3 - level3 / 2}
++ {tfirst + 2 * tlevel + trise} {common + shift4 - level4 / 2}
++ {tfirst + 3 * tlevel}        {common + shift4 - level4 / 2}
++ {tfirst + 3 * tlevel + trise} {common + shift5 - level5 / 2}
++ {tfirst + 4 * tlevel}        {common + shift5 - level5 / 2}
++ {tfirst + 4 * tlevel + trise} {common + shift6 - level6 / 2} )
 
 * ----------------------------------------------------------------------
 * Device under test and its loads
