@@ -137,7 +137,9 @@ xlw_fb   fb      0      cparasitic c=10f
 * ----------------------------------------------------------------------
 * The delta-Vbe core is lost by gmin and source stepping unless its nodes
 * are hinted, and a 1 Gohm shunt on every node (1 nA at 1 V, below
-* junction leakage) keeps the weak start-up legs solvable.
+* junction leakage) keeps the weak start-up legs solvable. The bench first
+* runs this deck from a supply ramp with uic, and replaces the hints with
+* an .ic of the ramp's end state.
 .option method=trap rshunt=1e9
 .nodeset v(xpll.xbias.vbn)=0.745 v(xpll.xbias.vbp)=1.425 v(xpll.xbias.vbn2)=0.915
 +        v(xpll.xbias.vbz)=1.4245 v(xpll.xbias.nz)=0.916 v(xpll.xbias.ca)=1.48

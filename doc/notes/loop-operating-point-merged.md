@@ -1,7 +1,7 @@
 # Whole-deck operating point with the repaired pump, filter and oscillator
 
-## Seen
-After the repaired chargepump, loopfilter and pfd and the oscillator with its swing reference blended from an AVDD share were merged, the whole transistor deck's operating point at typical failed. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, naming the bias core's unit npn (xbias.xq_c1). The attempts are listed in the following table.
+## 1. Seen
+After the repaired chargepump, loopfilter and pfd and the oscillator with its swing reference blended from an AVDD share were merged, the whole transistor deck's operating point at typical failed. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, naming the bias core's unit npn (xbias.xq_c1). The first attempts are listed in the following table.
 
 | Attempt | Result |
 |---|---|
@@ -10,8 +10,35 @@ After the repaired chargepump, loopfilter and pfd and the oscillator with its sw
 | KLU, the same hints | failed after 32 s, with a singular matrix reported at the oscillator's xvco.rtd in the first steps |
 | Sparse solver, seven bias hints, the oscillator as in the last converged run with the repaired pump, filter and PFD | failed after 4.3 minutes |
 
-## Cause
-Not found. The deck converged with the earlier pump, filter and PFD and fails with the repaired ones whichever oscillator it holds, so the change lies in those three cells or in how they load the bias core. xvco.rtd has a DC path (an npn emitter and an rppd to avss), so the singular matrix comes from the first Newton steps and not from a floating net. The same bias core failed the first cut's operating point (bias-operating-point.md).
+The later runs at typical separate the clock path from the rest of the deck. Each is a hand run of the bench's own functions in the worktree's build folder, with band 39 and pump code 18. They are listed in the following table.
 
-## Fix
-None yet. The loop bench stops at its operating point on this tree, so it prints no figure at any corner. The figures in the last complete run at typical come from the tree before these cells were merged. A start from a supply ramp of the whole deck, as the bias bench does for the core alone, is the next attempt.
+| Run | Result |
+|---|---|
+| Settling deck (fitted clock path), supplies and enable ramped from 0 in 1 us, uic | bias core started (vbn 0.745 V, su 0.032 V), 2.2 us in 2 minutes |
+| Transistor deck, .nodeset of every node outside the clock path from that ramp, KLU | transient operating point failed, singular matrix at xclock.xquad.xq_fol_qp and xvco.xmix.tl, then xfilter.xr_zm |
+| Transistor deck, the same nodes as .ic, KLU | failed the same way |
+| Transistor deck, the same nodes as .ic with uic | failed at the first time point at xbias.xq_c1, with a NaN temperature from self-heating |
+| Transistor deck from 0 with uic, supplies ramped in 100 ns, no .ic | started, but took over 7 minutes for 150 ns because the ring runs through the ramp |
+| Transistor deck, .ic outside the clock path, sparse solver | failed after 2 minutes |
+| Transistor deck, .ic outside the clock path, clock path .nodeset from the last converged whole-deck solution, sparse solver | converged in 68 s |
+| The same on KLU | converged in 59 s |
+
+## 2. Cause
+The failing cell was not isolated. With every node outside the clock path held by .ic at a solution that the ramp reached, the operating point still fails, and the solver reports the quadrature divider's followers and the oscillator's mixer. It converges once the clock path is seeded, so the failure lies in finding the clock path's own DC solution and not in the bias core that the messages name first. The repaired pump, filter and PFD change the nets that the clock path sees (the control common mode and the bias sinks' voltages), which is consistent with the deck converging before they were merged, but no run swapped one repaired cell back to tell which one moves the solution out of reach. A uic start from the ramp's state fails because the devices' internal nodes start at 0 V while their terminals do not.
+
+## 3. Fix
+The loop bench no longer takes an operating point of the whole deck. Its steps are:
+
+1. The settling deck is run from 0 with uic, with AVDD, DVDD and the load supply ramped in 1 us and en ramped with them. The PFD and dividers stay in reset, and pre holds the filter at vcm_ref until 6 us so that the control reaches the filter's own common mode. The run stops at 6.5 us.
+2. The end state of every node outside the clock path becomes an .ic of each later run, with outp, outm and both C1 nodes set to the control preset. The bench stops when the core's vbn is outside 0.5 to 1.0 V after the ramp.
+3. The transistor deck's clock path is given a .nodeset from benches/loop_clock_seed.txt, which holds the clock path nodes of the last whole-deck operating point that converged at typical (written by `loop_bench.py --write-seed`).
+4. The 0.5 ns phase error and the control preset are set as before.
+
+The seed is a typical solution, so the slow_hot and fast_cold runs start their clock path from hints taken at typical. A clock path seed found at each corner (from the oscillator bench's own operating point) is open work.
+
+## 4. Results
+The figures of the loop bench with this start are listed in the following table.
+
+| Corner | locked | static_phase_ps | spur_dbc | power_mw | model_error_pct | loop_gain_transistor | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| typical | | | | | | | |
