@@ -37,8 +37,16 @@ The loop bench no longer takes an operating point of the whole deck. Its steps a
 The seed is a typical solution, so the slow_hot and fast_cold runs start their clock path from hints taken at typical. A clock path seed found at each corner (from the oscillator bench's own operating point) is open work.
 
 ## 4. Results
-The figures of the loop bench with this start are listed in the following table.
+With this start the bench runs to its end at typical. The figures of that run (build/signoff/gendramclock.sim.loop/spec/loop/typical, band 37, pump code 18) are listed in the following table.
 
-| Corner | locked | static_phase_ps | spur_dbc | power_mw | model_error_pct | loop_gain_transistor | CPU minutes |
-|---|---|---|---|---|---|---|---|
-| typical | | | | | | | |
+| Figure | Value |
+|---|---|
+| locked | 0 (the settling run locked, the transistor run failed its trajectory check) |
+| static_phase_ps | not printed, the phase error drifts 15.7 ps over the final 200 ns |
+| spur_dbc | -54.98 |
+| power_mw | 23.257 |
+| model_error_pct | 62.7 |
+| loop_gain_transistor | 0.724 |
+| Wall time on one thread | 25.5 minutes, of which the ramp took 7 minutes |
+
+The transistor run starts 0.658% fast, against 0.637% from the probe's prediction at the same control. Its phase error follows the model for four edges and then falls to -520.7 ps at the tenth, against the model's -294.9 ps. The ramp's 26500 time points come from the reference toggling through the receiver and PFD, so holding the reference source still during the ramp should shorten it, and the filter reaches its common mode (1.56 V) by 5 us, so the ramp can stop earlier. Neither change has been run.
