@@ -1,95 +1,154 @@
 # gendramclock
 
-gendramclock is the clock generator of a DRAM PHY on IHP SG13G2. It is an integer-N charge-pump PLL that locks a delay-interpolating HBT CML ring oscillator at 2.4, 2.8 or 3.2 GHz to a 100 MHz reference. A CML divide-by-2 gives quadrature clocks at 1.2 to 1.6 GHz for CK and DQS timing, and a second CML divide-by-2 gives VCO/4 for the memory controller and for the TSPC divider by 6, 7 or 8 that closes the loop. The oscillator's control is differential end to end: a three-cell short path and a six-cell long path meet in one interpolating mixer whose weight the control sets, and 32 tail-current codes form the bands. AVDD is 2.5 V for the CML blocks, bias, pump and filter, and DVDD is 1.2 V for the PFD, divider and buffers.
+gendramclock is the clock generator of a DRAM PHY on IHP SG13G2. It is an integer-N charge-pump PLL that locks a delay-interpolating HBT CML ring oscillator at 2.4, 2.8 or 3.2 GHz to a 100 MHz reference. A CML divide-by-2 gives quadrature clocks at 1.2 to 1.6 GHz for CK and DQS timing, and a second CML divide-by-2 gives VCO/4 for the memory controller and for the TSPC divider by 6, 7 or 8 that closes the loop. The oscillator's control is differential end to end: a three-cell short path and a six-cell long path meet in one interpolating mixer whose weight the control sets, and 64 tail-current codes from a linear 6-bit DAC form the bands. The logic, pll_ctrl, runs on REFCLK. It searches the bands by counting VCO/8, counts the oscillator gain between two preset control voltages, trims the pump so that Icp·Kvco/N holds the bandwidth, closes the loop and watches lock. AVDD is 2.5 V for the CML blocks, bias, pump and filter, and DVDD is 1.2 V for the PFD, divider, buffers and logic.
 
 ## 1. Block diagram
 
-The signal path is shown below. Every block is a hand-written ngspice subcircuit in spice/, described in spice/README.md with its levels and ports.
+The signal path is shown below. Every analog block is a hand-written ngspice subcircuit in spice/, described in spice/README.md with its levels and ports. The logic is SystemVerilog in rtl/, described in rtl/README.md.
 
 ```
 REFCLK -> refclk_rx -> ref -> pfd -> up,upb,dn,dnb -> chargepump -> outp,outm
-  -> loopfilter (Rz, C1, C2, clamps, precharge and cal, CM bleed) -> vctrl_p,vctrl_m
-  -> vco (vco_delay x6, vco_mixer, band DAC, filtered tail reference) -> vco_p,vco_m
-  -> div2_quad -> I -> cml2cmos -> ck_i        Q -> cml2cmos -> ck_q
-               -> I (follower) -> div2         Q (follower) -> dummy load
-  div2 -> VCO/4 -> cml2cmos -> clk_mc
-                -> cml2cmos -> tspc_div678 -> fb -> pfd
+  -> loopfilter (Rz, C1, C2, active clamps, precharge and cal, CM bleed) -> vctrl_p,vctrl_m
+  -> clock_path: vco (vco_delay x6, vco_mixer, 6-bit band DAC, swing OTA) -> vco_p,vco_m
+       -> div2_quad -> I -> cml2cmos -> ck_i        Q -> cml2cmos -> ck_q
+                    -> I (follower) -> div2         Q (follower) -> dummy load
+       div2 -> VCO/4 -> cml2cmos -> clk_mc
+                     -> cml2cmos -> tspc_div678 -> fb -> pfd
 bias_ptat feeds every AVDD block; pll_analog.sp wires them.
+pll_ctrl reads ref, fb and clk_mc and drives band, icp, nsel, pre, cal_lo, cal_hi, bypass and the resets.
 ```
 
 ## 2. Results
 
-The table below gives every row of the specification with its limit, the figure measured, its source and the run that made it. Schematic figures come from `signoff run signoff/gendramclock.toml` (configuration gendramclock, kind models) at the corner named. Rows not met yet stand in signoff/pending with their reasons.
+The tables below give every row of the specification and of the project's own configuration with its limit, the figure at each corner, its source and the run that made it. Schematic figures come from `signoff sim signoff/gendramclock.toml BENCH --corner CORNER`, which judges the same rows as `signoff run`. Rows not met yet stand in signoff/pending with their reasons. The runs are named in the second table.
 
-| Row | Limit | Figure | Source | Run | Status |
-|---|---|---|---|---|---|
-| vco_low_edge | at most 2.4 GHz | 2.232 GHz at typical; no value at slow_hot and fast_cold | schematic | gendramclock, vco, each corner | met at typical, pending at the extremes |
-| vco_high_edge | at least 3.2 GHz | 3.536 GHz at typical; no value at slow_hot and fast_cold | schematic | gendramclock, vco, each corner | met at typical, pending at the extremes |
-| vco_band_overlap | at least 5% | 13.38% at typical; no value at slow_hot and fast_cold | schematic | gendramclock, vco, each corner | met at typical, pending at the extremes |
-| loop_bandwidth | 3.0 to 5.0 MHz | not built | model | none | pending |
-| loop_peaking | at most 1.5 dB | not built | model | none | pending |
-| bandwidth_ceiling | at most 10 MHz | not built | model | none | pending |
-| random_jitter | at most 6 ps rms | not built | model estimate | none | pending |
-| cold_start_lock | at most 20 us | not built | model | none | pending |
-| lock_typical | locked = 1 | 1 | schematic, two runs | gendramclock, loop, typical | met |
-| lock_corners | locked = 1 | 1 at typical; no value at slow_hot and fast_cold | schematic, two runs | gendramclock, loop, each corner | pending |
-| reference_spur | at most -32 dBc | -69.93 dBc at typical; no value at the extremes | schematic, settling run | gendramclock, loop, typical | met at typical, pending at the extremes |
-| static_phase_error | at most 80 ps | 29.33 ps at typical; no value at the extremes | schematic, settling run | gendramclock, loop, typical | met at typical, pending at the extremes |
-| model_agreement | at most 20% | not built | model against schematic | none | pending |
-| power | at most 40 mW | 23.32 mW | schematic, transistor run | gendramclock, loop, typical | met |
-| iq_spacing_error | at most 3 degrees | not built | extracted | none | pending |
-| duty_cycle_low, duty_cycle_high | 48 to 52% | not built | extracted | none | pending |
-| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | not built | RTL | none | pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | not built | flow | none | pending |
-| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | not built | model | none | stretch, gates nothing |
+| Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| vco_low_edge | at most 2.4 GHz | 1.750 | 1.485 | 2.003 | schematic | R1 | met |
+| vco_high_edge | at least 3.2 GHz | 4.228 | 3.540 | 4.895 | schematic | R1 | met |
+| vco_band_overlap | at least 5% | 11.98 | 10.86 | 13.13 | schematic | R1 | met |
+| loop_bandwidth | 3.0 to 5.0 MHz | 3.774 | 4.464 | 3.671 | model | R2 | met |
+| loop_peaking | at most 1.5 dB | 1.009 | 0.809 | 1.216 | model | R2 | met |
+| bandwidth_ceiling | at most 10 MHz | 7.360 | 7.740 | 7.528 | model | R2 | met |
+| random_jitter | at most 6 ps rms | 12.86 (estimate) | | | model estimate | R3 | unmet |
+| cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | R2 | met |
+| lock_typical | locked = 1 | 0 | | | schematic, two runs | R4 | unmet |
+| lock_corners | locked = 1 | 0 | not run | not run | schematic, two runs | R4 | unmet |
+| reference_spur | at most -32 dBc | -54.98 | not run | not run | schematic, settling run | R4 | met at typical |
+| static_phase_error | at most 80 ps | not printed | not run | not run | schematic, settling run | R4 | unmet |
+| model_agreement | at most 20% | 62.7 | not run | not run | model against schematic | R4 | unmet |
+| power | at most 40 mW | 23.26 | | | schematic, transistor run | R4 | met |
+| iq_spacing_error, duty_cycle_low, duty_cycle_high | 3 degrees, 48 to 52% | not built | | | extracted | none | pending |
+| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 25, 0 | | | RTL | R5 | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | not built | | | flow | none | pending |
+| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 12.86, 3.774 | , 4.464 | , 3.671 | model | R2, R3 | stretch, gates nothing |
 
-The figures above come from .ci/run on clean clones of commits fba5cfa and afc881b, which gave the same figures (signoff run signoff/gendramclock.toml, all three corners). At typical the calibration picked band 25 and pump code 18 (Kvco 13.97 %/V over the cal chord), and the control for 3.2 GHz was -0.047 V. The transistor run counted 11 REFCLK and 11 fb edges, its phase error fell from +500 ps to +29 ps in ten reference cycles, the control rose by 47 mV on average over the first four, and the ring ran at 3.2074 GHz. At slow_hot the fastest band reaches only 2.70 GHz at cal_hi, so calibration fails there, and at fast_cold the whole deck's operating point does not converge (doc/notes/vco-corner-coverage.md, doc/notes/bias-operating-point.md).
+The project's own rows are given in the following table. They hold the plan's budgets that the specification's rows rest on.
 
-The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). The settling run closes the loop for 1.2 us with the oscillator and dividers as models fitted at that corner (benches/behavioural/) around the transistor bias, receiver, PFD, pump and filter, and gives locked, static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck (spice/pll_analog.sp) for ten reference cycles from the same preset and 0.5 ns error, and must count exactly as many fb edges as REFCLK edges and move the control and the phase error in the right direction. It gives power_mw, averaged over its last 50 ns. locked is 1 only when the settling run holds the phase within 100 ps with equal counts over its last 40 reference cycles and the transistor run passes both checks.
+| Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| vco_fmin_margin, vco_fmax_margin | at most 2.28 GHz, at least 3.36 GHz | 1.750, 4.228 | 1.485, 3.540 | 2.003, 4.895 | schematic | R1 | met |
+| vco_band_step | at most 3.5% | 2.256 | 2.235 | 2.258 | schematic | R1 | met |
+| vco_halfspan | at least 5% | 5.945 | 5.348 | 6.559 | schematic | R1 | met |
+| vco_kvco_min, vco_kvco_max | 12 to 15 %/V | 12.26, 13.91 | 11.23, 13.47 | 13.27, 14.84 | schematic | R1 | unmet at slow_hot |
+| vco_drift_temperature | at most 2% | 0.306 | no operating point | no operating point | schematic | R1 | unmet at the extremes |
+| vco_drift_supply | at most 0.5% | 0.117 | 0.176 | 0.070 | schematic | R1 | met |
+| bias_startup | at most 5 us | 0.197 | 0.335 | 0.169 | schematic | R1 | met |
+| divider_range | 0 failing dividers at fmax_all | 0 (4.531 GHz) | 0 (3.794 GHz) | 0 (5.241 GHz) | schematic | R6 | met |
+| tspc_self_correction | 0 bad states | 0 | 0 | 0 | schematic | R7 | met |
+| pump_slope | at most 3% | 21.87 | 17.53 | 15.38 | schematic | R2 | unmet |
+| clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.197, 1.910 | 1.198, 1.905 | 1.196, 1.914 | schematic | R2 | met |
+| clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | R2 | met |
+| filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | R2 | met |
+
+The runs behind the figures are listed in the following table. The whole of `signoff run` on every configuration is made by CI.
+
+| Run | What was run |
+|---|---|
+| R1 | vco, vco_drift, vco_supply and bias benches, signoff sim at each corner on the oscillator's second cut (commit 651d307, whose cells this tree holds) |
+| R2 | model bench, signoff sim at each corner on commit a265ed0 (typical on the same commit, with the parameter sets of every corner copied by make cases' copy step) |
+| R3 | make phase-noise at typical on commit 63be0f3, the same ring as this tree |
+| R4 | loop bench, signoff sim at typical on commit 5ffcf1e (the loop start from a supply ramp) |
+| R5 | python3 tb/run_logic.py on commit 97d8782 with the parameter sets in tests/cases |
+| R6 | vco_dividers bench, signoff sim at typical on commit fab46df and at slow_hot and fast_cold on commit a265ed0 |
+| R7 | tspc bench, signoff sim at each corner on commit 3ecee57, the same divider as this tree |
+
+At typical the calibration picks band 37 and pump code 18 for N = 32. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the settling run locks at typical, while the transistor run follows the model for four edges and then falls to -520.7 ps at the tenth edge against the model's -294.9 ps, so locked is 0 (doc/notes/loop-operating-point-merged.md). The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
 
 ## 3. Use
 
-Two commands do all the set-up on a fresh clone (Python packages pinned in pyproject.toml):
+Every target installs the Python packages first (pinned in pyproject.toml). The targets are listed in the following table.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the loop bench at the typical corner and prints its figures |
-| `make test` | Runs the pytest cases of the measurement code and the calibration arithmetic |
+| `make test` | Runs the pytest cases of the measurement code, the loop model and the calibration arithmetic |
+| `make vco`, `make loop`, `make model`, `make tspc` | Runs that bench at the typical corner through `signoff sim` and prints its figures |
+| `make logic` | Runs the pll_ctrl cocotb cases around the loop model and the Icarus reset test |
+| `make cases` | Runs the model bench at each corner and writes the parameter sets tests/cases/loop_CORNER.json that the logic bench reads |
+| `make sweep` | Runs the loop model over every corner, ratio and pump code and writes doc/sweep.md |
+| `make phase-noise` | Runs the random-jitter estimate at typical and draws doc/phase_noise.png |
+| `make crossings` | Runs each block's shortest bench at the crossing corners (benches/crossings.toml) and writes doc/crossings.md |
+| `make pumpfilter` | Runs the PFD, pump and filter block bench at CORNER (typical unless given) |
+| `make plots` | Redraws doc/tuning_curves.png and doc/lock_transient.png from the last vco and loop runs |
+| `make signoff` | Runs the whole sign-off and prints signoff/pending |
 
-`make vco` runs the oscillator tuning bench at typical, `make plots` redraws doc/tuning_curves.png and doc/lock_transient.png from the last vco and loop runs, and `make signoff` runs the whole sign-off. CI runs .ci/run, which installs everything on a fresh machine, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
+CI runs .ci/run, which installs everything on a fresh machine, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
-The project needs the `signoff` tool, which judges the benches against the locked limits in signoff/gendramclock.limits.toml at the typical, slow_hot and fast_cold corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of rows and parts not yet met.
+The project needs the `signoff` tool, which judges the benches against the locked limits in signoff/gendramclock.limits.toml and the project's own rows in signoff/gendramclock.toml at the typical, slow_hot and fast_cold corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of rows and parts not yet met. The drawn divider's configuration (signoff/div2_quad.limits.toml) is copied from the locked limits but has no configuration of its own yet, so it is not run.
 
 ## 4. Benches
 
-The benches are command benches that run their ngspice jobs one after another on one thread, in their own folder, with the corner's models, supplies and temperature from signoff. Their CPU time per corner is given in the following table.
+The benches are command benches that run their ngspice jobs one after another on one thread, each in its own folder, with the corner's models, supplies and temperature from signoff. Every deck that a script fills is a plain ngspice deck in benches/. Their CPU time per corner is given in the following table.
 
-| Bench | Typical | slow_hot | fast_cold |
+| Bench | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| vco | 12.2 and 12.7 minutes | stops at an operating point that fails | stops at an operating point that fails |
-| loop | 23.2 and 25.0 minutes (in the first: probes 1.0, operating point 0.3, transistor run 16.0, settling run 5.9) | stops at calibration | stops at the whole deck's operating point |
+| vco | 11.6 | 15.0 | 16.1 |
+| vco_drift, vco_supply | 1.1 to 1.7 each | 1.1 to 1.7 each | 1.1 to 1.7 each |
+| vco_dividers | about 10 | about 10 | about 10 |
+| model | about 17, with the jitter estimate | about 12 | about 13 |
+| loop | 25.5 | not run to the end | not run to the end |
+| tspc | 7.8 | 8.9 | 8.5 |
+| bias | under 0.2 | under 0.2 | under 0.2 |
+| logic (no corners) | 0.8 | | |
 
-The two times of each bench come from the CI runs of commits fba5cfa and afc881b. The loop bench sits at the edge of the 25 minutes a corner that "gendramclock architecture", section 7 (Verification), allows, so its time-out in the configuration is the specification's 30 minutes, beyond which the two-run form applies anyway. The vco bench's time-out is 25 minutes. The times are wall-clock on one thread while the other benches ran beside it on the 8 cores.
+The times are wall-clock minutes of the runs R1 to R7 in section 2, on one thread each while other runs shared the 8 cores, so they read high. The vco, model and loop benches miss the plan's 15, 15 and 25 minutes at some corners, which signoff/pending lists.
 
-The vco bench runs the transistor oscillator, loaded by the transistor div2_quad, at each of the 32 bands and at -0.5, -0.25, +0.25 and +0.5 V differential control, and at the fastest band with the control at its clamps. The oscillator's reference sink is fed by a bench current equal to the bias core's VT ln(10) / R with the corner's rppd (doc/notes/bias-operating-point.md). It prints fmin_ghz, fmax_ghz, overlap_pct and fmax_all_ghz and writes the tuning table.
+The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency. The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate.
 
-The loop bench first repeats the calibration at the corner: it probes the oscillator as the band search and gain count would, picks the band and pump code by the sequencer's arithmetic (model/gendramclock/tuning.py) and fits the control voltage for 3.2 GHz with N = 32. REFCLK comes from a 50 ohm source with 200 ps edges into 200 fF, and ck_i, ck_q, clk_mc, ref and fb drive their next stage's inputs.
+The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). Both start from a supply ramp of the whole deck. The settling run closes the loop with the clock path replaced by its fitted model of the same ports (benches/behavioural/clock_path_behav.sp), which carries the common-mode control gain measured at the corner, and gives static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck for ten reference cycles from the same preset and 0.5 ns error. locked is 1 when the settling run holds the phase within 100 ps with equal counts over its last 40 cycles, and the transistor run counts as many fb edges as REFCLK edges with each of its ten edges within 30% of the starting error of the model's prediction from the same start and measured frequency error. model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the settling run's first 60 edges.
 
-## 5. Tree
+## 5. Registers
+
+pll_ctrl's register map is given in the following table. A write to CONTROL, BAND_OVR or ICP_OVR restarts the sequence from the gap before precharge. The sequence and its time table are in rtl/README.md.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | CONTROL | read, write | [1:0] nsel (0 gives N = 24, 1 gives 28, 2 gives 32) | 0x02 |
+| 0x1 | BAND_OVR | read, write | [7] enable, [5:0] band | 0x00 |
+| 0x2 | ICP_OVR | read, write | [7] enable, [4:0] pump code | 0x00 |
+| 0x3 | STATUS | read, write 1 to clear lol | [0] locked, [1] lol, [2] cal_err | 0x00 |
+| 0x4 | BAND | read | [5:0] band output | 0x20 |
+| 0x5 | ICP | read | [4:0] icp output | 0x15 |
+| 0x6 | GAIN_LOW | read | [7:0] of the last gain count | 0x00 |
+| 0x7 | GAIN_HIGH | read | [3:0] = [11:8] of the last gain count | 0x00 |
+
+## 6. Tree
 
 The source tree is listed in the following table.
 
 | Folder | Contents |
 |---|---|
-| spice/ | Cells, one subcircuit a file, and pll_analog.sp |
-| benches/ | The vco and loop bench scripts and the fitted behavioural models |
-| model/gendramclock/ | Measurement code, calibration arithmetic, the ngspice runner and the plots |
-| signoff/ | The configuration, the copy of the locked limits and the pending list |
-| tests/ | pytest cases |
-| doc/ | design_review.rst, notes/ with one note a design failure, and the plots |
+| spice/ | Cells, one subcircuit a file, clock_path.sp and pll_analog.sp |
+| rtl/ | pll_ctrl, one module a file |
+| tb/ | The cocotb bench with its loop plant, the reset test and run_logic.py |
+| benches/ | Plain ngspice decks, the bench scripts, the fitted behavioural models and the crossing corners |
+| model/gendramclock/ | The loop model, measurement code, calibration arithmetic, jitter arithmetic, the ngspice runner and the plots |
+| signoff/ | The configuration, the copies of the locked limits and the pending list |
+| tests/ | pytest cases, parameter sets in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | design_review.rst, sweep.md, crossings.md, notes/ with one note a design failure, and the plots |
 
-The plots in doc/ are generated by `make plots` (model/gendramclock/plots.py) from the typical vco and loop runs of commit fba5cfa.
+The plots in doc/ are generated from named runs: tuning_curves.png and lock_transient.png by `make plots` (model/gendramclock/plots.py) from the first loop's typical vco and loop runs of commit fba5cfa, not yet redrawn for the oscillator's second cut, and phase_noise.png by `make phase-noise` at typical on commit 63be0f3.
 
-## 6. Packages
+## 7. Packages
 
-Every package named by the specification is served and pinned: numpy 2.4.6, scipy 1.17.1, control 0.10.2, matplotlib 3.11.2, spicelib 1.6.4, pytest 9.2.0 and cocotb 2.1.0.
+Every package named by the specification is served and pinned: numpy 2.4.6, scipy 1.17.1, control 0.10.2, matplotlib 3.11.2, spicelib 1.6.4, pytest 9.2.0 and cocotb 2.1.0. Icarus Verilog and ngspice come with the machine, and .ci/run stops when either is missing.
