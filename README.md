@@ -115,7 +115,7 @@ The times are wall-clock minutes of the runs R1 to R7 in section 2, on one threa
 
 The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency. The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate.
 
-The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). Both start from a supply ramp of the whole deck. The settling run closes the loop with the clock path replaced by its fitted model of the same ports (benches/behavioural/clock_path_behav.sp), which carries the common-mode control gain measured at the corner, and gives static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck for ten reference cycles from the same preset and 0.5 ns error. locked is 1 when the settling run holds the phase within 100 ps with equal counts over its last 40 cycles, and the transistor run counts as many fb edges as REFCLK edges with each of its ten edges within 30% of the starting error of the model's prediction from the same start and measured frequency error. model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the settling run's first 60 edges.
+The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). Both start from the end of a supply ramp of the settling deck, and the transistor deck's clock path is seeded from an operating point taken at typical (benches/loop_clock_seed.txt), because the whole deck's operating point fails since the pump, filter and PFD repairs. The settling run closes the loop with the clock path replaced by its fitted model of the same ports (benches/behavioural/clock_path_behav.sp), which carries the common-mode control gain measured at the corner, and gives static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck for ten reference cycles from the same preset and 0.5 ns error. locked is 1 when the settling run holds the phase within 100 ps with equal counts over its last 40 cycles, and the transistor run counts as many fb edges as REFCLK edges with each of its ten edges within 30% of the starting error of the model's prediction from the same start and measured frequency error. model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the settling run's first 60 edges.
 
 ## 5. Registers
 
