@@ -33,10 +33,10 @@ The tables below give every row of the specification and of the project's own co
 | random_jitter | at most 6 ps rms | 12.86 (estimate) | | | model estimate | R3 | unmet |
 | cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | R2 | met |
 | lock_typical | locked = 1 | 0 | | | schematic, two runs | R4 | unmet |
-| lock_corners | locked = 1 | 0 | not run | not run | schematic, two runs | R4 | unmet |
-| reference_spur | at most -32 dBc | -54.98 | not run | not run | schematic, settling run | R4 | met at typical |
-| static_phase_error | at most 80 ps | not printed | not run | not run | schematic, settling run | R4 | unmet |
-| model_agreement | at most 20% | 62.7 | not run | not run | model against schematic | R4 | unmet |
+| lock_corners | locked = 1 | 0 | 0 | no value | schematic, two runs | R4 | unmet |
+| reference_spur | at most -32 dBc | -54.98 | -48.63 | no value | schematic, settling run | R4 | met at typical and slow_hot |
+| static_phase_error | at most 80 ps | not printed | not printed | no value | schematic, settling run | R4 | unmet |
+| model_agreement | at most 20% | 62.7 | 73.3 | no value | model against schematic | R4 | unmet |
 | power | at most 40 mW | 23.26 | | | schematic, transistor run | R4 | met |
 | iq_spacing_error, duty_cycle_low, duty_cycle_high | 3 degrees, 48 to 52% | not built | | | extracted | none | pending |
 | logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 25, 0 | | | RTL | R5 | met |
@@ -61,19 +61,19 @@ The project's own rows are given in the following table. They hold the plan's bu
 | clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | R2 | met |
 | filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | R2 | met |
 
-The runs behind the figures are listed in the following table. The whole of `signoff run` on every configuration is made by CI.
+The runs behind the figures are listed in the following table. The whole of `signoff run` on every configuration is made by CI. The run of .ci/run on a clean clone of commit 428e2c5 reproduced every figure of R1, R2, R6 and R7 above.
 
 | Run | What was run |
 |---|---|
 | R1 | vco, vco_drift, vco_supply and bias benches, signoff sim at each corner on the oscillator's second cut (commit 651d307, whose cells this tree holds) |
 | R2 | model bench, signoff sim at each corner on commit a265ed0 (typical on the same commit, with the parameter sets of every corner copied by make cases' copy step) |
 | R3 | make phase-noise at typical on commit 63be0f3, the same ring as this tree |
-| R4 | loop bench, signoff sim at typical on commit 5ffcf1e (the loop start from a supply ramp) |
+| R4 | loop bench, signoff sim at typical on commit 5ffcf1e (the loop start from a supply ramp), and signoff run at each corner in .ci/run on a clean clone of commit 428e2c5, which gave the same typical figures |
 | R5 | python3 tb/run_logic.py on commit 97d8782 with the parameter sets in tests/cases |
 | R6 | vco_dividers bench, signoff sim at typical on commit fab46df and at slow_hot and fast_cold on commit a265ed0 |
 | R7 | tspc bench, signoff sim at each corner on commit 3ecee57, the same divider as this tree |
 
-At typical the calibration picks band 37 and pump code 18 for N = 32. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the settling run locks at typical, while the transistor run follows the model for four edges and then falls to -520.7 ps at the tenth edge against the model's -294.9 ps, so locked is 0 (doc/notes/loop-operating-point-merged.md). The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
+At typical the calibration picks band 37 and pump code 18 for N = 32. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the settling run locks at typical, while the transistor run follows the model for four edges and then falls to -520.7 ps at the tenth edge against the model's -294.9 ps, so locked is 0 (doc/notes/loop-operating-point-merged.md). At slow_hot the same happens (-665.1 ps against -319.2 ps), and at fast_cold the bench stops at the operating point of its common-mode probe. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
 
 ## 3. Use
 
