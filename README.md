@@ -75,6 +75,8 @@ The runs behind the figures are listed in the following table. The whole of `sig
 
 At typical the calibration picks band 37 and pump code 18 for N = 32. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the settling run locks at typical, while the transistor run follows the model for four edges and then falls to -520.7 ps at the tenth edge against the model's -294.9 ps, so locked is 0 (doc/notes/loop-operating-point-merged.md). At slow_hot the same happens (-665.1 ps against -319.2 ps), and at fast_cold the bench stops at the operating point of its common-mode probe. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
 
+Three planted faults are patches in tests/faults/ that signoff applies to a copy. In the clean-clone run of commit 428e2c5 the band DAC slip was caught by vco_band_step and the sequencer slip by logic_failures. The pump code slip moved the model's bandwidth to 2.12 MHz at typical and 2.45 MHz at slow_hot, but the model bench stopped at fast_cold under it, so signoff did not count it as caught, and it stands in signoff/pending as a listed miss.
+
 ## 3. Use
 
 Every target installs the Python packages first (pinned in pyproject.toml). The targets are listed in the following table.
