@@ -8,7 +8,10 @@
 * ----------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------
-.param start = 1.5u
+* The sweep starts 3 us after the supply ramp, because at ss and -40 C the
+* sink mirror's diode node charges on 2.5 uA at code 0 and conducts only
+* about 2 us after the ramp.
+.param start = 3u
 .param slot  = 150n
 .param vout  = 1.55
 .param edge  = 5n
@@ -146,7 +149,7 @@ xw_izp  iz_pump 0 cparasitic c=10f
 * ----------------------------------------------------------------------
 .option method=gear maxord=2 rshunt=1e9
 .control
-tran 1n 11.3u 0 1n
+tran 1n 12.8u 0 1n
 write pump_current.raw i(vop) i(vom) i(viztc)
 .endc
 .end

@@ -20,7 +20,7 @@ OFFSETS       = (0.0, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12, 50e-12, -
 CHARGE_BEFORE = 3e-9        # charge window opens this long before the ref pad edge
 CLOCK_START   = 50e-9       # start parameter of pump_transfer.sp
 
-CURRENT_START = 1.5e-6      # start and slot parameters of pump_current.sp
+CURRENT_START = 3e-6        # start and slot parameters of pump_current.sp
 CURRENT_SLOT  = 150e-9
 CURRENT_READ  = 2e-9        # read this long before the end of each slot
 
