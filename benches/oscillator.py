@@ -18,8 +18,12 @@ LEVELS    = 6            # steps that the deck provides
 START_VDIFF = -0.5       # control at the operating point
 
 # Below about 27 C the operating point of ring and divider together fails
-# with every stepping method, while each converges alone. It is then
-# seeded with the two solutions of the same corner and band.
+# with every stepping method. It is then seeded with the ring alone and
+# the divider alone, solved at the same corner and band with the HBT
+# self-heating off and 1 Gohm shunts, since Newton steps of the thermal
+# nodes reach NaN in the VBIC temperature limiter when cold and the PSP
+# noise nodes and idle DAC bits leave the matrix singular. Neither is
+# kept in the run itself.
 SOLVERS = (".option klu", ".option klu", "")
 SEEDED  = (False, True, True)
 _first_solver = [0]
@@ -29,6 +33,9 @@ DIVIDER_LINES = re.compile(r"^(xquad\s|iquad\s|xw_ip\s|xw_im\s|xw_qp\s|xw_qm\s).
 CONTROL_LINES = re.compile(r"^tran\s.*\n(write\s.*\n)?", re.MULTILINE)
 NODE_VALUE    = re.compile(r"^\s*([^\s#=]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 DRIVEN        = re.compile(r"^(avdd|bypass|band\d|vctrl_[pm])$")
+THERMAL       = re.compile(r"\.t$")
+INCLUDE_LINE  = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE)
+HBT_INSTANCE  = re.compile(r"^(x[^\n$]*\bnpn13G2\b[^\n$]*?)(\s*\$[^\n]*)?$", re.MULTILINE | re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------
@@ -113,14 +120,34 @@ def solved_nodes(text, folder, name):
     return values
 
 
+def without_self_heating(text, folder):
+    """Deck text whose included cells are copies in folder with selft=0 on every HBT."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def copy(match):
+        source = Path(match.group(1))
+        cells = source.read_text()
+        cooled, count = HBT_INSTANCE.subn(r"\1 selft=0\2", cells)
+        if not count:
+            return match.group(0)
+        target = folder / f"isothermal_{source.name}"
+        target.write_text(cooled)
+        return f".include {target}"
+
+    return INCLUDE_LINE.sub(copy, text)
+
+
 def seed(text, folder):
     """.nodeset lines from the ring alone and the divider alone at the ring's output levels."""
+    text = without_self_heating(text, folder).replace(".option method=trap", ".option method=trap\n.option rshunt=1e9", 1)
     ring = solved_nodes(DIVIDER_LINES.sub("", text), folder, "ring_op")
     divider_text = RING_LINES.sub("", text).replace(
         "\nxquad", f"\nvseed_p vco_p 0 {ring['vco_p']:.6f}\nvseed_m vco_m 0 {ring['vco_m']:.6f}\nxquad", 1)
     divider = solved_nodes(divider_text, folder, "divider_op")
     nodes = {**divider, **ring}
-    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items() if not DRIVEN.match(node))
+    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items()
+                     if not DRIVEN.match(node) and not THERMAL.search(node))
 
 
 # ----------------------------------------------------------------------
