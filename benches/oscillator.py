@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------
 # oscillator.py   Transistor oscillator frequency at given codes
 # ----------------------------------------------------------------------
+import math
 import re
 from pathlib import Path
 
-from gendramclock import measure, ngspice, tuning
+from spicelib import RawRead
+
+from gendramclock import measure, ngspice, rawfile, tuning
 
 ROOT      = Path(__file__).resolve().parent.parent
 VCO_DECK  = ROOT / "benches" / "vco.sp"
@@ -19,11 +22,13 @@ START_VDIFF = -0.5       # control at the operating point
 
 # Below about 27 C the operating point of ring and divider together fails
 # with every stepping method. It is then seeded with the ring alone and
-# the divider alone, solved at the same corner and band with the HBT
-# self-heating off and 1 Gohm shunts, since Newton steps of the thermal
-# nodes reach NaN in the VBIC temperature limiter when cold and the PSP
-# noise nodes and idle DAC bits leave the matrix singular. Neither is
-# kept in the run itself.
+# the divider alone at the same corner and band, each swept in temperature
+# from near 27 C with the HBT self-heating off and 1 Gohm shunts. Newton
+# steps of the VBIC thermal nodes reach NaN when cold, and the PSP noise
+# nodes and idle DAC bits leave the matrix singular. The run itself keeps
+# self-heating and has no shunt.
+ROOM_TEMP  = 27.0
+SWEEP_STEP = 4.0
 SOLVERS = (".option klu", ".option klu", "")
 SEEDED  = (False, True, True)
 _first_solver = [0]
@@ -31,7 +36,7 @@ _first_solver = [0]
 RING_LINES    = re.compile(r"^(xvco\s|\+\s+bypass vco|iref\s|ikick\s).*\n", re.MULTILINE)
 DIVIDER_LINES = re.compile(r"^(xquad\s|iquad\s|xw_ip\s|xw_im\s|xw_qp\s|xw_qm\s).*\n", re.MULTILINE)
 CONTROL_LINES = re.compile(r"^tran\s.*\n(write\s.*\n)?", re.MULTILINE)
-NODE_VALUE    = re.compile(r"^\s*([^\s#=]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+NODE_TRACE    = re.compile(r"v\(([^\s#()]+)\)", re.IGNORECASE)
 DRIVEN        = re.compile(r"^(avdd|bypass|band\d|vctrl_[pm])$")
 THERMAL       = re.compile(r"\.t$")
 INCLUDE_LINE  = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE)
@@ -110,13 +115,41 @@ def ptat_current(corner):
 # ----------------------------------------------------------------------
 # Operating point seed
 # ----------------------------------------------------------------------
-def solved_nodes(text, folder, name):
-    """Node voltages of the deck's operating point."""
-    text = CONTROL_LINES.sub(f"op\nprint all > {name}.txt\n", text)
+def solved_nodes(text, folder, name, temperature):
+    """Node voltages of the deck's operating point at temperature.
+
+    The point is reached by a DC sweep of temperature from near 27 C in
+    steps of SWEEP_STEP, each solution starting the next.
+    """
+    count = math.ceil(abs(temperature - ROOM_TEMP) / SWEEP_STEP - 1e-9)
+    step = SWEEP_STEP if temperature >= ROOM_TEMP else -SWEEP_STEP
+    start = temperature - step * count
+    text = CONTROL_LINES.sub(f"dc temp {start:g} {temperature:g} {step:g}\nwrite {name}.raw\n", text)
     ngspice.run(text, folder, name)
-    values = {node: float(value) for node, value in NODE_VALUE.findall((Path(folder) / f"{name}.txt").read_text())}
-    if "vco_p" not in values:
-        raise ngspice.SimulationError(f"{folder}/{name}.txt holds no operating point")
+    return final_nodes(Path(folder) / f"{name}.raw", temperature)
+
+
+def final_nodes(path, temperature):
+    """Node voltages at the last point of a temperature sweep's raw file."""
+    rawfile.check_layout(path)
+    try:
+        raw = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
+    except Exception as error:
+        raise ngspice.SimulationError(f"{path}: {error}") from error
+    plots = [plot for plot in raw.plots if plot.get_plot_name().lower().startswith("dc transfer")]
+    if len(plots) != 1:
+        raise ngspice.SimulationError(f"{path}: {len(plots)} DC sweeps, expected one")
+    plot = plots[0]
+
+    traces = {NODE_TRACE.fullmatch(name).group(1): name for name in plot.get_trace_names()
+              if NODE_TRACE.fullmatch(name)}
+    plot.read_trace_data(["temp-sweep", *traces.values()])
+    sweep = plot.get_wave("temp-sweep")
+    if len(sweep) == 0 or abs(sweep[-1] - temperature) > 1e-6:
+        raise ngspice.SimulationError(f"{path}: the sweep stops short of {temperature:g} C")
+    values = {node: float(plot.get_wave(name)[-1]) for node, name in traces.items()}
+    if "vco_p" not in values or not all(math.isfinite(value) for value in values.values()):
+        raise ngspice.SimulationError(f"{path} holds no operating point")
     return values
 
 
@@ -138,13 +171,13 @@ def without_self_heating(text, folder):
     return INCLUDE_LINE.sub(copy, text)
 
 
-def seed(text, folder):
+def seed(text, folder, temperature):
     """.nodeset lines from the ring alone and the divider alone at the ring's output levels."""
     text = without_self_heating(text, folder).replace(".option method=trap", ".option method=trap\n.option rshunt=1e9", 1)
-    ring = solved_nodes(DIVIDER_LINES.sub("", text), folder, "ring_op")
+    ring = solved_nodes(DIVIDER_LINES.sub("", text), folder, "ring_op", temperature)
     divider_text = RING_LINES.sub("", text).replace(
         "\nxquad", f"\nvseed_p vco_p 0 {ring['vco_p']:.6f}\nvseed_m vco_m 0 {ring['vco_m']:.6f}\nxquad", 1)
-    divider = solved_nodes(divider_text, folder, "divider_op")
+    divider = solved_nodes(divider_text, folder, "divider_op", temperature)
     nodes = {**divider, **ring}
     return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items()
                      if not DRIVEN.match(node) and not THERMAL.search(node))
@@ -193,7 +226,8 @@ def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=Non
         options = SOLVERS[attempt]
         try:
             if SEEDED[attempt]:
-                options += "\n" + seed(text.replace(".option method=trap", ".option method=trap\n.option klu"), folder)
+                options += "\n" + seed(text.replace(".option method=trap", ".option method=trap\n.option klu"),
+                                        folder, corner["temp"] if temperature is None else temperature)
             ngspice.run(text.replace(".option method=trap", f".option method=trap\n{options}"), folder, "point")
             _first_solver[0] = attempt
             break
