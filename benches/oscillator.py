@@ -23,13 +23,14 @@ START_VDIFF = -0.5       # control at the operating point
 # Below about 27 C the operating point of ring and divider together fails
 # with every stepping method. It is then seeded with the ring alone and
 # the divider alone at the same corner and band, each swept in temperature
-# from near 27 C with the HBT self-heating off and 1 Gohm shunts. Newton
-# steps of the VBIC thermal nodes reach NaN when cold, and the PSP noise
-# nodes and idle DAC bits leave the matrix singular. The run itself keeps
-# self-heating and has no shunt.
+# from near 27 C with the HBT self-heating off, since Newton steps of the
+# VBIC thermal nodes reach NaN when cold. The PSP noise nodes and idle DAC
+# bits can leave the matrix singular, so the seed tries 1 Gohm shunts and
+# both solvers in turn. The run itself keeps self-heating and no shunt.
 ROOM_TEMP  = 27.0
 SWEEP_STEP = 4.0
 SOLVERS = (".option klu", ".option klu", "")
+SEED_OPTIONS = (".option klu\n.option rshunt=1e9", ".option rshunt=1e9", ".option klu", "")
 SEEDED  = (False, True, True)
 _first_solver = [0]
 
@@ -173,14 +174,20 @@ def without_self_heating(text, folder):
 
 def seed(text, folder, temperature):
     """.nodeset lines from the ring alone and the divider alone at the ring's output levels."""
-    text = without_self_heating(text, folder).replace(".option method=trap", ".option method=trap\n.option rshunt=1e9", 1)
-    ring = solved_nodes(DIVIDER_LINES.sub("", text), folder, "ring_op", temperature)
-    divider_text = RING_LINES.sub("", text).replace(
-        "\nxquad", f"\nvseed_p vco_p 0 {ring['vco_p']:.6f}\nvseed_m vco_m 0 {ring['vco_m']:.6f}\nxquad", 1)
-    divider = solved_nodes(divider_text, folder, "divider_op", temperature)
-    nodes = {**divider, **ring}
-    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items()
-                     if not DRIVEN.match(node) and not THERMAL.search(node))
+    isothermal = without_self_heating(text, folder)
+    for options in SEED_OPTIONS:
+        deck = isothermal.replace(".option method=trap", f".option method=trap\n{options}", 1)
+        try:
+            ring = solved_nodes(DIVIDER_LINES.sub("", deck), folder, "ring_op", temperature)
+            divider_deck = RING_LINES.sub("", deck).replace(
+                "\nxquad", f"\nvseed_p vco_p 0 {ring['vco_p']:.6f}\nvseed_m vco_m 0 {ring['vco_m']:.6f}\nxquad", 1)
+            divider = solved_nodes(divider_deck, folder, "divider_op", temperature)
+        except ngspice.SimulationError:
+            continue
+        nodes = {**divider, **ring}
+        return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items()
+                         if not DRIVEN.match(node) and not THERMAL.search(node))
+    raise ngspice.SimulationError(f"{folder}: no seed converged")
 
 
 # ----------------------------------------------------------------------
@@ -222,12 +229,14 @@ def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=Non
     text = fill(VCO_DECK.read_text(), values, includes, temperature, stop)
     # The solver that last worked is tried first.
     order = [_first_solver[0]] + [k for k in range(len(SOLVERS)) if k != _first_solver[0]]
+    nodesets = None
     for attempt in order:
         options = SOLVERS[attempt]
         try:
             if SEEDED[attempt]:
-                options += "\n" + seed(text.replace(".option method=trap", ".option method=trap\n.option klu"),
-                                        folder, corner["temp"] if temperature is None else temperature)
+                if nodesets is None:
+                    nodesets = seed(text, folder, corner["temp"] if temperature is None else temperature)
+                options += "\n" + nodesets
             ngspice.run(text.replace(".option method=trap", f".option method=trap\n{options}"), folder, "point")
             _first_solver[0] = attempt
             break
