@@ -13,10 +13,11 @@ ROOT      = Path(__file__).resolve().parent.parent
 VCO_DECK  = ROOT / "benches" / "vco.sp"
 BIAS_DECK = ROOT / "benches" / "bias.sp"
 
-TFIRST    = 2.0e-9       # first level, ring start-up included
-TLEVEL    = 2.75e-9      # each later level, ramp and settling included
+START     = 0.9e-9       # ring start-up before the first window
+SETTLE    = 1.65e-9      # ramp and settling before each later window
 TRISE     = 50e-12       # control ramp between levels
 WINDOW    = 1.1e-9       # count window at the end of each level
+WINDOW_PERIODS = 2.5     # least window at a known frequency, in periods
 LEVELS    = 6            # steps that the deck provides
 START_VDIFF = -0.5       # control at the operating point
 
@@ -66,7 +67,7 @@ def fill(text, values, includes, temperature=None, stop=None):
             raise ValueError(f"deck has no .include {name}")
         text = pattern.sub(f".include {path}", text)
     if stop is not None:
-        text, count = re.subn(r"^tran\s+(\S+)\s+\S+", lambda m: f"tran {m.group(1)} {stop:.4e}",
+        text, count = re.subn(r"^tran\s+(\S+)\s+\S+", lambda m: f"tran {m.group(1)} {stop:.6e}",
                               text, flags=re.MULTILINE)
         if count != 1:
             raise ValueError("deck has no single tran line")
@@ -156,7 +157,7 @@ def final_nodes(path, temperature):
 
 def without_self_heating(text, folder):
     """Deck text whose included cells are copies in folder with selft=0 on every HBT."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     def copy(match):
@@ -193,20 +194,22 @@ def seed(text, folder, temperature):
 # ----------------------------------------------------------------------
 # Stepped-control tuning run
 # ----------------------------------------------------------------------
-def level_windows(count):
+def level_windows(count, window=WINDOW):
     """(start, end) of the count window of each control level."""
-    ends = [TFIRST + k * TLEVEL for k in range(count)]
-    return [(end - WINDOW, end) for end in ends]
+    ends = [START + window + k * (SETTLE + window) for k in range(count)]
+    return [(end - window, end) for end in ends]
 
 
-def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperature=None):
+def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperature=None, window=WINDOW):
     """Frequencies in Hz at one band for up to six controls stepped in one transient."""
     vdiffs = list(vdiffs)
-    run = stepped_run(band, vdiffs, [0.0] * len(vdiffs), corner, folder, iref, common, vdd, temperature)
+    run = stepped_run(band, vdiffs, [0.0] * len(vdiffs), corner, folder, iref, common, vdd, temperature,
+                      window)
     return dict(zip(vdiffs, run))
 
 
-def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=None, temperature=None):
+def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=None, temperature=None,
+                window=WINDOW):
     """Frequencies in Hz, in order, at one band for controls and common-mode shifts stepped in one transient."""
     # The operating point converges far more often at -0.5 V than at
     # balance, so a run that starts elsewhere holds -0.5 V first, unmeasured.
@@ -219,15 +222,18 @@ def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=Non
     offsets = [0.0] * len(lead) + list(shifts)
     offsets += [offsets[-1]] * (LEVELS - len(offsets))
     values = {"avdd_v": vdd or corner["vdd"], "dvdd_v": corner["dvdd"], "iref": iref,
-              "common": common, "band": band, "tfirst": TFIRST, "tlevel": TLEVEL, "trise": TRISE}
+              "common": common, "band": band, "tfirst": START + window, "tlevel": SETTLE + window, "trise": TRISE}
     values.update({f"level{k + 1}": level for k, level in enumerate(levels)})
     values.update({f"shift{k + 1}": offset for k, offset in enumerate(offsets)})
     includes = dict(corner_includes(corner), **{"vco.sp": ROOT / "spice" / "vco.sp"})
-    windows = level_windows(len(lead) + len(vdiffs))[len(lead):]
+    windows = level_windows(len(lead) + len(vdiffs), window)[len(lead):]
     stop = windows[-1][1]
 
     text = fill(VCO_DECK.read_text(), values, includes, temperature, stop)
-    # The solver that last worked is tried first.
+    temperature = corner["temp"] if temperature is None else temperature
+
+    # The solver that last worked is tried first. A neighbouring band's
+    # seed does not serve, so every band solves its own.
     order = [_first_solver[0]] + [k for k in range(len(SOLVERS)) if k != _first_solver[0]]
     nodesets = None
     for attempt in order:
@@ -235,13 +241,13 @@ def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=Non
         try:
             if SEEDED[attempt]:
                 if nodesets is None:
-                    nodesets = seed(text, folder, corner["temp"] if temperature is None else temperature)
+                    nodesets = seed(text, folder, temperature)
                 options += "\n" + nodesets
             ngspice.run(text.replace(".option method=trap", f".option method=trap\n{options}"), folder, "point")
-            _first_solver[0] = attempt
-            break
         except ngspice.SimulationError:
-            pass
+            continue
+        _first_solver[0] = attempt
+        break
     else:
         raise ngspice.SimulationError(f"{folder}: no solver found the operating point")
 
@@ -273,13 +279,18 @@ def frequencies(points, corner, folder, common=1.55):
     for band, vdiff in points:
         by_band.setdefault(band, set()).add(vdiff)
 
+    # Frequency rises with the band code, so the slowest point of one band
+    # bounds the next band's period and shortens its count windows.
     result = {}
+    window = WINDOW
     for band, vdiffs in sorted(by_band.items()):
         ordered = sorted(vdiffs)
         size = LEVELS if ordered[0] == START_VDIFF else LEVELS - 1
         for first in range(0, len(ordered), size):
             chunk = ordered[first:first + size]
             run = band_run(band, chunk, corner, folder / f"b{band:02d}_{first // size}",
-                           iref, common)
+                           iref, common, window=window)
             result.update({(band, vdiff): f for vdiff, f in run.items()})
+        slowest = min(result[(band, vdiff)] for vdiff in ordered)
+        window = min(WINDOW, math.ceil(WINDOW_PERIODS / slowest * 1e12) * 1e-12)
     return result

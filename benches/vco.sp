@@ -106,10 +106,11 @@ xw_qm    q_m    0  cparasitic c=10f
 * Measures
 * ----------------------------------------------------------------------
 * benches/oscillator.py takes the frequency from the zero crossings of
-* vco_p - vco_m over whole periods in the last 1.1 ns of each level. The
-* steering pair's emitter nodes settle within 1.6 ns of a step, which
-* sets the level length. Steps of 5 ps read 0.07% low at 5 GHz against
-* 4 ps, alike at every level.
+* vco_p - vco_m over whole periods in the last 1.1 ns of each level. In a
+* sweep of bands the window shrinks to 2.5 periods of the band below where
+* that is shorter. The steering pair's emitter nodes settle within 1.6 ns
+* of a step, which sets the time before each window. Steps of 5 ps read
+* 0.07% low at 5 GHz against 4 ps, alike at every level.
 
 * ----------------------------------------------------------------------
 * Control
