@@ -33,4 +33,4 @@ The vco bench results of this cut are listed in the following table (signoff sim
 
 The chord falls with the band at every corner, from 13.9 to 12.3 %/V at typical and from 13.5 to 11.2 %/V at slow_hot, so kvco_min misses 12 %/V at slow_hot above about band 36. A uniform change of the degeneration cannot fit the 12 to 15 %/V window at every band and corner, because the spread over the bands alone is 12 to 17%. Emitter resistance in the Nx=1 split pair (up to 190 uA a device at band 63) compresses the translinear weight ratio at the high bands and is the first suspect. Over +/- 0.25 V the local gain stays within 2.7% of the chord at every band at typical.
 
-At slow_hot (moved to -40 C) and fast_cold (moved to 105 C) the drift run's operating point fails with every solver and seed, so drift_pct has no value at those corners (doc/notes/vco-operating-point-cold.md). The bench takes 15.0 min at slow_hot and 16.1 min at fast_cold, where most of the extra time is the operating-point seed of every band, against 15 min asked.
+The drift runs at slow_hot (moved to -40 C) and fast_cold (moved to 105 C) now find their operating point and give 1.850% and 5.396%, so the temperature drift misses its row at fast_cold. The notes Operating point of the ring and its divider when cold, Oscillator frequency over temperature and Time of the vco bench give the details.

@@ -1,11 +1,11 @@
 # Oscillator frequency over temperature
 
 ## Seen
-Once the drift runs found their operating point (doc/notes/vco-operating-point-cold.md), vco_drift printed the following figures for the band nearest 3.2 GHz at zero control (signoff sim, bench vco_drift, schematic, cell of commit a02a02b).
+Once the drift runs found their operating point (see the note Operating point of the ring and its divider when cold), vco_drift printed the following figures for the band nearest 3.2 GHz at zero control (signoff sim, bench vco_drift, schematic, cell of commit a02a02b).
 
 | Corner | Band | Moved to | drift_pct | Direction |
 |---|---|---|---|---|
-| typical | 36 | 105 C | 0.306 | hot faster |
+| typical | 37 | 105 C | 0.306 | hot faster |
 | slow_hot | 54 | -40 C | 1.850 | cold slower |
 | fast_cold | 25 | 105 C | 5.396 | hot faster |
 

@@ -23,3 +23,6 @@ The following table lists what was tried, in hand runs of the vco deck (build/ha
 
 ## Fix
 Not found. The row vco_kvco_min stays unmet at slow_hot with 11.23 %/V. The next attempts are to find which part of the ring makes the chord fall with current (a run with the mixer's fixed weight shares scaled with the band, as a diagnosis only) and then to flatten it, for example by a small band-dependent share in the weight diodes, which keeps the steering current itself unscaled.
+
+## Crossings
+Once the crossings at -40 C found their operating point, the vco bench at slow_cold (ss, 2.375 V, -40 C, wcs) gave a chord of 13.83 to 15.62 %/V, so kvco_max misses 15 %/V there while kvco_min is met. The spread over corners therefore reaches beyond the window at both ends, from 11.07 %/V at slow_fast_passives to 15.62 %/V at slow_cold. No fourth attempt was made on this cut.

@@ -31,7 +31,7 @@ The results are listed in the following table (signoff sim, schematic, run folde
 | vco_drift, slow_hot moved to -40 C | no operating point | 1.850% |
 | vco_drift, fast_cold moved to 105 C | no operating point | 5.396% |
 | tt, band 36, at -40 C | no operating point | 3.0744 GHz |
-| slow_cold, band 0, every control | no operating point | converges |
-| fast_slow_passives, band 0, every control | no operating point | converges |
+| vco bench at slow_cold (ss, 2.375 V, -40 C, wcs) | no operating point at band 0 | every band, 13.1 min |
+| vco bench at fast_slow_passives (ff, 2.625 V, -40 C, wcs passives) | no operating point at band 0 | every band, 12.9 min |
 
-The drift at fast_cold misses its row, which is the subject of doc/notes/vco-drift-temperature.md.
+The two crossings were run one at a time by signoff sim on benches/crossings.toml. At fast_slow_passives every vco row is met (fmin_ghz 1.590, fmax_ghz 3.844, kvco 13.36 to 14.57 %/V). At slow_cold every vco row is met but kvco_max_pct, which reads 15.62 %/V against 15 (fmin_ghz 1.442, fmax_ghz 3.494, kvco_min_pct 13.83). The drift at fast_cold misses its row, which is the subject of the note Oscillator frequency over temperature.
