@@ -1,34 +1,48 @@
 # ----------------------------------------------------------------------
 # oscillator.py   Transistor oscillator frequency at given codes
 # ----------------------------------------------------------------------
+import math
 import re
 from pathlib import Path
 
-from gendramclock import measure, ngspice, tuning
+from spicelib import RawRead
+
+from gendramclock import measure, ngspice, rawfile, tuning
 
 ROOT      = Path(__file__).resolve().parent.parent
 VCO_DECK  = ROOT / "benches" / "vco.sp"
 BIAS_DECK = ROOT / "benches" / "bias.sp"
 
-TFIRST    = 2.0e-9       # first level, ring start-up included
-TLEVEL    = 2.75e-9      # each later level, ramp and settling included
+START     = 0.9e-9       # ring start-up before the first window
+SETTLE    = 1.65e-9      # ramp and settling before each later window
 TRISE     = 50e-12       # control ramp between levels
 WINDOW    = 1.1e-9       # count window at the end of each level
+WINDOW_PERIODS = 2.5     # least window at a known frequency, in periods
 LEVELS    = 6            # steps that the deck provides
 START_VDIFF = -0.5       # control at the operating point
 
 # Below about 27 C the operating point of ring and divider together fails
-# with every stepping method, while each converges alone. It is then
-# seeded with the two solutions of the same corner and band.
+# with every stepping method. It is then seeded with the ring alone and
+# the divider alone at the same corner and band, each swept in temperature
+# from near 27 C with the HBT self-heating off, since Newton steps of the
+# VBIC thermal nodes reach NaN when cold. The PSP noise nodes and idle DAC
+# bits can leave the matrix singular, so the seed tries 1 Gohm shunts and
+# both solvers in turn. The run itself keeps self-heating and no shunt.
+ROOM_TEMP  = 27.0
+SWEEP_STEP = 4.0
 SOLVERS = (".option klu", ".option klu", "")
+SEED_OPTIONS = (".option klu\n.option rshunt=1e9", ".option rshunt=1e9", ".option klu", "")
 SEEDED  = (False, True, True)
 _first_solver = [0]
 
 RING_LINES    = re.compile(r"^(xvco\s|\+\s+bypass vco|iref\s|ikick\s).*\n", re.MULTILINE)
 DIVIDER_LINES = re.compile(r"^(xquad\s|iquad\s|xw_ip\s|xw_im\s|xw_qp\s|xw_qm\s).*\n", re.MULTILINE)
 CONTROL_LINES = re.compile(r"^tran\s.*\n(write\s.*\n)?", re.MULTILINE)
-NODE_VALUE    = re.compile(r"^\s*([^\s#=]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+NODE_TRACE    = re.compile(r"v\(([^\s#()]+)\)", re.IGNORECASE)
 DRIVEN        = re.compile(r"^(avdd|bypass|band\d|vctrl_[pm])$")
+THERMAL       = re.compile(r"\.t$")
+INCLUDE_LINE  = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE)
+HBT_INSTANCE  = re.compile(r"^(x[^\n$]*\bnpn13G2\b[^\n$]*?)(\s*\$[^\n]*)?$", re.MULTILINE | re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------
@@ -53,7 +67,7 @@ def fill(text, values, includes, temperature=None, stop=None):
             raise ValueError(f"deck has no .include {name}")
         text = pattern.sub(f".include {path}", text)
     if stop is not None:
-        text, count = re.subn(r"^tran\s+(\S+)\s+\S+", lambda m: f"tran {m.group(1)} {stop:.4e}",
+        text, count = re.subn(r"^tran\s+(\S+)\s+\S+", lambda m: f"tran {m.group(1)} {stop:.6e}",
                               text, flags=re.MULTILINE)
         if count != 1:
             raise ValueError("deck has no single tran line")
@@ -103,43 +117,99 @@ def ptat_current(corner):
 # ----------------------------------------------------------------------
 # Operating point seed
 # ----------------------------------------------------------------------
-def solved_nodes(text, folder, name):
-    """Node voltages of the deck's operating point."""
-    text = CONTROL_LINES.sub(f"op\nprint all > {name}.txt\n", text)
+def solved_nodes(text, folder, name, temperature):
+    """Node voltages of the deck's operating point at temperature.
+
+    The point is reached by a DC sweep of temperature from near 27 C in
+    steps of SWEEP_STEP, each solution starting the next.
+    """
+    count = math.ceil(abs(temperature - ROOM_TEMP) / SWEEP_STEP - 1e-9)
+    step = SWEEP_STEP if temperature >= ROOM_TEMP else -SWEEP_STEP
+    start = temperature - step * count
+    text = CONTROL_LINES.sub(f"dc temp {start:g} {temperature:g} {step:g}\nwrite {name}.raw\n", text)
     ngspice.run(text, folder, name)
-    values = {node: float(value) for node, value in NODE_VALUE.findall((Path(folder) / f"{name}.txt").read_text())}
-    if "vco_p" not in values:
-        raise ngspice.SimulationError(f"{folder}/{name}.txt holds no operating point")
+    return final_nodes(Path(folder) / f"{name}.raw", temperature)
+
+
+def final_nodes(path, temperature):
+    """Node voltages at the last point of a temperature sweep's raw file."""
+    rawfile.check_layout(path)
+    try:
+        raw = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
+    except Exception as error:
+        raise ngspice.SimulationError(f"{path}: {error}") from error
+    plots = [plot for plot in raw.plots if plot.get_plot_name().lower().startswith("dc transfer")]
+    if len(plots) != 1:
+        raise ngspice.SimulationError(f"{path}: {len(plots)} DC sweeps, expected one")
+    plot = plots[0]
+
+    traces = {NODE_TRACE.fullmatch(name).group(1): name for name in plot.get_trace_names()
+              if NODE_TRACE.fullmatch(name)}
+    plot.read_trace_data(["temp-sweep", *traces.values()])
+    sweep = plot.get_wave("temp-sweep")
+    if len(sweep) == 0 or abs(sweep[-1] - temperature) > 1e-6:
+        raise ngspice.SimulationError(f"{path}: the sweep stops short of {temperature:g} C")
+    values = {node: float(plot.get_wave(name)[-1]) for node, name in traces.items()}
+    if "vco_p" not in values or not all(math.isfinite(value) for value in values.values()):
+        raise ngspice.SimulationError(f"{path} holds no operating point")
     return values
 
 
-def seed(text, folder):
+def without_self_heating(text, folder):
+    """Deck text whose included cells are copies in folder with selft=0 on every HBT."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def copy(match):
+        source = Path(match.group(1))
+        cells = source.read_text()
+        cooled, count = HBT_INSTANCE.subn(r"\1 selft=0\2", cells)
+        if not count:
+            return match.group(0)
+        target = folder / f"isothermal_{source.name}"
+        target.write_text(cooled)
+        return f".include {target}"
+
+    return INCLUDE_LINE.sub(copy, text)
+
+
+def seed(text, folder, temperature):
     """.nodeset lines from the ring alone and the divider alone at the ring's output levels."""
-    ring = solved_nodes(DIVIDER_LINES.sub("", text), folder, "ring_op")
-    divider_text = RING_LINES.sub("", text).replace(
-        "\nxquad", f"\nvseed_p vco_p 0 {ring['vco_p']:.6f}\nvseed_m vco_m 0 {ring['vco_m']:.6f}\nxquad", 1)
-    divider = solved_nodes(divider_text, folder, "divider_op")
-    nodes = {**divider, **ring}
-    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items() if not DRIVEN.match(node))
+    isothermal = without_self_heating(text, folder)
+    for options in SEED_OPTIONS:
+        deck = isothermal.replace(".option method=trap", f".option method=trap\n{options}", 1)
+        try:
+            ring = solved_nodes(DIVIDER_LINES.sub("", deck), folder, "ring_op", temperature)
+            divider_deck = RING_LINES.sub("", deck).replace(
+                "\nxquad", f"\nvseed_p vco_p 0 {ring['vco_p']:.6f}\nvseed_m vco_m 0 {ring['vco_m']:.6f}\nxquad", 1)
+            divider = solved_nodes(divider_deck, folder, "divider_op", temperature)
+        except ngspice.SimulationError:
+            continue
+        nodes = {**divider, **ring}
+        return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items()
+                         if not DRIVEN.match(node) and not THERMAL.search(node))
+    raise ngspice.SimulationError(f"{folder}: no seed converged")
 
 
 # ----------------------------------------------------------------------
 # Stepped-control tuning run
 # ----------------------------------------------------------------------
-def level_windows(count):
+def level_windows(count, window=WINDOW):
     """(start, end) of the count window of each control level."""
-    ends = [TFIRST + k * TLEVEL for k in range(count)]
-    return [(end - WINDOW, end) for end in ends]
+    ends = [START + window + k * (SETTLE + window) for k in range(count)]
+    return [(end - window, end) for end in ends]
 
 
-def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperature=None):
+def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperature=None, window=WINDOW):
     """Frequencies in Hz at one band for up to six controls stepped in one transient."""
     vdiffs = list(vdiffs)
-    run = stepped_run(band, vdiffs, [0.0] * len(vdiffs), corner, folder, iref, common, vdd, temperature)
+    run = stepped_run(band, vdiffs, [0.0] * len(vdiffs), corner, folder, iref, common, vdd, temperature,
+                      window)
     return dict(zip(vdiffs, run))
 
 
-def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=None, temperature=None):
+def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=None, temperature=None,
+                window=WINDOW):
     """Frequencies in Hz, in order, at one band for controls and common-mode shifts stepped in one transient."""
     # The operating point converges far more often at -0.5 V than at
     # balance, so a run that starts elsewhere holds -0.5 V first, unmeasured.
@@ -152,26 +222,32 @@ def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=Non
     offsets = [0.0] * len(lead) + list(shifts)
     offsets += [offsets[-1]] * (LEVELS - len(offsets))
     values = {"avdd_v": vdd or corner["vdd"], "dvdd_v": corner["dvdd"], "iref": iref,
-              "common": common, "band": band, "tfirst": TFIRST, "tlevel": TLEVEL, "trise": TRISE}
+              "common": common, "band": band, "tfirst": START + window, "tlevel": SETTLE + window, "trise": TRISE}
     values.update({f"level{k + 1}": level for k, level in enumerate(levels)})
     values.update({f"shift{k + 1}": offset for k, offset in enumerate(offsets)})
     includes = dict(corner_includes(corner), **{"vco.sp": ROOT / "spice" / "vco.sp"})
-    windows = level_windows(len(lead) + len(vdiffs))[len(lead):]
+    windows = level_windows(len(lead) + len(vdiffs), window)[len(lead):]
     stop = windows[-1][1]
 
     text = fill(VCO_DECK.read_text(), values, includes, temperature, stop)
-    # The solver that last worked is tried first.
+    temperature = corner["temp"] if temperature is None else temperature
+
+    # The solver that last worked is tried first. A neighbouring band's
+    # seed does not serve, so every band solves its own.
     order = [_first_solver[0]] + [k for k in range(len(SOLVERS)) if k != _first_solver[0]]
+    nodesets = None
     for attempt in order:
         options = SOLVERS[attempt]
         try:
             if SEEDED[attempt]:
-                options += "\n" + seed(text.replace(".option method=trap", ".option method=trap\n.option klu"), folder)
+                if nodesets is None:
+                    nodesets = seed(text, folder, temperature)
+                options += "\n" + nodesets
             ngspice.run(text.replace(".option method=trap", f".option method=trap\n{options}"), folder, "point")
-            _first_solver[0] = attempt
-            break
         except ngspice.SimulationError:
-            pass
+            continue
+        _first_solver[0] = attempt
+        break
     else:
         raise ngspice.SimulationError(f"{folder}: no solver found the operating point")
 
@@ -203,13 +279,18 @@ def frequencies(points, corner, folder, common=1.55):
     for band, vdiff in points:
         by_band.setdefault(band, set()).add(vdiff)
 
+    # Frequency rises with the band code, so the slowest point of one band
+    # bounds the next band's period and shortens its count windows.
     result = {}
+    window = WINDOW
     for band, vdiffs in sorted(by_band.items()):
         ordered = sorted(vdiffs)
         size = LEVELS if ordered[0] == START_VDIFF else LEVELS - 1
         for first in range(0, len(ordered), size):
             chunk = ordered[first:first + size]
             run = band_run(band, chunk, corner, folder / f"b{band:02d}_{first // size}",
-                           iref, common)
+                           iref, common, window=window)
             result.update({(band, vdiff): f for vdiff, f in run.items()})
+        slowest = min(result[(band, vdiff)] for vdiff in ordered)
+        window = min(WINDOW, math.ceil(WINDOW_PERIODS / slowest * 1e12) * 1e-12)
     return result
