@@ -64,3 +64,52 @@ def test_band_width_mismatch_raises(monkeypatch):
     monkeypatch.setattr(tuning, "BANDS", tuning.BANDS * 2)
     with pytest.raises(loop_bench.LoopError, match="band pins"):
         filled(loop_bench.TRANSISTOR_DECK)
+
+
+# ----------------------------------------------------------------------
+# Start state
+# ----------------------------------------------------------------------
+FILTER_STATE = {node: 1.56 for node in (
+    "vctrl_p", "vctrl_m", "xpll.outp", "xpll.outm", "xpll.xfilter.c1p", "xpll.xfilter.c1m",
+    *(f"xpll.xfilter.xc_1{side}{plate}.1" for side in "pm" for plate in "abcd"),
+    "xpll.xfilter.xc_2p.1", "xpll.xfilter.xc_2m.1", "xpll.xfilter.xc_ap.1", "xpll.xfilter.xc_am.1")}
+PRESET = {"vctrl_p0": 1.50, "vctrl_m0": 1.62}
+
+
+def initial_values(text):
+    return {node: float(value) for node, value in re.findall(r"^\+ v\((\S+)\)=(\S+)$", text, re.MULTILINE)}
+
+
+def test_start_state_presets_every_filter_plate():
+    state = dict(FILTER_STATE, **{"xpll.xbias.vbn": 0.745, "xpll.xfilter.vo": 0.78})
+    values = initial_values(loop_bench.start_state(state, PRESET))
+    plus = [node for node in FILTER_STATE if node.endswith(("p", "p.1")) or "xc_1p" in node]
+    minus = [node for node in FILTER_STATE if node not in plus]
+    assert len(plus) == len(minus) == 9
+    assert all(values[node] == 1.50 for node in plus)
+    assert all(values[node] == 1.62 for node in minus)
+    assert values["xpll.xbias.vbn"] == 0.745 and values["xpll.xfilter.vo"] == 0.78
+
+
+def test_start_state_adds_the_clock_seed_as_nodeset():
+    text = loop_bench.start_state(FILTER_STATE, PRESET, {"xpll.xclock.vco_p": 2.1})
+    ic, nodeset = text.split(".nodeset")
+    assert "xpll.xclock.vco_p" not in ic
+    assert initial_values(nodeset) == {"xpll.xclock.vco_p": 2.1}
+
+
+def test_start_state_without_a_filter_plate_raises():
+    state = {node: value for node, value in FILTER_STATE.items() if node != "xpll.xfilter.xc_2m.1"}
+    with pytest.raises(loop_bench.LoopError, match="17 of the 18 filter nodes"):
+        loop_bench.start_state(state, PRESET)
+
+
+def test_clock_operating_point_deck_fills():
+    values = {"band": 25, "nsel": 2, "vctrl_p0": 1.5, "vctrl_m0": 1.6,
+              **{f"i_{pin[3:]}": 20e-6 for pin in loop_bench.CLOCK_SINKS}}
+    text = loop_bench.fill(loop_bench.CLOCK_OP_DECK, CORNER, values, state=".nodeset\n+ v(xclock.vco_p)=2.1")
+    assert re.search(r"^xclock\s(?:[^\n]*\n\+)*[^\n]* clock_path$", text, re.MULTILINE)
+    assert re.search(r"^\.param i_vco\s+= 2e-05$", text, re.MULTILINE)
+    assert "+ v(xclock.vco_p)=2.1" in text and "pll_analog" not in text
+    assert all(re.search(rf"^{pin}\s+{pin}\s+0\s+\{{i_{pin[3:]}\}}$", text, re.MULTILINE)
+               for pin in loop_bench.CLOCK_SINKS)
