@@ -103,13 +103,3 @@ def test_start_state_without_a_filter_plate_raises():
     with pytest.raises(loop_bench.LoopError, match="17 of the 18 filter nodes"):
         loop_bench.start_state(state, PRESET)
 
-
-def test_clock_operating_point_deck_fills():
-    values = {"band": 25, "nsel": 2, "vctrl_p0": 1.5, "vctrl_m0": 1.6,
-              **{f"i_{pin[3:]}": 20e-6 for pin in loop_bench.CLOCK_SINKS}}
-    text = loop_bench.fill(loop_bench.CLOCK_OP_DECK, CORNER, values, state=".nodeset\n+ v(xclock.vco_p)=2.1")
-    assert re.search(r"^xclock\s(?:[^\n]*\n\+)*[^\n]* clock_path$", text, re.MULTILINE)
-    assert re.search(r"^\.param i_vco\s+= 2e-05$", text, re.MULTILINE)
-    assert "+ v(xclock.vco_p)=2.1" in text and "pll_analog" not in text
-    assert all(re.search(rf"^{pin}\s+{pin}\s+0\s+\{{i_{pin[3:]}\}}$", text, re.MULTILINE)
-               for pin in loop_bench.CLOCK_SINKS)

@@ -34,7 +34,18 @@ The loop bench no longer takes an operating point of the whole deck. Its steps a
 3. The transistor deck's clock path is given a .nodeset from benches/loop_clock_seed.txt, which holds the clock path nodes of the last whole-deck operating point that converged at typical (written by `loop_bench.py --write-seed`).
 4. The 0.5 ns phase error and the control preset are set as before.
 
-The seed is a typical solution, so the slow_hot and fast_cold runs start their clock path from hints taken at typical. A clock path seed found at each corner (from the oscillator bench's own operating point) is open work.
+The seed is a typical solution, so the slow_hot and fast_cold runs start their clock path from hints taken at typical.
+
+A clock path seed from each corner's own bias was tried at typical (band 37, control -0.013 V about 1.560 V). The ring and the quadrature divider were solved apart as the vco bench does, on the bias core's own iptat7 from a ramp of bias_ptat alone, and their nodes were used as hints. The attempts are listed in the following table (hand runs and one bench run in build/signoff/gendramclock.sim.loop/spec/loop/typical/clock_op and build/clockop).
+
+| Attempt | Result |
+|---|---|
+| Clock path alone (loop_clock_op.sp), sinks at bias_ptat's own currents, ring and divider hints, KLU | failed (gmin and source stepping), the kit's rhigh models reported voltages beyond vmax in the cml2cmos loads |
+| The same on the sparse solver | still in the transient operating point after 1 minute, stopped |
+| The same with i_p, i_m, q_p and q_m held by sources at the divider's own solution, KLU | failed after 2.3 minutes, singular matrix at the quadrature divider's dummy and reference transistors |
+| Whole transistor deck, .ic outside the clock path from the ramp, ring and divider hints only, KLU | failed after 1.6 minutes, singular matrix at vco_p and in xbuf_i |
+
+The ring and divider hints alone do not carry the operating point of the div2, cml2cmos and TSPC cells, and none of these runs converged, so the bench still uses the seed file. The seed at each corner stays open.
 
 ## 4. Results
 With this start the bench runs to its end at typical. The figures of that run (build/signoff/gendramclock.sim.loop/spec/loop/typical, band 37, pump code 18) are listed in the following table.
@@ -49,4 +60,4 @@ With this start the bench runs to its end at typical. The figures of that run (b
 | loop_gain_transistor | 0.724 |
 | Wall time on one thread | 25.5 minutes, of which the ramp took 7 minutes |
 
-The transistor run starts 0.658% fast, against 0.637% from the probe's prediction at the same control. Its phase error follows the model for four edges and then falls to -520.7 ps at the tenth, against the model's -294.9 ps. The ramp's 26500 time points come from the reference toggling through the receiver and PFD, so holding the reference source still during the ramp should shorten it, and the filter reaches its common mode (1.56 V) by 5 us, so the ramp can stop earlier. Neither change has been run.
+The transistor run starts 0.658% fast, against 0.637% from the probe's prediction at the same control. Its phase error follows the model for four edges and then falls to -520.7 ps at the tenth, against the model's -294.9 ps. The cause was the start state and not the loop (loop-start-state.md).
