@@ -20,6 +20,11 @@ BENCHES = ROOT / "benches"
 
 TRANSISTOR_DECK = "loop_transistor.sp"
 CLOCK_SEED      = "loop_clock_seed.txt"
+
+# Solvers for the transistor deck, tried in turn by the start probe. The
+# transistor run uses the one that worked, so that it stays the probe's
+# deck up to the PFD release.
+TRANSISTOR_SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap rshunt=1e9")
 SETTLING_DECK   = "loop_settling.sp"
 
 N_RATIO        = 32
@@ -305,7 +310,7 @@ def supply_ramp(corner, choice):
     return nodes
 
 
-def start_probe(name, corner, choice, vdiff, folder, start, extra=None, seed=None):
+def start_probe(name, corner, choice, vdiff, folder, start, extra=None, seed=None, options=None):
     """First fb edge, receiver delay and ring frequency with the PFD held in reset.
 
     Returns the reference delay and PFD release that give the starting phase
@@ -316,7 +321,7 @@ def start_probe(name, corner, choice, vdiff, folder, start, extra=None, seed=Non
                         VCO_STEP if name == TRANSISTOR_DECK else SETTLE_STEP)
     values.update(extra or {})
     ngspice.run(fill(name, corner, values, control=TRANSIENT.format(raw="start.raw"),
-                     state=start_state(start, values, seed)), folder, "start")
+                     state=start_state(start, values, seed), options=options), folder, "start")
     transistor = name == TRANSISTOR_DECK
     names = ["v(ref)", "v(fb)"] + (["v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)"] if transistor else [])
     time, traces = measure.read_raw(folder / "start.raw", names)
@@ -341,13 +346,13 @@ def start_probe(name, corner, choice, vdiff, folder, start, extra=None, seed=Non
     return timing, delay, ring_hz
 
 
-def transistor_run(corner, choice, vdiff, timing, start, seed):
+def transistor_run(corner, choice, vdiff, timing, start, seed, options):
     """Whole transistor loop for ten reference cycles from the preset."""
     folder = corner["folder"] / "transistor"
     stop = timing[0] + (CHECK_CYCLES + 0.75) * REF_PERIOD
     values = run_values(choice, vdiff, timing, stop, VCO_STEP)
     ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw"),
-                     state=start_state(start, values, seed)), folder, "loop")
+                     state=start_state(start, values, seed), options=options), folder, "loop")
     names = ["v(ref)", "v(fb)", "v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)", "v(vctrl_p)",
              "v(vctrl_m)", "i(vavdd)", "i(vdvdd)"]
     time, traces = measure.read_raw(folder / "loop.raw", names)
@@ -460,8 +465,15 @@ def main():
     start = supply_ramp(corner, choice)
     choice = dict(choice, common=(start["vctrl_p"] + start["vctrl_m"]) / 2)
     seed = clock_seed()
-    timing, delay, ring_hz = start_probe(TRANSISTOR_DECK, corner, choice, probe_vdiff,
-                                         folder / "transistor", start, seed=seed)
+    for options in TRANSISTOR_SOLVERS:
+        try:
+            timing, delay, ring_hz = start_probe(TRANSISTOR_DECK, corner, choice, probe_vdiff,
+                                                 folder / "transistor", start, seed=seed, options=options)
+            break
+        except ngspice.SimulationError as error:
+            print(f"start probe failed with '{options}': {error}", file=sys.stderr)
+    else:
+        raise LoopError("the transistor deck's operating point failed with every solver")
 
     # fitted law on the whole deck's ring, for the settling run
     scale = ring_hz / law_frequency(probe_law, probe_vdiff)
@@ -474,7 +486,7 @@ def main():
           f"{delay * 1e12:.1f} ps, common-mode gain {kcm * 100:+.2f} %/V", file=sys.stderr)
 
     # transistor run
-    check = transistor_run(corner, choice, probe_vdiff, timing, start, seed)
+    check = transistor_run(corner, choice, probe_vdiff, timing, start, seed, options)
     freq_error = check["start_hz"] / target - 1
     params = loop_parameters(corner, choice, law, probe_vdiff)
     measured = check["errors"][:CHECK_CYCLES + 1]

@@ -135,8 +135,8 @@ xlw_fb   fb      0      cparasitic c=10f
 * outside the clock path, taken from the end of a supply ramp of the
 * settling deck, and a .nodeset of the clock path from its seed file. A
 * 1 Gohm shunt on every node (1 nA at 1 V, below junction leakage) keeps
-* the weak start-up legs solvable. KLU is kept because the sparse solver's
-* transient from the .ic preset fails on the second-cut oscillator.
+* the weak start-up legs solvable. The bench tries KLU first and falls
+* back to the sparse solver when the operating point fails on KLU.
 .option method=trap klu rshunt=1e9
 .nodeset v(xpll.xbias.vbn)=0.745 v(xpll.xbias.vbp)=1.425 v(xpll.xbias.vbn2)=0.915
 +        v(xpll.xbias.vbz)=1.4245 v(xpll.xbias.nz)=0.916 v(xpll.xbias.ca)=1.48

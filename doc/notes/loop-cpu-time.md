@@ -19,4 +19,17 @@ The loop bench uses the two runs that the specification allows when a corner's w
 | Settling run with its start probe, 1.2 us | 5.4 minutes |
 | Whole bench | 17.7 minutes |
 
-These times come from the run at typical before the PFD-and-pump transfer run was added and the settling run was lengthened to 1.5 us. Neither addition has been timed in the bench. By proportion the longer settling run adds about 1.3 minutes, and one transfer run took about 2 minutes in the model bench, so the bench should stay near 21 minutes a corner against its limit of 25.
+These times come from the run at typical before the PFD-and-pump transfer run was added and the settling run was lengthened to 1.5 us.
+
+The bench now starts from a supply ramp of the settling deck in place of the whole deck's operating point (loop-operating-point-merged.md). The steps of the run at typical with the mended start (build/signoff/gendramclock.sim.loop/spec/loop/typical, file times of its run folder) are listed in the following table.
+
+| Step | Time |
+|---|---|
+| Bias ramp and calibration probes | 44 s |
+| Supply ramp, 6.5 us with the reference held low | 17 s |
+| Start probe, whole deck for 18 ns (KLU) | 88 s |
+| Common-mode gain, two oscillator points | 6 s |
+| Transistor run, whole deck for 10.75 reference cycles (KLU) | 8.4 minutes |
+| PFD-and-pump transfer and filter block runs | 1.8 minutes |
+| Settling run with its start probe, 1.5 us | 5.3 minutes |
+| Whole bench | 18.3 minutes |

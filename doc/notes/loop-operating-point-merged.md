@@ -61,3 +61,14 @@ With this start the bench runs to its end at typical. The figures of that run (b
 | Wall time on one thread | 25.5 minutes, of which the ramp took 7 minutes |
 
 The transistor run starts 0.658% fast, against 0.637% from the probe's prediction at the same control. Its phase error follows the model for four edges and then falls to -520.7 ps at the tenth, against the model's -294.9 ps. The cause was the start state and not the loop (loop-start-state.md).
+
+## 5. Runs of the mended start
+Each change was run as the whole loop bench at typical, one after another, in build/signoff/gendramclock.sim.loop/spec/loop/typical (the earlier folders kept as build/run1_typical). The runs are listed in the following table.
+
+| Run | Change | locked | Tenth edge, run against model | model_error_pct | loop_gain_transistor | Wall time |
+|---|---|---|---|---|---|---|
+| 1 | reference held low during the ramp | 0 | -520.5 against -294.9 ps | 62.76 | 0.724 | 17.5 minutes, ramp under 1 minute |
+| 2 | run 1 with the clock path seeded from its own operating point | stopped in the clock path's operating point (section 3) | | | | |
+| 3 | run 1 with bypass asserted during the ramp and the filter caps' inner nodes preset | 1 | -194.6 against -210.7 ps | 5.56 | 0.918 | 18.3 minutes |
+
+Run 3 also gave static_phase_ps = 13.04, spur_dbc = -53.82 and power_mw = 23.862.
