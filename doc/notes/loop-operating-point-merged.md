@@ -45,7 +45,14 @@ A clock path seed from each corner's own bias was tried at typical (band 37, con
 | The same with i_p, i_m, q_p and q_m held by sources at the divider's own solution, KLU | failed after 2.3 minutes, singular matrix at the quadrature divider's dummy and reference transistors |
 | Whole transistor deck, .ic outside the clock path from the ramp, ring and divider hints only, KLU | failed after 1.6 minutes, singular matrix at vco_p and in xbuf_i |
 
-The ring and divider hints alone do not carry the operating point of the div2, cml2cmos and TSPC cells, and none of these runs converged, so the bench still uses the seed file. The seed at each corner stays open.
+| Clock path alone at slow_hot with vco_p, vco_m, i_p, i_m, q_p and q_m held by sources at the ring's and divider's own solutions, KLU | converged in 5 s |
+| Whole transistor deck at slow_hot, .ic from the ramp, .nodeset from that clock path solution, KLU | converged in 67 s |
+| The same clock path deck with the sources written as parameters (values 3 uV apart) or placed ahead of the clock path, KLU | failed |
+| The same with rshunt=1e9 on KLU, or on the sparse solver | failed |
+
+The ring and divider hints alone do not carry the operating point of the div2, cml2cmos and TSPC cells. With the ring's and divider's outputs held, the clock path converged once at slow_hot and gave a seed from which the whole deck converged, but the same deck failed after changes that leave the circuit as it was (node order, a few microvolts on the held outputs). A seed that converges only by chance cannot serve the bench, so the bench still uses the seed file and the seed at each corner stays open.
+
+At slow_hot the whole deck's operating point from the seed file also failed on KLU after the ramp was changed (section 5), while it converged on the sparse solver in 1.7 minutes. The bench now tries KLU first and then the sparse solver, and the transistor run uses the solver with which the start probe succeeded.
 
 ## 4. Results
 With this start the bench runs to its end at typical. The figures of that run (build/signoff/gendramclock.sim.loop/spec/loop/typical, band 37, pump code 18) are listed in the following table.
@@ -63,7 +70,7 @@ With this start the bench runs to its end at typical. The figures of that run (b
 The transistor run starts 0.658% fast, against 0.637% from the probe's prediction at the same control. Its phase error follows the model for four edges and then falls to -520.7 ps at the tenth, against the model's -294.9 ps. The cause was the start state and not the loop (loop-start-state.md).
 
 ## 5. Runs of the mended start
-Each change was run as the whole loop bench at typical, one after another, in build/signoff/gendramclock.sim.loop/spec/loop/typical (the earlier folders kept as build/run1_typical). The runs are listed in the following table.
+Each change was run as the whole loop bench at typical, one after another, in build/signoff/gendramclock.sim.loop/spec/loop/typical. The folder of run 1 was kept as build/run1_typical, and that of run 3 was cleared by the next signoff run, so its figures come from its printed summary. The runs are listed in the following table.
 
 | Run | Change | locked | Tenth edge, run against model | model_error_pct | loop_gain_transistor | Wall time |
 |---|---|---|---|---|---|---|
