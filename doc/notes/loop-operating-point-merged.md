@@ -78,4 +78,6 @@ Each change was run as the whole loop bench at typical, one after another, in bu
 | 2 | run 1 with the clock path seeded from its own operating point | stopped in the clock path's operating point (section 3) | | | | |
 | 3 | run 1 with bypass asserted during the ramp and the filter caps' inner nodes preset | 1 | -194.6 against -210.7 ps | 5.56 | 0.918 | 18.3 minutes |
 
-Run 3 also gave static_phase_ps = 13.04, spur_dbc = -53.82 and power_mw = 23.862.
+| 4 | run 3 at slow_hot, with the sparse solver after KLU failed the start probe's operating point (build/run_slow_hot) | 1 | -74.3 against -84.5 ps | 14.4 | 0.914 | 23.9 minutes, of which the failed KLU attempt took 2.5 minutes |
+
+Run 3 also gave static_phase_ps = 13.04, spur_dbc = -53.82 and power_mw = 23.862, and run 4 gave 9.41 ps, -50.95 dBc and 24.047 mW.
