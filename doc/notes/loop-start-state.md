@@ -13,4 +13,4 @@ Two faults in the start state, neither of them in the loop itself:
 The ramp asserts bypass together with pre and releases both at 6 us, as the sequencer does from precharge to the end of calibration. The pump's bias then settles by 2 us and the dump nodes follow the outputs (1.5608 V against 1.5600 V at 6.5 us). The start state sets the inner nodes of C1, C2 and the sense caps to the preset as well, and the bench stops when any of the 18 filter nodes is missing from the ramp's state. The reference source is held low during the ramp, which cut the ramp from 7 minutes to 20 s.
 
 ## 4. Results
-With both fixes the transistor run at typical ended at -194.6 ps against the model's -210.7 ps, and its control common mode stayed within 1.5608 to 1.5612 V over the ten cycles. The loop bench gave locked = 1 at typical and at slow_hot (loop-operating-point-merged.md, section 5). At typical the transistor run's fitted loop gain moved from 0.724 to 0.918, and model_error_pct, which the settling run sets, fell from 62.76% to 5.56%. The pump current that was still rising through the runs therefore explains most of the settling run's gain error as well.
+With both fixes the transistor run at typical ended at -194.6 ps against the model's -210.7 ps, and its control common mode stayed within 1.5608 to 1.5612 V over the ten cycles. The loop bench gave locked = 1 at typical, slow_hot and fast_cold (loop-operating-point-merged.md, section 5). At typical the transistor run's fitted loop gain moved from 0.724 to 0.918, and model_error_pct, which the settling run sets, fell from 62.76% to 5.56%. The pump current that was still rising through the runs therefore explains most of the settling run's gain error as well.
