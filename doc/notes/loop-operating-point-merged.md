@@ -80,5 +80,6 @@ Each change was run as the whole loop bench at typical, one after another, in bu
 
 | 4 | run 3 at slow_hot, with the sparse solver after KLU failed the start probe's operating point (build/run_slow_hot) | 1 | -74.3 against -84.5 ps | 14.4 | 0.914 | 23.9 minutes, of which the failed KLU attempt took 2.5 minutes |
 | 5 | run 4 at fast_cold, with part-vcocold's oscillator seed merged, KLU (build/run_fast_cold) | 1 | -313.2 against -338.8 ps | 10.41 | 0.949 | 22.4 minutes |
+| 6 | run 5 at typical (build/run_typical) | 1 | -194.6 against -210.7 ps | 5.56 | 0.918 | 18.6 minutes |
 
-Run 3 also gave static_phase_ps = 13.04, spur_dbc = -53.82 and power_mw = 23.862, run 4 gave 9.41 ps, -50.95 dBc and 24.047 mW, and run 5 gave 8.99 ps, -60.31 dBc and 24.388 mW. Runs 4 and 5 start the clock path from the seed file taken at typical.
+Run 3 also gave static_phase_ps = 13.04, spur_dbc = -53.82 and power_mw = 23.862, run 4 gave 9.41 ps, -50.95 dBc and 24.047 mW, and run 5 gave 8.99 ps, -60.31 dBc and 24.388 mW. Run 6 repeated every figure of run 3. Runs 4 and 5 start the clock path from the seed file taken at typical.
