@@ -20,6 +20,11 @@ BENCHES = ROOT / "benches"
 
 TRANSISTOR_DECK = "loop_transistor.sp"
 CLOCK_SEED      = "loop_clock_seed.txt"
+
+# Solvers for the transistor deck, tried in turn by the start probe. The
+# transistor run uses the one that worked, so that it stays the probe's
+# deck up to the PFD release.
+TRANSISTOR_SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap rshunt=1e9")
 SETTLING_DECK   = "loop_settling.sp"
 
 N_RATIO        = 32
@@ -54,9 +59,12 @@ CLOCK_OUTPUTS = ("fb", "ck_i", "ck_q", "clk_mc", "out_fb", "out_cki", "out_ckq",
 NODE_LINE = re.compile(r"^\s*(\S+) = ([-+0-9.eE]+)$")
 
 # Filter nodes that the start state takes from the control preset, not
-# from the ramp.
-FILTER_NODES = {"xpll.outp": "vctrl_p0", "xpll.xfilter.c1p": "vctrl_p0",
-                "xpll.outm": "vctrl_m0", "xpll.xfilter.c1m": "vctrl_m0"}
+# from the ramp. The kit's cap_cmim holds its charge on an inner node
+# behind 55 mohm, so the inner nodes of C1, C2 and the sense caps are set
+# too, or the caps pull both sides back to the ramp's common mode.
+FILTER_NODES = {r"xpll\.outp|vctrl_p|xpll\.xfilter\.(c1p|xc_(1p[a-d]|2p|ap)\.1)": "vctrl_p0",
+                r"xpll\.outm|vctrl_m|xpll\.xfilter\.(c1m|xc_(1m[a-d]|2m|am)\.1)": "vctrl_m0"}
+FILTER_COUNT = 18
 
 RAMP_SUPPLIES = """\
 vavdd    avdd    0  pwl(0 0 {ramp} {{vdd}})
@@ -179,17 +187,26 @@ def write_clock_seed(log):
                                       "whole-deck operating point\n" + "\n".join(lines) + "\n")
 
 
-def start_state(values, preset, transistor):
+def in_clock_path(node):
+    """True for a whole-deck node that the fitted clock_path does not reproduce."""
+    return node.startswith(("xpll.xclock.", "xpll.ib_")) or node in CLOCK_OUTPUTS
+
+
+def start_state(values, preset, seed=None):
     """The ramp's end state as .ic, with the filter at the control preset.
 
     The transistor deck's clock path gets a .nodeset from the seed, because
     its operating point fails from the ramp's state alone.
     """
     state = dict(values)
-    state.update({node: preset[key] for node, key in FILTER_NODES.items()})
+    preset_nodes = {node: preset[key] for node in state for pattern, key in FILTER_NODES.items()
+                    if re.fullmatch(pattern, node)}
+    if len(preset_nodes) != FILTER_COUNT:
+        raise LoopError(f"the ramp's state holds {len(preset_nodes)} of the {FILTER_COUNT} filter nodes")
+    state.update(preset_nodes)
     text = ".ic\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in state.items())
-    if transistor:
-        text += "\n.nodeset\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in clock_seed().items())
+    if seed is not None:
+        text += "\n.nodeset\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in seed.items())
     return text
 
 
@@ -255,16 +272,23 @@ def supply_ramp(corner, choice):
 
     The PFD and dividers stay in reset and pre holds the filter at vcm_ref
     until PRESET_END, so that the control ends at the filter's own common
-    mode.
+    mode. bypass is asserted with pre, as the sequencer does, because the
+    pump's reference low-pass (2.3 us) otherwise leaves the pump current
+    and its dump buffers still settling at the end. The reference is held
+    low, because its edges through the receiver and PFD set most of the
+    ramp's time points.
     """
     folder = corner["folder"] / "ramp"
     values = run_values(choice, 0.0, (PROBE_REF, 2 * RAMP_STOP), RAMP_STOP, RAMP_STEP)
     values["div_release"] = 2 * RAMP_STOP
     text = fill(SETTLING_DECK, corner, values, control=RAMP_CONTROL)
     text = replace_block(text, "supplies", RAMP_SUPPLIES.format(ramp=RAMP_TIME), SETTLING_DECK)
-    swaps = [(r"^ven .*$", f"ven      en      0  pwl(0 0 {RAMP_TIME} {{dvdd}})"),
+    swaps = [(r"^vref .*$", "vref     refsrc  0  0"),
+             (r"^ven .*$", f"ven      en      0  pwl(0 0 {RAMP_TIME} {{dvdd}})"),
              (r"^vpre .*$", f"vpre     pre     0  pwl(0 0 {RAMP_TIME} {{dvdd}} {PRESET_END} {{dvdd}} "
                             f"{PRESET_END + 10e-9} 0)"),
+             (r"^vbypass .*$", f"vbypass  bypass  0  pwl(0 0 {RAMP_TIME} {{dvdd}} {PRESET_END} {{dvdd}} "
+                               f"{PRESET_END + 10e-9} 0)"),
              (r"^\.ic .*$", ""),
              (r"^\.nodeset .*\n(?:\+.*\n)*", ""),
              (r"^(\.tran .*)$", r"\1 uic")]
@@ -279,15 +303,14 @@ def supply_ramp(corner, choice):
              if name.lower().startswith("v(") and "#" not in name]
     time, traces = measure.read_raw(path, names)
     nodes = {name[2:-1].lower(): float(trace[-1]) for name, trace in traces.items()}
-    nodes = {node: value for node, value in nodes.items()
-             if not node.startswith(("xpll.xclock.", "xpll.ib_")) and node not in CLOCK_OUTPUTS}
+    nodes = {node: value for node, value in nodes.items() if not in_clock_path(node)}
     core = nodes.get("xpll.xbias.vbn", 0.0)
     if not 0.5 < core < 1.0:
         raise LoopError(f"{folder}: bias core at {core:.3f} V after the ramp, it did not start")
     return nodes
 
 
-def start_probe(name, corner, choice, vdiff, folder, start, extra=None):
+def start_probe(name, corner, choice, vdiff, folder, start, extra=None, seed=None, options=None):
     """First fb edge, receiver delay and ring frequency with the PFD held in reset.
 
     Returns the reference delay and PFD release that give the starting phase
@@ -298,7 +321,7 @@ def start_probe(name, corner, choice, vdiff, folder, start, extra=None):
                         VCO_STEP if name == TRANSISTOR_DECK else SETTLE_STEP)
     values.update(extra or {})
     ngspice.run(fill(name, corner, values, control=TRANSIENT.format(raw="start.raw"),
-                     state=start_state(start, values, name == TRANSISTOR_DECK)), folder, "start")
+                     state=start_state(start, values, seed), options=options), folder, "start")
     transistor = name == TRANSISTOR_DECK
     names = ["v(ref)", "v(fb)"] + (["v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)"] if transistor else [])
     time, traces = measure.read_raw(folder / "start.raw", names)
@@ -323,13 +346,13 @@ def start_probe(name, corner, choice, vdiff, folder, start, extra=None):
     return timing, delay, ring_hz
 
 
-def transistor_run(corner, choice, vdiff, timing, start):
+def transistor_run(corner, choice, vdiff, timing, start, seed, options):
     """Whole transistor loop for ten reference cycles from the preset."""
     folder = corner["folder"] / "transistor"
     stop = timing[0] + (CHECK_CYCLES + 0.75) * REF_PERIOD
     values = run_values(choice, vdiff, timing, stop, VCO_STEP)
     ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw"),
-                     state=start_state(start, values, True)), folder, "loop")
+                     state=start_state(start, values, seed), options=options), folder, "loop")
     names = ["v(ref)", "v(fb)", "v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)", "v(vctrl_p)",
              "v(vctrl_m)", "i(vavdd)", "i(vdvdd)"]
     time, traces = measure.read_raw(folder / "loop.raw", names)
@@ -373,7 +396,7 @@ def settling_run(corner, choice, vdiff, start, law, kcm, delay, fb_rise, stop_af
     values = run_values(choice, vdiff, timing, stop, SETTLE_STEP)
     values.update(extra)
     ngspice.run(fill(SETTLING_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw"),
-                     state=start_state(start, values, False)), folder, "loop")
+                     state=start_state(start, values)), folder, "loop")
     names = ["v(ref)", "v(fb)", "v(xpll.xclock.phase)", "v(vctrl_p)", "v(vctrl_m)"]
     time, traces = measure.read_raw(folder / "loop.raw", names)
 
@@ -441,8 +464,16 @@ def main():
     # the static phase for a microsecond.
     start = supply_ramp(corner, choice)
     choice = dict(choice, common=(start["vctrl_p"] + start["vctrl_m"]) / 2)
-    timing, delay, ring_hz = start_probe(TRANSISTOR_DECK, corner, choice, probe_vdiff,
-                                         folder / "transistor", start)
+    seed = clock_seed()
+    for options in TRANSISTOR_SOLVERS:
+        try:
+            timing, delay, ring_hz = start_probe(TRANSISTOR_DECK, corner, choice, probe_vdiff,
+                                                 folder / "transistor", start, seed=seed, options=options)
+            break
+        except ngspice.SimulationError as error:
+            print(f"start probe failed with '{options}': {error}", file=sys.stderr)
+    else:
+        raise LoopError("the transistor deck's operating point failed with every solver")
 
     # fitted law on the whole deck's ring, for the settling run
     scale = ring_hz / law_frequency(probe_law, probe_vdiff)
@@ -455,7 +486,7 @@ def main():
           f"{delay * 1e12:.1f} ps, common-mode gain {kcm * 100:+.2f} %/V", file=sys.stderr)
 
     # transistor run
-    check = transistor_run(corner, choice, probe_vdiff, timing, start)
+    check = transistor_run(corner, choice, probe_vdiff, timing, start, seed, options)
     freq_error = check["start_hz"] / target - 1
     params = loop_parameters(corner, choice, law, probe_vdiff)
     measured = check["errors"][:CHECK_CYCLES + 1]

@@ -64,3 +64,42 @@ def test_band_width_mismatch_raises(monkeypatch):
     monkeypatch.setattr(tuning, "BANDS", tuning.BANDS * 2)
     with pytest.raises(loop_bench.LoopError, match="band pins"):
         filled(loop_bench.TRANSISTOR_DECK)
+
+
+# ----------------------------------------------------------------------
+# Start state
+# ----------------------------------------------------------------------
+FILTER_STATE = {node: 1.56 for node in (
+    "vctrl_p", "vctrl_m", "xpll.outp", "xpll.outm", "xpll.xfilter.c1p", "xpll.xfilter.c1m",
+    *(f"xpll.xfilter.xc_1{side}{plate}.1" for side in "pm" for plate in "abcd"),
+    "xpll.xfilter.xc_2p.1", "xpll.xfilter.xc_2m.1", "xpll.xfilter.xc_ap.1", "xpll.xfilter.xc_am.1")}
+PRESET = {"vctrl_p0": 1.50, "vctrl_m0": 1.62}
+
+
+def initial_values(text):
+    return {node: float(value) for node, value in re.findall(r"^\+ v\((\S+)\)=(\S+)$", text, re.MULTILINE)}
+
+
+def test_start_state_presets_every_filter_plate():
+    state = dict(FILTER_STATE, **{"xpll.xbias.vbn": 0.745, "xpll.xfilter.vo": 0.78})
+    values = initial_values(loop_bench.start_state(state, PRESET))
+    plus = [node for node in FILTER_STATE if node.endswith(("p", "p.1")) or "xc_1p" in node]
+    minus = [node for node in FILTER_STATE if node not in plus]
+    assert len(plus) == len(minus) == 9
+    assert all(values[node] == 1.50 for node in plus)
+    assert all(values[node] == 1.62 for node in minus)
+    assert values["xpll.xbias.vbn"] == 0.745 and values["xpll.xfilter.vo"] == 0.78
+
+
+def test_start_state_adds_the_clock_seed_as_nodeset():
+    text = loop_bench.start_state(FILTER_STATE, PRESET, {"xpll.xclock.vco_p": 2.1})
+    ic, nodeset = text.split(".nodeset")
+    assert "xpll.xclock.vco_p" not in ic
+    assert initial_values(nodeset) == {"xpll.xclock.vco_p": 2.1}
+
+
+def test_start_state_without_a_filter_plate_raises():
+    state = {node: value for node, value in FILTER_STATE.items() if node != "xpll.xfilter.xc_2m.1"}
+    with pytest.raises(loop_bench.LoopError, match="17 of the 18 filter nodes"):
+        loop_bench.start_state(state, PRESET)
+

@@ -34,7 +34,25 @@ The loop bench no longer takes an operating point of the whole deck. Its steps a
 3. The transistor deck's clock path is given a .nodeset from benches/loop_clock_seed.txt, which holds the clock path nodes of the last whole-deck operating point that converged at typical (written by `loop_bench.py --write-seed`).
 4. The 0.5 ns phase error and the control preset are set as before.
 
-The seed is a typical solution, so the slow_hot and fast_cold runs start their clock path from hints taken at typical. A clock path seed found at each corner (from the oscillator bench's own operating point) is open work.
+The seed is a typical solution, so the slow_hot and fast_cold runs start their clock path from hints taken at typical.
+
+A clock path seed from each corner's own bias was tried at typical (band 37, control -0.013 V about 1.560 V). The ring and the quadrature divider were solved apart as the vco bench does, on the bias core's own iptat7 from a ramp of bias_ptat alone, and their nodes were used as hints. The attempts are listed in the following table (hand runs and one bench run in build/signoff/gendramclock.sim.loop/spec/loop/typical/clock_op and build/clockop).
+
+| Attempt | Result |
+|---|---|
+| Clock path alone (loop_clock_op.sp), sinks at bias_ptat's own currents, ring and divider hints, KLU | failed (gmin and source stepping), the kit's rhigh models reported voltages beyond vmax in the cml2cmos loads |
+| The same on the sparse solver | still in the transient operating point after 1 minute, stopped |
+| The same with i_p, i_m, q_p and q_m held by sources at the divider's own solution, KLU | failed after 2.3 minutes, singular matrix at the quadrature divider's dummy and reference transistors |
+| Whole transistor deck, .ic outside the clock path from the ramp, ring and divider hints only, KLU | failed after 1.6 minutes, singular matrix at vco_p and in xbuf_i |
+
+| Clock path alone at slow_hot with vco_p, vco_m, i_p, i_m, q_p and q_m held by sources at the ring's and divider's own solutions, KLU | converged in 5 s |
+| Whole transistor deck at slow_hot, .ic from the ramp, .nodeset from that clock path solution, KLU | converged in 67 s |
+| The same clock path deck with the sources written as parameters (values 3 uV apart) or placed ahead of the clock path, KLU | failed |
+| The same with rshunt=1e9 on KLU, or on the sparse solver | failed |
+
+The ring and divider hints alone do not carry the operating point of the div2, cml2cmos and TSPC cells. With the ring's and divider's outputs held, the clock path converged once at slow_hot and gave a seed from which the whole deck converged, but the same deck failed after changes that leave the circuit as it was (node order, a few microvolts on the held outputs). A seed that converges only by chance cannot serve the bench, so the bench still uses the seed file and the seed at each corner stays open.
+
+At slow_hot the whole deck's operating point from the seed file also failed on KLU after the ramp was changed (section 5), while it converged on the sparse solver in 1.7 minutes. The bench now tries KLU first and then the sparse solver, and the transistor run uses the solver with which the start probe succeeded.
 
 ## 4. Results
 With this start the bench runs to its end at typical. The figures of that run (build/signoff/gendramclock.sim.loop/spec/loop/typical, band 37, pump code 18) are listed in the following table.
@@ -49,4 +67,19 @@ With this start the bench runs to its end at typical. The figures of that run (b
 | loop_gain_transistor | 0.724 |
 | Wall time on one thread | 25.5 minutes, of which the ramp took 7 minutes |
 
-The transistor run starts 0.658% fast, against 0.637% from the probe's prediction at the same control. Its phase error follows the model for four edges and then falls to -520.7 ps at the tenth, against the model's -294.9 ps. The ramp's 26500 time points come from the reference toggling through the receiver and PFD, so holding the reference source still during the ramp should shorten it, and the filter reaches its common mode (1.56 V) by 5 us, so the ramp can stop earlier. Neither change has been run.
+The transistor run starts 0.658% fast, against 0.637% from the probe's prediction at the same control. Its phase error follows the model for four edges and then falls to -520.7 ps at the tenth, against the model's -294.9 ps. The cause was the start state and not the loop (loop-start-state.md).
+
+## 5. Runs of the mended start
+Each change was run as the whole loop bench at typical, one after another, in build/signoff/gendramclock.sim.loop/spec/loop/typical. The folder of run 1 was kept as build/run1_typical, and that of run 3 was cleared by the next signoff run, so its figures come from its printed summary. The runs are listed in the following table.
+
+| Run | Change | locked | Tenth edge, run against model | model_error_pct | loop_gain_transistor | Wall time |
+|---|---|---|---|---|---|---|
+| 1 | reference held low during the ramp | 0 | -520.5 against -294.9 ps | 62.76 | 0.724 | 17.5 minutes, ramp under 1 minute |
+| 2 | run 1 with the clock path seeded from its own operating point | stopped in the clock path's operating point (section 3) | | | | |
+| 3 | run 1 with bypass asserted during the ramp and the filter caps' inner nodes preset | 1 | -194.6 against -210.7 ps | 5.56 | 0.918 | 18.3 minutes |
+
+| 4 | run 3 at slow_hot, with the sparse solver after KLU failed the start probe's operating point (build/run_slow_hot) | 1 | -74.3 against -84.5 ps | 14.4 | 0.914 | 23.9 minutes, of which the failed KLU attempt took 2.5 minutes |
+| 5 | run 4 at fast_cold, with part-vcocold's oscillator seed merged, KLU (build/run_fast_cold) | 1 | -313.2 against -338.8 ps | 10.41 | 0.949 | 22.4 minutes |
+| 6 | run 5 at typical (build/run_typical) | 1 | -194.6 against -210.7 ps | 5.56 | 0.918 | 18.6 minutes |
+
+Run 3 also gave static_phase_ps = 13.04, spur_dbc = -53.82 and power_mw = 23.862, run 4 gave 9.41 ps, -50.95 dBc and 24.047 mW, and run 5 gave 8.99 ps, -60.31 dBc and 24.388 mW. Run 6 repeated every figure of run 3. Runs 4 and 5 start the clock path from the seed file taken at typical.
