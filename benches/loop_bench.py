@@ -42,6 +42,10 @@ COMMON_STEP    = 0.05            # common-mode probe either side of vcm_ref
 VCM_REF        = 1.55
 VCO_STEP       = 1 / (N_RATIO * tuning.FREF) / 50
 SETTLE_STEP    = 150e-12
+START_SETTLE   = 15e-6           # pump bias, dump followers and filter common mode
+START_STEP     = 20e-9
+START_DRIFT    = 1e-3            # largest common-mode move over the last fifth
+PRESET_SLIP    = 2e-3            # largest control error at the PFD release
 RAMP_TIME      = 1e-6            # supplies and enable from 0
 PRESET_END     = 6e-6            # filter held at vcm_ref by pre
 RAMP_STOP      = 6.5e-6
@@ -75,6 +79,23 @@ TRANSIENT = """\
 run
 write {raw}
 .endc"""
+
+SAVE_ALL = """\
+.control
+save all
+run
+write {raw}
+.endc"""
+
+# Nets of each filter side that the control preset sets. The plates inside
+# cap_cmim (node 1 behind its 55 mohm) take their own .ic, and a plate left
+# at the ramp's level wins over the preset of its net.
+SIDE_NODES = {
+    "vctrl_p0": re.compile(r"^(vctrl_p|xpll\.outp|xpll\.xfilter\.c1p|xpll\.xfilter\.xc_(1p[a-z]|2p|ap)\.1)$"),
+    "vctrl_m0": re.compile(r"^(vctrl_m|xpll\.outm|xpll\.xfilter\.c1m|xpll\.xfilter\.xc_(1m[a-z]|2m|am)\.1)$"),
+}
+SIDE_PLATES = ("xpll.xfilter.xc_2p.1", "xpll.xfilter.xc_2m.1")
+PUMP_REFERENCE = "xpll.xpump.ref_filt"
 
 
 class LoopError(RuntimeError):
@@ -360,11 +381,67 @@ def transistor_run(corner, choice, vdiff, timing, start):
     }
 
 
+def preset_sides(state, values):
+    """The state with every node of each filter side at its control preset."""
+    missing = [plate for plate in SIDE_PLATES if plate not in state]
+    if missing:
+        raise LoopError(f"start state has no {', '.join(missing)}, the filter preset would not hold")
+    state = dict(state)
+    for key, pattern in SIDE_NODES.items():
+        state.update({node: values[key] for node in state if pattern.match(node)})
+    return state
+
+
+def end_state(path):
+    """Last value of every node outside the clock path in a raw file."""
+    names = [name for name in trace_names(path) if name.lower().startswith("v(") and "#" not in name]
+    time, traces = measure.read_raw(path, names)
+    nodes = {name[2:-1].lower(): trace for name, trace in traces.items()}
+    return time, {node: trace for node, trace in nodes.items()
+                  if not node.startswith(("xpll.xclock.", "xpll.ib_")) and node not in CLOCK_OUTPUTS}
+
+
+def settle_start(corner, choice, vdiff, start):
+    """The ramp's end state held at the control preset until the pump and filter settle.
+
+    The ramp stops while the pump's reference low-pass (2.3 us), its dump
+    followers and the filter's common-mode loop still move. Started there,
+    the first pump pulses pull the control common mode down by 50 mV, which
+    the common-mode gain turns into a frequency error the loop model does
+    not see, and the recovery drifts the static phase for microseconds.
+    """
+    folder = corner["folder"] / "settling" / "start"
+    held = 2 * START_SETTLE
+    values = run_values(choice, vdiff, (held, held), START_SETTLE, START_STEP)
+    values["div_release"] = held
+    ngspice.run(fill(SETTLING_DECK, corner, values, control=SAVE_ALL.format(raw="settle.raw"),
+                     state=start_state(preset_sides(start, values), values, False)), folder, "settle")
+
+    time, nodes = end_state(folder / "settle.raw")
+    if PUMP_REFERENCE not in nodes:
+        raise LoopError(f"{folder}: no {PUMP_REFERENCE} in the settle run")
+    common = (nodes["vctrl_p"] + nodes["vctrl_m"]) / 2
+    for name, trace in (("control common mode", common), ("pump reference", nodes[PUMP_REFERENCE])):
+        move = measure.final_movement(time, trace, 0.2 * START_SETTLE)
+        if move > START_DRIFT:
+            raise LoopError(f"{folder}: {name} still moves by {move * 1e3:.2f} mV at the end of the settle run")
+    print(f"settled start: control common mode {common[-1]:.4f} V, pump reference "
+          f"{nodes[PUMP_REFERENCE][-1]:.4f} V after {START_SETTLE * 1e6:g} us", file=sys.stderr)
+    return {node: float(trace[-1]) for node, trace in nodes.items()}
+
+
 def settling_run(corner, choice, vdiff, start, law, kcm, delay, fb_rise, stop_after=SETTLE_TIME):
     """Fitted clock path around the transistor bias, receiver, PFD, pump and filter."""
     folder = corner["folder"] / "settling"
+
+    # settled start about the filter's own common mode
+    settled = settle_start(corner, choice, vdiff, start)
+    choice = dict(choice, common=(settled["vctrl_p"] + settled["vctrl_m"]) / 2)
+    common = choice["common"]
+    start = preset_sides(settled, {"vctrl_p0": common + vdiff / 2, "vctrl_m0": common - vdiff / 2})
+
     extra = {"vco_f0": law["f0"], "vco_k1": law["k1"], "vco_k2": law["k2"], "vco_kcm": kcm,
-             "vco_cm0": choice.get("common", VCM_REF),
+             "vco_cm0": common,
              "div_td": delay, "div_tr": fb_rise}
     timing, _, _ = start_probe(SETTLING_DECK, corner, choice, vdiff, folder, start, extra)
     # A stop on a reference edge's breakpoint ends the run with a time step
@@ -376,6 +453,12 @@ def settling_run(corner, choice, vdiff, start, law, kcm, delay, fb_rise, stop_af
                      state=start_state(start, values, False)), folder, "loop")
     names = ["v(ref)", "v(fb)", "v(xpll.xclock.phase)", "v(vctrl_p)", "v(vctrl_m)"]
     time, traces = measure.read_raw(folder / "loop.raw", names)
+
+    # preset held up to the PFD release
+    control = np.interp(timing[1], time, traces["v(vctrl_p)"] - traces["v(vctrl_m)"])
+    if abs(control - vdiff) > PRESET_SLIP:
+        raise LoopError(f"{folder}: control at {control:+.4f} V when the PFD is released, "
+                        f"against the preset {vdiff:+.4f} V")
 
     # fitted ring before the PFD is released, from its phase in cycles
     phase = traces["v(xpll.xclock.phase)"]

@@ -64,3 +64,46 @@ def test_band_width_mismatch_raises(monkeypatch):
     monkeypatch.setattr(tuning, "BANDS", tuning.BANDS * 2)
     with pytest.raises(loop_bench.LoopError, match="band pins"):
         filled(loop_bench.TRANSISTOR_DECK)
+
+
+# ----------------------------------------------------------------------
+# Filter preset
+# ----------------------------------------------------------------------
+def filter_caps():
+    """(instance, plus node) of every cap_cmim in the loopfilter subcircuit."""
+    text = (ROOT / "spice/loopfilter.sp").read_text()
+    body = re.search(r"^\.subckt loopfilter\b.*?^\.ends", text, re.MULTILINE | re.DOTALL).group(0)
+    return re.findall(r"^(x\w+)\s+(\w+)\s+\w+\s+cap_cmim\b", body, re.MULTILINE)
+
+
+def test_preset_covers_every_filter_plate():
+    sides = {"outp": "vctrl_p0", "c1p": "vctrl_p0", "vctrl_p": "vctrl_p0",
+             "outm": "vctrl_m0", "c1m": "vctrl_m0", "vctrl_m": "vctrl_m0"}
+    caps = filter_caps()
+    assert len(caps) >= 12
+    for name, plus in caps:
+        node = f"xpll.xfilter.{name}.1"
+        found = [key for key, pattern in loop_bench.SIDE_NODES.items() if pattern.match(node)]
+        assert found == ([sides[plus]] if plus in sides else []), node
+
+
+def test_preset_sets_each_side_and_nothing_else():
+    nodes = ["vctrl_p", "vctrl_m", "xpll.outp", "xpll.outm", "xpll.xfilter.c1p", "xpll.xfilter.c1m",
+             "xpll.xfilter.xc_1pa.1", "xpll.xfilter.xc_1md.1", "xpll.xfilter.xc_2p.1",
+             "xpll.xfilter.xc_2m.1", "xpll.xfilter.xc_ap.1", "xpll.xfilter.xc_am.1",
+             "xpll.xfilter.vo", "xpll.xfilter.xc_o.1", "xpll.xpump.xc_dump_p.1"]
+    state = loop_bench.preset_sides(dict.fromkeys(nodes, 1.56), {"vctrl_p0": 1.52, "vctrl_m0": 1.59})
+    assert [node for node in nodes if state[node] == 1.52] == [
+        "vctrl_p", "xpll.outp", "xpll.xfilter.c1p", "xpll.xfilter.xc_1pa.1", "xpll.xfilter.xc_2p.1",
+        "xpll.xfilter.xc_ap.1"]
+    assert [node for node in nodes if state[node] == 1.59] == [
+        "vctrl_m", "xpll.outm", "xpll.xfilter.c1m", "xpll.xfilter.xc_1md.1", "xpll.xfilter.xc_2m.1",
+        "xpll.xfilter.xc_am.1"]
+    assert [node for node in nodes if state[node] == 1.56] == [
+        "xpll.xfilter.vo", "xpll.xfilter.xc_o.1", "xpll.xpump.xc_dump_p.1"]
+
+
+def test_preset_without_the_plates_raises():
+    state = {"vctrl_p": 1.56, "vctrl_m": 1.56, "xpll.xfilter.xc_2p.1": 1.56}
+    with pytest.raises(loop_bench.LoopError, match="would not hold"):
+        loop_bench.preset_sides(state, {"vctrl_p0": 1.52, "vctrl_m0": 1.59})

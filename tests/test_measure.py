@@ -107,6 +107,31 @@ def test_rise_time_flat_raises():
 
 
 # ----------------------------------------------------------------------
+# Settled state
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("slope", [2e3, -2e3])
+def test_final_movement_of_a_ramp(slope):
+    t = np.linspace(0.0, 10e-6, 1001)
+    assert measure.final_movement(t, 1.5 + slope * t, 2e-6) == pytest.approx(4e-3, rel=0.01)
+
+
+def test_final_movement_ignores_the_earlier_record():
+    t = np.linspace(0.0, 10e-6, 1001)
+    v = np.where(t < 7e-6, 0.5, 1.5 + 1e-4 * np.sin(2 * np.pi * 1e6 * t))
+    assert measure.final_movement(t, v, 2e-6) == pytest.approx(2e-4, rel=1e-3)
+
+
+def test_final_movement_bad_input_raises():
+    t = np.linspace(0.0, 10e-6, 1001)
+    with pytest.raises(MeasurementError):
+        measure.final_movement(t, np.zeros_like(t), 20e-6)
+    with pytest.raises(MeasurementError):
+        measure.final_movement(t, np.zeros(1000), 2e-6)
+    with pytest.raises(MeasurementError):
+        measure.final_movement(t, np.where(t > 9e-6, np.nan, 1.0), 2e-6)
+
+
+# ----------------------------------------------------------------------
 # Lock
 # ----------------------------------------------------------------------
 def test_locked_small_error():

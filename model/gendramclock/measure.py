@@ -8,7 +8,7 @@ from scipy.signal import windows
 from . import loop
 from .rawfile import MeasurementError, read_raw
 
-__all__ = ["MeasurementError", "read_raw", "final_window", "rising_edges", "phase_errors",
+__all__ = ["MeasurementError", "read_raw", "final_window", "final_movement", "rising_edges", "phase_errors",
            "locked", "static_phase_error", "reference_spur", "average_power", "frequency",
            "control_response", "phase_waveform", "worst", "transistor_check", "rise_time"]
 
@@ -35,6 +35,17 @@ def final_window(t, length):
         raise MeasurementError(f"record of {span * 1e9:.3f} ns is shorter than the "
                                f"{length * 1e9:.3f} ns window")
     return t >= t[-1] - length
+
+
+def final_movement(t, v, length):
+    """Largest less smallest value of v over the last `length` seconds."""
+    mask = final_window(t, length)
+    v = np.asarray(v, dtype=float)
+    if v.shape != mask.shape:
+        raise MeasurementError(f"{v.size} values against {mask.size} time points")
+    if not np.all(np.isfinite(v[mask])):
+        raise MeasurementError("a value in the final window is not finite")
+    return float(np.ptp(v[mask]))
 
 
 def rising_edges(t, v, threshold):

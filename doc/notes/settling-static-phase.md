@@ -14,3 +14,6 @@ Two bench effects, neither of them in the transistor loop:
 
 ## Fix
 The bench measures the fb edge of the transistor run (10 to 90%, mean over its edges) and gives it to the fitted divider (div_tr), and it presets both runs about the common mode of the whole deck's operating point, with the fitted oscillator's cm0 at the same level. The remaining static error is what the PFD, pump, bleed and filter leave, which is the figure the row asks for. The settling run lasts 1.5 us, because the last slow step ends near 1.3 us at typical. Its source is not proven, and the common-mode amplifier of the filter is the suspect. The bench quotes no static error while the drift over the final 200 ns is 2 ps or more.
+
+## Later
+The drift of 12.6 to 15.7 ps over the final 200 ns came from the start state and not from the filter's common-mode amplifier alone. The preset did not reach the filter, and the pump's reference low-pass and dump followers were still settling when the loop was closed (Start of the settling run). With the settled start the run at typical holds its error within 0.1 ps over the final 200 ns.
