@@ -20,6 +20,11 @@ BENCHES = ROOT / "benches"
 
 TRANSISTOR_DECK = "loop_transistor.sp"
 CLOCK_SEED      = "loop_clock_seed.txt"
+
+# Solvers for the transistor deck, tried in turn by the start probe. The
+# transistor run uses the one that worked, so that it stays the probe's
+# deck up to the PFD release.
+TRANSISTOR_SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap rshunt=1e9")
 SETTLING_DECK   = "loop_settling.sp"
 
 N_RATIO        = 32
@@ -58,9 +63,12 @@ CLOCK_OUTPUTS = ("fb", "ck_i", "ck_q", "clk_mc", "out_fb", "out_cki", "out_ckq",
 NODE_LINE = re.compile(r"^\s*(\S+) = ([-+0-9.eE]+)$")
 
 # Filter nodes that the start state takes from the control preset, not
-# from the ramp.
-FILTER_NODES = {"xpll.outp": "vctrl_p0", "xpll.xfilter.c1p": "vctrl_p0",
-                "xpll.outm": "vctrl_m0", "xpll.xfilter.c1m": "vctrl_m0"}
+# from the ramp. The kit's cap_cmim holds its charge on an inner node
+# behind 55 mohm, so the inner nodes of C1, C2 and the sense caps are set
+# too, or the caps pull both sides back to the ramp's common mode.
+FILTER_NODES = {r"xpll\.outp|vctrl_p|xpll\.xfilter\.(c1p|xc_(1p[a-d]|2p|ap)\.1)": "vctrl_p0",
+                r"xpll\.outm|vctrl_m|xpll\.xfilter\.(c1m|xc_(1m[a-d]|2m|am)\.1)": "vctrl_m0"}
+FILTER_COUNT = 18
 
 RAMP_SUPPLIES = """\
 vavdd    avdd    0  pwl(0 0 {ramp} {{vdd}})
@@ -87,14 +95,6 @@ run
 write {raw}
 .endc"""
 
-# Nets of each filter side that the control preset sets. The plates inside
-# cap_cmim (node 1 behind its 55 mohm) take their own .ic, and a plate left
-# at the ramp's level wins over the preset of its net.
-SIDE_NODES = {
-    "vctrl_p0": re.compile(r"^(vctrl_p|xpll\.outp|xpll\.xfilter\.c1p|xpll\.xfilter\.xc_(1p[a-z]|2p|ap)\.1)$"),
-    "vctrl_m0": re.compile(r"^(vctrl_m|xpll\.outm|xpll\.xfilter\.c1m|xpll\.xfilter\.xc_(1m[a-z]|2m|am)\.1)$"),
-}
-SIDE_PLATES = ("xpll.xfilter.xc_2p.1", "xpll.xfilter.xc_2m.1")
 PUMP_REFERENCE = "xpll.xpump.ref_filt"
 
 
@@ -200,17 +200,26 @@ def write_clock_seed(log):
                                       "whole-deck operating point\n" + "\n".join(lines) + "\n")
 
 
-def start_state(values, preset, transistor):
+def in_clock_path(node):
+    """True for a whole-deck node that the fitted clock_path does not reproduce."""
+    return node.startswith(("xpll.xclock.", "xpll.ib_")) or node in CLOCK_OUTPUTS
+
+
+def start_state(values, preset, seed=None):
     """The ramp's end state as .ic, with the filter at the control preset.
 
     The transistor deck's clock path gets a .nodeset from the seed, because
     its operating point fails from the ramp's state alone.
     """
     state = dict(values)
-    state.update({node: preset[key] for node, key in FILTER_NODES.items()})
+    preset_nodes = {node: preset[key] for node in state for pattern, key in FILTER_NODES.items()
+                    if re.fullmatch(pattern, node)}
+    if len(preset_nodes) != FILTER_COUNT:
+        raise LoopError(f"the ramp's state holds {len(preset_nodes)} of the {FILTER_COUNT} filter nodes")
+    state.update(preset_nodes)
     text = ".ic\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in state.items())
-    if transistor:
-        text += "\n.nodeset\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in clock_seed().items())
+    if seed is not None:
+        text += "\n.nodeset\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in seed.items())
     return text
 
 
@@ -276,16 +285,23 @@ def supply_ramp(corner, choice):
 
     The PFD and dividers stay in reset and pre holds the filter at vcm_ref
     until PRESET_END, so that the control ends at the filter's own common
-    mode.
+    mode. bypass is asserted with pre, as the sequencer does, because the
+    pump's reference low-pass (2.3 us) otherwise leaves the pump current
+    and its dump buffers still settling at the end. The reference is held
+    low, because its edges through the receiver and PFD set most of the
+    ramp's time points.
     """
     folder = corner["folder"] / "ramp"
     values = run_values(choice, 0.0, (PROBE_REF, 2 * RAMP_STOP), RAMP_STOP, RAMP_STEP)
     values["div_release"] = 2 * RAMP_STOP
     text = fill(SETTLING_DECK, corner, values, control=RAMP_CONTROL)
     text = replace_block(text, "supplies", RAMP_SUPPLIES.format(ramp=RAMP_TIME), SETTLING_DECK)
-    swaps = [(r"^ven .*$", f"ven      en      0  pwl(0 0 {RAMP_TIME} {{dvdd}})"),
+    swaps = [(r"^vref .*$", "vref     refsrc  0  0"),
+             (r"^ven .*$", f"ven      en      0  pwl(0 0 {RAMP_TIME} {{dvdd}})"),
              (r"^vpre .*$", f"vpre     pre     0  pwl(0 0 {RAMP_TIME} {{dvdd}} {PRESET_END} {{dvdd}} "
                             f"{PRESET_END + 10e-9} 0)"),
+             (r"^vbypass .*$", f"vbypass  bypass  0  pwl(0 0 {RAMP_TIME} {{dvdd}} {PRESET_END} {{dvdd}} "
+                               f"{PRESET_END + 10e-9} 0)"),
              (r"^\.ic .*$", ""),
              (r"^\.nodeset .*\n(?:\+.*\n)*", ""),
              (r"^(\.tran .*)$", r"\1 uic")]
@@ -300,15 +316,14 @@ def supply_ramp(corner, choice):
              if name.lower().startswith("v(") and "#" not in name]
     time, traces = measure.read_raw(path, names)
     nodes = {name[2:-1].lower(): float(trace[-1]) for name, trace in traces.items()}
-    nodes = {node: value for node, value in nodes.items()
-             if not node.startswith(("xpll.xclock.", "xpll.ib_")) and node not in CLOCK_OUTPUTS}
+    nodes = {node: value for node, value in nodes.items() if not in_clock_path(node)}
     core = nodes.get("xpll.xbias.vbn", 0.0)
     if not 0.5 < core < 1.0:
         raise LoopError(f"{folder}: bias core at {core:.3f} V after the ramp, it did not start")
     return nodes
 
 
-def start_probe(name, corner, choice, vdiff, folder, start, extra=None):
+def start_probe(name, corner, choice, vdiff, folder, start, extra=None, seed=None, options=None):
     """First fb edge, receiver delay and ring frequency with the PFD held in reset.
 
     Returns the reference delay and PFD release that give the starting phase
@@ -319,7 +334,7 @@ def start_probe(name, corner, choice, vdiff, folder, start, extra=None):
                         VCO_STEP if name == TRANSISTOR_DECK else SETTLE_STEP)
     values.update(extra or {})
     ngspice.run(fill(name, corner, values, control=TRANSIENT.format(raw="start.raw"),
-                     state=start_state(start, values, name == TRANSISTOR_DECK)), folder, "start")
+                     state=start_state(start, values, seed), options=options), folder, "start")
     transistor = name == TRANSISTOR_DECK
     names = ["v(ref)", "v(fb)"] + (["v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)"] if transistor else [])
     time, traces = measure.read_raw(folder / "start.raw", names)
@@ -344,13 +359,13 @@ def start_probe(name, corner, choice, vdiff, folder, start, extra=None):
     return timing, delay, ring_hz
 
 
-def transistor_run(corner, choice, vdiff, timing, start):
+def transistor_run(corner, choice, vdiff, timing, start, seed, options):
     """Whole transistor loop for ten reference cycles from the preset."""
     folder = corner["folder"] / "transistor"
     stop = timing[0] + (CHECK_CYCLES + 0.75) * REF_PERIOD
     values = run_values(choice, vdiff, timing, stop, VCO_STEP)
     ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw"),
-                     state=start_state(start, values, True)), folder, "loop")
+                     state=start_state(start, values, seed), options=options), folder, "loop")
     names = ["v(ref)", "v(fb)", "v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)", "v(vctrl_p)",
              "v(vctrl_m)", "i(vavdd)", "i(vdvdd)"]
     time, traces = measure.read_raw(folder / "loop.raw", names)
@@ -381,41 +396,29 @@ def transistor_run(corner, choice, vdiff, timing, start):
     }
 
 
-def preset_sides(state, values):
-    """The state with every node of each filter side at its control preset."""
-    missing = [plate for plate in SIDE_PLATES if plate not in state]
-    if missing:
-        raise LoopError(f"start state has no {', '.join(missing)}, the filter preset would not hold")
-    state = dict(state)
-    for key, pattern in SIDE_NODES.items():
-        state.update({node: values[key] for node in state if pattern.match(node)})
-    return state
-
-
 def end_state(path):
     """Last value of every node outside the clock path in a raw file."""
     names = [name for name in trace_names(path) if name.lower().startswith("v(") and "#" not in name]
     time, traces = measure.read_raw(path, names)
     nodes = {name[2:-1].lower(): trace for name, trace in traces.items()}
-    return time, {node: trace for node, trace in nodes.items()
-                  if not node.startswith(("xpll.xclock.", "xpll.ib_")) and node not in CLOCK_OUTPUTS}
+    return time, {node: trace for node, trace in nodes.items() if not in_clock_path(node)}
 
 
 def settle_start(corner, choice, vdiff, start):
     """The ramp's end state held at the control preset until the pump and filter settle.
 
-    The ramp stops while the pump's reference low-pass (2.3 us), its dump
-    followers and the filter's common-mode loop still move. Started there,
-    the first pump pulses pull the control common mode down by 50 mV, which
-    the common-mode gain turns into a frequency error the loop model does
-    not see, and the recovery drifts the static phase for microseconds.
+    The ramp releases pre 0.5 us before its end, while the filter's
+    common-mode loop (near 200 kHz) still moves. Started there, the loop's
+    common mode walks for microseconds, and through the oscillator's
+    common-mode gain it drifts the static phase and adds a frequency error
+    that the loop model does not see.
     """
     folder = corner["folder"] / "settling" / "start"
     held = 2 * START_SETTLE
     values = run_values(choice, vdiff, (held, held), START_SETTLE, START_STEP)
     values["div_release"] = held
     ngspice.run(fill(SETTLING_DECK, corner, values, control=SAVE_ALL.format(raw="settle.raw"),
-                     state=start_state(preset_sides(start, values), values, False)), folder, "settle")
+                     state=start_state(start, values)), folder, "settle")
 
     time, nodes = end_state(folder / "settle.raw")
     if PUMP_REFERENCE not in nodes:
@@ -435,10 +438,9 @@ def settling_run(corner, choice, vdiff, start, law, kcm, delay, fb_rise, stop_af
     folder = corner["folder"] / "settling"
 
     # settled start about the filter's own common mode
-    settled = settle_start(corner, choice, vdiff, start)
-    choice = dict(choice, common=(settled["vctrl_p"] + settled["vctrl_m"]) / 2)
-    common = choice["common"]
-    start = preset_sides(settled, {"vctrl_p0": common + vdiff / 2, "vctrl_m0": common - vdiff / 2})
+    start = settle_start(corner, choice, vdiff, start)
+    common = (start["vctrl_p"] + start["vctrl_m"]) / 2
+    choice = dict(choice, common=common)
 
     extra = {"vco_f0": law["f0"], "vco_k1": law["k1"], "vco_k2": law["k2"], "vco_kcm": kcm,
              "vco_cm0": common,
@@ -450,7 +452,7 @@ def settling_run(corner, choice, vdiff, start, law, kcm, delay, fb_rise, stop_af
     values = run_values(choice, vdiff, timing, stop, SETTLE_STEP)
     values.update(extra)
     ngspice.run(fill(SETTLING_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw"),
-                     state=start_state(start, values, False)), folder, "loop")
+                     state=start_state(start, values)), folder, "loop")
     names = ["v(ref)", "v(fb)", "v(xpll.xclock.phase)", "v(vctrl_p)", "v(vctrl_m)"]
     time, traces = measure.read_raw(folder / "loop.raw", names)
 
@@ -524,8 +526,16 @@ def main():
     # the static phase for a microsecond.
     start = supply_ramp(corner, choice)
     choice = dict(choice, common=(start["vctrl_p"] + start["vctrl_m"]) / 2)
-    timing, delay, ring_hz = start_probe(TRANSISTOR_DECK, corner, choice, probe_vdiff,
-                                         folder / "transistor", start)
+    seed = clock_seed()
+    for options in TRANSISTOR_SOLVERS:
+        try:
+            timing, delay, ring_hz = start_probe(TRANSISTOR_DECK, corner, choice, probe_vdiff,
+                                                 folder / "transistor", start, seed=seed, options=options)
+            break
+        except ngspice.SimulationError as error:
+            print(f"start probe failed with '{options}': {error}", file=sys.stderr)
+    else:
+        raise LoopError("the transistor deck's operating point failed with every solver")
 
     # fitted law on the whole deck's ring, for the settling run
     scale = ring_hz / law_frequency(probe_law, probe_vdiff)
@@ -538,7 +548,7 @@ def main():
           f"{delay * 1e12:.1f} ps, common-mode gain {kcm * 100:+.2f} %/V", file=sys.stderr)
 
     # transistor run
-    check = transistor_run(corner, choice, probe_vdiff, timing, start)
+    check = transistor_run(corner, choice, probe_vdiff, timing, start, seed, options)
     freq_error = check["start_hz"] / target - 1
     params = loop_parameters(corner, choice, law, probe_vdiff)
     measured = check["errors"][:CHECK_CYCLES + 1]

@@ -67,8 +67,43 @@ def test_band_width_mismatch_raises(monkeypatch):
 
 
 # ----------------------------------------------------------------------
-# Filter preset
+# Start state
 # ----------------------------------------------------------------------
+FILTER_STATE = {node: 1.56 for node in (
+    "vctrl_p", "vctrl_m", "xpll.outp", "xpll.outm", "xpll.xfilter.c1p", "xpll.xfilter.c1m",
+    *(f"xpll.xfilter.xc_1{side}{plate}.1" for side in "pm" for plate in "abcd"),
+    "xpll.xfilter.xc_2p.1", "xpll.xfilter.xc_2m.1", "xpll.xfilter.xc_ap.1", "xpll.xfilter.xc_am.1")}
+PRESET = {"vctrl_p0": 1.50, "vctrl_m0": 1.62}
+
+
+def initial_values(text):
+    return {node: float(value) for node, value in re.findall(r"^\+ v\((\S+)\)=(\S+)$", text, re.MULTILINE)}
+
+
+def test_start_state_presets_every_filter_plate():
+    state = dict(FILTER_STATE, **{"xpll.xbias.vbn": 0.745, "xpll.xfilter.vo": 0.78})
+    values = initial_values(loop_bench.start_state(state, PRESET))
+    plus = [node for node in FILTER_STATE if node.endswith(("p", "p.1")) or "xc_1p" in node]
+    minus = [node for node in FILTER_STATE if node not in plus]
+    assert len(plus) == len(minus) == 9
+    assert all(values[node] == 1.50 for node in plus)
+    assert all(values[node] == 1.62 for node in minus)
+    assert values["xpll.xbias.vbn"] == 0.745 and values["xpll.xfilter.vo"] == 0.78
+
+
+def test_start_state_adds_the_clock_seed_as_nodeset():
+    text = loop_bench.start_state(FILTER_STATE, PRESET, {"xpll.xclock.vco_p": 2.1})
+    ic, nodeset = text.split(".nodeset")
+    assert "xpll.xclock.vco_p" not in ic
+    assert initial_values(nodeset) == {"xpll.xclock.vco_p": 2.1}
+
+
+def test_start_state_without_a_filter_plate_raises():
+    state = {node: value for node, value in FILTER_STATE.items() if node != "xpll.xfilter.xc_2m.1"}
+    with pytest.raises(loop_bench.LoopError, match="17 of the 18 filter nodes"):
+        loop_bench.start_state(state, PRESET)
+
+
 def filter_caps():
     """(instance, plus node) of every cap_cmim in the loopfilter subcircuit."""
     text = (ROOT / "spice/loopfilter.sp").read_text()
@@ -76,34 +111,12 @@ def filter_caps():
     return re.findall(r"^(x\w+)\s+(\w+)\s+\w+\s+cap_cmim\b", body, re.MULTILINE)
 
 
-def test_preset_covers_every_filter_plate():
+def test_preset_covers_every_cap_of_the_filter():
     sides = {"outp": "vctrl_p0", "c1p": "vctrl_p0", "vctrl_p": "vctrl_p0",
              "outm": "vctrl_m0", "c1m": "vctrl_m0", "vctrl_m": "vctrl_m0"}
     caps = filter_caps()
     assert len(caps) >= 12
     for name, plus in caps:
         node = f"xpll.xfilter.{name}.1"
-        found = [key for key, pattern in loop_bench.SIDE_NODES.items() if pattern.match(node)]
+        found = [key for pattern, key in loop_bench.FILTER_NODES.items() if re.fullmatch(pattern, node)]
         assert found == ([sides[plus]] if plus in sides else []), node
-
-
-def test_preset_sets_each_side_and_nothing_else():
-    nodes = ["vctrl_p", "vctrl_m", "xpll.outp", "xpll.outm", "xpll.xfilter.c1p", "xpll.xfilter.c1m",
-             "xpll.xfilter.xc_1pa.1", "xpll.xfilter.xc_1md.1", "xpll.xfilter.xc_2p.1",
-             "xpll.xfilter.xc_2m.1", "xpll.xfilter.xc_ap.1", "xpll.xfilter.xc_am.1",
-             "xpll.xfilter.vo", "xpll.xfilter.xc_o.1", "xpll.xpump.xc_dump_p.1"]
-    state = loop_bench.preset_sides(dict.fromkeys(nodes, 1.56), {"vctrl_p0": 1.52, "vctrl_m0": 1.59})
-    assert [node for node in nodes if state[node] == 1.52] == [
-        "vctrl_p", "xpll.outp", "xpll.xfilter.c1p", "xpll.xfilter.xc_1pa.1", "xpll.xfilter.xc_2p.1",
-        "xpll.xfilter.xc_ap.1"]
-    assert [node for node in nodes if state[node] == 1.59] == [
-        "vctrl_m", "xpll.outm", "xpll.xfilter.c1m", "xpll.xfilter.xc_1md.1", "xpll.xfilter.xc_2m.1",
-        "xpll.xfilter.xc_am.1"]
-    assert [node for node in nodes if state[node] == 1.56] == [
-        "xpll.xfilter.vo", "xpll.xfilter.xc_o.1", "xpll.xpump.xc_dump_p.1"]
-
-
-def test_preset_without_the_plates_raises():
-    state = {"vctrl_p": 1.56, "vctrl_m": 1.56, "xpll.xfilter.xc_2p.1": 1.56}
-    with pytest.raises(loop_bench.LoopError, match="would not hold"):
-        loop_bench.preset_sides(state, {"vctrl_p0": 1.52, "vctrl_m0": 1.59})
