@@ -38,4 +38,4 @@ In r2 the common mode still fell by 50 mV at the first pulses, and the measured 
 ## 5. Remaining differences
 The fitted gain of 0.91 at typical and 0.805 at slow_hot is the largest part of model_error_pct, and at slow_hot it leaves less than 1% of margin. At typical it matches the charge that the pump delivers in the loop. Reading the differential charge on C1 and C2 across each of the first eight pulses of r3 gives 0.97 of 2 Icp at 519 ps, 0.90 near 300 ps and 0.81 to 0.84 at 120 to 160 ps. The pump transfer bench gives 0.97 at 1 ns and 1.03 at 100 ps at the same code, with an ideal iztc, the filter at vcm_ref and no differential control. A settle run with a 0 V probe in the pump's reference line read 20.29 uA in the loop, the same as the bench's iztc, so the reference is not the cause. Whether the output common mode, the differential control or the filter's common-mode loop moves the loop's charge was not run.
 
-The settled phase error of -8.7 ps lies well above the pump transfer's zero-charge offset of -0.26 ps. The loop sits at -0.062 V of differential control, where the two outputs are 62 mV apart, while the pump transfer is measured at zero differential control. A difference of 1.3% between the up and dn currents during the 1.3 ns reset overlap would account for it, but no run at another control was made to confirm that.
+The settled phase error of -8.7 ps lies well above the pump transfer's zero-charge offset of -0.26 ps. The loop sits at -0.062 V of differential control, where the two outputs are 62 mV apart, while the pump transfer is measured at zero differential control. Hand run r4 repeated r3 with the fitted oscillator's f0 at the target, so that the loop locks at zero differential control, and the preset at zero as well. It settled at +0.79 ps with a drift of 0.13 ps over its final 200 ns. The static error therefore comes from the pump's balance at the lock control, and it will grow with the control that a band leaves at lock.
