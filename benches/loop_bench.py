@@ -47,6 +47,10 @@ COMMON_STEP    = 0.05            # common-mode probe either side of vcm_ref
 VCM_REF        = 1.55
 VCO_STEP       = 1 / (N_RATIO * tuning.FREF) / 50
 SETTLE_STEP    = 150e-12
+START_SETTLE   = 15e-6           # pump bias, dump followers and filter common mode
+START_STEP     = 20e-9
+START_DRIFT    = 1e-3            # largest common-mode move over the last fifth
+PRESET_SLIP    = 2e-3            # largest control error at the PFD release
 RAMP_TIME      = 1e-6            # supplies and enable from 0
 PRESET_END     = 6e-6            # filter held at vcm_ref by pre
 RAMP_STOP      = 6.5e-6
@@ -83,6 +87,15 @@ TRANSIENT = """\
 run
 write {raw}
 .endc"""
+
+SAVE_ALL = """\
+.control
+save all
+run
+write {raw}
+.endc"""
+
+PUMP_REFERENCE = "xpll.xpump.ref_filt"
 
 
 class LoopError(RuntimeError):
@@ -383,11 +396,54 @@ def transistor_run(corner, choice, vdiff, timing, start, seed, options):
     }
 
 
+def end_state(path):
+    """Last value of every node outside the clock path in a raw file."""
+    names = [name for name in trace_names(path) if name.lower().startswith("v(") and "#" not in name]
+    time, traces = measure.read_raw(path, names)
+    nodes = {name[2:-1].lower(): trace for name, trace in traces.items()}
+    return time, {node: trace for node, trace in nodes.items() if not in_clock_path(node)}
+
+
+def settle_start(corner, choice, vdiff, start):
+    """The ramp's end state held at the control preset until the pump and filter settle.
+
+    The ramp releases pre 0.5 us before its end, while the filter's
+    common-mode loop (near 200 kHz) still moves. Started there, the loop's
+    common mode walks for microseconds, and through the oscillator's
+    common-mode gain it drifts the static phase and adds a frequency error
+    that the loop model does not see.
+    """
+    folder = corner["folder"] / "settling" / "start"
+    held = 2 * START_SETTLE
+    values = run_values(choice, vdiff, (held, held), START_SETTLE, START_STEP)
+    values["div_release"] = held
+    ngspice.run(fill(SETTLING_DECK, corner, values, control=SAVE_ALL.format(raw="settle.raw"),
+                     state=start_state(start, values)), folder, "settle")
+
+    time, nodes = end_state(folder / "settle.raw")
+    if PUMP_REFERENCE not in nodes:
+        raise LoopError(f"{folder}: no {PUMP_REFERENCE} in the settle run")
+    common = (nodes["vctrl_p"] + nodes["vctrl_m"]) / 2
+    for name, trace in (("control common mode", common), ("pump reference", nodes[PUMP_REFERENCE])):
+        move = measure.final_movement(time, trace, 0.2 * START_SETTLE)
+        if move > START_DRIFT:
+            raise LoopError(f"{folder}: {name} still moves by {move * 1e3:.2f} mV at the end of the settle run")
+    print(f"settled start: control common mode {common[-1]:.4f} V, pump reference "
+          f"{nodes[PUMP_REFERENCE][-1]:.4f} V after {START_SETTLE * 1e6:g} us", file=sys.stderr)
+    return {node: float(trace[-1]) for node, trace in nodes.items()}
+
+
 def settling_run(corner, choice, vdiff, start, law, kcm, delay, fb_rise, stop_after=SETTLE_TIME):
     """Fitted clock path around the transistor bias, receiver, PFD, pump and filter."""
     folder = corner["folder"] / "settling"
+
+    # settled start about the filter's own common mode
+    start = settle_start(corner, choice, vdiff, start)
+    common = (start["vctrl_p"] + start["vctrl_m"]) / 2
+    choice = dict(choice, common=common)
+
     extra = {"vco_f0": law["f0"], "vco_k1": law["k1"], "vco_k2": law["k2"], "vco_kcm": kcm,
-             "vco_cm0": choice.get("common", VCM_REF),
+             "vco_cm0": common,
              "div_td": delay, "div_tr": fb_rise}
     timing, _, _ = start_probe(SETTLING_DECK, corner, choice, vdiff, folder, start, extra)
     # A stop on a reference edge's breakpoint ends the run with a time step
@@ -399,6 +455,12 @@ def settling_run(corner, choice, vdiff, start, law, kcm, delay, fb_rise, stop_af
                      state=start_state(start, values)), folder, "loop")
     names = ["v(ref)", "v(fb)", "v(xpll.xclock.phase)", "v(vctrl_p)", "v(vctrl_m)"]
     time, traces = measure.read_raw(folder / "loop.raw", names)
+
+    # preset held up to the PFD release
+    control = np.interp(timing[1], time, traces["v(vctrl_p)"] - traces["v(vctrl_m)"])
+    if abs(control - vdiff) > PRESET_SLIP:
+        raise LoopError(f"{folder}: control at {control:+.4f} V when the PFD is released, "
+                        f"against the preset {vdiff:+.4f} V")
 
     # fitted ring before the PFD is released, from its phase in cycles
     phase = traces["v(xpll.xclock.phase)"]

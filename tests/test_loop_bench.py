@@ -103,3 +103,20 @@ def test_start_state_without_a_filter_plate_raises():
     with pytest.raises(loop_bench.LoopError, match="17 of the 18 filter nodes"):
         loop_bench.start_state(state, PRESET)
 
+
+def filter_caps():
+    """(instance, plus node) of every cap_cmim in the loopfilter subcircuit."""
+    text = (ROOT / "spice/loopfilter.sp").read_text()
+    body = re.search(r"^\.subckt loopfilter\b.*?^\.ends", text, re.MULTILINE | re.DOTALL).group(0)
+    return re.findall(r"^(x\w+)\s+(\w+)\s+\w+\s+cap_cmim\b", body, re.MULTILINE)
+
+
+def test_preset_covers_every_cap_of_the_filter():
+    sides = {"outp": "vctrl_p0", "c1p": "vctrl_p0", "vctrl_p": "vctrl_p0",
+             "outm": "vctrl_m0", "c1m": "vctrl_m0", "vctrl_m": "vctrl_m0"}
+    caps = filter_caps()
+    assert len(caps) >= 12
+    for name, plus in caps:
+        node = f"xpll.xfilter.{name}.1"
+        found = [key for pattern, key in loop_bench.FILTER_NODES.items() if re.fullmatch(pattern, node)]
+        assert found == ([sides[plus]] if plus in sides else []), node
