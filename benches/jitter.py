@@ -72,8 +72,9 @@ PAD_POINTS     = np.linspace(0.30, 0.90, 25)
 CML_COMMON     = 1.40
 SINK_LEVEL     = 1.2            # V, about the vco's reference input
 
-# Bias core at 27 C, typical, as the loop bench hints it
-BIAS_HINTS = {"vbn": 0.745, "vbp": 1.425, "vbn2": 0.915, "vbz": 1.4245, "nz": 0.916, "ca": 1.48, "su": 0.03}
+RAMP_TIME      = 1e-6           # supply ramp of the bias and pump noise deck
+RAMP_STOP      = 12e-6
+RAMP_STEP      = 2e-9
 
 SOURCES = ("ring", "bias", "pump", "rz", "reference", "dividers")
 BUDGET_PS = {"ring": 1.5, "bias": 1.0, "pump": 2.0, "rz": 0.5, "reference": 1.5, "dividers": 1.0}
@@ -126,24 +127,35 @@ def pulse_train(times, current):
 NODE_LINE = re.compile(r"^\s*(\S+) = ([-+0-9.eE]+)$")
 
 
-def run_noise(template, corner, point, folder, name, analyses, hints="", **fields):
+def run_noise(template, corner, point, folder, name, analyses, ramp=False, **fields):
     """Operating point first, then the noise analyses from that point.
 
     Every noise analysis solves the operating point again from scratch, which
     needs gmin stepping in these decks, so the whole solution of a first run
-    is given to the second as a .nodeset.
+    is given to the second as a .nodeset. With ramp, the first run is a
+    supply ramp from zero and its last point is that solution.
     """
-    deck = fill(template, corner, point, nodeset=hints, analyses="print all", **fields)
-    log = ngspice.run(deck, folder, f"{name}_op")
-    values = []
-    for line in log.split("No. of Data Rows")[-1].splitlines():
-        match = NODE_LINE.match(line)
-        if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "@")):
-            values.append(f"+ v({match.group(1)})={float(match.group(2)):.6g}")
+    if ramp:
+        step = f"{RAMP_STEP:.3e}"
+        deck = fill(template, corner, point, nodeset="", ramp=RAMP_TIME,
+                    analyses=f"tran {step} {RAMP_STOP:.4e} 0 {step} uic\nwrite {name}_ramp.raw", **fields)
+        ngspice.run(deck, folder, f"{name}_ramp")
+        nodes = jitter.final_voltages(Path(folder) / f"{name}_ramp.raw", RAMP_STOP)
+        # internal nodes of the compact models cannot be set
+        values = [f"+ v({node})={value:.6g}" for node, value in nodes.items() if "#" not in node]
+        fields["ramp"] = RAMP_TIME
+    else:
+        deck = fill(template, corner, point, nodeset="", analyses="op\nprint all", **fields)
+        log = ngspice.run(deck, folder, f"{name}_op")
+        values = []
+        for line in log.split("No. of Data Rows")[-1].splitlines():
+            match = NODE_LINE.match(line)
+            if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "@")):
+                values.append(f"+ v({match.group(1)})={float(match.group(2)):.6g}")
     if len(values) < 10:
-        raise ngspice.SimulationError(f"{folder}: the operating point printed {len(values)} nodes")
+        raise ngspice.SimulationError(f"{folder}: the operating point gave {len(values)} nodes")
     nodeset = ".nodeset\n" + "\n".join(values)
-    ngspice.run(fill(template, corner, point, nodeset=nodeset, analyses=analyses, **fields), folder, name)
+    ngspice.run(fill(template, corner, point, nodeset=nodeset, analyses="op\n" + analyses, **fields), folder, name)
 
 
 def noise_rows(low, high, per_decade):
@@ -153,16 +165,20 @@ def noise_rows(low, high, per_decade):
 # ----------------------------------------------------------------------
 # Point for 3.2 GHz
 # ----------------------------------------------------------------------
-def operating_point(corner, folder):
+def operating_point(corner, folder, probe=None):
+    """Band and control that the calibration picks for N_RATIO, from the
+    caller's probe(band, vdiff) where it has one, so no band is run twice."""
     cache = {}
 
     # Each band is run once at all three calibration controls, because a
     # run costs about as much for three levels as for one.
-    def probe(band, vdiff):
+    def own_probe(band, vdiff):
         if (band, vdiff) not in cache:
             points = [(band, level) for level in (-tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF)]
             cache.update(oscillator.frequencies(points, corner, Path(folder) / "probe"))
         return cache[(band, vdiff)]
+
+    probe = probe or own_probe
 
     choice = tuning.calibrate(probe, N_RATIO)
     return {"band": choice["band"], "vdiff": float(choice["vdiff"]), "kvco_rel": choice["kvco_rel"]}
@@ -397,10 +413,9 @@ def source_noise(corner, folder, point, p, isf):
     analyses = [noise_analysis("v(ib_noise)", "vsink", "bias", 1, "onoise_spectrum"),
                 noise_analysis("v(outp,outm)", "iip", "pump", 3, "inoise_spectrum")]
 
-    hints = ".nodeset " + " ".join(f"v(xbias.{node})={value}" for node, value in BIAS_HINTS.items())
     run_folder = Path(folder) / "sources"
-    run_noise("noise_sources.sp", corner, point, run_folder, "noise_sources", "\n".join(analyses),
-              hints=hints, icp=icp, icp_pins=" ".join(icp_pins), sink_level=SINK_LEVEL)
+    run_noise("noise_sources.sp", corner, point, run_folder, "noise_sources", "\n".join(analyses), ramp=True,
+              icp=icp, icp_pins=" ".join(icp_pins), sink_level=SINK_LEVEL)
 
     rows = noise_rows(1e3, 1e9, 10)
     # The core's sink noise and the filter's own noise, referred to the
@@ -490,20 +505,22 @@ def shaped_sources(free, sources, sense, p, shapes, temp=27.0):
 # ----------------------------------------------------------------------
 # Estimate
 # ----------------------------------------------------------------------
-def estimate(corner, folder, p):
+def estimate(corner, folder, p, probe=None):
     """Random jitter estimate at 3.2 GHz: {"rj_ps": total, "shares": {source: ps}}.
 
-    A failed simulation or calibration is raised as a MeasurementError, so
-    that a caller that reports missing figures can report this one.
+    probe(band, vdiff) gives the oscillator's frequency for the calibration
+    where the caller has already measured it. A failed simulation or
+    calibration is raised as a MeasurementError, so that a caller that
+    reports missing figures can report this one.
     """
     try:
-        return run_estimate(corner, Path(folder) / "jitter", p)
+        return run_estimate(corner, Path(folder) / "jitter", p, probe)
     except (ngspice.SimulationError, tuning.CalibrationError) as error:
         raise measure.MeasurementError(f"jitter estimate: {error}") from error
 
 
-def run_estimate(corner, folder, p):
-    point = operating_point(corner, folder)
+def run_estimate(corner, folder, p, probe=None):
+    point = operating_point(corner, folder, probe)
     plan, runs, _ = isf_runs(corner, folder, point)
     isf = isf_from_runs(plan, runs)
     sense = sensitivity_runs(corner, folder, point)

@@ -128,12 +128,12 @@ def cold_start(parameters, n):
     return cases.figure(result.stdout, "lock_us")
 
 
-def jitter_estimate(corner, folder, parameters):
+def jitter_estimate(corner, folder, parameters, probe):
     try:
         import jitter
     except ImportError as error:
         raise MeasurementError(f"benches/jitter.py cannot be imported: {error}") from None
-    return jitter.estimate(corner, folder, parameters)
+    return jitter.estimate(corner, folder, parameters, probe)
 
 
 # ----------------------------------------------------------------------
@@ -158,14 +158,23 @@ def main():
             missing.append(f"calibration at N = {n}: {error}")
     probe(0, 0.0)
     probe(tuning.BANDS - 1, 0.0)
-    common_bands = sorted({0, tuning.BANDS - 1, *picks.values()})
-    common, common_failures = probe.common_gain(common_bands)
-    for band, reason in common_failures.items():
-        missing.append(f"common-mode gain of band {band}: {reason}")
     table, measured = cases.band_table(probe.points)
 
-    # pump, filter, clamps and switches
+    # The parameter set carries the lock band's common-mode gain alone, so
+    # the other picks and the end bands are run only when it fails.
     lock_band = picks.get(32, max(picks.values(), default=tuning.BANDS // 2))
+    others = sorted({0, tuning.BANDS - 1, *picks.values()} - {lock_band}, key=lambda band: abs(band - lock_band))
+    common, common_failures = {}, {}
+    for band in (lock_band, *others):
+        gains, failures = probe.common_gain([band])
+        common.update(gains)
+        common_failures.update(failures)
+        if gains:
+            break
+    for band, reason in common_failures.items():
+        missing.append(f"common-mode gain of band {band}: {reason}")
+
+    # pump, filter, clamps and switches
     count = cases.gain_count(probe(lock_band, -tuning.CAL_VDIFF), probe(lock_band, tuning.CAL_VDIFF))
     try:
         trim = cases.trim_code(count, 32)
@@ -240,7 +249,9 @@ def main():
     if corner["corner"] == TYPICAL:
         try:
             loop32, _ = cases.calibrated_loop(probe, 32, pset)
-            estimate = jitter_estimate(corner, folder, loop32)
+            estimate = jitter_estimate(corner, folder, loop32, probe)
+            print("rj_ps is an estimate from the impulse sensitivity function and .noise at bias points, "
+                  "never a transient", file=sys.stderr)
             figures["rj_ps"] = estimate["rj_ps"]
             for source, share in estimate["shares"].items():
                 figures[f"rj_{source}_ps"] = share

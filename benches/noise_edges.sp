@@ -45,7 +45,6 @@ cd4c   d4c  0 10f
 .option rshunt=1e9
 {nodeset}
 .control
-op
 {analyses}
 .endc
 .end

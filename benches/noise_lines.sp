@@ -46,7 +46,6 @@ iib    0 ib_flt dc 0 ac 1
 .option rshunt=1e9
 {nodeset}
 .control
-op
 {analyses}
 .endc
 .end

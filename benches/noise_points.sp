@@ -34,7 +34,6 @@ vctm   vctrl_m 0  {vctrl_m:.6f}
 .option rshunt=1e9
 {nodeset}
 .control
-op
 {analyses}
 .endc
 .end

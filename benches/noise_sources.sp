@@ -10,8 +10,11 @@
 * ----------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------
-vavdd  avdd    0  {vdd}
-vdvdd  dvdd    0  {dvdd}
+* The supplies ramp from zero in the first run, whose end seeds the
+* operating point of the noise run, because the bias core has no operating
+* point of its own at some corners.
+vavdd  avdd    0  dc {vdd} pwl(0 0 {ramp:.3e} {vdd})
+vdvdd  dvdd    0  dc {dvdd} pwl(0 0 {ramp:.3e} {dvdd})
 ven    en      0  {dvdd}
 {icp}
 vup    up      0  {dvdd}
@@ -50,7 +53,6 @@ iip    outm outp dc 0 ac 1
 .option rshunt=1e9
 {nodeset}
 .control
-op
 {analyses}
 .endc
 .end

@@ -74,7 +74,17 @@ def run_deck(corner, folder, name, params=None, elements=None):
     (folder / "corner.sp").write_text(f".include {corner['header']}\n")
     (folder / "cells.sp").write_text(f".include {corner['netlist']}\n")
     text = fill((ROOT / f"{name}.sp").read_text(), params, elements)
-    return ngspice.run(text, folder, name)
+    try:
+        return ngspice.run(text, folder, name)
+    except ngspice.SimulationError as error:
+        # An aborted transient is reported by ngspice as an empty netlist, so
+        # its own cause is given ahead of that.
+        log = folder / f"{name}.log"
+        causes = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                  if "too small" in line or "singular" in line.lower()] if log.exists() else []
+        if causes:
+            raise ngspice.SimulationError(f"{folder / name}.sp: {causes[0]}") from error
+        raise
 
 
 def pwl_line(name, plus, minus, points):

@@ -2,6 +2,8 @@
 # test_jitter.py   Known answers for the jitter arithmetic
 # ----------------------------------------------------------------------
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -248,3 +250,55 @@ def test_spectrum_file_cut_short_fails(tmp_path):
         jitter.read_spectrum(path, 40)
     with pytest.raises(MeasurementError):
         jitter.read_spectrum(tmp_path / "missing.txt", 40)
+
+
+# ----------------------------------------------------------------------
+# Operating point from the end of a supply ramp
+# ----------------------------------------------------------------------
+RAMP_DECK = """\
+* ramp seed test raw generator
+.subckt ladder top out
+r1 top mid 500
+r2 mid out 500
+r3 out 0   2k
+.ends
+vsup  sup 0 dc 3 pwl(0 0 1u 3)
+xl    sup out ladder
+cout  out 0 10p
+.control
+set num_threads=1
+tran 10n 20u 0 10n uic
+write ramp.raw
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def ramp_raw(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.skip("ngspice is not on PATH")
+    folder = tmp_path_factory.mktemp("ramp")
+    (folder / "deck.sp").write_text(RAMP_DECK)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / "ramp.raw"
+
+
+def test_final_voltages_of_a_ladder(ramp_raw):
+    # 3 V over 3 kohm: 2.5 V inside the subcircuit, 2 V at its output
+    nodes = jitter.final_voltages(ramp_raw, 20e-6)
+    assert nodes["sup"] == pytest.approx(3.0, abs=1e-6)
+    assert nodes["xl.mid"] == pytest.approx(2.5, abs=1e-4)
+    assert nodes["out"] == pytest.approx(2.0, abs=1e-4)
+    assert not any("vsup" in name or "branch" in name for name in nodes)
+
+
+def test_final_voltages_of_a_short_or_cut_run_fail(ramp_raw, tmp_path):
+    with pytest.raises(MeasurementError, match="ends at"):
+        jitter.final_voltages(ramp_raw, 40e-6)
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(ramp_raw.read_bytes()[:-100])
+    with pytest.raises(MeasurementError):
+        jitter.final_voltages(cut, 20e-6)
+    with pytest.raises(MeasurementError, match="missing"):
+        jitter.final_voltages(tmp_path / "missing.raw", 20e-6)

@@ -1,15 +1,18 @@
 # ----------------------------------------------------------------------
 # jitter.py   Impulse sensitivity, phase noise and rms jitter
 # ----------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
-from .rawfile import MeasurementError
+from .rawfile import MeasurementError, read_raw
 
 __all__ = ["MeasurementError", "crossings", "kick_phases", "isf_from_crossings", "isf_terms",
            "resample_periodic", "ring_phase_noise", "fit_white_flicker", "frequency_to_phase",
-           "shaped", "integrate_power_law", "rms_jitter", "dbc_per_hz", "read_spectrum", "edge_jitter", "held_edge_jitter"]
+           "shaped", "integrate_power_law", "rms_jitter", "dbc_per_hz", "read_spectrum", "final_voltages", "edge_jitter",
+           "held_edge_jitter"]
 
 # Phase noise is carried as the one-sided spectral density of phase, S_phi in
 # rad^2/Hz, throughout. L(f) = S_phi / 2 is used only for printing and plots.
@@ -176,6 +179,29 @@ def read_spectrum(path, rows):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: values that are not finite")
     return data[:, 0], data[:, 1:]
+
+
+def final_voltages(path, stop):
+    """Node voltages at the last point of a transient raw file, {node: V}.
+
+    The record must reach stop, so that a run cut short never seeds a
+    later analysis.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    try:
+        plots = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False).plots
+    except Exception as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    names = [name for plot in plots if plot.get_plot_name().lower() == "transient analysis"
+             for name in plot.get_trace_names() if re.fullmatch(r"v\((.+)\)", name.lower())]
+    if not names:
+        raise MeasurementError(f"{path}: no node voltages")
+    time, traces = read_raw(path, names)
+    if abs(time[-1] - stop) > 1e-6 * stop:
+        raise MeasurementError(f"{path}: record ends at {time[-1]:.4g} s, not {stop:.4g} s")
+    return {re.fullmatch(r"v\((.+)\)", name.lower()).group(1): float(trace[-1]) for name, trace in traces.items()}
 
 
 def edge_jitter(f, inoise, onoise, slew):
