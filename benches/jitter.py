@@ -346,19 +346,20 @@ def noise_analysis(output, source, name, plot, column, low=1e3, high=1e9, per_de
 
 
 def ring_noise(corner, folder, point, isf):
-    blocks, analyses, tags = [], [], []
-    plot = 1
+    # One deck a ring node, because every analysis solves the whole deck's
+    # operating point again and the opened cells do not interact.
+    run_folder = Path(folder) / "noise"
+    tags = []
     for node, spec in RING_NODES.items():
+        blocks, analyses = [], []
         for index in range(NOISE_POINTS):
             tag, block = cell_block(node, index, spec, isf["voltages"])
             blocks.append(block)
             tags.append((node, index, tag))
-            analyses.append(noise_analysis(f"v({tag}_op,{tag}_om)", f"ii{tag}", tag, plot, "inoise_spectrum",
-                                           FIT_LOW, FIT_HIGH, 5))
-            plot += 2
-    run_folder = Path(folder) / "noise"
-    run_noise("noise_points.sp", corner, point, run_folder, "noise_points", "\n".join(analyses),
-              cells="\n".join(blocks))
+            analyses.append(noise_analysis(f"v({tag}_op,{tag}_om)", f"ii{tag}", tag, 1 + 2 * index,
+                                           "inoise_spectrum", FIT_LOW, FIT_HIGH, 5))
+        run_noise("noise_points.sp", corner, point, run_folder, f"noise_points_{node}", "\n".join(analyses),
+                  cells="\n".join(blocks))
 
     # The whole vco has its own deck, because its operating point is slow to
     # solve and every analysis solves it again.
