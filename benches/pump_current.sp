@@ -12,7 +12,6 @@
 .param slot  = 150n
 .param vout  = 1.55
 .param edge  = 5n
-.param swap  = 20n
 
 * Both supplies ramp from zero, which starts the delta-Vbe core at every
 * corner without node hints.
@@ -105,12 +104,10 @@ vicp0   icp0    0  pwl(0 0 {start + 1*slot} 0 {start + 1*slot + edge} {dvdd}
 + {start + 61*slot} 0 {start + 61*slot + edge} {dvdd} {start + 62*slot} {dvdd}
 + {start + 62*slot + edge} 0 {start + 63*slot} 0 {start + 63*slot + edge} {dvdd}
 + {start + 64*slot} {dvdd} {start + 64*slot + edge} 0)
-* The swap takes 20 ns, since a 5 ns swap at a low held code stopped the
-* transient at fast_cold (timestep too small at the sink switch node).
-vup     up      0  pwl(0 {dvdd} {start + 32*slot} {dvdd} {start + 32*slot + swap} 0)
-vupb    upb     0  pwl(0 0 {start + 32*slot} 0 {start + 32*slot + swap} {dvdd})
-vdn     dn      0  pwl(0 0 {start + 32*slot} 0 {start + 32*slot + swap} {dvdd})
-vdnb    dnb     0  pwl(0 {dvdd} {start + 32*slot} {dvdd} {start + 32*slot + swap} 0)
+vup     up      0  pwl(0 {dvdd} {start + 32*slot} {dvdd} {start + 32*slot + edge} 0)
+vupb    upb     0  pwl(0 0 {start + 32*slot} 0 {start + 32*slot + edge} {dvdd})
+vdn     dn      0  pwl(0 0 {start + 32*slot} 0 {start + 32*slot + edge} {dvdd})
+vdnb    dnb     0  pwl(0 {dvdd} {start + 32*slot} {dvdd} {start + 32*slot + edge} 0)
 
 * outputs held at the control common mode
 vop     outp    0  {vout}

@@ -185,21 +185,32 @@ def printed_value(log, name):
 
 def pump_current_at(corner, folder, code):
     """DC pump current at one code, and the bias cell's pump reference
-    current, from the pump current deck held at that code."""
+    current, from the pump current deck held at that code.
+
+    Up and dn are held in two runs, each from the supply ramp, because a
+    swap of the two at a low held code can stop the transient (timestep too
+    small at the sink switch node).
+    """
     bits = {f"vicp{bit}": f"vicp{bit} icp{bit} 0 {{dvdd * {code >> bit & 1}}}" for bit in range(5)}
-    folder = Path(folder) / "current"
     slot = 40e-9
-    stop = CURRENT_START + 64 * slot
-    run_deck(corner, folder, "pump_current", {"slot": f"{slot:.3e}"},
-             bits | {".meas": None, "tran": f"tran 1n {stop:.6e} 0 1n"})
-    time, traces = measure.read_raw(folder / "pump_current.raw", ["i(vop)", "i(vom)", "i(viztc)"])
-    up = CURRENT_START + 32 * slot - CURRENT_READ
-    dn = stop - CURRENT_READ
-    values = [np.interp(when, time, traces[name]) for when in (up, dn) for name in ("i(vop)", "i(vom)")]
-    reference = float(np.interp(up, time, traces["i(viztc)"]))
+    stop = CURRENT_START + 32 * slot
+    values, reference = {}, None
+    for side, up in (("up", 1), ("dn", 0)):
+        steering = {"vup": f"vup up 0 {{dvdd * {up}}}", "vupb": f"vupb upb 0 {{dvdd * {1 - up}}}",
+                    "vdn": f"vdn dn 0 {{dvdd * {1 - up}}}", "vdnb": f"vdnb dnb 0 {{dvdd * {up}}}"}
+        run_folder = Path(folder) / "current" / side
+        run_deck(corner, run_folder, "pump_current", {"slot": f"{slot:.3e}"},
+                 bits | steering | {".meas": None, "tran": f"tran 1n {stop:.6e} 0 1n"})
+        time, traces = measure.read_raw(run_folder / "pump_current.raw", ["i(vop)", "i(vom)", "i(viztc)"])
+        for name in ("i(vop)", "i(vom)"):
+            values[side, name] = float(np.interp(stop - CURRENT_READ, time, traces[name]))
+        if side == "up":
+            reference = float(np.interp(stop - CURRENT_READ, time, traces["i(viztc)"]))
     if not 5e-6 < reference < 50e-6:
         raise measure.MeasurementError(f"{folder}: pump reference of {reference * 1e6:.2f} uA, the bias has not started")
-    return pumpfilter.pump_current(values[0], values[2], values[1], values[3]), reference
+    current = pumpfilter.pump_current(values["up", "i(vop)"], values["dn", "i(vop)"],
+                                      values["up", "i(vom)"], values["dn", "i(vom)"])
+    return current, reference
 
 
 # ----------------------------------------------------------------------
