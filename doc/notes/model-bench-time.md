@@ -38,6 +38,6 @@ The step times of the runs after these changes are listed in the following table
 | Jitter estimate | 4.9 | | |
 | Total | 14.1 | 9.5 | 11.3 |
 
-The held pump currents were then split into an up run and a dn run a code (doc/notes/pump-current-swap.md), which adds about 25 s at each corner. With that split the bench took 14.0 minutes at typical under the planted pump code slip (commit 84f7bd8), close to the 14.1 minutes of the table.
+The held pump currents were then split into an up run and a dn run a code (doc/notes/pump-current-swap.md), which adds about 25 s at each corner. With that split the bench took 14.0 minutes at typical under the planted pump code slip (commit 84f7bd8) and 13.7 minutes without it (commit ef7a63a).
 
 The transfer runs now take more than half of the time at the extremes. A 50 ps step limit in place of 20 ps halved a transfer run but moved the code 21 chord from 0.969 to 0.921 of 2 Icp, and leaving out the 10 ps and 700 ps offsets moved it to 0.963, because each cycle starts from the state that the previous one left. Both were rejected. The run times vary by about 25% with the load that the other benches put on the machine, so the bench's time-out stays at 25 minutes.
