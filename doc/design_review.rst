@@ -132,7 +132,7 @@ The first loop was read cell by cell, with short runs of single cells at single 
      - At a fixed code the ring moved -5.8% from -40 to 105 C with a PTAT swing and +22% with a flat one, so a band chosen cold loses lock hot.
      - high
      - Swing reference of the PTAT current plus about a third drawn from AVDD through an rppd, flat over temperature, made inside the vco.
-     - signoff bench vco_drift (row vco_drift_temperature, met at typical, no operating point at the extremes and pending); logic case drift_to_clamp
+     - signoff bench vco_drift at every corner (row vco_drift_temperature, met at typical and slow_hot, 5.40% at fast_cold and pending, doc/notes/vco-drift-temperature.md); logic case drift_to_clamp
    * - DR-14
      - PFD and pump delivered 1.25 times 2·Icp·Δt near lock, about 8 fC of surplus a pulse, so the nominal loop ran near 5.0 MHz.
      - high
@@ -142,7 +142,7 @@ The first loop was read cell by cell, with short runs of single cells at single 
      - The transistor run passed on the last error alone, which a dead pump with a 0.5% preset error also meets, and its preset came from a bench current 1.55% off the core's.
      - high
      - Transistor run preset from the whole deck's own bias, each of its ten edges within 30% of the starting error of the model's prediction with the measured frequency error.
-     - signoff bench loop (loop.locked); tests test_dead_pump_fails_trajectory and test_reversed_sign_fails_trajectory
+     - signoff bench loop (loop.locked = 1 at typical, slow_hot and fast_cold); tests test_dead_pump_fails_trajectory and test_reversed_sign_fails_trajectory
    * - DR-16
      - The lower clamp's sense transistor saturated at slow_hot, so outp fell to 0.758 V at 320 uA and the clamped control reached 1.24 V.
      - medium
@@ -162,7 +162,7 @@ The first loop was read cell by cell, with short runs of single cells at single 
      - The fitted oscillator ignored the mixer's common-mode gain, so the pump's common-mode charge never reached the spur figure, and the 29 ps static phase error was unexplained.
      - medium
      - Common-mode gain in the fitted oscillator. The fitted divider's fb edge follows the TSPC's, which removed 35 ps of PFD slew dependence, and the preset follows the filter's own common mode.
-     - signoff bench loop, rows reference_spur and static_phase_error; doc/notes/settling-static-phase.md
+     - signoff bench loop, rows reference_spur and static_phase_error at every corner; the remaining static error comes from the pump's up and dn balance at the lock control (doc/notes/settling-static-phase.md, doc/notes/settling-run-start.md)
    * - DR-20
      - The track pairs of div2_quad and div2 dipped to a transient Vce of 0.28 and 0.21 V at 2.625 V and 105 C.
      - low
@@ -192,12 +192,12 @@ The plan as revised after the first loop was reviewed by reading, arithmetic and
      - A degenerated steering pair reaches only 0.45·Kvco_rel either side of a band's centre, so a band kept 1.6% off target at fast_cold cannot follow the die warming by 145 C.
      - high
      - Chord 12 to 15 %/V, band choice over 128 cycles, drift at most 2% over temperature and 0.5% over supply, least half-span 5%.
-     - rows vco_halfspan, vco_drift_supply, vco_kvco_min (pending at slow_hot) and vco_drift_temperature (pending at the extremes); logic case drift_holds_lock
+     - rows vco_halfspan, vco_drift_supply, vco_kvco_min (pending at slow_hot) and vco_drift_temperature (pending at fast_cold, where 5.40% drift with a 1.6% calibration offset exceeds the 6.55% half-span); logic case drift_holds_lock
    * - DR-23
      - The trim stack was stated in continuous time and missed the pump slope term, so a slope 5% high reached 5.11 MHz sampled.
      - medium
      - Trim constant 40.76, 0.965 of its continuous-time value, and the bandwidth judged in the sampled model over the three ratios with the count off by one.
-     - model bench rows loop_bandwidth and loop_peaking; tests test_sampled_loop_near_the_hand_loop and test_trim_constant_gives_nominal_sampled_bandwidth
+     - model bench rows loop_bandwidth and loop_peaking; fault pump_code_slip (loop_bandwidth at every corner); tests test_sampled_loop_near_the_hand_loop and test_trim_constant_gives_nominal_sampled_bandwidth
    * - DR-24
      - A passive clamp that holds 320 uA at 105 C leaks 0.69 to 3.2 uA inside the control range, worth 24 to 180 ps of static phase.
      - medium
@@ -213,3 +213,34 @@ The plan as revised after the first loop was reviewed by reading, arithmetic and
      - medium
      - cal_err when the count difference is below 16·N·0.09 or the unclamped code falls outside 0 to 31, tested before the division.
      - logic cases dead_control_path and weak_control_path; test test_trim_refuses_weak_gain_or_code_outside_range
+
+5. Findings while closing the corners
+=====================================
+
+The loop and block benches were run at every corner after the second cut of each block was merged. The failures met there are listed below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SC-1
+     - The loop runs started before the pump's reference low-pass and the filter's common mode had settled, and the control preset was lost to the cap_cmim inner nodes, so the ring ran about 0.3% faster than the start probe and model_error_pct read 62.7%.
+     - high
+     - bypass asserted with pre during the supply ramp, the preset on every filter plate, and a 15 us hold at the preset with checks on the common mode, the pump reference and the control before the PFD is released.
+     - signoff bench loop at every corner (rows lock_corners, model_agreement, static_phase_error); tests in tests/test_loop_bench.py and tests/test_measure.py; doc/notes/loop-start-state.md and doc/notes/settling-run-start.md
+   * - SC-2
+     - The ring's operating point failed below about 27 C and at the temperature ends, so the fast_cold common-mode probe, the drift runs and two crossings gave no figure.
+     - medium
+     - The ring and divider are seeded apart, isothermal and swept in temperature from near 27 C; the run itself keeps self-heating and no shunt.
+     - signoff benches vco, vco_drift and loop at every corner; doc/notes/vco-operating-point-cold.md
+   * - SC-3
+     - The model bench stopped at fast_cold under the pump code slip, where the held-code pump run swapped up and dn and ngspice aborted the transient, and its bias noise deck found no operating point at typical.
+     - medium
+     - The held-code current comes from two runs with up and dn held, and the noise deck starts from a supply ramp.
+     - fault pump_code_slip at every corner; model bench row random_jitter at typical; doc/notes/pump-current-swap.md and doc/notes/jitter-bias-operating-point.md
+

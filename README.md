@@ -25,23 +25,23 @@ The tables below give every row of the specification and of the project's own co
 | Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
 | vco_low_edge | at most 2.4 GHz | 1.750 | 1.485 | 2.003 | schematic | R1 | met |
-| vco_high_edge | at least 3.2 GHz | 4.228 | 3.540 | 4.895 | schematic | R1 | met |
-| vco_band_overlap | at least 5% | 11.98 | 10.86 | 13.13 | schematic | R1 | met |
+| vco_high_edge | at least 3.2 GHz | 4.228 | 3.540 | 4.896 | schematic | R1 | met |
+| vco_band_overlap | at least 5% | 11.98 | 10.85 | 13.14 | schematic | R1 | met |
 | loop_bandwidth | 3.0 to 5.0 MHz | 3.774 | 4.464 | 3.671 | model | R2 | met |
 | loop_peaking | at most 1.5 dB | 1.009 | 0.809 | 1.216 | model | R2 | met |
 | bandwidth_ceiling | at most 10 MHz | 7.360 | 7.740 | 7.528 | model | R2 | met |
-| random_jitter | at most 6 ps rms | 12.86 (estimate) | | | model estimate | R3 | unmet |
+| random_jitter | at most 6 ps rms | 13.22 (estimate) | | | model estimate | R2 | unmet |
 | cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | R2 | met |
-| lock_typical | locked = 1 | 0 | | | schematic, two runs | R4 | unmet |
-| lock_corners | locked = 1 | 0 | 0 | no value | schematic, two runs | R4 | unmet |
-| reference_spur | at most -32 dBc | -54.98 | -48.63 | no value | schematic, settling run | R4 | met at typical and slow_hot |
-| static_phase_error | at most 80 ps | not printed | not printed | no value | schematic, settling run | R4 | unmet |
-| model_agreement | at most 20% | 62.7 | 73.3 | no value | model against schematic | R4 | unmet |
-| power | at most 40 mW | 23.26 | | | schematic, transistor run | R4 | met |
+| lock_typical | locked = 1 | 1 | | | schematic, two runs | R4 | met |
+| lock_corners | locked = 1 | 1 | 1 | 1 | schematic, two runs | R4 | met |
+| reference_spur | at most -32 dBc | -54.45 | -51.40 | -61.06 | schematic, settling run | R4 | met |
+| static_phase_error | at most 80 ps | 8.31 | 8.05 | 6.73 | schematic, settling run | R4 | met |
+| model_agreement | at most 20% | 9.22 | 19.21 | 12.30 | model against schematic | R4 | met |
+| power | at most 40 mW | 23.86 | | | schematic, transistor run | R4 | met |
 | iq_spacing_error, duty_cycle_low, duty_cycle_high | 3 degrees, 48 to 52% | not built | | | extracted | none | pending |
 | logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 25, 0 | | | RTL | R5 | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | not built | | | flow | none | pending |
-| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 12.86, 3.774 | , 4.464 | , 3.671 | model | R2, R3 | stretch, gates nothing |
+| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 13.22, 3.774 | , 4.464 | , 3.671 | model | R2 | stretch, gates nothing |
 
 The project's own rows are given in the following table. They hold the plan's budgets that the specification's rows rest on.
 
@@ -49,19 +49,35 @@ The project's own rows are given in the following table. They hold the plan's bu
 |---|---|---|---|---|---|---|---|
 | vco_fmin_margin, vco_fmax_margin | at most 2.28 GHz, at least 3.36 GHz | 1.750, 4.228 | 1.485, 3.540 | 2.003, 4.895 | schematic | R1 | met |
 | vco_band_step | at most 3.5% | 2.256 | 2.235 | 2.258 | schematic | R1 | met |
-| vco_halfspan | at least 5% | 5.945 | 5.348 | 6.559 | schematic | R1 | met |
-| vco_kvco_min, vco_kvco_max | 12 to 15 %/V | 12.26, 13.91 | 11.23, 13.47 | 13.27, 14.84 | schematic | R1 | unmet at slow_hot |
-| vco_drift_temperature | at most 2% | 0.306 | no operating point | no operating point | schematic | R1 | unmet at the extremes |
-| vco_drift_supply | at most 0.5% | 0.117 | 0.176 | 0.070 | schematic | R1 | met |
-| bias_startup | at most 5 us | 0.197 | 0.335 | 0.169 | schematic | R1 | met |
+| vco_halfspan | at least 5% | 5.947 | 5.349 | 6.549 | schematic | R1 | met |
+| vco_kvco_min, vco_kvco_max | 12 to 15 %/V | 12.28, 13.91 | 11.22, 13.47 | 13.29, 14.84 | schematic | R1 | unmet at slow_hot |
+| vco_drift_temperature | at most 2% | 0.306 | 1.850 | 5.396 | schematic | R1 | unmet at fast_cold |
+| vco_drift_supply | at most 0.5% | 0.117 | 0.176 | 0.070 | schematic | R1, R8 | met |
+| bias_startup | at most 5 us | 0.197 | 0.335 | 0.169 | schematic | R8 | met |
 | divider_range | 0 failing dividers at fmax_all | 0 (4.531 GHz) | 0 (3.794 GHz) | 0 (5.241 GHz) | schematic | R6 | met |
 | tspc_self_correction | 0 bad states | 0 | 0 | 0 | schematic | R7 | met |
-| pump_slope | at most 3% | 21.87 | 17.53 | 15.38 | schematic | R2 | unmet |
+| pump_slope | at most 3% | 21.86 | 17.53 | 15.38 | schematic | R2 | unmet |
 | clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.197, 1.910 | 1.198, 1.905 | 1.196, 1.914 | schematic | R2 | met |
 | clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | R2 | met |
 | filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | R2 | met |
 
-The runs behind the figures are listed in the following table. The whole of `signoff run` on every configuration is made by CI. The run of .ci/run on a clean clone of commit 428e2c5 reproduced every figure of R1, R2, R6 and R7 above.
+The runs behind the figures are listed in the following table. The whole of `signoff run` on every configuration is made by CI. The last run of .ci/run on a clean clone is named in section 4.
+
+| Run | What was run |
+|---|---|
+| R1 | vco and vco_drift benches, signoff sim at each corner on commit b82189e (the oscillator's cold seed); vco_supply at fast_cold on the same commit |
+| R2 | model bench, signoff sim at typical on commit ef7a63a and at slow_hot and fast_cold on commit 0e1904e, whose pump and filter figures ef7a63a changed by at most 0.005% at typical |
+| R3 | make phase-noise at typical on commit 63be0f3 (doc/phase_noise.png) |
+| R4 | loop bench, signoff sim at typical and slow_hot on commit fe23c9d and at fast_cold on commit 4c3a80f |
+| R5 | python3 tb/run_logic.py on commit 97d8782 with the parameter sets in tests/cases |
+| R6 | vco_dividers bench, signoff sim at typical on commit fab46df and at slow_hot and fast_cold on commit a265ed0 |
+| R7 | met |
+| pump_slope | at most 3% | 21.86 | 17.53 | 15.38 | schematic | R2 | unmet |
+| clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.197, 1.910 | 1.198, 1.905 | 1.196, 1.914 | schematic | R2 | met |
+| clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | R2 | met |
+| filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | R2 | met |
+
+The runs behind the figures are listed in the following table. The whole of `signoff run` on every configuration is made by CI. The last run of .ci/run on a clean clone is named in section 4.
 
 | Run | What was run |
 |---|---|
@@ -72,10 +88,11 @@ The runs behind the figures are listed in the following table. The whole of `sig
 | R5 | python3 tb/run_logic.py on commit 97d8782 with the parameter sets in tests/cases |
 | R6 | vco_dividers bench, signoff sim at typical on commit fab46df and at slow_hot and fast_cold on commit a265ed0 |
 | R7 | tspc bench, signoff sim at each corner on commit 3ecee57, the same divider as this tree |
+| R8 | vco_supply at typical and slow_hot and the bias bench at each corner, signoff sim on commit 651d307, the same ring and bias as this tree |
 
-At typical the calibration picks band 37 and pump code 18 for N = 32. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the settling run locks at typical, while the transistor run follows the model for four edges and then falls to -520.7 ps at the tenth edge against the model's -294.9 ps, so locked is 0 (doc/notes/loop-operating-point-merged.md). At slow_hot the same happens (-665.1 ps against -319.2 ps), and at fast_cold the bench stops at the operating point of its common-mode probe. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
+At typical the loop bench's calibration picks band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.7 ps, at fast_cold -313.2 against -338.8 ps), and the settling run locks with a static error of 7 to 8 ps, which comes from the pump's up and dn balance at the lock control (doc/notes/settling-run-start.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). model_agreement is met at slow_hot with under 1% of margin. The pump delivers 0.84 to 0.97 of 2 Icp a pulse in the loop against 0.97 to 1.03 in the transfer bench, which is not yet explained. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
 
-Three planted faults are patches in tests/faults/ that signoff applies to a copy. In the clean-clone run of commit 428e2c5 the band DAC slip was caught by vco_band_step and the sequencer slip by logic_failures. The pump code slip moved the model's bandwidth to 2.12 MHz at typical and 2.45 MHz at slow_hot, but the model bench stopped at fast_cold under it, so signoff did not count it as caught, and it stands in signoff/pending as a listed miss.
+Three planted faults are patches in tests/faults/ that signoff applies to a copy. The band DAC slip is caught by vco_band_step and the sequencer slip by logic_failures. The pump code slip moves the model's bandwidth to 2.12 MHz at typical, 2.45 MHz at slow_hot and 2.05 MHz at fast_cold (model bench runs on commit 84f7bd8 on a patched copy), below the 3.0 MHz of loop_bandwidth.
 
 ## 3. Use
 
@@ -104,20 +121,20 @@ The benches are command benches that run their ngspice jobs one after another on
 
 | Bench | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| vco | 11.6 | 15.0 | 16.1 |
+| vco | 7.9 | 12.2 | 13.5 |
 | vco_drift, vco_supply | 1.1 to 1.7 each | 1.1 to 1.7 each | 1.1 to 1.7 each |
 | vco_dividers | about 10 | about 10 | about 10 |
-| model | about 17, with the jitter estimate | about 12 | about 13 |
-| loop | 25.5 | not run to the end | not run to the end |
+| model | 13.7, with the jitter estimate | 9.5 | 11.3 |
+| loop | 23.1 | 30.3 | 20.3 |
 | tspc | 7.8 | 8.9 | 8.5 |
 | bias | under 0.2 | under 0.2 | under 0.2 |
 | logic (no corners) | 0.8 | | |
 
-The times are wall-clock minutes of the runs R1 to R7 in section 2, on one thread each while other runs shared the 8 cores, so they read high. The vco, model and loop benches miss the plan's 15, 15 and 25 minutes at some corners, which signoff/pending lists.
+The times are wall-clock minutes of the runs R1 to R8 in section 2, on one thread each while other runs shared the 8 cores, so they read high. The loop bench missed the plan's 25 minutes at slow_hot in its run beside four others, which signoff/pending lists.
 
 The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency. The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate.
 
-The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). Both start from the end of a supply ramp of the settling deck, and the transistor deck's clock path is seeded from an operating point taken at typical (benches/loop_clock_seed.txt), because the whole deck's operating point fails since the pump, filter and PFD repairs. The settling run closes the loop with the clock path replaced by its fitted model of the same ports (benches/behavioural/clock_path_behav.sp), which carries the common-mode control gain measured at the corner, and gives static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck for ten reference cycles from the same preset and 0.5 ns error. locked is 1 when the settling run holds the phase within 100 ps with equal counts over its last 40 cycles, and the transistor run counts as many fb edges as REFCLK edges with each of its ten edges within 30% of the starting error of the model's prediction from the same start and measured frequency error. model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the settling run's first 60 edges.
+The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). Both start from the end of a supply ramp of the settling deck with pre and bypass asserted, and the settling run then holds the preset for 15 us with the PFD in reset, so that the pump's reference and the filter's common mode have settled. The transistor deck's clock path is seeded from an operating point taken at typical (benches/loop_clock_seed.txt), because the whole deck's operating point fails from the ramp's state alone. KLU is tried first and the sparse solver after it. The settling run closes the loop with the clock path replaced by its fitted model of the same ports (benches/behavioural/clock_path_behav.sp), which carries the common-mode control gain measured at the corner, and gives static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck for ten reference cycles from the same preset and 0.5 ns error. locked is 1 when the settling run holds the phase within 100 ps with equal counts over its last 40 cycles, and the transistor run counts as many fb edges as REFCLK edges with each of its ten edges within 30% of the starting error of the model's prediction from the same start and measured frequency error. model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the settling run's first 60 edges.
 
 ## 5. Registers
 
