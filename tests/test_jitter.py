@@ -2,12 +2,11 @@
 # test_jitter.py   Known answers for the jitter arithmetic
 # ----------------------------------------------------------------------
 import math
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
+from conftest import run_ngspice
 from gendramclock import jitter
 from gendramclock.jitter import MeasurementError
 
@@ -276,12 +275,7 @@ write ramp.raw
 
 @pytest.fixture(scope="module")
 def ramp_raw(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on PATH")
-    folder = tmp_path_factory.mktemp("ramp")
-    (folder / "deck.sp").write_text(RAMP_DECK)
-    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, check=True, capture_output=True)
-    return folder / "ramp.raw"
+    return run_ngspice(tmp_path_factory.mktemp("ramp"), RAMP_DECK) / "ramp.raw"
 
 
 def test_final_voltages_of_a_ladder(ramp_raw):

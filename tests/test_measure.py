@@ -2,13 +2,12 @@
 # test_measure.py   Known answers for the bench measurements
 # ----------------------------------------------------------------------
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 from scipy import signal
 
+from conftest import run_ngspice
 from gendramclock import loop, measure
 from gendramclock.measure import MeasurementError
 
@@ -334,12 +333,7 @@ NAMES = ["v(ref)", "v(fb)", "v(avdd)", "i(vavdd)", "v(quiet)"]
 
 @pytest.fixture(scope="module")
 def raw_folder(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on PATH")
-    folder = tmp_path_factory.mktemp("raw")
-    (folder / "deck.sp").write_text(RAW_DECK)
-    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, check=True, capture_output=True)
-    return folder
+    return run_ngspice(tmp_path_factory.mktemp("raw"), RAW_DECK)
 
 
 def cut_copy(source, target, keep):
