@@ -45,7 +45,7 @@ test: build/.setup
 # Tuning curves and lock transient from the last vco and loop runs
 plots: build/.setup
 	$(PYTHON) -m gendramclock.plots $(SIMRUNS).vco/spec/vco/typical/tuning.csv \
-	    $(SIMRUNS).loop/spec/loop/typical doc
+	    $(SIMRUNS).loop/spec/loop/typical doc "typical corner, signoff sim of commit $$(git rev-parse --short HEAD)"
 
 # Random jitter estimate at typical, and doc/phase_noise.png from that run
 phase-noise: build/.setup

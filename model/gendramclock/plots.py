@@ -30,7 +30,7 @@ def tuning_curves(table_path, output, run="typical corner, schematic"):
     axes.axhspan(2.4, 3.2, color="tab:orange", alpha=0.15, label="2.4 to 3.2 GHz")
     axes.set_xlabel("vctrl_p - vctrl_m (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Oscillator tuning, 32 bands ({run})")
+    axes.set_title(f"Oscillator tuning, {len(bands)} bands\n{run}", fontsize=10)
     axes.legend(loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -53,13 +53,13 @@ def lock_transient(lock_path, output, transistor_path=None, run="typical corner"
     control.set_ylabel("vctrl_p - vctrl_m (V)")
     control.set_xlabel("time (us)")
     control.grid(alpha=0.3)
-    phase.set_title(f"Loop from preset at 3.2 GHz ({run})")
+    phase.set_title(f"Loop from preset at 3.2 GHz\n{run}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 
 
 if __name__ == "__main__":
-    tuning_table, loop_folder, folder = sys.argv[1:4]
-    tuning_curves(tuning_table, Path(folder) / "tuning_curves.png")
+    tuning_table, loop_folder, folder, run = sys.argv[1:5]
+    tuning_curves(tuning_table, Path(folder) / "tuning_curves.png", run)
     lock_transient(Path(loop_folder) / "lock.csv", Path(folder) / "lock_transient.png",
-                   Path(loop_folder) / "transistor.csv")
+                   Path(loop_folder) / "transistor.csv", run)

@@ -24,75 +24,48 @@ The tables below give every row of the specification and of the project's own co
 
 | Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| vco_low_edge | at most 2.4 GHz | 1.750 | 1.485 | 2.003 | schematic | R1 | met |
-| vco_high_edge | at least 3.2 GHz | 4.228 | 3.540 | 4.896 | schematic | R1 | met |
-| vco_band_overlap | at least 5% | 11.98 | 10.85 | 13.14 | schematic | R1 | met |
-| loop_bandwidth | 3.0 to 5.0 MHz | 3.774 | 4.464 | 3.671 | model | R2 | met |
-| loop_peaking | at most 1.5 dB | 1.009 | 0.809 | 1.216 | model | R2 | met |
-| bandwidth_ceiling | at most 10 MHz | 7.360 | 7.740 | 7.528 | model | R2 | met |
-| random_jitter | at most 6 ps rms | 13.22 (estimate) | | | model estimate | R2 | unmet |
-| cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | R2 | met |
-| lock_typical | locked = 1 | 1 | | | schematic, two runs | R4 | met |
-| lock_corners | locked = 1 | 1 | 1 | 1 | schematic, two runs | R4 | met |
-| reference_spur | at most -32 dBc | -54.45 | -51.40 | -61.06 | schematic, settling run | R4 | met |
-| static_phase_error | at most 80 ps | 8.31 | 8.05 | 6.73 | schematic, settling run | R4 | met |
-| model_agreement | at most 20% | 9.22 | 19.21 | 12.30 | model against schematic | R4 | met |
-| power | at most 40 mW | 23.86 | | | schematic, transistor run | R4 | met |
+| vco_low_edge | at most 2.4 GHz | 1.750 | 1.485 | 2.003 | schematic | CI | met |
+| vco_high_edge | at least 3.2 GHz | 4.228 | 3.540 | 4.896 | schematic | CI | met |
+| vco_band_overlap | at least 5% | 11.98 | 10.85 | 13.13 | schematic | CI | met |
+| loop_bandwidth | 3.0 to 5.0 MHz | 3.776 | 4.462 | 3.671 | model | CI | met |
+| loop_peaking | at most 1.5 dB | 1.009 | 0.809 | 1.216 | model | CI | met |
+| bandwidth_ceiling | at most 10 MHz | 7.360 | 7.740 | 7.528 | model | CI | met |
+| random_jitter | at most 6 ps rms | 13.21 (estimate) | | | model estimate | CI | unmet |
+| cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | CI | met |
+| lock_typical | locked = 1 | 1 | | | schematic, two runs | CI | met |
+| lock_corners | locked = 1 | 1 | 1 | 1 | schematic, two runs | CI | met |
+| reference_spur | at most -32 dBc | -54.45 | -51.40 | -61.06 | schematic, settling run | CI | met |
+| static_phase_error | at most 80 ps | 8.31 | 8.05 | 6.73 | schematic, settling run | CI | met |
+| model_agreement | at most 20% | 9.22 | 19.21 | 12.30 | model against schematic | CI | met |
+| power | at most 40 mW | 23.86 | | | schematic, transistor run | CI | met |
 | iq_spacing_error, duty_cycle_low, duty_cycle_high | 3 degrees, 48 to 52% | not built | | | extracted | none | pending |
-| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 25, 0 | | | RTL | R5 | met |
+| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 25, 0 | | | RTL | CI | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | not built | | | flow | none | pending |
-| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 13.22, 3.774 | , 4.464 | , 3.671 | model | R2 | stretch, gates nothing |
+| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 13.21, 3.776 | , 4.462 | , 3.671 | model | CI | stretch, gates nothing |
 
 The project's own rows are given in the following table. They hold the plan's budgets that the specification's rows rest on.
 
 | Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| vco_fmin_margin, vco_fmax_margin | at most 2.28 GHz, at least 3.36 GHz | 1.750, 4.228 | 1.485, 3.540 | 2.003, 4.895 | schematic | R1 | met |
-| vco_band_step | at most 3.5% | 2.256 | 2.235 | 2.258 | schematic | R1 | met |
-| vco_halfspan | at least 5% | 5.947 | 5.349 | 6.549 | schematic | R1 | met |
-| vco_kvco_min, vco_kvco_max | 12 to 15 %/V | 12.28, 13.91 | 11.22, 13.47 | 13.29, 14.84 | schematic | R1 | unmet at slow_hot |
-| vco_drift_temperature | at most 2% | 0.306 | 1.850 | 5.396 | schematic | R1 | unmet at fast_cold |
-| vco_drift_supply | at most 0.5% | 0.117 | 0.176 | 0.070 | schematic | R1, R8 | met |
-| bias_startup | at most 5 us | 0.197 | 0.335 | 0.169 | schematic | R8 | met |
-| divider_range | 0 failing dividers at fmax_all | 0 (4.531 GHz) | 0 (3.794 GHz) | 0 (5.241 GHz) | schematic | R6 | met |
-| tspc_self_correction | 0 bad states | 0 | 0 | 0 | schematic | R7 | met |
-| pump_slope | at most 3% | 21.86 | 17.53 | 15.38 | schematic | R2 | unmet |
-| clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.197, 1.910 | 1.198, 1.905 | 1.196, 1.914 | schematic | R2 | met |
-| clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | R2 | met |
-| filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | R2 | met |
+| vco_fmin_margin, vco_fmax_margin | at most 2.28 GHz, at least 3.36 GHz | 1.750, 4.228 | 1.485, 3.540 | 2.003, 4.896 | schematic | CI | met |
+| vco_band_step | at most 3.5% | 2.256 | 2.235 | 2.257 | schematic | CI | met |
+| vco_halfspan | at least 5% | 5.947 | 5.349 | 6.549 | schematic | CI | met |
+| vco_kvco_min, vco_kvco_max | 12 to 15 %/V | 12.28, 13.91 | 11.22, 13.47 | 13.29, 14.84 | schematic | CI | unmet at slow_hot |
+| vco_drift_temperature | at most 2% | 0.306 | 1.850 | 5.396 | schematic | CI | unmet at fast_cold |
+| vco_drift_supply | at most 0.5% | 0.117 | 0.176 | 0.070 | schematic | CI | met |
+| bias_startup | at most 5 us | 0.197 | 0.335 | 0.169 | schematic | CI | met |
+| divider_range | 0 failing dividers at fmax_all | 0 (4.531 GHz) | 0 (3.794 GHz) | 0 (5.241 GHz) | schematic | CI | met |
+| tspc_self_correction | 0 bad states | 0 | 0 | 0 | schematic | CI | met |
+| pump_slope | at most 3% | 21.85 | 17.47 | 15.38 | schematic | CI | unmet |
+| clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.197, 1.910 | 1.198, 1.904 | 1.195, 1.914 | schematic | CI | met |
+| clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | CI | met |
+| filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | CI | met |
 
-The runs behind the figures are listed in the following table. The whole of `signoff run` on every configuration is made by CI. The last run of .ci/run on a clean clone is named in section 4.
-
-| Run | What was run |
-|---|---|
-| R1 | vco and vco_drift benches, signoff sim at each corner on commit b82189e (the oscillator's cold seed); vco_supply at fast_cold on the same commit |
-| R2 | model bench, signoff sim at typical on commit ef7a63a and at slow_hot and fast_cold on commit 0e1904e, whose pump and filter figures ef7a63a changed by at most 0.005% at typical |
-| R3 | make phase-noise at typical on commit 63be0f3 (doc/phase_noise.png) |
-| R4 | loop bench, signoff sim at typical and slow_hot on commit fe23c9d and at fast_cold on commit 4c3a80f |
-| R5 | python3 tb/run_logic.py on commit 97d8782 with the parameter sets in tests/cases |
-| R6 | vco_dividers bench, signoff sim at typical on commit fab46df and at slow_hot and fast_cold on commit a265ed0 |
-| R7 | met |
-| pump_slope | at most 3% | 21.86 | 17.53 | 15.38 | schematic | R2 | unmet |
-| clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.197, 1.910 | 1.198, 1.905 | 1.196, 1.914 | schematic | R2 | met |
-| clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | R2 | met |
-| filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | R2 | met |
-
-The runs behind the figures are listed in the following table. The whole of `signoff run` on every configuration is made by CI. The last run of .ci/run on a clean clone is named in section 4.
-
-| Run | What was run |
-|---|---|
-| R1 | vco, vco_drift, vco_supply and bias benches, signoff sim at each corner on the oscillator's second cut (commit 651d307, whose cells this tree holds) |
-| R2 | model bench, signoff sim at each corner on commit a265ed0 (typical on the same commit, with the parameter sets of every corner copied by make cases' copy step) |
-| R3 | make phase-noise at typical on commit 63be0f3, the same ring as this tree |
-| R4 | loop bench, signoff sim at typical on commit 5ffcf1e (the loop start from a supply ramp), and signoff run at each corner in .ci/run on a clean clone of commit 428e2c5, which gave the same typical figures |
-| R5 | python3 tb/run_logic.py on commit 97d8782 with the parameter sets in tests/cases |
-| R6 | vco_dividers bench, signoff sim at typical on commit fab46df and at slow_hot and fast_cold on commit a265ed0 |
-| R7 | tspc bench, signoff sim at each corner on commit 3ecee57, the same divider as this tree |
-| R8 | vco_supply at typical and slow_hot and the bias bench at each corner, signoff sim on commit 651d307, the same ring and bias as this tree |
+Every figure in the tables comes from one run, named CI: .ci/run on a clean clone of commit 26f6a1b on 2026-12-21, with an empty HOME, which ran `signoff run signoff/gendramclock.toml` whole (every bench at every corner, then the planted faults). Hand runs of single benches on the branches that built each part gave the same figures within 0.4% where they were made. doc/phase_noise.png comes from `make phase-noise` at typical on commit 63be0f3 (12.86 ps), before the model bench's own estimate took its oscillator runs (13.21 ps in CI).
 
 At typical the loop bench's calibration picks band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.7 ps, at fast_cold -313.2 against -338.8 ps), and the settling run locks with a static error of 7 to 8 ps, which comes from the pump's up and dn balance at the lock control (doc/notes/settling-run-start.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). model_agreement is met at slow_hot with under 1% of margin. The pump delivers 0.84 to 0.97 of 2 Icp a pulse in the loop against 0.97 to 1.03 in the transfer bench, which is not yet explained. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
 
-Three planted faults are patches in tests/faults/ that signoff applies to a copy. The band DAC slip is caught by vco_band_step and the sequencer slip by logic_failures. The pump code slip moves the model's bandwidth to 2.12 MHz at typical, 2.45 MHz at slow_hot and 2.05 MHz at fast_cold (model bench runs on commit 84f7bd8 on a patched copy), below the 3.0 MHz of loop_bandwidth.
+Three planted faults are patches in tests/faults/ that signoff applies to a copy, and the run CI caught all three. The band DAC slip raised step_pct to 44.7 to 46.4% (vco_band_step), the sequencer slip failed 22 of the 25 logic cases (logic_failures), and the pump code slip moved the model's bandwidth to 2.12 MHz at typical, 2.45 MHz at slow_hot and 2.05 MHz at fast_cold, below the 3.0 MHz of loop_bandwidth.
 
 ## 3. Use
 
@@ -121,16 +94,16 @@ The benches are command benches that run their ngspice jobs one after another on
 
 | Bench | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| vco | 7.9 | 12.2 | 13.5 |
-| vco_drift, vco_supply | 1.1 to 1.7 each | 1.1 to 1.7 each | 1.1 to 1.7 each |
-| vco_dividers | about 10 | about 10 | about 10 |
-| model | 13.7, with the jitter estimate | 9.5 | 11.3 |
-| loop | 23.1 | 30.3 | 20.3 |
-| tspc | 7.8 | 8.9 | 8.5 |
-| bias | under 0.2 | under 0.2 | under 0.2 |
+| vco | 9.2 | 10.2 | 11.6 |
+| vco_drift, vco_supply | 0.8 each | 0.8 each | 0.9 each |
+| vco_dividers | 2.0 | 1.8 | 2.6 |
+| model | 11.9, with the jitter estimate | 9.1 | 9.5 |
+| loop | 15.4 | 20.1 | 16.1 |
+| tspc | 6.3 | 6.4 | 6.8 |
+| bias | 0.1 | 0.1 | 0.1 |
 | logic (no corners) | 0.8 | | |
 
-The times are wall-clock minutes of the runs R1 to R8 in section 2, on one thread each while other runs shared the 8 cores, so they read high. The loop bench missed the plan's 25 minutes at slow_hot in its run beside four others, which signoff/pending lists.
+The times are wall-clock minutes of the run CI in section 2, from each run folder's first and last file, with signoff running the benches side by side on the 8 cores. Every bench keeps the plan's 15 minutes (vco and model) and 25 minutes (loop) a corner. The whole of .ci/run took 47.7 minutes against the 45 aimed at: signoff ran the spec benches eight at a time and started the fast_cold loop bench only when a slot freed after 9 minutes (25.4 minutes in all), and ran the planted faults two corners at a time for each fault (21.5 minutes).
 
 The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency. The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate.
 
@@ -166,7 +139,7 @@ The source tree is listed in the following table.
 | tests/ | pytest cases, parameter sets in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design_review.rst, sweep.md, crossings.md, notes/ with one note a design failure, and the plots |
 
-The plots in doc/ are generated from named runs: tuning_curves.png and lock_transient.png by `make plots` (model/gendramclock/plots.py) from the first loop's typical vco and loop runs of commit fba5cfa, not yet redrawn for the oscillator's second cut, and phase_noise.png by `make phase-noise` at typical on commit 63be0f3.
+The plots in doc/ are generated from named runs: tuning_curves.png and lock_transient.png by model/gendramclock/plots.py (the module that `make plots` runs) from the typical vco and loop runs of the run CI in section 2, and phase_noise.png by `make phase-noise` at typical on commit 63be0f3.
 
 ## 7. Packages
 
