@@ -311,12 +311,8 @@ def supply_ramp(corner, choice):
             raise LoopError(f"{folder}: ramp deck has no line for {pattern}")
     ngspice.run(text, folder, "ramp")
 
-    path = folder / "ramp.raw"
-    names = [name for name in trace_names(path)
-             if name.lower().startswith("v(") and "#" not in name]
-    time, traces = measure.read_raw(path, names)
-    nodes = {name[2:-1].lower(): float(trace[-1]) for name, trace in traces.items()}
-    nodes = {node: value for node, value in nodes.items() if not in_clock_path(node)}
+    _, traces = end_state(folder / "ramp.raw")
+    nodes = {node: float(trace[-1]) for node, trace in traces.items()}
     core = nodes.get("xpll.xbias.vbn", 0.0)
     if not 0.5 < core < 1.0:
         raise LoopError(f"{folder}: bias core at {core:.3f} V after the ramp, it did not start")
@@ -397,7 +393,7 @@ def transistor_run(corner, choice, vdiff, timing, start, seed, options):
 
 
 def end_state(path):
-    """Last value of every node outside the clock path in a raw file."""
+    """Time and the trace of every node outside the clock path in a raw file."""
     names = [name for name in trace_names(path) if name.lower().startswith("v(") and "#" not in name]
     time, traces = measure.read_raw(path, names)
     nodes = {name[2:-1].lower(): trace for name, trace in traces.items()}
