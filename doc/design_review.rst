@@ -132,7 +132,7 @@ The first loop was read cell by cell, with short runs of single cells at single 
      - At a fixed code the ring moved -5.8% from -40 to 105 C with a PTAT swing and +22% with a flat one, so a band chosen cold loses lock hot.
      - high
      - Swing reference of the PTAT current plus about a third drawn from AVDD through an rppd, flat over temperature, made inside the vco.
-     - signoff bench vco_drift at every corner (row vco_drift_temperature, met at typical and slow_hot, 5.40% at fast_cold and pending, doc/notes/vco-drift-temperature.md); logic case drift_to_clamp
+     - signoff bench vco_drift at every corner (row vco_drift_temperature, met at typical and slow_hot, 5.40% at fast_cold in the clean-clone CI of commit 26f6a1b and pending, doc/notes/vco-drift-temperature.md); logic case drift_to_clamp
    * - DR-14
      - PFD and pump delivered 1.25 times 2·Icp·Δt near lock, about 8 fC of surplus a pulse, so the nominal loop ran near 5.0 MHz.
      - high
@@ -192,7 +192,7 @@ The plan as revised after the first loop was reviewed by reading, arithmetic and
      - A degenerated steering pair reaches only 0.45·Kvco_rel either side of a band's centre, so a band kept 1.6% off target at fast_cold cannot follow the die warming by 145 C.
      - high
      - Chord 12 to 15 %/V, band choice over 128 cycles, drift at most 2% over temperature and 0.5% over supply, least half-span 5%.
-     - rows vco_halfspan, vco_drift_supply, vco_kvco_min (pending at slow_hot) and vco_drift_temperature (pending at fast_cold, where 5.40% drift with a 1.6% calibration offset exceeds the 6.55% half-span); logic case drift_holds_lock
+     - rows vco_halfspan, vco_drift_supply, vco_kvco_min (pending at slow_hot) and vco_drift_temperature (pending at fast_cold, where 5.40% drift with a 1.6% calibration offset exceeds the 6.55% half-span, both from the clean-clone CI of commit 26f6a1b); logic case drift_holds_lock
    * - DR-23
      - The trim stack was stated in continuous time and missed the pump slope term, so a slope 5% high reached 5.11 MHz sampled.
      - medium
@@ -229,7 +229,7 @@ The loop and block benches were run at every corner after the second cut of each
      - Fix
      - Covered by
    * - SC-1
-     - The loop runs started before the pump's reference low-pass and the filter's common mode had settled, and the control preset was lost to the cap_cmim inner nodes, so the ring ran about 0.3% faster than the start probe and model_error_pct read 62.7%.
+     - The loop runs started before the pump's reference low-pass and the filter's common mode had settled, and the control preset was lost to the cap_cmim inner nodes, so the ring ran about 0.3% faster than the start probe and model_error_pct read 62.7% (loop bench at typical, clean-clone CI of commit 428e2c5, schematic).
      - high
      - bypass asserted with pre during the supply ramp, the preset on every filter plate, and a 15 us hold at the preset with checks on the common mode, the pump reference and the control before the PFD is released.
      - signoff bench loop at every corner (rows lock_corners, model_agreement, static_phase_error); tests in tests/test_loop_bench.py and tests/test_measure.py; doc/notes/loop-start-state.md and doc/notes/settling-run-start.md

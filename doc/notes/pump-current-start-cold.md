@@ -4,7 +4,7 @@
 At the slow_cold crossing (ss, 2.375 V, -40 C, wcs) the pump and filter bench stopped on its current sweep, where the outm current with up held read -8.6 nA at code 2 (doc/crossings.md, commit 428e2c5). Codes 0 and 1 read about 0.01 uA on that side, and from code 2 the current rose over three slots to its proper value.
 
 ## Cause
-The sweep started 1.5 us after the 200 ns supply ramp. A hand run of the same deck at slow_cold with the DAC nodes saved showed the bias cell's reference reaching the DAC master (nref) only at 1.0 us, pdac settling at 1.4 us, and the sink mirror's diode node (ndac) charging from 0.14 V at 1.4 us to 0.77 V at 2.0 us. At code 0 the ndac node is charged by one 2.5 uA unit through the gates of both 200 um sinks, so the outm sink conducts only about 2 us after the ramp. The pump works once the node is charged, and the loop closes tens of microseconds after power-up, so this is a start-up delay of the bench's sweep and not a fault in operation.
+The sweep started 1.5 us after the 200 ns supply ramp. A hand run of the same deck at slow_cold on commit f27d03a (schematic) with the DAC nodes saved showed the bias cell's reference reaching the DAC master (nref) only at 1.0 us, pdac settling at 1.4 us, and the sink mirror's diode node (ndac) charging from 0.14 V at 1.4 us to 0.77 V at 2.0 us. At code 0 the ndac node is charged by one 2.5 uA unit through the gates of both 200 um sinks, so the outm sink conducts only about 2 us after the ramp. The pump works once the node is charged, and the loop closes tens of microseconds after power-up, so this is a start-up delay of the bench's sweep and not a fault in operation.
 
 ## Fix
 The sweep in benches/pump_current.sp starts at 3 us, and benches/pump_filter.py reads its slots from there. The rerun at slow_cold (`signoff sim benches/crossings.toml pumpfilter --corner slow_cold`, 5.8 minutes) passed the current sweep at every code and printed pump_slope_err_pct = 23.0.
