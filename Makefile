@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/gendramclock.toml
 SIMRUNS := build/signoff/gendramclock.sim
 
-.PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc crossings
+.PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc crossings seed
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -17,6 +17,12 @@ setup: build/.setup
 # Typical-corner transistor loop, figures printed
 loop: build/.setup
 	signoff sim $(CONFIG) loop --corner typical
+
+# The loop bench's clock path seed for one corner, benches/loop_clock_seed_CORNER.txt,
+# from a signoff run folder of the loop bench there (it holds header.spice and cells.spice):
+# make seed RUN=build/signoff/gendramclock/spec/loop/slow_hot
+seed: build/.setup
+	test -n "$(RUN)" && $(PYTHON) benches/loop_bench.py --write-seed $(RUN)
 
 # Oscillator tuning at the typical corner
 vco: build/.setup

@@ -222,12 +222,18 @@ def isf_runs(corner, folder, point):
     for spec in RING_NODES.values():
         saves += [f"v(xvco.{node})" for node in spec["inputs"]]
     saves = sorted(set(saves))
-    runs = {}
-    for name, kicks in (("unkicked", "* none in this run"), ("kicked", kick_sources(plan))):
+
+    def isf_run(name, kicks):
         deck = fill("isf.sp", corner, point, kicks=kicks, save=" ".join(saves),
                     step=ISF_STEP, stop=stop, raw=f"{name}.raw")
         ngspice.run(deck, Path(folder) / "isf", name)
-        runs[name] = measure.read_raw(Path(folder) / "isf" / f"{name}.raw", saves)
+        return measure.read_raw(Path(folder) / "isf" / f"{name}.raw", saves)
+
+    # the two runs are independent and go side by side as ngspice.SideBySide allows
+    with ngspice.SideBySide() as jobs:
+        jobs_by_name = {name: jobs.submit(isf_run, name, kicks)
+                        for name, kicks in (("unkicked", "* none in this run"), ("kicked", kick_sources(plan)))}
+    runs = {name: job.result() for name, job in jobs_by_name.items()}
     return plan, runs, saves
 
 

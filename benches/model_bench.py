@@ -186,17 +186,25 @@ def main():
         missing.append("kcm_hz_per_v and the parameter set: no band gave a common-mode gain")
     elif common_band != lock_band:
         missing.append(f"kcm_hz_per_v: taken from band {common_band}, the lock band {lock_band} gave none")
-    currents = pump_filter.pump_currents(corner, folder / "pump_currents")
+    # The pump, filter, clamp and switch runs are independent of each other,
+    # so they go side by side as ngspice.SideBySide allows, longest first.
     # The loop takes its gain ratio from the slope code nearest the trim,
     # because a transfer run costs two minutes and the ratio per unit of
     # current agreed within 0.2% between codes 19 and 21 at typical.
-    transfers = {code: pump_filter.pump_transfer(corner, folder / "pump_transfer", code)
-                 for code in SLOPE_CODES}
+    with ngspice.SideBySide() as jobs:
+        transfer_jobs = {code: jobs.submit(pump_filter.pump_transfer, corner, folder / "pump_transfer", code)
+                         for code in SLOPE_CODES}
+        currents_job = jobs.submit(pump_filter.pump_currents, corner, folder / "pump_currents")
+        filter_job = jobs.submit(pump_filter.filter_values, corner, folder / "filter")
+        clamps_job = jobs.submit(pump_filter.clamps, corner, folder / "clamps")
+        release_job = jobs.submit(pump_filter.switch_release, corner, folder / "switches")
+    transfers = {code: job.result() for code, job in transfer_jobs.items()}
+    currents = currents_job.result()
     ratio_code = min(SLOPE_CODES, key=lambda code: abs(code - trim))
     transfer = transfers[ratio_code]
-    values = cases.filter_sides(pump_filter.filter_values(corner, folder / "filter"))
-    clamps = pump_filter.clamps(corner, folder / "clamps")
-    release = pump_filter.switch_release(corner, folder / "switches")
+    values = cases.filter_sides(filter_job.result())
+    clamps = clamps_job.result()
+    release = release_job.result()
     if len(currents) != cases.CODES:
         raise MeasurementError(f"pump_currents gave {len(currents)} values, not {cases.CODES}")
 

@@ -278,19 +278,33 @@ def frequencies(points, corner, folder, common=1.55):
     by_band = {}
     for band, vdiff in points:
         by_band.setdefault(band, set()).add(vdiff)
+    bands = sorted(by_band)
 
-    # Frequency rises with the band code, so the slowest point of one band
-    # bounds the next band's period and shortens its count windows.
-    result = {}
-    window = WINDOW
-    for band, vdiffs in sorted(by_band.items()):
-        ordered = sorted(vdiffs)
+    def band_points(band, window):
+        ordered = sorted(by_band[band])
         size = LEVELS if ordered[0] == START_VDIFF else LEVELS - 1
+        result = {}
         for first in range(0, len(ordered), size):
             chunk = ordered[first:first + size]
             run = band_run(band, chunk, corner, folder / f"b{band:02d}_{first // size}",
                            iref, common, window=window)
             result.update({(band, vdiff): f for vdiff, f in run.items()})
-        slowest = min(result[(band, vdiff)] for vdiff in ordered)
-        window = min(WINDOW, math.ceil(WINDOW_PERIODS / slowest * 1e12) * 1e-12)
+        return result
+
+    # Frequency rises with the band code, so the slowest point of a lower
+    # band bounds this band's period and shortens its count windows. The
+    # band two below is used, because the one below may still be running
+    # beside this one (ngspice.SideBySide), and the windows must not depend
+    # on which runs went together.
+    runs = []
+    with ngspice.SideBySide() as jobs:
+        for index, band in enumerate(bands):
+            window = WINDOW
+            if index >= 2:
+                slowest = min(runs[index - 2].result().values())
+                window = min(WINDOW, math.ceil(WINDOW_PERIODS / slowest * 1e12) * 1e-12)
+            runs.append(jobs.submit(band_points, band, window))
+        result = {}
+        for run in runs:
+            result.update(run.result())
     return result

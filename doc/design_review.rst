@@ -244,3 +244,13 @@ The loop and block benches were run at every corner after the second cut of each
      - The held-code current comes from two runs with up and dn held, and the noise deck starts from a supply ramp.
      - fault pump_code_slip at every corner; model bench row random_jitter at typical; doc/notes/pump-current-swap.md and doc/notes/jitter-bias-operating-point.md
 
+   * - SC-4
+     - The clean-clone CI took 47.7 and 54.6 minutes against 45 (commits 26f6a1b and 0b4e212). Each bench ran its jobs one after another while signoff left cores idle, holding each planted fault to two corners at a time. The slow_hot loop start probe fell back to the sparse solver from a clock path seed taken at typical.
+     - medium
+     - A bench starts an independent job beside the running one, at most two at a time, only when a core is free (ngspice.SideBySide). Each corner has its own clock path seed.
+     - CIRUN; tests in tests/test_side_by_side.py and tests/test_loop_bench.py; doc/notes/ci-time.md and doc/notes/loop-operating-point-merged.md section 6
+   * - SC-5
+     - The settling run's phase error at slow_hot moves by up to 11 ps per edge for input changes below 1 ps. model_error_pct read 19.21, 20.01 and 19.59 in three runs against 20, and the static-phase drift check failed in one of them.
+     - medium, open
+     - None yet. The bench keeps the transistor run's fb rise time. The source (the 150 ps step against the fitted divider's interpolated edges is the first suspect) has not been tested.
+     - doc/notes/settling-edge-noise.md

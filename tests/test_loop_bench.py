@@ -120,3 +120,9 @@ def test_preset_covers_every_cap_of_the_filter():
         node = f"xpll.xfilter.{name}.1"
         found = [key for pattern, key in loop_bench.FILTER_NODES.items() if re.fullmatch(pattern, node)]
         assert found == ([sides[plus]] if plus in sides else []), node
+
+
+def test_a_corner_without_its_own_seed_takes_the_typical_one(capsys):
+    seed = loop_bench.clock_seed("nocorner")
+    assert seed == loop_bench.clock_seed("typical")
+    assert "no clock path seed of its own at nocorner" in capsys.readouterr().err

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -58,3 +59,71 @@ def run(deck_text, folder, name):
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise SimulationError(f"{deck}: {detail} (see {log})")
     return text
+
+
+# ----------------------------------------------------------------------
+# Jobs side by side
+# ----------------------------------------------------------------------
+# A bench runs its ngspice jobs one after another while the machine is
+# full, because signoff runs corners side by side on every core. signoff's
+# fault runs hold each fault to two corners at a time, and the spec runs
+# end with one or two long benches, which leaves cores idle. A bench's next
+# independent job then starts beside the one still running, at most WIDTH
+# at a time, when the ngspice runs of other processes and the bench's own
+# leave a core free at that moment. Each run keeps one thread, and the
+# callers make no figure depend on which jobs ran together.
+WIDTH = 2
+
+
+def others_running():
+    """Number of ngspice processes on the machine that this process did not start."""
+    me = os.getpid()
+    count = 0
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+        name = stat[stat.find("(") + 1:stat.rfind(")")]
+        state, parent = stat[stat.rfind(")") + 2:].split()[:2]
+        if name == "ngspice" and int(parent) != me and state not in ("Z", "X"):
+            count += 1
+    return count
+
+
+class SideBySide:
+    """Starts jobs in threads, one beside another only while a core is free."""
+
+    def __init__(self, width=WIDTH, cores=None, others=others_running):
+        self.width = width
+        self.cores = cores or os.cpu_count() or 1
+        self.others = others
+        self.pool = ThreadPoolExecutor(max_workers=width)
+        self.active = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.pool.shutdown(wait=True)
+
+    def busy(self):
+        self.active = [future for future in self.active if not future.done()]
+        return len(self.active)
+
+    def submit(self, function, *args, **kwargs):
+        """A future of function(*args, **kwargs), started once the rule allows."""
+        while self.busy() and (self.busy() >= self.width or self.others() + self.busy() >= self.cores):
+            wait(self.active, return_when=FIRST_COMPLETED)
+        future = self.pool.submit(function, *args, **kwargs)
+        self.active.append(future)
+        return future
+
+
+def side_by_side(function, items, **options):
+    """[function(item) for item in items], run as SideBySide allows, in order."""
+    with SideBySide(**options) as jobs:
+        futures = [jobs.submit(function, item) for item in items]
+        return [future.result() for future in futures]

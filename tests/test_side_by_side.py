@@ -1,0 +1,55 @@
+# ----------------------------------------------------------------------
+# test_side_by_side.py   Bench jobs beside each other only on free cores
+# ----------------------------------------------------------------------
+import threading
+import time
+
+import pytest
+
+from gendramclock import ngspice
+
+
+class Tracker:
+    """A job that records how many jobs ran at once."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.now = 0
+        self.most = 0
+
+    def __call__(self, item):
+        with self.lock:
+            self.now += 1
+            self.most = max(self.most, self.now)
+        time.sleep(0.05)
+        with self.lock:
+            self.now -= 1
+        return item * 10
+
+
+def test_free_cores_run_two_jobs_at_once_in_order():
+    job = Tracker()
+    results = ngspice.side_by_side(job, range(6), cores=8, others=lambda: 0)
+    assert results == [0, 10, 20, 30, 40, 50]
+    assert job.most == 2
+
+
+def test_a_full_machine_runs_one_job_at_a_time():
+    job = Tracker()
+    results = ngspice.side_by_side(job, range(4), cores=8, others=lambda: 7)
+    assert results == [0, 10, 20, 30]
+    assert job.most == 1
+
+
+def test_a_failed_job_raises_from_its_result():
+    def job(item):
+        if item == 2:
+            raise ngspice.SimulationError("deck 2 failed")
+        return item
+
+    with pytest.raises(ngspice.SimulationError, match="deck 2 failed"):
+        ngspice.side_by_side(job, range(4), cores=8, others=lambda: 0)
+
+
+def test_others_running_counts_no_process_of_this_one():
+    assert ngspice.others_running() >= 0

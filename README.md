@@ -81,6 +81,7 @@ Every target installs the Python packages first (pinned in pyproject.toml). The 
 | `make phase-noise` | Runs the random-jitter estimate at typical and draws doc/phase_noise.png |
 | `make crossings` | Runs each block's shortest bench at the crossing corners (benches/crossings.toml) and writes doc/crossings.md |
 | `make pumpfilter` | Runs the PFD, pump and filter block bench at CORNER (typical unless given) |
+| `make seed RUN=FOLDER` | Writes the loop bench's clock path seed benches/loop_clock_seed_CORNER.txt from a signoff run folder of the loop bench at that corner |
 | `make plots` | Redraws doc/tuning_curves.png and doc/lock_transient.png from the last vco and loop runs |
 | `make signoff` | Runs the whole sign-off and prints signoff/pending |
 
@@ -90,7 +91,7 @@ The project needs the `signoff` tool, which judges the benches against the locke
 
 ## 4. Benches
 
-The benches are command benches that run their ngspice jobs one after another on one thread, each in its own folder, with the corner's models, supplies and temperature from signoff. Every deck that a script fills is a plain ngspice deck in benches/. Their CPU time per corner is given in the following table.
+The benches are command benches. Each ngspice run has one thread and its own folder, with the corner's models, supplies and temperature from signoff. A bench runs its jobs one after another while the machine is full. It starts an independent job beside the running one, at most two at a time, only when a core is free at that moment (ngspice.SideBySide, doc/notes/ci-time.md). Every deck that a script fills is a plain ngspice deck in benches/. Their CPU time per corner is given in the following table.
 
 | Bench | typical | slow_hot | fast_cold |
 |---|---|---|---|
@@ -107,7 +108,7 @@ The times are wall-clock minutes of the run CI in section 2, from each run folde
 
 The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency. The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate.
 
-The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). Both start from the end of a supply ramp of the settling deck with pre and bypass asserted, and the settling run then holds the preset for 15 us with the PFD in reset, so that the pump's reference and the filter's common mode have settled. The transistor deck's clock path is seeded from an operating point taken at typical (benches/loop_clock_seed.txt), because the whole deck's operating point fails from the ramp's state alone. KLU is tried first and the sparse solver after it. The settling run closes the loop with the clock path replaced by its fitted model of the same ports (benches/behavioural/clock_path_behav.sp), which carries the common-mode control gain measured at the corner, and gives static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck for ten reference cycles from the same preset and 0.5 ns error. locked is 1 when the settling run holds the phase within 100 ps with equal counts over its last 40 cycles, and the transistor run counts as many fb edges as REFCLK edges with each of its ten edges within 30% of the starting error of the model's prediction from the same start and measured frequency error. model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the settling run's first 60 edges.
+The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). Both start from the end of a supply ramp of the settling deck with pre and bypass asserted, and the settling run then holds the preset for 15 us with the PFD in reset, so that the pump's reference and the filter's common mode have settled. The transistor deck's clock path is seeded from the whole deck's operating point at the same corner (benches/loop_clock_seed_CORNER.txt, written by `make seed`), because the whole deck's operating point fails from the ramp's state alone. KLU is tried first and the sparse solver after it. The settling run closes the loop with the clock path replaced by its fitted model of the same ports (benches/behavioural/clock_path_behav.sp), which carries the common-mode control gain measured at the corner, and gives static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck for ten reference cycles from the same preset and 0.5 ns error. locked is 1 when the settling run holds the phase within 100 ps with equal counts over its last 40 cycles, and the transistor run counts as many fb edges as REFCLK edges with each of its ten edges within 30% of the starting error of the model's prediction from the same start and measured frequency error. model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the settling run's first 60 edges.
 
 ## 5. Registers
 

@@ -83,3 +83,18 @@ Each change was run as the whole loop bench at typical, one after another, in bu
 | 6 | run 5 at typical (build/run_typical) | 1 | -194.6 against -210.7 ps | 5.56 | 0.918 | 18.6 minutes |
 
 Run 3 also gave static_phase_ps = 13.04, spur_dbc = -53.82 and power_mw = 23.862, run 4 gave 9.41 ps, -50.95 dBc and 24.047 mW, and run 5 gave 8.99 ps, -60.31 dBc and 24.388 mW. Run 6 repeated every figure of run 3. Runs 4 and 5 start the clock path from the seed file taken at typical.
+
+## 6. A seed of each corner's own
+The seed of section 3 was a typical solution, and it had fallen out of date: 9 of its 512 nodes no longer existed, and ngspice ignored them with a warning. At slow_hot, KLU failed from it in the clean-clone CI run of commit 0b4e212 (transient operating point, timestep too small). The start probe then took 4.7 minutes on the sparse solver.
+
+Each corner now has its own file, benches/loop_clock_seed_CORNER.txt, written by `make seed RUN=FOLDER`. FOLDER is a signoff run folder of the loop bench at that corner (loop_bench.py --write-seed). The writer solves the whole deck's operating point as the start probe does: from the same supply ramp and .ic, with the clock path given the seed that the bench would use at that time. It then stops 20 ps later and writes the clock path's nodes at time 0. A corner without a file of its own takes the typical one and says so on the bench's error output.
+
+The three files were written from the run folders of that CI run, whose cells are the same as now:
+
+| Corner | Hint | Solver that converged |
+|---|---|---|
+| typical | the old typical seed | KLU |
+| slow_hot | the typical seed (the old file, or the new one once the typical pass beside it had written it) | KLU failed, then the sparse solver |
+| fast_cold | the old typical seed | KLU |
+
+A second writing pass, from each corner's own file, converged on KLU at all three corners. The files in the tree come from that pass. From its own seed, the slow_hot start probe converged on KLU at its first attempt (`signoff sim signoff/gendramclock.toml loop --corner slow_hot`, section 7 of ci-time.md).

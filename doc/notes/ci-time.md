@@ -1,0 +1,38 @@
+# Clean-clone CI over 45 minutes
+
+## 1. Seen
+The clean-clone .ci/run took 47.7 minutes on commit 26f6a1b and 54.6 minutes on commit 0b4e212. The issue allows 45. The folder times of the second run (build/signoff/gendramclock, first and last file of each run folder) show where the time went:
+
+| Part | Minutes | What ran |
+|---|---|---|
+| set-up and pytest | about 1 | |
+| spec | 29.3 | eight runs at once from the start: the typical and slow_hot loop benches, and the vco and model benches at each corner. The fast_cold loop bench started only at 9.3 minutes, when the typical vco bench ended, and it ended the spec part after 20 more minutes. |
+| faults | 24.6 | each fault two corners at a time. The band DAC slip ran the vco bench at typical and slow_hot (10.7 minutes), then at fast_cold (14.0 minutes). The pump code slip ran the model bench at typical and slow_hot (14.9 and 10.1 minutes), then at fast_cold (11.1 minutes). |
+
+In the fault part, 5 of the 8 cores were busy at first and 2 at the end. In the last 15 minutes of the spec part, only the loop benches and the tspc bench were running.
+
+## 2. Cause
+1. Each bench ran its ngspice jobs one after another, as the plan's section 7 asks, so each bench took as long as its CPU time even with cores idle. signoff chooses how many runs go at once, and the project cannot set it.
+2. At slow_hot the loop bench's start probe took 4.7 minutes. KLU failed from the clock path seed taken at typical, and the sparse solver then converged (loop-operating-point-merged.md, section 6).
+
+## 3. Fix
+1. ngspice.SideBySide (model/gendramclock/ngspice.py) starts a bench's next independent job beside the one still running, at most two at a time. It does so only when the other processes' ngspice runs plus the bench's own leave a core free at that moment. On a full machine a bench runs one job at a time, as before, and every ngspice run keeps one thread. The jobs that may go side by side are:
+   - the vco bench's band runs. A band's count window is now 2.5 periods of the band two below, not the band below, so that no window depends on which runs went together.
+   - the model bench's pump transfer, pump current, filter, clamp and switch runs, and the two runs of the jitter estimate's impulse sensitivity.
+   - the loop bench's block runs for the model, beside its transistor run. The settling run still follows the transistor run, because its fitted divider takes the transistor run's fb rise time (settling-edge-noise.md).
+2. Each corner has its own clock path seed (loop-operating-point-merged.md, section 6).
+
+This departs from the plan's section 7, which has a command bench run its jobs one after another. That rule was made so that benches do not take cores that signoff's other runs use. The bench keeps to it whenever those runs hold the cores.
+
+## 4. Runs
+Each run below is a single bench at one corner (`signoff sim signoff/gendramclock.toml BENCH --corner CORNER`) on the working tree of this change, with no other bench running except where noted. The figures are against the clean-clone CI of commit 0b4e212.
+
+| Bench and corner | Wall time before (CI of 0b4e212, 8 runs at once) | Wall time now | Figures |
+|---|---|---|---|
+| vco typical | 9.3 min | 5.9 min, beside the model and loop benches | fmin, fmax, overlap, step and halfspan the same to 0.001; kvco_min_pct 12.257, was 12.28 |
+| vco fast_cold | 13.2 min | 7.5 min, beside two other benches | halfspan_pct 6.546, was 6.549; kvco 13.296 to 14.843, was 13.29 to 14.84 |
+| model slow_hot | 9.4 min | 6.9 min, beside two other benches | bw_mhz 4.469, was 4.462; the pump and filter figures the same |
+| model typical | 13.1 min | 9.5 min, beside two other benches | the same to the printed digits, rj_ps 13.215 |
+| loop slow_hot | 23.5 min | LOOPTIME, beside two other benches | LOOPFIGURES |
+
+The vco and model figures that moved come from the count windows of the band two below.
