@@ -47,7 +47,7 @@
 .param ref_edge    = 250p              $ 200 ps from 10 to 90%
 .param ref_period  = 10n
 .param stop        = 1.5025u
-.param maxstep     = 150p              $ fb edges are placed by divider_behav
+.param maxstep     = 50p               $ 150p biased the static phase by 5 to 8 ps (doc/notes/settling-time-step.md)
 
 * fitted oscillator and dividers, written by the bench script
 .param vco_f0      = 3.2212g           $ chosen band at zero differential control

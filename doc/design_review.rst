@@ -162,7 +162,7 @@ The first loop was read cell by cell, with short runs of single cells at single 
      - The fitted oscillator ignored the mixer's common-mode gain, so the pump's common-mode charge never reached the spur figure, and the 29 ps static phase error was unexplained.
      - medium
      - Common-mode gain in the fitted oscillator. The fitted divider's fb edge follows the TSPC's, which removed 35 ps of PFD slew dependence, and the preset follows the filter's own common mode.
-     - signoff bench loop, rows reference_spur and static_phase_error at every corner; the remaining static error comes from the pump's up and dn balance at the lock control (doc/notes/settling-static-phase.md, doc/notes/settling-run-start.md)
+     - signoff bench loop, rows reference_spur and static_phase_error at every corner; the 6.7 to 8.3 ps left after the earlier fixes came from the settling run's 150 ps time step, and at 50 ps the run ends at 0.5 to 1.3 ps, as the block runs give (doc/notes/settling-static-phase.md, doc/notes/settling-time-step.md)
    * - DR-20
      - The track pairs of div2_quad and div2 dipped to a transient Vce of 0.28 and 0.21 V at 2.625 V and 105 C.
      - low
@@ -250,7 +250,7 @@ The loop and block benches were run at every corner after the second cut of each
      - A bench starts an independent job beside the running one, at most two at a time, only when a core is free (ngspice.SideBySide). Each corner has its own clock path seed.
      - CIRUN; tests in tests/test_side_by_side.py and tests/test_loop_bench.py; doc/notes/ci-time.md and doc/notes/loop-operating-point-merged.md section 6
    * - SC-5
-     - The settling run's phase error at slow_hot moves by up to 11 ps per edge for input changes below 1 ps. model_error_pct read 19.21, 20.01 and 19.59 in three runs against 20, and the static-phase drift check failed in one of them.
-     - medium, open
-     - None yet. The bench keeps the transistor run's fb rise time. The source (the 150 ps step against the fitted divider's interpolated edges is the first suspect) has not been tested.
-     - doc/notes/settling-edge-noise.md
+     - The settling run's phase error at slow_hot moved by up to 11 ps an edge for input changes below 1 ps. model_error_pct read 19.21, 20.01 and 19.59 in three runs against 20, and the static-phase drift check failed in one of them. At every corner the 150 ps step left a 6.7 to 8.3 ps static offset in the loop itself.
+     - high
+     - The settling run steps at up to 50 ps. In hand runs of the same deck, the static phase error fell to 0.5 to 1.3 ps at the three corners, and the model error at slow_hot to 11.3%.
+     - CIRUN; doc/notes/settling-time-step.md

@@ -63,7 +63,7 @@ The project's own rows are given in the following table. They hold the plan's bu
 
 Every figure in the tables comes from one run, named CI: .ci/run on a clean clone of commit 26f6a1b on 2026-12-21, with an empty HOME, which ran `signoff run signoff/gendramclock.toml` whole (every bench at every corner, then the planted faults). Hand runs of single benches on the branches that built each part gave the same figures within 0.4% where they were made. doc/phase_noise.png comes from `make phase-noise` at typical on commit 63be0f3 (12.86 ps), before the model bench's own estimate took its oscillator runs (13.21 ps in CI).
 
-At typical the loop bench's calibration picks band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.7 ps, at fast_cold -313.2 against -338.8 ps), and the settling run locks with a static error of 7 to 8 ps, which comes from the pump's up and dn balance at the lock control (doc/notes/settling-run-start.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). model_agreement is met at slow_hot with under 1% of margin. In a hand run of the settling deck at typical (doc/notes/settling-run-start.md, run r3, schematic) the pump delivers 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code, which is not yet explained. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
+At typical the loop bench's calibration picks band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.7 ps, at fast_cold -313.2 against -338.8 ps), and the settling run locks with a static error of STATICRANGE ps, what the PFD, pump and leakage offsets of the block runs give. The 7 to 8 ps of earlier runs came from the settling run's 150 ps time step (doc/notes/settling-time-step.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). In a hand run of the settling deck at typical (doc/notes/settling-run-start.md, run r3, schematic) the pump delivers 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code, which is not yet explained. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
 
 Three planted faults are patches in tests/faults/ that signoff applies to a copy, and the run CI caught all three. The band DAC slip raised step_pct to 44.7 to 46.4% (vco_band_step), the sequencer slip failed 22 of the 25 logic cases (logic_failures), and the pump code slip moved the model's bandwidth to 2.12 MHz at typical, 2.45 MHz at slow_hot and 2.05 MHz at fast_cold, below the 3.0 MHz of loop_bandwidth.
 

@@ -19,7 +19,7 @@ In the fault part, 5 of the 8 cores were busy at first and 2 at the end. In the 
 1. ngspice.SideBySide (model/gendramclock/ngspice.py) starts a bench's next independent job beside the one still running, at most two at a time. It does so only when the other processes' ngspice runs plus the bench's own leave a core free at that moment. On a full machine a bench runs one job at a time, as before, and every ngspice run keeps one thread. The jobs that may go side by side are:
    - the vco bench's band runs. A band's count window is now 2.5 periods of the band two below, not the band below, so that no window depends on which runs went together.
    - the model bench's pump transfer, pump current, filter, clamp and switch runs, and the two runs of the jitter estimate's impulse sensitivity.
-   - the loop bench's block runs for the model, beside its transistor run. The settling run still follows the transistor run, because its fitted divider takes the transistor run's fb rise time (settling-edge-noise.md).
+   - the loop bench's block runs for the model, beside its transistor run. The settling run still follows the transistor run, because its fitted divider takes the transistor run's fb rise time (settling-time-step.md).
 2. Each corner has its own clock path seed (loop-operating-point-merged.md, section 6).
 
 This departs from the plan's section 7, which has a command bench run its jobs one after another. That rule was made so that benches do not take cores that signoff's other runs use. The bench keeps to it whenever those runs hold the cores.
@@ -33,6 +33,6 @@ Each run below is a single bench at one corner (`signoff sim signoff/gendramcloc
 | vco fast_cold | 13.2 min | 7.5 min, beside two other benches | halfspan_pct 6.546, was 6.549; kvco 13.296 to 14.843, was 13.29 to 14.84 |
 | model slow_hot | 9.4 min | 6.9 min, beside two other benches | bw_mhz 4.469, was 4.462; the pump and filter figures the same |
 | model typical | 13.1 min | 9.5 min, beside two other benches | the same to the printed digits, rj_ps 13.215 |
-| loop slow_hot | 23.5 min | LOOPTIME, beside two other benches | LOOPFIGURES |
+| loop slow_hot | 23.5 min | 18.0 min, beside two other benches; the start probe took 2.2 minutes on KLU, was 4.7 | locked 1; static_phase_ps 6.64, was 8.05; model_error_pct 19.59, was 19.21; spur_dbc -51.30, was -51.40 (settling-time-step.md) |
 
-The vco and model figures that moved come from the count windows of the band two below.
+The count windows are the one input of the vco bench that changed, so they moved its figures. The model bench's oscillator runs take the same windows, and bw_mhz moved by 0.15%. The loop figures moved within the settling run's numerical spread at its 150 ps step. After these runs the settling run's step went to 50 ps, which adds about 15% to the settling run (settling-time-step.md).
