@@ -371,8 +371,9 @@ def start_probe(name, corner, choice, vdiff, folder, start, extra=None, seed=Non
     """First fb edge, receiver delay and ring frequency with the PFD held in reset.
 
     Returns the reference delay and PFD release that give the starting phase
-    error, the VCO-edge-to-fb delay and the ring frequency (None for the
-    fitted oscillator, which is known).
+    error, and for the transistor deck the VCO-edge-to-fb delay, the ring
+    frequency and the fb rise time (None for the fitted oscillator, which
+    is known).
     """
     values = run_values(choice, vdiff, (PROBE_REF, PROBE_TIME), PROBE_TIME,
                         VCO_STEP if name == TRANSISTOR_DECK else SETTLE_STEP)
@@ -392,7 +393,7 @@ def start_probe(name, corner, choice, vdiff, folder, start, extra=None, seed=Non
     first_fb = fb_edges[0]
     timing = (first_fb - PHASE_ERROR - receiver_delay - REF_EDGE / 2, first_fb - 2e-9)
     if not transistor:
-        return timing, None, None
+        return timing, None, None, None
 
     vco = traces["v(xpll.xclock.vco_p)"] - traces["v(xpll.xclock.vco_m)"]
     ring = time >= RING_SETTLE
@@ -400,7 +401,8 @@ def start_probe(name, corner, choice, vdiff, folder, start, extra=None, seed=Non
     vco_edges = measure.rising_edges(time, vco, 0.0)
     earlier = vco_edges[vco_edges < first_fb]
     delay = (first_fb - earlier[-1]) % (1 / ring_hz)
-    return timing, delay, ring_hz
+    fb_rise = measure.rise_time(time, traces["v(fb)"], 0.1 * corner["dvdd"], 0.9 * corner["dvdd"])
+    return timing, delay, ring_hz, fb_rise
 
 
 def transistor_run(corner, choice, vdiff, timing, start, seed, options):
@@ -489,7 +491,7 @@ def settling_run(corner, choice, vdiff, start, law, kcm, delay, fb_rise, stop_af
     extra = {"vco_f0": law["f0"], "vco_k1": law["k1"], "vco_k2": law["k2"], "vco_kcm": kcm,
              "vco_cm0": common,
              "div_td": delay, "div_tr": fb_rise}
-    timing, _, _ = start_probe(SETTLING_DECK, corner, choice, vdiff, folder, start, extra)
+    timing, _, _, _ = start_probe(SETTLING_DECK, corner, choice, vdiff, folder, start, extra)
     # A stop on a reference edge's breakpoint ends the run with a time step
     # too small, so it falls a quarter period later.
     stop = timing[0] + stop_after + REF_PERIOD / 4
@@ -573,8 +575,9 @@ def main():
     seed = clock_seed(corner["corner"])
     for options in TRANSISTOR_SOLVERS:
         try:
-            timing, delay, ring_hz = start_probe(TRANSISTOR_DECK, corner, choice, probe_vdiff,
-                                                 folder / "transistor", start, seed=seed, options=options)
+            timing, delay, ring_hz, fb_rise = start_probe(TRANSISTOR_DECK, corner, choice, probe_vdiff,
+                                                          folder / "transistor", start, seed=seed,
+                                                          options=options)
             break
         except ngspice.SimulationError as error:
             print(f"start probe failed with '{options}': {error}", file=sys.stderr)
@@ -589,13 +592,16 @@ def main():
     kcm = common_mode_gain(corner, choice["band"], probe_vdiff, law_frequency(law, probe_vdiff))
     print(f"whole deck ring {ring_hz / 1e9:.5f} GHz at the preset ({(scale - 1) * 100:+.3f}% from the "
           f"probes) about {choice['common']:.4f} V, settling run control {vdiff:+.4f} V, divider delay "
-          f"{delay * 1e12:.1f} ps, common-mode gain {kcm * 100:+.2f} %/V", file=sys.stderr)
+          f"{delay * 1e12:.1f} ps, fb rise {fb_rise * 1e12:.1f} ps, common-mode gain {kcm * 100:+.2f} %/V",
+          file=sys.stderr)
 
-    # The block runs for the model go beside the transistor run as
-    # ngspice.SideBySide allows. The settling run follows, because its
-    # fitted divider takes the fb rise time of the transistor run.
+    # The transistor run, the settling run and the block runs for the model
+    # are independent, so they go side by side as ngspice.SideBySide allows,
+    # longest first. The settling run's fitted divider takes its delay and
+    # fb rise time from the start probe (doc/notes/settling-time-step.md).
     with ngspice.SideBySide() as jobs:
         transistor_job = jobs.submit(transistor_run, corner, choice, probe_vdiff, timing, start, seed, options)
+        settling_job = jobs.submit(settling_run, corner, choice, vdiff, start, law, kcm, delay, fb_rise)
         params_job = jobs.submit(loop_parameters, corner, choice, law, probe_vdiff)
 
     # transistor run
@@ -615,8 +621,7 @@ def main():
           f"{check['fb_rise'] * 1e12:.1f} ps", file=sys.stderr)
 
     # settling run
-    time, traces, settling_error = settling_run(corner, choice, vdiff, start, law, kcm, delay,
-                                                  check["fb_rise"])
+    time, traces, settling_error = settling_job.result()
     edges, errors = measure.phase_errors(time, traces["v(ref)"], traces["v(fb)"], half)
     control = traces["v(vctrl_p)"] - traces["v(vctrl_m)"]
     write_csv(folder / "lock.csv", "time_us,phase_error_ps,vdiff_v",

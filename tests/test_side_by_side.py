@@ -53,3 +53,19 @@ def test_a_failed_job_raises_from_its_result():
 
 def test_others_running_counts_no_process_of_this_one():
     assert ngspice.others_running() >= 0
+
+
+def test_a_job_waiting_for_a_core_starts_when_one_frees():
+    second = threading.Event()
+    start = time.monotonic()
+
+    def others():
+        return 7 if time.monotonic() - start < 0.05 else 0
+
+    def job(item):
+        if item == 0:
+            return second.wait(timeout=5.0)     # True once the second job started beside this one
+        second.set()
+        return True
+
+    assert ngspice.side_by_side(job, range(2), cores=8, others=others, poll=0.01) == [True, True]

@@ -69,14 +69,18 @@ def run(deck_text, folder, name):
 # fault runs hold each fault to two corners at a time, and the spec runs
 # end with one or two long benches, which leaves cores idle. A bench's next
 # independent job then starts beside the one still running, at most WIDTH
-# at a time, when the ngspice runs of other processes and the bench's own
-# leave a core free at that moment. Each run keeps one thread, and the
+# at a time, when the simulator runs of other processes (ngspice, and
+# Icarus's vvp for the logic bench) and the bench's own leave a core free.
+# A job that waits for a core looks again every POLL seconds, and starts at
+# once when a job of its own ends. Each run keeps one thread, and the
 # callers make no figure depend on which jobs ran together.
 WIDTH = 2
+POLL  = 5.0
+BUSY  = ("ngspice", "vvp")
 
 
 def others_running():
-    """Number of ngspice processes on the machine that this process did not start."""
+    """Number of simulator processes on the machine that this process did not start."""
     me = os.getpid()
     count = 0
     for entry in Path("/proc").iterdir():
@@ -88,7 +92,7 @@ def others_running():
             continue
         name = stat[stat.find("(") + 1:stat.rfind(")")]
         state, parent = stat[stat.rfind(")") + 2:].split()[:2]
-        if name == "ngspice" and int(parent) != me and state not in ("Z", "X"):
+        if name in BUSY and int(parent) != me and state not in ("Z", "X"):
             count += 1
     return count
 
@@ -96,10 +100,11 @@ def others_running():
 class SideBySide:
     """Starts jobs in threads, one beside another only while a core is free."""
 
-    def __init__(self, width=WIDTH, cores=None, others=others_running):
+    def __init__(self, width=WIDTH, cores=None, others=others_running, poll=POLL):
         self.width = width
         self.cores = cores or os.cpu_count() or 1
         self.others = others
+        self.poll = poll
         self.pool = ThreadPoolExecutor(max_workers=width)
         self.active = []
 
@@ -116,7 +121,7 @@ class SideBySide:
     def submit(self, function, *args, **kwargs):
         """A future of function(*args, **kwargs), started once the rule allows."""
         while self.busy() and (self.busy() >= self.width or self.others() + self.busy() >= self.cores):
-            wait(self.active, return_when=FIRST_COMPLETED)
+            wait(self.active, timeout=self.poll, return_when=FIRST_COMPLETED)
         future = self.pool.submit(function, *args, **kwargs)
         self.active.append(future)
         return future

@@ -19,7 +19,8 @@ In the fault part, 5 of the 8 cores were busy at first and 2 at the end. In the 
 1. ngspice.SideBySide (model/gendramclock/ngspice.py) starts a bench's next independent job beside the one still running, at most two at a time. It does so only when the other processes' ngspice runs plus the bench's own leave a core free at that moment. On a full machine a bench runs one job at a time, as before, and every ngspice run keeps one thread. The jobs that may go side by side are:
    - the vco bench's band runs. A band's count window is now 2.5 periods of the band two below, not the band below, so that no window depends on which runs went together.
    - the model bench's pump transfer, pump current, filter, clamp and switch runs, and the two runs of the jitter estimate's impulse sensitivity.
-   - the loop bench's block runs for the model, beside its transistor run. The settling run still follows the transistor run, because its fitted divider takes the transistor run's fb rise time (settling-time-step.md).
+   - the loop bench's transistor run, settling run and block runs for the model. The settling run's fitted divider now takes its fb rise time from the start probe, which the 50 ps step allows (settling-time-step.md).
+   - A job that waits for a core looks again every 5 seconds, so it starts once other runs end and not only when its own bench's run ends.
 2. Each corner has its own clock path seed (loop-operating-point-merged.md, section 6).
 
 This departs from the plan's section 7, which has a command bench run its jobs one after another. That rule was made so that benches do not take cores that signoff's other runs use. The bench keeps to it whenever those runs hold the cores.

@@ -31,7 +31,15 @@ The model was rerun at slow_hot from the settling deck's own parameters and the 
 At slow_hot the 50 ps run took 15% longer than the 150 ps run (405 against 352 s, with three runs side by side).
 
 ## 3. Fix
-SETTLE_STEP is 50 ps, and so is the settling deck's own maxstep. The bench keeps the transistor run's fb rise time, the mean over eleven edges, which estimates the divider better than the start probe's one edge. The settling run therefore waits for the transistor run.
+SETTLE_STEP is 50 ps, and so is the settling deck's own maxstep.
+
+With the smaller step, the settling run no longer hangs on the fitted divider's rise time to a tenth of a picosecond. It now takes its fb rise time from the transistor start probe (one edge), so that it can run beside the transistor run (ci-time.md). The loop bench at slow_hot with each source of the rise time is compared in the following table. The first column is the clean-clone CI run of commit 7870464. The second is `signoff sim signoff/gendramclock.toml loop --corner slow_hot` on the working tree of the change, run while that CI's faults ran.
+
+| Figure | transistor run's fb rise (219.3 ps) | start probe's fb rise (220.3 ps) |
+|---|---|---|
+| static_phase_ps | 0.67 | 0.71 |
+| model_error_pct | 11.35 | 11.35 |
+| spur_dbc | -50.89 | -50.82 |
 
 ## 4. Not run
 - A step between 50 and 150 ps.
