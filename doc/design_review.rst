@@ -248,9 +248,9 @@ The loop and block benches were run at every corner after the second cut of each
      - The clean-clone CI took 47.7 and 54.6 minutes against 45 (commits 26f6a1b and 0b4e212). Each bench ran its jobs one after another while signoff left cores idle, holding each planted fault to two corners at a time. The slow_hot loop start probe fell back to the sparse solver from a clock path seed taken at typical.
      - medium
      - A bench starts an independent job beside the running one, at most two at a time, only when a core is free (ngspice.SideBySide). Each corner has its own clock path seed.
-     - CIRUN; tests in tests/test_side_by_side.py and tests/test_loop_bench.py; doc/notes/ci-time.md and doc/notes/loop-operating-point-merged.md section 6
+     - clean-clone CI of commit c065c30 (36.3 minutes); tests in tests/test_side_by_side.py and tests/test_loop_bench.py; doc/notes/ci-time.md and doc/notes/loop-operating-point-merged.md section 6
    * - SC-5
      - The settling run's phase error at slow_hot moved by up to 11 ps an edge for input changes below 1 ps. model_error_pct read 19.21, 20.01 and 19.59 in three runs against 20, and the static-phase drift check failed in one of them. At every corner the 150 ps step left a 6.7 to 8.3 ps static offset in the loop itself.
      - high
      - The settling run steps at up to 50 ps. In hand runs of the same deck, the static phase error fell to 0.5 to 1.3 ps at the three corners, and the model error at slow_hot to 11.3%.
-     - CIRUN; doc/notes/settling-time-step.md
+     - signoff bench loop at every corner in the clean-clone CI of commit c065c30 (static phase 0.66 / 0.71 / 1.38 ps, model_error_pct 6.18 / 11.35 / 11.81% at typical / slow_hot / fast_cold); doc/notes/settling-time-step.md

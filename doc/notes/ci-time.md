@@ -37,3 +37,12 @@ Each run below is a single bench at one corner (`signoff sim signoff/gendramcloc
 | loop slow_hot | 23.5 min | 18.0 min, beside two other benches; the start probe took 2.2 minutes on KLU, was 4.7 | locked 1; static_phase_ps 6.64, was 8.05; model_error_pct 19.59, was 19.21; spur_dbc -51.30, was -51.40 (settling-time-step.md) |
 
 The count windows are the one input of the vco bench that changed, so they moved its figures. The model bench's oscillator runs take the same windows, and bw_mhz moved by 0.15%. The loop figures moved within the settling run's numerical spread at its 150 ps step. After these runs the settling run's step went to 50 ps, which adds about 15% to the settling run (settling-time-step.md).
+
+## 5. Result
+| Run | Total | spec | faults |
+|---|---|---|---|
+| clean-clone CI of commit 0b4e212, before | 54.6 min | 29.3 min | 24.6 min |
+| clean-clone CI of commit 7870464: SideBySide, own seeds and the 50 ps settling step, with the settling run still after the transistor run | 47.0 min | 32.9 min | 13.6 min |
+| clean-clone CI of commit c065c30: the settling run beside the transistor run, and a waiting job looking for a free core every 5 s | 36.3 min | 22.6 min | 13.2 min |
+
+In the last run signoff again started the fast_cold loop bench only when a slot freed, this time at 8.1 minutes, after the model bench at slow_hot. That loop bench took 13.2 minutes with its settling run beside its transistor run. In the fault runs the vco bench took 5.2 to 6.4 minutes a corner, and the model bench 6.4 to 8.6.
