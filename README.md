@@ -61,7 +61,7 @@ The project's own rows are given in the following table. They hold the plan's bu
 | clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | CI | met |
 | filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | CI | met |
 
-Every figure in the tables comes from one run, named CI: .ci/run on a clean clone of commit c065c30 on 2026-12-21, with an empty HOME, which ran `signoff run signoff/gendramclock.toml` whole (every bench at every corner, then the planted faults). Hand runs of single benches on the branches that built each part gave the same figures within 0.4% where they were made. doc/phase_noise.png comes from `make phase-noise` at typical on commit 63be0f3 (12.86 ps), before the model bench's own estimate took its oscillator runs (13.22 ps in CI).
+Every figure in the tables comes from one run, named CI: .ci/run on a clean clone of commit c065c30 on 2026-12-21, with an empty HOME, which ran `signoff run signoff/gendramclock.toml` whole (every bench at every corner, then the planted faults). Hand runs of single benches on the branches that built each part gave the same figures within 0.4% where they were made. doc/phase_noise.png comes from `make phase-noise` at typical on commit dd0cbbe (12.86 ps with the nominal loop parameters), where the model bench's own estimate, with the loop parameters and oscillator runs that it measures, gives 13.22 ps in CI.
 
 At typical the loop bench's calibration picks band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.8 ps, at fast_cold -313.2 against -338.9 ps), and the settling run locks with a static error of 0.66 to 1.38 ps, about what the PFD, pump and leakage offsets of the block runs give. The 7 to 8 ps of earlier runs came from the settling run's 150 ps time step (doc/notes/settling-time-step.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). In a hand run of the settling deck at typical at its former 150 ps step (doc/notes/settling-run-start.md, run r3, schematic) the pump delivered 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code. This has not been measured again at the 50 ps step. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
 
@@ -140,7 +140,7 @@ The source tree is listed in the following table.
 | tests/ | pytest cases, parameter sets in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design_review.rst, sweep.md, crossings.md, notes/ with one note a design failure, and the plots |
 
-The plots in doc/ are generated from named runs: tuning_curves.png and lock_transient.png by model/gendramclock/plots.py (the module that `make plots` runs) from the typical vco and loop runs of the run CI in section 2, and phase_noise.png by `make phase-noise` at typical on commit 63be0f3.
+The plots in doc/ are generated from named runs: tuning_curves.png and lock_transient.png by model/gendramclock/plots.py (the module that `make plots` runs) from the typical vco and loop runs of the run CI in section 2, and phase_noise.png by `make phase-noise` at typical on commit dd0cbbe.
 
 ## 7. Packages
 
