@@ -9,6 +9,13 @@ import pytest
 from gendramclock import ngspice
 
 
+def side_by_side(function, items, **options):
+    """[function(item) for item in items], run as ngspice.SideBySide allows, in order."""
+    with ngspice.SideBySide(**options) as jobs:
+        futures = [jobs.submit(function, item) for item in items]
+        return [future.result() for future in futures]
+
+
 class Tracker:
     """A job that records how many jobs ran at once."""
 
@@ -29,14 +36,14 @@ class Tracker:
 
 def test_free_cores_run_two_jobs_at_once_in_order():
     job = Tracker()
-    results = ngspice.side_by_side(job, range(6), cores=8, others=lambda: 0)
+    results = side_by_side(job, range(6), cores=8, others=lambda: 0)
     assert results == [0, 10, 20, 30, 40, 50]
     assert job.most == 2
 
 
 def test_a_full_machine_runs_one_job_at_a_time():
     job = Tracker()
-    results = ngspice.side_by_side(job, range(4), cores=8, others=lambda: 7)
+    results = side_by_side(job, range(4), cores=8, others=lambda: 7)
     assert results == [0, 10, 20, 30]
     assert job.most == 1
 
@@ -48,10 +55,10 @@ def test_a_failed_job_raises_from_its_result():
         return item
 
     with pytest.raises(ngspice.SimulationError, match="deck 2 failed"):
-        ngspice.side_by_side(job, range(4), cores=8, others=lambda: 0)
+        side_by_side(job, range(4), cores=8, others=lambda: 0)
 
 
-def test_others_running_counts_no_process_of_this_one():
+def test_others_running_reads_the_process_table():
     assert ngspice.others_running() >= 0
 
 
@@ -68,4 +75,4 @@ def test_a_job_waiting_for_a_core_starts_when_one_frees():
         second.set()
         return True
 
-    assert ngspice.side_by_side(job, range(2), cores=8, others=others, poll=0.01) == [True, True]
+    assert side_by_side(job, range(2), cores=8, others=others, poll=0.01) == [True, True]

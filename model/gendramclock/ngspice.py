@@ -125,10 +125,3 @@ class SideBySide:
         future = self.pool.submit(function, *args, **kwargs)
         self.active.append(future)
         return future
-
-
-def side_by_side(function, items, **options):
-    """[function(item) for item in items], run as SideBySide allows, in order."""
-    with SideBySide(**options) as jobs:
-        futures = [jobs.submit(function, item) for item in items]
-        return [future.result() for future in futures]

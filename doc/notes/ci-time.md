@@ -46,6 +46,6 @@ The count windows are the one input of the vco bench that changed, so they moved
 | clean-clone CI of commit c065c30: the settling run beside the transistor run, and a waiting job looking for a free core every 5 s | 36.3 min | 22.6 min | 13.2 min |
 | clean-clone CI of commit 64279ef: c065c30 with only the README, notes, plots and pending reasons changed | 38.7 min | 25.5 min | 12.7 min |
 
-In the last run signoff again started the fast_cold loop bench only when a slot freed, this time at 8.1 minutes, after the model bench at slow_hot. That loop bench took 13.2 minutes with its settling run beside its transistor run. In the fault runs the vco bench took 5.2 to 6.4 minutes a corner, and the model bench 6.4 to 8.6.
+In the run of c065c30 signoff again started the fast_cold loop bench only when a slot freed, this time at 8.1 minutes, after the model bench at slow_hot. That loop bench took 13.2 minutes with its settling run beside its transistor run. In the fault runs the vco bench took 5.2 to 6.4 minutes a corner, and the model bench 6.4 to 8.6.
 
 The run of 64279ef gave every figure of the run of c065c30 to the printed digits. It took longer because its fast_cold loop bench started at 10.7 minutes, and the fast_cold tspc bench, started at 16.7 minutes, ended the spec part at 25.5 minutes, 30 s after that loop bench.

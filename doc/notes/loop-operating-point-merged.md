@@ -97,4 +97,4 @@ The three files were written from the run folders of that CI run, whose cells ar
 | slow_hot | the typical seed (the old file, or the new one once the typical pass beside it had written it) | KLU failed, then the sparse solver |
 | fast_cold | the old typical seed | KLU |
 
-A second writing pass, from each corner's own file, converged on KLU at all three corners. The files in the tree come from that pass. From its own seed, the slow_hot start probe converged on KLU at its first attempt (`signoff sim signoff/gendramclock.toml loop --corner slow_hot`, section 7 of ci-time.md).
+A second writing pass, from each corner's own file, converged on KLU at all three corners. The files in the tree come from that pass. From its own seed, the slow_hot start probe converged on KLU at its first attempt (`signoff sim signoff/gendramclock.toml loop --corner slow_hot`, section 4 of ci-time.md).
