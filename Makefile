@@ -2,10 +2,11 @@
 # Makefile   Set-up, benches, tests and sign-off
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG  := signoff/gendramclock.toml
 SIMRUNS := build/signoff/gendramclock.sim
 
-.PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc crossings seed
+.PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc crossings seed layout layout-plot
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -58,6 +59,14 @@ phase-noise: build/.setup
 	JITTER_RUN="make phase-noise, commit $$(git rev-parse --short HEAD)" \
 	    $(PYTHON) benches/jitter.py --typical build/jitter
 	$(PYTHON) benches/jitter.py --plot build/jitter/jitter/jitter.json doc/phase_noise.png
+
+# Quadrature divider layout, build/layout/div2_quad.gds
+layout:
+	$(PYTHON_EXE) layout/div2_quad.py
+
+# Its picture, doc/div2_quad_layout.png
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/div2_quad.gds doc/div2_quad_layout.png
 
 signoff: build/.setup
 	signoff run $(CONFIG)

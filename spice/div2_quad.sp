@@ -101,36 +101,4 @@ xq_dum_bt2  avdd      avdd      dum_b_track  avss  npn13G2  Nx=1
 xq_dum_bh1  avdd      avdd      dum_b_hold   avss  npn13G2  Nx=1
 xq_dum_bh2  avdd      avdd      dum_b_hold   avss  npn13G2  Nx=1
 
-* ----------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------
-xc_lat_i_p        lat_i_p      avss  cparasitic  c=6f
-xc_lat_i_m        lat_i_m      avss  cparasitic  c=6f
-xc_lat_q_m        lat_q_m      avss  cparasitic  c=6f
-xc_mst_track      mst_track    avss  cparasitic  c=3f
-xc_lat_q_p        lat_q_p      avss  cparasitic  c=6f
-xc_mst_hold       mst_hold     avss  cparasitic  c=3f
-xc_clk_p          clk_p        avss  cparasitic  c=2f
-xc_mst_tail       mst_tail     avss  cparasitic  c=3f
-xc_clk_m          clk_m        avss  cparasitic  c=2f
-xc_slv_track      slv_track    avss  cparasitic  c=3f
-xc_slv_hold       slv_hold     avss  cparasitic  c=3f
-xc_slv_tail       slv_tail     avss  cparasitic  c=3f
-xc_i_p            i_p          avss  cparasitic  c=2f
-xc_i_m            i_m          avss  cparasitic  c=2f
-xc_q_p            q_p          avss  cparasitic  c=4f
-xc_q_m            q_m          avss  cparasitic  c=4f
-xc_iptat          iptat        avss  cparasitic  c=3f
-xc_bias_ref       bias_ref     avss  cparasitic  c=7f
-xc_ref_emit       ref_emit     avss  cparasitic  c=2f
-xc_sink_ip        sink_ip      avss  cparasitic  c=2f
-xc_sink_im        sink_im      avss  cparasitic  c=2f
-xc_sink_qp        sink_qp      avss  cparasitic  c=2f
-xc_sink_qm        sink_qm      avss  cparasitic  c=2f
-xc_dum_a_track    dum_a_track  avss  cparasitic  c=3f
-xc_dum_a_tail     dum_a_tail   avss  cparasitic  c=3f
-xc_dum_a_hold     dum_a_hold   avss  cparasitic  c=3f
-xc_dum_b_hold     dum_b_hold   avss  cparasitic  c=3f
-xc_dum_b_tail     dum_b_tail   avss  cparasitic  c=3f
-xc_dum_b_track    dum_b_track  avss  cparasitic  c=3f
 .ends div2_quad
