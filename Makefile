@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------
 # Makefile   Set-up, benches, tests and sign-off
 # ----------------------------------------------------------------------
-PYTHON  ?= python3
+PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-CONFIG  := signoff/gendramclock.toml
-SIMRUNS := build/signoff/gendramclock.sim
+CONFIG     := signoff/gendramclock.toml
+SIMRUNS    := build/signoff/gendramclock.sim
 
 .PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc crossings seed layout layout-plot
 
