@@ -8,6 +8,7 @@ from gendramclock import ngspice, tuning
 import dividers
 import oscillator
 import pump_filter
+import quad_bench
 
 CONTROLS      = (-tuning.RANGE_VDIFF, -tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF, tuning.RANGE_VDIFF)
 AVDD_NOMINAL  = 2.5
@@ -88,7 +89,13 @@ def divider_range(corner):
     top = tuning.BANDS - 1
     f_top = oscillator.frequencies([(top, clamped)], corner, folder / "top")[(top, clamped)]
     failures = dividers.chain_check(corner, folder / "chain", f_top)
-    return {"clamped_vdiff_v": clamped, "fmax_all_ghz": f_top / 1e9, "divider_failures": failures}
+
+    # the quad bench's own sweep, on the same extracted divider
+    quad_fmax, bounded, _ = quad_bench.sweep(corner)
+    if not bounded:
+        print(f"quad sweep found no failure up to {quad_fmax / 1e9:.3f} GHz, a lower bound", file=sys.stderr)
+    return {"clamped_vdiff_v": clamped, "fmax_all_ghz": f_top / 1e9, "divider_failures": failures,
+            "quad_fmax_ghz": quad_fmax / 1e9, "quad_margin_ghz": (quad_fmax - f_top) / 1e9}
 
 
 def main():
