@@ -8,7 +8,7 @@ from gendramclock import division, ngspice, quadrature
 from gendramclock.rawfile import read_raw
 
 import dividers
-from quad_bench import corner_deck, cpu_seconds, schematic_cells
+from quad_bench import corner_deck, cpu_seconds, run_deck, schematic_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "divider.sp"
@@ -53,7 +53,8 @@ def main():
     if loads:
         print(f"from their schematics: {', '.join(loads)}", file=sys.stderr)
     deck = corner_deck(DECK, corner, {"fclk": F_INPUT, "iptat": dividers.ptat_current(corner)})
-    ngspice.run(deck, folder, "divider")
+    options = run_deck(deck, folder, "divider")
+    print(f"divider deck run with '{options}'", file=sys.stderr)
     t, traces = read_raw(folder / "divider.raw", TRACES)
 
     # converters must run at half the input before spacing and duty mean anything

@@ -26,7 +26,7 @@ SEED_STOP       = 20e-12            # a seed run keeps its operating point and a
 # Solvers for the transistor deck, tried in turn by the start probe. The
 # transistor run uses the one that worked, so that it stays the probe's
 # deck up to the PFD release.
-TRANSISTOR_SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap rshunt=1e9")
+TRANSISTOR_SOLVERS = ngspice.SOLVERS
 SETTLING_DECK   = "loop_settling.sp"
 
 N_RATIO        = 32
@@ -196,12 +196,10 @@ def clock_seed(corner):
 
 def with_solvers(what, run):
     """run(options) with each of TRANSISTOR_SOLVERS in turn, until one succeeds: (result, options)."""
-    for options in TRANSISTOR_SOLVERS:
-        try:
-            return run(options), options
-        except ngspice.SimulationError as error:
-            print(f"{what} failed with '{options}': {error}", file=sys.stderr)
-    raise LoopError("the transistor deck's operating point failed with every solver")
+    try:
+        return ngspice.with_solvers(what, run, TRANSISTOR_SOLVERS)
+    except ngspice.SimulationError:
+        raise LoopError("the transistor deck's operating point failed with every solver") from None
 
 
 def corner_from_run(run):

@@ -75,6 +75,17 @@ def corner_deck(deck, corner, settings):
     return line.sub(f".param {values}", text, count=1)
 
 
+def run_deck(deck, folder, name):
+    """Run the deck as written, then with the sparse solver in place of KLU; the .option line that served."""
+    options = re.findall(r"^\.option .*\bklu\b.*$", deck, re.MULTILINE)
+    if len(options) != 1:
+        raise BenchError(f"{name}: no single .option line with klu")
+    solvers = (options[0], re.sub(r"\s+klu\b", "", options[0]))
+    _, served = ngspice.with_solvers(f"{name} deck",
+                                     lambda line: ngspice.run(deck.replace(options[0], line), folder, name), solvers)
+    return served
+
+
 def cpu_seconds():
     """CPU time of the simulator runs that have ended, user and system."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -88,7 +99,7 @@ def run_point(corner, f_hz):
     """Run the deck at f_hz; True when I and Q divide by two in quadrature."""
     folder = corner["folder"] / f"quad_{f_hz / 1e9:.3f}ghz"
     deck = corner_deck(DECK, corner, {"fclk": f_hz, "iptat": dividers.ptat_current(corner)})
-    ngspice.run(deck, folder, "quad")
+    run_deck(deck, folder, "quad")
     t, traces = read_raw(folder / "quad.raw", TRACES)
 
     def diff(name):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_side_by_side.py   Bench jobs beside each other only on free cores
+# test_side_by_side.py   Bench jobs side by side, solver recipes in turn
 # ----------------------------------------------------------------------
 import threading
 import time
@@ -76,3 +76,27 @@ def test_a_job_waiting_for_a_core_starts_when_one_frees():
         return True
 
     assert side_by_side(job, range(2), cores=8, others=others, poll=0.01) == [True, True]
+
+
+# ----------------------------------------------------------------------
+# Solver recipes in turn
+# ----------------------------------------------------------------------
+def test_with_solvers_takes_the_first_recipe_that_runs():
+    tried = []
+
+    def run(options):
+        tried.append(options)
+        if options == "first":
+            raise ngspice.SimulationError("timestep too small")
+        return 42
+
+    assert ngspice.with_solvers("deck", run, ("first", "second", "third")) == (42, "second")
+    assert tried == ["first", "second"]
+
+
+def test_with_solvers_fails_when_every_recipe_fails():
+    def run(options):
+        raise ngspice.SimulationError(f"{options} failed")
+
+    with pytest.raises(ngspice.SimulationError, match="every solver"):
+        ngspice.with_solvers("deck", run, ("first", "second"))

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
@@ -59,6 +60,21 @@ def run(deck_text, folder, name):
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise SimulationError(f"{deck}: {detail} (see {log})")
     return text
+
+
+# Solver recipes in the order tried. Which one fails on a node that carries
+# almost no DC current is luck, so a bench tries both and says which served.
+SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap rshunt=1e9")
+
+
+def with_solvers(what, run, solvers=SOLVERS):
+    """run(options) with each of solvers in turn, until one succeeds: (result, options)."""
+    for options in solvers:
+        try:
+            return run(options), options
+        except SimulationError as error:
+            print(f"{what} failed with '{options}': {error}", file=sys.stderr)
+    raise SimulationError(f"{what}: failed with every solver")
 
 
 # ----------------------------------------------------------------------

@@ -52,6 +52,8 @@ Schematic nets carry an estimated wire capacitance to ground, drawn with the kit
 
 A port net of a leaf cell is counted in the cell for the terminals inside it, so a net between cells carries both.
 
+div2_quad is the exception. It is drawn (layout/div2_quad.py), every bench simulates its extracted netlist, and its schematic carries no estimated load inside the cell, because the layout gives it. The nets between it and its neighbours keep their 10 fF in the level above.
+
 ## 4. Devices
 
 MOS devices are instantiated with w, l and ng, and the kit computes junction areas and perimeters from them. npn13G2 devices give Nx, with about 1 mA a device at Nx = 1 for peak fT. No m= is placed on a subcircuit of the project's own; instances are repeated instead.
