@@ -12,3 +12,6 @@ The operating point of every run, at every corner, has both latches of div2_quad
 
 ## Fix
 Both decks set a .nodeset of AVDD - 1.2 V on every sink node, near the level of its pmos diode, and run with reltol = 1e-4. Sample 6 then converges through true gmin stepping, and the quad bench passes 2 GHz at fast_cold. A .nodeset on i_p, i_m, q_p and q_m does not break the metastable balance, because gmin stepping still ends there.
+
+## The extracted divider
+With div2_quad taken from its extracted layout, sample 2 at slow_hot stopped the same way (signoff sim of signoff/gendramclock.toml, bench divider, slow_hot, 20 samples, commit 3250793). The temperature limiting function of the vco output follower received NaN and the transient operating point failed with KLU. The same deck run by hand with the sparse solver in place of KLU converged and ran in 35 s. Both decks now run as written first and then with the sparse solver, through gendramclock.ngspice.with_solvers, which the loop bench uses too, and the log says which recipe served.
