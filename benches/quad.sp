@@ -48,10 +48,10 @@ ickq     ib_ckq  0  {iptat}
 * drives the divider from the ring levels.
 rbo_p    ring_p  bo_p   845
 rbo_m    ring_m  bo_m   845
-xq_fp    avdd bo_p vco_p 0 npn13G2 Nx=1
-xq_fm    avdd bo_m vco_m 0 npn13G2 Nx=1
-xr_fp    vco_p 0 0 rppd w=1u l=12.6u
-xr_fm    vco_m 0 0 rppd w=1u l=12.6u
+xq_fp    avdd bo_p vco_p 0 npn13G2 Nx=4
+xq_fm    avdd bo_m vco_m 0 npn13G2 Nx=4
+xr_fp    vco_p 0 0 rppd w=2u l=25.2u
+xr_fm    vco_m 0 0 rppd w=2u l=25.2u
 
 * divider and its loads as wired in pll_analog
 xquad    avdd 0 vco_p vco_m ib_quad i_p i_m q_p q_m div2_quad

@@ -146,10 +146,10 @@ xq_bt   bt   vs   btd avss npn13G2 Nx=8                       $ 18 times the fix
 xr_bt   btd  avss avss rppd w=2u l=3.5u                       $ 490 ohm
 
 * emitter followers
-xq_fp   avdd bo_p vco_p avss npn13G2 Nx=1
-xq_fm   avdd bo_m vco_m avss npn13G2 Nx=1
-xr_fp   vco_p avss avss rppd w=1u l=12.6u                     $ 3.3 kohm, 0.45 mA at 1.5 V
-xr_fm   vco_m avss avss rppd w=1u l=12.6u
+xq_fp   avdd bo_p vco_p avss npn13G2 Nx=4                     $ four emitters halve the Vbe offset that skews I against Q
+xq_fm   avdd bo_m vco_m avss npn13G2 Nx=4
+xr_fp   vco_p avss avss rppd w=2u l=25.2u                     $ 3.3 kohm, 0.45 mA at 1.5 V, four times the area for matching
+xr_fm   vco_m avss avss rppd w=2u l=25.2u
 
 
 * ----------------------------------------------------------------------
