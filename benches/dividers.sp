@@ -56,8 +56,14 @@ ifb8     ib_fb8  0  {iptat}
 * drives the chain from the ring levels.
 rbo_p    ring_p  bo_p   845
 rbo_m    ring_m  bo_m   845
-xq_fp    avdd bo_p vco_p 0 npn13G2 Nx=4
-xq_fm    avdd bo_m vco_m 0 npn13G2 Nx=4
+xq_fp1   avdd bo_p vco_p 0 npn13G2 Nx=1
+xq_fp2   avdd bo_p vco_p 0 npn13G2 Nx=1
+xq_fp3   avdd bo_p vco_p 0 npn13G2 Nx=1
+xq_fp4   avdd bo_p vco_p 0 npn13G2 Nx=1
+xq_fm1   avdd bo_m vco_m 0 npn13G2 Nx=1
+xq_fm2   avdd bo_m vco_m 0 npn13G2 Nx=1
+xq_fm3   avdd bo_m vco_m 0 npn13G2 Nx=1
+xq_fm4   avdd bo_m vco_m 0 npn13G2 Nx=1
 xr_fp    vco_p 0 0 rppd w=2u l=25.2u
 xr_fm    vco_m 0 0 rppd w=2u l=25.2u
 
@@ -110,10 +116,10 @@ xlpb8    ldb8    fb8    dvdd dvdd sg13_lv_pmos w=1u   l=0.13u
 xlnb8    ldb8    fb8    0    0    sg13_lv_nmos w=1.5u l=0.13u
 
 * wire load between cells, 10 fF, and 20 fF at the outputs
-xw_bop   bo_p     0 cparasitic c=3f
-xw_bom   bo_m     0 cparasitic c=3f
-xw_vcop  vco_p    0 cparasitic c=12f
-xw_vcom  vco_m    0 cparasitic c=12f
+xw_bop   bo_p     0 cparasitic c=6f
+xw_bom   bo_m     0 cparasitic c=6f
+xw_vcop  vco_p    0 cparasitic c=15f
+xw_vcom  vco_m    0 cparasitic c=15f
 xw_ip    i_p      0 cparasitic c=10f
 xw_im    i_m      0 cparasitic c=10f
 xw_qp    q_p      0 cparasitic c=10f

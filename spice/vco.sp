@@ -146,8 +146,17 @@ xq_bt   bt   vs   btd avss npn13G2 Nx=8                       $ 18 times the fix
 xr_bt   btd  avss avss rppd w=2u l=3.5u                       $ 490 ohm
 
 * emitter followers
-xq_fp   avdd bo_p vco_p avss npn13G2 Nx=4                     $ four emitters halve the Vbe offset that skews I against Q
-xq_fm   avdd bo_m vco_m avss npn13G2 Nx=4
+* Four devices a side, because each npn13G2 draws its own offset and the
+* followers' offset moves the clock's crossing, which div2_quad turns into
+* I/Q skew.
+xq_fp1  avdd bo_p vco_p avss npn13G2 Nx=1
+xq_fp2  avdd bo_p vco_p avss npn13G2 Nx=1
+xq_fp3  avdd bo_p vco_p avss npn13G2 Nx=1
+xq_fp4  avdd bo_p vco_p avss npn13G2 Nx=1
+xq_fm1  avdd bo_m vco_m avss npn13G2 Nx=1
+xq_fm2  avdd bo_m vco_m avss npn13G2 Nx=1
+xq_fm3  avdd bo_m vco_m avss npn13G2 Nx=1
+xq_fm4  avdd bo_m vco_m avss npn13G2 Nx=1
 xr_fp   vco_p avss avss rppd w=2u l=25.2u                     $ 3.3 kohm, 0.45 mA at 1.5 V, four times the area for matching
 xr_fm   vco_m avss avss rppd w=2u l=25.2u
 
@@ -211,10 +220,10 @@ xw_n4_p    n4_p     avss cparasitic c=10f
 xw_n4_m    n4_m     avss cparasitic c=10f
 xw_n5_p    n5_p     avss cparasitic c=10f
 xw_n5_m    n5_m     avss cparasitic c=10f
-xw_bo_m    bo_m     avss cparasitic c=3f
+xw_bo_m    bo_m     avss cparasitic c=6f
 xw_bt      bt       avss cparasitic c=3f
-xw_bo_p    bo_p     avss cparasitic c=3f
+xw_bo_p    bo_p     avss cparasitic c=6f
 xw_btd     btd      avss cparasitic c=2f
-xw_vco_p   vco_p    avss cparasitic c=2f
-xw_vco_m   vco_m    avss cparasitic c=2f
+xw_vco_p   vco_p    avss cparasitic c=5f
+xw_vco_m   vco_m    avss cparasitic c=5f
 .ends vco
