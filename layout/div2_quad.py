@@ -214,15 +214,22 @@ def avss_strap(x, y0, y1):
 # Latches, followers and sinks
 # ----------------------------------------------------------------------
 # I on the left, Q mirrored on the right, with the axis at x = 0.
-for name, column in (("fol_im", -6), ("fol_ip", -5), ("mst_hm", -4), ("mst_hp", -3), ("mst_tm", -2), ("mst_tp", -1)):
+for name, column in (("fol_im2", -8), ("fol_im1", -7), ("fol_ip2", -6), ("fol_ip1", -5),
+                     ("mst_hm", -4), ("mst_hp", -3), ("mst_tm", -2), ("mst_tp", -1)):
     npn(name, column, ROW_1)
-for name, column in (("slv_tm", 1), ("slv_tp", 2), ("slv_hp", 3), ("slv_hm", 4), ("fol_qp", 5), ("fol_qm", 6)):
+for name, column in (("slv_tm", 1), ("slv_tp", 2), ("slv_hp", 3), ("slv_hm", 4), ("fol_qp1", 5), ("fol_qp2", 6),
+                     ("fol_qm1", 7), ("fol_qm2", 8)):
     npn(name, column, ROW_1, mirrored=True)
-for name, column in (("sink_im", -6), ("sink_ip", -5), ("mst_cm", -3), ("mst_cp", -2)):
+for name, column in (("sink_im", -6), ("sink_ip", -5), ("mst_cm2", -4), ("mst_cm1", -3), ("mst_cp1", -2)):
     npn(name, column, ROW_2)
 npn("ref", 0, ROW_2)
-for name, column in (("slv_cp", 2), ("slv_cm", 3), ("sink_qp", 5), ("sink_qm", 6)):
+for name, column in (("slv_cp1", 2), ("slv_cm1", 3), ("slv_cm2", 4), ("sink_qp", 5), ("sink_qm", 6)):
     npn(name, column, ROW_2, mirrored=True)
+
+# The clock devices beside ref face away from it, so that their emitters keep
+# clear of the ref_emit track.
+npn("mst_cp2", -1, ROW_2, mirrored=True)
+npn("slv_cp2", 1, ROW_2)
 
 # ----------------------------------------------------------------------
 # Dummy load on Q
@@ -292,28 +299,28 @@ box(THICKOX, PMOS_X[0] - 0.62, PMOS_Y - 0.62, mirror_strips[-1] + 0.77, PMOS_Y +
 # ----------------------------------------------------------------------
 # Row 1: latch outputs, track and hold nodes
 # ----------------------------------------------------------------------
-connect(1.6, "r_mst_p.a", "mst_tm.c", "mst_hp.b", "mst_hm.c", "fol_ip.b", "slv_tp.b")              # lat_i_p
-connect(2.8, "r_slv_m.a", "slv_tp.c", "slv_hp.c", "slv_hm.b", "fol_qm.b", "mst_tp.b")              # lat_q_m
-connect(4.0, "r_mst_m.a", "mst_tp.c", "mst_hp.c", "mst_hm.b", "fol_im.b", "slv_tm.b")              # lat_i_m
-connect(5.2, "r_slv_p.a", "slv_tm.c", "slv_hm.c", "slv_hp.b", "fol_qp.b", "mst_tm.b")              # lat_q_p
+connect(1.6, "r_mst_p.a", "mst_tm.c", "mst_hp.b", "mst_hm.c", "fol_ip1.b", "fol_ip2.b", "slv_tp.b") # lat_i_p
+connect(2.8, "r_slv_m.a", "slv_tp.c", "slv_hp.c", "slv_hm.b", "fol_qm1.b", "fol_qm2.b", "mst_tp.b") # lat_q_m
+connect(4.0, "r_mst_m.a", "mst_tp.c", "mst_hp.c", "mst_hm.b", "fol_im1.b", "fol_im2.b", "slv_tm.b") # lat_i_m
+connect(5.2, "r_slv_p.a", "slv_tm.c", "slv_hm.c", "slv_hp.b", "fol_qp1.b", "fol_qp2.b", "mst_tm.b") # lat_q_p
 
-connect(-1.6, "mst_tp.e", "mst_tm.e", "mst_cp.c")                                                   # mst_track
-connect(-1.6, "mst_hp.e", "mst_hm.e", "mst_cm.c")                                                   # mst_hold
-connect(-1.6, "slv_tp.e", "slv_tm.e", "slv_cp.c")                                                   # slv_track
-connect(-1.6, "slv_hp.e", "slv_hm.e", "slv_cm.c")                                                   # slv_hold
-connect(-2.2, "fol_ip.e", "sink_ip.c")                                                              # i_p
-connect(-2.2, "fol_im.e", "sink_im.c")                                                              # i_m
-connect(-2.2, "fol_qp.e", "sink_qp.c")                                                              # q_p
-connect(-2.2, "fol_qm.e", "sink_qm.c")                                                              # q_m
+connect(-1.6, "mst_tp.e", "mst_tm.e", "mst_cp1.c", "mst_cp2.c")                                      # mst_track
+connect(-1.6, "mst_hp.e", "mst_hm.e", "mst_cm1.c", "mst_cm2.c")                                      # mst_hold
+connect(-1.6, "slv_tp.e", "slv_tm.e", "slv_cp1.c", "slv_cp2.c")                                      # slv_track
+connect(-1.6, "slv_hp.e", "slv_hm.e", "slv_cm1.c", "slv_cm2.c")                                      # slv_hold
+connect(-2.2, "fol_ip1.e", "fol_ip2.e", "sink_ip.c")                                                 # i_p
+connect(-2.2, "fol_im1.e", "fol_im2.e", "sink_im.c")                                                 # i_m
+connect(-2.2, "fol_qp1.e", "fol_qp2.e", "sink_qp.c")                                                 # q_p
+connect(-2.2, "fol_qm1.e", "fol_qm2.e", "sink_qm.c")                                                 # q_m
 
 # ----------------------------------------------------------------------
 # Row 2: clocks, bias and tails
 # ----------------------------------------------------------------------
-connect(-8.2, "mst_cp.b", "slv_cm.b")                                                               # clk_p
-connect(-8.8, "mst_cm.b", "slv_cp.b")                                                               # clk_m
+connect(-8.2, "mst_cp1.b", "mst_cp2.b", "slv_cm1.b", "slv_cm2.b")                                    # clk_p
+connect(-8.8, "mst_cm1.b", "mst_cm2.b", "slv_cp1.b", "slv_cp2.b")                                    # clk_m
 connect(-7.3, "sink_im.b", "sink_ip.b", "ref.c", "ref.b", "sink_qp.b", "sink_qm.b", "m_mirror.d")  # bias_ref
-connect(-9.7, "mst_cp.e", "mst_cm.e", "r_mst_tail.a")                                               # mst_tail
-connect(-9.7, "slv_cp.e", "slv_cm.e", "r_slv_tail.a")                                               # slv_tail
+connect(-9.7, "mst_cp1.e", "mst_cp2.e", "mst_cm1.e", "mst_cm2.e", "r_mst_tail.a")                   # mst_tail
+connect(-9.7, "slv_cp1.e", "slv_cp2.e", "slv_cm1.e", "slv_cm2.e", "r_slv_tail.a")                   # slv_tail
 connect(-9.7, "sink_ip.e", "r_sink_ip.a")                                                           # sink_ip
 connect(-9.7, "sink_im.e", "r_sink_im.a")                                                           # sink_im
 connect(-9.7, "sink_qp.e", "r_sink_qp.a")                                                           # sink_qp
@@ -337,16 +344,17 @@ connect(-24.7, "dum_bp.e", "dum_bm.e", "r_dum_b.a")                             
 
 # Outputs leave at Q's dummy inputs and at their mirror image on I, so both pairs have equal wires.
 link(29.0, -2.2, -23.5)
-link(34.8, -2.2, -24.1)
+link(40.6, -2.2, -24.1)
 link(-29.0, -2.2, -23.5)
-link(-34.8, -2.2, -24.1)
+link(-40.6, -2.2, -24.1)
 horizontal(4, -23.5, -29.0, -5.8)
-horizontal(4, -24.1, -34.8, -11.6)
+horizontal(4, -24.1, -40.6, -11.6)
+horizontal(4, -24.1, 34.8, 40.6)
 
 # ----------------------------------------------------------------------
 # Supplies
 # ----------------------------------------------------------------------
-avdd_top = ["r_mst_m.b", "r_mst_p.b", "r_slv_p.b", "r_slv_m.b", "fol_im.c", "fol_ip.c", "fol_qp.c", "fol_qm.c"]
+avdd_top = ["r_mst_m.b", "r_mst_p.b", "r_slv_p.b", "r_slv_m.b", *[f"fol_{name}{n}.c" for name in ("im", "ip", "qp", "qm") for n in (1, 2)]]
 connect(7.8, *avdd_top)
 connect(-13.0, *[f"dum_{pair}{n}.{pin}" for pair in ("at", "ah", "bt") for n in (1, 2) for pin in "cb"])
 connect(-20.1, *[f"dum_bh{n}.{pin}" for n in (1, 2) for pin in "cb"])

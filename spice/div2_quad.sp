@@ -19,8 +19,12 @@ xq_mst_hp   lat_i_m   lat_i_p   mst_hold   avss  npn13G2  Nx=1
 xq_mst_hm   lat_i_p   lat_i_m   mst_hold   avss  npn13G2  Nx=1
 
 * clock pair
-xq_mst_cp   mst_track clk_p     mst_tail   avss  npn13G2  Nx=1
-xq_mst_cm   mst_hold  clk_m     mst_tail   avss  npn13G2  Nx=1
+* Each side is two Nx=1 devices, because the kit draws one emitter area
+* for each instance whatever its Nx, and the pair's offset sets the I/Q spacing.
+xq_mst_cp1  mst_track clk_p     mst_tail   avss  npn13G2  Nx=1   $ 0.2 mA each, two halve the offset variance
+xq_mst_cp2  mst_track clk_p     mst_tail   avss  npn13G2  Nx=1
+xq_mst_cm1  mst_hold  clk_m     mst_tail   avss  npn13G2  Nx=1
+xq_mst_cm2  mst_hold  clk_m     mst_tail   avss  npn13G2  Nx=1
 
 * tail
 * An rppd tail, not a current source, because the follower-fed clock
@@ -43,8 +47,10 @@ xq_slv_hp   lat_q_m   lat_q_p   slv_hold   avss  npn13G2  Nx=1
 xq_slv_hm   lat_q_p   lat_q_m   slv_hold   avss  npn13G2  Nx=1
 
 * clock pair
-xq_slv_cp   slv_track clk_m     slv_tail   avss  npn13G2  Nx=1
-xq_slv_cm   slv_hold  clk_p     slv_tail   avss  npn13G2  Nx=1
+xq_slv_cp1  slv_track clk_m     slv_tail   avss  npn13G2  Nx=1   $ two a side, as in the master
+xq_slv_cp2  slv_track clk_m     slv_tail   avss  npn13G2  Nx=1
+xq_slv_cm1  slv_hold  clk_p     slv_tail   avss  npn13G2  Nx=1
+xq_slv_cm2  slv_hold  clk_p     slv_tail   avss  npn13G2  Nx=1
 
 * tail
 xr_slv_tail slv_tail  avss      avss  rppd     w=1u  l=7.3u
@@ -52,10 +58,16 @@ xr_slv_tail slv_tail  avss      avss  rppd     w=1u  l=7.3u
 * ----------------------------------------------------------------------
 * Output followers
 * ----------------------------------------------------------------------
-xq_fol_ip   avdd      lat_i_p   i_p        avss  npn13G2  Nx=1
-xq_fol_im   avdd      lat_i_m   i_m        avss  npn13G2  Nx=1
-xq_fol_qp   avdd      lat_q_p   q_p        avss  npn13G2  Nx=1
-xq_fol_qm   avdd      lat_q_m   q_m        avss  npn13G2  Nx=1
+* Two devices for each output, because each follower's own Vbe offset
+* reaches the output crossing directly.
+xq_fol_ip1  avdd      lat_i_p   i_p        avss  npn13G2  Nx=1   $ 0.1 mA each, two halve the offset variance
+xq_fol_ip2  avdd      lat_i_p   i_p        avss  npn13G2  Nx=1
+xq_fol_im1  avdd      lat_i_m   i_m        avss  npn13G2  Nx=1
+xq_fol_im2  avdd      lat_i_m   i_m        avss  npn13G2  Nx=1
+xq_fol_qp1  avdd      lat_q_p   q_p        avss  npn13G2  Nx=1
+xq_fol_qp2  avdd      lat_q_p   q_p        avss  npn13G2  Nx=1
+xq_fol_qm1  avdd      lat_q_m   q_m        avss  npn13G2  Nx=1
+xq_fol_qm2  avdd      lat_q_m   q_m        avss  npn13G2  Nx=1
 
 * ----------------------------------------------------------------------
 * Follower bias
