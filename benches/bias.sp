@@ -43,10 +43,10 @@ vmz    lz  sz  0
 xd7    l7  l7  avdd avdd sg13_hv_pmos w=14u l=4u ng=14    $ vco reference input
 xd6    l6  l6  avdd avdd sg13_hv_pmos w=8u  l=2u ng=2     $ div2_quad
 xd5    l5  l5  avdd avdd sg13_hv_pmos w=8u  l=2u ng=2     $ div2
-xd4    l4  l4  avdd avdd sg13_hv_pmos w=4u  l=1u ng=1     $ cml2cmos
-xd3    l3  l3  avdd avdd sg13_hv_pmos w=4u  l=1u ng=1
-xd2    l2  l2  avdd avdd sg13_hv_pmos w=4u  l=1u ng=1
-xd1    l1  l1  avdd avdd sg13_hv_pmos w=4u  l=1u ng=1
+xd4    l4  l4  avdd avdd sg13_hv_pmos w=8u  l=2u ng=1     $ cml2cmos
+xd3    l3  l3  avdd avdd sg13_hv_pmos w=8u  l=2u ng=1
+xd2    l2  l2  avdd avdd sg13_hv_pmos w=8u  l=2u ng=1
+xd1    l1  l1  avdd avdd sg13_hv_pmos w=8u  l=2u ng=1
 xd0    l0  l0  avdd avdd sg13_hv_pmos w=8u  l=2u ng=2     $ loopfilter bleed
 xdz    lz  lz  avdd avdd sg13_hv_pmos w=20u l=1u ng=4     $ chargepump reference
 
