@@ -13,15 +13,19 @@
 xpd      iptat  iptat  avdd   avdd  sg13_hv_pmos w=8u  l=2u ng=1    $ diode for the 20 uA PTAT sink
 xpm      nbias  iptat  avdd   avdd  sg13_hv_pmos w=8u  l=2u ng=1    $ 1:1 copy into the nmos diode
 xnd      nbias  nbias  avss   avss  sg13_hv_nmos w=4u  l=2u ng=1    $ unit finger
-xnt      tail   nbias  avss   avss  sg13_hv_nmos w=48u l=2u ng=12   $ twelve unit fingers, 240 uA
+xnt      tail   nbias  avss   avss  sg13_hv_nmos w=96u l=2u ng=24   $ twenty-four unit fingers, 480 uA
 
 * ----------------------------------------------------------------------
 * Input pair at AVDD
 * ----------------------------------------------------------------------
-xq1      col_m  in_p   tail   avss  npn13G2 Nx=1                    $ one emitter is ample at 240 uA
-xq2      col_p  in_m   tail   avss  npn13G2 Nx=1
-xr1      avdd   col_m  avss   rppd  w=1u l=9.4u                     $ 2.5 kohm, 600 mV swing at 240 uA
-xr2      avdd   col_p  avss   rppd  w=1u l=9.4u
+* Two devices a side, because each npn13G2 draws its own offset, and the
+* pair's offset moves the edge that reaches the inverter.
+xq1a     col_m  in_p   tail   avss  npn13G2 Nx=1                    $ 240 uA each, near peak fT
+xq1b     col_m  in_p   tail   avss  npn13G2 Nx=1
+xq2a     col_p  in_m   tail   avss  npn13G2 Nx=1
+xq2b     col_p  in_m   tail   avss  npn13G2 Nx=1
+xr1      avdd   col_m  avss   rppd  w=1u l=4.6u                     $ 1.25 kohm, 600 mV swing at 480 uA, faster edge at the inverter
+xr2      avdd   col_p  avss   rppd  w=1u l=4.6u
 
 * ----------------------------------------------------------------------
 * Coupling to DVDD
@@ -56,11 +60,11 @@ xp8      dummy  a_p    dvdd   dvdd  sg13_lv_pmos w=10.7u l=0.13u ng=6
 * ----------------------------------------------------------------------
 xw1      iptat  avss   cparasitic c=3f
 xw2      nbias  avss   cparasitic c=4f
-xw3      tail   avss   cparasitic c=3f
+xw3      tail   avss   cparasitic c=5f
 xw4      in_p   avss   cparasitic c=2f
 xw5      in_m   avss   cparasitic c=2f
-xw6      col_m  avss   cparasitic c=3f
-xw7      col_p  avss   cparasitic c=3f
+xw6      col_m  avss   cparasitic c=4f
+xw7      col_p  avss   cparasitic c=4f
 xw8      g_p    avss   cparasitic c=4f
 xw9      g_m    avss   cparasitic c=4f
 xw10     a_m    dvss   cparasitic c=5f
