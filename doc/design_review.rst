@@ -69,7 +69,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The follower and route on I alone skew I by about 3.3 ps, 1.9 degrees at 1.6 GHz.
      - medium
      - Matched followers on I and Q, the one on Q into a dummy with div2's clock load, both in div2_quad.
-     - div2_quad circuit; divider bench pending (``divider_bench``)
+     - signoff bench divider at slow_hot with 20 mismatch samples on the extracted div2_quad (rows iq_spacing_error, duty_cycle_low, duty_cycle_high); section 6, DD-1
    * - DR-11
      - Count windows on REFCLK rising edges close where the locked fb edges are, so a locked loop counts 31, 32 or 33.
      - high
@@ -101,7 +101,7 @@ A second reading of the plan found the cases below. Each is kept here in short f
      - The rule is carried into the logic's description: the fb minus REFCLK count difference is kept across windows and loss of lock is declared when it moves by 2 from its value at lock. The logic cases frequency_error_after_lock and small_frequency_error cover it.
    * - 3
      - I/Q spacing and duty measured at the CML divider outputs hide the skew and threshold offset of the two converters.
-     - The divider bench will measure at ck_i and ck_q at mid-supply, with both cml2cmos loaded and inside the mismatch samples. Pending (``divider_bench``).
+     - The divider bench measures at ck_i and ck_q at DVDD/2, with both cml2cmos loaded and inside the mismatch samples (benches/divider_bench.py, model/gendramclock/quadrature.py).
    * - 4
      - Count resolution in the band search can keep a band from which cal_lo and cal_hi cannot reach the target.
      - The rule that both candidate bands are counted over 128 cycles on VCO/8 is built into pll_ctrl, and the logic case target_between_bands covers it.
@@ -167,7 +167,7 @@ The first loop was read cell by cell, with short runs of single cells at single 
      - The track pairs of div2_quad and div2 dipped to a transient Vce of 0.28 and 0.21 V at 2.625 V and 105 C.
      - low
      - div2 loads in rhigh for a lower swing hot. The track pairs keep at least 0.417 V, while the hold pairs stay at 0.26 to 0.35 V hot, which the 300 mV CML level cannot avoid.
-     - divider chain runs at 2.625 V and 105 C and at slow_hot (doc/notes/divider-headroom-hot.md); hold pairs open
+     - divider chain runs at 2.625 V and 105 C and at slow_hot on the schematic divider (doc/notes/divider-headroom-hot.md); hold pairs open (pending ``divider_headroom``). Not run again on the extracted divider, whose latch devices and currents are those of the schematic; the signoff benches vco_dividers and quad run it at every corner.
    * - DR-21
      - An ASCII raw file whose header stated one point fewer than it held was read short with no error.
      - low
@@ -254,3 +254,39 @@ The loop and block benches were run at every corner after the second cut of each
      - high
      - The settling run steps at up to 50 ps. In hand runs of the same deck, the static phase error fell to 0.5 to 1.3 ps at the three corners, and the model error at slow_hot to 11.3%.
      - signoff bench loop at every corner in the clean-clone CI of commit c065c30 (static phase 0.66 / 0.71 / 1.38 ps, model_error_pct 6.18 / 11.35 / 11.81% at typical / slow_hot / fast_cold); doc/notes/settling-time-step.md
+
+6. Findings of the drawn divider
+================================
+
+div2_quad was drawn (layout/div2_quad.py) and every bench now simulates its extracted netlist. The divider bench then measured the quadrature rows for the first time, with mismatch, and the failures below were met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DD-1
+     - At slow_hot with 20 mismatch samples the I/Q spacing at ck_i and ck_q reached 7.90 deg against 3, with a sigma of 3.4 deg. The converters' delay spread gave about 3.2 deg of it, and the npn offsets of the vco output followers and of div2_quad's clock and hold pairs most of the rest (signoff sim of the divider bench, commit 3250793).
+     - high
+     - Two-stage converter with large inverters, a 2u bias mirror and an input pair of two devices a side at 480 uA, so that its first inverter decides on a steeper edge. Four vco output followers a side and doubled clock pairs and output followers in div2_quad, because the kit draws one offset for each device.
+     - signoff bench divider, rows iq_spacing_error, duty_cycle_low and duty_cycle_high; doc/notes/quadrature-mismatch-slow-hot.md, doc/notes/cml2cmos-iq-accuracy.md and doc/notes/div2-quad-iq-spread.md
+   * - DD-2
+     - The three-stage converter's duty sat 1.2% low at slow_hot without mismatch, and one sample of 20 reached 47.65%.
+     - medium
+     - The two-stage converter's output stage is sized to centre the duty at slow_hot (50.13% without mismatch there, 49.69% at typical and 49.82% at fast_cold).
+     - signoff bench divider, rows duty_cycle_low and duty_cycle_high
+   * - DD-3
+     - The divider bench's transient operating point failed on one to four samples of 20 with KLU, through a NaN in the VBIC self-heating of the vco output follower.
+     - medium
+     - The quad and divider decks run as written and then with the sparse solver, through gendramclock.ngspice.with_solvers, which the loop bench uses too.
+     - signoff benches divider and quad; tests in tests/test_side_by_side.py; doc/notes/divider-bench-operating-point.md
+   * - DD-4
+     - The first layouts failed LVS with every collector open and DRC with 334 violations next to the kit's npn13G2 cell and the rppd heads.
+     - low
+     - Collector jogs that span both cuts, no Via1 of the script's own over the cell's emitter Metal2, and rppd bodies placed by their pSD.
+     - signoff configuration div2_quad (drc, lvs, faults); doc/notes/div2-quad-layout.md
+

@@ -42,7 +42,7 @@ xr4      a_p    g_m    dvss   rhigh w=0.5u l=2.2u
 * ----------------------------------------------------------------------
 * Only g_p and a_m carry the output's edges. The g_m half loads col_m and
 * drives the dummy, so that both collectors and both halves match.
-xn1      a_m    g_p    dvss   dvss  sg13_lv_nmos w=6u  l=0.13u ng=4 $ four times the old area, for a quarter of the offset
+xn1      a_m    g_p    dvss   dvss  sg13_lv_nmos w=6u  l=0.13u ng=4 $ large area for a small threshold offset
 xp1      a_m    g_p    dvdd   dvdd  sg13_lv_pmos w=12u l=0.13u ng=4 $ twice the nmos, threshold near DVDD/2
 xn2      a_p    g_m    dvss   dvss  sg13_lv_nmos w=6u  l=0.13u ng=4
 xp2      a_p    g_m    dvdd   dvdd  sg13_lv_pmos w=12u l=0.13u ng=4

@@ -57,3 +57,5 @@ The failed operating points are a convergence failure of the bench's transient o
 
 ## 6. Proposed change outside div2_quad
 The vco's output stage sets the duty of the clock that div2_quad divides, and a divide-by-two turns that duty into spacing. Its two followers alone give 1.24 deg, so a spacing spread of 0.8 deg at the CML outputs needs them near 0.4 deg. A scratch copy of the divider deck with four Nx = 1 followers on each side in place of one, with the same sinks, brings their share down to 0.49 deg (0.17 deg for each device) by the method of section 2 on the new layout. With the div2_quad of section 4 that predicts about 0.90 deg at the CML outputs, and doubling the hold pairs of div2_quad as well about 0.84 deg. Steeper clock edges at the follower inputs should also help, since an offset moves a crossing less on a steeper edge, but that has not been simulated. The bench drives that stage from ideal ring levels, so the mismatch of the ring and of the 845 ohm loads is not in these figures. The divider bench copies the vco's output stage (845 ohm loads, Nx = 1 followers, rppd sinks of l = 12.6 um), so the change must be made in spice/vco.sp and the bench copy together. For the spacing at ck, doubling the hold pairs of div2_quad is worth more than doubling its followers.
+
+The follower change was made in spice/vco.sp and in the bench copies in commit 3b2612c, four Nx = 1 followers a side with sinks of four times the area. Its effect on the rows is in doc/notes/quadrature-mismatch-slow-hot.md, section Attempts. The hold pairs were not doubled.

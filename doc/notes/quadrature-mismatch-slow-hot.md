@@ -27,3 +27,17 @@ The inverters carry the whole duty spread and the largest single share of the sp
 The cells are not changed here. A scratch copy of cml2cmos with every MOS width doubled (ng doubled on the output driver and its dummy) and the coupling capacitors doubled to keep their ratio to the gate centres the duty, with a mean of 49.93%, a sigma of 0.56% and 48.70 to 51.02% over the same 20 samples. That would meet both duty rows at slow_hot, and its duty at typical and fast_cold has not been run. The spacing sigma only falls to 2.59 deg (5.50 deg worst, 6 samples over 3), as the square root of two in area predicts.
 
 Meeting 3 deg over 20 samples needs a spacing sigma near 1.3 deg, so the converters must add well under 1 deg and the clock into div2_quad must lose part of its own 1.4 deg. Larger converter inverters (about 9 times the area for a third of their offset) cost speed and DVDD current, so a shorter converter, or a correction of the I/Q skew after the converters, should be weighed against that. The vco output stage's devices set the clock duty that div2_quad divides and are worth enlarging with it.
+
+## Attempts
+The rows were met in the fourth attempt below. Each line is `signoff sim signoff/gendramclock.toml divider --corner slow_hot --samples 20` with div2_quad extracted from its layout, and the spacing figures are the mean and sigma over the samples. The draws differ between attempts whenever instances were added, because the kit draws in instance order.
+
+| Attempt | Change | Spacing mean, sigma (deg) | Worst spacing error (deg) | Duty (%) | Run |
+|---|---|---|---|---|---|
+| 0 | first drawn divider, three-stage converter | 89.9 (19 samples), 3.4 | 7.90 | 47.14 to 50.36 | commit 3250793, sample 2 lost to a KLU failure |
+| 1 | vco output followers four devices a side, div2_quad clock pairs and output followers doubled (doc/notes/div2-quad-iq-spread.md) | 90.02, 3.43 | 7.20 | 47.91 to 49.92 | commit 424c62d |
+| 2 | as 1 with the two-stage converter (doc/notes/cml2cmos-iq-accuracy.md) | 90.75, 1.87 | 3.68 | 49.37 to 50.71 | commit 5c55be6 |
+| 3 | as 2 with the converter's input pair doubled, 240 uA | 90.38, 1.74 | 3.42 | 49.08 to 50.20 | working tree of 5c55be6 |
+| 3b | as 3 at 360 uA with 1.67 kohm loads | 90.47, 1.52 | 3.00 | 49.05 to 50.05 | working tree of 5c55be6 |
+| 4 | as 3 at 480 uA with 1.25 kohm loads (kept) | 90.54, 1.40 | 2.75 | 49.12 to 50.07 | working tree of 5c55be6, committed as 387f96f |
+
+The converter's input pair sets the edge that its first inverter decides on. At a fixed 600 mV swing a larger tail current charges the collector node faster, so the same threshold offset moves the edge less. The cost is 240 uA more from AVDD in each of the four converters, about 2.4 mW in all, which takes the four converters past the plan's 5 mW budget while the whole IP stays far inside the specification's 40 mW.
