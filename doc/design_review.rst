@@ -277,7 +277,7 @@ div2_quad was drawn (layout/div2_quad.py) and every bench now simulates its extr
    * - DD-2
      - The three-stage converter's duty sat 1.2% low at slow_hot without mismatch, and one sample of 20 reached 47.65%.
      - medium
-     - The two-stage converter's output stage is sized to centre the duty at slow_hot (50.13% without mismatch there, 49.69% at typical and 49.82% at fast_cold).
+     - The two-stage converter's output stage is sized to centre the duty at slow_hot (49.71% without mismatch there, 49.36% at typical and 49.46% at fast_cold, signoff sim of the divider bench with no samples on commit 387f96f). Without mismatch the spacing is 90.56 to 90.63 deg at the three corners, a systematic skew that takes about 0.6 deg of the 3 deg.
      - signoff bench divider, rows duty_cycle_low and duty_cycle_high
    * - DD-3
      - The divider bench's transient operating point failed on one to four samples of 20 with KLU, through a NaN in the VBIC self-heating of the vco output follower.

@@ -4,7 +4,7 @@ gendramclock is the clock generator of a DRAM PHY on IHP SG13G2. It is an intege
 
 ## 1. Block diagram
 
-The signal path is shown below. Every analog block is a hand-written ngspice subcircuit in spice/, described in spice/README.md with its levels and ports. The logic is SystemVerilog in rtl/, described in rtl/README.md.
+The signal path is shown below. Every analog block is a hand-written ngspice subcircuit in spice/, described in spice/README.md with its levels and ports. div2_quad is also drawn, by layout/div2_quad.py from the kit's npn13G2 cells and PCells with explicit wires, and every bench simulates its extracted netlist (capacitance only). The logic is SystemVerilog in rtl/, described in rtl/README.md.
 
 ```
 REFCLK -> refclk_rx -> ref -> pfd -> up,upb,dn,dnb -> chargepump -> outp,outm
@@ -79,6 +79,7 @@ Every target installs the Python packages first (pinned in pyproject.toml). The 
 | `make cases` | Runs the model bench at each corner and writes the parameter sets tests/cases/loop_CORNER.json that the logic bench reads |
 | `make sweep` | Runs the loop model over every corner, ratio and pump code and writes doc/sweep.md |
 | `make phase-noise` | Runs the random-jitter estimate at typical and draws doc/phase_noise.png |
+| `make layout`, `make layout-plot` | Draws build/layout/div2_quad.gds with the kit's Python (PYTHON_EXE), and draws doc/div2_quad_layout.png from it |
 | `make crossings` | Runs each block's shortest bench at the crossing corners (benches/crossings.toml) and writes doc/crossings.md |
 | `make pumpfilter` | Runs the PFD, pump and filter block bench at CORNER (typical unless given) |
 | `make seed RUN=FOLDER` | Writes the loop bench's clock path seed benches/loop_clock_seed_CORNER.txt from a signoff run folder of the loop bench at that corner |
@@ -87,7 +88,7 @@ Every target installs the Python packages first (pinned in pyproject.toml). The 
 
 CI runs .ci/run, which installs everything on a fresh machine, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
-The project needs the `signoff` tool, which judges the benches against the locked limits in signoff/gendramclock.limits.toml and the project's own rows in signoff/gendramclock.toml at the typical, slow_hot and fast_cold corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of rows and parts not yet met. The drawn divider's configuration (signoff/div2_quad.limits.toml) is copied from the locked limits but has no configuration of its own yet, so it is not run.
+The project needs the `signoff` tool, which judges the benches against the locked limits in signoff/gendramclock.limits.toml and the project's own rows in signoff/gendramclock.toml at the typical, slow_hot and fast_cold corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of rows and parts not yet met. The drawn divider has a configuration of its own, signoff/div2_quad.toml of kind analog, which includes the locked signoff/div2_quad.limits.toml. It checks the layout's DRC with the kit's KLayout deck, its LVS against spice/div2_quad.sp with Magic and netgen, and the quad bench on the extracted netlist at every corner. .ci/run draws the GDS with `make layout` before either configuration runs.
 
 ## 4. Benches
 
@@ -106,9 +107,11 @@ The benches are command benches. Each ngspice run has one thread and its own fol
 
 The times are wall-clock minutes of the run CI in section 2, from each run folder's first and last file, with signoff running the benches side by side on the 8 cores. Every bench keeps the plan's 15 minutes (vco and model) and 25 minutes (loop) a corner. The whole of .ci/run took 36.3 minutes: 22.6 for the spec benches and 13.2 for the planted faults (doc/notes/ci-time.md). A second clean-clone run, of commit 64279ef, gave the same figures in 38.7 minutes. The first eight spec runs found the machine full, so they mostly ran one job at a time. The slow_hot and fast_cold loop benches ran their settling run beside the transistor run, and the typical one found no free core until its transistor run had ended. In the fault runs the vco and model benches took 5.2 to 8.6 minutes a corner, against 10.1 to 14.9 in the clean-clone CI of commit 0b4e212.
 
-The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency. The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate.
+The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency, and then the quad bench's sweep on the same extracted divider, so that the divider's range is held above the oscillator's (row quad_above_vco). The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate.
 
 The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). Both start from the end of a supply ramp of the settling deck with pre and bypass asserted, and the settling run then holds the preset for 15 us with the PFD in reset, so that the pump's reference and the filter's common mode have settled. The transistor deck's clock path is seeded from the whole deck's operating point at the same corner (benches/loop_clock_seed_CORNER.txt, written by `make seed`), because the whole deck's operating point fails from the ramp's state alone. KLU is tried first and the sparse solver after it. The settling run closes the loop with the clock path replaced by its fitted model of the same ports (benches/behavioural/clock_path_behav.sp), which carries the common-mode control gain measured at the corner, and gives static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck for ten reference cycles from the same preset and 0.5 ns error. locked is 1 when the settling run holds the phase within 100 ps with equal counts over its last 40 cycles, and the transistor run counts as many fb edges as REFCLK edges with each of its ten edges within 30% of the starting error of the model's prediction from the same start and measured frequency error. model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the settling run's first 60 edges.
+
+The divider bench drives the extracted div2_quad at 3.2 GHz from the vco's output stage (ring levels through its 845 ohm loads and four followers a side), with both cml2cmos on I and Q loaded by the PHY's clock inputs, the follower on I into div2 and the dummy on Q. It measures the I/Q spacing and both duty cycles at ck_i and ck_q at DVDD/2 over 32 output periods after 20 ns, fails when the two halves of that window disagree, and runs with 20 fixed-seed mismatch samples at slow_hot, the converters' devices included. The quad bench of signoff/div2_quad.toml drives the extracted divider alone from the same stage with its pll_analog loads, sweeps the input upward from 2 GHz in steps of 1.25 and then 8 finer steps, and prints the highest input frequency below which every point divides by two with I leading Q by 90 +/- 10 degrees and every output period reaching +/- 0.12 V differential. Both decks try the sparse solver when KLU fails (doc/notes/divider-bench-operating-point.md).
 
 ## 5. Registers
 
@@ -132,6 +135,7 @@ The source tree is listed in the following table.
 | Folder | Contents |
 |---|---|
 | spice/ | Cells, one subcircuit a file, clock_path.sp and pll_analog.sp |
+| layout/ | div2_quad.py, which draws the quadrature divider, and plot.py, which draws its picture |
 | rtl/ | pll_ctrl, one module a file |
 | tb/ | The cocotb bench with its loop plant, the reset test and run_logic.py |
 | benches/ | Plain ngspice decks, the bench scripts, the fitted behavioural models and the crossing corners |
