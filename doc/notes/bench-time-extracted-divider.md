@@ -1,0 +1,10 @@
+# Bench time with the extracted divider
+
+## Seen
+The clean-clone CI of commit bc75c6b ended its spec runs with three benches stopped by their time-outs: vco at fast_cold after 25 minutes (band 57 of 64), model at typical after 25 minutes (in its jitter estimate) and loop at slow_hot after 30 minutes. The vco bench at typical took 22 minutes, against 9.3 in the clean-clone CI of commit c065c30. Every other bench gave its figures.
+
+## Cause
+Each band point of the vco bench now carries the extracted div2_quad with its 56 devices and their wiring capacitance, the vco's four output followers a side and, in the loop, the larger converters. A band point at typical run by hand, alone on the machine, took 20.6 s against 15.9 s with the divider schematic and the output stage of commit ae76022 (the same deck, benches/vco.sp, from the CI run folder of band 10). That is 30% more, and the rest of the slowdown came from the runs' competing for cores: the 20 mismatch samples of the divider bench and the quad sweeps of div2_quad.toml now start at the same time as the long benches, so no core was free for a bench's second job.
+
+## Fix
+The time-outs of vco and model are 45 minutes and that of loop 50 minutes, and vco_dividers, which now runs the quad sweep too, has 25. This keeps every figure, but the benches no longer keep the plan's 15 and 25 minutes a corner, and CI takes longer than the 45 minutes aimed at. The pending row bench_time stands until the benches are shortened.
