@@ -64,13 +64,13 @@ The project's own rows are given in the following table. They hold the plan's bu
 | clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | CI-2 | met |
 | filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | CI-2 | met |
 
-Two runs are named in this section. CI-2 is .ci/run on a clean clone of commit ace5715 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters and the vco's four output followers a side, and it gave every figure in the tables. Its figures equal those of the same run of commit bc75c6b wherever both gave one, because ace5715 only raised the benches' time-outs (doc/notes/bench-time-extracted-divider.md). The faults of CI-2 had not ended when these tables were written. At slow_hot the settling run still drifted by 2.13 ps over its last 200 ns, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md). CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit dd0cbbe (12.86 ps with the nominal loop parameters).
+Two runs are named in this section. CI-2 is .ci/run on a clean clone of commit ace5715 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters and the vco's four output followers a side, and it gave every figure in the tables. Its figures equal those of the same run of commit bc75c6b wherever both gave one, because ace5715 only raised the benches' time-outs (doc/notes/bench-time-extracted-divider.md). CI-2 caught the three planted faults of the models configuration in 1164 s and took 60.7 minutes in all. It ended SIGNOFF FAIL on static_phase_error at slow_hot alone, which signoff/pending has listed since. At slow_hot the settling run still drifted by 2.13 ps over its last 200 ns, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md). CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit dd0cbbe (12.86 ps with the nominal loop parameters).
 
 In CI, at typical the loop bench's calibration picked band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. In CI-2 it picks band 37 with code 19 at typical, band 55 with code 21 at slow_hot and band 25 with code 17 at fast_cold. The rest of this paragraph describes the loop bench of CI. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.8 ps, at fast_cold -313.2 against -338.9 ps), and the settling run locks with a static error of 0.66 to 1.38 ps, about what the PFD, pump and leakage offsets of the block runs give. The 7 to 8 ps of earlier runs came from the settling run's 150 ps time step (doc/notes/settling-time-step.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). In a hand run of the settling deck at typical at its former 150 ps step (doc/notes/settling-run-start.md, run r3, schematic) the pump delivered 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code. This has not been measured again at the 50 ps step. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
 
 Three planted faults are patches in tests/faults/ that signoff applies to a copy, and the run CI caught all three. The band DAC slip raised step_pct to 44.7 to 46.4% (vco_band_step), the sequencer slip failed 22 of the 25 logic cases (logic_failures), and the pump code slip moved the model's bandwidth to 2.12 MHz at typical, 2.45 MHz at slow_hot and 2.05 MHz at fast_cold, below the 3.0 MHz of loop_bandwidth.
 
-The fourth planted fault crosses the base and collector wires of one hold transistor in layout/div2_quad.py (tests/faults/div2_quad_layout_crossed_hold.patch), and signoff/div2_quad.toml caught it by LVS in CI-2, as it caught it in every run of that configuration. The other three faults were last run in CI. div2_quad occupies 3572.1 um2 (div2_quad.area_um2 in CI-2), and doc/div2_quad_layout.png shows it, drawn by `make layout-plot` from the GDS of `make layout`.
+The fourth planted fault crosses the base and collector wires of one hold transistor in layout/div2_quad.py (tests/faults/div2_quad_layout_crossed_hold.patch), and signoff/div2_quad.toml caught it by LVS in CI-2, as it caught it in every run of that configuration. CI-2 caught the other three as well. div2_quad occupies 3572.1 um2 (div2_quad.area_um2 in CI-2), and doc/div2_quad_layout.png shows it, drawn by `make layout-plot` from the GDS of `make layout`.
 
 ## 3. Use
 
