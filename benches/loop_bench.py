@@ -38,7 +38,8 @@ DIV_RELEASE    = 8e-9            # dividers released once the ring has settled
 PROBE_TIME     = 18e-9
 PROBE_REF      = 5e-9
 RING_SETTLE    = 3e-9            # ring start-up before its frequency is read
-SETTLE_TIME    = 1.5e-6          # settling run
+SETTLE_TIME    = 2.0e-6          # settling run; the dump followers settle near 2 us at slow_hot
+                                 # (doc/notes/settling-drift-slow-hot.md)
 CHECK_CYCLES   = 10              # transistor run
 MODEL_EDGES    = 60              # settling-run edges fitted for model_error_pct
 LOCK_CYCLES    = 40

@@ -17,3 +17,5 @@ The bench measures the fb edge of the transistor run (10 to 90%, mean over its e
 
 ## Later
 The drift of 12.6 to 15.7 ps over the final 200 ns came from the start state and not from the filter's common-mode amplifier alone. The preset did not reach the filter, and the pump's reference low-pass and dump followers were still settling when the loop was closed (Start of the settling run). With the settled start the run at typical holds its error within 0.1 ps over the final 200 ns.
+
+The settling run was lengthened to 2.0 us when the dump followers' slow return left a 2.13 ps drift at slow_hot (Settling run at slow_hot with the two-stage converters, doc/notes/settling-drift-slow-hot.md).
