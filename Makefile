@@ -98,3 +98,20 @@ cases: build/.setup
 # Every corner, ratio and pump code from the parameter sets
 sweep: build/.setup
 	$(PYTHON) -m gendramclock.sweep tests/cases doc/sweep.md
+
+# ----------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------
+.PHONY: datasheet closed-loop-plot
+SIGNOFF_BUILD ?= build/signoff
+
+# doc/datasheet.rst from a signoff build folder (SIGNOFF_BUILD=FOLDER for
+# another run's), named by the run that made it:
+# make datasheet RUN="clean-clone CI of commit ace5715, 2026-12-21"
+datasheet: build/.setup
+	$(PYTHON) -m gendramclock.datasheet doc/datasheet.rst --build $(SIGNOFF_BUILD) --run "$(RUN)" \
+	    --python-exe $(PYTHON_EXE)
+
+# Closed-loop response of the trimmed model at each corner, doc/closed_loop.png
+closed-loop-plot: build/.setup
+	$(PYTHON) -m gendramclock.closed_loop tests/cases doc/closed_loop.png
