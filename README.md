@@ -24,53 +24,53 @@ The tables below give every row of the specification and of the project's own co
 
 | Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| vco_low_edge | at most 2.4 GHz | 1.750 | 1.485 | 2.003 | schematic, extracted divider | CI-2 | met |
-| vco_high_edge | at least 3.2 GHz | 4.227 | 3.541 | 4.895 | schematic, extracted divider | CI-2 | met |
-| vco_band_overlap | at least 5% | 11.95 | 10.85 | 13.11 | schematic, extracted divider | CI-2 | met |
-| loop_bandwidth | 3.0 to 5.0 MHz | 3.759 | 4.448 | 3.655 | model | CI-2 | met |
-| loop_peaking | at most 1.5 dB | 1.012 | 0.810 | 1.220 | model | CI-2 | met |
-| bandwidth_ceiling | at most 10 MHz | 7.323 | 7.715 | 7.532 | model | CI-2 | met |
-| random_jitter | at most 6 ps rms | 13.21 (estimate) | | | model estimate | CI-2 | unmet |
-| cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | CI-2 | met |
-| lock_typical | locked = 1 | 1 | | | schematic, extracted divider, two runs | CI-2 | met |
-| lock_corners | locked = 1 | 1 | 1 | 1 | schematic, extracted divider, two runs | CI-2 | met |
-| reference_spur | at most -32 dBc | -54.47 | -50.85 | -61.12 | schematic, settling run | CI-2 | met |
-| static_phase_error | at most 80 ps | 0.24 | not printed (drift 2.13 ps) | 1.18 | schematic, settling run | CI-2 | pending at slow_hot |
-| model_agreement | at most 20% | 5.88 | 11.35 | 11.75 | model against schematic | CI-2 | met |
-| power | at most 40 mW | 27.10 | | | schematic, extracted divider, transistor run | CI-2 | met |
-| iq_spacing_error | at most 3 degrees | | 2.748 (20 samples) | | extracted divider, both converters | CI-2 | met |
-| duty_cycle_low, duty_cycle_high | 48 to 52% | | 49.12, 50.07 (20 samples) | | extracted divider, both converters | CI-2 | met |
-| quad_max_input (signoff/div2_quad.toml) | at least 6 GHz | 22.64 | 17.62 | 26.77 | extracted | CI-2 | met |
-| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 25, 0 | | | RTL | CI-2 | met |
+| vco_low_edge | at most 2.4 GHz | 1.750 | 1.485 | 2.003 | schematic, extracted divider | CI-3 | met |
+| vco_high_edge | at least 3.2 GHz | 4.227 | 3.541 | 4.895 | schematic, extracted divider | CI-3 | met |
+| vco_band_overlap | at least 5% | 11.95 | 10.85 | 13.11 | schematic, extracted divider | CI-3 | met |
+| loop_bandwidth | 3.0 to 5.0 MHz | 3.759 | 4.448 | 3.655 | model | CI-3 | met |
+| loop_peaking | at most 1.5 dB | 1.012 | 0.810 | 1.220 | model | CI-3 | met |
+| bandwidth_ceiling | at most 10 MHz | 7.323 | 7.715 | 7.532 | model | CI-3 | met |
+| random_jitter | at most 6 ps rms | 13.21 (estimate) | | | model estimate | CI-3 | unmet |
+| cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | CI-3 | met |
+| lock_typical | locked = 1 | 1 | | | schematic, extracted divider, two runs | CI-3 | met |
+| lock_corners | locked = 1 | 1 | 1 | 1 | schematic, extracted divider, two runs | CI-3 | met |
+| reference_spur | at most -32 dBc | -54.54 | -51.16 | -61.16 | schematic, settling run | CI-3 | met |
+| static_phase_error | at most 80 ps | 0.57 | 3.05 | 1.21 | schematic, settling run | CI-3 | met |
+| model_agreement | at most 20% | 5.88 | 11.35 | 11.75 | model against schematic | CI-3 | met |
+| power | at most 40 mW | 27.10 | | | schematic, extracted divider, transistor run | CI-3 | met |
+| iq_spacing_error | at most 3 degrees | | 2.748 (20 samples) | | extracted divider, both converters | CI-3 | met |
+| duty_cycle_low, duty_cycle_high | 48 to 52% | | 49.12, 50.07 (20 samples) | | extracted divider, both converters | CI-3 | met |
+| quad_max_input (signoff/div2_quad.toml) | at least 6 GHz | 22.64 | 17.62 | 26.77 | extracted | CI-3 | met |
+| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 25, 0 | | | RTL | CI-3 | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | not built | | | flow | none | pending |
-| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 13.21, 3.759 | , 4.448 | , 3.655 | model | CI-2 | stretch, gates nothing |
+| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 13.21, 3.759 | , 4.448 | , 3.655 | model | CI-3 | stretch, gates nothing |
 
 The project's own rows are given in the following table. They hold the plan's budgets that the specification's rows rest on.
 
 | Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| vco_fmin_margin, vco_fmax_margin | at most 2.28 GHz, at least 3.36 GHz | 1.750, 4.227 | 1.485, 3.541 | 2.003, 4.895 | schematic, extracted divider | CI-2 | met |
-| vco_band_step | at most 3.5% | 2.263 | 2.236 | 2.246 | schematic, extracted divider | CI-2 | met |
-| vco_halfspan | at least 5% | 5.907 | 5.350 | 6.528 | schematic, extracted divider | CI-2 | met |
-| vco_kvco_min, vco_kvco_max | 12 to 15 %/V | 12.24, 13.85 | 11.20, 13.43 | 13.27, 14.85 | schematic, extracted divider | CI-2 | unmet at slow_hot |
-| vco_drift_temperature | at most 2% | 0.309 | 1.861 | 5.398 | schematic, extracted divider | CI-2 | unmet at fast_cold |
-| vco_drift_supply | at most 0.5% | 0.121 | 0.172 | 0.077 | schematic, extracted divider | CI-2 | met |
-| bias_startup | at most 5 us | 0.199 | 0.335 | 0.169 | schematic | CI-2 | met |
-| divider_range | 0 failing dividers at fmax_all | 0 (4.532 GHz) | 0 (3.796 GHz) | 0 (5.241 GHz) | schematic, extracted divider | CI-2 | met |
-| quad_above_vco | quad fmax above fmax_all | 18.11 GHz | 13.82 GHz | 21.53 GHz | extracted | CI-2 | met |
-| tspc_self_correction | 0 bad states | 0 | 0 | 0 | schematic | CI-2 | met |
-| pump_slope | at most 3% | 21.85 | 17.47 | 15.38 | schematic | CI-2 | unmet |
-| clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.197, 1.910 | 1.198, 1.904 | 1.195, 1.914 | schematic | CI-2 | met |
-| clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | CI-2 | met |
-| filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | CI-2 | met |
+| vco_fmin_margin, vco_fmax_margin | at most 2.28 GHz, at least 3.36 GHz | 1.750, 4.227 | 1.485, 3.541 | 2.003, 4.895 | schematic, extracted divider | CI-3 | met |
+| vco_band_step | at most 3.5% | 2.263 | 2.236 | 2.246 | schematic, extracted divider | CI-3 | met |
+| vco_halfspan | at least 5% | 5.907 | 5.350 | 6.528 | schematic, extracted divider | CI-3 | met |
+| vco_kvco_min, vco_kvco_max | 12 to 15 %/V | 12.24, 13.85 | 11.20, 13.43 | 13.27, 14.85 | schematic, extracted divider | CI-3 | unmet at slow_hot |
+| vco_drift_temperature | at most 2% | 0.309 | 1.861 | 5.398 | schematic, extracted divider | CI-3 | unmet at fast_cold |
+| vco_drift_supply | at most 0.5% | 0.121 | 0.172 | 0.077 | schematic, extracted divider | CI-3 | met |
+| bias_startup | at most 5 us | 0.199 | 0.335 | 0.169 | schematic | CI-3 | met |
+| divider_range | 0 failing dividers at fmax_all | 0 (4.532 GHz) | 0 (3.796 GHz) | 0 (5.241 GHz) | schematic, extracted divider | CI-3 | met |
+| quad_above_vco | quad fmax above fmax_all | 18.11 GHz | 13.82 GHz | 21.53 GHz | schematic oscillator, extracted divider | CI-3 | met |
+| tspc_self_correction | 0 bad states | 0 | 0 | 0 | schematic | CI-3 | met |
+| pump_slope | at most 3% | 21.85 | 17.47 | 15.38 | schematic | CI-3 | unmet |
+| clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.197, 1.910 | 1.198, 1.904 | 1.195, 1.914 | schematic | CI-3 | met |
+| clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | CI-3 | met |
+| filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | CI-3 | met |
 
-Two runs are named in this section. CI-2 is .ci/run on a clean clone of commit ace5715 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters and the vco's four output followers a side, and it gave every figure in the tables. Its figures equal those of the same run of commit bc75c6b wherever both gave one, because ace5715 only raised the benches' time-outs (doc/notes/bench-time-extracted-divider.md). CI-2 caught the three planted faults of the models configuration in 1164 s and took 60.7 minutes in all. It ended SIGNOFF FAIL on static_phase_error at slow_hot alone, which signoff/pending has listed since. At slow_hot the settling run still drifted by 2.13 ps over its last 200 ns, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md). CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit dd0cbbe (12.86 ps with the nominal loop parameters).
+Two runs are named in this section. CI-3 is .ci/run on a clean clone of commit 995f730 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters, the vco's four output followers a side and the 2.0 us settling run, and it gave every figure in the tables. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, with every failure on the pending list, and it caught the three planted faults of the models configuration in 1309 s. It took 80.9 minutes in all, while two other jobs kept about four more cores busy (doc/notes/bench-time-extracted-divider.md). Its figures equal those of CI-2, the same run of commit ace5715, wherever both gave one, except the settling run's static phase and spur: in CI-2 the settling run ended at 1.5 us and still drifted by 2.13 ps over its last 200 ns at slow_hot, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md). CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit dd0cbbe (12.86 ps with the nominal loop parameters).
 
-In CI, at typical the loop bench's calibration picked band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. In CI-2 it picks band 37 with code 19 at typical, band 55 with code 21 at slow_hot and band 25 with code 17 at fast_cold. The rest of this paragraph describes the loop bench of CI. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.8 ps, at fast_cold -313.2 against -338.9 ps), and the settling run locks with a static error of 0.66 to 1.38 ps, about what the PFD, pump and leakage offsets of the block runs give. The 7 to 8 ps of earlier runs came from the settling run's 150 ps time step (doc/notes/settling-time-step.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). In a hand run of the settling deck at typical at its former 150 ps step (doc/notes/settling-run-start.md, run r3, schematic) the pump delivered 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code. This has not been measured again at the 50 ps step. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
+In CI, at typical the loop bench's calibration picked band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. In CI-2 and CI-3 it picks band 37 with code 19 at typical, band 55 with code 21 at slow_hot and band 25 with code 17 at fast_cold, and the settling run of CI-3 ends with a static error of 0.57, 3.05 and 1.21 ps. The rest of this paragraph describes the loop bench of CI. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.8 ps, at fast_cold -313.2 against -338.9 ps), and the settling run locks with a static error of 0.66 to 1.38 ps, about what the PFD, pump and leakage offsets of the block runs give. The 7 to 8 ps of earlier runs came from the settling run's 150 ps time step (doc/notes/settling-time-step.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). In a hand run of the settling deck at typical at its former 150 ps step (doc/notes/settling-run-start.md, run r3, schematic) the pump delivered 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code. This has not been measured again at the 50 ps step. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
 
 Three planted faults are patches in tests/faults/ that signoff applies to a copy, and the run CI caught all three. The band DAC slip raised step_pct to 44.7 to 46.4% (vco_band_step), the sequencer slip failed 22 of the 25 logic cases (logic_failures), and the pump code slip moved the model's bandwidth to 2.12 MHz at typical, 2.45 MHz at slow_hot and 2.05 MHz at fast_cold, below the 3.0 MHz of loop_bandwidth.
 
-The fourth planted fault crosses the base and collector wires of one hold transistor in layout/div2_quad.py (tests/faults/div2_quad_layout_crossed_hold.patch), and signoff/div2_quad.toml caught it by LVS in CI-2, as it caught it in every run of that configuration. CI-2 caught the other three as well. div2_quad occupies 3572.1 um2 (div2_quad.area_um2 in CI-2), and doc/div2_quad_layout.png shows it, drawn by `make layout-plot` from the GDS of `make layout`.
+The fourth planted fault crosses the base and collector wires of one hold transistor in layout/div2_quad.py (tests/faults/div2_quad_layout_crossed_hold.patch), and signoff/div2_quad.toml caught it by LVS in CI-3, as it caught it in every run of that configuration. CI-3 caught the other three as well. div2_quad occupies 3572.1 um2 (div2_quad.area_um2 in CI-3), and doc/div2_quad_layout.png shows it, drawn by `make layout-plot` from the GDS of `make layout`.
 
 The datasheet that the chip team integrates from is [doc/datasheet.rst](doc/datasheet.rst). It is generated by `make datasheet` from a signoff run, which it names, and gives every row with its margin and source beside the ports, registers, start-up times, supply-noise sensitivity, power and area.
 

@@ -8,3 +8,6 @@ Each band point of the vco bench now carries the extracted div2_quad with its 56
 
 ## Fix
 The time-outs of vco and model are 45 minutes and that of loop 50 minutes, and vco_dividers, which now runs the quad sweep too, has 25. This keeps every figure, but the benches no longer keep the plan's 15 and 25 minutes a corner, and CI takes longer than the 45 minutes aimed at. The pending row bench_time stands until the benches are shortened.
+
+## Later
+The settling run was lengthened from 1.5 to 2.0 us (doc/notes/settling-drift-slow-hot.md). In the clean-clone CI of commit 995f730, which ran while two other jobs kept about four more cores busy (an OpenROAD flow and supply-noise runs), the loop bench took 40.7, 46.0 and 37.9 minutes at typical, slow_hot and fast_cold, from each run folder's first and last file, and the vco bench 23.4, 24.7 and 32.2 minutes. The loop at slow_hot came within 4 minutes of its 50-minute time-out, so that time-out is now 70 minutes. The whole run took 80.9 minutes, of which 56.6 went to the spec benches and 21.8 to the planted faults.
