@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG     := signoff/gendramclock.toml
 SIMRUNS    := build/signoff/gendramclock.sim
 
-.PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc crossings seed layout layout-plot
+.PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc crossings seed layout layout-plot flow
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -59,6 +59,11 @@ phase-noise: build/.setup
 	JITTER_RUN="make phase-noise, commit $$(git rev-parse --short HEAD)" \
 	    $(PYTHON) benches/jitter.py --typical build/jitter
 	$(PYTHON) benches/jitter.py --plot build/jitter/jitter/jitter.json doc/phase_noise.png
+
+# OpenROAD flow of pll_ctrl from a clean build/flow, then its figures
+FLOW_CORES ?= 2
+flow:
+	NUM_CORES=$(FLOW_CORES) $(PYTHON) benches/flow_bench.py
 
 # Quadrature divider layout, build/layout/div2_quad.gds
 layout:

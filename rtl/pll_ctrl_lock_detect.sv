@@ -16,6 +16,7 @@ module pll_ctrl_lock_detect (
     localparam int STABLE_WINDOWS = 8;
     localparam int LOSS_STEP = 2;
 
+    logic [7:0]        fb_sampled;
     logic [4:0]        window_timer;
     logic              primed;
     logic [7:0]        fb_previous;
@@ -30,8 +31,14 @@ module pll_ctrl_lock_detect (
 
     // fb_count is captured on falling edges of REFCLK, half a period from
     // the locked fb edges, so every window boundary falls on a falling edge.
+    // It is registered again on the rising edge, so the window arithmetic
+    // has a whole REFCLK period rather than the half after the falling edge.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) fb_sampled <= '0;
+        else        fb_sampled <= fb_count;
+
     assign window_end      = window_timer == 5'(WINDOW_CYCLES - 1);
-    assign fb_step         = fb_count - fb_previous;
+    assign fb_step         = fb_sampled - fb_previous;
     assign difference_next = difference + $signed({2'b00, fb_step}) - 10'sd32;
     assign moved           = difference_next - difference_at_lock;
 
@@ -56,7 +63,7 @@ module pll_ctrl_lock_detect (
             end else begin
                 window_timer <= window_timer + 1'b1;
                 if (window_end) begin
-                    fb_previous <= fb_count;
+                    fb_previous <= fb_sampled;
                     primed      <= 1'b1;
                     if (primed) begin
                         difference <= difference_next;

@@ -1,0 +1,77 @@
+# ----------------------------------------------------------------------
+# config.mk   ORFS configuration of pll_ctrl on ihp-sg13g2
+# ----------------------------------------------------------------------
+FLOW_DIR    := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+# ----------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------
+export DESIGN_NAME        = pll_ctrl
+export DESIGN_NICKNAME    = pll_ctrl
+export PLATFORM           = ihp-sg13g2
+
+export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/pll_ctrl.sdc
+
+# The SDC is read again after the clock tree, where ORFS has unset SDC_FILE
+export PLL_CTRL_SDC       = $(FLOW_DIR)/pll_ctrl.sdc
+
+# abc maps for the clk_mc period, the fastest clock
+export ABC_CLOCK_PERIOD_IN_PS = 817
+
+# abc maps a flat netlist against its slowest path, the REFCLK logic,
+# and trades the speed of every shorter path for area, which left the
+# VCO/8 counter a ripple chain. The clk_mc logic is synthesised as its
+# own module (slang's name for the instance) to get its own mapping.
+export SYNTH_KEEP_MODULES = pll_ctrl_ref_monitor$$pll_ctrl.u_ref_monitor
+
+# ----------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# ----------------------------------------------------------------------
+# Floorplan and placement
+# ----------------------------------------------------------------------
+export CORE_UTILIZATION  = 35
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY     = 0.60
+export MAKE_TRACKS       = $(FLOW_DIR)/make_tracks.tcl
+
+# ----------------------------------------------------------------------
+# Clock tree and timing repair
+# ----------------------------------------------------------------------
+# Liberty's fanout limit of 8 applies to the clock nets too
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+
+# Without non-default rules on the clock nets, because repair_timing
+# after the tree stops with ODB-0445 on them
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                  -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                  -apply_ndr none
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN      = 0.05
+export SETUP_SLACK_MARGIN     = 0.05
+export TNS_END_PERCENT        = 100
+
+# ----------------------------------------------------------------------
+# Routing and finish
+# ----------------------------------------------------------------------
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export OR_SEED       = 42
+
+# Activity of the final power report, and the worst setup and hold
+# slack of each corner for the flow bench
+export PRE_FINAL_REPORT_TCL  = $(FLOW_DIR)/power_activity.tcl
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
+
+# Decap cells break rule M1.b, so fill with fill cells alone
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL   = 1
