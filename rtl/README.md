@@ -56,13 +56,13 @@ All three tests are made on the counts before the division starts, so a dead or 
 
 ## 4. Lock detection
 
-Lock windows are 32 REFCLK cycles long. The fb count is a Gray counter on fb, sampled by two flops on falling REFCLK edges, which lie half a period from the fb edges in lock, so a window boundary never meets an fb edge. At the end of each window the detector adds the window's fb count less 32 to a difference that it keeps from the moment the loop closes. Lock is declared after 8 consecutive windows of exactly 32 fb edges, and the difference at that moment is stored. Loss of lock is declared when the difference moves by 2 from the stored value. It clears locked, sets lol and restarts the sequence from the gap before precharge. lol stays set until a 1 is written to bit 1 of STATUS or rst_n is asserted.
+Lock windows are 32 REFCLK cycles long. The fb count is a Gray counter on fb, sampled by two flops on falling REFCLK edges, which lie half a period from the fb edges in lock, so a window boundary never meets an fb edge. The sample is registered once more on the rising edge, so that the window arithmetic has a whole REFCLK period. At the end of each window the detector adds the window's fb count less 32 to a difference that it keeps from the moment the loop closes. Lock is declared after 8 consecutive windows of exactly 32 fb edges, and the difference at that moment is stored. Loss of lock is declared when the difference moves by 2 from the stored value. It clears locked, sets lol and restarts the sequence from the gap before precharge. lol stays set until a 1 is written to bit 1 of STATUS or rst_n is asserted.
 
 ## 5. Clock domains and reference loss
 
-The VCO/8 count is a 12-bit Gray counter clocked by clk_mc and enabled on every second edge. Two flops on rising REFCLK edges bring it into the sequencer's domain, where the count of a window is a difference of two samples and is right to within one count. The fb count crosses the same way with 8 bits on falling REFCLK edges.
+The VCO/8 count is a 12-bit Gray counter on a clock of its own, clk_mc divided by 2 in a flop, because at the oscillator's highest frequency an enable on clk_mc leaves one clk_mc period for the next-state logic, which the slow library can't meet (doc/notes/flow-vco8-clock.md). Two flops on rising REFCLK edges bring it into the sequencer's domain, where the count of a window is a difference of two samples and is right to within one count. The fb count crosses the same way with 8 bits on falling REFCLK edges.
 
-A REFCLK toggle flop is brought into the clk_mc domain by two flops. When 16 VCO/8 counts pass with no REFCLK edge, the sequencer and lock detector are reset asynchronously, so every switch opens, pfd_rst and div_rst assert and locked falls at once. Sixteen counts are two REFCLK periods with the oscillator at 6.4 GHz, so a slower oscillator only lengthens the detection and never gives a false loss. The reset is released two REFCLK edges after REFCLK returns, and the sequence starts again from reference detect. A lock held on the cycle before that reset sets lol. The registers are reset by rst_n alone and keep their values.
+A REFCLK toggle flop is brought into the VCO/8 domain by two flops. When 16 VCO/8 counts pass with no REFCLK edge, the sequencer and lock detector are reset asynchronously, so every switch opens, pfd_rst and div_rst assert and locked falls at once. Sixteen counts are two REFCLK periods with the oscillator at 6.4 GHz, so a slower oscillator only lengthens the detection and never gives a false loss. The reset is released two REFCLK edges after REFCLK returns, and the sequence starts again from reference detect. A lock held on the cycle before that reset sets lol. The registers are reset by rst_n alone and keep their values.
 
 ## 6. Registers
 
