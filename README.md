@@ -91,9 +91,14 @@ Every target installs the Python packages first (pinned in pyproject.toml). The 
 | `make pumpfilter` | Runs the PFD, pump and filter block bench at CORNER (typical unless given) |
 | `make seed RUN=FOLDER` | Writes the loop bench's clock path seed benches/loop_clock_seed_CORNER.txt from a signoff run folder of the loop bench at that corner |
 | `make plots` | Redraws doc/tuning_curves.png and doc/lock_transient.png from the last vco and loop runs |
+| `make flow` | Runs the stock OpenROAD flow of pll_ctrl for ihp-sg13g2 in build/flow (flow/run.sh, FLOW_CORES cores, 2 unless given) and prints the flow bench's figures |
+| `make datasheet RUN="..."` | Writes doc/datasheet.rst from the signoff build folder SIGNOFF_BUILD (build/signoff unless given), naming the run RUN |
+| `make closed-loop-plot` | Draws doc/closed_loop.png, the trimmed model's closed-loop response at each corner and ratio, from tests/cases |
+| `make power` | Measures each block's supply current at typical and writes doc/power_by_block.csv |
+| `make supply-noise` | Measures the oscillator's pushing and the spurs of a 10 mV supply sine at typical and writes doc/supply_noise.csv |
 | `make signoff` | Runs the whole sign-off and prints signoff/pending |
 
-CI runs .ci/run, which installs everything on a fresh machine, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
+CI runs .ci/run, which installs everything on a fresh machine, runs `make test`, draws the divider's GDS, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
 The project needs the `signoff` tool, which judges the benches against the locked limits in signoff/gendramclock.limits.toml and the project's own rows in signoff/gendramclock.toml at the typical, slow_hot and fast_cold corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the project's one list of rows and parts not yet met. The drawn divider has a configuration of its own, signoff/div2_quad.toml of kind analog, which includes the locked signoff/div2_quad.limits.toml. It checks the layout's DRC with the kit's KLayout deck, its LVS against spice/div2_quad.sp with Magic and netgen, and the quad bench on the extracted netlist at every corner. .ci/run draws the GDS with `make layout` before either configuration runs.
 
