@@ -917,7 +917,12 @@ def flow_sentence(log, figures, name, what, unit):
         return f"The stock flow of pll_ctrl has not run yet, so its {what} is not given."
     if figures[name] is None:
         return f"The flow's log ({log}) prints no {name}, so the {what} of pll_ctrl is not measured."
-    return f"The flow gives pll_ctrl a {what} of {number(figures[name])} {unit} (flow bench, {log.parent.name})."
+    sentence = f"The flow gives pll_ctrl a {what} of {number(figures[name])} {unit} (flow bench, which times no corner of its own)."
+    if name == "power_mw":
+        sentence += (" It is the greater of the slow and fast libraries' figures, with every clock at its constraint's"
+                     " frequency (clk_mc at the highest oscillator frequency over 4), so it stands above the logic's"
+                     " power in lock at 3.2 GHz.")
+    return sentence
 
 
 def power_section(root, configurations, power_path, python_exe, pdk_root):
