@@ -7,6 +7,7 @@ CONFIG     := signoff/gendramclock.toml
 SIMRUNS    := build/signoff/gendramclock.sim
 
 .PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc crossings seed layout layout-plot
+.PHONY: power supply-noise
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -98,3 +99,22 @@ cases: build/.setup
 # Every corner, ratio and pump code from the parameter sets
 sweep: build/.setup
 	$(PYTHON) -m gendramclock.sweep tests/cases doc/sweep.md
+
+# ----------------------------------------------------------------------
+# Datasheet measurements at typical, outside CI
+# ----------------------------------------------------------------------
+# Each takes its corner, the drawn divider extracted, from a signoff sim
+# of the vco_supply bench, and keeps its runs under RUNS.
+RUNS       ?= build/datasheet
+CORNER_RUN := signoff/spec/vco_supply/typical
+
+# Supply current of each block in lock, doc/power_by_block.csv
+power: build/.setup layout
+	signoff sim $(CONFIG) vco_supply --corner typical --out $(RUNS)/power/signoff
+	$(PYTHON) benches/power_by_block.py $(RUNS)/power/$(CORNER_RUN) $(RUNS)/power/bench doc/power_by_block.csv
+
+# Pushing and supply spurs at ck_i, doc/supply_noise.csv
+supply-noise: build/.setup layout
+	signoff sim $(CONFIG) vco_supply --corner typical --out $(RUNS)/supply_noise/signoff
+	$(PYTHON) benches/supply_noise.py $(RUNS)/supply_noise/$(CORNER_RUN) $(RUNS)/supply_noise/bench \
+	    doc/supply_noise.csv
