@@ -26,7 +26,12 @@ REF_HZ     = 100e6
 VALUES     = ["row", "where", "value", "unit", "netlist"]
 NOISE      = ["supply", "frequency_mhz", "quantity", "value", "unit"]
 POWER      = ["block", "supply", "current_ma", "power_mw"]
-QUANTITIES = {"pushing_mhz_per_v": "MHz/V", "spur_dbc": "dBc", "jitter_ps": "ps"}
+QUANTITIES = {"pushing_mhz_per_v": "MHz/V", "spur_dbc": "dBc", "jitter_ps": "ps", "locked_pm_ps": "ps",
+              "free_running_pm_ps": "ps", "floor_spur_dbc": "dBc", "spur_bound_dbc": "dBc",
+              "jitter_bound_ps": "ps", "locked_pm_bound_ps": "ps", "free_running_pm_bound_ps": "ps"}
+SINE_COLUMNS = [("spur_dbc", "Spur (dBc)"), ("jitter_ps", "Added jitter (ps rms)"),
+                ("locked_pm_ps", "Locked PM (ps peak)"), ("free_running_pm_ps", "Free-running PM (ps peak)"),
+                ("floor_spur_dbc", "Floor (dBc)")]
 
 
 class DatasheetError(Exception):
@@ -695,13 +700,23 @@ def supply_section(path):
     else:
         lines += ["The oscillator's pushing has not been measured yet.", ""]
     if effects:
-        lines += ["The spur and the jitter that a 10 mV sine on each supply adds are given in the following table.",
-                  ""]
+        lines += ["The spur at ck_i and the jitter that a 10 mV sine on each supply adds in lock are given in the "
+                  "following table, with the peak phase modulation of ck_i in lock and free-running and the spur "
+                  "that the same deck gives with no sine (the floor). A figure within 10 dB of its floor is given "
+                  "as a bound (below).", ""]
         rows = []
         for (supply, frequency), found in sorted(effects.items()):
-            rows.append([supply, number(frequency)] +
-                        [number(found[name]) if name in found else "not measured" for name in ("spur_dbc", "jitter_ps")])
-        lines += table(["Supply", "Sine (MHz)", "Spur (dBc)", "Added jitter (ps)"], rows)
+            row = [supply, number(frequency)]
+            for name, _ in SINE_COLUMNS:
+                bound = name.replace("_dbc", "_bound_dbc").replace("_ps", "_bound_ps")
+                if name in found:
+                    row.append(number(found[name]))
+                elif bound in found:
+                    row.append(f"below {number(found[bound])}")
+                else:
+                    row.append("not measured")
+            rows.append(row)
+        lines += table(["Supply", "Sine (MHz)"] + [title for _, title in SINE_COLUMNS], rows)
     else:
         lines += ["The spur and jitter added by a sine on the supplies have not been measured yet.", ""]
     return lines
@@ -949,14 +964,26 @@ def power_section(root, configurations, power_path, python_exe, pdk_root):
 
     if Path(power_path).exists():
         block_run, records = read_generated(power_path, POWER)
-        table_rows, total = [], 0.0
+        table_rows, blocks, totals = [], [], []
         for line, record in enumerate(records, start=3):
             where = f"{power_path} line {line}"
-            current = finite(record["current_ma"], where)
             watts = finite(record["power_mw"], where)
-            total += watts
+            if record["block"] == "total":
+                current = finite(record["current_ma"], where) if record["current_ma"] else None
+                totals.append((record["supply"], current, watts, where))
+                continue
+            current = finite(record["current_ma"], where)
+            blocks.append((record["supply"], watts))
             table_rows.append([record["block"], record["supply"], number(current), number(watts)])
-        table_rows.append(["Sum", "", "", number(total)])
+
+        # the file's own totals must be the sum of its lines, to 0.1%
+        for supply, current, watts, where in totals:
+            parts = sum(value for name, value in blocks if name in supply.split("+"))
+            if abs(parts - watts) > 1e-3 * abs(watts):
+                raise DatasheetError(f"{where}: total {watts} mW on {supply}, but its lines sum to {parts:.4f}")
+            table_rows.append(["total", supply, "" if current is None else number(current), number(watts)])
+        if not totals:
+            table_rows.append(["Sum", "", "", number(sum(value for _, value in blocks))])
         lines += [f"The power of each block is given in the following table, as measured in the run that "
                   f"{power_path} names: {plain(block_run)}.", ""]
         lines += table(["Block", "Supply", "Current (mA)", "Power (mW)"], table_rows)

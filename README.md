@@ -86,13 +86,21 @@ pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (con
 
 Two changes to the logic came from the flow. The VCO/8 counter, the reference synchroniser and the loss detector run on a clock of their own, clk_mc divided by 2 in a flop, because an enable on clk_mc at 1.22 GHz left one clk_mc period for the next-state logic (doc/notes/flow-vco8-clock.md). The lock detector registers its falling-edge fb sample once more on the rising edge, so that the window arithmetic has a whole REFCLK period (doc/notes/flow-lock-window-arithmetic.md). The logic bench passed its 25 cases with both changes.
 
-The power and area by block are given in the following table. pll_analog's 27.10 mW is the loop bench's power_mw at typical in lock, and pll_ctrl's power is the flow's, with clk_mc at 1.22 GHz, above the 0.8 GHz of lock at 3.2 GHz.
+The power and area by block are given in the following table. pll_analog's 27.10 mW is the loop bench's power_mw at typical in lock. Its split by block is the power bench's (`make power`, run p03 on the analog design of commit 995f730, AVDD and DVDD together, 27.09 mW in all), and pll_ctrl's power is the flow's, with clk_mc at 1.22 GHz, above the 0.8 GHz of lock at 3.2 GHz. The datasheet, section 4, gives each block's current by supply and an area estimate for each schematic block.
 
 | Part | Power | Area | Source |
 |---|---|---|---|
 | pll_analog | 27.10 mW at typical | | loop bench, transistor run, CI-5 |
-| div2_quad (drawn) | | 3572.1 um2 | div2_quad.area_um2, CI-5 |
+| bias_ptat | 1.048 mW | | power bench, p03 |
+| refclk_rx, pfd | 0.011, 0.118 mW | | power bench, p03 |
+| chargepump, loopfilter | 1.999, 0.086 mW | | power bench, p03 |
+| vco with its band DAC and output stage | 8.615 mW | | power bench, p03 |
+| div2_quad (drawn), div2 | 5.718, 2.538 mW | 3572.1 um2 (div2_quad) | power bench, p03; div2_quad.area_um2, CI-5 |
+| cml2cmos i, q, mc, fb | 1.794, 1.794, 1.637, 1.649 mW | | power bench, p03 |
+| tspc_div678 | 0.086 mW | | power bench, p03 |
 | pll_ctrl | 5.70 mW (slow), 8.78 mW (fast) | 119375 um2 core | flow bench, CI-5 |
+
+A 10 mV sine on AVDD modulates the ring far more than its DC pushing of -17.96 MHz/V predicts. In lock it leaves a spur at ck_i of -21.5, -11.4 and -19.8 dBc at 1, 10 and 100 MHz, against -38.7, -38.4 and -44.3 dBc for the same sine on DVDD (`make supply-noise`, run s02 at typical, datasheet section 3). The cause is the ring's vg capacitor, returned to AVSS while the loads it biases sit on AVDD, and its fix goes in with the ring's second cut (doc/notes/vco-supply-ripple.md).
 
 ## 3. Use
 
@@ -113,6 +121,8 @@ Every target installs the Python packages first (pinned in pyproject.toml). The 
 | `make plots` | Redraws doc/tuning_curves.png and doc/lock_transient.png from the last vco and loop runs |
 | `make flow` | Runs the stock OpenROAD flow of pll_ctrl for ihp-sg13g2 in build/flow (flow/run.sh, FLOW_CORES cores, 2 unless given) and prints the flow bench's figures |
 | `make datasheet RUN="..."` | Writes doc/datasheet.rst from the signoff build folder SIGNOFF_BUILD (build/signoff unless given), naming the run RUN |
+| `make power RUNS=FOLDER` | Measures each block's supply current in lock at typical and writes doc/power_by_block.csv (about 15 minutes) |
+| `make supply-noise RUNS=FOLDER` | Measures the oscillator's pushing and the spur and jitter of a 10 mV sine on AVDD and DVDD at 1, 10 and 100 MHz at typical, and writes doc/supply_noise.csv (about 2.5 hours on two cores) |
 | `make closed-loop-plot` | Draws doc/closed_loop.png, the trimmed model's closed-loop response at each corner and ratio, from tests/cases |
 | `make signoff` | Runs the whole sign-off and prints signoff/pending |
 
