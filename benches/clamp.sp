@@ -1,4 +1,4 @@
-* loop filter clamp hold and leakage
+* loop filter clamp hold under the pump, and clamp leakage
 * ----------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------
@@ -8,23 +8,41 @@
 * ----------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------
+.param code   = 31
+.param edge   = 5n
+.param iztc   = 20u
 .param ibleed = 20u
-.param ihold  = 320u
 
-* The bias cell is stood in by its buffered levels and its PTAT bleed sink.
+* The bias cell is stood in by its outputs. iztc is its pump reference at
+* this corner, as the pump current deck measures it.
 vavdd   avdd    0  {vdd}
+vdvdd   dvdd    0  {dvdd}
+iiztc   iz_pump 0  {iztc}
 vcm     vcm_ref 0  1.550
 vlo     vcal_lo 0  1.425
 vhi     vcal_hi 0  1.675
 ibleed  ib_bleed 0 {ibleed}
-vpre    pre     0  0
 vcallo  cal_lo  0  0
 vcalhi  cal_hi  0  0
+vbypass bypass  0  0
+vicp4   icp4    0  {dvdd * (floor(code / 16) - 2 * floor(code / 32))}
+vicp3   icp3    0  {dvdd * (floor(code / 8) - 2 * floor(code / 16))}
+vicp2   icp2    0  {dvdd * (floor(code / 4) - 2 * floor(code / 8))}
+vicp1   icp1    0  {dvdd * (floor(code / 2) - 2 * floor(code / 4))}
+vicp0   icp0    0  {dvdd * (code - 2 * floor(code / 2))}
 
-* the pump at full current, pushing into outp and pulling from outm, then
-* the reverse
-ipump_p 0 outp pwl(0 0 0.5u 0 0.51u {ihold} 3u {ihold} 3.02u {-ihold} 5.5u {-ihold})
-ipump_m outm 0 pwl(0 0 0.5u 0 0.51u {ihold} 3u {ihold} 3.02u {-ihold} 5.5u {-ihold})
+* Precharge is asserted until 0.2 us, as in the loop's start. With the
+* filter's nodes free at the operating point, no solver found it at
+* slow_cold and the transient began from a pseudo-transient state with both
+* nodes near 1.29 V.
+vpre    pre     0  pwl(0 {dvdd} 0.2u {dvdd} {0.2u + edge} 0)
+
+* up held from 0.5 us, pushing into outp and pulling from outm, then dn
+* held from 3 us
+vup     up      0  pwl(0 0 0.5u 0 {0.5u + edge} {dvdd} 3u {dvdd} {3u + edge} 0)
+vupb    upb     0  pwl(0 {dvdd} 0.5u {dvdd} {0.5u + edge} 0 3u 0 {3u + edge} {dvdd})
+vdn     dn      0  pwl(0 0 3u 0 {3u + edge} {dvdd})
+vdnb    dnb     0  pwl(0 {dvdd} 3u {dvdd} {3u + edge} 0)
 
 * leakage probe, a node swept through the control range
 vprobe  probe   0  1.55
@@ -33,12 +51,19 @@ vna     na_probe 0 {vdd - 0.9}
 * ----------------------------------------------------------------------
 * Device under test and its loads
 * ----------------------------------------------------------------------
+xpump   avdd 0 dvdd up upb dn dnb icp4 icp3 icp2 icp1 icp0 iz_pump outp outm
++       bypass chargepump
 xfilter avdd 0 outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi ib_bleed
 +       vctrl_p vctrl_m loopfilter
 xw_outp outp    0 cparasitic c=10f
 xw_outm outm    0 cparasitic c=10f
 xw_vcp  vctrl_p 0 cparasitic c=10f
 xw_vcm  vctrl_m 0 cparasitic c=10f
+xw_up   up      0 cparasitic c=10f
+xw_upb  upb     0 cparasitic c=10f
+xw_dn   dn      0 cparasitic c=10f
+xw_dnb  dnb     0 cparasitic c=10f
+xw_izp  iz_pump 0 cparasitic c=10f
 xl_vcp  vctrl_p 0 cparasitic c=40f
 xl_vcm  vctrl_m 0 cparasitic c=40f
 

@@ -28,6 +28,7 @@ LEAK_LOW      = 1.30
 LEAK_HIGH     = 1.80
 HOLD_PUSHED   = (2.5e-6, 3.0e-6)  # windows of clamp.sp, after each step has settled
 HOLD_PULLED   = (5.0e-6, 5.5e-6)
+HOLD_CODE     = 31
 
 
 # ----------------------------------------------------------------------
@@ -231,10 +232,13 @@ def filter_values(corner, folder):
 # Clamps
 # ----------------------------------------------------------------------
 def clamps(corner, folder):
-    """Clamp hold under 320 uA pushed and pulled, the control difference it
-    leaves, and the largest leak of one node's clamps over 1.30 to 1.80 V."""
+    """Clamp hold with the pump at full current pushing and then pulling,
+    the control difference it leaves, and the largest leak of one node's
+    clamps over 1.30 to 1.80 V."""
     folder = Path(folder) / "clamp"
-    run_deck(corner, folder, "clamp", {"ibleed": f"{bleed_current(corner):.4e}"}, {".meas": None})
+    current, reference = pump_current_at(corner, folder, HOLD_CODE)
+    params = code_params(HOLD_CODE) | {"iztc": f"{reference:.6e}", "ibleed": f"{bleed_current(corner):.4e}"}
+    run_deck(corner, folder, "clamp", params, {".meas": None})
     names = ["v(outp)", "v(outm)", "v(vctrl_p)", "v(vctrl_m)"]
     time, traces = measure.read_raw(folder / "clamp.raw", names)
     pushed = (time >= HOLD_PUSHED[0]) & (time <= HOLD_PUSHED[1])
@@ -252,7 +256,7 @@ def clamps(corner, folder):
     leak = pumpfilter.read_table(folder / "leak.txt", 2)
     worst = pumpfilter.largest_leak(leak[:, 0], leak[:, 1], LEAK_LOW, LEAK_HIGH)
     return {"hold_min_v": hold_min, "hold_max_v": hold_max, "leak_max_na": worst * 1e9,
-            "clamped_vdiff_v": float(clamped)}
+            "clamped_vdiff_v": float(clamped), "pump_current_a": current}
 
 
 def bleed_current(corner):
@@ -303,6 +307,7 @@ def main():
               f"C2 {fit['c2_f'] * 1e12:.3f} pF", file=sys.stderr)
 
     clamp = clamps(corner, folder)
+    print(f"clamp run: pump at code {HOLD_CODE} gives {clamp['pump_current_a'] * 1e6:.1f} uA at 1.55 V", file=sys.stderr)
     print(f"clamp_hold_min_v = {clamp['hold_min_v']:.4f}")
     print(f"clamp_hold_max_v = {clamp['hold_max_v']:.4f}")
     print(f"clamp_leak_na = {clamp['leak_max_na']:.3f}")

@@ -20,3 +20,5 @@ The clamp bench pushes 320 uA into one node and pulls it from the other, then th
 | fast_cold | 1.196 V | 1.914 V | 0.009 nA | 0.719 V |
 
 Note that the comparators slew on 1 pF from 1.8 uA, so a node driven by an ideal 320 uA source overshoots for about 1 us before the clamp takes hold. The bench reads the hold after that. The pump itself cannot drive its outputs far beyond its compliance.
+
+The clamp bench now drives the filter with the pump at code 31 in place of the ideal sources (doc/notes/clamp-hold-cold.md).

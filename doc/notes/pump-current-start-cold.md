@@ -9,4 +9,4 @@ The sweep started 1.5 us after the 200 ns supply ramp. A hand run of the same de
 ## Fix
 The sweep in benches/pump_current.sp starts at 3 us, and benches/pump_filter.py reads its slots from there. The rerun at slow_cold (`signoff sim benches/crossings.toml pumpfilter --corner slow_cold`, 5.8 minutes) passed the current sweep at every code and printed pump_slope_err_pct = 23.0.
 
-The same run showed a second miss at that crossing: clamp_hold_min_v = 0.43 V against the clamp rows' 1.15 V. The bench's ideal 320 uA source pulls the node to -0.65 V before the lower clamp's comparator, slewing 1 pF on its 1.8 uA tail, turns the clamp on, and the node has not recovered when the hold window opens 2 us after the step (1.200 V at 2.98 us, 1.237 V at 5.5 us). The real pump cannot pull the node below its sinks' saturation voltage, so the bench's stimulus is harsher than the loop's, but the clamp's response at slow_cold has not been shown with the real pump. It stays open as crossing_clamp_low in the pending list.
+The same run showed a second miss at that crossing: clamp_hold_min_v = 0.43 V against the clamp rows' 1.15 V. The bench's ideal 320 uA source pulls the node to -0.65 V before the lower clamp's comparator, slewing 1 pF on its 1.8 uA tail, turns the clamp on, and the node has not recovered when the hold window opens 2 us after the step (1.200 V at 2.98 us, 1.237 V at 5.5 us). The real pump cannot pull the node below its sinks' saturation voltage, so the bench's stimulus is harsher than the loop's, but the clamp's response at slow_cold has not been shown with the real pump. The clamp bench now drives the filter with the pump itself, and the node then holds 1.190 V at this crossing (doc/notes/clamp-hold-cold.md).
