@@ -75,6 +75,16 @@ def test_pending_row_is_unmet_with_its_reason():
     assert stretch.split()[-1] == "missed"
 
 
+def test_release_run_says_why_pending_rows_fail():
+    found, rows = filled()
+    text = "\n".join(datasheet.rows_section(found, {}, RUN, "run"))
+    assert "release check" not in text
+    for configuration in found:
+        configuration.report["release"] = True
+    text = "\n".join(datasheet.rows_section(found, {}, RUN, "run"))
+    assert "The run was a release check (signoff run --release), which admits no open row" in text
+
+
 def test_corner_without_a_figure_is_not_measured():
     found, rows = filled()
     phase = rows["static_phase_error"]

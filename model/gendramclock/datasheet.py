@@ -596,6 +596,9 @@ def rows_section(configurations, pending, run, build):
                 for configuration in configurations]
     lines += [f"Every figure in this section comes from the run {plain(run)}, read from the signoff build folder "
               f"{build}. In that run signoff's verdict was {words(verdicts)}.", ""]
+    if any(configuration.report.get("release") for configuration in configurations):
+        lines += ["The run was a release check (signoff run --release), which admits no open row, so every row "
+                  "that stands in signoff/pending fails it.", ""]
 
     lines += heading("2.1 Corners", "-")
     lines += ["The corners are given in the following table. Each row holds at every corner unless it names "

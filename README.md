@@ -66,13 +66,27 @@ The project's own rows are given in the following table. They hold the plan's bu
 
 Three runs are named in this section. CI-5 is .ci/run on a clean clone of commit 07fc06e on 2026-12-22 with an empty HOME and the flow bench in it. It ended SIGNOFF OPEN on gendramclock with every failure pending and SIGNOFF PASS on div2_quad, caught the three planted faults of the models configuration in 1632 s, took 94.4 minutes beside the supply-noise runs, and gave the flow's figures. Every other figure equals CI-3's. CI-3 is .ci/run on a clean clone of commit 995f730 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters, the vco's four output followers a side and the 2.0 us settling run, and it gave every figure in the tables. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, with every failure on the pending list, and it caught the three planted faults of the models configuration in 1309 s. It took 80.9 minutes in all, while two other jobs kept about four more cores busy (doc/notes/bench-time-extracted-divider.md). Its figures equal those of CI-2, the same run of commit ace5715, wherever both gave one, except the settling run's static phase and spur: in CI-2 the settling run ended at 1.5 us and still drifted by 2.13 ps over its last 200 ns at slow_hot, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md). CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit dd0cbbe (12.86 ps with the nominal loop parameters).
 
-In CI, at typical the loop bench's calibration picked band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. In CI-2 and CI-3 it picks band 37 with code 19 at typical, band 55 with code 21 at slow_hot and band 25 with code 17 at fast_cold, and the settling run of CI-3 ends with a static error of 0.57, 3.05 and 1.21 ps. The rest of this paragraph describes the loop bench of CI. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.8 ps, at fast_cold -313.2 against -338.9 ps), and the settling run locks with a static error of 0.66 to 1.38 ps, about what the PFD, pump and leakage offsets of the block runs give. The 7 to 8 ps of earlier runs came from the settling run's 150 ps time step (doc/notes/settling-time-step.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). In a hand run of the settling deck at typical at its former 150 ps step (doc/notes/settling-run-start.md, run r3, schematic) the pump delivered 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code. This has not been measured again at the 50 ps step. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md.
+In CI, at typical the loop bench's calibration picked band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. In CI-2 and CI-3 it picks band 37 with code 19 at typical, band 55 with code 21 at slow_hot and band 25 with code 17 at fast_cold, and the settling run of CI-3 ends with a static error of 0.57, 3.05 and 1.21 ps. The rest of this paragraph describes the loop bench of CI. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.8 ps, at fast_cold -313.2 against -338.9 ps), and the settling run locks with a static error of 0.66 to 1.38 ps, about what the PFD, pump and leakage offsets of the block runs give. The 7 to 8 ps of earlier runs came from the settling run's 150 ps time step (doc/notes/settling-time-step.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). In a hand run of the settling deck at typical at its former 150 ps step (doc/notes/settling-run-start.md, run r3, schematic) the pump delivered 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code. This has not been measured again at the 50 ps step. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md. Since then the clamp bench drives the filter with the pump itself at code 31 in place of ideal 320 uA sources, and the lowest clamped node holds 1.190 V at slow_cold, where the ideal sources had given 0.43 V (doc/notes/clamp-hold-cold.md). The clamp figures in the tables come from CI-3's ideal-source bench and lie within 2.1 mV of the pump-driven bench's at the three corners.
 
 Three planted faults are patches in tests/faults/ that signoff applies to a copy, and the run CI caught all three. The band DAC slip raised step_pct to 44.7 to 46.4% (vco_band_step), the sequencer slip failed 22 of the 25 logic cases (logic_failures), and the pump code slip moved the model's bandwidth to 2.12 MHz at typical, 2.45 MHz at slow_hot and 2.05 MHz at fast_cold, below the 3.0 MHz of loop_bandwidth.
 
 The fourth planted fault crosses the base and collector wires of one hold transistor in layout/div2_quad.py (tests/faults/div2_quad_layout_crossed_hold.patch), and signoff/div2_quad.toml caught it by LVS in CI-3, as it caught it in every run of that configuration. CI-3 caught the other three as well. div2_quad occupies 3572.1 um2 (div2_quad.area_um2 in CI-3), and doc/div2_quad_layout.png shows it, drawn by `make layout-plot` from the GDS of `make layout`.
 
-The datasheet that the chip team integrates from is [doc/datasheet.rst](doc/datasheet.rst). It is generated by `make datasheet` from a signoff run, which it names, and gives every row with its margin and source beside the ports, registers, start-up times, supply-noise sensitivity, power and area.
+The datasheet that the chip team integrates from is [doc/datasheet.rst](doc/datasheet.rst). It is generated by `make datasheet` from a signoff run, which it names, and gives every row with its margin and source beside the ports, registers, start-up times, supply-noise sensitivity, power and area. The present one is generated from the release check below, with the supply-noise and power figures of runs s02 and p03.
+
+The release check was run on a clean clone of commit 771d864 on 2026-12-22 with `signoff run --release` on both configurations. div2_quad ended SIGNOFF PASS in 2.9 minutes. gendramclock ended SIGNOFF FAIL after 91.9 minutes, because a release admits no open row, and the four rows that failed are the specification rows that stand in signoff/pending. It caught the three planted faults in 1299 s, and its figures equal CI-5's. The rows that stand at the release are given in the following table with the records of their attempts.
+
+| Row | Figure in the release check | Limit | Attempts |
+|---|---|---|---|
+| random_jitter | 13.21 ps at typical | at most 6 ps | three, doc/notes/random-jitter-ring.md |
+| vco_kvco_min | 11.20 %/V at slow_hot | at least 12 %/V | three, doc/notes/vco-kvco-spread.md |
+| vco_drift_temperature | 5.398% at fast_cold | at most 2% | three, doc/notes/vco-drift-temperature.md |
+| pump_slope | 21.85% at typical | at most 3% | seven, doc/notes/pump-transfer-surplus.md |
+| divider_headroom (own) | hold pairs' Vce 0.26 to 0.35 V | 0.4 V in the plan | three, doc/notes/divider-headroom-hot.md |
+| crossing_vco_kvco (own) | 11.07 to 15.62 %/V over the crossings | 12 to 15 %/V | those of vco_kvco_min |
+| bench_time (own) | loop 43.6 to 51.4 minutes a corner | 25 minutes in the plan | doc/notes/vco-bench-time.md, model-bench-time.md, ci-time.md, bench-time-extracted-divider.md |
+
+The first three and crossing_vco_kvco are the ring's, and its second cut (architecture, section 4) is their next attempt. `make sweep` was rerun on the parameter sets from CI-3's model benches (doc/sweep.md), and no figure misses its limit over the three corners, the three ratios and the 32 pump codes.
 
 pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (configuration flow/config.mk, constraints flow/pll_ctrl.sdc), from Yosys's read_slang to a routed and filled layout, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session and a 5% derate. REFCLK is constrained at 100 MHz, clk_mc at the fast_cold vco bench's fmax_all of 4.8948 GHz over 4 (0.817 ns) at both libraries, the VCO/8 clock at twice that, and fb at 250 MHz, above the 204 MHz that the fastest band gives at N = 24. The Gray buses into REFCLK and the REFCLK toggle into the VCO/8 domain cross with their delay bounded by the period of the VCO/8 clock (1.634 ns) or of fb (4 ns), and rst_n reaches the reset synchronisers within 2 ns. The flow bench of CI-5 gave the figures in the following table. It counts routing, antenna and KLayout DRC results as violations; the deck's nine whole-die density results are printed apart as density_violations, because those rules judge a filled chip inside its seal ring (doc/notes/flow-density-rules.md).
 
