@@ -6,17 +6,20 @@ current_design pll_ctrl
 # ----------------------------------------------------------------------
 # Clocks
 # ----------------------------------------------------------------------
-# clk_mc is VCO/4 at the oscillator's highest frequency, 4.8948 GHz at
-# fast_cold (vco bench, clean-clone CI of commit ace5715). The slow
-# library is timed at the same figure, because ORFS reads one SDC for
-# both corners, although slow_hot's own top is lower (3.5406 GHz).
+# clk_mc is VCO/4 at the oscillator's highest frequency, the top band at
+# the filter's clamped control at fast_cold: 5.2412 GHz (vco_dividers
+# fmax_all_ghz, clean-clone CI of commit 6c9cb11), above the vco bench's
+# 5.1638 GHz at +/- 0.5 V. The loss detector must count there when the
+# loop runs to a clamp. The slow library is timed at the same figure,
+# because ORFS reads one SDC for both corners, although slow_hot's own
+# top is lower (3.7951 GHz).
 set refclk_period 10.0
-set vco_fmax_ghz  4.8948
+set vco_fmax_ghz  5.2412
 set mc_period     [expr {4.0 / $vco_fmax_ghz}]
 set count_period  [expr {2.0 * $mc_period}]
 
 # fb is 100 MHz in lock. While the loop is open it reaches at most the
-# top band over the smallest ratio (4.8948 GHz / 24 = 204 MHz), so a
+# top band over the smallest ratio (5.2412 GHz / 24 = 218 MHz), so a
 # 250 MHz clock bounds it.
 set fb_period     4.0
 
