@@ -19,7 +19,7 @@ export SDC_FILE           = $(FLOW_DIR)/pll_ctrl.sdc
 export PLL_CTRL_SDC       = $(FLOW_DIR)/pll_ctrl.sdc
 
 # abc maps for the clk_mc period, the fastest clock
-export ABC_CLOCK_PERIOD_IN_PS = 817
+export ABC_CLOCK_PERIOD_IN_PS = 763
 
 # abc maps a flat netlist against its slowest path, the REFCLK logic,
 # and trades the speed of every shorter path for area, which left the

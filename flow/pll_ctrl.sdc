@@ -89,9 +89,11 @@ set_false_path -hold -from [get_ports rst_n]
 set_max_delay $count_period -ignore_clock_latency -from $ref_lost -to $reset_sync_clear
 set_false_path -hold -from $ref_lost -to $reset_sync_clear
 
-# clk_vco8 is held low while the clk_mc reset synchroniser holds its
-# reset, and rises first two clk_mc edges after the release. There is no
-# clk_vco8 edge at the release for a removal check.
+# clk_vco8 is held low while the toggle's reset synchroniser holds its
+# reset, and rises first two clk_mc edges after that release. The clk_mc
+# synchroniser releases on the same clk_mc edge or, after a metastable
+# first stage, one edge apart, so there is no clk_vco8 edge at its
+# release for a removal check.
 set mc_release [get_cells {u_mc_reset.stages?1?*}]
 set_false_path -hold -from $mc_release -to [all_registers -clock clk_vco8 -async_pins]
 

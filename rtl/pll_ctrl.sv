@@ -32,6 +32,7 @@ module pll_ctrl (
     logic                 register_rst_n;
     logic                 sequencer_rst_n;
     logic                 mc_rst_n;
+    logic                 toggle_rst_n;
     logic                 fb_rst_n;
     logic                 ref_lost;
     logic                 ref_toggle;
@@ -64,6 +65,9 @@ module pll_ctrl (
     pll_ctrl_reset_sync u_mc_reset (
         .clk (clk_mc), .arst_n (rst_n), .rst_n (mc_rst_n));
 
+    pll_ctrl_reset_sync u_toggle_reset (
+        .clk (clk_mc), .arst_n (rst_n), .rst_n (toggle_rst_n));
+
     pll_ctrl_reset_sync u_fb_reset (
         .clk (fb), .arst_n (rst_n), .rst_n (fb_rst_n));
 
@@ -75,11 +79,12 @@ module pll_ctrl (
         else                  ref_toggle <= ~ref_toggle;
 
     pll_ctrl_ref_monitor #(.WIDTH(VCO_WIDTH)) u_ref_monitor (
-        .clk_mc     (clk_mc),
-        .rst_n      (mc_rst_n),
-        .ref_toggle (ref_toggle),
-        .vco_gray   (vco_gray),
-        .ref_lost   (ref_lost)
+        .clk_mc       (clk_mc),
+        .rst_n        (mc_rst_n),
+        .toggle_rst_n (toggle_rst_n),
+        .ref_toggle   (ref_toggle),
+        .vco_gray     (vco_gray),
+        .ref_lost     (ref_lost)
     );
 
     pll_ctrl_gray_sync #(.WIDTH(VCO_WIDTH), .FALLING(1'b0)) u_vco_sync (

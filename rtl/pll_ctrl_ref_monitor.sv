@@ -9,6 +9,7 @@ module pll_ctrl_ref_monitor #(
 ) (
     input  logic             clk_mc,
     input  logic             rst_n,
+    input  logic             toggle_rst_n,
     input  logic             ref_toggle,
     output logic [WIDTH-1:0] vco_gray,
     output logic             ref_lost
@@ -30,8 +31,12 @@ module pll_ctrl_ref_monitor #(
     // feeds clock pins alone and the toggle's inverter stays out of the
     // clock tree. The copy trails half by one edge, so its first rising
     // edge comes two clk_mc edges after the reset is released.
-    always_ff @(posedge clk_mc or negedge rst_n)
-        if (!rst_n) begin
+    // The pair is released by a synchroniser of its own (toggle_rst_n),
+    // so that its reset net holds two pins beside it. On the shared net
+    // the buffers left its recovery check at one clk_mc period with no
+    // slack at the slow library.
+    always_ff @(posedge clk_mc or negedge toggle_rst_n)
+        if (!toggle_rst_n) begin
             half       <= 1'b0;
             vco8_clock <= 1'b0;
         end else begin
