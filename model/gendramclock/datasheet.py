@@ -938,8 +938,8 @@ def flow_sentence(log, figures, name, what, unit):
     sentence = f"The flow gives pll_ctrl a {what} of {number(figures[name])} {unit} (flow bench, which times no corner of its own)."
     if name == "power_mw":
         sentence += (" It is the greater of the slow and fast libraries' figures, with every clock at its constraint's"
-                     " frequency (clk_mc at the highest oscillator frequency over 4), so it stands above the logic's"
-                     " power in lock at 3.2 GHz.")
+                     " frequency in flow/pll_ctrl.sdc of the run's commit (clk_mc at the oscillator's top frequency"
+                     " over 4, as that SDC takes it), so it stands above the logic's power in lock at 3.2 GHz.")
     return sentence
 
 
