@@ -62,10 +62,28 @@ xp_u1   avss band1 d1 avdd sg13_hv_pmos w=2u l=0.45u ng=1
 xp_u0   avss band0 d0 avdd sg13_hv_pmos w=2u l=0.45u ng=1
 
 * tail master
-xq_m    vm  vm  md1  avss npn13G2 Nx=1                        $ half of each Nx=2 tail
+xq_m    vm  vb  md1  avss npn13G2 Nx=1                        $ half of a unit tail, base from xn_ha
 xr_m1   md1 md2 avss rppd w=1u l=2.6u                         $ two tail resistors in series
 xr_m2   md2 avss avss rppd w=1u l=2.6u
-xc_vm   vm  avss cap_cmim w=26u l=26u                         $ 1 pF holds the tail line against ring kickback
+xc_vm   vm  avss cap_cmim w=26u l=26u                         $ 1 pF, dominant pole of the master loop
+
+* ----------------------------------------------------------------------
+* Tail line helper and low-pass
+* ----------------------------------------------------------------------
+* Both bases lines hang from sg13_hv followers, so the DAC current reaches
+* the master whole and no filter resistor carries base current. xn_hb is
+* ten copies of xn_ha with ten times its sink, as the ring holds ten times
+* the master's and replica's tail units, so both lines sit at one voltage.
+xn_ha   avdd vm   vb   avss sg13_hv_nmos w=4u l=1u ng=1       $ master and replica bases, 3 units
+xr_ha   vb   avss avss rppd w=0.5u l=180u                     $ 95 kohm, 10 uA sink
+xn_hb   avdd vmf  vt   avss sg13_hv_nmos w=40u l=1u ng=10     $ ring bases, 30 units
+xr_hb   vt   avss avss rppd w=5u l=180u                       $ 9.5 kohm, 100 uA sink
+xc_vt   vt   avss cap_cmim w=36u l=36u                        $ 2 pF holds the ring's bases against kickback
+
+* The ring's copy is filtered at 20 kHz, far below the loop bandwidth.
+xr_vmf  vm   vmf  avss rhigh w=0.5u l=247u                    $ 800 kohm, 20 kHz with xc_vmf
+xc_vmf  vmf  avss cap_cmim w=82u l=82u                        $ 10 pF, above fp/C for the resistor's own noise
+xp_vmf  vm   xbyp vmf avdd sg13_hv_pmos w=2u l=0.45u ng=1     $ shorts xr_vmf while bypass is high
 
 * ----------------------------------------------------------------------
 * Fixed current line
@@ -94,7 +112,7 @@ xr_sup  vref avss avss rppd w=0.5u l=400u                     $ 207 kohm, 11 uA 
 * replica half cell
 xm_r    rep vg   avdd avdd sg13_hv_pmos w=12u l=0.45u ng=6    $ same load as a ring cell
 xq_r    rep avdd rt   avss npn13G2 Nx=1
-xq_rt   rt  vm   rtd  avss npn13G2 Nx=2
+xq_rt   rt  vb   rtd  avss npn13G2 Nx=2
 xr_rt   rtd avss avss rppd w=1u l=2.6u
 
 * level shift to the OTA
@@ -120,20 +138,36 @@ xp_up   vg   nb   avdd avdd sg13_hv_pmos w=16u l=1u ng=4      $ pull-up follows 
 xp_nc   nc   na   avdd avdd sg13_hv_pmos w=16u l=1u ng=4
 xn_nc   nc   nc   avss avss sg13_hv_nmos w=8u l=1u ng=2
 xn_dn   vg   nc   avss avss sg13_hv_nmos w=8u l=1u ng=2       $ pull-down follows the reference side
-xc_vg   vg   avss cap_cmim w=26u l=26u                        $ 1 pF integrates the OTA current, dominant pole
+xc_vg   vg   avdd cap_cmim w=26u l=26u                        $ 1 pF integrates the OTA current, to AVDD as the loads' sources
+
+* ----------------------------------------------------------------------
+* Load gate low-pass
+* ----------------------------------------------------------------------
+* The replica keeps the unfiltered vg, so the swing loop is unchanged.
+* xc_vgf returns to AVDD, so AVDD ripple does not reach the loads' gate
+* drive. vg runs from 0.1 V to AVDD - 0.4 V, so the bypass is a full
+* transmission gate.
+xr_vgf  vg   vgf  avss rhigh w=0.5u l=247u                    $ 800 kohm, 20 kHz with xc_vgf
+xc_vgf  vgf  avdd cap_cmim w=82u l=82u                        $ 10 pF, above fp/C for the resistor's own noise
+xp_vgf  vg   xbyp vgf  avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xn_vgf  vg   byph vgf  avss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_bi   byph xbyp avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1    $ bypass high at AVDD level
+xn_bi   byph xbyp avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ----------------------------------------------------------------------
 * Ring
 * ----------------------------------------------------------------------
 * The mixer output enters the first cell crossed, which gives the ring its
 * net inversion on both paths.
-xmix    avdd avss n3_p n3_m n6_p n6_m mx_p mx_m vctrl_p vctrl_m vg vm vco_mixer
-xd1     avdd avss mx_m mx_p n1_p n1_m vg vm vco_delay
-xd2     avdd avss n1_p n1_m n2_p n2_m vg vm vco_delay
-xd3     avdd avss n2_p n2_m n3_p n3_m vg vm vco_delay
-xd4     avdd avss n3_p n3_m n4_p n4_m vg vm vco_delay
-xd5     avdd avss n4_p n4_m n5_p n5_m vg vm vco_delay
-xd6     avdd avss n5_p n5_m n6_p n6_m vg vm vco_delay
+* The mixer and the cells both paths share carry nearly all of the ring's
+* impulse sensitivity, so they get the current.
+xmix    avdd avss n3_p n3_m n6_p n6_m mx_p mx_m vctrl_p vctrl_m vgf vt vco_mixer units=3
+xd1     avdd avss mx_m mx_p n1_p n1_m vgf vt vco_delay units=3
+xd2     avdd avss n1_p n1_m n2_p n2_m vgf vt vco_delay units=3
+xd3     avdd avss n2_p n2_m n3_p n3_m vgf vt vco_delay units=3
+xd4     avdd avss n3_p n3_m n4_p n4_m vgf vt vco_delay
+xd5     avdd avss n4_p n4_m n5_p n5_m vgf vt vco_delay
+xd6     avdd avss n5_p n5_m n6_p n6_m vgf vt vco_delay
 
 * ----------------------------------------------------------------------
 * Output buffer
@@ -180,7 +214,12 @@ xw_band1   band1    avss cparasitic c=2f
 xw_xb0     xb0      avss cparasitic c=3f
 xw_band0   band0    avss cparasitic c=2f
 xw_bypass  bypass   avss cparasitic c=2f
-xw_vm      vm       avss cparasitic c=20f
+xw_vm      vm       avss cparasitic c=8f
+xw_vb      vb       avss cparasitic c=6f
+xw_vmf     vmf      avss cparasitic c=4f
+xw_vt      vt       avss cparasitic c=20f
+xw_vgf     vgf      avss cparasitic c=17f
+xw_byph    byph     avss cparasitic c=3f
 xw_d5      d5       avss cparasitic c=3f
 xw_d4      d4       avss cparasitic c=3f
 xw_d3      d3       avss cparasitic c=3f
@@ -194,7 +233,7 @@ xw_sd      sd       avss cparasitic c=2f
 xw_vref    vref     avss cparasitic c=4f
 xw_swd     swd      avss cparasitic c=2f
 xw_rep     rep      avss cparasitic c=3f
-xw_vg      vg       avss cparasitic c=17f
+xw_vg      vg       avss cparasitic c=6f
 xw_rt      rt       avss cparasitic c=2f
 xw_rtd     rtd      avss cparasitic c=2f
 xw_reps    reps     avss cparasitic c=3f

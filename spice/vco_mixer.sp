@@ -1,29 +1,32 @@
 * ----------------------------------------------------------------------
 * vco_mixer.sp   Interpolating mixer with translinear weight
 * ----------------------------------------------------------------------
-.subckt vco_mixer avdd avss s_p s_m l_p l_m out_p out_m vctrl_p vctrl_m vg vt
+.subckt vco_mixer avdd avss s_p s_m l_p l_m out_p out_m vctrl_p vctrl_m vg vt units=1
+
+* Units scale the output pairs, loads and tail alike. The weight network
+* stays at one unit, because the weight is a current ratio.
 
 * loads
-xm_p   out_p vg avdd avdd sg13_hv_pmos w=12u l=0.45u ng=6   $ same load as vco_delay, total current equals one delay tail
-xm_m   out_m vg avdd avdd sg13_hv_pmos w=12u l=0.45u ng=6
+xm_p   out_p vg avdd avdd sg13_hv_pmos w={12u*units} l=0.45u ng={6*units}   $ as vco_delay, total current equals one delay tail of equal units
+xm_m   out_m vg avdd avdd sg13_hv_pmos w={12u*units} l=0.45u ng={6*units}
 
 * short-path pair
-xq_sp  out_m s_p ts avss npn13G2 Nx=1
-xq_sm  out_p s_m ts avss npn13G2 Nx=1
+xq_sp  out_m s_p ts avss npn13G2 Nx={units}
+xq_sm  out_p s_m ts avss npn13G2 Nx={units}
 
 * long-path pair
-xq_lp  out_m l_p tl avss npn13G2 Nx=1
-xq_lm  out_p l_m tl avss npn13G2 Nx=1
+xq_lp  out_m l_p tl avss npn13G2 Nx={units}
+xq_lm  out_p l_m tl avss npn13G2 Nx={units}
 
 * weight split
 * The split pair copies the ratio of the two diode currents, so the weight
 * does not move with the band current.
-xq_ws  ts wb tail avss npn13G2 Nx=1
-xq_wl  tl wa tail avss npn13G2 Nx=1
+xq_ws  ts wb tail avss npn13G2 Nx={units}
+xq_wl  tl wa tail avss npn13G2 Nx={units}
 
 * tail
-xq_t   tail vt deg avss npn13G2 Nx=2
-xr_t   deg avss avss rppd w=1u l=2.6u                       $ 740 ohm, as in vco_delay
+xq_t   tail vt deg avss npn13G2 Nx={2*units}
+xr_t   deg avss avss rppd w={1u*units} l=2.6u               $ 740 ohm over units, as in vco_delay
 
 * weight diodes
 * The fixed shares hold the weight near 0.7, where the frequency is most
