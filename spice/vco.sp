@@ -169,6 +169,19 @@ xd4     avdd avss n3_p n3_m n4_p n4_m vgf vt vco_delay
 xd5     avdd avss n4_p n4_m n5_p n5_m vgf vt vco_delay
 xd6     avdd avss n5_p n5_m n6_p n6_m vgf vt vco_delay
 
+* node loads
+* Each three-unit node gets the wiring of two more units, so that its
+* time constant stays that of one unit and the bands keep their span. The
+* charge per swing, which sets the white phase noise, grows with it.
+xc_mxp  mx_p avss cap_cmim w=4u l=4u                          $ 24 fF, two units of wire and pins
+xc_mxm  mx_m avss cap_cmim w=4u l=4u
+xc_n1p  n1_p avss cap_cmim w=4u l=4u
+xc_n1m  n1_m avss cap_cmim w=4u l=4u
+xc_n2p  n2_p avss cap_cmim w=4u l=4u
+xc_n2m  n2_m avss cap_cmim w=4u l=4u
+xc_n3p  n3_p avss cap_cmim w=4u l=4u
+xc_n3m  n3_m avss cap_cmim w=4u l=4u
+
 * ----------------------------------------------------------------------
 * Output buffer
 * ----------------------------------------------------------------------
