@@ -585,7 +585,7 @@ def typical_corner(folder):
     header += [f".include {kit / 'sg13g2_bondpad.lib'}", ".temp 27", ".param vdd=2.5", ".param dvdd=1.2"]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
     cells = ("bias_ptat", "refclk_rx", "pfd", "chargepump", "loopfilter", "vco_delay", "vco_mixer",
-             "div2_quad", "div2", "cml2cmos", "tspc_div678")
+             "vco_band_dac", "div2_quad", "div2", "cml2cmos", "tspc_div678")
     (folder / "cells.spice").write_text("".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in cells))
     return {"header": folder / "header.spice", "netlist": folder / "cells.spice", "folder": folder,
             "vdd": 2.5, "dvdd": 1.2, "corner": "typical", "temp": 27.0, "res": "typ"}

@@ -21,6 +21,7 @@
 .include ../spice/loopfilter.sp
 .include ../spice/vco_delay.sp
 .include ../spice/vco_mixer.sp
+.include ../spice/vco_band_dac.sp
 .include ../spice/div2_quad.sp
 .include ../spice/div2.sp
 .include ../spice/cml2cmos.sp

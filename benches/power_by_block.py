@@ -144,7 +144,7 @@ def split_netlist(folder):
     for trace, (instance, cell, supply_name) in traces.items():
         block = f"{cell}_{instance.rsplit('_', 1)[-1]}" if cell in repeated else cell
         named[trace] = (block, supply_name)
-    missing = set(leaf_cells()) - set(cells) - {"vco_delay", "vco_mixer"}
+    missing = set(leaf_cells()) - set(cells) - {"vco_delay", "vco_mixer", "vco_band_dac"}
     if missing:
         raise PowerError(f"no supply source for {', '.join(sorted(missing))}")
     return copies, named

@@ -368,7 +368,7 @@ def fill(row, configuration):
 DIAGRAM = """\
 REFCLK -> refclk_rx -> ref -> pfd -> up,upb,dn,dnb -> chargepump -> outp,outm
   -> loopfilter (Rz, C1, C2, active clamps, precharge and cal, CM bleed) -> vctrl_p,vctrl_m
-  -> clock_path: vco (vco_delay x6, vco_mixer, 6-bit band DAC, swing OTA) -> vco_p,vco_m
+  -> clock_path: vco (vco_delay x6, vco_mixer, vco_band_dac, swing OTA) -> vco_p,vco_m
        -> div2_quad -> I -> cml2cmos -> ck_i        Q -> cml2cmos -> ck_q
                     -> I (follower) -> div2         Q (follower) -> dummy load
        div2 -> VCO/4 -> cml2cmos -> clk_mc

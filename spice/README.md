@@ -36,6 +36,7 @@ The ports of each cell, in order, are listed in the following table. Buses are w
 | vco | avdd avss vctrl_p vctrl_m band5 band4 band3 band2 band1 band0 iptat vco_p vco_m bypass |
 | vco_delay | used only inside vco |
 | vco_mixer | used only inside vco |
+| vco_band_dac | used only inside vco |
 | div2_quad | avdd avss clk_p clk_m iptat i_p i_m q_p q_m |
 | div2 | avdd avss clk_p clk_m iptat out_p out_m |
 | cml2cmos | avdd avss dvdd dvss in_p in_m iptat out |
