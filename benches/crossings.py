@@ -18,7 +18,8 @@ BENCHES = {
     "bias":       "bias_ptat",
     "tspc":       "tspc_div678",
     "pumpfilter": "refclk_rx, pfd, chargepump, loopfilter",
-    "vco":        "vco_delay, vco_mixer, vco_band_dac, div2_quad, div2, cml2cmos",
+    "band_dac":   "vco_band_dac",
+    "vco":        "vco_delay, vco_mixer, div2_quad, div2, cml2cmos",
 }
 
 
