@@ -18,6 +18,7 @@ BENCHES = {
     "bias":       "bias_ptat",
     "tspc":       "tspc_div678",
     "pumpfilter": "refclk_rx, pfd, chargepump, loopfilter",
+    "band_dac":   "vco_band_dac",
     "vco":        "vco_delay, vco_mixer, div2_quad, div2, cml2cmos",
 }
 
