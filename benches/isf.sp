@@ -23,7 +23,7 @@ iquad  ib_quad 0  {iptat:.5e}
 
 * A 50 ps kick into the first ring cell starts the ring at once, in every
 * run alike.
-istart xvco.n1_p 0 pulse(0 100u 10p 10p 10p 50p)
+ikick  xvco.n1_p 0 pulse(0 100u 10p 10p 10p 50p)
 
 * Charge kicks, each a short current pulse between the two nodes of a
 * differential pair. They sit outside the vco and are left out of the
@@ -35,12 +35,12 @@ istart xvco.n1_p 0 pulse(0 100u 10p 10p 10p 50p)
 * ----------------------------------------------------------------------
 xvco   avdd 0 vctrl_p vctrl_m {band_pins} ib_vco vco_p vco_m bypass vco
 xquad  avdd 0 vco_p vco_m ib_quad i_p i_m q_p q_m div2_quad
-xw1    vco_p 0 cparasitic c=10f
-xw2    vco_m 0 cparasitic c=10f
-xw3    i_p   0 cparasitic c=10f
-xw4    i_m   0 cparasitic c=10f
-xw5    q_p   0 cparasitic c=10f
-xw6    q_m   0 cparasitic c=10f
+xw_vp  vco_p 0 cparasitic c=10f
+xw_vm  vco_m 0 cparasitic c=10f
+xw_ip  i_p   0 cparasitic c=10f
+xw_im  i_m   0 cparasitic c=10f
+xw_qp  q_p   0 cparasitic c=10f
+xw_qm  q_m   0 cparasitic c=10f
 
 * ----------------------------------------------------------------------
 * Measures
@@ -51,7 +51,8 @@ xw6    q_m   0 cparasitic c=10f
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------
-.option method=trap rshunt=1e9
+{options}
+{nodeset}
 .save {save}
 .control
 tran {step:.3e} {stop:.4e} 0 {step:.3e}

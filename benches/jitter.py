@@ -31,24 +31,32 @@ PERIOD         = 1 / CARRIER
 SETTLE         = 2.0e-9         # ring start-up before the first kick
 KICKS          = 20             # kicks a node, spread over one cycle
 KICK_SPACING   = 2              # cycles between kicks
-KICK_CURRENT   = 20e-6          # A, 0.12 fC, about 1 ps of shift
+KICK_SHARE     = 0.1            # kick current over the driving cells' supply current
 KICK_EDGE      = 2e-12
 KICK_FLAT      = 4e-12
-KICK_CHARGE    = KICK_CURRENT * (KICK_FLAT + KICK_EDGE)
 LINEAR_PHASES  = (0.0, 0.25)    # a kick, its double and the kick again, in adjacent slots
 TAIL_TIME      = 1.0e-9
 ISF_STEP       = 1.5e-12        # about 200 steps a cycle
 
-# Ring nodes kicked and the cells whose noise they carry. n2 stands for the
-# three outputs that both paths share (n1 to n3), n5 for the three of the
-# long path alone (n4 to n6).
+# Ring nodes kicked, each standing for `count` outputs alike. n2 stands for
+# the three outputs that both paths share (n1 to n3), n5 for the three of
+# the long path alone (n4 to n6). The cells that drive and load each node
+# are read from spice/vco.sp as instantiated.
 RING_NODES = {
-    "n2": {"group": "delay", "count": 3, "cell": "vco_delay", "inputs": ("n1_p", "n1_m")},
-    "n5": {"group": "delay", "count": 3, "cell": "vco_delay", "inputs": ("n4_p", "n4_m")},
-    "mx": {"group": "mixer", "count": 1, "cell": "vco_mixer",
-           "inputs": ("n3_p", "n3_m", "n6_p", "n6_m")},
+    "n2": {"group": "delay", "count": 3},
+    "n5": {"group": "delay", "count": 3},
+    "mx": {"group": "mixer", "count": 1},
 }
-LINES = ("vm", "vg")
+RING_CELLS = ("vco_delay", "vco_mixer")
+
+# Bias lines of the ring, by name, and the vco node that the cells see
+LINES = {"vg": "vg", "vm": "vm"}
+
+# Solver recipes, in turn. No deck here carries rshunt, because a 1 Gohm
+# shunt moves a filtered line whose resistor carries no DC current, and
+# its own noise would count in the line's share.
+SOLVERS = (".option method=trap klu", ".option method=trap")
+NOISE_SOLVERS = ("* sparse solver, since .noise does not run with KLU",)
 
 # ----------------------------------------------------------------------
 # Sensitivity runs
@@ -57,7 +65,7 @@ SENSE_SETTLE   = 2.0e-9
 SENSE_WINDOW   = 1.5e-9
 SENSE_STEP     = 4e-12
 REFERENCE_STEP = 0.02           # relative change of the reference current
-LINE_CURRENT   = 2e-6           # A drawn from a tail line
+LINE_STEP      = 5e-3           # V, aimed move of a line, sized from its impedance
 
 # ----------------------------------------------------------------------
 # Noise analyses
@@ -76,8 +84,13 @@ RAMP_TIME      = 1e-6           # supply ramp of the bias and pump noise deck
 RAMP_STOP      = 12e-6
 RAMP_STEP      = 2e-9
 
-SOURCES = ("ring", "bias", "pump", "rz", "reference", "dividers")
-BUDGET_PS = {"ring": 1.5, "bias": 1.0, "pump": 2.0, "rz": 0.5, "reference": 1.5, "dividers": 1.0}
+WHITE_AT       = 1e6            # Hz, offset of the free-running white part
+
+# Sources and their budget in ps; the lines share one figure
+RING_SOURCES = ("mixer", "delay") + tuple(LINES)
+SOURCES = RING_SOURCES + ("bias", "pump", "rz", "reference", "dividers")
+BUDGET_PS = {"mixer": 3.0, "delay": 2.5, "lines": 1.0, "bias": 1.0, "pump": 1.0,
+             "reference": 0.5, "dividers": 0.5, "rz": 0.5}
 BOLTZMANN = 1.380649e-23
 
 
@@ -125,41 +138,167 @@ def pulse_train(times, current):
 
 
 NODE_LINE = re.compile(r"^\s*(\S+) = ([-+0-9.eE]+)$")
+SEED_VALUE = re.compile(r"^\.nodeset\s+v\((\S+?)\)=(\S+)$", re.MULTILINE)
 
 
-def run_noise(template, corner, point, folder, name, analyses, ramp=False, **fields):
-    """Operating point first, then the noise analyses from that point.
+def nodeset_text(values):
+    # internal nodes of the compact models cannot be set
+    lines = [f"+ v({node})={value:.6g}" for node, value in values.items() if "#" not in node]
+    return ".nodeset\n" + "\n".join(lines) if lines else ""
 
-    Every noise analysis solves the operating point again from scratch, which
-    needs gmin stepping in these decks, so the whole solution of a first run
-    is given to the second as a .nodeset. With ramp, the first run is a
-    supply ramp from zero and its last point is that solution.
+
+def solved(what, run, solvers=SOLVERS):
+    """run(options) with each solver recipe in turn: its result."""
+    result, _ = ngspice.with_solvers(what, run, solvers)
+    return result
+
+
+def operating_values(log):
+    """Node voltages and branch currents that `print all` gave after an op."""
+    values = {}
+    for line in log.split("No. of Data Rows")[-1].splitlines():
+        match = NODE_LINE.match(line)
+        if match and not match.group(1).startswith(("i(", "@")):
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def run_noise(template, corner, point, folder, name, analyses, ramp=False, seed=None, **fields):
+    """Operating point first, then the noise analyses from that point: the
+    first run's node voltages and branch currents.
+
+    Every noise analysis solves the operating point again from scratch, so
+    the whole solution of a first run is given to the second as a .nodeset.
+    The first run starts from seed ({node: V}) where one is given. With
+    ramp, the first run is a supply ramp from zero and its last point is
+    that solution.
     """
     if ramp:
         step = f"{RAMP_STEP:.3e}"
-        deck = fill(template, corner, point, nodeset="", ramp=RAMP_TIME,
-                    analyses=f"tran {step} {RAMP_STOP:.4e} 0 {step} uic\nwrite {name}_ramp.raw", **fields)
-        ngspice.run(deck, folder, f"{name}_ramp")
-        nodes = jitter.final_voltages(Path(folder) / f"{name}_ramp.raw", RAMP_STOP)
-        # internal nodes of the compact models cannot be set
-        values = [f"+ v({node})={value:.6g}" for node, value in nodes.items() if "#" not in node]
         fields["ramp"] = RAMP_TIME
+        solved(f"{name} ramp", lambda options: ngspice.run(
+            fill(template, corner, point, nodeset="", options=options,
+                 analyses=f"tran {step} {RAMP_STOP:.4e} 0 {step} uic\nwrite {name}_ramp.raw", **fields),
+            folder, f"{name}_ramp"))
+        values = jitter.final_voltages(Path(folder) / f"{name}_ramp.raw", RAMP_STOP)
     else:
-        deck = fill(template, corner, point, nodeset="", analyses="op\nprint all", **fields)
-        log = ngspice.run(deck, folder, f"{name}_op")
-        values = []
-        for line in log.split("No. of Data Rows")[-1].splitlines():
-            match = NODE_LINE.match(line)
-            if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "@")):
-                values.append(f"+ v({match.group(1)})={float(match.group(2)):.6g}")
-    if len(values) < 10:
-        raise ngspice.SimulationError(f"{folder}: the operating point gave {len(values)} nodes")
-    nodeset = ".nodeset\n" + "\n".join(values)
-    ngspice.run(fill(template, corner, point, nodeset=nodeset, analyses="op\n" + analyses, **fields), folder, name)
+        log = solved(f"{name} operating point", lambda options: ngspice.run(
+            fill(template, corner, point, nodeset=nodeset_text(seed or {}), options=options,
+                 analyses="op\nprint all", **fields), folder, f"{name}_op"))
+        values = operating_values(log)
+    nodes = {node: value for node, value in values.items() if "#" not in node}
+    if len(nodes) < 10:
+        raise ngspice.SimulationError(f"{folder}: the operating point gave {len(nodes)} nodes")
+    solved(name, lambda options: ngspice.run(
+        fill(template, corner, point, nodeset=nodeset_text(nodes), options=options,
+             analyses="op\n" + analyses, **fields), folder, name), NOISE_SOLVERS)
+    return values
 
 
 def noise_rows(low, high, per_decade):
     return int(round(math.log10(high / low) * per_decade)) + 1
+
+
+# ----------------------------------------------------------------------
+# Ring cells as placed
+# ----------------------------------------------------------------------
+def logical_lines(text):
+    """Lines of a SPICE text, continuations joined, comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt(text, name):
+    """Ports and body lines of .subckt name in text, or None."""
+    lines = logical_lines(text)
+    for start, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            body = []
+            for inner in lines[start + 1:]:
+                if inner.split()[0].lower() == ".ends":
+                    return ports, body
+                body.append(inner)
+            raise ngspice.SimulationError(f".subckt {name} has no .ends")
+    return None
+
+
+def instances(body):
+    """Subcircuit instances of a body: name, cell, nets and parameters."""
+    found = []
+    for line in body:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        found.append({"name": words[0].lower(), "cell": plain[-1].lower(),
+                      "nets": [net.lower() for net in plain[:-1]],
+                      "params": " ".join(word for word in words[1:] if "=" in word)})
+    return found
+
+
+def project_ports(cell):
+    """Ports of a cell of the project's own, or None for a kit device."""
+    for path in sorted((ROOT / "spice").glob("*.sp")):
+        found = subckt(path.read_text(), cell)
+        if found:
+            return found[0]
+    return None
+
+
+def ring_cells():
+    """Cells that drive and that load each kicked node, as spice/vco.sp places them.
+
+    A ring cell is any cell of the project's own with out_p and out_m ports.
+    Parallel copies of a cell on one node are all kept, each with its own
+    parameters.
+    """
+    found = subckt((ROOT / "spice" / "vco.sp").read_text(), "vco")
+    if not found:
+        raise ngspice.SimulationError("spice/vco.sp holds no .subckt vco")
+    vco_ports, body = found
+    cells, ports = [], {}
+    for instance in instances(body):
+        if instance["cell"] not in ports:
+            ports[instance["cell"]] = project_ports(instance["cell"])
+        pins = ports[instance["cell"]]
+        if not pins or not {"out_p", "out_m"} <= set(pins):
+            continue
+        if len(pins) != len(instance["nets"]):
+            raise ngspice.SimulationError(f"spice/vco.sp: {instance['name']} has {len(instance['nets'])} nets, "
+                                          f"{instance['cell']} has {len(pins)} ports")
+        instance["pins"] = pins
+        cells.append(instance)
+
+    result = {}
+    for node in RING_NODES:
+        pair = {f"{node}_p", f"{node}_m"}
+        drivers = [cell for cell in cells
+                   if {cell["nets"][cell["pins"].index(pin)] for pin in ("out_p", "out_m")} == pair]
+        loads = [cell for cell in cells if cell not in drivers and pair & set(cell["nets"])]
+        if not drivers or not loads:
+            raise ngspice.SimulationError(f"spice/vco.sp: {node} has {len(drivers)} driving and "
+                                          f"{len(loads)} loading ring cells")
+        result[node] = {"drivers": drivers, "loads": loads}
+    return {"nodes": result, "ports": vco_ports}
+
+
+def held_nets(ring):
+    """Internal vco nets that the opened cells hold at the running ring's voltages."""
+    nets = set()
+    for spec in ring["nodes"].values():
+        for cell in spec["drivers"] + spec["loads"]:
+            nets.update(cell["nets"])
+    return sorted(net for net in nets if net not in ring["ports"])
 
 
 # ----------------------------------------------------------------------
@@ -185,59 +324,98 @@ def operating_point(corner, folder, probe=None):
 
 
 # ----------------------------------------------------------------------
+# Operating point seed
+# ----------------------------------------------------------------------
+def ring_seed(corner, folder, point):
+    """Node voltages of the vco and divider at the point, solved as the vco
+    bench solves them: each alone, isothermal, then merged."""
+    deck = fill("isf.sp", corner, point, kicks="* none in this run", save="all", step=ISF_STEP,
+                stop=SETTLE, raw="seed.raw", options=".option method=trap", nodeset="")
+    text = oscillator.seed(deck, Path(folder) / "seed", corner["temp"])
+    values = {node.lower(): float(value) for node, value in SEED_VALUE.findall(text)}
+    if not any(node.startswith("xvco.") for node in values):
+        raise ngspice.SimulationError(f"{folder}: the seed holds no vco node")
+    return values
+
+
+def renamed_seed(seed, prefix, outputs, reference):
+    """The seed of the bench's vco under another instance name."""
+    values = {f"{prefix}.{node[5:]}": value for node, value in seed.items() if node.startswith("xvco.")}
+    for old, new in zip(("vco_p", "vco_m", "ib_vco"), (*outputs, reference)):
+        if old in seed:
+            values[new] = seed[old]
+    return values
+
+
+# ----------------------------------------------------------------------
 # Impulse sensitivity
 # ----------------------------------------------------------------------
 def kick_plan():
-    """Node, time and charge of every kick."""
+    """Node, time and charge scale of every kick."""
     plan = []
     slot = 0
     for node in RING_NODES:
         for index in range(KICKS):
-            plan.append((node, SETTLE + (slot * KICK_SPACING + index / KICKS) * PERIOD, KICK_CHARGE))
+            plan.append((node, SETTLE + (slot * KICK_SPACING + index / KICKS) * PERIOD, 1))
             slot += 1
         # a spare slot, so that a whole period follows the group's last kick
         slot += 1
     for phase in LINEAR_PHASES:
         for scale in (1, 2, 1):
-            plan.append(("linear", SETTLE + (slot * KICK_SPACING + phase) * PERIOD, scale * KICK_CHARGE))
+            plan.append(("linear", SETTLE + (slot * KICK_SPACING + phase) * PERIOD, scale))
             slot += 1
     return plan, SETTLE + slot * KICK_SPACING * PERIOD + TAIL_TIME
 
 
-def kick_sources(plan):
+def kick_node(name):
+    """Node that a plan entry kicks. The linearity kicks go to n2."""
+    return "n2" if name == "linear" else name
+
+
+def kick_currents(supply):
+    """Kick current of each node, a share of its driving cells' supply current."""
+    return {node: KICK_SHARE * supply[node] for node in RING_NODES}
+
+
+def kick_sources(plan, currents):
     lines = []
     for node in RING_NODES:
         for scale in (1, 2):
-            times = [time for name, time, charge in plan
-                     if (name == node or name == "linear" and node == "n2") and charge == scale * KICK_CHARGE]
+            times = [time for name, time, size in plan if kick_node(name) == node and size == scale]
             if times:
                 lines.append(f"ik_{node}_{scale} xvco.{node}_m xvco.{node}_p "
-                              f"{pulse_train(times, scale * KICK_CURRENT)}")
+                             f"{pulse_train(times, scale * currents[node])}")
     return "\n".join(lines)
 
 
-def isf_runs(corner, folder, point):
-    plan, stop = kick_plan()
-    saves = ["v(vco_p)", "v(vco_m)", "v(i_p)", "v(i_m)"] + [f"v(xvco.{line})" for line in LINES]
-    for spec in RING_NODES.values():
-        saves += [f"v(xvco.{node})" for node in spec["inputs"]]
-    saves = sorted(set(saves))
-
-    def isf_run(name, kicks):
-        deck = fill("isf.sp", corner, point, kicks=kicks, save=" ".join(saves),
-                    step=ISF_STEP, stop=stop, raw=f"{name}.raw")
-        ngspice.run(deck, Path(folder) / "isf", name)
-        return measure.read_raw(Path(folder) / "isf" / f"{name}.raw", saves)
-
-    # the two runs are independent and go side by side as ngspice.SideBySide allows
-    with ngspice.SideBySide() as jobs:
-        jobs_by_name = {name: jobs.submit(isf_run, name, kicks)
-                        for name, kicks in (("unkicked", "* none in this run"), ("kicked", kick_sources(plan)))}
-    runs = {name: job.result() for name, job in jobs_by_name.items()}
-    return plan, runs, saves
+def isf_saves(ring):
+    saves = ["v(vco_p)", "v(vco_m)", "v(i_p)", "v(i_m)"] + [f"v(xvco.{net})" for net in held_nets(ring)]
+    return sorted(set(saves))
 
 
-def isf_from_runs(plan, runs):
+def isf_run(corner, folder, point, seed, name, kicks, saves):
+    stop = kick_plan()[1]
+    solved(f"ISF run {name}", lambda options: ngspice.run(
+        fill("isf.sp", corner, point, kicks=kicks, save=" ".join(saves), step=ISF_STEP, stop=stop,
+             raw=f"{name}.raw", options=options, nodeset=nodeset_text(seed)),
+        Path(folder) / "isf", name))
+    return measure.read_raw(Path(folder) / "isf" / f"{name}.raw", saves)
+
+
+def cycle_voltages(run):
+    """Crossings of the unkicked run and its node voltages at the noise points
+    over its last whole cycle."""
+    t0, unkicked = run
+    reference, senses = jitter.crossings(t0, unkicked["v(vco_p)"] - unkicked["v(vco_m)"])
+    rising = reference[senses > 0]
+    start = rising[-3]
+    local = rising[-2] - rising[-3]
+    point_times = start + (np.arange(NOISE_POINTS) / NOISE_POINTS) * local
+    return {"noise_phase": (np.arange(NOISE_POINTS) / NOISE_POINTS).tolist(),
+            "voltages": {name: np.interp(point_times, t0, trace).tolist() for name, trace in unkicked.items()}}
+
+
+def isf_from_runs(plan, runs, currents):
     t0, unkicked = runs["unkicked"]
     t1, kicked = runs["kicked"]
     reference, senses = jitter.crossings(t0, unkicked["v(vco_p)"] - unkicked["v(vco_m)"])
@@ -246,7 +424,7 @@ def isf_from_runs(plan, runs):
     period = float(np.median(np.diff(rising)))
 
     times = np.array([time + KICK_EDGE + KICK_FLAT / 2 for _, time, _ in plan])
-    charges = np.array([charge for _, _, charge in plan])
+    charges = np.array([scale * currents[kick_node(name)] * (KICK_FLAT + KICK_EDGE) for name, _, scale in plan])
     gamma = jitter.isf_from_crossings(reference, shifted, times, charges, period)
     phases = jitter.kick_phases(rising, times)
 
@@ -256,7 +434,7 @@ def isf_from_runs(plan, runs):
         mask = nodes == node
         rms, mean = jitter.isf_terms(phases[mask], gamma[mask])
         result["nodes"][node] = {"phase": phases[mask].tolist(), "gamma": gamma[mask].tolist(),
-                                 "rms": rms, "dc": mean}
+                                 "rms": rms, "dc": mean, "kick_charge_c": float(charges[mask][0])}
 
     # Linearity of n2 at twice the charge, where its ISF is larger. The ring
     # runs a little off the nominal period, so the kicks drift by up to 1% of
@@ -273,13 +451,6 @@ def isf_from_runs(plan, runs):
         raise measure.MeasurementError(f"ISF at twice the kick differs by {error * 100:.1f}%, "
                                        "the kick is not small enough")
 
-    # node voltages at the noise points, over the last whole cycle
-    start = rising[-3]
-    local = rising[-2] - rising[-3]
-    point_times = start + (np.arange(NOISE_POINTS) / NOISE_POINTS) * local
-    result["noise_phase"] = (np.arange(NOISE_POINTS) / NOISE_POINTS).tolist()
-    result["voltages"] = {name: np.interp(point_times, t0, trace).tolist() for name, trace in unkicked.items()}
-
     # slope of the quadrature outputs at their crossing, which stands for every CML clock edge
     quad = unkicked["v(i_p)"] - unkicked["v(i_m)"]
     slopes = np.gradient(quad, t0)
@@ -291,27 +462,30 @@ def isf_from_runs(plan, runs):
 # ----------------------------------------------------------------------
 # Frequency sensitivity
 # ----------------------------------------------------------------------
-def sensitivity_runs(corner, folder, point):
-    """Frequency and line voltages with the reference current and each tail
-    line moved by a small DC step."""
+def sensitivity_runs(corner, folder, point, seed, line_impedance):
+    """Frequency and line voltages with the reference current and each line
+    moved by a small DC step. A line's step current is sized from its own
+    DC impedance, because a filtered line can stand behind megohms."""
     iptat = oscillator.ptat_current(corner)
-    cases = {
-        "base": "* none in this run",
-        "reference": f"iref_step ib_vco 0 {iptat * REFERENCE_STEP:.5e}",
-        "vm": f"iline xvco.vm 0 {LINE_CURRENT:.4e}",
-        "vg": f"iline xvco.vg 0 {LINE_CURRENT:.4e}",
-    }
-    saves = ["v(vco_p)", "v(vco_m)"] + [f"v(xvco.{line})" for line in LINES]
+    cases = {"base": "* none in this run",
+             "reference": f"iref_step ib_vco 0 {iptat * REFERENCE_STEP:.5e}"}
+    steps = {}
+    for line, node in LINES.items():
+        steps[line] = LINE_STEP / line_impedance[line]
+        cases[line] = f"iline xvco.{node} 0 {steps[line]:.4e}"
+    saves = ["v(vco_p)", "v(vco_m)"] + [f"v(xvco.{node})" for node in LINES.values()]
     figures = {}
     for name, step in cases.items():
-        deck = fill("isf.sp", corner, point, kicks=step, save=" ".join(saves),
-                    step=SENSE_STEP, stop=SENSE_SETTLE + SENSE_WINDOW, raw=f"{name}.raw")
-        ngspice.run(deck, Path(folder) / "sense", name)
+        solved(f"sensitivity run {name}", lambda options: ngspice.run(
+            fill("isf.sp", corner, point, kicks=step, save=" ".join(saves), step=SENSE_STEP,
+                 stop=SENSE_SETTLE + SENSE_WINDOW, raw=f"{name}.raw", options=options,
+                 nodeset=nodeset_text(seed)),
+            Path(folder) / "sense", name))
         t, traces = measure.read_raw(Path(folder) / "sense" / f"{name}.raw", saves)
         window = t >= SENSE_SETTLE
         figures[name] = {"f": measure.frequency(t[window], (traces["v(vco_p)"] - traces["v(vco_m)"])[window])}
-        for line in LINES:
-            figures[name][line] = float(np.mean(traces[f"v(xvco.{line})"][window]))
+        for line, node in LINES.items():
+            figures[name][line] = float(np.mean(traces[f"v(xvco.{node})"][window]))
 
     base = figures["base"]
     result = {"frequency_hz": base["f"],
@@ -320,29 +494,54 @@ def sensitivity_runs(corner, folder, point):
         change = figures[line][line] - base[line]
         if abs(change) < 1e-4:
             raise measure.MeasurementError(f"{line} moved by {change * 1e3:.3f} mV for "
-                                           f"{LINE_CURRENT * 1e6:g} uA, too little to give a slope")
+                                           f"{steps[line] * 1e9:.3g} nA, too little to give a slope")
         result[f"df_dv_{line}"] = (figures[line]["f"] - base["f"]) / change
+        result[f"step_{line}_v"] = change
     return result
 
 
 # ----------------------------------------------------------------------
-# Ring and tail-line noise
+# Ring and line noise
 # ----------------------------------------------------------------------
-def cell_block(node, index, spec, voltages):
+def cell_block(node, index, spec, ports, voltages):
+    """Opened copies of the cells that drive node, held at one point of the
+    cycle and loaded by copies of the cells that the node drives. Each
+    driving copy has a supply source of its own, whose current sizes the
+    node's kicks."""
     tag = f"{node}k{index:02d}"
+    outputs = {f"{node}_p": f"{tag}_p", f"{node}_m": f"{tag}_m"}
     lines = [f"* {node}, point {index}"]
-    for pin in spec["inputs"]:
-        lines.append(f"v{tag}_{pin} {tag}_{pin} 0 {voltages[f'v(xvco.{pin})'][index]:.6f}")
-    lines.append(f"v{tag}_vg {tag}_vg 0 {voltages['v(xvco.vg)'][index]:.6f}")
-    lines.append(f"v{tag}_vm {tag}_vm 0 {voltages['v(xvco.vm)'][index]:.6f}")
-    inputs = " ".join(f"{tag}_{pin}" for pin in spec["inputs"])
-    if spec["cell"] == "vco_mixer":
-        lines.append(f"x{tag} avdd 0 {inputs} {tag}_op {tag}_om vctrl_p vctrl_m {tag}_vg {tag}_vm vco_mixer")
-    else:
-        lines.append(f"x{tag} avdd 0 {inputs} {tag}_op {tag}_om {tag}_vg {tag}_vm vco_delay")
-    lines.append(f"xl{tag} avdd 0 {tag}_op {tag}_om {tag}_lp {tag}_lm {tag}_vg {tag}_vm vco_delay")
-    lines.append(f"ii{tag} {tag}_om {tag}_op dc 0 ac 1")
-    return tag, "\n".join(lines)
+    held = {}
+
+    def net(name, supply):
+        if name in outputs:
+            return outputs[name]
+        if name == "avss":
+            return "0"
+        if name == "avdd":
+            return supply
+        if name in ("vctrl_p", "vctrl_m"):
+            return name
+        if name in ports:
+            raise ngspice.SimulationError(f"a ring cell on {node} uses the vco port {name}, which no point holds")
+        if name not in held:
+            held[name] = f"{tag}_{name}"
+            lines.append(f"v{tag}_{name} {tag}_{name} 0 {voltages[f'v(xvco.{name})'][index]:.6f}")
+        return held[name]
+
+    supplies = []
+    for count, cell in enumerate(spec["drivers"]):
+        supply = f"{tag}_s{count}"
+        supplies.append(f"v{supply}")
+        nets = " ".join(net(name, supply) for name in cell["nets"])
+        lines.append(f"v{supply} {supply} 0 {{vdd}}")
+        lines.append(f"x{tag}d{count} {nets} {cell['cell']} {cell['params']}".rstrip())
+    for count, cell in enumerate(spec["loads"]):
+        nets = " ".join(f"{tag}_l{count}_{pin}" if pin in ("out_p", "out_m") and name not in outputs
+                        else net(name, "avdd") for pin, name in zip(cell["pins"], cell["nets"]))
+        lines.append(f"x{tag}l{count} {nets} {cell['cell']} {cell['params']}".rstrip())
+    lines.append(f"ii{tag} {tag}_m {tag}_p dc 0 ac 1")
+    return tag, "\n".join(lines), supplies
 
 
 def noise_analysis(output, source, name, plot, column, low=1e3, high=1e9, per_decade=10):
@@ -351,59 +550,91 @@ def noise_analysis(output, source, name, plot, column, low=1e3, high=1e9, per_de
             f"wrdata {name}.txt {column}")
 
 
-def ring_noise(corner, folder, point, isf):
+def cell_noise(corner, folder, point, ring, cycle):
+    """White and flicker current noise of each node's driving cells at the
+    noise points, and their mean supply current."""
     # One deck a ring node, because every analysis solves the whole deck's
     # operating point again and the opened cells do not interact.
     run_folder = Path(folder) / "noise"
-    tags = []
-    for node, spec in RING_NODES.items():
-        blocks, analyses = [], []
+    tags, cells, supply = [], {}, {}
+    for node in RING_NODES:
+        blocks, analyses, sources = [], [], []
         for index in range(NOISE_POINTS):
-            tag, block = cell_block(node, index, spec, isf["voltages"])
-            blocks.append(block)
+            tag, block, supplies = cell_block(node, index, ring["nodes"][node], ring["ports"], cycle["voltages"])
+            blocks.append(block.replace("{vdd}", f"{corner['vdd']}"))
+            sources.append(supplies)
             tags.append((node, index, tag))
-            analyses.append(noise_analysis(f"v({tag}_op,{tag}_om)", f"ii{tag}", tag, 1 + 2 * index,
+            analyses.append(noise_analysis(f"v({tag}_p,{tag}_m)", f"ii{tag}", tag, 1 + 2 * index,
                                            "inoise_spectrum", FIT_LOW, FIT_HIGH, 5))
-        run_noise("noise_points.sp", corner, point, run_folder, f"noise_points_{node}", "\n".join(analyses),
-                  cells="\n".join(blocks))
-
-    # The whole vco has its own deck, because its operating point is slow to
-    # solve and every analysis solves it again.
-    analyses = [noise_analysis(f"v(xvt.{line})", f"iv{line[1]}", f"line_{line}", 1 + 2 * index,
-                               "onoise_spectrum", FIT_LOW, FIT_HIGH, 5) for index, line in enumerate(LINES)]
-    analyses.append(noise_analysis("v(xvf.fg)", "iib", "filter", 1 + 2 * len(LINES),
-                                   "inoise_spectrum onoise_spectrum"))
-    run_noise("noise_lines.sp", corner, point, run_folder, "noise_lines", "\n".join(analyses))
+        # the running ring's outputs start each opened copy
+        seed = {f"{tag}_{side}": cycle["voltages"][f"v(xvco.{node}_{side})"][index]
+                for (_, index, tag) in tags[-NOISE_POINTS:] for side in "pm"}
+        values = run_noise("noise_points.sp", corner, point, run_folder, f"noise_points_{node}",
+                           "\n".join(analyses), seed=seed, cells="\n".join(blocks))
+        currents = []
+        for supplies in sources:
+            branches = [values.get(f"{source}#branch") for source in supplies]
+            if any(value is None for value in branches):
+                raise measure.MeasurementError(f"noise_points_{node}: a supply current of the opened cells is missing")
+            currents.append(-sum(branches))
+        if min(currents) <= 0:
+            raise measure.MeasurementError(f"noise_points_{node}: the cells on {node} draw no current")
+        supply[node] = float(np.mean(currents))
 
     rows = noise_rows(FIT_LOW, FIT_HIGH, 5)
-    cells = {node: {"white": np.zeros(NOISE_POINTS), "flicker": np.zeros(NOISE_POINTS)} for node in RING_NODES}
+    for node in RING_NODES:
+        cells[node] = {"white": np.zeros(NOISE_POINTS), "flicker": np.zeros(NOISE_POINTS), "supply_a": supply[node]}
     for node, index, tag in tags:
         f, values = jitter.read_spectrum(run_folder / f"{tag}.txt", rows)
         white, flicker = jitter.fit_white_flicker(f, values[:, 0] ** 2)
         cells[node]["white"][index] = white
         cells[node]["flicker"][index] = flicker
-    lines = {}
+    return cells
+
+
+def line_noise(corner, folder, point, seed):
+    """Voltage noise density of each line at the node that the cells see, on
+    GRID, with its DC impedance; the reference low-pass spectrum is left
+    for the bias share."""
+    run_folder = Path(folder) / "noise"
+    sources = "\n".join(f"iline_{line} 0 xvt.{node} dc 0 ac 1" for line, node in LINES.items())
+    analyses = [noise_analysis(f"v(xvt.{node})", f"iline_{line}", f"line_{line}", 1 + 2 * index,
+                               "inoise_spectrum onoise_spectrum", FIT_LOW, FIT_HIGH, 5)
+                for index, (line, node) in enumerate(LINES.items())]
+    analyses.append(noise_analysis("v(xvf.fg)", "iib", "filter", 1 + 2 * len(LINES),
+                                   "inoise_spectrum onoise_spectrum"))
+    start = {**renamed_seed(seed, "xvt", ("vt_p", "vt_m"), "ib_vco"),
+             **renamed_seed(seed, "xvf", ("vf_p", "vf_m"), "ib_flt")}
+    run_noise("noise_lines.sp", corner, point, run_folder, "noise_lines", "\n".join(analyses),
+              seed=start, line_sources=sources)
+
+    rows = noise_rows(FIT_LOW, FIT_HIGH, 5)
+    lines, impedance = {}, {}
     for line in LINES:
         f, values = jitter.read_spectrum(run_folder / f"line_{line}.txt", rows)
-        lines[line] = np.interp(np.log(GRID), np.log(f), values[:, 0] ** 2)
-    return cells, lines
+        lines[line] = np.interp(np.log(GRID), np.log(f), values[:, 2] ** 2)
+        impedance[line] = float(values[0, 2] / values[0, 0])
+    return lines, impedance
 
 
 def ring_phase_noise(isf, cells, lines, sense):
-    """Free-running S_phi of the ring's own devices, by group."""
+    """Free-running S_phi of the ring by source: delay cells, mixer and each line."""
     phases = np.array(isf["noise_phase"])
     groups = {"delay": np.zeros_like(GRID), "mixer": np.zeros_like(GRID)}
+    white_parts = {"delay": 0.0, "mixer": 0.0}
     for node, spec in RING_NODES.items():
         grid, gamma = jitter.resample_periodic(isf["nodes"][node]["phase"], isf["nodes"][node]["gamma"])
         _, white = jitter.resample_periodic(phases, cells[node]["white"], grid.size)
         _, flicker = jitter.resample_periodic(phases, cells[node]["flicker"], grid.size)
         groups[spec["group"]] += spec["count"] * jitter.ring_phase_noise(GRID, gamma, white, flicker)
+        white_parts[spec["group"]] += spec["count"] * jitter.white_coefficient(gamma, white)
 
     # The lines are summed in power. Their noise is partly correlated through
     # the replica, so the sum is on the high side.
     for line in LINES:
-        groups[f"line {line}"] = jitter.frequency_to_phase(GRID, sense[f"df_dv_{line}"] ** 2 * lines[line])
-    return groups
+        groups[line] = jitter.frequency_to_phase(GRID, sense[f"df_dv_{line}"] ** 2 * lines[line])
+        white_parts[line] = float(sense[f"df_dv_{line}"] ** 2 * np.interp(np.log(WHITE_AT), np.log(GRID), lines[line]))
+    return groups, white_parts
 
 
 # ----------------------------------------------------------------------
@@ -494,7 +725,8 @@ def shaped_sources(free, sources, sense, p, shapes, temp=27.0):
     fref = p.fref_hz
     duty = PUMP_ON_TIME * fref
     out = {}
-    out["ring"] = jitter.shaped(sum(free.values()), shapes["vco"])
+    for source in RING_SOURCES:
+        out[source] = jitter.shaped(free[source], shapes["vco"])
     bias_frequency = sense["df_di_ref"] ** 2 * sources["bias_current"] * sources["bias_shape"]
     out["bias"] = jitter.shaped(bias_frequency, shapes["bias"])
     out["pump"] = jitter.shaped(duty * sources["pump_current"], shapes["pump"])
@@ -528,11 +760,22 @@ def estimate(corner, folder, p, probe=None):
 
 def run_estimate(corner, folder, p, probe=None):
     point = operating_point(corner, folder, probe)
-    plan, runs, _ = isf_runs(corner, folder, point)
-    isf = isf_from_runs(plan, runs)
-    sense = sensitivity_runs(corner, folder, point)
-    cells, lines = ring_noise(corner, folder, point, isf)
-    free = ring_phase_noise(isf, cells, lines, sense)
+    seed = ring_seed(corner, folder, point)
+    ring = ring_cells()
+    saves = isf_saves(ring)
+
+    unkicked = isf_run(corner, folder, point, seed, "unkicked", "* none in this run", saves)
+    cycle = cycle_voltages(unkicked)
+    cells = cell_noise(corner, folder, point, ring, cycle)
+    currents = kick_currents({node: cells[node]["supply_a"] for node in RING_NODES})
+    plan, _ = kick_plan()
+    kicked = isf_run(corner, folder, point, seed, "kicked", kick_sources(plan, currents), saves)
+    isf = isf_from_runs(plan, {"unkicked": unkicked, "kicked": kicked}, currents)
+    isf.update(cycle)
+
+    lines, impedance = line_noise(corner, folder, point, seed)
+    sense = sensitivity_runs(corner, folder, point, seed, impedance)
+    free, white = ring_phase_noise(isf, cells, lines, sense)
     sources = source_noise(corner, folder, point, p, isf)
     sources.update(edge_noise(corner, folder, point, isf))
     shapes = transfers(p)
@@ -540,27 +783,37 @@ def run_estimate(corner, folder, p, probe=None):
 
     carrier = isf["frequency_hz"]
     shares = {source: jitter.rms_jitter(GRID, shaped[source], carrier) * 1e12 for source in SOURCES}
-    total = sum(shaped.values())
-    rj_ps = jitter.rms_jitter(GRID, total, carrier) * 1e12
+    rj_ps = jitter.rms_jitter(GRID, sum(shaped.values()), carrier) * 1e12
+    lines_ps = jitter.root_sum([shares[line] for line in LINES])
 
-    ring_parts = {name: jitter.rms_jitter(GRID, jitter.shaped(values, shapes["vco"]), carrier) * 1e12
-                  for name, values in free.items()}
     record = {
         "kind": "estimate from the impulse sensitivity function and .noise, never a transient",
-        "ring_parts_ps": ring_parts, "loop": {key: getattr(p, key) for key in
-                                              ("icp_a", "kvco_hz_per_v", "n", "rz_ohm", "c1_f", "c2_f",
-                                               "pump_gain_ratio", "fref_hz")},
+        "loop": {key: getattr(p, key) for key in ("icp_a", "kvco_hz_per_v", "n", "rz_ohm", "c1_f", "c2_f",
+                                                   "pump_gain_ratio", "fref_hz")},
         "corner": corner["corner"], "run": os.environ.get("JITTER_RUN", str(folder)),
-        "point": point, "carrier_hz": carrier, "rj_ps": rj_ps, "shares": shares,
-        "budget_ps": BUDGET_PS, "linearity": isf["linearity"],
+        "point": point, "carrier_hz": carrier, "rj_ps": rj_ps, "shares": shares, "lines_ps": lines_ps,
+        "budget_ps": BUDGET_PS, "linearity": isf["linearity"], "lines": dict(LINES),
+        "line_impedance_ohm": impedance,
         "isf": {node: {key: value for key, value in data.items()} for node, data in isf["nodes"].items()},
+        "kicked_nodes": {node: {"count": spec["count"], "group": spec["group"],
+                                "drivers": [cell["name"] for cell in ring["nodes"][node]["drivers"]],
+                                "loads": [cell["name"] for cell in ring["nodes"][node]["loads"]],
+                                "supply_a": cells[node]["supply_a"],
+                                "white_a2_per_hz": cells[node]["white"].tolist(),
+                                "flicker_a2": cells[node]["flicker"].tolist()}
+                         for node, spec in RING_NODES.items()},
+        "noise_phase": isf["noise_phase"],
+        "free_running_white": {"offset_hz": WHITE_AT, "coefficient_rad2_hz": white,
+                               "l_dbc_per_hz": {name: float(jitter.dbc_per_hz(value / WHITE_AT ** 2))
+                                                for name, value in white.items()},
+                               "l_total_dbc_per_hz": float(jitter.dbc_per_hz(sum(white.values()) / WHITE_AT ** 2))},
         "sensitivity": sense, "pad_jitter_s": sources["pad_jitter_s"], "cml_jitter_s": sources["cml_jitter_s"],
         "frequency_hz": GRID.tolist(),
         "free_running": {name: values.tolist() for name, values in free.items()},
         "shaped": {name: values.tolist() for name, values in shaped.items()},
     }
     (folder / "jitter.json").write_text(json.dumps(record, indent=1))
-    return {"rj_ps": rj_ps, "shares": shares, "ring_parts_ps": ring_parts}
+    return {"rj_ps": rj_ps, "shares": shares, "lines_ps": lines_ps}
 
 
 # ----------------------------------------------------------------------
@@ -637,8 +890,7 @@ def main():
     print(f"rj_ps = {result['rj_ps']:.4f}")
     for name, value in result["shares"].items():
         print(f"rj_{name}_ps = {value:.4f}")
-    for name, value in result["ring_parts_ps"].items():
-        print(f"rj_ring_{name.replace(' ', '_')}_ps = {value:.4f}")
+    print(f"rj_lines_ps = {result['lines_ps']:.4f}")
 
 
 if __name__ == "__main__":

@@ -263,6 +263,7 @@ def main():
             figures["rj_ps"] = estimate["rj_ps"]
             for source, share in estimate["shares"].items():
                 figures[f"rj_{source}_ps"] = share
+            figures["rj_lines_ps"] = estimate["lines_ps"]
         except (CalibrationError, MeasurementError) as error:
             missing.append(f"rj_ps: {error}")
 

@@ -42,7 +42,7 @@ cd4c   d4c  0 10f
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------
-.option rshunt=1e9
+{options}
 {nodeset}
 .control
 {analyses}

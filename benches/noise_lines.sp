@@ -21,13 +21,14 @@ iref   ib_vco  0  {iptat:.5e}
 * ----------------------------------------------------------------------
 * Device under test and its loads
 * ----------------------------------------------------------------------
-* Whole vco for the tail lines. The 1 F bench capacitor holds the
-* reference gate line still at every noise frequency, so the filter and
-* reference noise stay with the bias and are not counted twice.
+* Whole vco for its bias lines, read at the nodes that the ring's cells
+* see, so that every filter resistor's noise is counted. The 1 F bench
+* capacitor holds the reference gate line still at every noise frequency,
+* so the filter and reference noise stay with the bias and are not
+* counted twice.
 xvt    avdd 0 vctrl_p vctrl_m {band_pins} ib_vco vt_p vt_m bypass vco
 cfg    xvt.fg avdd 1
-ivm    0 xvt.vm dc 0 ac 1
-ivg    0 xvt.vg dc 0 ac 1
+{line_sources}
 
 * Whole vco for its reference low-pass, driven by a test current at its
 * reference input
@@ -43,7 +44,7 @@ iib    0 ib_flt dc 0 ac 1
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------
-.option rshunt=1e9
+{options}
 {nodeset}
 .control
 {analyses}

@@ -31,7 +31,7 @@ vctm   vctrl_m 0  {vctrl_m:.6f}
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------
-.option rshunt=1e9
+{options}
 {nodeset}
 .control
 {analyses}

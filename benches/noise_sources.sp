@@ -50,7 +50,7 @@ iip    outm outp dc 0 ac 1
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------
-.option rshunt=1e9
+{options}
 {nodeset}
 .control
 {analyses}

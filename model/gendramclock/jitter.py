@@ -10,7 +10,7 @@ from spicelib import RawRead
 from .rawfile import MeasurementError, read_raw
 
 __all__ = ["MeasurementError", "crossings", "kick_phases", "isf_from_crossings", "isf_terms",
-           "resample_periodic", "ring_phase_noise", "fit_white_flicker", "frequency_to_phase",
+           "resample_periodic", "ring_phase_noise", "white_coefficient", "root_sum", "fit_white_flicker", "frequency_to_phase",
            "shaped", "integrate_power_law", "rms_jitter", "dbc_per_hz", "read_spectrum", "final_voltages", "edge_jitter",
            "held_edge_jitter"]
 
@@ -148,6 +148,25 @@ def ring_phase_noise(f, gamma, white, flicker):
     white_term = np.mean(gamma ** 2 * white)
     flicker_term = np.mean(gamma * np.sqrt(flicker)) ** 2
     return (white_term + flicker_term / f) / omega2
+
+
+def white_coefficient(gamma, white):
+    """Coefficient c of the white part S_phi = c / f^2 of one node, in rad^2 Hz,
+    from its ISF (rad/C) and white current density (A^2/Hz) on one grid."""
+    gamma, white = _finite("white coefficient", gamma, white)
+    if gamma.size != white.size:
+        raise MeasurementError("white coefficient: ISF and noise grids differ")
+    if np.any(white < 0):
+        raise MeasurementError("white coefficient: a negative noise density")
+    return float(np.mean(gamma ** 2 * white) / (2 * np.pi) ** 2)
+
+
+def root_sum(shares):
+    """Root sum of squares of independent shares."""
+    shares = _finite("root sum", shares)
+    if np.any(shares < 0):
+        raise MeasurementError("root sum: a negative share")
+    return float(np.sqrt(np.sum(shares ** 2)))
 
 
 def frequency_to_phase(f, frequency_density):
