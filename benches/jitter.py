@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +35,8 @@ KICK_SPACING   = 2              # cycles between kicks
 KICK_SHARE     = 0.1            # kick current over the driving cells' supply current
 KICK_EDGE      = 2e-12
 KICK_FLAT      = 4e-12
-LINEAR_PHASES  = (0.0, 0.25)    # a kick, its double and the kick again, in adjacent slots
+LINEAR_EDGES   = (1, -1)        # n2's rising and falling crossing, each kicked once, twice, once
+LINEAR_SPACING = 3              # cycles a linearity slot, so a whole cycle settles after any crossing in it
 TAIL_TIME      = 1.0e-9
 ISF_STEP       = 1.5e-12        # about 200 steps a cycle
 
@@ -255,21 +257,21 @@ def project_ports(cell):
     return None
 
 
-def ring_cells():
+def ring_cells(vco_text=None, ports_of=project_ports):
     """Cells that drive and that load each kicked node, as spice/vco.sp places them.
 
     A ring cell is any cell of the project's own with out_p and out_m ports.
     Parallel copies of a cell on one node are all kept, each with its own
     parameters.
     """
-    found = subckt((ROOT / "spice" / "vco.sp").read_text(), "vco")
+    found = subckt(vco_text or (ROOT / "spice" / "vco.sp").read_text(), "vco")
     if not found:
         raise ngspice.SimulationError("spice/vco.sp holds no .subckt vco")
     vco_ports, body = found
     cells, ports = [], {}
     for instance in instances(body):
         if instance["cell"] not in ports:
-            ports[instance["cell"]] = project_ports(instance["cell"])
+            ports[instance["cell"]] = ports_of(instance["cell"])
         pins = ports[instance["cell"]]
         if not pins or not {"out_p", "out_m"} <= set(pins):
             continue
@@ -350,8 +352,14 @@ def renamed_seed(seed, prefix, outputs, reference):
 # ----------------------------------------------------------------------
 # Impulse sensitivity
 # ----------------------------------------------------------------------
-def kick_plan():
-    """Node, time and charge scale of every kick."""
+def kick_plan(unkicked=None):
+    """Node, time and charge scale of every kick, and the runs' stop time.
+
+    The linearity kicks are centred on n2's own crossings in the unkicked
+    run, where its ISF peaks and is flat. Slots placed on the nominal period
+    put them wherever the ring's frequency took them, often on a steep
+    flank, where a fraction of a picosecond reads as nonlinearity.
+    """
     plan = []
     slot = 0
     for node in RING_NODES:
@@ -360,11 +368,20 @@ def kick_plan():
             slot += 1
         # a spare slot, so that a whole period follows the group's last kick
         slot += 1
-    for phase in LINEAR_PHASES:
-        for scale in (1, 2, 1):
-            plan.append(("linear", SETTLE + (slot * KICK_SPACING + phase) * PERIOD, scale))
-            slot += 1
-    return plan, SETTLE + slot * KICK_SPACING * PERIOD + TAIL_TIME
+    first = SETTLE + slot * KICK_SPACING * PERIOD
+    stop = first + 3 * len(LINEAR_EDGES) * LINEAR_SPACING * PERIOD + TAIL_TIME
+    if unkicked is None:
+        return plan, stop
+
+    t, traces = unkicked
+    edges, senses = jitter.crossings(t, traces["v(xvco.n2_p)"] - traces["v(xvco.n2_m)"])
+    for index, (sense, scale) in enumerate((sense, scale) for sense in LINEAR_EDGES for scale in (1, 2, 1)):
+        start = first + index * LINEAR_SPACING * PERIOD
+        after = edges[(edges > start) & (senses == sense)]
+        if after.size == 0 or after[0] > stop - TAIL_TIME:
+            raise measure.MeasurementError("the unkicked run has no n2 crossing for a linearity kick")
+        plan.append(("linear", after[0] - KICK_EDGE - KICK_FLAT / 2, scale))
+    return plan, stop
 
 
 def kick_node(name):
@@ -768,7 +785,7 @@ def run_estimate(corner, folder, p, probe=None):
     cycle = cycle_voltages(unkicked)
     cells = cell_noise(corner, folder, point, ring, cycle)
     currents = kick_currents({node: cells[node]["supply_a"] for node in RING_NODES})
-    plan, _ = kick_plan()
+    plan, _ = kick_plan(unkicked)
     kicked = isf_run(corner, folder, point, seed, "kicked", kick_sources(plan, currents), saves)
     isf = isf_from_runs(plan, {"unkicked": unkicked, "kicked": kicked}, currents)
     isf.update(cycle)
@@ -837,8 +854,8 @@ def typical_corner(folder):
     header = ["* typical"] + [f".lib {kit / name} {section}" for name, section in libraries]
     header += [f".include {kit / 'sg13g2_bondpad.lib'}", ".temp 27", ".param vdd=2.5", ".param dvdd=1.2"]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
-    cells = ("bias_ptat", "refclk_rx", "pfd", "chargepump", "loopfilter", "vco_delay", "vco_mixer",
-             "div2_quad", "div2", "cml2cmos", "tspc_div678")
+    # the library's cells as signoff lists them, so a new ring cell is included
+    cells = tomllib.loads((ROOT / "signoff" / "gendramclock.toml").read_text())["library"]["cells"]
     (folder / "cells.spice").write_text("".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in cells))
     return {"header": folder / "header.spice", "netlist": folder / "cells.spice", "folder": folder,
             "vdd": 2.5, "dvdd": 1.2, "corner": "typical", "temp": 27.0, "res": "typ"}
@@ -849,7 +866,7 @@ def plot(record_path, image):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    record = json.loads(Path(record_path).read_text())
+    record = jitter.read_record(record_path, SOURCES)
     f = np.array(record["frequency_hz"])
     figure, axes = plt.subplots(figsize=(8, 5))
     total = np.zeros_like(f)

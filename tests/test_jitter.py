@@ -1,7 +1,10 @@
 # ----------------------------------------------------------------------
 # test_jitter.py   Known answers for the jitter arithmetic
 # ----------------------------------------------------------------------
+import json
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -296,3 +299,152 @@ def test_final_voltages_of_a_short_or_cut_run_fail(ramp_raw, tmp_path):
         jitter.final_voltages(cut, 20e-6)
     with pytest.raises(MeasurementError, match="missing"):
         jitter.final_voltages(tmp_path / "missing.raw", 20e-6)
+
+
+# ----------------------------------------------------------------------
+# Shares and the record
+# ----------------------------------------------------------------------
+def test_budget_split_adds_to_the_plan():
+    budget = [3.0, 2.5, 1.0, 1.0, 1.0, 0.5, 0.5, 0.5]
+    assert jitter.root_sum(budget) == pytest.approx(math.sqrt(19), rel=1e-12)
+    assert jitter.root_sum(budget) == pytest.approx(4.36, abs=0.005)
+
+
+def test_lines_share_is_their_root_sum():
+    assert jitter.root_sum([0.6, 0.8]) == pytest.approx(1.0, rel=1e-12)
+    assert jitter.root_sum([0.0, 0.7]) == pytest.approx(0.7, rel=1e-12)
+
+
+def test_garbled_shares_fail():
+    with pytest.raises(MeasurementError):
+        jitter.root_sum([1.0, float("nan")])
+    with pytest.raises(MeasurementError):
+        jitter.root_sum([1.0, -0.5])
+    with pytest.raises(MeasurementError):
+        jitter.root_sum([])
+
+
+def test_white_coefficient_of_a_sinusoidal_isf():
+    # rms^2 of a sine is half its peak^2, and S_phi = c / f^2 with c = mean(G^2 i^2) / (2 pi)^2
+    grid = (np.arange(256) + 0.5) / 256
+    gamma = 1e14 * np.sin(2 * np.pi * grid)
+    white = np.full_like(grid, 4e-24)
+    expected = 0.5e28 * 4e-24 / (2 * math.pi) ** 2
+    assert jitter.white_coefficient(gamma, white) == pytest.approx(expected, rel=1e-9)
+    f = np.array([1e6])
+    assert jitter.ring_phase_noise(f, gamma, white, np.zeros_like(grid))[0] == pytest.approx(expected / 1e12, rel=1e-9)
+
+
+def test_white_coefficient_of_mismatched_grids_fails():
+    with pytest.raises(MeasurementError):
+        jitter.white_coefficient(np.ones(4), np.ones(5))
+    with pytest.raises(MeasurementError):
+        jitter.white_coefficient(np.ones(4), -np.ones(4))
+
+
+SOURCES = ("mixer", "delay", "vg", "vm")
+
+
+def record(shares):
+    f = [1e3, 1e6, 5e7]
+    return {"rj_ps": jitter.root_sum(list(shares.values())), "shares": shares, "carrier_hz": 3.2e9,
+            "frequency_hz": f, "shaped": {name: [1e-12] * 3 for name in shares},
+            "free_running": {name: [1e-9] * 3 for name in shares}}
+
+
+def test_record_reads_back(tmp_path):
+    path = tmp_path / "jitter.json"
+    path.write_text(json.dumps(record({"mixer": 3.0, "delay": 2.5, "vg": 0.6, "vm": 0.8})))
+    assert jitter.read_record(path, SOURCES)["rj_ps"] == pytest.approx(math.sqrt(16.25), rel=1e-12)
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    path = tmp_path / "jitter.json"
+    with pytest.raises(MeasurementError, match="missing"):
+        jitter.read_record(path, SOURCES)
+    good = json.dumps(record({"mixer": 3.0, "delay": 2.5, "vg": 0.6, "vm": 0.8}))
+    path.write_text(good[:-40])
+    with pytest.raises(MeasurementError):
+        jitter.read_record(path, SOURCES)
+    path.write_text(json.dumps(record({"mixer": 3.0, "delay": 2.5, "vg": 0.6})))
+    with pytest.raises(MeasurementError, match="vm"):
+        jitter.read_record(path, SOURCES)
+    edited = record({"mixer": 3.0, "delay": 2.5, "vg": 0.6, "vm": 0.8})
+    edited["rj_ps"] = 3.0
+    path.write_text(json.dumps(edited))
+    with pytest.raises(MeasurementError, match="add to"):
+        jitter.read_record(path, SOURCES)
+    edited = record({"mixer": 3.0, "delay": 2.5, "vg": 0.6, "vm": 0.8})
+    edited["shaped"]["vg"] = [1e-12, float("nan"), 1e-12]
+    path.write_text(json.dumps(edited))
+    with pytest.raises(MeasurementError):
+        jitter.read_record(path, SOURCES)
+    edited["shaped"]["vg"] = [1e-12] * 2
+    path.write_text(json.dumps(edited))
+    with pytest.raises(MeasurementError, match="grid"):
+        jitter.read_record(path, SOURCES)
+
+
+# ----------------------------------------------------------------------
+# Ring cells read from the vco as placed
+# ----------------------------------------------------------------------
+SCALED_VCO = """\
+.subckt vco avdd avss vctrl_p vctrl_m iptat vco_p vco_m
++ bypass
+xmix  avdd avss n3_p n3_m n6_p n6_m mx_p mx_m vctrl_p vctrl_m vgf vmf vco_mixer
+xd1   avdd avss mx_m mx_p n1_p n1_m vgf vmf vco_delay
+xd2a  avdd avss n1_p n1_m n2_p n2_m vgf vmf vco_delay  $ first of three copies
+xd2b  avdd avss n1_p n1_m n2_p n2_m vgf vmf vco_delay
+xd2c  avdd avss n1_p n1_m
++     n2_p n2_m vgf vmf vco_delay
+xd3   avdd avss n2_p n2_m n3_p n3_m vgf vmf vco_delay
+xd4   avdd avss n3_p n3_m n4_p n4_m vgf vmf vco_delay
+xd5   avdd avss n4_p n4_m n5_p n5_m vgf vmf vco_delay_small w=6u
+xd6   avdd avss n5_p n5_m n6_p n6_m vgf vmf vco_delay
+xq_r  rep avdd rt avss npn13G2 Nx=1
+.ends vco
+"""
+
+CELL_PORTS = {"vco_delay": ["avdd", "avss", "in_p", "in_m", "out_p", "out_m", "vg", "vt"],
+              "vco_delay_small": ["avdd", "avss", "in_p", "in_m", "out_p", "out_m", "vg", "vt"],
+              "vco_mixer": ["avdd", "avss", "s_p", "s_m", "l_p", "l_m", "out_p", "out_m",
+                            "vctrl_p", "vctrl_m", "vg", "vt"]}
+
+
+@pytest.fixture
+def bench():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import jitter as module
+    return module
+
+
+def test_parallel_copies_all_drive_their_node(bench):
+    ring = bench.ring_cells(SCALED_VCO, CELL_PORTS.get)
+    nodes = ring["nodes"]
+    assert [cell["name"] for cell in nodes["n2"]["drivers"]] == ["xd2a", "xd2b", "xd2c"]
+    assert [cell["name"] for cell in nodes["n2"]["loads"]] == ["xd3"]
+    assert nodes["n5"]["drivers"][0]["cell"] == "vco_delay_small"
+    assert nodes["n5"]["drivers"][0]["params"] == "w=6u"
+    assert [cell["name"] for cell in nodes["mx"]["loads"]] == ["xd1"]
+    assert "vgf" in bench.held_nets(ring) and "bypass" not in bench.held_nets(ring)
+
+
+def test_kick_follows_the_driving_current(bench):
+    currents = bench.kick_currents({"n2": 3e-4, "n5": 1e-4, "mx": 5e-4})
+    assert currents["n2"] == pytest.approx(3 * currents["n5"], rel=1e-12)
+    assert currents["n5"] == pytest.approx(bench.KICK_SHARE * 1e-4, rel=1e-12)
+
+
+def test_opened_copies_keep_their_size_and_supply(bench):
+    ring = bench.ring_cells(SCALED_VCO, CELL_PORTS.get)
+    voltages = {f"v(xvco.{net})": [1.0] for net in bench.held_nets(ring)}
+    tag, block, supplies = bench.cell_block("n5", 0, ring["nodes"]["n5"], ring["ports"], voltages)
+    assert supplies == ["vn5k00_s0"]
+    assert f"{tag}_s0 0 {tag}_n4_p {tag}_n4_m {tag}_p {tag}_m {tag}_vgf {tag}_vmf vco_delay_small w=6u" in block
+    tag, block, supplies = bench.cell_block("n2", 0, ring["nodes"]["n2"], ring["ports"], voltages)
+    assert len(supplies) == 3 and block.count(" vco_delay") == 4
+
+
+def test_a_node_without_its_cells_fails(bench):
+    with pytest.raises(bench.ngspice.SimulationError, match="n5"):
+        bench.ring_cells(SCALED_VCO.replace("n5_p n5_m vgf", "n7_p n7_m vgf"), CELL_PORTS.get)

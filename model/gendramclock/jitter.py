@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # jitter.py   Impulse sensitivity, phase noise and rms jitter
 # ----------------------------------------------------------------------
+import json
 import re
 from pathlib import Path
 
@@ -10,7 +11,7 @@ from spicelib import RawRead
 from .rawfile import MeasurementError, read_raw
 
 __all__ = ["MeasurementError", "crossings", "kick_phases", "isf_from_crossings", "isf_terms",
-           "resample_periodic", "ring_phase_noise", "white_coefficient", "root_sum", "fit_white_flicker", "frequency_to_phase",
+           "resample_periodic", "ring_phase_noise", "white_coefficient", "root_sum", "read_record", "fit_white_flicker", "frequency_to_phase",
            "shaped", "integrate_power_law", "rms_jitter", "dbc_per_hz", "read_spectrum", "final_voltages", "edge_jitter",
            "held_edge_jitter"]
 
@@ -293,6 +294,40 @@ def rms_jitter(f, phase_density, carrier, low=BAND_LOW, high=BAND_HIGH):
     if carrier <= 0:
         raise MeasurementError("rms jitter: carrier must be positive")
     return float(np.sqrt(integrate_power_law(f, phase_density, low, high)) / (2 * np.pi * carrier))
+
+
+def read_record(path, sources, share_tolerance=0.02):
+    """The estimate's record (jitter.json), checked before use.
+
+    Every source must have a finite share and free-running or shaped
+    spectrum on the record's grid, and the shares' root sum must agree
+    with rj_ps within share_tolerance, so that a cut or edited record
+    is never read as an estimate.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    try:
+        record = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if not isinstance(record, dict):
+        raise MeasurementError(f"{path}: not a record")
+    for key in ("rj_ps", "shares", "frequency_hz", "shaped", "free_running", "carrier_hz"):
+        if key not in record:
+            raise MeasurementError(f"{path}: no {key}")
+    f = _finite(f"{path} frequency", record["frequency_hz"])
+    missing = [source for source in sources if source not in record["shares"] or source not in record["shaped"]]
+    if missing:
+        raise MeasurementError(f"{path}: no share of {', '.join(missing)}")
+    shares = _finite(f"{path} shares", [record["shares"][source] for source in sources])
+    for name, values in list(record["shaped"].items()) + list(record["free_running"].items()):
+        if _finite(f"{path} {name}", values).shape != f.shape:
+            raise MeasurementError(f"{path}: the spectrum of {name} is not on the record's grid")
+    total = _finite(f"{path} rj_ps", [record["rj_ps"]])[0]
+    if abs(root_sum(shares) - total) > share_tolerance * total:
+        raise MeasurementError(f"{path}: shares add to {root_sum(shares):.4g} ps, rj_ps is {total:.4g} ps")
+    return record
 
 
 def dbc_per_hz(phase_density):
