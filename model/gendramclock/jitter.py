@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # jitter.py   Impulse sensitivity, phase noise and rms jitter
 # ----------------------------------------------------------------------
+import json
 import re
 from pathlib import Path
 
@@ -10,7 +11,7 @@ from spicelib import RawRead
 from .rawfile import MeasurementError, read_raw
 
 __all__ = ["MeasurementError", "crossings", "kick_phases", "isf_from_crossings", "isf_terms",
-           "resample_periodic", "ring_phase_noise", "fit_white_flicker", "frequency_to_phase",
+           "resample_periodic", "ring_phase_noise", "white_coefficient", "root_sum", "read_record", "fit_white_flicker", "frequency_to_phase",
            "shaped", "integrate_power_law", "rms_jitter", "dbc_per_hz", "read_spectrum", "final_voltages", "edge_jitter",
            "held_edge_jitter"]
 
@@ -150,6 +151,25 @@ def ring_phase_noise(f, gamma, white, flicker):
     return (white_term + flicker_term / f) / omega2
 
 
+def white_coefficient(gamma, white):
+    """Coefficient c of the white part S_phi = c / f^2 of one node, in rad^2 Hz,
+    from its ISF (rad/C) and white current density (A^2/Hz) on one grid."""
+    gamma, white = _finite("white coefficient", gamma, white)
+    if gamma.size != white.size:
+        raise MeasurementError("white coefficient: ISF and noise grids differ")
+    if np.any(white < 0):
+        raise MeasurementError("white coefficient: a negative noise density")
+    return float(np.mean(gamma ** 2 * white) / (2 * np.pi) ** 2)
+
+
+def root_sum(shares):
+    """Root sum of squares of independent shares."""
+    shares = _finite("root sum", shares)
+    if np.any(shares < 0):
+        raise MeasurementError("root sum: a negative share")
+    return float(np.sqrt(np.sum(shares ** 2)))
+
+
 def frequency_to_phase(f, frequency_density):
     """S_phi from a density of frequency fluctuation in Hz^2/Hz."""
     f, frequency_density = _finite("frequency noise", f, frequency_density)
@@ -274,6 +294,40 @@ def rms_jitter(f, phase_density, carrier, low=BAND_LOW, high=BAND_HIGH):
     if carrier <= 0:
         raise MeasurementError("rms jitter: carrier must be positive")
     return float(np.sqrt(integrate_power_law(f, phase_density, low, high)) / (2 * np.pi * carrier))
+
+
+def read_record(path, sources, share_tolerance=0.02):
+    """The estimate's record (jitter.json), checked before use.
+
+    Every source must have a finite share and free-running or shaped
+    spectrum on the record's grid, and the shares' root sum must agree
+    with rj_ps within share_tolerance, so that a cut or edited record
+    is never read as an estimate.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    try:
+        record = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if not isinstance(record, dict):
+        raise MeasurementError(f"{path}: not a record")
+    for key in ("rj_ps", "shares", "frequency_hz", "shaped", "free_running", "carrier_hz"):
+        if key not in record:
+            raise MeasurementError(f"{path}: no {key}")
+    f = _finite(f"{path} frequency", record["frequency_hz"])
+    missing = [source for source in sources if source not in record["shares"] or source not in record["shaped"]]
+    if missing:
+        raise MeasurementError(f"{path}: no share of {', '.join(missing)}")
+    shares = _finite(f"{path} shares", [record["shares"][source] for source in sources])
+    for name, values in list(record["shaped"].items()) + list(record["free_running"].items()):
+        if _finite(f"{path} {name}", values).shape != f.shape:
+            raise MeasurementError(f"{path}: the spectrum of {name} is not on the record's grid")
+    total = _finite(f"{path} rj_ps", [record["rj_ps"]])[0]
+    if abs(root_sum(shares) - total) > share_tolerance * total:
+        raise MeasurementError(f"{path}: shares add to {root_sum(shares):.4g} ps, rj_ps is {total:.4g} ps")
+    return record
 
 
 def dbc_per_hz(phase_density):
