@@ -41,7 +41,7 @@ xq_cp  wa vctrl_p ep avss npn13G2 Nx=1
 xq_cm  wb vctrl_m em avss npn13G2 Nx=1
 xr_tp  ep avss avss rppd w=0.5u l=155.4u                      $ 80 kohm, 10 uA a side
 xr_tm  em avss avss rppd w=0.5u l=155.4u
-xr_dg  ep em   avss rppd w=0.5u l=476.4u                      $ 245 kohm, carries nothing at balance, sets the chord against the stronger shared path
+xr_dg  ep em   avss rppd w=0.5u l=554.2u                      $ 285 kohm, carries nothing at balance, sets the chord against the stronger shared path
 
 * wire load
 xc_op  out_p avss cparasitic c=3f
