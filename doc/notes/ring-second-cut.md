@@ -1,0 +1,40 @@
+# Ring second cut for noise
+
+## 1. Design
+
+The second cut puts the ring's current where its impulse sensitivity is. The mixer and the three delay cells that both paths share (xd1 to xd3) are three units each, and the three cells of the long path alone (xd4 to xd6) stay at one unit. A unit is the first cut's cell: a 0.09 to 0.27 mA tail (npn13G2 Nx=2 over 740 ohm rppd), a pair at Nx=1 and PMOS loads of w=12u, l=0.45u, ng=6. vco_delay and vco_mixer take a `units` parameter that scales the pair, the tail, its degeneration width and the loads together, so swing and current density stay those of one unit and the mixer's output swing equals a delay cell's. The mixer's weight network stays at one unit, since the weight is a current ratio. Each three-unit node (mx, n1, n2, n3) carries 24 fF of cap_cmim a side, the wire and pin load of two more units, so the bands keep the first cut's span.
+
+The ring's bias lines are filtered copies. The OTA's gate node vg keeps 1 pF, now returned to AVDD, and still drives the replica, so the swing loop is unchanged. The ring's loads see vgf, behind 800 kohm of rhigh on 10 pF of cap_cmim returned to AVDD (DR-38), 20 kHz. The tail master now takes its base from an sg13_hv follower (xn_ha) on its own collector, so the DAC current reaches the master whole and the base-current term of DR-31 is gone. The ring's tail bases (vt) are driven by a second follower (xn_hb, ten times xn_ha with ten times its 10 uA sink, for the ring's 30 tail units against the master's and replica's 3), whose gate vmf sits behind 800 kohm on 10 pF to AVSS. Neither filter resistor carries DC current. A PMOS switch (vm) and a transmission gate (vg) short the resistors while bypass is high.
+
+The band DAC is the part-dac cell vco_band_dac. The helper raises its output by one NMOS Vgs, so its three upper bit switches are widened with their weight and its mirrors, the reference diode and the fixed line get two fingers a unit (see the note on band DAC headroom under the tail line helper).
+
+## 2. Attempts
+
+Every attempt is committed on branch part-ring. The sizes that changed between attempts are listed in the following table. Filters are 800 kohm rhigh on 10 pF in every attempt.
+
+| Attempt | Commit | Shared cells and mixer | Node load | Steering degeneration | Helpers (xn_ha, xn_hb) | DAC |
+|---|---|---|---|---|---|---|
+| 1 | 86933ea | 3 units | none | 200 kohm | 4u/1u, 40u/1u | first cut |
+| 2 | 74c08e7 | 3 units | 24 fF a side | 206 kohm | 4u/1u, 40u/1u | first cut |
+| 3 | f8b2f33 | 3 units | 24 fF a side | 245 kohm | 4u/1u, 40u/1u | first cut (not run alone) |
+| 4 | eefa816 | 3 units | 24 fF a side | 245 kohm | 20u/1u, 200u/1u | bit switches 16u, 8u, 4u; mirrors two fingers a unit |
+| 5 | 29c3c16 | 3 units | 24 fF a side | 285 kohm | 20u/1u, 200u/1u | as 4 |
+
+The vco bench figures of each attempt are listed in the following table (signoff sim, bench vco, schematic, run folders under /work/runs/ring named by attempt and corner, for example a4_vco_slow_hot).
+
+| Attempt | Corner | fmin_ghz | fmax_ghz | overlap_pct | step_pct | halfspan_pct | kvco_min_pct | kvco_max_pct |
+|---|---|---|---|---|---|---|---|---|
+| 1 | typical | 2.8017 | 5.9408 | 23.006 | 2.1548 | 8.3866 | 22.486 | 24.783 |
+| 2 | typical | 1.8927 | 4.1198 | 14.361 | 2.2958 | 7.104 | 14.576 | 16.511 |
+| 2 | slow_hot | 1.6241 | 2.9900 | 13.934 | 4.7937 | 6.7681 | 14.095 | 15.559 |
+| 4 | typical | 1.9043 | 4.6194 | 13.137 | 2.3010 | 6.4124 | 13.230 | 15.405 |
+| 4 | slow_hot | 1.6426 | 3.8265 | 11.871 | 2.2559 | 5.7794 | 12.222 | 14.550 |
+| 4 | fast_cold | 2.1747 | 5.3781 | 13.566 | 2.3494 | 6.6514 | 13.617 | 16.094 |
+
+vco_drift at slow_hot with attempt 4 gave 3.70% at band 43 against 2% (/work/runs/ring/a4_drift_slow_hot), where the first cut gives 1.85%.
+
+Attempt 1 ran far too fast (see the note on ring speed with three-unit cells). Attempt 2 lost the top bands at slow_hot to the DAC's headroom (see the note on band DAC headroom under the tail line helper). Attempt 4 meets every coverage row at the three corners and meets kvco_min at slow_hot (12.22 %/V, pending in the first cut), but its chord reaches 15.41 %/V at typical and 16.09 %/V at fast_cold. Its spread over bands and corners is 12.22 to 16.09 %/V (1.32:1), wider than the 12 to 15 %/V window (1.25:1), so the steering degeneration alone cannot meet both ends. Attempt 5 raises the degeneration so that the upper end is met and gives up kvco_min at slow_hot, as in the first cut.
+
+## 3. Power
+
+A hand operating point of attempt 2 at typical, band 34 (3.21 GHz at zero control), gave 4.83 mA from AVDD for the vco alone, 12.07 mW, against 14 mW (/work/runs/ring/hand/op34.sp, the bench's deck with div2_quad's supply on its own source). Attempt 4 adds about 4% to the tail at each band through the wider DAC mirrors, and was not measured.
