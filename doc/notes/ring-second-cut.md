@@ -38,3 +38,21 @@ Attempt 1 ran far too fast (see the note on ring speed with three-unit cells). A
 ## 3. Power
 
 A hand operating point of attempt 2 at typical, band 34 (3.21 GHz at zero control), gave 4.83 mA from AVDD for the vco alone, 12.07 mW, against 14 mW (/work/runs/ring/hand/op34.sp, the bench's deck with div2_quad's supply on its own source). Attempt 4 adds about 4% to the tail at each band through the wider DAC mirrors, and was not measured.
+
+## 4. Random jitter
+
+The estimate of attempt 4 at typical is 9.65 ps rms from 10 kHz to 50 MHz, against 6 ps (`benches/jitter.py --typical /work/runs/ring/a4_jitter`, the mended estimate merged from part-jitter, tree of commit a80a66b, nominal loop). Attempt 5 changes only the steering degeneration and was not estimated. The shares are listed in the following table beside the first cut's, which main's earlier estimate gave (12.85 ps).
+
+| Source | Attempt 4 | First cut |
+|---|---|---|
+| Ring, mixer | 9.07 ps | 9.12 ps |
+| Ring, delay cells | 3.17 ps | 4.04 ps |
+| Ring, vg | 0.42 ps | 7.24 ps |
+| Ring, vm | 0.35 ps | 3.56 ps |
+| Bias after the low-pass | 0.76 ps | 0.68 ps |
+| Pump | 0.08 ps | 0.08 ps |
+| Rz | 0.17 ps | 0.17 ps |
+| Reference, dividers | 0.02 ps | 0.02 ps |
+| Total | 9.65 ps | 12.85 ps |
+
+The filters remove the lines' share, but the mixer's share did not move with its threefold tail. Its weight network (the weight diodes, the steering pair and their resistors) stayed at one unit, and its noise modulates the split of the whole tail, so that part of the mixer's noise grows with the tail as fast as the charge per swing does.
