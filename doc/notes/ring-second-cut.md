@@ -30,10 +30,25 @@ The vco bench figures of each attempt are listed in the following table (signoff
 | 4 | typical | 1.9043 | 4.6194 | 13.137 | 2.3010 | 6.4124 | 13.230 | 15.405 |
 | 4 | slow_hot | 1.6426 | 3.8265 | 11.871 | 2.2559 | 5.7794 | 12.222 | 14.550 |
 | 4 | fast_cold | 2.1747 | 5.3781 | 13.566 | 2.3494 | 6.6514 | 13.617 | 16.094 |
+| 5 | typical | 1.9085 | 4.6107 | 12.424 | 2.2958 | 6.0847 | 12.485 | 14.596 |
+| 5 | fast_cold | 2.1798 | 5.3688 | 12.775 | 2.3544 | 6.3208 | 12.924 | 15.237 |
 
-vco_drift at slow_hot with attempt 4 gave 3.70% at band 43 against 2% (/work/runs/ring/a4_drift_slow_hot), where the first cut gives 1.85%.
+The drift benches gave the figures in the following table (signoff sim, schematic, run folders under /work/runs/ring). The limits are 2% over temperature and 0.5% over supply.
 
-Attempt 1 ran far too fast (see the note on ring speed with three-unit cells). Attempt 2 lost the top bands at slow_hot to the DAC's headroom (see the note on band DAC headroom under the tail line helper). Attempt 4 meets every coverage row at the three corners and meets kvco_min at slow_hot (12.22 %/V, pending in the first cut), but its chord reaches 15.41 %/V at typical and 16.09 %/V at fast_cold. Its spread over bands and corners is 12.22 to 16.09 %/V (1.32:1), wider than the 12 to 15 %/V window (1.25:1), so the steering degeneration alone cannot meet both ends. Attempt 5 raises the degeneration so that the upper end is met and gives up kvco_min at slow_hot, as in the first cut.
+| Attempt | Bench | Corner | Band | Figure | First cut |
+|---|---|---|---|---|---|
+| 4 | vco_drift | slow_hot | 43 | 3.704% | 1.850% |
+| 5 | vco_drift | typical | 29 | 0.482% | 0.306% |
+| 5 | vco_drift | fast_cold | 18 | 3.754% | 5.396% |
+| 5 | vco_supply | typical | 29 | 0.134% | |
+
+Attempt 1 ran far too fast (see the note on ring speed with three-unit cells). Attempt 2 lost the top bands at slow_hot to the DAC's headroom (see the note on band DAC headroom under the tail line helper). Attempt 4 meets every coverage row at the three corners and meets kvco_min at slow_hot (12.22 %/V, pending in the first cut), but its chord reaches 15.41 %/V at typical and 16.09 %/V at fast_cold. Its spread over bands and corners is 12.22 to 16.09 %/V (1.32:1), wider than the 12 to 15 %/V window (1.25:1), so the steering degeneration alone cannot meet both ends. Attempt 5 raises the degeneration to 285 kohm. The chord moved only as about the 0.36 power of the degeneration (16.09 to 15.24 %/V at fast_cold for 1.16 times the resistance), so fast_cold still misses 15 %/V, while typical now meets every row.
+
+## 5. State
+
+No attempt meets every row at the three corners, so none can land. Attempt 5 (commit 29c3c16) is the best candidate: it meets every vco row at typical and the coverage rows at fast_cold, and it lowers the drift at fast_cold from 5.40% to 3.75%. Against the rows met today it loses kvco_max at fast_cold (15.24 %/V against 15) and, measured on attempt 4, vco_drift at slow_hot (3.70% against 2%, see the note on oscillator drift at slow_hot after the second cut). Its vco bench at slow_hot and the vco_dividers bench at fast_cold were started after the design was frozen (/work/runs/ring/a5_vco_slow_hot, /work/runs/ring/a5_vco_dividers_fast_cold) and had not ended when this note was written.
+
+The next pass should, in this order, retune the swing reference's AVDD share for the drift at slow_hot, narrow the chord's spread over bands (12.2 to 16.1 %/V in attempt 4), and scale the mixer's weight network with its tail.
 
 ## 3. Power
 
@@ -55,4 +70,4 @@ The estimate of attempt 4 at typical is 9.65 ps rms from 10 kHz to 50 MHz, again
 | Reference, dividers | 0.02 ps | 0.02 ps |
 | Total | 9.65 ps | 12.85 ps |
 
-The filters remove the lines' share, but the mixer's share did not move with its threefold tail. Its weight network (the weight diodes, the steering pair and their resistors) stayed at one unit, and its noise modulates the split of the whole tail, so that part of the mixer's noise grows with the tail as fast as the charge per swing does.
+The filters remove the lines' share, but the mixer's share did not move with its threefold tail. A likely cause, not shown, is the weight network (the weight diodes, the steering pair and their resistors), which stayed at one unit while its noise modulates the split of the whole tail, so that part of the mixer's noise grows with the tail as fast as the charge per swing does. A what-if estimate with that network at three units (scratch tree /work/runs/ring/tree_w, run folder /work/runs/ring/w_jitter) stopped in its impulse sensitivity run with 310 crossings unkicked and 309 kicked, so it gave no figure.
