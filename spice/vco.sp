@@ -30,7 +30,7 @@ xc_vm   vm  avss cap_cmim w=26u l=26u                         $ 1 pF, dominant p
 * ----------------------------------------------------------------------
 * Tail line helper and low-pass
 * ----------------------------------------------------------------------
-* Both bases lines hang from sg13_hv followers, so the DAC current reaches
+* Both base lines hang from sg13_hv followers, so the DAC current reaches
 * the master whole and no filter resistor carries base current. xn_hb is
 * ten copies of xn_ha with ten times its sink, as the ring holds ten times
 * the master's and replica's tail units, so both lines sit at one voltage.
