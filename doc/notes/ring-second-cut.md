@@ -41,6 +41,8 @@ The drift benches gave the figures in the following table (signoff sim, schemati
 | 5 | vco_drift | typical | 29 | 0.482% | 0.306% |
 | 5 | vco_drift | fast_cold | 18 | 3.754% | 5.396% |
 | 5 | vco_supply | typical | 29 | 0.134% | |
+| 5 | vco_supply | slow_hot | 43 | 0.208% | |
+| 5 | vco_supply | fast_cold | 18 | 0.081% | |
 
 Attempt 1 ran far too fast (see the note on ring speed with three-unit cells). Attempt 2 lost the top bands at slow_hot to the DAC's headroom (see the note on band DAC headroom under the tail line helper). Attempt 4 meets every coverage row at the three corners and meets kvco_min at slow_hot (12.22 %/V, pending in the first cut), but its chord reaches 15.41 %/V at typical and 16.09 %/V at fast_cold. Its spread over bands and corners is 12.22 to 16.09 %/V (1.32:1), wider than the 12 to 15 %/V window (1.25:1), so the steering degeneration alone cannot meet both ends. Attempt 5 raises the degeneration to 285 kohm. The chord moved only as about the 0.36 power of the degeneration (16.09 to 15.24 %/V at fast_cold for 1.16 times the resistance), so fast_cold still misses 15 %/V, while typical now meets every row.
 
