@@ -48,7 +48,7 @@ Attempt 1 ran far too fast (see the note on ring speed with three-unit cells). A
 
 ## 5. State
 
-No attempt meets every row at the three corners, so none can land. Attempt 5 (commit 29c3c16) is the best candidate: it meets every vco row at typical and the coverage rows at fast_cold, and it lowers the drift at fast_cold from 5.40% to 3.75%. Against the rows met today it loses kvco_max at fast_cold (15.24 %/V against 15) and, measured on attempt 4, vco_drift at slow_hot (3.70% against 2%, see the note on oscillator drift at slow_hot after the second cut). Its vco bench at slow_hot and the vco_dividers bench at fast_cold were started after the design was frozen (/work/runs/ring/a5_vco_slow_hot, /work/runs/ring/a5_vco_dividers_fast_cold) and had not ended when this note was written.
+No attempt meets every row at the three corners, so none can land. Attempt 5 (commit 29c3c16) is the best candidate: it meets every vco row at typical and the coverage rows at fast_cold, and it lowers the drift at fast_cold from 5.40% to 3.75%. Against the rows met today it loses kvco_max at fast_cold (15.24 %/V against 15) and, measured on attempt 4, vco_drift at slow_hot (3.70% against 2%, see the note on oscillator drift at slow_hot after the second cut). The vco_dividers bench at fast_cold passes with it: 5.784 GHz at the top band with the control clamped at 0.720 V, no divider failure, and 20.98 GHz of margin in the quadrature divider (/work/runs/ring/a5_vco_dividers_fast_cold). Its vco bench at slow_hot was started after the design was frozen (/work/runs/ring/a5_vco_slow_hot) and had not ended when this note was written.
 
 The next pass should, in this order, retune the swing reference's AVDD share for the drift at slow_hot, narrow the chord's spread over bands (12.2 to 16.1 %/V in attempt 4), and scale the mixer's weight network with its tail.
 
