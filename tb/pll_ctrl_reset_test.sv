@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// pll_ctrl_reset_test.sv   Unknown outputs from reset release on
+// pll_ctrl_reset_test.sv   Unknown outputs and bypass through resets
 // ----------------------------------------------------------------------
 `timescale 1ps / 1ps
 
@@ -37,6 +37,12 @@ module pll_ctrl_reset_test;
     int                     unknown_bits;
     bit                     seen_lock    = 1'b0;
 
+    bit                     bypass_watch = 1'b0;
+    bit                     bypass_due   = 1'b0;
+    bit                     bypass_wrong = 1'b0;
+    bit                     bypass_now;
+    int                     bypass_errors = 0;
+
     pll_ctrl dut (.*);
 
     assign outputs = {rdata, band, icp, nsel, pre, cal_lo, cal_hi, bypass,
@@ -71,6 +77,22 @@ module pll_ctrl_reset_test;
         if (locked === 1'b1) seen_lock = 1'b1;
     end
 
+    // ------------------------------------------------------------------
+    // bypass watch, one error a wrong stretch
+    // ------------------------------------------------------------------
+    // bypass_due marks the stretches in which the loop cannot have closed
+    // (reset, failed calibration, REFCLK loss and the reference detect
+    // after it). Elsewhere bypass must follow pfd_rst.
+    always #1000 if (bypass_watch) begin
+        bypass_now = bypass_due ? bypass !== 1'b1 : bypass !== pfd_rst;
+        if (bypass_now && !bypass_wrong) begin
+            bypass_errors++;
+            $display("bypass error at %0t ps: bypass %b, pfd_rst %b, due %0d",
+                     $time, bypass, pfd_rst, bypass_due);
+        end
+        bypass_wrong = bypass_now;
+    end
+
     task automatic write_register(input logic [3:0] address, input logic [7:0] data);
         @(negedge refclk);
         addr  = address;
@@ -85,7 +107,9 @@ module pll_ctrl_reset_test;
     // ------------------------------------------------------------------
     initial begin
         #1000   rst_n = 1'b0;
-        #123456 rst_n = 1'b1;
+        bypass_due   = 1'b1;
+        #1000   bypass_watch = 1'b1;
+        #122456 rst_n = 1'b1;
         checking = 1'b1;
 
         // Fixed oscillator: calibration must end in cal_err
@@ -93,6 +117,7 @@ module pll_ctrl_reset_test;
 
         // Pump override closes the loop without a gain count
         write_register(4'h2, 8'h80 | 8'd12);
+        bypass_due = 1'b0;
         #25us;
 
         // Every address read
@@ -101,18 +126,24 @@ module pll_ctrl_reset_test;
             addr = 4'(a);
         end
 
-        // REFCLK lost for 1 us, then back
+        // REFCLK lost for 1 us, then back. The loss is detected within
+        // 16 VCO/8 counts (40 ns here), and reference detect then takes
+        // 32 periods after the return.
         reference_on = 1'b0;
-        #1us;
-        reference_on = 1'b1;
-        #30us;
+        #200ns bypass_due = 1'b1;
+        #800ns reference_on = 1'b1;
+        #300ns bypass_due = 1'b0;
+        #29700ns;
 
         // Ratio and band override writes, then an asynchronous reset
         write_register(4'h0, 8'h00);
         write_register(4'h1, 8'h80 | 8'd5);
         #5us;
         #3333 rst_n = 1'b0;
-        #2000 rst_n = 1'b1;
+        #1000 bypass_due = 1'b1;
+        #1000 rst_n = 1'b1;
+
+        // Overrides cleared by the reset, so calibration fails again
         #5us;
 
         unknown_bits = 0;
@@ -121,6 +152,7 @@ module pll_ctrl_reset_test;
         $display("lock_seen = %0d", seen_lock);
         $display("unknown_mask = %b", seen_unknown);
         $display("unknown_outputs = %0d", unknown_bits);
+        $display("bypass_errors = %0d", bypass_errors);
         $finish;
     end
 

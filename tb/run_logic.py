@@ -78,10 +78,15 @@ def run_reset_test(folder):
                    check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
     (folder / "reset_test.log").write_text(result.stdout + result.stderr)
+    counts = {}
     for line in result.stdout.splitlines():
-        if line.startswith("unknown_outputs = "):
-            return int(line.split("=")[1])
-    raise RuntimeError("reset test printed no unknown_outputs")
+        match = re.fullmatch(r"(unknown_outputs|bypass_errors) = (\d+)", line.strip())
+        if match:
+            counts[match[1]] = int(match[2])
+    for name in ("unknown_outputs", "bypass_errors"):
+        if name not in counts:
+            raise RuntimeError(f"reset test printed no {name} (see {folder / 'reset_test.log'})")
+    return counts["unknown_outputs"], counts["bypass_errors"]
 
 
 # ----------------------------------------------------------------------
@@ -105,18 +110,20 @@ def cold_start(params, ratio):
 def whole_bench(case_folder, testcase=None):
     folder = build_folder("logic")
     cases, figures = run_cases(folder, {"LOGIC_CASES": str(Path(case_folder).resolve())}, testcase)
-    unknown = run_reset_test(folder)
+    unknown, bypass_errors = run_reset_test(folder)
 
     for name, message in cases:
         print(f"case {name}: {'pass' if message is None else 'FAIL ' + message}")
     print(f"case reset_test: {'pass' if unknown == 0 else 'FAIL unknown outputs'}")
+    print(f"case reset_bypass: {'pass' if bypass_errors == 0 else 'FAIL bypass errors'}")
     for entry in figures:
         print("figures " + json.dumps(entry))
 
-    failures = sum(message is not None for _, message in cases) + (unknown != 0)
+    failures = sum(message is not None for _, message in cases) + (unknown != 0) + (bypass_errors != 0)
     print(f"failures = {failures}")
-    print(f"cases = {len(cases) + 1}")
+    print(f"cases = {len(cases) + 2}")
     print(f"unknown_outputs = {unknown}")
+    print(f"bypass_errors = {bypass_errors}")
     return 0
 
 

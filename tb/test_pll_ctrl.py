@@ -20,6 +20,7 @@ SWITCHES = ("pre", "cal_lo", "cal_hi")
 GAP_CYCLES = 4
 LOCK_LIMIT_US = 20.0
 RESIDUAL_LIMIT = 0.014
+BYPASS_RISE_CYCLES = 8
 
 # Sequencer state codes, as read through the STATE register
 S_SEARCH = 3
@@ -80,6 +81,7 @@ class Bench:
         self.release_time = None
         self.lock_time = None
         self.outputs = None
+        self.trace = []
         self.handles = {"refclk": dut.refclk, "fb": dut.fb, "we": dut.we,
                         "addr": dut.addr, "wdata": dut.wdata}
 
@@ -139,6 +141,10 @@ class Bench:
                     self.fail(f"{name} rose {self.low_run} cycles after another switch fell")
         if on and not out["bypass"]:
             self.fail("a filter switch is on with bypass low")
+        if out["pfd_rst"] and not out["bypass"]:
+            self.fail("bypass low with the loop open")
+        if out["bypass"] and not out["pfd_rst"]:
+            self.fail("bypass high with the loop closed")
         if out["locked"] and (on or out["pfd_rst"]):
             self.fail("locked with the loop open")
         self.low_run = 0 if on else self.low_run + 1
@@ -152,6 +158,7 @@ class Bench:
         out = self.sample()
         self.check(out)
         self.outputs = out
+        self.trace.append(out)
         state = self.dut.dut.u_sequencer.state.value
         if state.is_resolvable:
             self.states.add(int(state))
@@ -243,6 +250,19 @@ async def cold_lock(dut, params, ratio, limit_cycles=4000):
     return bench
 
 
+def check_bypass(bench, first, last=None):
+    """bypass on every cycle from first: high to the end of the gain count, low after it."""
+    trace = bench.trace[first:last]
+    end = next((i for i in range(1, len(trace))
+                if trace[i - 1]["cal_hi"] == 1 and trace[i]["cal_hi"] == 0), None)
+    assert end is not None, f"no gain count ended after cycle {first}"
+    low = [first + i for i, out in enumerate(trace[:end]) if out["bypass"] != 1]
+    assert not low, f"bypass low in cycle {low[0]}, before the gain count ended in cycle {first + end}"
+    high = [first + i for i, out in enumerate(trace[end:], end) if out["bypass"] != 0]
+    assert not high, f"bypass high in cycle {high[0]}, after the loop closed in cycle {first + end}"
+    return first + end
+
+
 def check_calibration(bench, params, ratio, count):
     """Band residual and pump code against the plant's own table."""
     out = bench.outputs
@@ -293,6 +313,7 @@ else:
         assert bench.outputs["locked"] and not bench.outputs["lol"], "lock not held"
         assert not bench.outputs["cal_err"]
         check_calibration(bench, params, ratio, count)
+        check_bypass(bench, 0)
         bench.assert_clean()
 
     # ------------------------------------------------------------------
@@ -453,16 +474,28 @@ else:
         params = parameters("typical")
         bench = await cold_lock(dut, params, 32)
         assert bench.lock_us() is not None
+        loss = bench.cycle
+        check_bypass(bench, 0, loss)
+
         bench.reference = False
         await bench.run(200)
         out = bench.outputs
         assert out["locked"] == 0, "locked without REFCLK"
         assert out["pfd_rst"] == 1 and not any(out[name] for name in SWITCHES)
+
+        # bypass must rise within the loss detection and stay up
+        rise = next((cycle for cycle in range(loss, bench.cycle)
+                     if bench.trace[cycle]["bypass"] == 1), None)
+        assert rise is not None, "bypass not raised after the loss of REFCLK"
+        assert rise - loss <= BYPASS_RISE_CYCLES, f"bypass raised {rise - loss} cycles after the loss"
+
         bench.reference = True
         await bench.run(4000, until=locked)
-        record("reference_lost", lol=bench.outputs["lol"], relocked=bench.outputs["locked"])
+        record("reference_lost", lol=bench.outputs["lol"], relocked=bench.outputs["locked"],
+               bypass_rise_cycles=rise - loss)
         assert bench.outputs["locked"] == 1, "no lock after REFCLK returned"
         assert bench.outputs["lol"] == 1, "loss of REFCLK not flagged"
+        check_bypass(bench, rise)
         bench.assert_clean()
 
     # ------------------------------------------------------------------
