@@ -257,9 +257,9 @@ def check_bypass(bench, first, last=None):
                 if trace[i - 1]["cal_hi"] == 1 and trace[i]["cal_hi"] == 0), None)
     assert end is not None, f"no gain count ended after cycle {first}"
     low = [first + i for i, out in enumerate(trace[:end]) if out["bypass"] != 1]
-    assert not low, f"bypass low in cycle {low[0]}, before the gain count ended in cycle {first + end}"
+    assert not low, f"bypass not high in cycle {low[0]}, before the gain count ended in cycle {first + end}"
     high = [first + i for i, out in enumerate(trace[end:], end) if out["bypass"] != 0]
-    assert not high, f"bypass high in cycle {high[0]}, after the loop closed in cycle {first + end}"
+    assert not high, f"bypass not low in cycle {high[0]}, after the loop closed in cycle {first + end}"
     return first + end
 
 

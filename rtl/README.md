@@ -44,6 +44,8 @@ The sequencer steps through the table below after reset, after a loss of REFCLK 
 
 A band override skips the search and the choice. A pump override skips the gain count and the trim, and the loop closes 4 cycles after pre falls. Outputs follow the sequencer state by one cycle, so every length above holds at the pins.
 
+bypass is high from reset, and from the reset that a loss of REFCLK gives, to the end of the gain count, and it falls with pfd_rst when the loop closes. The logic bench checks this on every REFCLK cycle of its cold_start and reference_lost cases, and every case checks that bypass is high exactly while pfd_rst is. The reset test counts the stretches in which bypass is wrong through reset, a failed calibration, a REFCLK loss and a closed loop, and prints them as bypass_errors.
+
 ## 3. Calibration arithmetic
 
 The gain count is d = count_hi - count_lo over 256 cycles of VCO/8. Calibration fails when any of the following holds, and then the sequencer opens cal_hi, waits the 4-cycle gap, holds pre with the PFD in reset and sets cal_err until a register write restarts it:
