@@ -9,6 +9,7 @@ import dividers
 import oscillator
 import pump_filter
 import quad_bench
+import vco_bypass
 
 CONTROLS      = (-tuning.RANGE_VDIFF, -tuning.CAL_VDIFF, 0.0, tuning.CAL_VDIFF, tuning.RANGE_VDIFF)
 AVDD_NOMINAL  = 2.5
@@ -98,12 +99,25 @@ def divider_range(corner):
             "quad_fmax_ghz": quad_fmax / 1e9, "quad_margin_ghz": (quad_fmax - f_top) / 1e9}
 
 
+def bypass(corner):
+    """Bypass move, band settling and vco power at the band nearest 3.2 GHz."""
+    folder = corner["folder"]
+    band = drift_band(corner)
+    iref = oscillator.ptat_current(corner)
+    figures = {"drift_band": band}
+    figures.update(vco_bypass.bypass_move(band, corner, folder / "bypass", iref))
+    figures.update(vco_bypass.band_settling(band, corner, folder / "settle", iref))
+    return figures
+
+
 def main():
     corner = ngspice.corner_from_environment()
     if "--temperature" in sys.argv[1:]:
         figures = temperature_drift(corner)
     elif "--dividers" in sys.argv[1:]:
         figures = divider_range(corner)
+    elif "--bypass" in sys.argv[1:]:
+        figures = bypass(corner)
     elif "--supply" in sys.argv[1:]:
         figures = supply_drift(corner)
     else:

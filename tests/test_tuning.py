@@ -156,6 +156,79 @@ def test_window_outside_record_fails():
 
 
 # ----------------------------------------------------------------------
+# Band settling
+# ----------------------------------------------------------------------
+def chirp(law, stop=200e-9, step=2e-12):
+    """Sine whose frequency follows law(t), integrated to phase."""
+    t = np.arange(0.0, stop, step)
+    f = law(t)
+    phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
+    return t, np.sin(2 * np.pi * phase)
+
+
+def test_cycle_frequencies_known_sine():
+    t, v = sine(3.2e9, stop=20e-9, points=40001)
+    ends, frequencies = tuning.cycle_frequencies(t, v, 1e-9, 19e-9, 4)
+    assert frequencies == pytest.approx(np.full(frequencies.size, 3.2e9), rel=1e-5)
+    assert np.diff(ends) == pytest.approx(np.full(ends.size - 1, 4 / 3.2e9), rel=1e-4)
+
+
+def test_cycle_frequencies_too_short_fails():
+    t, v = sine(1.5e9)
+    with pytest.raises(tuning.TuningError):
+        tuning.cycle_frequencies(t, v, 1e-9, 3e-9, 4)
+
+
+def test_settling_from_known_windows():
+    ends = np.arange(1, 101) * 1e-9
+    frequencies = np.full(ends.size, 3.2e9)
+    frequencies[29] *= 1.003
+    assert tuning.settling_time(ends, frequencies, 0.0, 20e-9, 0.002) == pytest.approx(31e-9)
+
+
+def test_settling_of_a_quiet_record_is_its_first_window():
+    ends = 5e-9 + np.arange(1, 41) * 1e-9
+    assert tuning.settling_time(ends, np.full(ends.size, 2e9), 5e-9, 10e-9, 0.002) == pytest.approx(1e-9)
+
+
+def test_settling_of_a_known_exponential():
+    step, tau, f0, f1 = 10e-9, 12e-9, 2.4e9, 3.2e9
+
+    def law(t):
+        return np.where(t < step, f0, f1 + (f0 - f1) * np.exp(-(t - step) / tau))
+
+    t, v = chirp(law)
+    ends, frequencies = tuning.cycle_frequencies(t, v, step, t[-1], 4)
+    settle = tuning.settling_time(ends, frequencies, step, 30e-9, 0.002)
+    # the window's mean lags the instantaneous frequency by up to one window
+    expected = tau * math.log((f1 - f0) / (0.002 * f1))
+    assert expected <= settle <= expected + 2 * 4 / f1
+
+
+def test_record_that_never_settles_fails():
+    def law(t):
+        return 3.2e9 * (1 + 0.005 * np.sin(2 * np.pi * t / 40e-9))
+
+    t, v = chirp(law)
+    ends, frequencies = tuning.cycle_frequencies(t, v, 5e-9, t[-1], 4)
+    with pytest.raises(tuning.TuningError):
+        tuning.settling_time(ends, frequencies, 5e-9, 20e-9, 0.002)
+
+
+def test_slow_ramp_that_never_settles_fails():
+    ends = np.arange(1, 101) * 1e-9
+    frequencies = 3.2e9 * (1 + 1.5e-4 * np.arange(ends.size))
+    with pytest.raises(tuning.TuningError):
+        tuning.settling_time(ends, frequencies, 0.0, 20e-9, 0.002)
+
+
+def test_final_span_longer_than_record_fails():
+    ends = np.arange(1, 11) * 1e-9
+    with pytest.raises(tuning.TuningError):
+        tuning.settling_time(ends, np.full(ends.size, 3.2e9), 0.0, 20e-9, 0.002)
+
+
+# ----------------------------------------------------------------------
 # Calibration
 # ----------------------------------------------------------------------
 def test_trim_constant():

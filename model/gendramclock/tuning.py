@@ -57,6 +57,67 @@ def window_frequency(t, v, start, end):
     return float(halves / 2 / (crossings[-1] - crossings[-1 - halves]))
 
 
+
+def crossings(t, v):
+    """Zero crossings of v in time order, interpolated between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size != v.size or t.size < 2:
+        raise TuningError("time and trace differ in length or are empty")
+    k = np.flatnonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))
+    return t[k] + (0.0 - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def cycle_frequencies(t, v, start, end, cycles):
+    """End times and frequencies in Hz of consecutive windows of whole
+    cycles of v about zero, from the first crossing after start to end."""
+    if cycles < 1:
+        raise TuningError("a window holds at least one cycle")
+    edges = crossings(t, v)
+    edges = edges[(edges >= start) & (edges <= end)]
+    halves = 2 * cycles
+    count = (edges.size - 1) // halves
+    if count < 1:
+        raise TuningError(f"fewer than {cycles} cycles between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    bounds = edges[:count * halves + 1:halves]
+    return bounds[1:], cycles / np.diff(bounds)
+
+
+def settling_time(ends, frequencies, step, final, tolerance):
+    """Time from step until the window frequencies stay within tolerance
+    (a fraction) of their mean over the last `final` seconds.
+
+    The figure runs to the end of the first window that stays within, so it
+    errs long. A record whose last excursion reaches the final span, or
+    whose final span is not flat, fails.
+    """
+    ends = np.asarray(ends, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if ends.size != frequencies.size or ends.size < 2:
+        raise TuningError("window times and frequencies differ in length or are too few")
+    if not np.all(np.isfinite(frequencies)) or not np.all(frequencies > 0):
+        raise TuningError("a window frequency is not a positive number")
+    if not np.all(np.diff(ends) > 0) or ends[0] < step:
+        raise TuningError("windows must follow the step in time order")
+    final_start = ends[-1] - final
+    tail = ends > final_start
+    if tail.sum() < 2 or tail.all():
+        raise TuningError(f"final span of {final * 1e9:.1f} ns holds {tail.sum()} of {ends.size} windows")
+    settled = frequencies[tail].mean()
+
+    # A slow drift can stay within tolerance over the final span and still
+    # be far from its end value, so the span must be flat to half of it.
+    halves = np.array_split(frequencies[tail], 2)
+    creep = abs(halves[1].mean() - halves[0].mean()) / settled
+    if creep > tolerance / 2:
+        raise TuningError(f"frequency still creeps by {creep * 100:.3f}% across the final span")
+    outside = np.flatnonzero(np.abs(frequencies - settled) > tolerance * settled)
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if ends[first - 1 if first else 0] >= final_start:
+        raise TuningError(f"frequency still moves by over {tolerance * 100:.2f}% "
+                          f"{(ends[first - 1] - step) * 1e9:.1f} ns after the step, inside the final span")
+    return float(ends[first] - step)
+
 def band_figures(table):
     """Coverage and gain figures from a tuning table {(band, vdiff): frequency in Hz}.
 
