@@ -18,9 +18,9 @@ The figures of today's ring are listed in the following table (signoff sim, benc
 | slow_hot | 54 | 54 to 22 and back | 0.0003 | 60.1 (45.0, 60.1) | 9.30 | 306 s |
 | fast_cold | 25 | 25 to 57 and back | 0.0006 | 30.7 (30.7, 23.9) | 8.07 | 347 s |
 
-The vco_power row is judged at typical only. The other corners' figures are given for the budget.
+The vco_power row is judged at typical only. The other corners' figures are given for the budget. At typical the figure lies 0.9% below the 8.615 mW that the power bench attributes to the vco in the locked transistor loop (README, power table, run p03).
 
-Today's tail filter sits on the mirror gates, so no DC current crosses its resistor and the move is set by the charge that the bypass switch injects (about 80 uV on the filter node at typical, decayed to a few microvolts after 10 us). At typical the band search takes about 60 s, each fine count run 17 s and the settling run 160 s. At fast_cold every run from an operating point needs the tuning bench's seed, which adds about 40 s.
+Today's tail filter sits on the mirror gates, so no DC current crosses its resistor and the move is set by the charge that the bypass switch injects (about 80 uV on the filter node at typical, decayed to a few microvolts after 10 us). At typical the band search takes about 60 s, each fine count run 17 s and the settling run 160 s. At fast_cold every run from an operating point needs the tuning bench's seed, which makes the bench about 90 s longer than at typical.
 
 The step up at slow_hot approaches its end with a time constant near 11 ns, still 0.014% apart between the halves of the final span. Extrapolated, its end value lies about 0.016% above the final span's mean, which would move that settling time by about 2 ns, to 62 ns against 80 ns.
 
