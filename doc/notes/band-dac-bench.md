@@ -19,7 +19,7 @@ vco_band_dac holds the six band-bit level shifters, the base and bit mirrors, th
 The nodes inside the DAC are now named under xdac (xvco.xdac.d5, xvco.xdac.xb5). The loop bench's clock path seeds were renamed to match, with their values kept.
 
 ## 3. Bench
-The band_dac bench (benches/band_dac.sp, a deck) starts bias_ptat from an AVDD ramp, as the vco bench does, and feeds its iptat7 sink into a diode-connected sg13_hv_pmos of the size of the vco's reference input. The DAC's fg input is that diode's gate, which is the vco's filter in its bypassed state. Each bit is driven at DVDD levels through 1 kohm, and the output feeds the vco's tail master (npn13G2 with its two rppd resistors and 1 pF). The code counts from 0 to 63 in one transient, 100 ns a code from 6 us on, and each code's current is read at 95% of its window. The bench prints dac_step_pct (the largest |I(k+1) - I(k)| / I(k) over the 63 steps), dac_min_ua and dac_max_ua. The ring's tail bases, which draw about 1% of the line's current, are left out, because they move only the line's voltage and the DAC is a current source.
+The band_dac bench (benches/band_dac.sp, a deck) starts bias_ptat from an AVDD ramp, as the vco bench does, and feeds its iptat7 sink into a diode-connected sg13_hv_pmos of the size of the vco's reference input. The DAC's fg input is that diode's gate, which is the vco's filter in its bypassed state. Each bit is driven at DVDD levels through 1 kohm, and the output feeds the vco's tail master (npn13G2 with its two rppd resistors and 1 pF). The code counts from 0 to 63 in one transient, 100 ns a code from 6 us on, and each code's current is read at 95% of its window. The bench prints dac_step_pct (the largest |I(k+1) - I(k)| / I(k) over the 63 steps), dac_min_ua and dac_max_ua. The bases of the ring's tails, which also draw on the line, are left out. In a hand run of the deck at typical (run folder /work/runs/dac/hand) a 5 uA sink added on the line moved the current at every code by less than 0.01% and dac_step_pct by 0.0001 points.
 
 Row vco_dac_step holds dac_step_pct to 4.5%. The ring's frequency follows about the 0.75 power of its tail current, so a 4.5% current step keeps the band step below 3.5%.
 
