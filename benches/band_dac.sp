@@ -67,9 +67,9 @@ xc_vm  vm  0   cap_cmim w=26u l=26u
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------
-* Gear, not trap, because trap rang at every code step for the whole
-* window, 0.4% peak to peak at 2 ns steps. Each code's current is read
-* at the end of its window, once the level shifters have settled.
+* Gear, not trap, because trap rang after every code step and still
+* held 0.2% peak to peak 250 ns later. Each code's current is read at
+* the end of its window, once the level shifters have settled.
 .option method=gear
 .control
 set num_threads=1

@@ -38,6 +38,6 @@ The largest step is the first one, 1/33 of the base current, and it matches the 
 The slip now patches spice/vco_band_dac.sp alone, so no vco bench runs under it. The band5 and band4 mirrors carry each other's weight, and the current falls from code 31 to code 32. A run of this fault alone (signoff run --only faults on a configuration that held only this fault, run folder /work/runs/dac/fault/faults/band_dac_slip) ran row vco_dac_step at the three corners in 36.2 s on one core and failed it with 38.69, 38.29 and 38.71% at typical, slow_hot and fast_cold. The fault therefore costs well under a minute where it cost 5 to 14 minutes a corner.
 
 ## 6. Trap ringing in the bench
-- Seen: with .option method=trap and 2 ns steps the DAC current rang after every code step with a 20 ns period and decayed so slowly that it still held 0.4% peak to peak at the end of a 250 ns window. The largest step then read 2.93% at typical.
+- Seen: with .option method=trap and 2 ns steps the DAC current rang after every code step with a 20 ns period and decayed so slowly that it still held 0.2% peak to peak at the end of a 250 ns window. The largest step then read 2.93% at typical.
 - Cause: trapezoidal integration, not the circuit. The same deck with gear settled to 0.01% within 50 ns, and its largest step read 3.03%, which is the 1/33 that the sizes give.
 - Fix: the bench integrates with gear. Each code is held 100 ns, and by 70% of the window every code had settled to within 0.006% of the value that is read.
