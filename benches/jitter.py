@@ -49,7 +49,6 @@ RING_NODES = {
     "n5": {"group": "delay", "count": 3},
     "mx": {"group": "mixer", "count": 1},
 }
-RING_CELLS = ("vco_delay", "vco_mixer")
 
 # Bias lines of the ring, by name, and the vco node that the cells see
 LINES = {"vg": "vg", "vm": "vm"}
@@ -613,7 +612,7 @@ def line_noise(corner, folder, point, seed):
     """Voltage noise density of each line at the node that the cells see, on
     GRID, with its DC impedance; the reference low-pass spectrum is left
     for the bias share."""
-    run_folder = Path(folder) / "noise"
+    run_folder = Path(folder) / "lines"
     sources = "\n".join(f"iline_{line} 0 xvt.{node} dc 0 ac 1" for line, node in LINES.items())
     analyses = [noise_analysis(f"v(xvt.{node})", f"iline_{line}", f"line_{line}", 1 + 2 * index,
                                "inoise_spectrum onoise_spectrum", FIT_LOW, FIT_HIGH, 5)
@@ -657,7 +656,7 @@ def ring_phase_noise(isf, cells, lines, sense):
 # ----------------------------------------------------------------------
 # Bias, pump and edges
 # ----------------------------------------------------------------------
-def source_noise(corner, folder, point, p, isf):
+def source_noise(corner, folder, point, p):
     icp_code = int(round(p.icp_a / tuning.ICP_STEP)) - 1
     if not 0 <= icp_code <= 31:
         raise measure.MeasurementError(f"pump current {p.icp_a * 1e6:.1f} uA has no code")
@@ -677,7 +676,7 @@ def source_noise(corner, folder, point, p, isf):
     # vco's reference input, both pass the filter's shape.
     f, values = jitter.read_spectrum(run_folder / "bias.txt", rows)
     sink = values[:, 0] ** 2
-    f, values = jitter.read_spectrum(Path(folder) / "noise" / "filter.txt", rows)
+    f, values = jitter.read_spectrum(Path(folder) / "lines" / "filter.txt", rows)
     filter_input, gain = values[:, 0] ** 2, values[:, 2] / values[:, 0]
     bias_current = np.interp(np.log(GRID), np.log(f), sink + filter_input)
     shape = np.interp(np.log(GRID), np.log(f), gain / gain[0]) ** 2
@@ -762,7 +761,8 @@ def shaped_sources(free, sources, sense, p, shapes, temp=27.0):
 # Estimate
 # ----------------------------------------------------------------------
 def estimate(corner, folder, p, probe=None):
-    """Random jitter estimate at 3.2 GHz: {"rj_ps": total, "shares": {source: ps}}.
+    """Random jitter estimate at 3.2 GHz: {"rj_ps": total, "shares": {source: ps},
+    "lines_ps": root sum of the line shares}.
 
     probe(band, vdiff) gives the oscillator's frequency for the calibration
     where the caller has already measured it. A failed simulation or
@@ -781,19 +781,29 @@ def run_estimate(corner, folder, p, probe=None):
     ring = ring_cells()
     saves = isf_saves(ring)
 
-    unkicked = isf_run(corner, folder, point, seed, "unkicked", "* none in this run", saves)
-    cycle = cycle_voltages(unkicked)
-    cells = cell_noise(corner, folder, point, ring, cycle)
-    currents = kick_currents({node: cells[node]["supply_a"] for node in RING_NODES})
-    plan, _ = kick_plan(unkicked)
-    kicked = isf_run(corner, folder, point, seed, "kicked", kick_sources(plan, currents), saves)
-    isf = isf_from_runs(plan, {"unkicked": unkicked, "kicked": kicked}, currents)
-    isf.update(cycle)
+    # The ring's kicks and the lines, bias and pump are independent, so the
+    # two go side by side as ngspice.SideBySide allows.
+    def ring_lane():
+        unkicked = isf_run(corner, folder, point, seed, "unkicked", "* none in this run", saves)
+        cycle = cycle_voltages(unkicked)
+        cells = cell_noise(corner, folder, point, ring, cycle)
+        currents = kick_currents({node: cells[node]["supply_a"] for node in RING_NODES})
+        plan, _ = kick_plan(unkicked)
+        kicked = isf_run(corner, folder, point, seed, "kicked", kick_sources(plan, currents), saves)
+        isf = isf_from_runs(plan, {"unkicked": unkicked, "kicked": kicked}, currents)
+        isf.update(cycle)
+        return isf, cells
 
-    lines, impedance = line_noise(corner, folder, point, seed)
-    sense = sensitivity_runs(corner, folder, point, seed, impedance)
+    def bias_lane():
+        lines, impedance = line_noise(corner, folder, point, seed)
+        sense = sensitivity_runs(corner, folder, point, seed, impedance)
+        return lines, impedance, sense, source_noise(corner, folder, point, p)
+
+    with ngspice.SideBySide() as jobs:
+        ring_job, bias_job = jobs.submit(ring_lane), jobs.submit(bias_lane)
+    isf, cells = ring_job.result()
+    lines, impedance, sense, sources = bias_job.result()
     free, white = ring_phase_noise(isf, cells, lines, sense)
-    sources = source_noise(corner, folder, point, p, isf)
     sources.update(edge_noise(corner, folder, point, isf))
     shapes = transfers(p)
     shaped = shaped_sources(free, sources, sense, p, shapes, corner["temp"])
@@ -906,8 +916,9 @@ def main():
     print("# random jitter is an estimate from the ISF and .noise, nominal loop parameters")
     print(f"rj_ps = {result['rj_ps']:.4f}")
     for name, value in result["shares"].items():
-        print(f"rj_{name}_ps = {value:.4f}")
-    print(f"rj_lines_ps = {result['lines_ps']:.4f}")
+        budget = f"   # budget {BUDGET_PS[name]:.1f}" if name in BUDGET_PS else ""
+        print(f"rj_{name}_ps = {value:.4f}{budget}")
+    print(f"rj_lines_ps = {result['lines_ps']:.4f}   # budget {BUDGET_PS['lines']:.1f}")
 
 
 if __name__ == "__main__":
