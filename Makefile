@@ -7,7 +7,7 @@ CONFIG     := signoff/gendramclock.toml
 SIMRUNS    := build/signoff/gendramclock.sim
 
 .PHONY: setup loop vco pumpfilter logic test plots phase-noise signoff pending model cases sweep tspc crossings seed layout layout-plot flow
-.PHONY: power supply-noise
+.PHONY: power supply-noise ring-noise
 
 build/.setup: pyproject.toml
 	mkdir -p build
@@ -123,6 +123,14 @@ supply-noise: build/.setup layout
 	signoff sim $(CONFIG) vco_supply --corner typical --out $(RUNS)/supply_noise/signoff
 	$(PYTHON) benches/supply_noise.py $(RUNS)/supply_noise/$(CORNER_RUN) $(RUNS)/supply_noise/bench \
 	    doc/supply_noise.csv
+
+# Transient cross-check of the ring's jitter estimate at typical, about
+# an hour of CPU, so it stays out of CI and sign-off
+RING_RUNS ?= build/ring_noise
+ring-noise: build/.setup
+	JITTER_RUN="make ring-noise, commit $$(git rev-parse --short HEAD)" \
+	    $(PYTHON) benches/jitter.py --typical $(RING_RUNS)/estimate
+	$(PYTHON) benches/ring_noise.py $(RING_RUNS)/estimate/jitter $(RING_RUNS)/check
 
 # ----------------------------------------------------------------------
 # Datasheet
