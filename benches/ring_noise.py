@@ -25,6 +25,7 @@ HOLD           = 3e-12          # sample-and-hold step ts of every source
 SEED           = 4021
 PERIOD_SPREAD  = 0.1            # largest period error of a sound record
 ACCUMULATED    = 16             # cycles of the accumulated-jitter figure
+SLOPE_SPANS    = (4, 32)        # spans of the accumulated-jitter slope, in cycles
 
 # ----------------------------------------------------------------------
 # Judgement
@@ -78,6 +79,19 @@ def accumulated_jitter(lengths, cycles):
     """Rms of the time error over `cycles` periods, overlapping spans."""
     spans = np.convolve(lengths, np.ones(cycles), mode="valid")
     return float(np.std(spans, ddof=1))
+
+
+def accumulated_slope(lengths, spans=SLOPE_SPANS):
+    """Growth of the accumulated variance a cycle, fitted over spans.
+
+    Crossing noise that does not accumulate (white phase noise at the
+    observed node) adds the same variance to every span, so the slope
+    holds only the frequency noise.
+    """
+    cycles = np.arange(spans[0], spans[1] + 1)
+    variances = np.array([accumulated_jitter(lengths, count) ** 2 for count in cycles])
+    slope, _ = np.polyfit(cycles, variances, 1)
+    return float(slope)
 
 
 def phase_noise_dbc(sigma, frequency, offset=OFFSET, cycles=1):
@@ -208,6 +222,7 @@ def cross_check(estimate_folder, folder):
     margin = 20 * math.log10(sigma_noisy / sigma_quiet) if sigma_quiet > 0 else math.inf
     l_transient = phase_noise_dbc(sigma_noisy, frequency)
     l_accumulated = phase_noise_dbc(accumulated_jitter(noisy, ACCUMULATED), frequency, cycles=ACCUMULATED)
+    l_slope = 10 * math.log10(accumulated_slope(noisy) * frequency ** 3 / OFFSET ** 2)
 
     f = np.array(record["frequency_hz"])
     free = record["free_running"]
@@ -227,6 +242,7 @@ def cross_check(estimate_folder, folder):
         "l_estimate_dbc": float(l_estimate),
         "difference_db": l_transient - float(l_estimate),
         "l_accumulated_dbc": l_accumulated,
+        "l_slope_dbc": l_slope,
         "l_estimate_cells_dbc": float(jitter.dbc_per_hz(cells_white)),
         "l_estimate_cells_stationary_dbc": float(jitter.dbc_per_hz(stationary_white(record, cells))),
         "cpu_noisy_s": noisy_cpu,
@@ -249,7 +265,7 @@ def main():
 
     figures = cross_check(args.estimate, args.folder)
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
     failures = []
     if not figures["floor_margin_db"] >= FLOOR_MARGIN:

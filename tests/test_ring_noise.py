@@ -103,3 +103,13 @@ def test_short_record_fails(jittered):
     keep = t < 200e-9
     with pytest.raises(MeasurementError, match="rising crossings"):
         ring_noise.periods(t[keep], v[keep], settle=1.9e-9, cycles=1000)
+
+
+def test_slope_ignores_crossing_noise():
+    # 1 ps a period of frequency noise and 2 ps of white crossing noise
+    generator = np.random.default_rng(5)
+    edges = np.cumsum(PERIOD + SIGMA * generator.standard_normal(1001))
+    edges += 2 * SIGMA * generator.standard_normal(edges.size)
+    slope = ring_noise.accumulated_slope(np.diff(edges))
+    assert ring_noise.period_jitter(np.diff(edges)) > 2.5 * SIGMA
+    assert math.sqrt(slope) == pytest.approx(SIGMA, rel=0.2)

@@ -1,0 +1,27 @@
+# Transient cross-check of the ring's jitter estimate
+
+## Method
+`make ring-noise` runs the free-running vco (spice/vco.sp, no divider load) at typical, at the band and control that the estimate uses for 3.2 GHz. Every ring output pair (n1 to n6 and the mixer output) carries a differential Gaussian trrandom current, and the tail line vm and the load gate line vg each carry one to ground. Each source holds its value for ts = 3 ps (about a tenth of a cell's rise time) with a deviation of sqrt(S / (2 ts)), where S is the white part of the .noise current density at that node. The cell densities are the estimate's own spectra at its twelve bias points, averaged over the cycle, and the line densities come from a .noise run of the whole vco. The run steps at 1.5 ps, skips 10 ns and measures 1000 periods at the zero crossings of vco_p - vco_m. The same deck with every deviation at zero gives the numerical floor.
+
+## Result
+The run is in /work/runs/ringnoise (estimate at commit 5268770, check at commit fee83f4, seed 4021, band 37, control -0.011 V). The figures are listed in the following table.
+
+| Figure | Value |
+|---|---|
+| Frequency, noisy run | 3.2198 GHz |
+| Period jitter, noisy run | 1002.8 fs |
+| Period jitter, quiet run | 8.6 fs |
+| Floor margin | 41.4 dB (10 dB required) |
+| L(1 MHz) from period jitter | -74.74 dBc/Hz |
+| L(1 MHz), white part of the estimate's free-running ring | -72.84 dBc/Hz |
+| Difference | -1.90 dB (within 3 dB required) |
+
+The check passes. The 1.90 dB by which the transient reads low is mostly explained by the sources being stationary. The estimate weights each cell's white density by the square of the ISF at the same phase, and the cells are noisiest near their crossing, where the ISF peaks. With the densities flattened over the cycle, the estimate's cell part falls from -74.72 to -75.74 dBc/Hz, and with the lines added the stationary prediction is about -73.4 dBc/Hz. The remaining 1.3 dB was not traced. The lines are the likely part, because the 1 pF on vg and on vm filters their noise at the high offsets that a single period's variance also weighs, but no run separated them.
+
+The periods are close to independent. The lag-one correlation is -0.09, and the accumulated jitter over 16 cycles gives -74.58 dBc/Hz, while the slope of the accumulated variance from 4 to 32 cycles gives -74.14 dBc/Hz. The slope was added to the bench after the run and was computed from the noisy run's raw file with it. Crossing noise that does not accumulate is therefore small against the frequency noise.
+
+## Limits
+The transient uses the estimate's cell spectra, and its n1 to n3 and n4 to n6 sources take the densities of n2 and n5, as the estimate's grouping does. A fault in the .noise decks or in that grouping is therefore shared and not caught. Flicker noise is left out on purpose, since the comparison is of the white part.
+
+## CPU time
+The noisy run took 1250 s and the quiet run 1431 s of CPU (555 290 time points in the noisy run), and the whole check 45 minutes on one core. The estimate at typical took a further 412 s on one core.
