@@ -35,7 +35,7 @@ FLOOR_MARGIN   = 10.0           # dB, noisy over quiet period jitter
 AGREEMENT      = 3.0            # dB, transient against estimate
 WHITE_LOW      = 300e3          # Hz, lower end of the estimate's white fit
 
-RECORD_FIELDS  = ("point", "carrier_hz", "frequency_hz", "free_running", "isf", "corner", "run")
+RECORD_FIELDS  = ("point", "carrier_hz", "frequency_hz", "free_running", "isf", "kicked_nodes", "corner", "run")
 
 
 class CrossCheckError(RuntimeError):
@@ -127,17 +127,15 @@ def white_at_offset(f, density, offset=OFFSET):
     return white / offset ** 2
 
 
-def cell_densities(folder):
+def cell_densities(record):
     """White differential current density of every ring group at each
-    bias point, fitted from the estimate's own .noise spectra."""
-    rows = estimate.noise_rows(estimate.FIT_LOW, estimate.FIT_HIGH, 5)
+    bias point, as the estimate fitted it from its own .noise spectra."""
     densities = {}
     for node in estimate.RING_NODES:
-        values = []
-        for index in range(estimate.NOISE_POINTS):
-            f, spectrum = jitter.read_spectrum(Path(folder) / "noise" / f"{node}k{index:02d}.txt", rows)
-            values.append(jitter.fit_white_flicker(f, spectrum[:, 0] ** 2)[0])
-        densities[node] = np.array(values)
+        values = np.array(record["kicked_nodes"][node]["white_a2_per_hz"], dtype=float)
+        if values.size != estimate.NOISE_POINTS or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise CrossCheckError(f"the estimate's white density of {node} is garbled")
+        densities[node] = values
     return densities
 
 
@@ -154,19 +152,13 @@ def stationary_white(record, densities, offset=OFFSET):
 # ----------------------------------------------------------------------
 # Line noise
 # ----------------------------------------------------------------------
-def line_densities(corner, folder, point):
-    """White current density into vm and vg from .noise of the whole vco."""
-    analyses = [estimate.noise_analysis(f"v(xvt.{line})", f"iv{line[1]}", f"line_{line}", 1 + 2 * index,
-                                        "inoise_spectrum", estimate.FIT_LOW, estimate.FIT_HIGH, 5)
-                for index, line in enumerate(estimate.LINES)]
-    analyses.append(estimate.noise_analysis("v(xvf.fg)", "iib", "filter", 1 + 2 * len(estimate.LINES),
-                                            "inoise_spectrum", estimate.FIT_LOW, estimate.FIT_HIGH, 5))
-    run_folder = Path(folder) / "lines"
-    estimate.run_noise("noise_lines.sp", corner, point, run_folder, "noise_lines", "\n".join(analyses))
+def line_densities(estimate_folder):
+    """White current density into each line at the node that the cells see,
+    from the input-referred spectrum of the estimate's own line run."""
     rows = estimate.noise_rows(estimate.FIT_LOW, estimate.FIT_HIGH, 5)
     densities = {}
     for line in estimate.LINES:
-        f, spectrum = jitter.read_spectrum(run_folder / f"line_{line}.txt", rows)
+        f, spectrum = jitter.read_spectrum(Path(estimate_folder) / "lines" / f"line_{line}.txt", rows)
         densities[line] = jitter.fit_white_flicker(f, spectrum[:, 0] ** 2)[0]
     return densities
 
@@ -184,8 +176,8 @@ def source_lines(cells, lines, quiet):
     for stage in range(1, 7):
         group = "n2" if stage <= 3 else "n5"
         rows.append(source(f"in_n{stage}", f"xvco.n{stage}_m", f"xvco.n{stage}_p", np.mean(cells[group])))
-    for line in estimate.LINES:
-        rows.append(source(f"in_{line}", "0", f"xvco.{line}", lines[line]))
+    for line, node in estimate.LINES.items():
+        rows.append(source(f"in_{line}", "0", f"xvco.{node}", lines[line]))
     return "\n".join(rows)
 
 
@@ -211,8 +203,8 @@ def cross_check(estimate_folder, folder):
     corner = estimate.typical_corner(Path(folder) / "corner")
     point = record["point"]
 
-    cells = cell_densities(estimate_folder)
-    lines = line_densities(corner, folder, point)
+    cells = cell_densities(record)
+    lines = line_densities(estimate_folder)
     noisy, noisy_cpu = transient(corner, folder, point, cells, lines, quiet=False)
     quiet, quiet_cpu = transient(corner, folder, point, cells, lines, quiet=True)
 
