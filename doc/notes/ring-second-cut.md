@@ -1,0 +1,189 @@
+# Ring second cut for noise
+
+## 1. Design
+
+The second cut puts the ring's current where its impulse sensitivity is. The mixer and the three delay cells that both paths share (xd1 to xd3) are three units each, and the three cells of the long path alone (xd4 to xd6) stay at one unit. A unit is the first cut's cell: a 0.09 to 0.27 mA tail (npn13G2 Nx=2 over 740 ohm rppd), a pair at Nx=1 and PMOS loads of w=12u, l=0.45u, ng=6. vco_delay and vco_mixer take a `units` parameter that scales the pair, the tail, its degeneration width and the loads together, so swing and current density stay those of one unit and the mixer's output swing equals a delay cell's. The mixer's weight network stays at one unit, since the weight is a current ratio. Each three-unit node (mx, n1, n2, n3) carries 24 fF of cap_cmim a side, the wire and pin load of two more units, so the bands keep the first cut's span.
+
+The ring's bias lines are filtered copies. The OTA's gate node vg keeps 1 pF, now returned to AVDD, and still drives the replica, so the swing loop is unchanged. The ring's loads see vgf, behind 800 kohm of rhigh on 10 pF of cap_cmim returned to AVDD (DR-38), 20 kHz. The tail master now takes its base from an sg13_hv follower (xn_ha) on its own collector, so the DAC current reaches the master whole and the base-current term of DR-31 is gone. The ring's tail bases (vt) are driven by a second follower (xn_hb, ten times xn_ha with ten times its 10 uA sink, for the ring's 30 tail units against the master's and replica's 3), whose gate vmf sits behind 800 kohm on 10 pF to AVSS. Neither filter resistor carries DC current. A PMOS switch (vm) and a transmission gate (vg) short the resistors while bypass is high.
+
+The band DAC is the cell vco_band_dac. The helper raises its output by one NMOS Vgs, so its three upper bit switches are widened with their weight and its mirrors, the reference diode and the fixed line get two fingers a unit (see the note on band DAC headroom under the tail line helper).
+
+## 2. Attempts
+
+The attempts ran on a branch that was not merged, so the commits named below are not in the project's history. The device lines of attempt 5 that differ from the first cut are listed in section 6, so that it can be rebuilt. The sizes that changed between attempts are listed in the following table. Filters are 800 kohm rhigh on 10 pF in every attempt.
+
+| Attempt | Commit | Shared cells and mixer | Node load | Steering degeneration | Helpers (xn_ha, xn_hb) | DAC |
+|---|---|---|---|---|---|---|
+| 1 | 86933ea | 3 units | none | 200 kohm | 4u/1u, 40u/1u | first cut |
+| 2 | 74c08e7 | 3 units | 24 fF a side | 206 kohm | 4u/1u, 40u/1u | first cut |
+| 3 | f8b2f33 | 3 units | 24 fF a side | 245 kohm | 4u/1u, 40u/1u | first cut (not run alone) |
+| 4 | eefa816 | 3 units | 24 fF a side | 245 kohm | 20u/1u, 200u/1u | bit switches 16u, 8u, 4u; mirrors two fingers a unit |
+| 5 | 29c3c16 | 3 units | 24 fF a side | 285 kohm | 20u/1u, 200u/1u | as 4 |
+
+The vco bench figures of each attempt are listed in the following table (signoff sim, bench vco, schematic, run folders under /work/runs/ring named by attempt and corner, for example a4_vco_slow_hot).
+
+| Attempt | Corner | fmin_ghz | fmax_ghz | overlap_pct | step_pct | halfspan_pct | kvco_min_pct | kvco_max_pct |
+|---|---|---|---|---|---|---|---|---|
+| 1 | typical | 2.8017 | 5.9408 | 23.006 | 2.1548 | 8.3866 | 22.486 | 24.783 |
+| 2 | typical | 1.8927 | 4.1198 | 14.361 | 2.2958 | 7.104 | 14.576 | 16.511 |
+| 2 | slow_hot | 1.6241 | 2.9900 | 13.934 | 4.7937 | 6.7681 | 14.095 | 15.559 |
+| 4 | typical | 1.9043 | 4.6194 | 13.137 | 2.3010 | 6.4124 | 13.230 | 15.405 |
+| 4 | slow_hot | 1.6426 | 3.8265 | 11.871 | 2.2559 | 5.7794 | 12.222 | 14.550 |
+| 4 | fast_cold | 2.1747 | 5.3781 | 13.566 | 2.3494 | 6.6514 | 13.617 | 16.094 |
+| 5 | typical | 1.9085 | 4.6107 | 12.424 | 2.2958 | 6.0847 | 12.485 | 14.596 |
+| 5 | fast_cold | 2.1798 | 5.3688 | 12.775 | 2.3544 | 6.3208 | 12.924 | 15.237 |
+
+The drift benches gave the figures in the following table (signoff sim, schematic, run folders under /work/runs/ring). The limits are 2% over temperature and 0.5% over supply.
+
+| Attempt | Bench | Corner | Band | Figure | First cut |
+|---|---|---|---|---|---|
+| 4 | vco_drift | slow_hot | 43 | 3.704% | 1.850% |
+| 5 | vco_drift | typical | 29 | 0.482% | 0.306% |
+| 5 | vco_drift | fast_cold | 18 | 3.754% | 5.396% |
+| 5 | vco_supply | typical | 29 | 0.134% | |
+| 5 | vco_supply | slow_hot | 43 | 0.208% | |
+| 5 | vco_supply | fast_cold | 18 | 0.081% | |
+
+Attempt 1 ran far too fast (see the note on ring speed with three-unit cells). Attempt 2 lost the top bands at slow_hot to the DAC's headroom (see the note on band DAC headroom under the tail line helper). Attempt 4 meets every coverage row at the three corners and meets kvco_min at slow_hot (12.22 %/V, pending in the first cut), but its chord reaches 15.41 %/V at typical and 16.09 %/V at fast_cold. Its spread over bands and corners is 12.22 to 16.09 %/V (1.32:1), wider than the 12 to 15 %/V window (1.25:1), so the steering degeneration alone cannot meet both ends. Attempt 5 raises the degeneration to 285 kohm. The chord moved only as about the 0.36 power of the degeneration (16.09 to 15.24 %/V at fast_cold for 1.16 times the resistance), so fast_cold still misses 15 %/V, while typical now meets every row.
+
+## 3. Power
+
+A hand operating point of attempt 2 at typical, band 34 (3.21 GHz at zero control), gave 4.83 mA from AVDD for the vco alone, 12.07 mW, against 14 mW (/work/runs/ring/hand/op34.sp, the bench's deck with div2_quad's supply on its own source). Attempt 4 adds about 4% to the tail at each band through the wider DAC mirrors, and was not measured.
+
+## 4. Random jitter
+
+The estimate of attempt 4 at typical is 9.65 ps rms from 10 kHz to 50 MHz, against 6 ps (`benches/jitter.py --typical /work/runs/ring/a4_jitter`, the mended estimate merged from part-jitter, tree of commit a80a66b, nominal loop). Attempt 5 changes only the steering degeneration and was not estimated. The shares are listed in the following table beside the first cut's, which main's earlier estimate gave (12.85 ps).
+
+| Source | Attempt 4 | First cut |
+|---|---|---|
+| Ring, mixer | 9.07 ps | 9.12 ps |
+| Ring, delay cells | 3.17 ps | 4.04 ps |
+| Ring, vg | 0.42 ps | 7.24 ps |
+| Ring, vm | 0.35 ps | 3.56 ps |
+| Bias after the low-pass | 0.76 ps | 0.68 ps |
+| Pump | 0.08 ps | 0.08 ps |
+| Rz | 0.17 ps | 0.17 ps |
+| Reference, dividers | 0.02 ps | 0.02 ps |
+| Total | 9.65 ps | 12.85 ps |
+
+The filters remove the lines' share, but the mixer's share did not move with its threefold tail. A likely cause, not shown, is the weight network (the weight diodes, the steering pair and their resistors), which stayed at one unit while its noise modulates the split of the whole tail, so that part of the mixer's noise grows with the tail as fast as the charge per swing does. A what-if estimate with that network at three units (scratch tree /work/runs/ring/tree_w, run folder /work/runs/ring/w_jitter) stopped in its impulse sensitivity run with 310 crossings unkicked and 309 kicked, so it gave no figure.
+
+## 5. State
+
+No attempt meets every row at the three corners, so none can land. Attempt 5 (commit 29c3c16) is the best candidate: it meets every vco row at typical and the coverage rows at fast_cold, and it lowers the drift at fast_cold from 5.40% to 3.75%. Against the rows met today it loses kvco_max at fast_cold (15.24 %/V against 15) and, measured on attempt 4, vco_drift at slow_hot (3.70% against 2%, see the note on oscillator drift at slow_hot after the second cut). The vco_dividers bench at fast_cold passes with it: 5.784 GHz at the top band with the control clamped at 0.720 V, no divider failure, and 20.98 GHz of margin in the quadrature divider (/work/runs/ring/a5_vco_dividers_fast_cold). Its vco bench at slow_hot was started after the design was frozen (/work/runs/ring/a5_vco_slow_hot) and had not ended when this note was written.
+
+The next pass should, in this order, retune the swing reference's AVDD share for the drift at slow_hot, narrow the chord's spread over bands (12.2 to 16.1 %/V in attempt 4), and scale the mixer's weight network with its tail.
+
+## 6. Device lines of attempt 5
+
+The lines below are those that attempt 5 adds or changes against the first cut, file by file (commit 29c3c16 against commit 5268770). Every removed first-cut line has a changed line of the same name here, except the ring's instances, which now take vgf and vt and, for the mixer and xd1 to xd3, units=3.
+
+```
+spice/vco.sp:
+
+xp_ref  iptat iptat avdd avdd sg13_hv_pmos w=26u l=4u ng=26   $ 13 units of 1.54 uA, two fingers a unit for a low Vsd,sat under the DAC
+xq_m    vm  vb  md1  avss npn13G2 Nx=1                        $ half of a unit tail, base from xn_ha
+xc_vm   vm  avss cap_cmim w=26u l=26u                         $ 1 pF, dominant pole of the master loop
+* ----------------------------------------------------------------------
+* Tail line helper and low-pass
+* ----------------------------------------------------------------------
+* Both bases lines hang from sg13_hv followers, so the DAC current reaches
+* the master whole and no filter resistor carries base current. xn_hb is
+* ten copies of xn_ha with ten times its sink, as the ring holds ten times
+* the master's and replica's tail units, so both lines sit at one voltage.
+xn_ha   avdd vm   vb   avss sg13_hv_nmos w=20u l=1u ng=5      $ master and replica bases, 3 units, wide for a low Vgs under the DAC
+xr_ha   vb   avss avss rppd w=0.5u l=180u                     $ 95 kohm, 10 uA sink
+xn_hb   avdd vmf  vt   avss sg13_hv_nmos w=200u l=1u ng=50    $ ring bases, 30 units
+xr_hb   vt   avss avss rppd w=5u l=180u                       $ 9.5 kohm, 100 uA sink
+xc_vt   vt   avss cap_cmim w=36u l=36u                        $ 2 pF holds the ring's bases against kickback
+* The ring's copy is filtered at 20 kHz, far below the loop bandwidth.
+xr_vmf  vm   vmf  avss rhigh w=0.5u l=247u                    $ 800 kohm, 20 kHz with xc_vmf
+xc_vmf  vmf  avss cap_cmim w=82u l=82u                        $ 10 pF, above fp/C for the resistor's own noise
+xp_vmf  vm   xbyp vmf avdd sg13_hv_pmos w=2u l=0.45u ng=1     $ shorts xr_vmf while bypass is high
+xp_fix  vs  fg  avdd avdd sg13_hv_pmos w=26u l=4u ng=26       $ 20 uA
+xq_rt   rt  vb   rtd  avss npn13G2 Nx=2
+xc_vg   vg   avdd cap_cmim w=26u l=26u                        $ 1 pF integrates the OTA current, to AVDD as the loads' sources
+* ----------------------------------------------------------------------
+* Load gate low-pass
+* ----------------------------------------------------------------------
+* The replica keeps the unfiltered vg, so the swing loop is unchanged.
+* xc_vgf returns to AVDD, so AVDD ripple does not reach the loads' gate
+* drive. vg runs from 0.1 V to AVDD - 0.4 V, so the bypass is a full
+* transmission gate.
+xr_vgf  vg   vgf  avss rhigh w=0.5u l=247u                    $ 800 kohm, 20 kHz with xc_vgf
+xc_vgf  vgf  avdd cap_cmim w=82u l=82u                        $ 10 pF, above fp/C for the resistor's own noise
+xp_vgf  vg   xbyp vgf  avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xn_vgf  vg   byph vgf  avss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_bi   byph xbyp avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1    $ bypass high at AVDD level
+xn_bi   byph xbyp avss avss sg13_hv_nmos w=1u l=0.45u ng=1
+* The mixer and the cells both paths share carry nearly all of the ring's
+* impulse sensitivity, so they get the current.
+xmix    avdd avss n3_p n3_m n6_p n6_m mx_p mx_m vctrl_p vctrl_m vgf vt vco_mixer units=3
+xd1     avdd avss mx_m mx_p n1_p n1_m vgf vt vco_delay units=3
+xd2     avdd avss n1_p n1_m n2_p n2_m vgf vt vco_delay units=3
+xd3     avdd avss n2_p n2_m n3_p n3_m vgf vt vco_delay units=3
+xd4     avdd avss n3_p n3_m n4_p n4_m vgf vt vco_delay
+xd5     avdd avss n4_p n4_m n5_p n5_m vgf vt vco_delay
+xd6     avdd avss n5_p n5_m n6_p n6_m vgf vt vco_delay
+* node loads
+* Each three-unit node gets the wiring of two more units, so that its
+* time constant stays that of one unit and the bands keep their span. The
+* charge per swing, which sets the white phase noise, grows with it.
+xc_mxp  mx_p avss cap_cmim w=4u l=4u                          $ 24 fF, two units of wire and pins
+xc_mxm  mx_m avss cap_cmim w=4u l=4u
+xc_n1p  n1_p avss cap_cmim w=4u l=4u
+xc_n1m  n1_m avss cap_cmim w=4u l=4u
+xc_n2p  n2_p avss cap_cmim w=4u l=4u
+xc_n2m  n2_m avss cap_cmim w=4u l=4u
+xc_n3p  n3_p avss cap_cmim w=4u l=4u
+xc_n3m  n3_m avss cap_cmim w=4u l=4u
+xw_vm      vm       avss cparasitic c=8f
+xw_vb      vb       avss cparasitic c=6f
+xw_vmf     vmf      avss cparasitic c=4f
+xw_vt      vt       avss cparasitic c=20f
+xw_vgf     vgf      avss cparasitic c=17f
+xw_byph    byph     avss cparasitic c=3f
+xw_vg      vg       avss cparasitic c=6f
+
+spice/vco_band_dac.sp:
+
+xp_base out fg  avdd avdd sg13_hv_pmos w=66u l=4u ng=66         $ band 0 current, 51 uA
+xp_b5   d5  fg  avdd avdd sg13_hv_pmos w=64u l=4u ng=64
+xp_b4   d4  fg  avdd avdd sg13_hv_pmos w=32u l=4u ng=32
+xp_b3   d3  fg  avdd avdd sg13_hv_pmos w=16u l=4u ng=16
+xp_b2   d2  fg  avdd avdd sg13_hv_pmos w=8u l=4u ng=8
+xp_b1   d1  fg  avdd avdd sg13_hv_pmos w=4u l=4u ng=4
+xp_b0   d0  fg  avdd avdd sg13_hv_pmos w=2u l=4u ng=2         $ 1.54 uA least significant bit
+xp_s5   out xb5   d5 avdd sg13_hv_pmos w=16u l=0.45u ng=4     $ wide on the upper bits, whose drop eats the mirror's headroom
+xp_s4   out xb4   d4 avdd sg13_hv_pmos w=8u l=0.45u ng=2
+xp_s3   out xb3   d3 avdd sg13_hv_pmos w=4u l=0.45u ng=1
+
+spice/vco_delay.sp:
+
+.subckt vco_delay avdd avss in_p in_m out_p out_m vg vt units=1
+* A cell of several units keeps the swing and the current density of one
+* unit, so only its charge per swing grows.
+xm_p   out_p vg avdd avdd sg13_hv_pmos w={12u*units} l=0.45u ng={6*units}   $ 1.1 to 3.2 kohm a unit in triode, gate set by the replica
+xm_m   out_m vg avdd avdd sg13_hv_pmos w={12u*units} l=0.45u ng={6*units}
+xq_p   out_m in_p tail avss npn13G2 Nx={units}              $ 0.09 to 0.27 mA a unit
+xq_m   out_p in_m tail avss npn13G2 Nx={units}
+xq_t   tail vt deg avss npn13G2 Nx={2*units}                $ twice the Nx=1 master a unit, at equal current density
+xr_t   deg avss avss rppd w={1u*units} l=2.6u               $ 740 ohm over units, 0.2 V at the top band
+
+spice/vco_mixer.sp:
+
+.subckt vco_mixer avdd avss s_p s_m l_p l_m out_p out_m vctrl_p vctrl_m vg vt units=1
+* Units scale the output pairs, loads and tail alike. The weight network
+* stays at one unit, because the weight is a current ratio.
+xm_p   out_p vg avdd avdd sg13_hv_pmos w={12u*units} l=0.45u ng={6*units}   $ as vco_delay, total current equals one delay tail of equal units
+xm_m   out_m vg avdd avdd sg13_hv_pmos w={12u*units} l=0.45u ng={6*units}
+xq_sp  out_m s_p ts avss npn13G2 Nx={units}
+xq_sm  out_p s_m ts avss npn13G2 Nx={units}
+xq_lp  out_m l_p tl avss npn13G2 Nx={units}
+xq_lm  out_p l_m tl avss npn13G2 Nx={units}
+xq_ws  ts wb tail avss npn13G2 Nx={units}
+xq_wl  tl wa tail avss npn13G2 Nx={units}
+xq_t   tail vt deg avss npn13G2 Nx={2*units}
+xr_t   deg avss avss rppd w={1u*units} l=2.6u               $ 740 ohm over units, as in vco_delay
+xr_dg  ep em   avss rppd w=0.5u l=554.2u                      $ 285 kohm, carries nothing at balance, sets the chord against the stronger shared path
+```
