@@ -19,7 +19,7 @@ vco_band_dac holds the six band-bit level shifters, the base and bit mirrors, th
 The nodes inside the DAC are now named under xdac (xvco.xdac.d5, xvco.xdac.xb5). The loop bench's clock path seeds were renamed to match, with their values kept.
 
 ## 3. Bench
-The band_dac bench (benches/band_dac.sp, a deck) starts bias_ptat from an AVDD ramp, as the vco bench does, and feeds its iptat7 sink into a diode-connected sg13_hv_pmos of the size of the vco's reference input. The DAC's fg input is that diode's gate, which is the vco's filter in its bypassed state. Each bit is driven at DVDD levels through 1 kohm, and the output feeds the vco's tail master (npn13G2 with its two rppd resistors and 1 pF). The code counts from 0 to 63 in one transient, 100 ns a code from 6 us on, and each code's current is read at 95% of its window. The bench prints dac_step_pct (the largest |I(k+1) - I(k)| / I(k) over the 63 steps), dac_min_ua and dac_max_ua. The ring's tail bases, which draw about 1% of the line's current, are left out, because they move only the line's voltage and the DAC is a current source.
+The band_dac bench (benches/band_dac.sp, a deck) starts bias_ptat from an AVDD ramp, as the vco bench does, and feeds its iptat7 sink into a diode-connected sg13_hv_pmos of the size of the vco's reference input. The DAC's fg input is that diode's gate, which is the vco's filter in its bypassed state. Each bit is driven at DVDD levels through 1 kohm, and the output feeds the vco's tail master (npn13G2 with its two rppd resistors and 1 pF). The code counts from 0 to 63 in one transient, 100 ns a code from 6 us on, and each code's current is read at 95% of its window. The bench prints dac_step_pct (the largest |I(k+1) - I(k)| / I(k) over the 63 steps), dac_min_ua and dac_max_ua. The bases of the ring's tails, which also draw on the line, are left out. In a hand run of the deck at typical (run folder /work/runs/dac/hand) a 5 uA sink added on the line moved the current at every code by less than 0.01% and dac_step_pct by 0.0001 points.
 
 Row vco_dac_step holds dac_step_pct to 4.5%. The ring's frequency follows about the 0.75 power of its tail current, so a 4.5% current step keeps the band step below 3.5%.
 
@@ -38,6 +38,6 @@ The largest step is the first one, 1/33 of the base current, and it matches the 
 The slip now patches spice/vco_band_dac.sp alone, so no vco bench runs under it. The band5 and band4 mirrors carry each other's weight, and the current falls from code 31 to code 32. A run of this fault alone (signoff run --only faults on a configuration that held only this fault, run folder /work/runs/dac/fault/faults/band_dac_slip) ran row vco_dac_step at the three corners in 36.2 s on one core and failed it with 38.69, 38.29 and 38.71% at typical, slow_hot and fast_cold. The fault therefore costs well under a minute where it cost 5 to 14 minutes a corner.
 
 ## 6. Trap ringing in the bench
-- Seen: with .option method=trap and 2 ns steps the DAC current rang after every code step with a 20 ns period and decayed so slowly that it still held 0.4% peak to peak at the end of a 250 ns window. The largest step then read 2.93% at typical.
+- Seen: with .option method=trap and 2 ns steps the DAC current rang after every code step with a 20 ns period and decayed so slowly that it still held 0.2% peak to peak at the end of a 250 ns window. The largest step then read 2.93% at typical.
 - Cause: trapezoidal integration, not the circuit. The same deck with gear settled to 0.01% within 50 ns, and its largest step read 3.03%, which is the 1/33 that the sizes give.
 - Fix: the bench integrates with gear. Each code is held 100 ns, and by 70% of the window every code had settled to within 0.006% of the value that is read.
