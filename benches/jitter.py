@@ -436,6 +436,13 @@ def isf_from_runs(plan, runs, currents):
     t1, kicked = runs["kicked"]
     reference, senses = jitter.crossings(t0, unkicked["v(vco_p)"] - unkicked["v(vco_m)"])
     shifted, _ = jitter.crossings(t1, kicked["v(vco_p)"] - kicked["v(vco_m)"])
+
+    # Crossings during the start kick are dropped. The output sits at zero
+    # when the kick arrives and may read as a crossing in one run and not
+    # in the other, which pairs every later crossing with the wrong edge.
+    started = reference > SETTLE / 2
+    reference, senses = reference[started], senses[started]
+    shifted = shifted[shifted > SETTLE / 2]
     rising = reference[senses > 0]
     period = float(np.median(np.diff(rising)))
 

@@ -3,8 +3,9 @@
 * ----------------------------------------------------------------------
 .subckt vco_mixer avdd avss s_p s_m l_p l_m out_p out_m vctrl_p vctrl_m vg vt units=1
 
-* Units scale the output pairs, loads and tail alike. The weight network
-* stays at one unit, because the weight is a current ratio.
+* Units scale every device, the weight network too. The weight is a
+* current ratio, but the diodes' shot noise reaches the output through the
+* split pair's transconductance, which grows with the tail.
 
 * loads
 xm_p   out_p vg avdd avdd sg13_hv_pmos w={12u*units} l=0.45u ng={6*units}   $ as vco_delay, total current equals one delay tail of equal units
@@ -31,17 +32,17 @@ xr_t   deg avss avss rppd w={1u*units} l=2.6u               $ 740 ohm over units
 * weight diodes
 * The fixed shares hold the weight near 0.7, where the frequency is most
 * nearly linear in the weight, and keep it between 0.6 and 0.8 at the clamps.
-xq_da  avdd avdd wa avss npn13G2 Nx=1
-xq_db  avdd avdd wb avss npn13G2 Nx=1
-xr_da  wa avss avss rppd w=0.5u l=56u                         $ 29 kohm, 60 uA fixed share
-xr_db  wb avss avss rppd w=0.5u l=170.6u                      $ 88 kohm, 20 uA fixed share
+xq_da  avdd avdd wa avss npn13G2 Nx={units}
+xq_db  avdd avdd wb avss npn13G2 Nx={units}
+xr_da  wa avss avss rppd w={0.5u*units} l=56u                 $ 29 kohm over units, 60 uA a unit
+xr_db  wb avss avss rppd w={0.5u*units} l=170.6u              $ 88 kohm over units, 20 uA a unit
 
 * steering pair
-xq_cp  wa vctrl_p ep avss npn13G2 Nx=1
-xq_cm  wb vctrl_m em avss npn13G2 Nx=1
-xr_tp  ep avss avss rppd w=0.5u l=155.4u                      $ 80 kohm, 10 uA a side
-xr_tm  em avss avss rppd w=0.5u l=155.4u
-xr_dg  ep em   avss rppd w=0.5u l=554.2u                      $ 285 kohm, carries nothing at balance, sets the chord against the stronger shared path
+xq_cp  wa vctrl_p ep avss npn13G2 Nx={units}
+xq_cm  wb vctrl_m em avss npn13G2 Nx={units}
+xr_tp  ep avss avss rppd w={0.5u*units} l=155.4u              $ 80 kohm over units, 10 uA a side a unit
+xr_tm  em avss avss rppd w={0.5u*units} l=155.4u
+xr_dg  ep em   avss rppd w={0.5u*units} l=554.2u              $ 285 kohm over units, carries nothing at balance, sets the chord against the stronger shared path
 
 * wire load
 xc_op  out_p avss cparasitic c=3f
