@@ -63,8 +63,8 @@ xc_vs   vs  avss cap_cmim w=26u l=26u
 * the rise of the band currents with the supply.
 xq_sw   vref vs  swd  avss npn13G2 Nx=1                       $ 20 uA PTAT share, 0.19 V
 xr_swd  swd avss avss rppd w=0.5u l=19u
-xr_sw   avdd vref avss rppd w=0.5u l=25.4u                    $ 13 kohm, 0.3 V below AVDD with both shares
-xr_sup  vref avss avss rppd w=0.5u l=1416u                    $ 733 kohm, 3 uA from AVDD, an eighth of the swing, as the node capacitors are flat over temperature
+xr_sw   avdd vref avss rppd w=0.5u l=23.4u                    $ 12 kohm, 0.3 V below AVDD with both shares
+xr_sup  vref avss avss rppd w=0.5u l=850u                     $ 440 kohm, 5 uA from AVDD, a fifth of the swing, less than the first cut because the node capacitors are flat over temperature
 
 * ----------------------------------------------------------------------
 * Replica and swing OTA
