@@ -64,7 +64,7 @@ xc_vs   vs  avss cap_cmim w=26u l=26u
 xq_sw   vref vs  swd  avss npn13G2 Nx=1                       $ 20 uA PTAT share, 0.19 V
 xr_swd  swd avss avss rppd w=0.5u l=19u
 xr_sw   avdd vref avss rppd w=0.5u l=23.4u                    $ 12 kohm, 0.3 V below AVDD with both shares
-xr_sup  vref avss avss rppd w=0.5u l=850u                     $ 440 kohm, 5 uA from AVDD, a fifth of the swing, less than the first cut because the node capacitors are flat over temperature
+xr_sup  vref avss avss rppd w=0.5u l=850u                     $ 440 kohm, 5 uA from AVDD, a fifth, as the node capacitors are flat over temperature
 
 * ----------------------------------------------------------------------
 * Replica and swing OTA
