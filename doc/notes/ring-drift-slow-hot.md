@@ -14,6 +14,6 @@ The AVDD share was cut with the swing held at 0.3 V (xr_sw retuned with it). The
 | 5 | 11 uA, 207 kohm | not run (3.70% with attempt 4) | 3.754% | 0.482% | 0.208% (slow_hot) |
 | 7 | 7 uA, 321 kohm | 2.769% | 2.928% | not run | not run |
 | 8 | 3 uA, 733 kohm | 0.437% | 0.067% | 1.343% | 0.639% (fast_cold) |
-| 9 | 5 uA, 440 kohm | 1.361% | 1.590% | see the note on the ring's second cut | 0.382% (fast_cold) |
+| 9 | 5 uA, 440 kohm | 1.361% | 1.590% | 0.575% (attempt 10) | 0.382% (fast_cold) |
 
-Attempt 8 nulls the temperature slope but loses the supply compensation at fast_cold, so attempt 9 keeps 5 uA, a fifth of the swing.
+Attempt 8 nulls the temperature slope but loses the supply compensation at fast_cold, so attempt 9 keeps 5 uA, a fifth of the swing. Attempt 10 differs from it only in the steering degeneration, which carries no current at the benches' zero control, and gave 0.185% over supply at slow_hot and 0.241% at typical.
