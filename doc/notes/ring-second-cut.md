@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The second cut puts the ring's current where its impulse sensitivity is. The mixer and the three delay cells that both paths share (xd1 to xd3) are three units each, and the three cells of the long path alone (xd4 to xd6) stay at one unit. A unit is the first cut's cell: a 0.09 to 0.27 mA tail (npn13G2 Nx=2 over 740 ohm rppd), a pair at Nx=1 and PMOS loads of w=12u, l=0.45u, ng=6. vco_delay and vco_mixer take a `units` parameter that scales the pair, the tail, its degeneration width and the loads together, so swing and current density stay those of one unit and the mixer's output swing equals a delay cell's. In the mixer the weight network (weight diodes, split pair, steering pair and their resistors) scales with the units as well. The weight is a current ratio, but the diodes' shot noise reaches the output through the split pair, whose transconductance grows with the tail (see the note on mixer noise of the second cut). The steering degeneration is 351 kohm over units. Each three-unit node (mx, n1, n2, n3) carries 24 fF of cap_cmim a side, the wire and pin load of two more units, so the bands keep the first cut's span.
+The second cut puts the ring's current where its impulse sensitivity is. The mixer and the three delay cells that both paths share (xd1 to xd3) are three units each, and the three cells of the long path alone (xd4 to xd6) stay at one unit. A unit is the first cut's cell: a 0.09 to 0.27 mA tail (npn13G2 Nx=2 over 740 ohm rppd), a pair at Nx=1 and PMOS loads of w=12u, l=0.45u, ng=6. vco_delay and vco_mixer take a `units` parameter that scales the pair, the tail, its degeneration width and the loads together, so swing and current density stay those of one unit and the mixer's output swing equals a delay cell's. In the mixer the weight network (weight diodes, split pair, steering pair and their resistors) scales with the units as well. The weight is a current ratio, but the diodes' shot noise reaches the output through the split pair, whose transconductance grows with the tail (see the note on mixer noise of the second cut). The steering degeneration is 360 kohm over units. Each three-unit node (mx, n1, n2, n3) carries 24 fF of cap_cmim a side, the wire and pin load of two more units, so the bands keep the first cut's span.
 
 The ring's bias lines are filtered copies. The OTA's gate node vg keeps 1 pF, now returned to AVDD, and still drives the replica, so the swing loop is unchanged. The ring's loads see vgf, behind 800 kohm of rhigh on 10 pF of cap_cmim returned to AVDD (DR-38), 20 kHz. The tail master now takes its base from an sg13_hv follower (xn_ha) on its own collector, so the DAC current reaches the master whole and the base-current term of DR-31 is gone. The ring's tail bases (vt) are driven by a second follower (xn_hb, ten times xn_ha with ten times its 10 uA sink, for the ring's 30 tail units against the master's and replica's 3), whose gate vmf sits behind 800 kohm on 10 pF to AVSS. Neither filter resistor carries DC current. A PMOS switch (vm) and a transmission gate (vg) short the resistors while bypass is high.
 
@@ -75,7 +75,7 @@ Attempt 1 ran far too fast (see the note on ring speed with three-unit cells). A
 
 Attempt 6 scales the mixer's weight network with its units for the mixer's noise (section 4). Its chord was measured only together with attempt 7's swing share, at typical, where it rose by about 8% against attempt 5 (13.71 to 15.78 %/V). Which of the two changes raised it was not separated. Attempts 7 and 8 cut the AVDD share of the swing reference for the drift at slow_hot and fast_cold. Attempt 8 nulls the temperature slope but loses the supply compensation at fast_cold (0.639%), so attempt 9 keeps 5 uA, which meets the temperature row at slow_hot and fast_cold and the supply row at fast_cold. Attempt 9 also raises the degeneration by 1.23 times to bring the chord back by the 0.36 power law, which left fast_cold at 15.10 %/V. Attempt 10 raises it by another 2.5% and meets both chord rows at slow_hot and fast_cold by narrow margins (12.06 %/V and 14.99 %/V). Its drift at slow_hot and fast_cold and its supply drift at fast_cold were run on attempt 9 only. The bench holds the control at zero, where the steering degeneration carries no current.
 
-The chord falls with the band at every corner, because the steering current is fixed while the tail grows with the code. At typical attempt 7 gave 15.77 %/V at band 0 and 13.71 %/V at band 63 (1.15:1), and the process corners add about 4% each way, so the spread over bands and corners nearly fills the 1.25:1 window by itself. Attempt 10 gives 12.06 to 14.99 %/V over slow_hot and fast_cold (1.24:1), inside the window with under 1% to spare at each end. A steering current that rises slightly with the band code, for example a share of the band DAC's current, would narrow the spread over bands and was not tried.
+The chord falls with the band at every corner, which a steering current that is fixed while the tail grows with the code would explain (not tested). At typical attempt 7 gave 15.77 %/V at band 0 and 13.71 %/V at band 63 (1.15:1), and the process corners add about 4% each way, so the spread over bands and corners nearly fills the 1.25:1 window by itself. Attempt 10 gives 12.06 to 14.99 %/V over slow_hot and fast_cold (1.24:1), inside the window with under 1% to spare at each end. A steering current that rises slightly with the band code, for example a share of the band DAC's current, would narrow the spread over bands and was not tried.
 
 ## 3. Power
 
