@@ -290,3 +290,48 @@ div2_quad was drawn (layout/div2_quad.py) and every bench now simulates its extr
      - Collector jogs that span both cuts, no Via1 of the script's own over the cell's emitter Metal2, and rppd bodies placed by their pSD.
      - signoff configuration div2_quad (drc, lvs, faults); doc/notes/div2-quad-layout.md
 
+
+7. Review of the corners closed, and of the ring's second cut
+=============================================================
+
+The findings DR-27 to DR-32 of the review of the closed corners are listed below with the runs and tests that cover them. The ring's second cut itself has not landed (doc/notes/ring-second-cut.md), so the rows that rest on it stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-27
+     - The first-cut ring's seven tails run at 0.09 to 0.27 mA, and the estimate at typical gives 12.8 ps from the ring alone against 6 ps.
+     - high
+     - Second cut of the ring with the current in the mixer and the shared cells and filtered line copies. Five attempts so far: the best brings the estimate to 9.65 ps (mixer 9.07 ps) and loses two oscillator rows, so it has not landed.
+     - model row random_jitter at typical, with the shares printed by source against the budget (rj_mixer_ps to rj_dividers_ps); vco_power row; doc/notes/ring-second-cut.md. Open.
+   * - DR-28
+     - A filter resistor that carries the tail bases' current drops volts once bypass falls, which the calibration never sees.
+     - high
+     - The vco_bypass bench prints the frequency move from bypass high to 10 us after bypass falls, and the band settling time with bypass high and the filter capacitance in place.
+     - rows vco_bypass_move (at most 1%) and vco_band_settle (at most 80 ns) at every corner; doc/notes/vco-bypass-bench.md
+   * - DR-29
+     - The plan asserted bypass only from precharge.
+     - medium
+     - The logic already holds bypass high from reset and after a loss of REFCLK to the end of the gain count. The logic bench now checks it on every cycle, and the reset test counts bypass errors.
+     - logic bench cases cold_start, reference_lost and reset_bypass (failures counts them); four broken RTL copies each caught (doc/notes/logic-bypass-checks.md)
+   * - DR-30
+     - A line filter given by its pole alone lets its resistor's noise exceed the lines' share.
+     - medium
+     - The estimate takes each line's noise with .noise at the node that the cells see, so every filter resistor is among its sources, and prints the two lines' root sum.
+     - row vco_line_jitter (at most 1.0 ps, typical); pending until the second cut lands (8.34 ps on the first cut); doc/notes/jitter-estimate-faults.md
+   * - DR-31
+     - A 37 to 1 tail mirror loses 37/beta of its current, which moves with temperature.
+     - medium
+     - Tail-line followers in the second cut's attempts 1 to 5 remove the base-current term. They have not landed.
+     - row vco_drift_temperature at every corner (pending at fast_cold); doc/notes/ring-drift-slow-hot.md. Open.
+   * - DR-32
+     - A transient noise run read as a spectrum needs about 100 us of records.
+     - medium
+     - `make ring-noise` compares the period jitter of about 1000 cycles of the free-running ring, with seeded trrandom sources sized from the white part of .noise, against the white part of the estimate, with a noiseless run of the same deck as the floor.
+     - make ring-noise at typical on the first-cut ring: 1.90 dB below the estimate, floor 41.4 dB down (doc/notes/ring-noise-cross-check.md). Not yet run on a second-cut ring.

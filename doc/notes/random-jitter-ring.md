@@ -39,3 +39,6 @@ The row stays unmet with 12.86 ps. The three attempts below were what-if runs on
 Attempt 1 reran only the tail-line noise and sensitivities. The vg share fell by 40% but did not vanish, because the noise on the line below a few kilohertz did not change. Attempt 2 ran the whole estimate. The stronger mixer made the ring faster, so the calibration chose band 15 in place of 25. The mixer's ISF fell from 2.0e14 to 1.4e14 rad/C rms while its noise doubled, and the delay cells at the lower band current rose, so the total barely moved. Attempt 3 shows that no bandwidth the specification allows can reach 6 ps, since even 7.2 MHz leaves 10.3 ps.
 
 At a fixed frequency a ring's white phase noise falls in proportion to its power when every tail, load and device is scaled together. Reaching 6 ps from the ring alone therefore needs about five times the ring's current at the same swing, with the vg and vm lines filtered well below the loop bandwidth. The first cut's ring tails draw about 1.4 mA (3.5 mW) at band 25, so that adds about 14 mW, which the 40 mW power row could just hold (23.3 mW measured on the first loop).
+
+## Later
+The budget column above is the first plan's. The plan now budgets the ring by part (mixer 3.0 ps, delay cells 2.5 ps, vg and vm lines together 1.0 ps) with a root sum of 4.4 ps, and the estimate prints its shares in those parts. The ring's second cut, which follows the fix above, has five further attempts in doc/notes/ring-second-cut.md.
