@@ -1,7 +1,7 @@
 # Transient cross-check of the ring's jitter estimate
 
 ## Method
-`make ring-noise` runs the free-running vco (spice/vco.sp, no divider load) at typical, at the band and control that the estimate uses for 3.2 GHz. Every ring output pair (n1 to n6 and the mixer output) carries a differential Gaussian trrandom current, and the tail line vm and the load gate line vg each carry one to ground. Each source holds its value for ts = 3 ps (about a tenth of a cell's rise time) with a deviation of sqrt(S / (2 ts)), where S is the white part of the .noise current density at that node. The cell densities are the estimate's own spectra at its twelve bias points, averaged over the cycle, and the line densities come from a .noise run of the whole vco. The run steps at 1.5 ps, skips 10 ns and measures 1000 periods at the zero crossings of vco_p - vco_m. The same deck with every deviation at zero gives the numerical floor.
+`make ring-noise` runs the free-running vco (spice/vco.sp, no divider load) at typical, at the band and control that the estimate uses for 3.2 GHz. Every ring output pair (n1 to n6 and the mixer output) carries a differential Gaussian trrandom current, and the tail line vm and the load gate line vg each carry one to ground. Each source holds its value for ts = 3 ps (about a tenth of a cell's rise time) with a deviation of sqrt(S / (2 ts)), where S is the white part of the .noise current density at that node. The cell densities are the estimate's own white densities at its twelve bias points (its record, jitter.json), averaged over the cycle, and the line densities are the input-referred white part of the estimate's own .noise run of each line at the node that the cells see. The run steps at 1.5 ps, skips 10 ns and measures 1000 periods at the zero crossings of vco_p - vco_m. The same deck with every deviation at zero gives the numerical floor.
 
 ## Result
 The run is in /work/runs/ringnoise (estimate at commit 5268770, check at commit fee83f4, seed 4021, band 37, control -0.011 V). The figures are listed in the following table.
@@ -20,8 +20,12 @@ The check passes. The 1.90 dB by which the transient reads low is mostly explain
 
 The periods are close to independent. The lag-one correlation is -0.09, and the accumulated jitter over 16 cycles gives -74.58 dBc/Hz, while the slope of the accumulated variance from 4 to 32 cycles gives -74.14 dBc/Hz. The slope was added to the bench after the run and was computed from the noisy run's raw file with it. Crossing noise that does not accumulate is therefore small against the frequency noise.
 
+A second run, `make ring-noise` on commit 1c903ab with the estimate that reads the cells as placed (check code of commit c166429, run folder /work/runs/lead/ringnoise), gave a period jitter of 1002.7 fs against 8.6 fs without noise (41.3 dB of floor margin), L(1 MHz) of -74.75 dBc/Hz from the periods against -72.89 dBc/Hz from the estimate, a difference of -1.86 dB. Its densities lie within 2% of the first run's.
+
+Both runs are of the first-cut ring. The check has not been run on a second-cut ring.
+
 ## Limits
 The transient uses the estimate's cell spectra, and its n1 to n3 and n4 to n6 sources take the densities of n2 and n5, as the estimate's grouping does. A fault in the .noise decks or in that grouping is therefore shared and not caught. Flicker noise is left out on purpose, since the comparison is of the white part.
 
 ## CPU time
-The noisy run took 1250 s and the quiet run 1431 s of CPU (555 290 time points in the noisy run), and the whole check 45 minutes on one core. The estimate at typical took a further 412 s on one core.
+The noisy run took 1250 s and the quiet run 1431 s of CPU (555 290 time points in the noisy run), and the whole check 45 minutes on one core. In the second run, beside other benches, they took 1673 s and 1721 s. The estimate at typical took a further 412 s on one core.
