@@ -308,7 +308,7 @@ The findings DR-27 to DR-32 of the review of the closed corners are listed below
    * - DR-27
      - The first-cut ring's seven tails run at 0.09 to 0.27 mA, and the estimate at typical gives 12.8 ps from the ring alone against 6 ps.
      - high
-     - Second cut of the ring with the current in the mixer and the shared cells and filtered line copies. Five attempts so far: the best brings the estimate to 9.65 ps (mixer 9.07 ps) and loses two oscillator rows, so it has not landed.
+     - Second cut of the ring with the current in the mixer and the shared cells and filtered line copies. Ten attempts so far: the best meets every vco row and brings the estimate to 8.32 ps (mixer 7.50 ps), so it has not landed.
      - model row random_jitter at typical, with the shares printed by source against the budget (rj_mixer_ps to rj_dividers_ps); vco_power row; doc/notes/ring-second-cut.md. Open.
    * - DR-28
      - A filter resistor that carries the tail bases' current drops volts once bypass falls, which the calibration never sees.
@@ -328,7 +328,7 @@ The findings DR-27 to DR-32 of the review of the closed corners are listed below
    * - DR-31
      - A 37 to 1 tail mirror loses 37/beta of its current, which moves with temperature.
      - medium
-     - Tail-line followers in the second cut's attempts 1 to 5 remove the base-current term. They have not landed.
+     - Tail-line followers in the second cut's attempts remove the base-current term, and attempt 10 meets the drift at slow_hot (1.36%) and fast_cold (1.59%) with the swing reference retuned. It has not landed.
      - row vco_drift_temperature at every corner (pending at fast_cold); doc/notes/ring-drift-slow-hot.md. Open.
    * - DR-32
      - A transient noise run read as a spectrum needs about 100 us of records.

@@ -2,25 +2,32 @@
 
 ## 1. Design
 
-The second cut puts the ring's current where its impulse sensitivity is. The mixer and the three delay cells that both paths share (xd1 to xd3) are three units each, and the three cells of the long path alone (xd4 to xd6) stay at one unit. A unit is the first cut's cell: a 0.09 to 0.27 mA tail (npn13G2 Nx=2 over 740 ohm rppd), a pair at Nx=1 and PMOS loads of w=12u, l=0.45u, ng=6. vco_delay and vco_mixer take a `units` parameter that scales the pair, the tail, its degeneration width and the loads together, so swing and current density stay those of one unit and the mixer's output swing equals a delay cell's. The mixer's weight network stays at one unit, since the weight is a current ratio. Each three-unit node (mx, n1, n2, n3) carries 24 fF of cap_cmim a side, the wire and pin load of two more units, so the bands keep the first cut's span.
+The second cut puts the ring's current where its impulse sensitivity is. The mixer and the three delay cells that both paths share (xd1 to xd3) are three units each, and the three cells of the long path alone (xd4 to xd6) stay at one unit. A unit is the first cut's cell: a 0.09 to 0.27 mA tail (npn13G2 Nx=2 over 740 ohm rppd), a pair at Nx=1 and PMOS loads of w=12u, l=0.45u, ng=6. vco_delay and vco_mixer take a `units` parameter that scales the pair, the tail, its degeneration width and the loads together, so swing and current density stay those of one unit and the mixer's output swing equals a delay cell's. In the mixer the weight network (weight diodes, split pair, steering pair and their resistors) scales with the units as well. The weight is a current ratio, but the diodes' shot noise reaches the output through the split pair, whose transconductance grows with the tail (see the note on mixer noise of the second cut). The steering degeneration is 360 kohm over units. Each three-unit node (mx, n1, n2, n3) carries 24 fF of cap_cmim a side, the wire and pin load of two more units, so the bands keep the first cut's span.
 
 The ring's bias lines are filtered copies. The OTA's gate node vg keeps 1 pF, now returned to AVDD, and still drives the replica, so the swing loop is unchanged. The ring's loads see vgf, behind 800 kohm of rhigh on 10 pF of cap_cmim returned to AVDD (DR-38), 20 kHz. The tail master now takes its base from an sg13_hv follower (xn_ha) on its own collector, so the DAC current reaches the master whole and the base-current term of DR-31 is gone. The ring's tail bases (vt) are driven by a second follower (xn_hb, ten times xn_ha with ten times its 10 uA sink, for the ring's 30 tail units against the master's and replica's 3), whose gate vmf sits behind 800 kohm on 10 pF to AVSS. Neither filter resistor carries DC current. A PMOS switch (vm) and a transmission gate (vg) short the resistors while bypass is high.
+
+The swing reference draws 5 uA of its 25 uA from AVDD (xr_sup, 440 kohm), a fifth of the swing where the first cut drew a third, and xr_sw (12 kohm) holds the swing at 0.3 V. The node capacitors are flat over temperature, so the first cut's share made the ring faster when hot (see the note on oscillator drift at slow_hot after the second cut).
 
 The band DAC is the cell vco_band_dac. The helper raises its output by one NMOS Vgs, so its three upper bit switches are widened with their weight and its mirrors, the reference diode and the fixed line get two fingers a unit (see the note on band DAC headroom under the tail line helper).
 
 ## 2. Attempts
 
-The attempts ran on a branch that was not merged, so the commits named below are not in the project's history. The device lines of attempt 5 that differ from the first cut are listed in section 6, so that it can be rebuilt. The sizes that changed between attempts are listed in the following table. Filters are 800 kohm rhigh on 10 pF in every attempt.
+The attempts ran on a branch that was not merged, so the commits named below are not in the project's history. The device lines of attempt 10 that differ from the first cut are listed in section 6, so that it can be rebuilt. The sizes that changed between attempts are listed in the following table. Filters are 800 kohm rhigh on 10 pF in every attempt. The steering degeneration is given as the resistance of one unit, which the mixer divides by its units from attempt 6 on.
 
-| Attempt | Commit | Shared cells and mixer | Node load | Steering degeneration | Helpers (xn_ha, xn_hb) | DAC |
-|---|---|---|---|---|---|---|
-| 1 | 86933ea | 3 units | none | 200 kohm | 4u/1u, 40u/1u | first cut |
-| 2 | 74c08e7 | 3 units | 24 fF a side | 206 kohm | 4u/1u, 40u/1u | first cut |
-| 3 | f8b2f33 | 3 units | 24 fF a side | 245 kohm | 4u/1u, 40u/1u | first cut (not run alone) |
-| 4 | eefa816 | 3 units | 24 fF a side | 245 kohm | 20u/1u, 200u/1u | bit switches 16u, 8u, 4u; mirrors two fingers a unit |
-| 5 | 29c3c16 | 3 units | 24 fF a side | 285 kohm | 20u/1u, 200u/1u | as 4 |
+| Attempt | Commit | Shared cells and mixer | Node load | Weight network | Steering degeneration | AVDD share of the swing | Helpers (xn_ha, xn_hb) | DAC |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 86933ea | 3 units | none | 1 unit | 200 kohm | 11 uA, 207 kohm | 4u/1u, 40u/1u | first cut |
+| 2 | 74c08e7 | 3 units | 24 fF a side | 1 unit | 206 kohm | 11 uA, 207 kohm | 4u/1u, 40u/1u | first cut |
+| 3 | f8b2f33 | 3 units | 24 fF a side | 1 unit | 245 kohm | 11 uA, 207 kohm | 4u/1u, 40u/1u | first cut (not run alone) |
+| 4 | eefa816 | 3 units | 24 fF a side | 1 unit | 245 kohm | 11 uA, 207 kohm | 20u/1u, 200u/1u | bit switches 16u, 8u, 4u; mirrors two fingers a unit |
+| 5 | 29c3c16 | 3 units | 24 fF a side | 1 unit | 285 kohm | 11 uA, 207 kohm | 20u/1u, 200u/1u | as 4 |
+| 6 | 806fe67 | 3 units | 24 fF a side | 3 units | 285 kohm | 11 uA, 207 kohm | as 4 | as 4 |
+| 7 | 981a292 | 3 units | 24 fF a side | 3 units | 285 kohm | 7 uA, 321 kohm | as 4 | as 4 |
+| 8 | 6b67eeb | 3 units | 24 fF a side | 3 units | 285 kohm | 3 uA, 733 kohm | as 4 | as 4 |
+| 9 | be4cfbd | 3 units | 24 fF a side | 3 units | 351 kohm | 5 uA, 440 kohm | as 4 | as 4 |
+| 10 | 626f7d7 | 3 units | 24 fF a side | 3 units | 360 kohm | 5 uA, 440 kohm | as 4 | as 4 |
 
-The vco bench figures of each attempt are listed in the following table (signoff sim, bench vco, schematic, run folders under /work/runs/ring named by attempt and corner, for example a4_vco_slow_hot).
+The vco bench figures of each attempt are listed in the following table (signoff sim, bench vco, schematic, run folders under /work/runs/ring named by attempt and corner, for example a10_vco_slow_hot).
 
 | Attempt | Corner | fmin_ghz | fmax_ghz | overlap_pct | step_pct | halfspan_pct | kvco_min_pct | kvco_max_pct |
 |---|---|---|---|---|---|---|---|---|
@@ -32,8 +39,14 @@ The vco bench figures of each attempt are listed in the following table (signoff
 | 4 | fast_cold | 2.1747 | 5.3781 | 13.566 | 2.3494 | 6.6514 | 13.617 | 16.094 |
 | 5 | typical | 1.9085 | 4.6107 | 12.424 | 2.2958 | 6.0847 | 12.485 | 14.596 |
 | 5 | fast_cold | 2.1798 | 5.3688 | 12.775 | 2.3544 | 6.3208 | 12.924 | 15.237 |
+| 7 | typical | 1.9041 | 4.7425 | 13.683 | 2.349 | 6.669 | 13.707 | 15.776 |
+| 9 | slow_hot | 1.639 | 3.88 | 11.796 | 2.309 | 5.9835 | 12.171 | 14.19 |
+| 9 | fast_cold | 2.2041 | 5.6127 | 13.202 | 2.4197 | 6.3048 | 13.264 | 15.098 |
+| 10 | typical | 1.9114 | 4.7382 | 12.637 | 2.3516 | 6.2074 | 12.739 | 14.667 |
+| 10 | slow_hot | 1.6395 | 3.8791 | 11.706 | 2.3171 | 5.9341 | 12.059 | 14.095 |
+| 10 | fast_cold | 2.2046 | 5.6114 | 13.081 | 2.4081 | 6.2766 | 13.187 | 14.99 |
 
-The drift benches gave the figures in the following table (signoff sim, schematic, run folders under /work/runs/ring). The limits are 2% over temperature and 0.5% over supply.
+The drift benches gave the figures in the following table (signoff sim, schematic, run folders under /work/runs/ring named by attempt, bench and corner). The limits are 2% over temperature and 0.5% over supply.
 
 | Attempt | Bench | Corner | Band | Figure | First cut |
 |---|---|---|---|---|---|
@@ -43,40 +56,60 @@ The drift benches gave the figures in the following table (signoff sim, schemati
 | 5 | vco_supply | typical | 29 | 0.134% | |
 | 5 | vco_supply | slow_hot | 43 | 0.208% | |
 | 5 | vco_supply | fast_cold | 18 | 0.081% | |
+| 7 | vco_drift | slow_hot | 41 | 2.769% | 1.850% |
+| 7 | vco_drift | fast_cold | 17 | 2.928% | 5.396% |
+| 8 | vco_drift | slow_hot | 43 | 0.437% | 1.850% |
+| 8 | vco_drift | fast_cold | 16 | 0.067% | 5.396% |
+| 8 | vco_drift | typical | 27 | 1.343% | 0.306% |
+| 8 | vco_supply | slow_hot | 43 | 0.484% | |
+| 8 | vco_supply | typical | 27 | 0.376% | |
+| 8 | vco_supply | fast_cold | 16 | 0.639% | |
+| 9 | vco_drift | slow_hot | 42 | 1.361% | 1.850% |
+| 9 | vco_drift | fast_cold | 17 | 1.590% | 5.396% |
+| 9 | vco_supply | fast_cold | 17 | 0.382% | |
+| 10 | vco_drift | typical | 27 | 0.575% | 0.306% |
+| 10 | vco_supply | slow_hot | 42 | 0.185% | |
+| 10 | vco_supply | typical | 27 | 0.241% | |
 
 Attempt 1 ran far too fast (see the note on ring speed with three-unit cells). Attempt 2 lost the top bands at slow_hot to the DAC's headroom (see the note on band DAC headroom under the tail line helper). Attempt 4 meets every coverage row at the three corners and meets kvco_min at slow_hot (12.22 %/V, pending in the first cut), but its chord reaches 15.41 %/V at typical and 16.09 %/V at fast_cold. Its spread over bands and corners is 12.22 to 16.09 %/V (1.32:1), wider than the 12 to 15 %/V window (1.25:1), so the steering degeneration alone cannot meet both ends. Attempt 5 raises the degeneration to 285 kohm. The chord moved only as about the 0.36 power of the degeneration (16.09 to 15.24 %/V at fast_cold for 1.16 times the resistance), so fast_cold still misses 15 %/V, while typical now meets every row.
 
+Attempt 6 scales the mixer's weight network with its units for the mixer's noise (section 4). Its chord was measured only together with attempt 7's swing share, at typical, where it rose by about 8% against attempt 5 (13.71 to 15.78 %/V). Which of the two changes raised it was not separated. Attempts 7 and 8 cut the AVDD share of the swing reference for the drift at slow_hot and fast_cold. Attempt 8 nulls the temperature slope but loses the supply compensation at fast_cold (0.639%), so attempt 9 keeps 5 uA, which meets the temperature row at slow_hot and fast_cold and the supply row at fast_cold. Attempt 9 also raises the degeneration by 1.23 times to bring the chord back by the 0.36 power law, which left fast_cold at 15.10 %/V. Attempt 10 raises it by another 2.5% and meets both chord rows at slow_hot and fast_cold by narrow margins (12.06 %/V and 14.99 %/V). Its drift at slow_hot and fast_cold and its supply drift at fast_cold were run on attempt 9 only. The bench holds the control at zero, where the steering degeneration carries no current.
+
+The chord falls with the band at every corner, which a steering current that is fixed while the tail grows with the code would explain (not tested). At typical attempt 7 gave 15.77 %/V at band 0 and 13.71 %/V at band 63 (1.15:1), and the process corners add about 4% each way, so the spread over bands and corners nearly fills the 1.25:1 window by itself. Attempt 10 gives 12.06 to 14.99 %/V over slow_hot and fast_cold (1.24:1), inside the window with under 1% to spare at each end. A steering current that rises slightly with the band code, for example a share of the band DAC's current, would narrow the spread over bands and was not tried.
+
 ## 3. Power
 
-A hand operating point of attempt 2 at typical, band 34 (3.21 GHz at zero control), gave 4.83 mA from AVDD for the vco alone, 12.07 mW, against 14 mW (/work/runs/ring/hand/op34.sp, the bench's deck with div2_quad's supply on its own source). Attempt 4 adds about 4% to the tail at each band through the wider DAC mirrors, and was not measured.
+A hand operating point of attempt 2 at typical, band 34 (3.21 GHz at zero control), gave 4.83 mA from AVDD for the vco alone, 12.07 mW, against 14 mW (/work/runs/ring/hand/op34.sp, the bench's deck with div2_quad's supply on its own source). Attempt 4 adds about 4% to the tail at each band through the wider DAC mirrors. Attempt 6 adds two more units of the weight network (about 0.2 mA, 0.5 mW), and attempts 7 to 9 take 6 uA less from the swing reference. None of these was measured, and the vco_bypass bench, which reports the vco's power, was not run on attempts 4 to 10.
 
 ## 4. Random jitter
 
-The estimate of attempt 4 at typical is 9.65 ps rms from 10 kHz to 50 MHz, against 6 ps (`benches/jitter.py --typical /work/runs/ring/a4_jitter`, the mended estimate merged from part-jitter, tree of commit a80a66b, nominal loop). Attempt 5 changes only the steering degeneration and was not estimated. The shares are listed in the following table beside the first cut's, which main's earlier estimate gave (12.85 ps).
+The estimate is run at typical with the nominal loop (`benches/jitter.py --typical RUNFOLDER`, 10 kHz to 50 MHz, against 6 ps). Attempt 4 gave 9.65 ps at band 29 (/work/runs/ring/a4_jitter, tree of commit a80a66b) and attempt 6 gave 8.31 ps at band 27 (/work/runs/ring/a6_jitter, commit 806fe67, with the estimate's mended crossing count, see the note on the crossing count of the impulse sensitivity run). Attempt 10 gave 8.32 ps at band 27 (/work/runs/ring/a10_jitter, commit 626f7d7), so its weaker steering and smaller swing share changed nothing that the estimate resolves. The shares are listed in the following table beside the first cut's, which main's earlier estimate gave (12.85 ps).
 
-| Source | Attempt 4 | First cut |
-|---|---|---|
-| Ring, mixer | 9.07 ps | 9.12 ps |
-| Ring, delay cells | 3.17 ps | 4.04 ps |
-| Ring, vg | 0.42 ps | 7.24 ps |
-| Ring, vm | 0.35 ps | 3.56 ps |
-| Bias after the low-pass | 0.76 ps | 0.68 ps |
-| Pump | 0.08 ps | 0.08 ps |
-| Rz | 0.17 ps | 0.17 ps |
-| Reference, dividers | 0.02 ps | 0.02 ps |
-| Total | 9.65 ps | 12.85 ps |
+| Source | Attempt 10 | Attempt 6 | Attempt 4 | First cut |
+|---|---|---|---|---|
+| Ring, mixer | 7.50 ps | 7.48 ps | 9.07 ps | 9.12 ps |
+| Ring, delay cells | 3.50 ps | 3.49 ps | 3.17 ps | 4.04 ps |
+| Ring, vg | 0.43 ps | 0.43 ps | 0.42 ps | 7.24 ps |
+| Ring, vm | 0.31 ps | 0.31 ps | 0.35 ps | 3.56 ps |
+| Bias after the low-pass | 0.70 ps | 0.81 ps | 0.76 ps | 0.68 ps |
+| Pump | 0.08 ps | 0.08 ps | 0.08 ps | 0.08 ps |
+| Rz | 0.17 ps | 0.17 ps | 0.17 ps | 0.17 ps |
+| Reference, dividers | 0.02 ps | 0.02 ps | 0.02 ps | 0.02 ps |
+| Total | 8.32 ps | 8.31 ps | 9.65 ps | 12.85 ps |
 
-The filters remove the lines' share, but the mixer's share did not move with its threefold tail. A likely cause, not shown, is the weight network (the weight diodes, the steering pair and their resistors), which stayed at one unit while its noise modulates the split of the whole tail, so that part of the mixer's noise grows with the tail as fast as the charge per swing does. A what-if estimate with that network at three units (scratch tree /work/runs/ring/tree_w, run folder /work/runs/ring/w_jitter) stopped in its impulse sensitivity run with 310 crossings unkicked and 309 kicked, so it gave no figure.
+The mixer's share did not move with its threefold tail in attempt 4 because of its weight network, which had stayed at one unit. At the mixer's worst point the weight diodes gave 73% of its output noise and the split pair 19% (see the note on mixer noise of the second cut). Attempt 6 scales the network with the units, which halved the mixer's peak white density (33.9 to 16.2e-23 A2/Hz) and cut its share to 7.48 ps. At the same point the diodes then give 48%, the split pair 35% and the loads 14% (/work/runs/ring/hand/mxnoise6). The delay cells' share rose from 3.17 to 3.49 ps because the point moved from band 29 to band 27, where the tails are smaller.
+
+The split noise reaches the output only while the two paths drive the mixer in opposite directions (points 2 to 5 of 12), so the remaining levers are a smaller phase difference between the paths at the mixer and more charge on the mixer node (a mixer of more units with its node load). Neither was tried in this pass. A weight network of twice the mixer's units would cut only the diodes' part, about a quarter of the mixer's variance, for another 0.5 mW.
 
 ## 5. State
 
-No attempt meets every row at the three corners, so none can land. Attempt 5 (commit 29c3c16) is the best candidate: it meets every vco row at typical and the coverage rows at fast_cold, and it lowers the drift at fast_cold from 5.40% to 3.75%. Against the rows met today it loses kvco_max at fast_cold (15.24 %/V against 15) and, measured on attempt 4, vco_drift at slow_hot (3.70% against 2%, see the note on oscillator drift at slow_hot after the second cut). The vco_dividers bench at fast_cold passes with it: 5.784 GHz at the top band with the control clamped at 0.720 V, no divider failure, and 20.98 GHz of margin in the quadrature divider (/work/runs/ring/a5_vco_dividers_fast_cold). Its vco bench at slow_hot was started after the design was frozen (/work/runs/ring/a5_vco_slow_hot) and had not ended when this note was written.
+No attempt meets every row, so none can land. Attempt 10 (commit 626f7d7) is the best candidate and replaces attempt 5. It meets every vco row at the three corners, with kvco_min at slow_hot (12.06 %/V) and kvco_max at fast_cold (14.99 %/V) within 0.5% of their limits. At typical its chord runs from 12.74 to 14.67 %/V. It meets vco_drift at typical (0.58%) and, with the swing share of attempt 9, at slow_hot (1.36%) and fast_cold (1.59%), and vco_supply at every corner it was run at. Its random jitter estimate is 8.32 ps against 6 ps, and the mixer holds 7.50 ps of it against a share of 3 ps. The vco_dividers bench was not rerun, although the top band at fast_cold now reaches 5.90 GHz with the control at the clamp (fmax_all_ghz), against 5.78 GHz for attempt 5, whose quadrature divider had 20.98 GHz of margin (/work/runs/ring/a5_vco_dividers_fast_cold). The vco bench of attempt 5 at slow_hot left no figures (/work/runs/ring/a5_vco_slow_hot holds band runs and an empty log).
 
-The next pass should, in this order, retune the swing reference's AVDD share for the drift at slow_hot, narrow the chord's spread over bands (12.2 to 16.1 %/V in attempt 4), and scale the mixer's weight network with its tail.
+The next pass should, in this order, narrow the chord's spread over bands (a steering current that follows the band code), lower the mixer's share by the phase difference between the paths or by the mixer's charge, and measure the vco's power (vco_bypass at typical) with the weight network at three units.
 
-## 6. Device lines of attempt 5
+## 6. Device lines of attempt 10
 
-The lines below are those that attempt 5 adds or changes against the first cut, file by file (commit 29c3c16 against commit 5268770). Every removed first-cut line has a changed line of the same name here, except the ring's instances, which now take vgf and vt and, for the mixer and xd1 to xd3, units=3.
+The lines below are those that attempt 10 adds or changes against main's spice (commit caed37b), file by file. Every removed first-cut line has a changed line of the same name here.
 
 ```
 spice/vco.sp:
@@ -84,10 +117,11 @@ spice/vco.sp:
 xp_ref  iptat iptat avdd avdd sg13_hv_pmos w=26u l=4u ng=26   $ 13 units of 1.54 uA, two fingers a unit for a low Vsd,sat under the DAC
 xq_m    vm  vb  md1  avss npn13G2 Nx=1                        $ half of a unit tail, base from xn_ha
 xc_vm   vm  avss cap_cmim w=26u l=26u                         $ 1 pF, dominant pole of the master loop
+
 * ----------------------------------------------------------------------
 * Tail line helper and low-pass
 * ----------------------------------------------------------------------
-* Both bases lines hang from sg13_hv followers, so the DAC current reaches
+* Both base lines hang from sg13_hv followers, so the DAC current reaches
 * the master whole and no filter resistor carries base current. xn_hb is
 * ten copies of xn_ha with ten times its sink, as the ring holds ten times
 * the master's and replica's tail units, so both lines sit at one voltage.
@@ -96,13 +130,17 @@ xr_ha   vb   avss avss rppd w=0.5u l=180u                     $ 95 kohm, 10 uA s
 xn_hb   avdd vmf  vt   avss sg13_hv_nmos w=200u l=1u ng=50    $ ring bases, 30 units
 xr_hb   vt   avss avss rppd w=5u l=180u                       $ 9.5 kohm, 100 uA sink
 xc_vt   vt   avss cap_cmim w=36u l=36u                        $ 2 pF holds the ring's bases against kickback
+
 * The ring's copy is filtered at 20 kHz, far below the loop bandwidth.
 xr_vmf  vm   vmf  avss rhigh w=0.5u l=247u                    $ 800 kohm, 20 kHz with xc_vmf
 xc_vmf  vmf  avss cap_cmim w=82u l=82u                        $ 10 pF, above fp/C for the resistor's own noise
 xp_vmf  vm   xbyp vmf avdd sg13_hv_pmos w=2u l=0.45u ng=1     $ shorts xr_vmf while bypass is high
 xp_fix  vs  fg  avdd avdd sg13_hv_pmos w=26u l=4u ng=26       $ 20 uA
+xr_sw   avdd vref avss rppd w=0.5u l=23.4u                    $ 12 kohm, 0.3 V below AVDD with both shares
+xr_sup  vref avss avss rppd w=0.5u l=850u                     $ 440 kohm, 5 uA from AVDD, a fifth, as the node capacitors are flat over temperature
 xq_rt   rt  vb   rtd  avss npn13G2 Nx=2
 xc_vg   vg   avdd cap_cmim w=26u l=26u                        $ 1 pF integrates the OTA current, to AVDD as the loads' sources
+
 * ----------------------------------------------------------------------
 * Load gate low-pass
 * ----------------------------------------------------------------------
@@ -125,6 +163,7 @@ xd3     avdd avss n2_p n2_m n3_p n3_m vgf vt vco_delay units=3
 xd4     avdd avss n3_p n3_m n4_p n4_m vgf vt vco_delay
 xd5     avdd avss n4_p n4_m n5_p n5_m vgf vt vco_delay
 xd6     avdd avss n5_p n5_m n6_p n6_m vgf vt vco_delay
+
 * node loads
 * Each three-unit node gets the wiring of two more units, so that its
 * time constant stays that of one unit and the bands keep their span. The
@@ -161,6 +200,7 @@ xp_s3   out xb3   d3 avdd sg13_hv_pmos w=4u l=0.45u ng=1
 spice/vco_delay.sp:
 
 .subckt vco_delay avdd avss in_p in_m out_p out_m vg vt units=1
+
 * A cell of several units keeps the swing and the current density of one
 * unit, so only its charge per swing grows.
 xm_p   out_p vg avdd avdd sg13_hv_pmos w={12u*units} l=0.45u ng={6*units}   $ 1.1 to 3.2 kohm a unit in triode, gate set by the replica
@@ -173,8 +213,10 @@ xr_t   deg avss avss rppd w={1u*units} l=2.6u               $ 740 ohm over units
 spice/vco_mixer.sp:
 
 .subckt vco_mixer avdd avss s_p s_m l_p l_m out_p out_m vctrl_p vctrl_m vg vt units=1
-* Units scale the output pairs, loads and tail alike. The weight network
-* stays at one unit, because the weight is a current ratio.
+
+* Units scale every device, the weight network too. The weight is a
+* current ratio, but the diodes' shot noise reaches the output through the
+* split pair's transconductance, which grows with the tail.
 xm_p   out_p vg avdd avdd sg13_hv_pmos w={12u*units} l=0.45u ng={6*units}   $ as vco_delay, total current equals one delay tail of equal units
 xm_m   out_m vg avdd avdd sg13_hv_pmos w={12u*units} l=0.45u ng={6*units}
 xq_sp  out_m s_p ts avss npn13G2 Nx={units}
@@ -185,5 +227,13 @@ xq_ws  ts wb tail avss npn13G2 Nx={units}
 xq_wl  tl wa tail avss npn13G2 Nx={units}
 xq_t   tail vt deg avss npn13G2 Nx={2*units}
 xr_t   deg avss avss rppd w={1u*units} l=2.6u               $ 740 ohm over units, as in vco_delay
-xr_dg  ep em   avss rppd w=0.5u l=554.2u                      $ 285 kohm, carries nothing at balance, sets the chord against the stronger shared path
+xq_da  avdd avdd wa avss npn13G2 Nx={units}
+xq_db  avdd avdd wb avss npn13G2 Nx={units}
+xr_da  wa avss avss rppd w={0.5u*units} l=56u                 $ 29 kohm over units, 60 uA a unit
+xr_db  wb avss avss rppd w={0.5u*units} l=170.6u              $ 88 kohm over units, 20 uA a unit
+xq_cp  wa vctrl_p ep avss npn13G2 Nx={units}
+xq_cm  wb vctrl_m em avss npn13G2 Nx={units}
+xr_tp  ep avss avss rppd w={0.5u*units} l=155.4u              $ 80 kohm over units, 10 uA a side a unit
+xr_tm  em avss avss rppd w={0.5u*units} l=155.4u
+xr_dg  ep em   avss rppd w={0.5u*units} l=699u                $ 360 kohm over units, carries nothing at balance, sets the chord against the stronger shared path
 ```
