@@ -30,7 +30,7 @@ The tables below give every row of the specification and of the project's own co
 | loop_bandwidth | 3.0 to 5.0 MHz | 3.759 | 4.448 | 3.655 | model | CI-3 | met |
 | loop_peaking | at most 1.5 dB | 1.012 | 0.810 | 1.220 | model | CI-3 | met |
 | bandwidth_ceiling | at most 10 MHz | 7.323 | 7.715 | 7.532 | model | CI-3 | met |
-| random_jitter | at most 6 ps rms | 13.21 (estimate) | | | model estimate | CI-3 | unmet |
+| random_jitter | at most 6 ps rms | 13.22 (estimate) | | | model estimate | CI-8 | unmet |
 | cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | CI-3 | met |
 | lock_typical | locked = 1 | 1 | | | schematic, extracted divider, two runs | CI-3 | met |
 | lock_corners | locked = 1 | 1 | 1 | 1 | schematic, extracted divider, two runs | CI-3 | met |
@@ -41,7 +41,7 @@ The tables below give every row of the specification and of the project's own co
 | iq_spacing_error | at most 3 degrees | | 2.748 (20 samples) | | extracted divider, both converters | CI-3 | met |
 | duty_cycle_low, duty_cycle_high | 48 to 52% | | 49.12, 50.07 (20 samples) | | extracted divider, both converters | CI-3 | met |
 | quad_max_input (signoff/div2_quad.toml) | at least 6 GHz | 22.64 | 17.62 | 26.77 | extracted | CI-3 | met |
-| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 25, 0 | | | RTL | CI-3 | met |
+| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 26, 0 | | | RTL | CI-8 | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.003 ns, 0.113 ns | | | stock OpenROAD flow, slow and fast libraries with 5% derate | CI-7 | met |
 | random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 13.21, 3.759 | , 4.448 | , 3.655 | model | CI-3 | stretch, gates nothing |
 
@@ -63,12 +63,17 @@ The project's own rows are given in the following table. They hold the plan's bu
 | clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.197, 1.910 | 1.198, 1.904 | 1.195, 1.914 | schematic | CI-3 | met |
 | clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | CI-3 | met |
 | filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | CI-3 | met |
+| vco_dac_step | at most 4.5% | 3.027 | 3.025 | 3.028 | schematic, band DAC alone | CI-8 | met |
+| vco_bypass_move | at most 1% | 0.0004 | 0.0003 | 0.0006 | schematic | CI-8 | met |
+| vco_band_settle | at most 80 ns | 39.9 | 60.1 | 30.7 | schematic | CI-8 | met |
+| vco_power | at most 14 mW at typical | 8.54 | | | schematic | CI-8 | met |
+| vco_line_jitter | at most 1.0 ps at typical | 8.34 | | | model estimate | CI-8 | unmet |
 
-Five runs are named in this section. CI-7 is .ci/run on a clean clone of commit 9d4e5b9 on 2026-12-22 with an empty HOME, with clk_mc timed at the oscillator's top frequency. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1268 s and took 78.0 minutes. Its figures equal CI-6's except the flow's, which are given with the flow below. CI-6 is .ci/run on a clean clone of commit 6c9cb11 on 2026-12-22 with an empty HOME. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1241 s and took 78.4 minutes. It gave CI-5's figures except the clamp rows, now from the pump-driven bench (1.196 / 1.200 / 1.195 V and 1.910 / 1.904 / 1.915 V), and quad_above_vco, which moved by less than 1 MHz. CI-5 is .ci/run on a clean clone of commit 07fc06e on 2026-12-22 with an empty HOME and the flow bench in it. It ended SIGNOFF OPEN on gendramclock with every failure pending and SIGNOFF PASS on div2_quad, caught the three planted faults of the models configuration in 1632 s, took 94.4 minutes beside the supply-noise runs, and gave the flow's figures. Every other figure equals CI-3's. CI-3 is .ci/run on a clean clone of commit 995f730 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters, the vco's four output followers a side and the 2.0 us settling run, and it gave every figure in the tables. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, with every failure on the pending list, and it caught the three planted faults of the models configuration in 1309 s. It took 80.9 minutes in all, while two other jobs kept about four more cores busy (doc/notes/bench-time-extracted-divider.md). Its figures equal those of CI-2, the same run of commit ace5715, wherever both gave one, except the settling run's static phase and spur: in CI-2 the settling run ended at 1.5 us and still drifted by 2.13 ps over its last 200 ns at slow_hot, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md). CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit dd0cbbe (12.86 ps with the nominal loop parameters).
+Six runs are named in this section. CI-8 is .ci/run on a clean clone of commit b8fb106 on 2026-12-22 with an empty HOME, with the band DAC as its own cell and bench, the vco_bypass bench, the estimate's shares by source and the logic bench's bypass checks. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 844 s (1268 s in CI-7, because the band DAC slip now runs the band DAC's bench alone) and took 58.9 minutes on the 8 cores. Every figure that CI-7 also gave is equal to the printed digits, except reference_spur and static_phase_error at typical and fast_cold (-54.58 and -60.85 dBc, 0.56 and 1.16 ps) and model_agreement at typical and fast_cold (5.90 and 11.50%), which moved within the settling run's numerical spread. CI-7 is .ci/run on a clean clone of commit 9d4e5b9 on 2026-12-22 with an empty HOME, with clk_mc timed at the oscillator's top frequency. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1268 s and took 78.0 minutes. Its figures equal CI-6's except the flow's, which are given with the flow below. CI-6 is .ci/run on a clean clone of commit 6c9cb11 on 2026-12-22 with an empty HOME. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1241 s and took 78.4 minutes. It gave CI-5's figures except the clamp rows, now from the pump-driven bench (1.196 / 1.200 / 1.195 V and 1.910 / 1.904 / 1.915 V), and quad_above_vco, which moved by less than 1 MHz. CI-5 is .ci/run on a clean clone of commit 07fc06e on 2026-12-22 with an empty HOME and the flow bench in it. It ended SIGNOFF OPEN on gendramclock with every failure pending and SIGNOFF PASS on div2_quad, caught the three planted faults of the models configuration in 1632 s, took 94.4 minutes beside the supply-noise runs, and gave the flow's figures. Every other figure equals CI-3's. CI-3 is .ci/run on a clean clone of commit 995f730 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters, the vco's four output followers a side and the 2.0 us settling run, and it gave every figure in the tables. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, with every failure on the pending list, and it caught the three planted faults of the models configuration in 1309 s. It took 80.9 minutes in all, while two other jobs kept about four more cores busy (doc/notes/bench-time-extracted-divider.md). Its figures equal those of CI-2, the same run of commit ace5715, wherever both gave one, except the settling run's static phase and spur: in CI-2 the settling run ended at 1.5 us and still drifted by 2.13 ps over its last 200 ns at slow_hot, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md). CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit dd0cbbe (12.86 ps with the nominal loop parameters).
 
 In CI, at typical the loop bench's calibration picked band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. In CI-2 and CI-3 it picks band 37 with code 19 at typical, band 55 with code 21 at slow_hot and band 25 with code 17 at fast_cold, and the settling run of CI-3 ends with a static error of 0.57, 3.05 and 1.21 ps. The rest of this paragraph describes the loop bench of CI. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.8 ps, at fast_cold -313.2 against -338.9 ps), and the settling run locks with a static error of 0.66 to 1.38 ps, about what the PFD, pump and leakage offsets of the block runs give. The 7 to 8 ps of earlier runs came from the settling run's 150 ps time step (doc/notes/settling-time-step.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). In a hand run of the settling deck at typical at its former 150 ps step (doc/notes/settling-run-start.md, run r3, schematic) the pump delivered 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code. This has not been measured again at the 50 ps step. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md. Since then the clamp bench drives the filter with the pump itself at code 31 in place of ideal 320 uA sources, and the lowest clamped node holds 1.190 V at slow_cold, where the ideal sources had given 0.43 V (doc/notes/clamp-hold-cold.md). The clamp figures in the tables come from CI-3's ideal-source bench and lie within 2.1 mV of the pump-driven bench's at the three corners.
 
-Three planted faults are patches in tests/faults/ that signoff applies to a copy, and the run CI caught all three. The band DAC slip raised step_pct to 44.7 to 46.4% (vco_band_step), the sequencer slip failed 22 of the 25 logic cases (logic_failures), and the pump code slip moved the model's bandwidth to 2.12 MHz at typical, 2.45 MHz at slow_hot and 2.05 MHz at fast_cold, below the 3.0 MHz of loop_bandwidth.
+Three planted faults are patches in tests/faults/ that signoff applies to a copy, and the run CI caught all three. The band DAC slip then raised step_pct to 44.7 to 46.4% (vco_band_step). Since commit 8409c49 it is aimed at the band DAC's own bench, where it raised dac_step_pct to 38.69, 38.29 and 38.71% (vco_dac_step) in 36 s, in place of three vco benches of 5 to 14 minutes (doc/notes/band-dac-bench.md). In the run CI the sequencer slip failed 22 of the 25 logic cases (logic_failures), and the pump code slip moved the model's bandwidth to 2.12 MHz at typical, 2.45 MHz at slow_hot and 2.05 MHz at fast_cold, below the 3.0 MHz of loop_bandwidth.
 
 The fourth planted fault crosses the base and collector wires of one hold transistor in layout/div2_quad.py (tests/faults/div2_quad_layout_crossed_hold.patch), and signoff/div2_quad.toml caught it by LVS in CI-3, as it caught it in every run of that configuration. CI-3 caught the other three as well. div2_quad occupies 3572.1 um2 (div2_quad.area_um2 in CI-3), and doc/div2_quad_layout.png shows it, drawn by `make layout-plot` from the GDS of `make layout`.
 
@@ -84,9 +89,10 @@ The release check was run on a clean clone of commit 771d864 on 2026-12-22 with 
 | pump_slope | 21.85% at typical | at most 3% | seven, doc/notes/pump-transfer-surplus.md |
 | divider_headroom (own) | hold pairs' Vce 0.26 to 0.35 V | 0.4 V in the plan | three, doc/notes/divider-headroom-hot.md |
 | crossing_vco_kvco (own) | 11.07 to 15.62 %/V over the crossings | 12 to 15 %/V | those of vco_kvco_min |
+| vco_line_jitter (own) | 8.34 ps at typical (CI-8) | at most 1.0 ps | the second cut's ten attempts, doc/notes/ring-second-cut.md |
 | bench_time (own) | loop 43.6 to 51.4 minutes a corner | 25 minutes in the plan | doc/notes/vco-bench-time.md, model-bench-time.md, ci-time.md, bench-time-extracted-divider.md |
 
-The first three and crossing_vco_kvco are the ring's, and its second cut (architecture, section 4) is their next attempt. `make sweep` was rerun on the parameter sets from CI-3's model benches (doc/sweep.md), and no figure misses its limit over the three corners, the three ratios and the 32 pump codes.
+The first three, vco_line_jitter and crossing_vco_kvco are the ring's. Its second cut (architecture, section 4) has ten recorded attempts (doc/notes/ring-second-cut.md) and has not landed. The best filters the ring's copies of vg and vm, puts three units of current in the mixer, its weight network and the shared cells, meets every vco row at the three corners, and brings the estimate to 8.32 ps, of which the mixer gives 7.50 ps, so the first cut stays in the design until the mixer's share falls. `make sweep` was rerun on the parameter sets from CI-3's model benches (doc/sweep.md), and no figure misses its limit over the three corners, the three ratios and the 32 pump codes.
 
 pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (configuration flow/config.mk, constraints flow/pll_ctrl.sdc), from Yosys's read_slang to a routed and filled layout, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session and a 5% derate. REFCLK is constrained at 100 MHz, clk_mc at the oscillator's top frequency over 4 at both libraries (the top band at the filter's clamped control at fast_cold, 5.2412 GHz in vco_dividers of CI-6, so 0.763 ns), the VCO/8 clock at twice that, and fb at 250 MHz, above the 218 MHz that the top band gives at N = 24. The Gray buses into REFCLK and the REFCLK toggle into the VCO/8 domain cross with their delay bounded by the period of the VCO/8 clock (1.526 ns) or of fb (4 ns), and rst_n reaches the reset synchronisers within 2 ns. Until commit 7eb4b95 clk_mc was timed at 0.817 ns, from band 63 at cal_hi, which is below what the oscillator reaches at a clamp (doc/notes/flow-clock-top-band.md). CI-5, CI-6 and the release check ran the flow at that constraint (setup slack 0.131 and 0.547 ns, hold slack 0.248 and 0.101 ns at the slow and fast libraries, 119375 um2, 5.70 and 8.78 mW). `make flow` on a clean clone of commit 7eb4b95 (2 cores, 10.7 minutes) gave the figures in the following table, and the flow bench of CI-7 printed the same. The least setup slack, 3 ps at the slow library, is on the VCO/8 counter's carry chain at 1.526 ns. It counts routing, antenna and KLayout DRC results as violations; the deck's nine whole-die density results are printed apart as density_violations, because those rules judge a filled chip inside its seal ring (doc/notes/flow-density-rules.md).
 
@@ -137,6 +143,7 @@ Every target installs the Python packages first (pinned in pyproject.toml). The 
 | `make datasheet RUN="..."` | Writes doc/datasheet.rst from the signoff build folder SIGNOFF_BUILD (build/signoff unless given), naming the run RUN |
 | `make power RUNS=FOLDER` | Measures each block's supply current in lock at typical and writes doc/power_by_block.csv (about 15 minutes) |
 | `make supply-noise RUNS=FOLDER` | Measures the oscillator's pushing and the spur and jitter of a 10 mV sine on AVDD and DVDD at 1, 10 and 100 MHz at typical, and writes doc/supply_noise.csv (about 2.5 hours on two cores) |
+| `make ring-noise` | Runs the random-jitter estimate at typical, then about 1000 cycles of the free-running ring with seeded noise sources sized from it and the same deck without noise, and prints the period jitter's L(1 MHz) against the estimate's white part (about an hour on one core, outside CI) |
 | `make closed-loop-plot` | Draws doc/closed_loop.png, the trimmed model's closed-loop response at each corner and ratio, from tests/cases |
 | `make signoff` | Runs the whole sign-off and prints signoff/pending |
 
@@ -162,6 +169,24 @@ The benches are command benches. Each ngspice run has one thread and its own fol
 The times are wall-clock minutes of the run CI in section 2, from each run folder's first and last file, with signoff running the benches side by side on the 8 cores. Every bench keeps the plan's 15 minutes (vco and model) and 25 minutes (loop) a corner. The whole of .ci/run took 36.3 minutes: 22.6 for the spec benches and 13.2 for the planted faults (doc/notes/ci-time.md). A second clean-clone run, of commit 64279ef, gave the same figures in 38.7 minutes. The first eight spec runs found the machine full, so they mostly ran one job at a time. The slow_hot and fast_cold loop benches ran their settling run beside the transistor run, and the typical one found no free core until its transistor run had ended. In the fault runs the vco and model benches took 5.2 to 8.6 minutes a corner, against 10.1 to 14.9 in the clean-clone CI of commit 0b4e212. In the clean-clone CI of commit bc75c6b, with the extracted divider, the vco bench took 22 minutes at typical, and the vco bench at fast_cold, the model bench at typical and the loop bench at slow_hot passed their time-outs of 25, 25 and 30 minutes. The time-outs are now 45 minutes for vco and model and 50 for loop, and the benches' length stands in signoff/pending as bench_time (doc/notes/bench-time-extracted-divider.md). A divider sample takes about 35 s of simulator CPU and a quad sweep 190 to 220 s a corner, in hand runs with signoff sim.
 
 The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency, and then the quad bench's sweep on the same extracted divider, so that the divider's range is held above the oscillator's (row quad_above_vco). The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate.
+
+The band DAC (spice/vco_band_dac.sp) has a bench of its own, benches/band_dac.sp, which feeds it from bias_ptat through a diode of the vco's reference size, loads it with the tail master, steps all 64 codes in one transient and prints the largest relative current step (dac_step_pct), so that the band DAC slip is caught in seconds. The vco_bypass bench works at the band nearest 3.2 GHz at zero control. It compares the frequency with bypass high against the frequency 10 us after bypass falls, with the ring held at its balanced point for those 10 us so that the run stays short, and it times the settling of a 32-code band step up and down with bypass high and the filter capacitance in place, and reads the vco's own AVDD power (doc/notes/vco-bypass-bench.md).
+
+The model bench at typical prints the random-jitter estimate by source beside the plan's budget (architecture, section 6). The shares of CI-8 are listed in the following table. The estimate takes each bias line's noise at the node that the ring's cells see, so a filter resistor's own noise counts in its line (doc/notes/jitter-estimate-faults.md).
+
+| Source | Estimate | Budget |
+|---|---|---|
+| Mixer | 9.29 ps | 3.0 ps |
+| Delay cells | 4.29 ps | 2.5 ps |
+| vg and vm lines together | 8.34 ps (vg 7.46, vm 3.71) | 1.0 ps |
+| Tail reference after its low-pass | 0.71 ps | 1.0 ps |
+| Pump and its reference | 0.08 ps | 1.0 ps |
+| Rz | 0.16 ps | 0.5 ps |
+| Reference path | 0.02 ps | 0.5 ps |
+| Dividers and PFD | 0.002 ps | 0.5 ps |
+| Total | 13.22 ps | 4.4 ps |
+
+`make ring-noise` checks the estimate against a transient with noise. On the first-cut ring at typical the period jitter gave L(1 MHz) of -74.75 dBc/Hz against the estimate's white part of -72.89 dBc/Hz, 1.86 dB apart against the 3 dB allowed, with the noiseless run 41.3 dB lower (commit 1c903ab, doc/notes/ring-noise-cross-check.md).
 
 The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). Both start from the end of a supply ramp of the settling deck with pre and bypass asserted, and the settling run then holds the preset for 15 us with the PFD in reset, so that the pump's reference and the filter's common mode have settled. The transistor deck's clock path is seeded from the whole deck's operating point at the same corner (benches/loop_clock_seed_CORNER.txt, written by `make seed`), because the whole deck's operating point fails from the ramp's state alone. KLU is tried first and the sparse solver after it. The settling run closes the loop with the clock path replaced by its fitted model of the same ports (benches/behavioural/clock_path_behav.sp), which carries the common-mode control gain measured at the corner, and gives static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck for ten reference cycles from the same preset and 0.5 ns error. locked is 1 when the settling run holds the phase within 100 ps with equal counts over its last 40 cycles, and the transistor run counts as many fb edges as REFCLK edges with each of its ten edges within 30% of the starting error of the model's prediction from the same start and measured frequency error. model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the settling run's first 60 edges.
 
