@@ -208,6 +208,26 @@ def band_run(band, vdiffs, corner, folder, iref, common=1.55, vdd=None, temperat
     return dict(zip(vdiffs, run))
 
 
+def solved_run(text, folder, name, temperature, method="trap"):
+    """Run a filled deck from its operating point, trying the solvers in turn
+    (the one that last worked first, seeded ones with the deck's own seed)."""
+    order = [_first_solver[0]] + [k for k in range(len(SOLVERS)) if k != _first_solver[0]]
+    nodesets = None
+    for attempt in order:
+        options = SOLVERS[attempt]
+        try:
+            if SEEDED[attempt]:
+                if nodesets is None:
+                    nodesets = seed(text, folder, temperature)
+                options += "\n" + nodesets
+            ngspice.run(text.replace(".option method=trap", f".option method={method}\n{options}"), folder, name)
+        except ngspice.SimulationError:
+            continue
+        _first_solver[0] = attempt
+        return Path(folder) / f"{name}.raw"
+    raise ngspice.SimulationError(f"{folder}: no solver found the operating point of {name}")
+
+
 def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=None, temperature=None,
                 window=WINDOW):
     """Frequencies in Hz, in order, at one band for controls and common-mode shifts stepped in one transient."""
@@ -232,24 +252,8 @@ def stepped_run(band, vdiffs, shifts, corner, folder, iref, common=1.55, vdd=Non
     text = fill(VCO_DECK.read_text(), values, includes, temperature, stop)
     temperature = corner["temp"] if temperature is None else temperature
 
-    # The solver that last worked is tried first. A neighbouring band's
-    # seed does not serve, so every band solves its own.
-    order = [_first_solver[0]] + [k for k in range(len(SOLVERS)) if k != _first_solver[0]]
-    nodesets = None
-    for attempt in order:
-        options = SOLVERS[attempt]
-        try:
-            if SEEDED[attempt]:
-                if nodesets is None:
-                    nodesets = seed(text, folder, temperature)
-                options += "\n" + nodesets
-            ngspice.run(text.replace(".option method=trap", f".option method=trap\n{options}"), folder, "point")
-        except ngspice.SimulationError:
-            continue
-        _first_solver[0] = attempt
-        break
-    else:
-        raise ngspice.SimulationError(f"{folder}: no solver found the operating point")
+    # A neighbouring band's seed does not serve, so every band solves its own.
+    solved_run(text, folder, "point", temperature)
 
     time, traces = measure.read_raw(Path(folder) / "point.raw", ["v(vco_p)", "v(vco_m)"])
     vdiff_out = traces["v(vco_p)"] - traces["v(vco_m)"]

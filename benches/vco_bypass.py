@@ -48,27 +48,10 @@ def deck_text(corner, values, control, method="trap", extra=""):
     return text, method
 
 
-def solved_run(deck, corner, folder, name, temperature=None):
-    """Run a deck from its operating point, trying the tuning bench's solvers and seed in turn."""
+def solved_run(deck, corner, folder, name):
+    """Run a deck from its operating point with the tuning bench's solvers and seed."""
     text, method = deck
-    temperature = corner["temp"] if temperature is None else temperature
-    order = [oscillator._first_solver[0]] + [k for k in range(len(oscillator.SOLVERS))
-                                             if k != oscillator._first_solver[0]]
-    nodesets = None
-    for attempt in order:
-        options = oscillator.SOLVERS[attempt]
-        try:
-            if oscillator.SEEDED[attempt]:
-                if nodesets is None:
-                    nodesets = oscillator.seed(text, Path(folder) / "seed", temperature)
-                options += "\n" + nodesets
-            ngspice.run(text.replace(".option method=trap", f".option method={method}\n{options}"),
-                        folder, name)
-        except ngspice.SimulationError:
-            continue
-        oscillator._first_solver[0] = attempt
-        return Path(folder) / f"{name}.raw"
-    raise ngspice.SimulationError(f"{folder}: no solver found the operating point of {name}")
+    return oscillator.solved_run(text, Path(folder), name, corner["temp"], method)
 
 
 def base_values(corner, iref, band):

@@ -48,14 +48,11 @@ def window_frequency(t, v, start, end):
     if start < t[0] or end > t[-1] + 1e-15 or end <= start:
         raise TuningError(f"window {start * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the record")
     inside = (t >= start) & (t <= end)
-    t, v = t[inside], v[inside]
-    k = np.flatnonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))
-    crossings = t[k] + (0.0 - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-    halves = (crossings.size - 1) // 2 * 2
+    edges = crossings(t[inside], v[inside]) if inside.sum() >= 2 else np.empty(0)
+    halves = (edges.size - 1) // 2 * 2
     if halves < 2:
         raise TuningError(f"fewer than one whole period between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
-    return float(halves / 2 / (crossings[-1] - crossings[-1 - halves]))
-
+    return float(halves / 2 / (edges[-1] - edges[-1 - halves]))
 
 
 def crossings(t, v):
