@@ -25,7 +25,8 @@ xp_ls0  xb0  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
 * Mirrors and steering
 * ----------------------------------------------------------------------
 * 33 base units and a linear 6-bit code give a 96:33 (2.9:1) tail span,
-* so the largest step, at band 0, stays near 2.3% of frequency.
+* so the largest step, at band 0, stays near 2.3% of frequency. Each unit
+* is two fingers, for a low Vsd,sat under the tail line helper.
 xp_base out fg  avdd avdd sg13_hv_pmos w=66u l=4u ng=66         $ band 0 current, 51 uA
 xp_b5   d5  fg  avdd avdd sg13_hv_pmos w=64u l=4u ng=64
 xp_b4   d4  fg  avdd avdd sg13_hv_pmos w=32u l=4u ng=32
