@@ -109,8 +109,8 @@ xc_vg   vg   avdd cap_cmim w=26u l=26u                        $ 1 pF integrates 
 * transmission gate.
 xr_vgf  vg   vgf  avss rhigh w=0.5u l=247u                    $ 800 kohm, 20 kHz with xc_vgf
 xc_vgf  vgf  avdd cap_cmim w=82u l=82u                        $ 10 pF, above fp/C for the resistor's own noise
-xp_vgf  vg   xbyp vgf  avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xn_vgf  vg   byph vgf  avss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_vgf  vg   xbyp vgf  avdd sg13_hv_pmos w=2u l=0.45u ng=1     $ with xn_vgf shorts xr_vgf while bypass is high
+xn_vgf  vg   byph vgf  avss sg13_hv_nmos w=2u l=0.45u ng=1     $ passes vg near AVSS, where the PMOS is off
 xp_bi   byph xbyp avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1    $ bypass high at AVDD level
 xn_bi   byph xbyp avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 
