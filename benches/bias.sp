@@ -40,7 +40,7 @@ vm2    l2  s2  0
 vm1    l1  s1  0
 vm0    l0  s0  0
 vmz    lz  sz  0
-xd7    l7  l7  avdd avdd sg13_hv_pmos w=14u l=4u ng=14    $ vco reference input
+xd7    l7  l7  avdd avdd sg13_hv_pmos w=26u l=4u ng=26    $ vco reference input (xp_ref), two fingers a unit
 xd6    l6  l6  avdd avdd sg13_hv_pmos w=8u  l=2u ng=2     $ div2_quad
 xd5    l5  l5  avdd avdd sg13_hv_pmos w=8u  l=2u ng=2     $ div2
 xd4    l4  l4  avdd avdd sg13_hv_pmos w=8u  l=2u ng=1     $ cml2cmos

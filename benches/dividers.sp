@@ -146,7 +146,7 @@ xw_fb8   fb8      0 cparasitic c=14f
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------
-.option method=trap klu rshunt=1e9
+.option method=trap klu rshunt=1e12
 .save v(vco_p) v(vco_m) v(i_p) v(i_m) v(q_p) v(q_m) v(d4_p) v(d4_m)
 .save v(ck_i) v(ck_q) v(clk_mc) v(fb6) v(fb7) v(fb8)
 .save v(xquad.lat_i_p) v(xquad.lat_i_m) v(xquad.lat_q_p) v(xquad.lat_q_m)

@@ -135,10 +135,11 @@ xlw_fb   fb      0      cparasitic c=10f
 * filter and PFD repairs. The bench replaces them with an .ic of every node
 * outside the clock path, taken from the end of a supply ramp of the
 * settling deck, and a .nodeset of the clock path from its seed file. A
-* 1 Gohm shunt on every node (1 nA at 1 V, below junction leakage) keeps
-* the weak start-up legs solvable. The bench tries KLU first and falls
+* 1 Tohm shunt on every node keeps the weak start-up legs solvable. At
+* 1 Gohm the shunts on the ring's load gates pulled the filtered vg line
+* 17 mV low and the ring ran 4 to 7% fast. The bench tries KLU first and falls
 * back to the sparse solver when the operating point fails on KLU.
-.option method=trap klu rshunt=1e9
+.option method=trap klu rshunt=1e12
 .nodeset v(xpll.xbias.vbn)=0.745 v(xpll.xbias.vbp)=1.425 v(xpll.xbias.vbn2)=0.915
 +        v(xpll.xbias.vbz)=1.4245 v(xpll.xbias.nz)=0.916 v(xpll.xbias.ca)=1.48
 +        v(xpll.xbias.su)=0.03

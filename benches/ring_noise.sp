@@ -46,7 +46,7 @@ xw2    vco_m 0 cparasitic c=10f
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------
-.option method=trap rshunt=1e9 seed={seed}
+.option method=trap rshunt=1e12 seed={seed}
 .save v(vco_p) v(vco_m)
 .control
 tran {step:.3e} {stop:.4e} 0 {step:.3e}

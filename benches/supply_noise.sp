@@ -128,7 +128,7 @@ xw_vch   vcal_hi  0  cparasitic c=10f
 * ----------------------------------------------------------------------
 * The script adds a .nodeset of the clock path from the loop bench's seed
 * to the bias hints below, and tries KLU and the sparse solver in turn.
-.option method=trap klu rshunt=1e9
+.option method=trap klu rshunt=1e12
 .nodeset v(xbias.vbn)=0.745 v(xbias.vbp)=1.425 v(xbias.vbn2)=0.915
 +        v(xbias.vbz)=1.4245 v(xbias.nz)=0.916 v(xbias.ca)=1.48 v(xbias.su)=0.03
 .tran {maxstep} {stop} 0 {maxstep}

@@ -64,7 +64,10 @@ def run(deck_text, folder, name):
 
 # Solver recipes in the order tried. Which one fails on a node that carries
 # almost no DC current is luck, so a bench tries both and says which served.
-SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap rshunt=1e9")
+# The shunt is 1 Tohm, because ngspice also shunts each device's inner
+# nodes, and at 1 Gohm the ring's load gates drew 20 nA through the
+# 800 kohm line filter, 17 mV (doc/notes/rshunt-filtered-lines.md).
+SOLVERS = (".option method=trap klu rshunt=1e12", ".option method=trap rshunt=1e12")
 
 
 def with_solvers(what, run, solvers=SOLVERS):
