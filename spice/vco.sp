@@ -41,9 +41,14 @@ xr_hb   vt   avss avss rppd w=5u l=180u                       $ 9.5 kohm, 100 uA
 xc_vt   vt   avss cap_cmim w=36u l=36u                        $ 2 pF holds the ring's bases against kickback
 
 * The ring's copy is filtered at 20 kHz, far below the loop bandwidth.
-xr_vmf  vm   vmf  avss rhigh w=0.5u l=247u                    $ 800 kohm, 20 kHz with xc_vmf
-xc_vmf  vmf  avss cap_cmim w=82u l=82u                        $ 10 pF, above fp/C for the resistor's own noise
-xp_vmf  vm   xbyp vmf avdd sg13_hv_pmos w=2u l=0.45u ng=1     $ shorts xr_vmf while bypass is high
+* While bypass is high xc_vmf hangs on vm, so it is kept small for the
+* master loop to settle a band step within 80 ns. The switch's channel
+* charge lands on vm, which the master loop holds, and the dummy takes
+* back what reaches vmf.
+xr_vmf  vm   vmf  avss rhigh w=0.5u l=1235u                   $ 4 Mohm, 20 kHz with xc_vmf
+xc_vmf  vmf  avss cap_cmim w=37u l=37u                        $ 2 pF, master loop near 8 ns with it in bypass
+xp_vmf  vm   xbyp vmf avdd sg13_hv_pmos w=8u l=0.45u ng=2     $ about 1 kohm, 2 ns with xc_vmf
+xp_vmd  vmf  byph vmf avdd sg13_hv_pmos w=4u l=0.45u ng=1     $ dummy, half the switch
 
 * ----------------------------------------------------------------------
 * Fixed current line
@@ -89,6 +94,12 @@ xq_ab   nb   reps at  avss npn13G2 Nx=1
 xq_at   at   vs   atd avss npn13G2 Nx=1                       $ 20 uA tail
 xr_at   atd avss avss rppd w=0.5u l=19u
 
+* While bypass is high vg also carries xc_vgf, so nine more tails keep
+* the swing loop's unity-gain frequency and slew at the first cut's.
+xq_ax   at   vs   axd avss npn13G2 Nx=9                       $ 180 uA more while bypass is high
+xr_ax   axd  axs  avss rppd w=4.5u l=19u                      $ 1.1 kohm, nine tails' degeneration
+xn_ax   axs  byph avss avss sg13_hv_nmos w=10u l=0.45u ng=2   $ enables the boost, 0.1 kohm on
+
 * The output mirrors source and sink up to 10 uA into vg, which holds the
 * gate anywhere from 0.1 V to AVDD - 0.3 V. Their saturation voltages
 * near 0.2 V set both ends of that range.
@@ -109,8 +120,8 @@ xc_vg   vg   avdd cap_cmim w=26u l=26u                        $ 1 pF integrates 
 * transmission gate.
 xr_vgf  vg   vgf  avss rhigh w=0.5u l=247u                    $ 800 kohm, 20 kHz with xc_vgf
 xc_vgf  vgf  avdd cap_cmim w=82u l=82u                        $ 10 pF, above fp/C for the resistor's own noise
-xp_vgf  vg   xbyp vgf  avdd sg13_hv_pmos w=2u l=0.45u ng=1     $ with xn_vgf shorts xr_vgf while bypass is high
-xn_vgf  vg   byph vgf  avss sg13_hv_nmos w=2u l=0.45u ng=1     $ passes vg near AVSS, where the PMOS is off
+xp_vgf  vg   xbyp vgf  avdd sg13_hv_pmos w=16u l=0.45u ng=4    $ with xn_vgf shorts xr_vgf while bypass is high
+xn_vgf  vg   byph vgf  avss sg13_hv_nmos w=16u l=0.45u ng=4    $ about 0.3 kohm together, 3 ns with xc_vgf
 xp_bi   byph xbyp avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1    $ bypass high at AVDD level
 xn_bi   byph xbyp avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 
@@ -173,14 +184,16 @@ xr_fm   vco_m avss avss rppd w=2u l=25.2u
 * ----------------------------------------------------------------------
 xw_iptat   iptat    avss cparasitic c=4f
 xw_fg      fg       avss cparasitic c=10f
-xw_xbyp    xbyp     avss cparasitic c=3f
+xw_xbyp    xbyp     avss cparasitic c=5f
 xw_bypass  bypass   avss cparasitic c=2f
 xw_vm      vm       avss cparasitic c=8f
 xw_vb      vb       avss cparasitic c=6f
 xw_vmf     vmf      avss cparasitic c=4f
 xw_vt      vt       avss cparasitic c=20f
 xw_vgf     vgf      avss cparasitic c=17f
-xw_byph    byph     avss cparasitic c=3f
+xw_byph    byph     avss cparasitic c=5f
+xw_axd     axd      avss cparasitic c=2f
+xw_axs     axs      avss cparasitic c=2f
 xw_md1     md1      avss cparasitic c=2f
 xw_md2     md2      avss cparasitic c=2f
 xw_vs      vs       avss cparasitic c=9f
