@@ -99,6 +99,7 @@ xr_at   atd avss avss rppd w=0.5u l=19u
 xq_ax   at   vs   axd avss npn13G2 Nx=9                       $ 180 uA more while bypass is high
 xr_ax   axd  axs  avss rppd w=4.5u l=19u                      $ 1.1 kohm, nine tails' degeneration
 xn_ax   axs  byph avss avss sg13_hv_nmos w=10u l=0.45u ng=2   $ enables the boost, 0.1 kohm on
+xr_axk  axs  avss avss rhigh w=0.5u l=309u                    $ 1 Mohm keeps the off boost's emitter from floating
 
 * The output mirrors source and sink up to 10 uA into vg, which holds the
 * gate anywhere from 0.1 V to AVDD - 0.3 V. Their saturation voltages
