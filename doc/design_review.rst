@@ -294,7 +294,7 @@ div2_quad was drawn (layout/div2_quad.py) and every bench now simulates its extr
 7. Review of the corners closed, and of the ring's second cut
 =============================================================
 
-The findings DR-27 to DR-32 of the review of the closed corners are listed below with the runs and tests that cover them. The ring's second cut itself has not landed (doc/notes/ring-second-cut.md), so the rows that rest on it stand on the pending list.
+The findings DR-27 to DR-32 of the review of the closed corners are listed below with the runs and tests that cover them. The ring's second cut itself has not landed (doc/notes/ring-second-cut.md, eleven attempts and a variant), so the rows that rest on it stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -308,13 +308,13 @@ The findings DR-27 to DR-32 of the review of the closed corners are listed below
    * - DR-27
      - The first-cut ring's seven tails run at 0.09 to 0.27 mA, and the estimate at typical gives 12.8 ps from the ring alone against 6 ps.
      - high
-     - Second cut of the ring with the current in the mixer and the shared cells and filtered line copies. Ten attempts so far: the best meets every vco row and brings the estimate to 8.32 ps (mixer 7.50 ps), so it has not landed.
+     - Second cut of the ring with the current in the mixer and the shared cells and filtered line copies. Eleven attempts so far: the best (attempt 11) meets the vco rows at the three corners, locks the loop at the three corners and brings the estimate to 8.33 ps (mixer 7.51 ps), but misses band settling at slow_hot, so it has not landed.
      - model row random_jitter at typical, with the shares printed by source against the budget (rj_mixer_ps to rj_dividers_ps); vco_power row; doc/notes/ring-second-cut.md. Open.
    * - DR-28
      - A filter resistor that carries the tail bases' current drops volts once bypass falls, which the calibration never sees.
      - high
      - The vco_bypass bench prints the frequency move from bypass high to 10 us after bypass falls, and the band settling time with bypass high and the filter capacitance in place.
-     - rows vco_bypass_move (at most 1%) and vco_band_settle (at most 80 ns) at every corner; doc/notes/vco-bypass-bench.md
+     - rows vco_bypass_move (at most 1%) and vco_band_settle (at most 80 ns) at every corner; doc/notes/vco-bypass-bench.md. The bench failed the second cut's attempt 10 at every corner and attempts 11 and 12 at slow_hot, where the filter capacitors stay on the lines while bypass is high (doc/notes/ring-band-settling-bypass.md).
    * - DR-29
      - The plan asserted bypass only from precharge.
      - medium
@@ -328,7 +328,7 @@ The findings DR-27 to DR-32 of the review of the closed corners are listed below
    * - DR-31
      - A 37 to 1 tail mirror loses 37/beta of its current, which moves with temperature.
      - medium
-     - Tail-line followers in the second cut's attempts remove the base-current term, and attempt 10 meets the drift at slow_hot (1.36%) and fast_cold (1.59%) with the swing reference retuned. It has not landed.
+     - Tail-line followers in the second cut's attempts remove the base-current term, and attempt 10 meets the drift at slow_hot (1.36%) and fast_cold (1.59%) with the swing reference retuned, figures that its whole configuration run gave again. It has not landed.
      - row vco_drift_temperature at every corner (pending at fast_cold); doc/notes/ring-drift-slow-hot.md. Open.
    * - DR-32
      - A transient noise run read as a spectrum needs about 100 us of records.

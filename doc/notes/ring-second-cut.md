@@ -12,7 +12,7 @@ The band DAC is the cell vco_band_dac. The helper raises its output by one NMOS 
 
 ## 2. Attempts
 
-The attempts ran on a branch that was not merged, so the commits named below are not in the project's history. The device lines of attempt 10 that differ from the first cut are listed in section 6, so that it can be rebuilt. The sizes that changed between attempts are listed in the following table. Filters are 800 kohm rhigh on 10 pF in every attempt. The steering degeneration is given as the resistance of one unit, which the mixer divides by its units from attempt 6 on.
+The attempts ran on a branch that was not merged, so the commits named below are not in the project's history. The device lines of attempt 10 that differ from the first cut, and those of attempt 11 that differ from attempt 10, are listed in section 6, so that both can be rebuilt. The sizes that changed between attempts are listed in the following table. Filters are 800 kohm rhigh on 10 pF in attempts 1 to 10. Attempt 11 keeps attempt 10's sizes and changes the vm filter and the bypass circuits only (section 5). The steering degeneration is given as the resistance of one unit, which the mixer divides by its units from attempt 6 on.
 
 | Attempt | Commit | Shared cells and mixer | Node load | Weight network | Steering degeneration | AVDD share of the swing | Helpers (xn_ha, xn_hb) | DAC |
 |---|---|---|---|---|---|---|---|---|
@@ -26,6 +26,7 @@ The attempts ran on a branch that was not merged, so the commits named below are
 | 8 | 6b67eeb | 3 units | 24 fF a side | 3 units | 285 kohm | 3 uA, 733 kohm | as 4 | as 4 |
 | 9 | be4cfbd | 3 units | 24 fF a side | 3 units | 351 kohm | 5 uA, 440 kohm | as 4 | as 4 |
 | 10 | 626f7d7 | 3 units | 24 fF a side | 3 units | 360 kohm | 5 uA, 440 kohm | as 4 | as 4 |
+| 11 | 11dad2e, 8820739 | as 10 | as 10 | as 10 | as 10 | as 10 | as 10 | as 10 |
 
 The vco bench figures of each attempt are listed in the following table (signoff sim, bench vco, schematic, run folders under /work/runs/ring named by attempt and corner, for example a10_vco_slow_hot).
 
@@ -79,11 +80,11 @@ The chord falls with the band at every corner, which a steering current that is 
 
 ## 3. Power
 
-A hand operating point of attempt 2 at typical, band 34 (3.21 GHz at zero control), gave 4.83 mA from AVDD for the vco alone, 12.07 mW, against 14 mW (/work/runs/ring/hand/op34.sp, the bench's deck with div2_quad's supply on its own source). Attempt 4 adds about 4% to the tail at each band through the wider DAC mirrors. Attempt 6 adds two more units of the weight network (about 0.2 mA, 0.5 mW), and attempts 7 to 9 take 6 uA less from the swing reference. None of these was measured, and the vco_bypass bench, which reports the vco's power, was not run on attempts 4 to 10.
+A hand operating point of attempt 2 at typical, band 34 (3.21 GHz at zero control), gave 4.83 mA from AVDD for the vco alone, 12.07 mW, against 14 mW (/work/runs/ring/hand/op34.sp, the bench's deck with div2_quad's supply on its own source). Attempt 4 adds about 4% to the tail at each band through the wider DAC mirrors. Attempt 6 adds two more units of the weight network (about 0.2 mA, 0.5 mW), and attempts 7 to 9 take 6 uA less from the swing reference. None of these was measured one by one. The vco_bypass bench gave 12.40 mW at typical at band 27 for attempt 11 (bypass low, /work/runs/ring2/a11c_byp_typical), against 14 mW, and 11.28 mW at fast_cold at band 17 (/work/runs/ring2/a11c_byp_fast_cold). Attempt 10 drew 4.96 mA from AVDD at typical at band 27 with bypass high, 12.4 mW (the bench's bypass-high run in /work/runs/ring2/spec_a10). The first cut gives 8.54 mW (vco_power in CI-8).
 
 ## 4. Random jitter
 
-The estimate is run at typical with the nominal loop (`benches/jitter.py --typical RUNFOLDER`, 10 kHz to 50 MHz, against 6 ps). Attempt 4 gave 9.65 ps at band 29 (/work/runs/ring/a4_jitter, tree of commit a80a66b) and attempt 6 gave 8.31 ps at band 27 (/work/runs/ring/a6_jitter, commit 806fe67, with the estimate's mended crossing count, see the note on the crossing count of the impulse sensitivity run). Attempt 10 gave 8.32 ps at band 27 (/work/runs/ring/a10_jitter, commit 626f7d7), so its weaker steering and smaller swing share changed nothing that the estimate resolves. The shares are listed in the following table beside the first cut's, which main's earlier estimate gave (12.85 ps).
+The estimate is run at typical with the nominal loop (`benches/jitter.py --typical RUNFOLDER`, 10 kHz to 50 MHz, against 6 ps). Attempt 4 gave 9.65 ps at band 29 (/work/runs/ring/a4_jitter, tree of commit a80a66b) and attempt 6 gave 8.31 ps at band 27 (/work/runs/ring/a6_jitter, commit 806fe67, with the estimate's mended crossing count, see the note on the crossing count of the impulse sensitivity run). Attempt 10 gave 8.32 ps at band 27 (/work/runs/ring/a10_jitter, commit 626f7d7), so its weaker steering and smaller swing share changed nothing that the estimate resolves. In the model bench at typical, with the trimmed loop, attempt 10 gave 8.70 ps (mixer 7.84, delay cells 3.64, lines 0.58 ps, /work/runs/ring2/spec_a10). Attempt 11 gave 8.33 ps stand-alone, with vg 0.43 ps and vm 0.42 ps, so its vm filter of 4 Mohm on 2 pF adds 0.1 ps to the vm line and the lines give 0.60 ps against 1.0 ps (/work/runs/ring2/a11_jitter, commit 11dad2e). The shares are listed in the following table beside the first cut's, which main's earlier estimate gave (12.85 ps).
 
 | Source | Attempt 10 | Attempt 6 | Attempt 4 | First cut |
 |---|---|---|---|---|
@@ -103,11 +104,37 @@ The split noise reaches the output only while the two paths drive the mixer in o
 
 ## 5. State
 
-No attempt meets every row, so none can land. Attempt 10 (commit 626f7d7) is the best candidate and replaces attempt 5. It meets every vco row at the three corners, with kvco_min at slow_hot (12.06 %/V) and kvco_max at fast_cold (14.99 %/V) within 0.5% of their limits. At typical its chord runs from 12.74 to 14.67 %/V. It meets vco_drift at typical (0.58%) and, with the swing share of attempt 9, at slow_hot (1.36%) and fast_cold (1.59%), and vco_supply at every corner it was run at. Its random jitter estimate is 8.32 ps against 6 ps, and the mixer holds 7.50 ps of it against a share of 3 ps. The vco_dividers bench was not rerun, although the top band at fast_cold now reaches 5.90 GHz with the control at the clamp (fmax_all_ghz), against 5.78 GHz for attempt 5, whose quadrature divider had 20.98 GHz of margin (/work/runs/ring/a5_vco_dividers_fast_cold). The vco bench of attempt 5 at slow_hot left no figures (/work/runs/ring/a5_vco_slow_hot holds band runs and an empty log).
+No attempt meets every row, so none has landed. Attempt 11 is the best candidate. It misses vco_band_settle at slow_hot, a row that the first cut meets, and random_jitter.
 
-The next pass should, in this order, narrow the chord's spread over bands (a steering current that follows the band code), lower the mixer's share by the phase difference between the paths or by the mixer's charge, and measure the vco's power (vco_bypass at typical) with the weight network at three units.
+### Whole configuration run of attempt 10
+Attempt 10 was merged with main's tree of commit addb21c, its loop clock seeds were made again by `make seed` at each corner, and the band DAC slip's patch was moved to the new mirror lines. `signoff run` of the whole configuration on that tree (commit d4aa450, 8 cores beside a ring-noise run, /work/runs/ring2/spec_a10) passed 36 of 45 spec items in 2950 s, and its fault stage was stopped. It gave the vco figures of section 2 again to the printed digits, vco_kvco_min and vco_drift_temperature met at every corner (drift 0.575, 1.362 and 1.587% at typical, slow_hot and fast_cold, supply drift 0.241, 0.185 and 0.374%), vco_line_jitter 0.58 ps and the estimate at 8.70 ps. vco_dividers found no failing divider (fmax_all 5.07, 4.16 and 5.99 GHz, quadrature margin 17.6, 13.5 and 20.8 GHz), tspc no bad state, the divider bench CI-8's figures, and the model bench's loop rows stayed within their limits (bandwidth 3.81, 4.48 and 3.74 MHz, peaking 1.00, 0.81 and 1.20 dB). Three faults were found.
+- The vco_bypass bench failed at every corner, because the filters' capacitors stay on the lines while bypass is high (see the note on band settling of the second cut with bypass high).
+- The loop bench's whole deck ran 3.98% fast at typical and 7.13% at fast_cold against the probes, and at fast_cold the transistor run missed the model (locked = 0). The solver's 1 Gohm shunt on the load devices' inner nodes pulled the filtered vg line 17 mV low (see the note on the solver shunt on the ring's filtered lines).
+- The loop bench at slow_hot stopped on the operating point of its common-mode probe at the higher common mode. The cause was not found. With attempt 11 and the 1 Tohm shunt the same probe converged.
 
-## 6. Device lines of attempt 10
+### Attempt 11
+Attempt 11 keeps attempt 10's ring and changes the circuits around its filters. The swing OTA gets nine more tails while bypass is high, the vm copy's filter is 4 Mohm on 2 pF, the bypass switches are wider, with a dummy on vmf, and a 1 Mohm keeper holds the off boost's emitter, whose float stopped the bench's held run at slow_hot. In the benches, every deck that holds the ring shunts at 1 Tohm, and the bias bench loads iptat7 with a copy of the second cut's reference diode (26 um, two fingers a unit), which moved the vco's reference current at typical from 20.096 to 20.148 uA. The loop clock seeds were made again (commit 8abcd75).
+
+| Bench | Corner | Figures | Run folder |
+|---|---|---|---|
+| vco_bypass | typical | move 0.120%, settle 76.2 ns (up 64.3, down 76.2), 12.40 mW | a11c_byp_typical |
+| vco_bypass | fast_cold | move 0.432%, settle 64.0 ns, 11.28 mW | a11c_byp_fast_cold |
+| vco_bypass | slow_hot | failed, the step from band 42 down to band 10 still creeping by 0.785% over its last 20 ns | a11c_byp_slow_hot |
+| loop | typical | whole deck +0.015% from the probes, locked 1, static phase 5.47 ps, spur -54.61 dBc, model error 6.50%, 30.75 mW | a11_loop_typ |
+| loop | fast_cold | whole deck +0.096% from the probes, locked 1, static phase 1.05 ps, spur -59.87 dBc, model error 11.08%, 31.11 mW | a11_loop_fc |
+| loop | slow_hot | whole deck -0.026% from the probes, locked 1, static phase 6.12 ps, spur -49.70 dBc, model error 11.28%, 32.04 mW | a11_loop_sh |
+| vco | typical | fmin 1.9139, fmax 4.7425 GHz, overlap 12.625%, step 2.3532%, halfspan 6.2032%, kvco 12.745 to 14.667 %/V | a11_vco_typ |
+| vco | slow_hot | fmin 1.6420, fmax 3.8811 GHz, overlap 11.676%, step 2.3095%, halfspan 5.9478%, kvco 12.083 to 14.111 %/V | a11_vco_sh2 |
+| vco | fast_cold | fmin 2.2072, fmax 5.6163 GHz, overlap 13.094%, step 2.4154%, halfspan 6.255%, kvco 13.166 to 14.9999 %/V | a11_vco_fc |
+| estimate | typical | 8.33 ps, lines 0.60 ps | a11_jitter |
+
+The run folders are under /work/runs/ring2, on the trees of commits 8820739 and 8abcd75, which differ in the loop clock seeds only, and the estimate on commit 11dad2e, before the keeper. Every vco row is met at the three corners, but kvco_max at fast_cold is met with 0.0001 %/V to spare, since the bias bench's reference current rose by 0.26%, so the chord's spread over bands must narrow before the ring lands.
+
+At slow_hot the ring needs vg at 0.67 V at band 42, where the boosted OTA's NMOS pull-down leaves saturation, and after the step down to band 10 the master loop and the swing loop both settle with about 20 ns (hand run of the bench's settling deck, /work/runs/ring2/diag/sh). A variant with the OTA's NMOS mirror three times wider and the master capacitor halved (attempt 12, /work/runs/ring2/a12_byp_sh) still crept by 0.747%. A variant with the vb follower at four times its current, and one with the master capacitor at 2 pF, changed the settling at typical by a few ns only (hand runs c and d in /work/runs/ring2/diag). vco_band_settle therefore has three recorded attempts on the second cut (10, 11 and 12) and still misses at slow_hot, where the first cut settles in 60.1 ns. Because a row that is met now must stay met, the second cut cannot land until it settles there.
+
+The next pass should find what holds the master loop and the swing loop at about 20 ns at slow_hot near band 10 (the band DAC's reference node, which keeps 10 pF while bypass is high, moved by under 0.4 mV over both steps at typical, /work/runs/ring2/diag/settle11, so it is not the cause there), then run the vco benches at the three corners and the whole configuration, and land the ring. The mixer's share of the jitter (7.5 ps against 3 ps) is the next step after it.
+
+## 6. Device lines of attempts 10 and 11
 
 The lines below are those that attempt 10 adds or changes against main's spice (commit caed37b), file by file. Every removed first-cut line has a changed line of the same name here.
 
@@ -236,4 +263,38 @@ xq_cm  wb vctrl_m em avss npn13G2 Nx={units}
 xr_tp  ep avss avss rppd w={0.5u*units} l=155.4u              $ 80 kohm over units, 10 uA a side a unit
 xr_tm  em avss avss rppd w={0.5u*units} l=155.4u
 xr_dg  ep em   avss rppd w={0.5u*units} l=699u                $ 360 kohm over units, carries nothing at balance, sets the chord against the stronger shared path
+```
+
+### Lines of attempt 11 against attempt 10
+
+The lines below are those that attempt 11 adds or changes against attempt 10, file by file. Besides these, rshunt=1e9 becomes rshunt=1e12 in the solver list of model/gendramclock/ngspice.py and in benches/loop_transistor.sp, dividers.sp, supply_noise.sp and ring_noise.sp, and the band DAC slip patch (tests/faults/band_dac_slip.patch) swaps the lines xp_b5 and xp_b4 as they stand in attempt 10.
+
+```
+spice/vco.sp:
+
+* While bypass is high xc_vmf hangs on vm, so it is kept small for the
+* master loop to settle a band step within 80 ns. The switch's channel
+* charge lands on vm, which the master loop holds, and the dummy takes
+* back what reaches vmf.
+xr_vmf  vm   vmf  avss rhigh w=0.5u l=1235u                   $ 4 Mohm, 20 kHz with xc_vmf
+xc_vmf  vmf  avss cap_cmim w=37u l=37u                        $ 2 pF, master loop near 8 ns with it in bypass
+xp_vmf  vm   xbyp vmf avdd sg13_hv_pmos w=8u l=0.45u ng=2     $ about 1 kohm, 2 ns with xc_vmf
+xp_vmd  vmf  byph vmf avdd sg13_hv_pmos w=4u l=0.45u ng=1     $ dummy, half the switch
+* While bypass is high vg also carries xc_vgf, so nine more tails keep
+* the swing loop's unity-gain frequency and slew at the first cut's.
+xq_ax   at   vs   axd avss npn13G2 Nx=9                       $ 180 uA more while bypass is high
+xr_ax   axd  axs  avss rppd w=4.5u l=19u                      $ 1.1 kohm, nine tails' degeneration
+xn_ax   axs  byph avss avss sg13_hv_nmos w=10u l=0.45u ng=2   $ enables the boost, 0.1 kohm on
+xr_axk  axs  avss avss rhigh w=0.5u l=309u                    $ 1 Mohm keeps the off boost's emitter from floating
+
+xp_vgf  vg   xbyp vgf  avdd sg13_hv_pmos w=16u l=0.45u ng=4    $ with xn_vgf shorts xr_vgf while bypass is high
+xn_vgf  vg   byph vgf  avss sg13_hv_nmos w=16u l=0.45u ng=4    $ about 0.3 kohm together, 3 ns with xc_vgf
+xw_xbyp    xbyp     avss cparasitic c=5f
+xw_byph    byph     avss cparasitic c=5f
+xw_axd     axd      avss cparasitic c=2f
+xw_axs     axs      avss cparasitic c=2f
+
+benches/bias.sp:
+
+xd7    l7  l7  avdd avdd sg13_hv_pmos w=26u l=4u ng=26    $ vco reference input (xp_ref), two fingers a unit
 ```

@@ -1,0 +1,14 @@
+# Band settling of the second cut with bypass high
+
+## Seen
+The vco_bypass bench failed at every corner on attempt 10 of the ring's second cut. After the 32-code step from band 27 to band 59 at typical with bypass high, the ring rose almost linearly from 3.18 to 3.87 GHz over the 100 ns segment and still crept by 1.93% across the final 20 ns (1.55% at slow_hot, 2.48% at fast_cold), so neither vco_band_settle nor vco_bypass_move nor vco_power was printed (signoff run of the second cut's tree, /work/runs/ring2/spec_a10). The first cut settles in 39.9, 60.1 and 30.7 ns.
+
+## Cause
+While bypass is high the line filters' resistors are shorted, but their capacitors stay on the lines. The swing OTA, which sources or sinks at most 10 uA, then drives 11 pF in place of 1 pF, so vg slews at about 0.9 V/us. The tail master's loop sees 11 pF on vm in place of 1 pF, which puts its time constant near 20 ns. The 2 um bypass switches add about 10 kohm in series with each 10 pF.
+
+## Fix (attempt 11)
+- The swing OTA gets nine more tails (Nx=9 over 1.1 kohm), enabled by an NMOS on the bypass-high level, so while bypass is high its transconductance and slew grow with the capacitance and the swing loop keeps the first cut's unity-gain frequency. With bypass low the OTA is the first cut's.
+- The vm copy's filter is 4 Mohm on 2 pF, which keeps its 20 kHz pole and puts 3 pF on vm in bypass.
+- The vmf switch is 8 um with a 4 um dummy driven from the opposite phase, and the vgf transmission gate 16 um a side.
+
+In a hand run of the bench's settling deck at typical (/work/runs/ring2/diag/b), the up step then settled within 0.2% about 65 ns after the step, and the down step undershot by 5% at 35 ns, because the master loop took vm 20 mV below its end value and the swing loop took vg 35 mV above it, and reached 0.2% only after about 75 to 80 ns. Neither a vm follower at four times the current nor a master capacitor of 2 pF or 0.5 pF changed this by more than a few ns (runs c, d and e beside it). The bench then met vco_band_settle at typical (76.2 ns) and fast_cold (64.0 ns) and still failed at slow_hot, where the step from band 42 down to band 10 crept by 0.785% over its last 20 ns. Its figures, and a third attempt at slow_hot, are in the note on the ring's second cut, section 5. The row stays unmet at slow_hot on the second cut, so the second cut has not landed.
