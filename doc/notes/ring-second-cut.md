@@ -132,7 +132,7 @@ Attempt 11 keeps attempt 10's ring and changes the circuits around its filters. 
 | vco_supply | slow_hot | failed, the operating point at 2.625 V did not converge with any solver (the transient's own point, from the seed's .nodeset) | a11_vco_supply_slow_hot |
 | vco_dividers | typical, slow_hot, fast_cold | no failing divider, fmax_all 5.076, 4.157 and 5.997 GHz, quadrature margin 17.57, 13.46 and 20.77 GHz | a11_vco_dividers_CORNER |
 
-The run folders are under /work/runs/ring2, on the trees of commits 8820739 and 8abcd75, which differ in the loop clock seeds only, and the estimate on commit 11dad2e, before the keeper. The supply run at slow_hot is the one failure besides band settling. Its seed is solved with a 1 Gohm shunt (oscillator.SEED_OPTIONS), which on the second cut's lines gives a .nodeset some millivolts from the unshunted point (see the note on the solver shunt on the ring's filtered lines); whether that is its cause was not run. Every vco row is met at the three corners, but kvco_max at fast_cold is met with 0.0001 %/V to spare, since the bias bench's reference current rose by 0.26%, so the chord's spread over bands must narrow before the ring lands.
+The run folders are under /work/runs/ring2, on the trees of commits 8820739 and 8abcd75, which differ in the loop clock seeds only, and the estimate on commit 11dad2e, before the keeper. The supply run at slow_hot is the one failure besides band settling. Its seed is solved with a 1 Gohm shunt (oscillator.SEED_OPTIONS), which on the second cut's lines gives a .nodeset some millivolts from the unshunted point, but with the seed's shunt at 1 Tohm it failed the same way (a11_seed12_supply_sh), so that is not its cause. The point failed on the tail master (timestep too small at the initial point, xq_m) and the cause was not found. Every vco row is met at the three corners, but kvco_max at fast_cold is met with 0.0001 %/V to spare, since the bias bench's reference current rose by 0.26%, so the chord's spread over bands must narrow before the ring lands.
 
 At slow_hot the ring needs vg at 0.67 V at band 42, where the boosted OTA's NMOS pull-down leaves saturation, and after the step down to band 10 the master loop and the swing loop both settle with about 20 ns (hand run of the bench's settling deck, /work/runs/ring2/diag/sh). A variant with the OTA's NMOS mirror three times wider and the master capacitor halved (attempt 12, /work/runs/ring2/a12_byp_sh) still crept by 0.747%. A variant with the vb follower at four times its current, and one with the master capacitor at 2 pF, changed the settling at typical by a few ns only (hand runs c and d in /work/runs/ring2/diag). vco_band_settle therefore has three recorded attempts on the second cut (10, 11 and 12) and still misses at slow_hot, where the first cut settles in 60.1 ns. Because a row that is met now must stay met, the second cut cannot land until it settles there.
 
