@@ -4,10 +4,10 @@
 The vco_bypass bench failed at every corner on attempt 10 of the ring's second cut. After the 32-code step from band 27 to band 59 at typical with bypass high, the ring rose almost linearly from 3.18 to 3.87 GHz over the 100 ns segment and still crept by 1.93% across the final 20 ns (1.55% at slow_hot, 2.48% at fast_cold), so neither vco_band_settle nor vco_bypass_move nor vco_power was printed (signoff run of the second cut's tree, /work/runs/ring2/spec_a10). The first cut settles in 39.9, 60.1 and 30.7 ns.
 
 ## Cause
-While bypass is high the line filters' resistors are shorted, but their capacitors stay on the lines. The swing OTA, which sources or sinks at most 10 uA, then drives 11 pF in place of 1 pF, so vg slews at about 0.9 V/us. The tail master's loop sees 11 pF on vm in place of 1 pF, which puts its time constant near 20 ns. The 2 um bypass switches add about 10 kohm in series with each 10 pF.
+While bypass is high the line filters' resistors are shorted, but their capacitors stay on the lines. The swing OTA, which sources or sinks at most 10 uA, then drives 11 pF in place of 1 pF, so vg slews at about 0.9 V/us. The tail master's loop sees 11 pF on vm in place of 1 pF, which by hand estimate puts its time constant near 20 ns, and the 2 um bypass switches add several kohm in series with each 10 pF.
 
 ## Fix (attempt 11)
-- The swing OTA gets nine more tails (Nx=9 over 1.1 kohm), enabled by an NMOS on the bypass-high level, so while bypass is high its transconductance and slew grow with the capacitance and the swing loop keeps the first cut's unity-gain frequency. With bypass low the OTA is the first cut's.
+- The swing OTA gets nine more tails (Nx=9 over 1.1 kohm), enabled by an NMOS on the bypass-high level, so while bypass is high its transconductance and slew grow with the capacitance, which is meant to keep the swing loop's unity-gain frequency near the first cut's (not measured). With bypass low the OTA is the first cut's.
 - The vm copy's filter is 4 Mohm on 2 pF, which keeps its 20 kHz pole and puts 3 pF on vm in bypass.
 - The vmf switch is 8 um with a 4 um dummy driven from the opposite phase, and the vgf transmission gate 16 um a side.
 
