@@ -334,4 +334,4 @@ The findings DR-27 to DR-32 of the review of the closed corners are listed below
      - A transient noise run read as a spectrum needs about 100 us of records.
      - medium
      - `make ring-noise` compares the period jitter of about 1000 cycles of the free-running ring, with seeded trrandom sources sized from the white part of .noise, against the white part of the estimate, with a noiseless run of the same deck as the floor.
-     - make ring-noise at typical on the first-cut ring: 1.90 and 1.86 dB below the estimate in two runs, floor 41.4 and 41.3 dB down (doc/notes/ring-noise-cross-check.md). Not yet run on a second-cut ring.
+     - make ring-noise at typical on the first-cut ring: 1.90 and 1.86 dB below the estimate in two runs, floor 41.4 and 41.3 dB down (doc/notes/ring-noise-cross-check.md). On attempt 11 of the second cut, 0.82 dB from the estimate with the floor 35.5 dB down (branch tree of commit fc2b299).

@@ -186,7 +186,7 @@ The model bench at typical prints the random-jitter estimate by source beside th
 | Dividers and PFD | 0.002 ps | 0.5 ps |
 | Total | 13.22 ps | 4.4 ps |
 
-`make ring-noise` checks the estimate against a transient with noise. On the first-cut ring at typical the period jitter gave L(1 MHz) of -74.75 dBc/Hz against the estimate's white part of -72.89 dBc/Hz, 1.86 dB apart against the 3 dB allowed, with the noiseless run 41.3 dB lower (commit 1c903ab, doc/notes/ring-noise-cross-check.md).
+`make ring-noise` checks the estimate against a transient with noise. On the first-cut ring at typical the period jitter gave L(1 MHz) of -74.75 dBc/Hz against the estimate's white part of -72.89 dBc/Hz, 1.86 dB apart against the 3 dB allowed, with the noiseless run 41.3 dB lower (commit 1c903ab, doc/notes/ring-noise-cross-check.md). On attempt 11 of the ring's second cut, which has not landed, the two lay 0.82 dB apart with the floor 35.5 dB down.
 
 The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). Both start from the end of a supply ramp of the settling deck with pre and bypass asserted, and the settling run then holds the preset for 15 us with the PFD in reset, so that the pump's reference and the filter's common mode have settled. The transistor deck's clock path is seeded from the whole deck's operating point at the same corner (benches/loop_clock_seed_CORNER.txt, written by `make seed`), because the whole deck's operating point fails from the ramp's state alone. KLU is tried first and the sparse solver after it. The settling run closes the loop with the clock path replaced by its fitted model of the same ports (benches/behavioural/clock_path_behav.sp), which carries the common-mode control gain measured at the corner, and gives static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck for ten reference cycles from the same preset and 0.5 ns error. locked is 1 when the settling run holds the phase within 100 ps with equal counts over its last 40 cycles, and the transistor run counts as many fb edges as REFCLK edges with each of its ten edges within 30% of the starting error of the model's prediction from the same start and measured frequency error. model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the settling run's first 60 edges.
 

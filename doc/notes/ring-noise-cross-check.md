@@ -29,3 +29,6 @@ The transient uses the estimate's cell spectra, and its n1 to n3 and n4 to n6 so
 
 ## CPU time
 The noisy run took 1250 s and the quiet run 1431 s of CPU (555 290 time points in the noisy run), and the whole check 45 minutes on one core. In the second run, beside other benches, they took 1673 s and 1721 s. The estimate at typical took a further 412 s on one core.
+
+## Second cut
+`make ring-noise` on attempt 11 of the ring's second cut (branch tree of commit fc2b299, band 27, 3.205 GHz, /work/runs/ring2/ringnoise11) gave L(1 MHz) of -75.58 dBc/Hz from the period jitter against the estimate's white part of -76.40 dBc/Hz, 0.82 dB apart against the 3 dB allowed, with the noiseless run 35.5 dB lower. The noisy and quiet runs took 1810 s and 1978 s of CPU.
