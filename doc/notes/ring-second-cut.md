@@ -127,6 +127,7 @@ Attempt 11 keeps attempt 10's ring and changes the circuits around its filters. 
 | vco | slow_hot | fmin 1.6420, fmax 3.8811 GHz, overlap 11.676%, step 2.3095%, halfspan 5.9478%, kvco 12.083 to 14.111 %/V | a11_vco_sh2 |
 | vco | fast_cold | fmin 2.2072, fmax 5.6163 GHz, overlap 13.094%, step 2.4154%, halfspan 6.255%, kvco 13.166 to 14.9999 %/V | a11_vco_fc |
 | estimate | typical | 8.33 ps, lines 0.60 ps | a11_jitter |
+| make ring-noise | typical | L(1 MHz) -75.58 dBc/Hz against the estimate's white -76.40 dBc/Hz (0.82 dB), floor 35.5 dB down, on commit fc2b299 | ringnoise11 |
 | vco_drift | typical, slow_hot, fast_cold | 0.562, 1.355 and 1.603% at bands 27, 42 and 17 | a11_vco_drift_CORNER |
 | vco_supply | typical, fast_cold | 0.236 and 0.361% | a11_vco_supply_CORNER |
 | vco_supply | slow_hot | failed, the operating point at 2.625 V did not converge with any solver (the transient's own point, from the seed's .nodeset) | a11_vco_supply_slow_hot |
