@@ -94,8 +94,8 @@ xq_ab   nb   reps at  avss npn13G2 Nx=1
 xq_at   at   vs   atd avss npn13G2 Nx=1                       $ 20 uA tail
 xr_at   atd avss avss rppd w=0.5u l=19u
 
-* While bypass is high vg also carries xc_vgf, so nine more tails keep
-* the swing loop's unity-gain frequency and slew at the first cut's.
+* While bypass is high vg also carries xc_vgf, so nine more tails raise
+* the OTA's transconductance and slew with the capacitance.
 xq_ax   at   vs   axd avss npn13G2 Nx=9                       $ 180 uA more while bypass is high
 xr_ax   axd  axs  avss rppd w=4.5u l=19u                      $ 1.1 kohm, nine tails' degeneration
 xn_ax   axs  byph avss avss sg13_hv_nmos w=10u l=0.45u ng=2   $ enables the boost, 0.1 kohm on
