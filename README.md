@@ -92,7 +92,7 @@ The release check was run on a clean clone of commit 771d864 on 2026-12-22 with 
 | vco_line_jitter (own) | 8.34 ps at typical (CI-8) | at most 1.0 ps | the second cut's eleven attempts, doc/notes/ring-second-cut.md |
 | bench_time (own) | loop 43.6 to 51.4 minutes a corner | 25 minutes in the plan | doc/notes/vco-bench-time.md, model-bench-time.md, ci-time.md, bench-time-extracted-divider.md |
 
-The first three, vco_line_jitter and crossing_vco_kvco are the ring's. Its second cut (architecture, section 4) has eleven recorded attempts and a variant (doc/notes/ring-second-cut.md) and has not landed. The best, attempt 11, filters the ring's copies of vg and vm, puts three units of current in the mixer, its weight network and the shared cells, meets the vco rows at the three corners (kvco_max at fast_cold with 0.0001 %/V to spare), locks the loop at the three corners and brings the estimate to 8.33 ps, of which the mixer gives 7.51 ps. It misses vco_band_settle at slow_hot, which the first cut meets, because the filter capacitors stay on the lines while bypass is high (doc/notes/ring-band-settling-bypass.md), so the first cut stays in the design. The whole configuration run of attempt 10 also showed that the solver's 1 Gohm shunt pulls a filtered line whose resistor carries no DC current (doc/notes/rshunt-filtered-lines.md). `make sweep` was rerun on the parameter sets from CI-3's model benches (doc/sweep.md), and no figure misses its limit over the three corners, the three ratios and the 32 pump codes.
+The first three, vco_line_jitter and crossing_vco_kvco are the ring's. Its second cut (architecture, section 4) has eleven recorded attempts and a variant (doc/notes/ring-second-cut.md) and has not landed. The best, attempt 11, filters the ring's copies of vg and vm, puts three units of current in the mixer, its weight network and the shared cells, meets the vco rows at the three corners (kvco_max at fast_cold with 0.0001 %/V to spare), locks the loop at the three corners and brings the estimate to 8.33 ps, of which the mixer gives 7.51 ps (signoff sim of the vco, vco_bypass and loop benches and benches/jitter.py at typical, schematic with the extracted divider, on the unmerged branch's commits 8820739 and 8abcd75). It misses vco_band_settle at slow_hot, which the first cut meets, because the filter capacitors stay on the lines while bypass is high (doc/notes/ring-band-settling-bypass.md), so the first cut stays in the design. The whole configuration run of attempt 10 also showed that the solver's 1 Gohm shunt pulls a filtered line whose resistor carries no DC current (doc/notes/rshunt-filtered-lines.md). `make sweep` was rerun on the parameter sets from CI-3's model benches (doc/sweep.md), and no figure misses its limit over the three corners, the three ratios and the 32 pump codes.
 
 pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (configuration flow/config.mk, constraints flow/pll_ctrl.sdc), from Yosys's read_slang to a routed and filled layout, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session and a 5% derate. REFCLK is constrained at 100 MHz, clk_mc at the oscillator's top frequency over 4 at both libraries (the top band at the filter's clamped control at fast_cold, 5.2412 GHz in vco_dividers of CI-6, so 0.763 ns), the VCO/8 clock at twice that, and fb at 250 MHz, above the 218 MHz that the top band gives at N = 24. The Gray buses into REFCLK and the REFCLK toggle into the VCO/8 domain cross with their delay bounded by the period of the VCO/8 clock (1.526 ns) or of fb (4 ns), and rst_n reaches the reset synchronisers within 2 ns. Until commit 7eb4b95 clk_mc was timed at 0.817 ns, from band 63 at cal_hi, which is below what the oscillator reaches at a clamp (doc/notes/flow-clock-top-band.md). CI-5, CI-6 and the release check ran the flow at that constraint (setup slack 0.131 and 0.547 ns, hold slack 0.248 and 0.101 ns at the slow and fast libraries, 119375 um2, 5.70 and 8.78 mW). `make flow` on a clean clone of commit 7eb4b95 (2 cores, 10.7 minutes) gave the figures in the following table, and the flow bench of CI-7 printed the same. The least setup slack, 3 ps at the slow library, is on the VCO/8 counter's carry chain at 1.526 ns. It counts routing, antenna and KLayout DRC results as violations; the deck's nine whole-die density results are printed apart as density_violations, because those rules judge a filled chip inside its seal ring (doc/notes/flow-density-rules.md).
 
@@ -186,7 +186,7 @@ The model bench at typical prints the random-jitter estimate by source beside th
 | Dividers and PFD | 0.002 ps | 0.5 ps |
 | Total | 13.22 ps | 4.4 ps |
 
-`make ring-noise` checks the estimate against a transient with noise. On the first-cut ring at typical the period jitter gave L(1 MHz) of -74.75 dBc/Hz against the estimate's white part of -72.89 dBc/Hz, 1.86 dB apart against the 3 dB allowed, with the noiseless run 41.3 dB lower (commit 1c903ab, doc/notes/ring-noise-cross-check.md). On attempt 11 of the ring's second cut, which has not landed, the two lay 0.82 dB apart with the floor 35.5 dB down.
+`make ring-noise` checks the estimate against a transient with noise. On the first-cut ring at typical the period jitter gave L(1 MHz) of -74.75 dBc/Hz against the estimate's white part of -72.89 dBc/Hz, 1.86 dB apart against the 3 dB allowed, with the noiseless run 41.3 dB lower (commit 1c903ab, doc/notes/ring-noise-cross-check.md). On attempt 11 of the ring's second cut, which has not landed, the two lay 0.82 dB apart with the floor 35.5 dB down (make ring-noise at typical, schematic, on the unmerged branch's commit fc2b299).
 
 The loop bench uses the two runs that the specification allows when a corner's whole transistor loop would exceed 30 minutes (doc/notes/loop-cpu-time.md). Both start from the end of a supply ramp of the settling deck with pre and bypass asserted, and the settling run then holds the preset for 15 us with the PFD in reset, so that the pump's reference and the filter's common mode have settled. The transistor deck's clock path is seeded from the whole deck's operating point at the same corner (benches/loop_clock_seed_CORNER.txt, written by `make seed`), because the whole deck's operating point fails from the ramp's state alone. KLU is tried first and the sparse solver after it. The settling run closes the loop with the clock path replaced by its fitted model of the same ports (benches/behavioural/clock_path_behav.sp), which carries the common-mode control gain measured at the corner, and gives static_phase_ps and spur_dbc. The transistor run holds the whole transistor deck for ten reference cycles from the same preset and 0.5 ns error. locked is 1 when the settling run holds the phase within 100 ps with equal counts over its last 40 cycles, and the transistor run counts as many fb edges as REFCLK edges with each of its ten edges within 30% of the starting error of the model's prediction from the same start and measured frequency error. model_error_pct is the larger of the fitted loop-gain error and the remaining difference over the settling run's first 60 edges.
 

@@ -115,6 +115,8 @@ Attempt 10 was merged with main's tree of commit addb21c, its loop clock seeds w
 ### Attempt 11
 Attempt 11 keeps attempt 10's ring and changes the circuits around its filters. The swing OTA gets nine more tails while bypass is high, the vm copy's filter is 4 Mohm on 2 pF, the bypass switches are wider, with a dummy on vmf, and a 1 Mohm keeper holds the off boost's emitter, whose float stopped the bench's held run at slow_hot. In the benches, every deck that holds the ring shunts at 1 Tohm, and the bias bench loads iptat7 with a copy of the second cut's reference diode (26 um, two fingers a unit), which moved the vco's reference current at typical from 20.096 to 20.148 uA. The loop clock seeds were made again (commit 8abcd75).
 
+The figures of attempt 11 are listed in the following table. Every run is of the schematic, by signoff sim of the named bench (with the extracted divider where the bench uses it), by benches/jitter.py or by make ring-noise.
+
 | Bench | Corner | Figures | Run folder |
 |---|---|---|---|
 | vco_bypass | typical | move 0.120%, settle 76.2 ns (up 64.3, down 76.2), 12.40 mW | a11c_byp_typical |
@@ -285,8 +287,8 @@ xr_vmf  vm   vmf  avss rhigh w=0.5u l=1235u                   $ 4 Mohm, 20 kHz w
 xc_vmf  vmf  avss cap_cmim w=37u l=37u                        $ 2 pF, master loop near 8 ns with it in bypass
 xp_vmf  vm   xbyp vmf avdd sg13_hv_pmos w=8u l=0.45u ng=2     $ about 1 kohm, 2 ns with xc_vmf
 xp_vmd  vmf  byph vmf avdd sg13_hv_pmos w=4u l=0.45u ng=1     $ dummy, half the switch
-* While bypass is high vg also carries xc_vgf, so nine more tails keep
-* the swing loop's unity-gain frequency and slew at the first cut's.
+* While bypass is high vg also carries xc_vgf, so nine more tails raise
+* the OTA's transconductance and slew with the capacitance.
 xq_ax   at   vs   axd avss npn13G2 Nx=9                       $ 180 uA more while bypass is high
 xr_ax   axd  axs  avss rppd w=4.5u l=19u                      $ 1.1 kohm, nine tails' degeneration
 xn_ax   axs  byph avss avss sg13_hv_nmos w=10u l=0.45u ng=2   $ enables the boost, 0.1 kohm on
