@@ -22,10 +22,11 @@ xn_lsb  xbyp bypass avss avss sg13_hv_nmos w=2u l=0.45u ng=1
 xp_lsb  xbyp avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
 
 * tail master
-xq_m    vm  vb  md1  avss npn13G2 Nx=1                        $ half of a unit tail, base from xn_ha
+xq_m    mc  vb  md1  avss npn13G2 Nx=1                        $ half of a unit tail, base from xn_ha
+xq_mc   vm  vm  mc   avss npn13G2 Nx=1                        $ takes a diode drop off xq_m's Vce, which the follower would set near 1.65 V, over the model's 1.6 V
 xr_m1   md1 md2 avss rppd w=1u l=2.6u                         $ two tail resistors in series
 xr_m2   md2 avss avss rppd w=1u l=2.6u
-xc_vm   vm  avss cap_cmim w=26u l=26u                         $ 1 pF, dominant pole of the master loop
+xc_vm   vm  avss cap_cmim w=18u l=18u                         $ 0.5 pF, dominant pole of the master loop with bypass low
 
 * ----------------------------------------------------------------------
 * Tail line helper and low-pass
@@ -45,9 +46,9 @@ xc_vt   vt   avss cap_cmim w=36u l=36u                        $ 2 pF holds the r
 * master loop to settle a band step within 80 ns. The switch's channel
 * charge lands on vm, which the master loop holds, and the dummy takes
 * back what reaches vmf.
-xr_vmf  vm   vmf  avss rhigh w=0.5u l=1235u                   $ 4 Mohm, 20 kHz with xc_vmf
-xc_vmf  vmf  avss cap_cmim w=37u l=37u                        $ 2 pF, master loop near 8 ns with it in bypass
-xp_vmf  vm   xbyp vmf avdd sg13_hv_pmos w=8u l=0.45u ng=2     $ about 1 kohm, 2 ns with xc_vmf
+xr_vmf  vm   vmf  avss rhigh w=0.5u l=2470u                   $ 8 Mohm, 20 kHz with xc_vmf
+xc_vmf  vmf  avss cap_cmim w=26u l=26u                        $ 1 pF, so the master loop sees about 2.5 pF in bypass
+xp_vmf  vm   xbyp vmf avdd sg13_hv_pmos w=8u l=0.45u ng=2     $ about 1 kohm, 1 ns with xc_vmf
 xp_vmd  vmf  byph vmf avdd sg13_hv_pmos w=4u l=0.45u ng=1     $ dummy, half the switch
 
 * ----------------------------------------------------------------------
@@ -95,11 +96,13 @@ xq_at   at   vs   atd avss npn13G2 Nx=1                       $ 20 uA tail
 xr_at   atd avss avss rppd w=0.5u l=19u
 
 * While bypass is high vg also carries xc_vgf, so nine more tails raise
-* the OTA's transconductance and slew with the capacitance.
-xq_ax   at   vs   axd avss npn13G2 Nx=9                       $ 180 uA more while bypass is high
-xr_ax   axd  axs  avss rppd w=4.5u l=19u                      $ 1.1 kohm, nine tails' degeneration
-xn_ax   axs  byph avss avss sg13_hv_nmos w=10u l=0.45u ng=2   $ enables the boost, 0.1 kohm on
-xr_axk  axs  avss avss rhigh w=0.5u l=309u                    $ 1 Mohm keeps the off boost's emitter from floating
+* the OTA's transconductance and slew with the capacitance. The boost is
+* switched at its base, so with bypass low it is fully off and none of its
+* nodes hangs on a leak.
+xq_ax   at   axb  axd avss npn13G2 Nx=9                       $ 180 uA more while bypass is high
+xr_ax   axd  avss avss rppd w=4.5u l=19u                      $ 1.1 kohm, nine tails' degeneration
+xn_ax   vs   byph axb avss sg13_hv_nmos w=2u l=0.45u ng=1     $ passes the fixed line to the boost's base while bypass is high
+xn_axo  axb  xbyp avss avss sg13_hv_nmos w=1u l=0.45u ng=1    $ holds the boost's base at AVSS while bypass is low
 
 * The output mirrors source and sink up to 10 uA into vg, which holds the
 * gate anywhere from 0.1 V to AVDD - 0.3 V. Their saturation voltages
@@ -119,10 +122,10 @@ xc_vg   vg   avdd cap_cmim w=26u l=26u                        $ 1 pF integrates 
 * xc_vgf returns to AVDD, so AVDD ripple does not reach the loads' gate
 * drive. vg runs from 0.1 V to AVDD - 0.4 V, so the bypass is a full
 * transmission gate.
-xr_vgf  vg   vgf  avss rhigh w=0.5u l=247u                    $ 800 kohm, 20 kHz with xc_vgf
-xc_vgf  vgf  avdd cap_cmim w=82u l=82u                        $ 10 pF, above fp/C for the resistor's own noise
+xr_vgf  vg   vgf  avss rhigh w=0.5u l=353u                    $ 1.14 Mohm, 20 kHz with xc_vgf
+xc_vgf  vgf  avdd cap_cmim w=69u l=69u                        $ 7 pF, above the 6.5 pF that fp/C asks at 20 kHz, and small for the swing loop in bypass
 xp_vgf  vg   xbyp vgf  avdd sg13_hv_pmos w=16u l=0.45u ng=4    $ with xn_vgf shorts xr_vgf while bypass is high
-xn_vgf  vg   byph vgf  avss sg13_hv_nmos w=16u l=0.45u ng=4    $ about 0.3 kohm together, 3 ns with xc_vgf
+xn_vgf  vg   byph vgf  avss sg13_hv_nmos w=16u l=0.45u ng=4    $ about 0.3 kohm together, 2 ns with xc_vgf
 xp_bi   byph xbyp avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1    $ bypass high at AVDD level
 xn_bi   byph xbyp avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 
@@ -194,8 +197,9 @@ xw_vt      vt       avss cparasitic c=20f
 xw_vgf     vgf      avss cparasitic c=17f
 xw_byph    byph     avss cparasitic c=5f
 xw_axd     axd      avss cparasitic c=2f
-xw_axs     axs      avss cparasitic c=2f
+xw_axb     axb      avss cparasitic c=2f
 xw_md1     md1      avss cparasitic c=2f
+xw_mc      mc       avss cparasitic c=2f
 xw_md2     md2      avss cparasitic c=2f
 xw_vs      vs       avss cparasitic c=9f
 xw_sd      sd       avss cparasitic c=2f

@@ -6,20 +6,22 @@
 * ----------------------------------------------------------------------
 * Level shifters
 * ----------------------------------------------------------------------
-* Each input pulls its own node low against a 1 uA pull-up, so a high
-* DVDD input gives a low AVDD-level output with no DVDD supply needed.
+* Each input pulls its own node low against a pull-up, so a high DVDD
+* input gives a low AVDD-level output with no DVDD supply needed. The
+* pull-up turns its bit switch off, so it grows with the switch's gate:
+* a band step down settles only once that gate has risen.
 xn_ls5  xb5  band5  avss avss sg13_hv_nmos w=2u l=0.45u ng=1  $ on at 1.14 V gate drive, far stronger than the pull-up
-xp_ls5  xb5  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1  $ 1.2 uA pull-up
+xp_ls5  xb5  avss   avdd avdd sg13_hv_pmos w=4u l=20u ng=1    $ eight times the others' width, as xp_s5 has eight times their gate
 xn_ls4  xb4  band4  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
-xp_ls4  xb4  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
+xp_ls4  xb4  avss   avdd avdd sg13_hv_pmos w=2u l=20u ng=1    $ four times, for xp_s4
 xn_ls3  xb3  band3  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
-xp_ls3  xb3  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
+xp_ls3  xb3  avss   avdd avdd sg13_hv_pmos w=1u l=20u ng=1    $ twice, for xp_s3
 xn_ls2  xb2  band2  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
 xp_ls2  xb2  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
 xn_ls1  xb1  band1  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
 xp_ls1  xb1  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
 xn_ls0  xb0  band0  avss avss sg13_hv_nmos w=2u l=0.45u ng=1
-xp_ls0  xb0  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1
+xp_ls0  xb0  avss   avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1  $ about 1.2 uA
 
 * ----------------------------------------------------------------------
 * Mirrors and steering

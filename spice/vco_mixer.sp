@@ -42,7 +42,7 @@ xq_cp  wa vctrl_p ep avss npn13G2 Nx={units}
 xq_cm  wb vctrl_m em avss npn13G2 Nx={units}
 xr_tp  ep avss avss rppd w={0.5u*units} l=155.4u              $ 80 kohm over units, 10 uA a side a unit
 xr_tm  em avss avss rppd w={0.5u*units} l=155.4u
-xr_dg  ep em   avss rppd w={0.5u*units} l=699u                $ 360 kohm over units, carries nothing at balance, sets the chord against the stronger shared path
+xr_dg  ep em   avss rppd w={0.5u*units} l=705u                $ 363 kohm over units, carries nothing at balance, sets the chord against the stronger shared path, centred in the 12 to 15 %/V window over bands and corners
 
 * wire load
 xc_op  out_p avss cparasitic c=3f
