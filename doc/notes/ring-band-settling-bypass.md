@@ -12,3 +12,12 @@ While bypass is high the line filters' resistors are shorted, but their capacito
 - The vmf switch is 8 um with a 4 um dummy driven from the opposite phase, and the vgf transmission gate 16 um a side.
 
 In a hand run of the bench's settling deck at typical (/work/runs/ring2/diag/b), the up step then settled within 0.2% about 65 ns after the step, and the down step undershot by 5% at 35 ns, because the master loop took vm 20 mV below its end value and the swing loop took vg 35 mV above it, and reached 0.2% only after about 75 to 80 ns. Neither a vm follower at four times the current nor a master capacitor of 2 pF or 0.5 pF changed this by more than a few ns (runs c, d and e beside it). The bench then met vco_band_settle at typical (76.2 ns) and fast_cold (64.0 ns) and still failed at slow_hot, where the step from band 42 down to band 10 crept by 0.785% over its last 20 ns. Its figures, and a third attempt at slow_hot, are in the note on the ring's second cut, section 5. The row stays unmet at slow_hot on the second cut, so the second cut has not landed.
+
+## Cause found at slow_hot (attempt 13)
+Hand runs of the bench's settling deck at slow_hot with the DAC's and the lines' nodes saved (/work/runs/ring2/diag/sh13, w13 and a13) found three causes, in the order in which they held the step down from band 42 to band 10.
+- The band DAC turned its top bit off over about 60 ns. Each bit switch is turned off by its level shifter's pull-up, 0.5/20 um, about 1.2 uA, and the second cut's switches are 16, 8 and 4 um for bits 5 to 3 against 2 um in the first cut, so the pull-up of bit 5 charges eight times the gate. The dumped bit's node reached its end value only 60 ns after the step, and the master's emitter current followed it. Pull-ups of 4, 2 and 1 um for bits 5, 4 and 3 turn the bit off within about 15 ns (run W1).
+- The master loop then settled with a time constant near 12 ns, because vm carried about 4 pF in bypass by hand estimate: xc_vm (1 pF), xc_vmf (2 pF) and the gates of the two followers and the DAC's drains. With xc_vm at 0.5 pF and the vm filter at 8 Mohm on 1 pF (still 20 kHz) the master's emitter node settles within about 40 ns (run F1).
+- The swing loop carried 11 pF on vg. xc_vgf at 7 pF with 1.14 Mohm keeps the 20 kHz pole and stays above the plan's 6.5 pF bound for the resistor's noise (architecture, section 4), and puts 8 pF on vg (run C7).
+The OTA's output mirrors three times wider changed the settling by under 0.1% (runs BW, M and C7M), and a boost of 19 tails stopped the run at 10 ns on the fixed line's diode (runs BW2 and BW3), so both stay as they were. The first attempt at slow_hot (attempt 12, NMOS mirror three times wider and xc_vm at 0.5 pF) had left the DAC's bit switch as it was, which would explain why it moved the creep only from 0.785% to 0.747%.
+
+With the three fixes and the rest of attempt 13 (a13/st, the step from band 42 to band 10 and back at slow_hot), the frequency stays within 0.2% of its end value from about 63 ns after the step down and 65 ns after the step up, and creeps by under 0.02% over the last 20 ns of each segment. These are hand readings of the deck's windows; the bench's figures are in the note on the ring's second cut, section 5.
