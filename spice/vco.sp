@@ -102,7 +102,7 @@ xr_at   atd avss avss rppd w=0.5u l=19u
 xq_ax   at   axb  axd avss npn13G2 Nx=9                       $ 180 uA more while bypass is high
 xr_ax   axd  avss avss rppd w=4.5u l=19u                      $ 1.1 kohm, nine tails' degeneration
 xn_ax   vs   byph axb avss sg13_hv_nmos w=2u l=0.45u ng=1     $ passes the fixed line to the boost's base while bypass is high
-xn_axo  axb  xbyp avss avss sg13_hv_nmos w=1u l=0.45u ng=1    $ holds the boost's base at AVSS while bypass is low
+xn_axo  axb  xbyp avss avss sg13_hv_nmos w=0.5u l=20u ng=1    $ holds the boost's base at AVSS while bypass is low, weak so that it draws little from the fixed line before xn_ax opens
 
 * The output mirrors source and sink up to 10 uA into vg, which holds the
 * gate anywhere from 0.1 V to AVDD - 0.3 V. Their saturation voltages
