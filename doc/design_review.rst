@@ -294,7 +294,7 @@ div2_quad was drawn (layout/div2_quad.py) and every bench now simulates its extr
 7. Review of the corners closed, and of the ring's second cut
 =============================================================
 
-The findings DR-27 to DR-32 of the review of the closed corners are listed below with the runs and tests that cover them. The ring's second cut itself has not landed (doc/notes/ring-second-cut.md, eleven attempts and a variant), so the rows that rest on it stand on the pending list.
+The findings DR-27 to DR-32 of the review of the closed corners are listed below with the runs and tests that cover them. The ring's second cut landed with its thirteenth attempt (doc/notes/ring-second-cut.md, section 5), and random_jitter is the one row resting on it that stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -308,13 +308,13 @@ The findings DR-27 to DR-32 of the review of the closed corners are listed below
    * - DR-27
      - The first-cut ring's seven tails run at 0.09 to 0.27 mA, and the estimate at typical gives 12.8 ps from the ring alone against 6 ps.
      - high
-     - Second cut of the ring with the current in the mixer and the shared cells and filtered line copies. Eleven attempts so far: the best (attempt 11) meets the vco rows at the three corners, locks the loop at the three corners and brings the estimate to 8.33 ps (mixer 7.51 ps), but misses band settling at slow_hot, so it has not landed.
-     - model row random_jitter at typical, with the shares printed by source against the budget (rj_mixer_ps to rj_dividers_ps); vco_power row; doc/notes/ring-second-cut.md. Open.
+     - Second cut of the ring with the current in the mixer and the shared cells and filtered line copies, landed as attempt 13. It brings the model bench's estimate from 13.22 to 8.65 ps at typical, of which the mixer gives 7.81 ps against its 3.0 ps budget.
+     - model row random_jitter at typical, with the shares printed by source against the budget (rj_mixer_ps to rj_dividers_ps); vco_power row (12.45 mW at typical); whole configuration run of attempt 13 and CI-10 (README); doc/notes/ring-second-cut.md. Open: random_jitter is pending.
    * - DR-28
      - A filter resistor that carries the tail bases' current drops volts once bypass falls, which the calibration never sees.
      - high
      - The vco_bypass bench prints the frequency move from bypass high to 10 us after bypass falls, and the band settling time with bypass high and the filter capacitance in place.
-     - rows vco_bypass_move (at most 1%) and vco_band_settle (at most 80 ns) at every corner; doc/notes/vco-bypass-bench.md. The bench failed the second cut's attempt 10 at every corner and attempts 11 and 12 at slow_hot, where the filter capacitors stay on the lines while bypass is high (doc/notes/ring-band-settling-bypass.md).
+     - rows vco_bypass_move (at most 1%) and vco_band_settle (at most 80 ns) at every corner; doc/notes/vco-bypass-bench.md. The bench failed the second cut's attempt 10 at every corner and attempts 11 and 12 at slow_hot; attempt 13 meets both rows at the three corners (move at most 0.607%, settling at most 62.7 ns, doc/notes/ring-band-settling-bypass.md).
    * - DR-29
      - The plan asserted bypass only from precharge.
      - medium
@@ -324,14 +324,14 @@ The findings DR-27 to DR-32 of the review of the closed corners are listed below
      - A line filter given by its pole alone lets its resistor's noise exceed the lines' share.
      - medium
      - The estimate takes each line's noise with .noise at the node that the cells see, so every filter resistor is among its sources, and prints the two lines' root sum.
-     - row vco_line_jitter (at most 1.0 ps, typical); pending until the second cut lands (8.34 ps on the first cut); doc/notes/jitter-estimate-faults.md
+     - row vco_line_jitter (at most 1.0 ps, typical): 0.73 ps on the second cut in the model bench (8.34 ps on the first cut); doc/notes/jitter-estimate-faults.md
    * - DR-31
      - A 37 to 1 tail mirror loses 37/beta of its current, which moves with temperature.
      - medium
-     - Tail-line followers in the second cut's attempts remove the base-current term, and attempt 10 meets the drift at slow_hot (1.36%) and fast_cold (1.59%) with the swing reference retuned, figures that its whole configuration run gave again. It has not landed.
-     - row vco_drift_temperature at every corner (pending at fast_cold); doc/notes/ring-drift-slow-hot.md. Open.
+     - Tail-line followers in the second cut remove the base-current term, and with the swing reference retuned the landed attempt 13 gives 0.605, 1.299 and 1.527% at typical, slow_hot and fast_cold.
+     - row vco_drift_temperature at every corner; doc/notes/ring-drift-slow-hot.md
    * - DR-32
      - A transient noise run read as a spectrum needs about 100 us of records.
      - medium
      - `make ring-noise` compares the period jitter of about 1000 cycles of the free-running ring, with seeded trrandom sources sized from the white part of .noise, against the white part of the estimate, with a noiseless run of the same deck as the floor.
-     - make ring-noise at typical on the first-cut ring: 1.90 and 1.86 dB below the estimate in two runs, floor 41.4 and 41.3 dB down (doc/notes/ring-noise-cross-check.md). On attempt 11 of the second cut, 0.82 dB from the estimate with the floor 35.5 dB down (branch tree of commit fc2b299).
+     - make ring-noise at typical on the first-cut ring: 1.90 and 1.86 dB below the estimate in two runs, floor 41.4 and 41.3 dB down (doc/notes/ring-noise-cross-check.md). On attempt 11 of the second cut, 0.82 dB from the estimate with the floor 35.5 dB down (branch tree of commit fc2b299), and on the landed attempt 13, 0.81 dB with the floor 27.6 dB down (commit 3e78b78).

@@ -22,7 +22,7 @@ The periods are close to independent. The lag-one correlation is -0.09, and the 
 
 A second run, `make ring-noise` on commit 1c903ab with the estimate that reads the cells as placed (check code of commit c166429, run folder /work/runs/lead/ringnoise), gave a period jitter of 1002.7 fs against 8.6 fs without noise (41.3 dB of floor margin), L(1 MHz) of -74.75 dBc/Hz from the periods against -72.89 dBc/Hz from the estimate, a difference of -1.86 dB. Its densities lie within 2% of the first run's.
 
-Both runs are of the first-cut ring. The check has not been run on a second-cut ring.
+Both runs are of the first-cut ring. The runs on the second cut are given at the end of this note.
 
 ## Limits
 The transient uses the estimate's cell spectra, and its n1 to n3 and n4 to n6 sources take the densities of n2 and n5, as the estimate's grouping does. A fault in the .noise decks or in that grouping is therefore shared and not caught. Flicker noise is left out on purpose, since the comparison is of the white part.
@@ -32,3 +32,5 @@ The noisy run took 1250 s and the quiet run 1431 s of CPU (555 290 time points i
 
 ## Second cut
 `make ring-noise` on attempt 11 of the ring's second cut (branch tree of commit fc2b299, band 27, 3.205 GHz, /work/runs/ring2/ringnoise11) gave L(1 MHz) of -75.58 dBc/Hz from the period jitter against the estimate's white part of -76.40 dBc/Hz, 0.82 dB apart against the 3 dB allowed, with the noiseless run 35.5 dB lower. The noisy and quiet runs took 1810 s and 1978 s of CPU.
+
+`make ring-noise` on attempt 13, the landed second cut (commit 3e78b78, whose ring differs from the landed one only in the size of the boost's base pull-down, which bypass low holds on at AVSS either way; band 27, 3.206 GHz, /work/runs/ring2/ringnoise13), gave a period jitter of 915.3 fs against 38.1 fs without noise (27.6 dB of floor margin), L(1 MHz) of -75.59 dBc/Hz from the period jitter against the estimate's white part of -76.40 dBc/Hz, 0.81 dB apart against the 3 dB allowed. The accumulated jitter gives -75.33 dBc/Hz and the slope -74.83 dBc/Hz. The noisy run took 1692 s and the quiet run 2186 s of CPU beside a whole configuration run.
