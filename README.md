@@ -69,7 +69,7 @@ The project's own rows are given in the following table. They hold the plan's bu
 | vco_power | at most 14 mW at typical | 8.54 | | | schematic | CI-8 | met |
 | vco_line_jitter | at most 1.0 ps at typical | 8.34 | | | model estimate | CI-8 | unmet |
 
-Seven runs are named in this section. CI-9 is .ci/run on a clean clone of commit addb21c on 2026-12-23 with an empty HOME, held to six of the 8 cores (taskset -c 0-5) while hand benches of the ring's second cut ran on the other two. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1015 s and took 83.1 minutes, and every worst-corner figure in its report equals the tables' to the printed digits. CI-8 is .ci/run on a clean clone of commit b8fb106 on 2026-12-22 with an empty HOME, with the band DAC as its own cell and bench, the vco_bypass bench, the estimate's shares by source and the logic bench's bypass checks. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 844 s (1268 s in CI-7, because the band DAC slip now runs the band DAC's bench alone) and took 58.9 minutes on the 8 cores. Every figure that CI-7 also gave is equal to the printed digits, except reference_spur and static_phase_error at typical and fast_cold (-54.58 and -60.85 dBc, 0.56 and 1.16 ps) and model_agreement at typical and fast_cold (5.90 and 11.50%), which moved within the settling run's numerical spread. CI-7 is .ci/run on a clean clone of commit 9d4e5b9 on 2026-12-22 with an empty HOME, with clk_mc timed at the oscillator's top frequency. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1268 s and took 78.0 minutes. Its figures equal CI-6's except the flow's, which are given with the flow below. CI-6 is .ci/run on a clean clone of commit 6c9cb11 on 2026-12-22 with an empty HOME. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1241 s and took 78.4 minutes. It gave CI-5's figures except the clamp rows, now from the pump-driven bench (1.196 / 1.200 / 1.195 V and 1.910 / 1.904 / 1.915 V), and quad_above_vco, which moved by less than 1 MHz. CI-5 is .ci/run on a clean clone of commit 07fc06e on 2026-12-22 with an empty HOME and the flow bench in it. It ended SIGNOFF OPEN on gendramclock with every failure pending and SIGNOFF PASS on div2_quad, caught the three planted faults of the models configuration in 1632 s, took 94.4 minutes beside the supply-noise runs, and gave the flow's figures. Every other figure equals CI-3's. CI-3 is .ci/run on a clean clone of commit 995f730 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters, the vco's four output followers a side and the 2.0 us settling run, and it gave every figure in the tables. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, with every failure on the pending list, and it caught the three planted faults of the models configuration in 1309 s. It took 80.9 minutes in all, while two other jobs kept about four more cores busy (doc/notes/bench-time-extracted-divider.md). Its figures equal those of CI-2, the same run of commit ace5715, wherever both gave one, except the settling run's static phase and spur: in CI-2 the settling run ended at 1.5 us and still drifted by 2.13 ps over its last 200 ns at slow_hot, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md). CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit dd0cbbe (12.86 ps with the nominal loop parameters).
+Seven runs are named in this section. CI-9 is .ci/run on a clean clone of commit addb21c on 2026-12-23 with an empty HOME, held to six of the 8 cores (taskset -c 0-5) while hand benches of the ring's second cut ran on the other two. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1015 s and took 83.1 minutes, and every worst-corner figure in its report equals the tables' to the printed digits. CI-8 is .ci/run on a clean clone of commit b8fb106 on 2026-12-22 with an empty HOME, with the band DAC as its own cell and bench, the vco_bypass bench, the estimate's shares by source and the logic bench's bypass checks. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 844 s (1268 s in CI-7, because the band DAC slip now runs the band DAC's bench alone) and took 58.9 minutes on the 8 cores. Every figure that CI-7 also gave is equal to the printed digits, except reference_spur and static_phase_error at typical and fast_cold (-54.58 and -60.85 dBc, 0.56 and 1.16 ps) and model_agreement at typical and fast_cold (5.90 and 11.50%), which moved within the settling run's numerical spread. CI-7 is .ci/run on a clean clone of commit 9d4e5b9 on 2026-12-22 with an empty HOME, with clk_mc timed at the oscillator's top frequency. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1268 s and took 78.0 minutes. Its figures equal CI-6's except the flow's, which are given with the flow below. CI-6 is .ci/run on a clean clone of commit 6c9cb11 on 2026-12-22 with an empty HOME. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1241 s and took 78.4 minutes. It gave CI-5's figures except the clamp rows, now from the pump-driven bench (1.196 / 1.200 / 1.195 V and 1.910 / 1.904 / 1.915 V), and quad_above_vco, which moved by less than 1 MHz. CI-5 is .ci/run on a clean clone of commit 07fc06e on 2026-12-22 with an empty HOME and the flow bench in it. It ended SIGNOFF OPEN on gendramclock with every failure pending and SIGNOFF PASS on div2_quad, caught the three planted faults of the models configuration in 1632 s, took 94.4 minutes beside the supply-noise runs, and gave the flow's figures. Every other figure equals CI-3's. CI-3 is .ci/run on a clean clone of commit 995f730 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters, the vco's four output followers a side and the 2.0 us settling run, and it gave every figure in the tables. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, with every failure on the pending list, and it caught the three planted faults of the models configuration in 1309 s. It took 80.9 minutes in all, while two other jobs kept about four more cores busy (doc/notes/bench-time-extracted-divider.md). Its figures equal those of CI-2, the same run of commit ace5715, wherever both gave one, except the settling run's static phase and spur: in CI-2 the settling run ended at 1.5 us and still drifted by 2.13 ps over its last 200 ns at slow_hot, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md). CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit d003d95 (8.34 ps with the nominal loop parameters).
 
 In CI, at typical the loop bench's calibration picked band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. In CI-2 and CI-3 it picks band 37 with code 19 at typical, band 55 with code 21 at slow_hot and band 25 with code 17 at fast_cold, and the settling run of CI-3 ends with a static error of 0.57, 3.05 and 1.21 ps. The rest of this paragraph describes the loop bench of CI. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.8 ps, at fast_cold -313.2 against -338.9 ps), and the settling run locks with a static error of 0.66 to 1.38 ps, about what the PFD, pump and leakage offsets of the block runs give. The 7 to 8 ps of earlier runs came from the settling run's 150 ps time step (doc/notes/settling-time-step.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). In a hand run of the settling deck at typical at its former 150 ps step (doc/notes/settling-run-start.md, run r3, schematic) the pump delivered 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code. This has not been measured again at the 50 ps step. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md. Since then the clamp bench drives the filter with the pump itself at code 31 in place of ideal 320 uA sources, and the lowest clamped node holds 1.190 V at slow_cold, where the ideal sources had given 0.43 V (doc/notes/clamp-hold-cold.md). The clamp figures in the tables come from CI-3's ideal-source bench and lie within 2.1 mV of the pump-driven bench's at the three corners.
 
@@ -223,7 +223,7 @@ The source tree is listed in the following table.
 | tests/ | pytest cases, parameter sets in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design_review.rst, sweep.md, crossings.md, notes/ with one note a design failure, and the plots |
 
-The plots in doc/ are generated from named runs: tuning_curves.png and lock_transient.png by model/gendramclock/plots.py (the module that `make plots` runs) from the typical vco and loop runs of the run CI in section 2, and phase_noise.png by `make phase-noise` at typical on commit dd0cbbe.
+The plots in doc/ are generated from named runs: tuning_curves.png and lock_transient.png by model/gendramclock/plots.py (the module that `make plots` runs) from the typical vco and loop runs of the run CI in section 2, and phase_noise.png by `make phase-noise` at typical on commit d003d95, the ring's second cut (8.34 ps with the nominal loop parameters, mixer 7.53 ps). The tuning and lock plots are of the first cut and have not been drawn again.
 
 ## 7. Packages
 
