@@ -24,52 +24,52 @@ The tables below give every row of the specification and of the project's own co
 
 | Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| vco_low_edge | at most 2.4 GHz | 1.750 | 1.485 | 2.003 | schematic, extracted divider | CI-3 | met |
-| vco_high_edge | at least 3.2 GHz | 4.227 | 3.541 | 4.895 | schematic, extracted divider | CI-3 | met |
-| vco_band_overlap | at least 5% | 11.95 | 10.85 | 13.11 | schematic, extracted divider | CI-3 | met |
-| loop_bandwidth | 3.0 to 5.0 MHz | 3.759 | 4.448 | 3.655 | model | CI-3 | met |
-| loop_peaking | at most 1.5 dB | 1.012 | 0.810 | 1.220 | model | CI-3 | met |
-| bandwidth_ceiling | at most 10 MHz | 7.323 | 7.715 | 7.532 | model | CI-3 | met |
-| random_jitter | at most 6 ps rms | 13.22 (estimate) | | | model estimate | CI-8 | unmet |
-| cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | CI-3 | met |
-| lock_typical | locked = 1 | 1 | | | schematic, extracted divider, two runs | CI-3 | met |
-| lock_corners | locked = 1 | 1 | 1 | 1 | schematic, extracted divider, two runs | CI-3 | met |
-| reference_spur | at most -32 dBc | -54.54 | -51.16 | -61.16 | schematic, settling run | CI-3 | met |
-| static_phase_error | at most 80 ps | 0.57 | 3.05 | 1.21 | schematic, settling run | CI-3 | met |
-| model_agreement | at most 20% | 5.88 | 11.35 | 11.75 | model against schematic | CI-3 | met |
-| power | at most 40 mW | 27.10 | | | schematic, extracted divider, transistor run | CI-3 | met |
+| vco_low_edge | at most 2.4 GHz | 1.922 | 1.648 | 2.219 | schematic, extracted divider | CI-10 | met |
+| vco_high_edge | at least 3.2 GHz | 4.765 | 3.892 | 5.651 | schematic, extracted divider | CI-10 | met |
+| vco_band_overlap | at least 5% | 12.59 | 11.61 | 13.00 | schematic, extracted divider | CI-10 | met |
+| loop_bandwidth | 3.0 to 5.0 MHz | 3.867 | 4.501 | 3.676 | model | CI-10 | met |
+| loop_peaking | at most 1.5 dB | 0.993 | 0.824 | 1.214 | model | CI-10 | met |
+| bandwidth_ceiling | at most 10 MHz | 7.827 | 8.130 | 7.600 | model | CI-10 | met |
+| random_jitter | at most 6 ps rms | 8.65 (estimate) | | | model estimate | CI-10 | unmet |
+| cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | CI-10 | met |
+| lock_typical | locked = 1 | 1 | | | schematic, extracted divider, two runs | CI-10 | met |
+| lock_corners | locked = 1 | 1 | 1 | 1 | schematic, extracted divider, two runs | CI-10 | met |
+| reference_spur | at most -32 dBc | -54.28 | -49.61 | -61.81 | schematic, settling run | CI-10 | met |
+| static_phase_error | at most 80 ps | 2.32 | 4.53 | 4.47 | schematic, settling run | CI-10 | met |
+| model_agreement | at most 20% | 5.93 | 11.63 | 11.54 | model against schematic | CI-10 | met |
+| power | at most 40 mW | 30.84 | | | schematic, extracted divider, transistor run | CI-10 | met |
 | iq_spacing_error | at most 3 degrees | | 2.748 (20 samples) | | extracted divider, both converters | CI-3 | met |
 | duty_cycle_low, duty_cycle_high | 48 to 52% | | 49.12, 50.07 (20 samples) | | extracted divider, both converters | CI-3 | met |
 | quad_max_input (signoff/div2_quad.toml) | at least 6 GHz | 22.64 | 17.62 | 26.77 | extracted | CI-3 | met |
 | logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 26, 0 | | | RTL | CI-8 | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.003 ns, 0.113 ns | | | stock OpenROAD flow, slow and fast libraries with 5% derate | CI-7 | met |
-| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 13.21, 3.759 | , 4.448 | , 3.655 | model | CI-3 | stretch, gates nothing |
+| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 8.65, 3.867 | , 4.501 | , 3.676 | model | CI-10 | stretch, gates nothing |
 
 The project's own rows are given in the following table. They hold the plan's budgets that the specification's rows rest on.
 
 | Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| vco_fmin_margin, vco_fmax_margin | at most 2.28 GHz, at least 3.36 GHz | 1.750, 4.227 | 1.485, 3.541 | 2.003, 4.895 | schematic, extracted divider | CI-3 | met |
-| vco_band_step | at most 3.5% | 2.263 | 2.236 | 2.246 | schematic, extracted divider | CI-3 | met |
-| vco_halfspan | at least 5% | 5.907 | 5.350 | 6.528 | schematic, extracted divider | CI-3 | met |
-| vco_kvco_min, vco_kvco_max | 12 to 15 %/V | 12.24, 13.85 | 11.20, 13.43 | 13.27, 14.85 | schematic, extracted divider | CI-3 | unmet at slow_hot |
-| vco_drift_temperature | at most 2% | 0.309 | 1.861 | 5.398 | schematic, extracted divider | CI-3 | unmet at fast_cold |
-| vco_drift_supply | at most 0.5% | 0.121 | 0.172 | 0.077 | schematic, extracted divider | CI-3 | met |
+| vco_fmin_margin, vco_fmax_margin | at most 2.28 GHz, at least 3.36 GHz | 1.922, 4.765 | 1.648, 3.892 | 2.219, 5.651 | schematic, extracted divider | CI-10 | met |
+| vco_band_step | at most 3.5% | 2.364 | 2.315 | 2.418 | schematic, extracted divider | CI-10 | met |
+| vco_halfspan | at least 5% | 6.192 | 5.920 | 6.247 | schematic, extracted divider | CI-10 | met |
+| vco_kvco_min, vco_kvco_max | 12 to 15 %/V | 12.69, 14.67 | 12.03, 14.10 | 13.18, 14.97 | schematic, extracted divider | CI-10 | met |
+| vco_drift_temperature | at most 2% | 0.605 | 1.299 | 1.527 | schematic, extracted divider | CI-10 | met |
+| vco_drift_supply | at most 0.5% | 0.229 | 0.207 | 0.366 | schematic, extracted divider | CI-10 | met |
 | bias_startup | at most 5 us | 0.199 | 0.335 | 0.169 | schematic | CI-3 | met |
-| divider_range | 0 failing dividers at fmax_all | 0 (4.532 GHz) | 0 (3.796 GHz) | 0 (5.241 GHz) | schematic, extracted divider | CI-3 | met |
-| quad_above_vco | quad fmax above fmax_all | 18.11 GHz | 13.82 GHz | 21.53 GHz | schematic oscillator, extracted divider | CI-3 | met |
+| divider_range | 0 failing dividers at fmax_all | 0 (5.105 GHz) | 0 (4.172 GHz) | 0 (6.036 GHz) | schematic, extracted divider | CI-10 | met |
+| quad_above_vco | quad fmax above fmax_all | 17.54 GHz | 13.44 GHz | 20.73 GHz | schematic oscillator, extracted divider | CI-10 | met |
 | tspc_self_correction | 0 bad states | 0 | 0 | 0 | schematic | CI-3 | met |
 | pump_slope | at most 3% | 21.85 | 17.47 | 15.38 | schematic | CI-3 | unmet |
 | clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.197, 1.910 | 1.198, 1.904 | 1.195, 1.914 | schematic | CI-3 | met |
 | clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | CI-3 | met |
 | filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | CI-3 | met |
-| vco_dac_step | at most 4.5% | 3.027 | 3.025 | 3.028 | schematic, band DAC alone | CI-8 | met |
-| vco_bypass_move | at most 1% | 0.0004 | 0.0003 | 0.0006 | schematic | CI-8 | met |
-| vco_band_settle | at most 80 ns | 39.9 | 60.1 | 30.7 | schematic | CI-8 | met |
-| vco_power | at most 14 mW at typical | 8.54 | | | schematic | CI-8 | met |
-| vco_line_jitter | at most 1.0 ps at typical | 8.34 | | | model estimate | CI-8 | unmet |
+| vco_dac_step | at most 4.5% | 3.025 | 3.023 | 3.026 | schematic, band DAC alone | CI-10 | met |
+| vco_bypass_move | at most 1% | 0.156 | 0.415 | 0.607 | schematic | CI-10 | met |
+| vco_band_settle | at most 80 ns | 43.8 | 62.7 | 31.8 | schematic | CI-10 | met |
+| vco_power | at most 14 mW at typical | 12.45 | | | schematic | CI-10 | met |
+| vco_line_jitter | at most 1.0 ps at typical | 0.73 | | | model estimate | CI-10 | met |
 
-Seven runs are named in this section. CI-9 is .ci/run on a clean clone of commit addb21c on 2026-12-23 with an empty HOME, held to six of the 8 cores (taskset -c 0-5) while hand benches of the ring's second cut ran on the other two. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1015 s and took 83.1 minutes, and every worst-corner figure in its report equals the tables' to the printed digits. CI-8 is .ci/run on a clean clone of commit b8fb106 on 2026-12-22 with an empty HOME, with the band DAC as its own cell and bench, the vco_bypass bench, the estimate's shares by source and the logic bench's bypass checks. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 844 s (1268 s in CI-7, because the band DAC slip now runs the band DAC's bench alone) and took 58.9 minutes on the 8 cores. Every figure that CI-7 also gave is equal to the printed digits, except reference_spur and static_phase_error at typical and fast_cold (-54.58 and -60.85 dBc, 0.56 and 1.16 ps) and model_agreement at typical and fast_cold (5.90 and 11.50%), which moved within the settling run's numerical spread. CI-7 is .ci/run on a clean clone of commit 9d4e5b9 on 2026-12-22 with an empty HOME, with clk_mc timed at the oscillator's top frequency. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1268 s and took 78.0 minutes. Its figures equal CI-6's except the flow's, which are given with the flow below. CI-6 is .ci/run on a clean clone of commit 6c9cb11 on 2026-12-22 with an empty HOME. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1241 s and took 78.4 minutes. It gave CI-5's figures except the clamp rows, now from the pump-driven bench (1.196 / 1.200 / 1.195 V and 1.910 / 1.904 / 1.915 V), and quad_above_vco, which moved by less than 1 MHz. CI-5 is .ci/run on a clean clone of commit 07fc06e on 2026-12-22 with an empty HOME and the flow bench in it. It ended SIGNOFF OPEN on gendramclock with every failure pending and SIGNOFF PASS on div2_quad, caught the three planted faults of the models configuration in 1632 s, took 94.4 minutes beside the supply-noise runs, and gave the flow's figures. Every other figure equals CI-3's. CI-3 is .ci/run on a clean clone of commit 995f730 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters, the vco's four output followers a side and the 2.0 us settling run, and it gave every figure in the tables. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, with every failure on the pending list, and it caught the three planted faults of the models configuration in 1309 s. It took 80.9 minutes in all, while two other jobs kept about four more cores busy (doc/notes/bench-time-extracted-divider.md). Its figures equal those of CI-2, the same run of commit ace5715, wherever both gave one, except the settling run's static phase and spur: in CI-2 the settling run ended at 1.5 us and still drifted by 2.13 ps over its last 200 ns at slow_hot, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md). CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit d003d95 (8.34 ps with the nominal loop parameters).
+Eight runs are named in this section. CI-10 is .ci/run on a clean clone of commit ac75736 on 2026-12-23 with an empty HOME, held to six of the 8 cores (taskset -c 0-5) while make ring-noise, make power and make phase-noise ran on the other two, with the ring's second cut in the design. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 43 of 45 items in 3757 s with random_jitter and pump_slope failing, both pending, caught the three planted faults in 970 s and took 82.1 minutes. Its vco_bypass figures equal those of the signoff sim runs of the same tree to the printed digits. Against the whole configuration run of attempt 13, whose tree differs only in the boost's base pull-down (doc/notes/ring-second-cut.md, section 5), the oscillator figures moved by at most 0.01% and the loop's within the settling run's spread (static phase 4.47 against 4.93 ps and spur -61.81 against -62.32 dBc at fast_cold). CI-9 is .ci/run on a clean clone of commit addb21c on 2026-12-23 with an empty HOME, held to six of the 8 cores (taskset -c 0-5) while hand benches of the ring's second cut ran on the other two. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1015 s and took 83.1 minutes, and every worst-corner figure in its report equals the tables' to the printed digits. CI-8 is .ci/run on a clean clone of commit b8fb106 on 2026-12-22 with an empty HOME, with the band DAC as its own cell and bench, the vco_bypass bench, the estimate's shares by source and the logic bench's bypass checks. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 844 s (1268 s in CI-7, because the band DAC slip now runs the band DAC's bench alone) and took 58.9 minutes on the 8 cores. Every figure that CI-7 also gave is equal to the printed digits, except reference_spur and static_phase_error at typical and fast_cold (-54.58 and -60.85 dBc, 0.56 and 1.16 ps) and model_agreement at typical and fast_cold (5.90 and 11.50%), which moved within the settling run's numerical spread. CI-7 is .ci/run on a clean clone of commit 9d4e5b9 on 2026-12-22 with an empty HOME, with clk_mc timed at the oscillator's top frequency. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1268 s and took 78.0 minutes. Its figures equal CI-6's except the flow's, which are given with the flow below. CI-6 is .ci/run on a clean clone of commit 6c9cb11 on 2026-12-22 with an empty HOME. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1241 s and took 78.4 minutes. It gave CI-5's figures except the clamp rows, now from the pump-driven bench (1.196 / 1.200 / 1.195 V and 1.910 / 1.904 / 1.915 V), and quad_above_vco, which moved by less than 1 MHz. CI-5 is .ci/run on a clean clone of commit 07fc06e on 2026-12-22 with an empty HOME and the flow bench in it. It ended SIGNOFF OPEN on gendramclock with every failure pending and SIGNOFF PASS on div2_quad, caught the three planted faults of the models configuration in 1632 s, took 94.4 minutes beside the supply-noise runs, and gave the flow's figures. Every other figure equals CI-3's. CI-3 is .ci/run on a clean clone of commit 995f730 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters, the vco's four output followers a side and the 2.0 us settling run, and it gave every figure in the tables. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, with every failure on the pending list, and it caught the three planted faults of the models configuration in 1309 s. It took 80.9 minutes in all, while two other jobs kept about four more cores busy (doc/notes/bench-time-extracted-divider.md). Its figures equal those of CI-2, the same run of commit ace5715, wherever both gave one, except the settling run's static phase and spur: in CI-2 the settling run ended at 1.5 us and still drifted by 2.13 ps over its last 200 ns at slow_hot, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md). CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit d003d95 (8.34 ps with the nominal loop parameters).
 
 In CI, at typical the loop bench's calibration picked band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. In CI-2 and CI-3 it picks band 37 with code 19 at typical, band 55 with code 21 at slow_hot and band 25 with code 17 at fast_cold, and the settling run of CI-3 ends with a static error of 0.57, 3.05 and 1.21 ps. The rest of this paragraph describes the loop bench of CI. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.8 ps, at fast_cold -313.2 against -338.9 ps), and the settling run locks with a static error of 0.66 to 1.38 ps, about what the PFD, pump and leakage offsets of the block runs give. The 7 to 8 ps of earlier runs came from the settling run's 150 ps time step (doc/notes/settling-time-step.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). In a hand run of the settling deck at typical at its former 150 ps step (doc/notes/settling-run-start.md, run r3, schematic) the pump delivered 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code. This has not been measured again at the 50 ps step. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md. Since then the clamp bench drives the filter with the pump itself at code 31 in place of ideal 320 uA sources, and the lowest clamped node holds 1.190 V at slow_cold, where the ideal sources had given 0.43 V (doc/notes/clamp-hold-cold.md). The clamp figures in the tables come from CI-3's ideal-source bench and lie within 2.1 mV of the pump-driven bench's at the three corners.
 
@@ -92,7 +92,7 @@ The release check was run on a clean clone of commit 771d864 on 2026-12-22 with 
 | vco_line_jitter (own) | 8.34 ps at typical (CI-8) | at most 1.0 ps | the second cut's eleven attempts, doc/notes/ring-second-cut.md |
 | bench_time (own) | loop 43.6 to 51.4 minutes a corner | 25 minutes in the plan | doc/notes/vco-bench-time.md, model-bench-time.md, ci-time.md, bench-time-extracted-divider.md |
 
-The first three, vco_line_jitter and crossing_vco_kvco are the ring's. Its second cut (architecture, section 4) landed with the thirteenth recorded attempt (doc/notes/ring-second-cut.md, section 5). It puts three units of current in the mixer, its weight network and the three shared cells, filters the ring's copies of vg and vm at 20 kHz with no DC current in either resistor and shorts both resistors while bypass is high, and hangs both tail lines from sg13_hv followers, which removes the tail mirror's base-current term. Since it landed, vco_kvco_min, vco_drift_temperature and vco_line_jitter are met at every corner (CI-10), every row that the first cut met stays met, and random_jitter is the one row of the specification's that still stands with pump_slope: the estimate fell from 13.22 to 8.65 ps, of which the mixer gives 7.81 ps against its 3.0 ps budget. The table above gives the release check of the first cut. Attempts 10 to 12 missed the band settling at slow_hot: the band DAC's wider bit switches turned off slowly under their 1.2 uA pull-ups, and the master loop and the swing loop carried the filter capacitors while bypass was high (doc/notes/ring-band-settling-bypass.md). Attempt 11 also found no operating point for the supply run at slow_hot (doc/notes/vco-supply-operating-point.md), and the whole configuration run of attempt 10 showed that the solver's 1 Gohm shunt pulls a filtered line whose resistor carries no DC current (doc/notes/rshunt-filtered-lines.md). `make sweep` was rerun on the first cut's parameter sets from CI-3's model benches (doc/sweep.md), and no figure misses its limit over the three corners, the three ratios and the 32 pump codes. The parameter sets, the sweep, the plots and the datasheet have not been made again from the second cut.
+The first three, vco_line_jitter and crossing_vco_kvco are the ring's. Its second cut (architecture, section 4) landed with the thirteenth recorded attempt (doc/notes/ring-second-cut.md, section 5). It puts three units of current in the mixer, its weight network and the three shared cells, filters the ring's copies of vg and vm at 20 kHz with no DC current in either resistor and shorts both resistors while bypass is high, and hangs both tail lines from sg13_hv followers, which removes the tail mirror's base-current term. Since it landed, vco_kvco_min, vco_drift_temperature and vco_line_jitter are met at every corner (CI-10), every row that the first cut met stays met, and random_jitter is the one row of the specification's that still stands with pump_slope: the estimate fell from 13.22 to 8.65 ps, of which the mixer gives 7.81 ps against its 3.0 ps budget. The table above gives the release check of the first cut. Attempts 10 to 12 missed the band settling at slow_hot: the band DAC's wider bit switches turned off slowly under their 1.2 uA pull-ups, and the master loop and the swing loop carried the filter capacitors while bypass was high (doc/notes/ring-band-settling-bypass.md). Attempt 11 also found no operating point for the supply run at slow_hot (doc/notes/vco-supply-operating-point.md), and the whole configuration run of attempt 10 showed that the solver's 1 Gohm shunt pulls a filtered line whose resistor carries no DC current (doc/notes/rshunt-filtered-lines.md). `make sweep` was rerun on the first cut's parameter sets from CI-3's model benches (doc/sweep.md), and no figure misses its limit over the three corners, the three ratios and the 32 pump codes. The parameter sets, the sweep and the datasheet have not been made again from the second cut; the plots have.
 
 pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (configuration flow/config.mk, constraints flow/pll_ctrl.sdc), from Yosys's read_slang to a routed and filled layout, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session and a 5% derate. REFCLK is constrained at 100 MHz, clk_mc at the oscillator's top frequency over 4 at both libraries (the top band at the filter's clamped control at fast_cold, 5.2412 GHz in vco_dividers of CI-6, so 0.763 ns), the VCO/8 clock at twice that, and fb at 250 MHz, above the 218 MHz that the top band gives at N = 24. The Gray buses into REFCLK and the REFCLK toggle into the VCO/8 domain cross with their delay bounded by the period of the VCO/8 clock (1.526 ns) or of fb (4 ns), and rst_n reaches the reset synchronisers within 2 ns. Until commit 7eb4b95 clk_mc was timed at 0.817 ns, from band 63 at cal_hi, which is below what the oscillator reaches at a clamp (doc/notes/flow-clock-top-band.md). CI-5, CI-6 and the release check ran the flow at that constraint (setup slack 0.131 and 0.547 ns, hold slack 0.248 and 0.101 ns at the slow and fast libraries, 119375 um2, 5.70 and 8.78 mW). `make flow` on a clean clone of commit 7eb4b95 (2 cores, 10.7 minutes) gave the figures in the following table, and the flow bench of CI-7 printed the same. The least setup slack, 3 ps at the slow library, is on the VCO/8 counter's carry chain at 1.526 ns. It counts routing, antenna and KLayout DRC results as violations; the deck's nine whole-die density results are printed apart as density_violations, because those rules judge a filled chip inside its seal ring (doc/notes/flow-density-rules.md).
 
@@ -223,7 +223,7 @@ The source tree is listed in the following table.
 | tests/ | pytest cases, parameter sets in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design_review.rst, sweep.md, crossings.md, notes/ with one note a design failure, and the plots |
 
-The plots in doc/ are generated from named runs: tuning_curves.png and lock_transient.png by model/gendramclock/plots.py (the module that `make plots` runs) from the typical vco and loop runs of the run CI in section 2, and phase_noise.png by `make phase-noise` at typical on commit d003d95, the ring's second cut (8.34 ps with the nominal loop parameters, mixer 7.53 ps). The tuning and lock plots are of the first cut and have not been drawn again.
+The plots in doc/ are generated from named runs: tuning_curves.png and lock_transient.png by model/gendramclock/plots.py (the module that `make plots` runs) from the typical vco and loop runs of CI-10 in section 2, and phase_noise.png by `make phase-noise` at typical on commit d003d95, the ring's second cut (8.34 ps with the nominal loop parameters, mixer 7.53 ps).
 
 ## 7. Packages
 

@@ -159,6 +159,8 @@ Attempt 13 keeps attempt 11's ring and changes what held the band settling at sl
 | model | bandwidth 3.867 / 4.501 / 3.676 MHz, peaking 0.99 / 0.82 / 1.21 dB, estimate 8.65 ps at typical (mixer 7.81, delay cells 3.57, vg 0.52, vm 0.51, lines 0.73 ps) |
 | vco_bypass (ac75736, signoff sim, /work/runs/ring2/a13b2_byp_CORNER) | move 0.156 / 0.415 / 0.607%, band settling 43.8 / 62.7 / 31.8 ns, vco 12.45 / 14.42 / 11.20 mW |
 
+CI-10, .ci/run on a clean clone of commit ac75736 (six cores, 82.1 minutes), passed 43 of 45 spec items with random_jitter (8.65 ps) and pump_slope failing, both pending, and caught the three planted faults. Its figures are given in the README, section 2.
+
 The stand-alone estimate at typical with the nominal loop (benches/jitter.py, the first step of make ring-noise on commit 3e78b78, /work/runs/ring2/ringnoise13/estimate) gave 8.34 ps, with the mixer at 7.53 ps, the delay cells at 3.45 ps and the lines at 0.69 ps (vg 0.48, vm 0.49 ps). The smaller filter capacitors raised the lines from attempt 11's 0.60 ps, within the 1.0 ps of vco_line_jitter.
 
 ## 6. Device lines of attempts 10 and 11
