@@ -11,7 +11,7 @@ While bypass is high the line filters' resistors are shorted, but their capacito
 - The vm copy's filter is 4 Mohm on 2 pF, which keeps its 20 kHz pole and puts 3 pF on vm in bypass.
 - The vmf switch is 8 um with a 4 um dummy driven from the opposite phase, and the vgf transmission gate 16 um a side.
 
-In a hand run of the bench's settling deck at typical (/work/runs/ring2/diag/b), the up step then settled within 0.2% about 65 ns after the step, and the down step undershot by 5% at 35 ns, because the master loop took vm 20 mV below its end value and the swing loop took vg 35 mV above it, and reached 0.2% only after about 75 to 80 ns. Neither a vm follower at four times the current nor a master capacitor of 2 pF or 0.5 pF changed this by more than a few ns (runs c, d and e beside it). The bench then met vco_band_settle at typical (76.2 ns) and fast_cold (64.0 ns) and still failed at slow_hot, where the step from band 42 down to band 10 crept by 0.785% over its last 20 ns. Its figures, and a third attempt at slow_hot, are in the note on the ring's second cut, section 5. The row stays unmet at slow_hot on the second cut, so the second cut has not landed.
+In a hand run of the bench's settling deck at typical (/work/runs/ring2/diag/b), the up step then settled within 0.2% about 65 ns after the step, and the down step undershot by 5% at 35 ns, because the master loop took vm 20 mV below its end value and the swing loop took vg 35 mV above it, and reached 0.2% only after about 75 to 80 ns. Neither a vm follower at four times the current nor a master capacitor of 2 pF or 0.5 pF changed this by more than a few ns (runs c, d and e beside it). The bench then met vco_band_settle at typical (76.2 ns) and fast_cold (64.0 ns) and still failed at slow_hot, where the step from band 42 down to band 10 crept by 0.785% over its last 20 ns. Its figures, and a third attempt at slow_hot, are in the note on the ring's second cut, section 5. The row stayed unmet at slow_hot on attempts 11 and 12, so neither landed; attempt 13, below, meets it.
 
 ## Cause found at slow_hot (attempt 13)
 Hand runs of the bench's settling deck at slow_hot with the DAC's and the lines' nodes saved (/work/runs/ring2/diag/sh13, w13 and a13) found three causes, in the order in which they held the step down from band 42 to band 10.

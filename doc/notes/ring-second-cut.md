@@ -12,7 +12,7 @@ The band DAC is the cell vco_band_dac. The helper raises its output by one NMOS 
 
 ## 2. Attempts
 
-The attempts ran on a branch that was not merged, so the commits named below are not in the project's history. The device lines of attempt 10 that differ from the first cut, and those of attempt 11 that differ from attempt 10, are listed in section 6, so that both can be rebuilt. The sizes that changed between attempts are listed in the following table. Filters are 800 kohm rhigh on 10 pF in attempts 1 to 10. Attempt 11 keeps attempt 10's sizes and changes the vm filter and the bypass circuits only (section 5). Attempt 12 was a variant of attempt 11 at slow_hot only. Attempt 13 changes the filters, the master and the bypass circuits again and the steering degeneration by 0.9%, and it is the one that landed (section 5). The steering degeneration is given as the resistance of one unit, which the mixer divides by its units from attempt 6 on.
+The attempts ran on a branch that was merged into main with attempt 13 (merge commit d5b9967), so the commits named below are in the project's history. The device lines of attempt 10 that differ from the first cut, and those of attempt 11 that differ from attempt 10, are listed in section 6, so that both can be rebuilt. The sizes that changed between attempts are listed in the following table. Filters are 800 kohm rhigh on 10 pF in attempts 1 to 10. Attempt 11 keeps attempt 10's sizes and changes the vm filter and the bypass circuits only (section 5). Attempt 12 was a variant of attempt 11 at slow_hot only. Attempt 13 changes the filters, the master and the bypass circuits again and the steering degeneration by 0.9%, and it is the one that landed (section 5). The steering degeneration is given as the resistance of one unit, which the mixer divides by its units from attempt 6 on.
 
 | Attempt | Commit | Shared cells and mixer | Node load | Weight network | Steering degeneration | AVDD share of the swing | Helpers (xn_ha, xn_hb) | DAC |
 |---|---|---|---|---|---|---|---|---|
