@@ -92,7 +92,7 @@ The release check was run on a clean clone of commit 771d864 on 2026-12-22 with 
 | vco_line_jitter (own) | 8.34 ps at typical (CI-8) | at most 1.0 ps | the second cut's eleven attempts, doc/notes/ring-second-cut.md |
 | bench_time (own) | loop 43.6 to 51.4 minutes a corner | 25 minutes in the plan | doc/notes/vco-bench-time.md, model-bench-time.md, ci-time.md, bench-time-extracted-divider.md |
 
-The first three, vco_line_jitter and crossing_vco_kvco are the ring's. Its second cut (architecture, section 4) landed with the thirteenth recorded attempt (doc/notes/ring-second-cut.md, section 5). It puts three units of current in the mixer, its weight network and the three shared cells, filters the ring's copies of vg and vm at 20 kHz with no DC current in either resistor and shorts both resistors while bypass is high, and hangs both tail lines from sg13_hv followers, which removes the tail mirror's base-current term. Since it landed, vco_kvco_min, vco_drift_temperature and vco_line_jitter are met at every corner (CI-10), every row that the first cut met stays met, and random_jitter is the one row of the specification's that still stands with pump_slope: the estimate fell from 13.22 to 8.65 ps, of which the mixer gives 7.81 ps against its 3.0 ps budget. The table above gives the release check of the first cut. Attempts 10 to 12 missed the band settling at slow_hot: the band DAC's wider bit switches turned off slowly under their 1.2 uA pull-ups, and the master loop and the swing loop carried the filter capacitors while bypass was high (doc/notes/ring-band-settling-bypass.md). Attempt 11 also found no operating point for the supply run at slow_hot (doc/notes/vco-supply-operating-point.md), and the whole configuration run of attempt 10 showed that the solver's 1 Gohm shunt pulls a filtered line whose resistor carries no DC current (doc/notes/rshunt-filtered-lines.md). `make sweep` was rerun on the first cut's parameter sets from CI-3's model benches (doc/sweep.md), and no figure misses its limit over the three corners, the three ratios and the 32 pump codes. The parameter sets, the sweep and the datasheet have not been made again from the second cut; the plots have.
+The first three, vco_line_jitter and crossing_vco_kvco are the ring's. Its second cut (architecture, section 4) landed with the thirteenth recorded attempt (doc/notes/ring-second-cut.md, section 5). It puts three units of current in the mixer, its weight network and the three shared cells, filters the ring's copies of vg and vm at 20 kHz with no DC current in either resistor and shorts both resistors while bypass is high, and hangs both tail lines from sg13_hv followers, which removes the tail mirror's base-current term. Since it landed, vco_kvco_min and vco_drift_temperature are met at every corner and vco_line_jitter at typical (CI-10), every row that the first cut met stays met, and random_jitter and pump_slope are the specification's rows that still stand: the estimate fell from 13.22 to 8.65 ps, of which the mixer gives 7.81 ps against its 3.0 ps budget. The table above gives the release check of the first cut. Attempts 10 to 12 missed the band settling at slow_hot: the band DAC's wider bit switches turned off slowly under their 1.2 uA pull-ups, and the master loop and the swing loop carried the filter capacitors while bypass was high (doc/notes/ring-band-settling-bypass.md). Attempt 11 also found no operating point for the supply run at slow_hot (doc/notes/vco-supply-operating-point.md), and the whole configuration run of attempt 10 showed that the solver's 1 Gohm shunt pulls a filtered line whose resistor carries no DC current (doc/notes/rshunt-filtered-lines.md). `make sweep` was rerun on the first cut's parameter sets from CI-3's model benches (doc/sweep.md), and no figure misses its limit over the three corners, the three ratios and the 32 pump codes. The parameter sets, the sweep and the datasheet have not been made again from the second cut; the plots have.
 
 pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (configuration flow/config.mk, constraints flow/pll_ctrl.sdc), from Yosys's read_slang to a routed and filled layout, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session and a 5% derate. REFCLK is constrained at 100 MHz, clk_mc at the oscillator's top frequency over 4 at both libraries (the top band at the filter's clamped control at fast_cold, 5.2412 GHz in vco_dividers of CI-6, so 0.763 ns), the VCO/8 clock at twice that, and fb at 250 MHz, above the 218 MHz that the top band gives at N = 24. The Gray buses into REFCLK and the REFCLK toggle into the VCO/8 domain cross with their delay bounded by the period of the VCO/8 clock (1.526 ns) or of fb (4 ns), and rst_n reaches the reset synchronisers within 2 ns. Until commit 7eb4b95 clk_mc was timed at 0.817 ns, from band 63 at cal_hi, which is below what the oscillator reaches at a clamp (doc/notes/flow-clock-top-band.md). CI-5, CI-6 and the release check ran the flow at that constraint (setup slack 0.131 and 0.547 ns, hold slack 0.248 and 0.101 ns at the slow and fast libraries, 119375 um2, 5.70 and 8.78 mW). `make flow` on a clean clone of commit 7eb4b95 (2 cores, 10.7 minutes) gave the figures in the following table, and the flow bench of CI-7 printed the same. The least setup slack, 3 ps at the slow library, is on the VCO/8 counter's carry chain at 1.526 ns. It counts routing, antenna and KLayout DRC results as violations; the deck's nine whole-die density results are printed apart as density_violations, because those rules judge a filled chip inside its seal ring (doc/notes/flow-density-rules.md).
 

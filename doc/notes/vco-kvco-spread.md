@@ -26,3 +26,6 @@ Not found. The row vco_kvco_min stays unmet at slow_hot with 11.23 %/V. The next
 
 ## Crossings
 Once the crossings at -40 C found their operating point, the vco bench at slow_cold (ss, 2.375 V, -40 C, wcs) gave a chord of 13.83 to 15.62 %/V, so kvco_max misses 15 %/V there while kvco_min is met. The spread over corners therefore reaches beyond the window at both ends, from 11.07 %/V at slow_fast_passives to 15.62 %/V at slow_cold. No fourth attempt was made on this cut.
+
+## Second cut
+The ring's second cut, attempt 13, meets both chord rows at the three corners: 12.69 to 14.67 %/V at typical, 12.03 to 14.10 at slow_hot and 13.18 to 14.97 at fast_cold (CI-10, commit ac75736; doc/notes/ring-second-cut.md). The crossings have not been run on it.
