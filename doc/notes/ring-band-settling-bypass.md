@@ -20,7 +20,7 @@ Hand runs of the bench's settling deck at slow_hot with the DAC's and the lines'
 - The swing loop carried 11 pF on vg. xc_vgf at 7 pF with 1.14 Mohm keeps the 20 kHz pole and stays above the plan's 6.5 pF bound for the resistor's noise (architecture, section 4), and puts 8 pF on vg (run C7).
 The OTA's output mirrors three times wider changed the settling by under 0.1% (runs BW, M and C7M), and a boost of 19 tails stopped the run at 10 ns on the fixed line's diode (runs BW2 and BW3), so both stay as they were. The first attempt at slow_hot (attempt 12, NMOS mirror three times wider and xc_vm at 0.5 pF) had left the DAC's bit switch as it was, which would explain why it moved the creep only from 0.785% to 0.747%.
 
-With the three fixes and the rest of attempt 13 (a13/st, the step from band 42 to band 10 and back at slow_hot), the frequency stays within 0.2% of its end value from about 63 ns after the step down and 65 ns after the step up, and creeps by under 0.02% over the last 20 ns of each segment. These are hand readings of the deck's windows; the bench's figures are in the note on the ring's second cut, section 5.
+With the three fixes and the rest of attempt 13 (a13/st, the step from band 42 to band 10 and back at slow_hot), the frequency read by hand from the deck's 2.5 ns windows stays within 0.2% of its end value from about 65 ns after the step down and 62 ns after the step up, and creeps by under 0.02% over the last 20 ns of each segment. The bench itself gave 62.7 ns down and 60.4 ns up at slow_hot in CI-10 (commit ac75736).
 
 ## Bypass release on attempt 13
 The whole configuration run of attempt 13 (commit 3e78b78, build/signoff of the branch's worktree) gave a bypass move of 1.835% at fast_cold against 1%, and its held run, which holds the ring balanced while bypass falls, stopped on a divider device about 30 ns after the fall at typical and slow_hot. In the fast_cold held run the boost's base pull-down xn_axo, whose gate is the slowly rising xbyp, began to conduct at about 0.5 V, while xn_ax, whose gate is the later-falling byph, still passed the fixed line to the base. The two together pulled the fixed line down (the boost's base fell from 0.964 to 0.79 V before byph fell), which upset the OTA's tail and the swing reference. vg dipped by 150 mV while the vg switch's PMOS half was still on, and vgf kept 18 mV of it, which the 8 us filter had not recovered 10 us later. A sharper bypass chain with a delayed boost (a second inverter for the switches' PMOS halves and an RC-delayed boost switch) left the held run without an operating point at every corner and was dropped (/work/runs/ring2/a13b_byp_CORNER, first runs). xn_axo at 0.5/20 um draws little from the fixed line before xn_ax opens and still holds the base at AVSS with bypass low. With it the vco_bypass bench gave a move of 0.156, 0.415 and 0.607%, a band settling of 43.8, 62.7 and 31.8 ns and 12.45, 14.42 and 11.20 mW at typical, slow_hot and fast_cold (signoff sim, schematic, /work/runs/ring2/a13b2_byp_CORNER). A bypass level shifter with an eight times stronger pull-up changed the move by under 0.1% (a13c2_byp_CORNER) and was left out.
