@@ -44,4 +44,4 @@ At a fixed frequency a ring's white phase noise falls in proportion to its power
 The budget column above is the first plan's. The plan now budgets the ring by part (mixer 3.0 ps, delay cells 2.5 ps, vg and vm lines together 1.0 ps) with a root sum of 4.4 ps, and the estimate prints its shares in those parts. The ring's second cut, which follows the fix above, has five further attempts in doc/notes/ring-second-cut.md.
 
 ## Second cut
-The ring's second cut, attempt 13, brings the model bench's estimate at typical to 8.65 ps (CI-10, commit ac75736): mixer 7.81, delay cells 3.57, bias 0.74 and the two lines 0.73 ps. The mixer still takes three times its 3.0 ps budget, so the row stays pending (doc/notes/ring-second-cut.md, section 4).
+The ring's second cut, attempt 13, brings the model bench's estimate at typical to 8.65 ps (CI-10, commit ac75736): mixer 7.81, delay cells 3.57, bias 0.74 and the two lines 0.73 ps. The mixer still takes more than twice its 3.0 ps budget, so the row stays pending (doc/notes/ring-second-cut.md, section 4).

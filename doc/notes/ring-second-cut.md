@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-The second cut puts the ring's current where its impulse sensitivity is. The mixer and the three delay cells that both paths share (xd1 to xd3) are three units each, and the three cells of the long path alone (xd4 to xd6) stay at one unit. A unit is the first cut's cell: a 0.09 to 0.27 mA tail (npn13G2 Nx=2 over 740 ohm rppd), a pair at Nx=1 and PMOS loads of w=12u, l=0.45u, ng=6. vco_delay and vco_mixer take a `units` parameter that scales the pair, the tail, its degeneration width and the loads together, so swing and current density stay those of one unit and the mixer's output swing equals a delay cell's. In the mixer the weight network (weight diodes, split pair, steering pair and their resistors) scales with the units as well. The weight is a current ratio, but the diodes' shot noise reaches the output through the split pair, whose transconductance grows with the tail (see the note on mixer noise of the second cut). The steering degeneration is 360 kohm over units. Each three-unit node (mx, n1, n2, n3) carries 24 fF of cap_cmim a side, the wire and pin load of two more units, so the bands keep the first cut's span.
+The second cut puts the ring's current where its impulse sensitivity is. The mixer and the three delay cells that both paths share (xd1 to xd3) are three units each, and the three cells of the long path alone (xd4 to xd6) stay at one unit. A unit is the first cut's cell: a 0.09 to 0.27 mA tail (npn13G2 Nx=2 over 740 ohm rppd), a pair at Nx=1 and PMOS loads of w=12u, l=0.45u, ng=6. vco_delay and vco_mixer take a `units` parameter that scales the pair, the tail, its degeneration width and the loads together, so swing and current density stay those of one unit and the mixer's output swing equals a delay cell's. In the mixer the weight network (weight diodes, split pair, steering pair and their resistors) scales with the units as well. The weight is a current ratio, but the diodes' shot noise reaches the output through the split pair, whose transconductance grows with the tail (see the note on mixer noise of the second cut). The steering degeneration is 363 kohm over units (360 kohm up to attempt 11). Each three-unit node (mx, n1, n2, n3) carries 24 fF of cap_cmim a side, the wire and pin load of two more units, so the bands keep the first cut's span.
 
-The ring's bias lines are filtered copies. The OTA's gate node vg keeps 1 pF, now returned to AVDD, and still drives the replica, so the swing loop is unchanged. The ring's loads see vgf, behind 800 kohm of rhigh on 10 pF of cap_cmim returned to AVDD (DR-38), 20 kHz. The tail master now takes its base from an sg13_hv follower (xn_ha) on its own collector, so the DAC current reaches the master whole and the base-current term of DR-31 is gone. The ring's tail bases (vt) are driven by a second follower (xn_hb, ten times xn_ha with ten times its 10 uA sink, for the ring's 30 tail units against the master's and replica's 3), whose gate vmf sits behind 800 kohm on 10 pF to AVSS. Neither filter resistor carries DC current. A PMOS switch (vm) and a transmission gate (vg) short the resistors while bypass is high.
+The ring's bias lines are filtered copies. The OTA's gate node vg keeps 1 pF, now returned to AVDD, and still drives the replica, so the swing loop is unchanged. The ring's loads see vgf, behind 1.14 Mohm of rhigh on 7 pF of cap_cmim returned to AVDD (DR-38), 20 kHz (800 kohm on 10 pF up to attempt 11). The tail master now takes its base from an sg13_hv follower (xn_ha) on its own collector, so the DAC current reaches the master whole and the base-current term of DR-31 is gone. The ring's tail bases (vt) are driven by a second follower (xn_hb, ten times xn_ha with ten times its 10 uA sink, for the ring's 30 tail units against the master's and replica's 3), whose gate vmf sits behind 8 Mohm on 1 pF to AVSS (800 kohm on 10 pF up to attempt 10, 4 Mohm on 2 pF in attempt 11), and a diode-connected npn13G2 keeps the master's Vce inside the model's 1.6 V. Neither filter resistor carries DC current. A PMOS switch (vm) and a transmission gate (vg) short the resistors while bypass is high.
 
 The swing reference draws 5 uA of its 25 uA from AVDD (xr_sup, 440 kohm), a fifth of the swing where the first cut drew a third, and xr_sw (12 kohm) holds the swing at 0.3 V. The node capacitors are flat over temperature, so the first cut's share made the ring faster when hot (see the note on oscillator drift at slow_hot after the second cut).
 
@@ -149,6 +149,8 @@ The next pass should find what holds the master loop and the swing loop at about
 Attempt 13 keeps attempt 11's ring and changes what held the band settling at slow_hot and the supply point there (see the notes on band settling of the second cut with bypass high and on the vco supply run's operating point): the band DAC's bit switches get pull-ups sized to their gates, vm carries 0.5 pF and its copy is filtered by 8 Mohm on 1 pF, vg's copy by 1.14 Mohm on 7 pF (both still 20 kHz), the OTA's boost is switched at its base with a weak pull-down, and a diode-connected npn13G2 takes a Vbe off the master's Vce, which the follower had set near 1.65 V against the model's vce_max of 1.6 V. The steering degeneration rises by 0.9% (705 um, 363 kohm over units), which the 0.36-power law of section 2 put at 0.3% off the chord, to centre it in the 12 to 15 %/V window: kvco_max at fast_cold went from 14.9999 to 14.974 %/V and kvco_min at slow_hot from 12.083 to 12.026 %/V, together with the diode.
 
 `signoff run` of the whole configuration on the branch's commit 3e78b78, which is attempt 13 before the weak pull-down, with its loop clock seeds made again by `make seed`, passed 40 of 45 spec items in 2618 s on 8 cores beside make ring-noise, and caught the three planted faults in 1295 s (build/signoff of the branch's worktree /work/wt/ring2). It failed random_jitter and pump_slope, both pending, and the vco_bypass bench, whose held run found no operating point at typical and slow_hot and whose move at fast_cold was 1.835%. The weak pull-down (commit ac75736) mends both (see the note on band settling, section on the bypass release). Every other row was met, with the figures in the following table.
+
+Every figure in the table is of the schematic, with the extracted div2_quad where the bench uses it.
 
 | Bench | Figures at typical / slow_hot / fast_cold |
 |---|---|
