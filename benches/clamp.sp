@@ -54,7 +54,7 @@ vna     na_probe 0 {vdd - 0.9}
 xpump   avdd 0 dvdd up upb dn dnb icp4 icp3 icp2 icp1 icp0 iz_pump outp outm
 +       bypass chargepump
 xfilter avdd 0 outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi ib_bleed
-+       vctrl_p vctrl_m loopfilter
++       vctrl_p vctrl_m 0 loopfilter
 xw_outp outp    0 cparasitic c=10f
 xw_outm outm    0 cparasitic c=10f
 xw_vcp  vctrl_p 0 cparasitic c=10f

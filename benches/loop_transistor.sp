@@ -95,7 +95,7 @@ vdivrst  div_rst 0  pwl(0 {dvdd} {div_release} {dvdd} {div_release + 50p} 0)
 * ----------------------------------------------------------------------
 xpll     avdd 0 dvdd 0 refclk en band5 band4 band3 band2 band1 band0
 +        icp4 icp3 icp2 icp1 icp0 nsel1 nsel0 pre cal_lo cal_hi bypass
-+        pfd_rst div_rst ck_i ck_q clk_mc ref fb vctrl_p vctrl_m pll_analog
++        pfd_rst div_rst 0 ck_i ck_q clk_mc ref fb vctrl_p vctrl_m pll_analog
 
 * phy clock inputs
 xlp_cki  out_cki ck_i   dload dload sg13_lv_pmos w=4u l=0.13u

@@ -27,7 +27,7 @@ iacm    outm 0  dc 0 ac 1
 * Device under test and its loads
 * ----------------------------------------------------------------------
 xfilter avdd 0 outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi ib_bleed
-+       vctrl_p vctrl_m loopfilter
++       vctrl_p vctrl_m 0 loopfilter
 xw_outp outp     0 cparasitic c=10f
 xw_outm outm     0 cparasitic c=10f
 xw_vcp  vctrl_p  0 cparasitic c=10f

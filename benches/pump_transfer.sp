@@ -59,7 +59,7 @@ xpfd    dvdd 0 ref fb pfd_rst up upb dn dnb pfd
 xpump   avdd 0 dvdd up upb dn dnb icp4 icp3 icp2 icp1 icp0 iz_pump pump_p pump_m
 +       bypass chargepump
 xfilter avdd 0 outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi ib_bleed
-+       vctrl_p vctrl_m loopfilter
++       vctrl_p vctrl_m 0 loopfilter
 
 * the pump's output current is measured into the filter
 vsense_p pump_p outp 0

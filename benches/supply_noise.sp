@@ -66,7 +66,7 @@ xbias    avdd 0 en ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ib_bleed
 +        iz_pump vcm_ref vcal_lo vcal_hi bias_ptat
 xclock   avdd 0 dvdd 0 vctrl_p vctrl_m band5 band4 band3 band2 band1 band0
 +        bypass nsel1 nsel0 div_rst ib_vco ib_quad ib_div ib_cki ib_ckq
-+        ib_mc ib_fb ck_i ck_q clk_mc fb clock_path
++        ib_mc ib_fb ck_i ck_q clk_mc fb 0 clock_path
 
 * bleed and pump reference inputs, as in benches/bias.sp
 xd_bleed ib_bleed ib_bleed avdd avdd sg13_hv_pmos w=8u  l=2u ng=2

@@ -2,7 +2,7 @@
 * loopfilter.sp   Differential loop filter with clamps and CM bleed
 * ----------------------------------------------------------------------
 .subckt loopfilter avdd avss outp outm pre cal_lo cal_hi vcm_ref vcal_lo
-+ vcal_hi ibleed vctrl_p vctrl_m
++ vcal_hi ibleed vctrl_p vctrl_m half
 
 * ----------------------------------------------------------------------
 * Filter

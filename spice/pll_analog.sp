@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 .subckt pll_analog avdd avss dvdd dvss refclk en
 + band5 band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 nsel1 nsel0
-+ pre cal_lo cal_hi bypass pfd_rst div_rst
++ pre cal_lo cal_hi bypass pfd_rst div_rst half
 + ck_i ck_q clk_mc ref fb vctrl_p vctrl_m
 
 * ----------------------------------------------------------------------
@@ -20,7 +20,7 @@ xpfd      dvdd dvss ref fb pfd_rst up upb dn dnb pfd
 xpump     avdd avss dvdd up upb dn dnb icp4 icp3 icp2 icp1 icp0 iz_pump
 +         outp outm bypass chargepump
 xfilter   avdd avss outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi
-+         ib_bleed vctrl_p vctrl_m loopfilter
++         ib_bleed vctrl_p vctrl_m half loopfilter
 
 * ----------------------------------------------------------------------
 * Oscillator, dividers and buffers
@@ -29,7 +29,7 @@ xfilter   avdd avss outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi
 * model by including a different clock_path.
 xclock    avdd avss dvdd dvss vctrl_p vctrl_m band5 band4 band3 band2 band1 band0
 +         bypass nsel1 nsel0 div_rst ib_vco ib_quad ib_div ib_cki ib_ckq
-+         ib_mc ib_fb ck_i ck_q clk_mc fb clock_path
++         ib_mc ib_fb ck_i ck_q clk_mc fb half clock_path
 
 * ----------------------------------------------------------------------
 * Wire load between cells, 10 fF a net

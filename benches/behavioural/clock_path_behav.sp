@@ -7,7 +7,7 @@
 * and div_tr.
 .subckt clock_path avdd avss dvdd dvss vctrl_p vctrl_m
 + band5 band4 band3 band2 band1 band0 bypass nsel1 nsel0 div_rst
-+ ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ck_i ck_q clk_mc fb
++ ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ck_i ck_q clk_mc fb half
 
 * oscillator at the chosen band
 * step = 0 and f0 at the band's own frequency, so the band pins only

@@ -390,6 +390,7 @@ ANALOG_PORTS = [
     ("bypass",              "in",     "DVDD, active high",                        "Bypass of the reference low-pass filters"),
     ("pfd_rst",             "in",     "DVDD, active high",                        "Holds the PFD in reset, so the pump is off"),
     ("div_rst",             "in",     "DVDD, active high",                        "TSPC divider reset"),
+    ("half",                "in",     "DVDD, static",                             "Half-integer ratio, (N + 0.5) x 100 MHz"),
     ("ck_i, ck_q",          "out",    "Rail-to-rail DVDD",                        "Quadrature clocks, VCO/2, 1.2 to 1.6 GHz"),
     ("clk_mc",              "out",    "Rail-to-rail DVDD",                        "VCO/4, 600 to 800 MHz, for the memory controller"),
     ("ref",                 "out",    "Rail-to-rail DVDD",                        "Received reference, to pll_ctrl"),
