@@ -1,0 +1,50 @@
+# gendramclock runs
+
+The figures of the README, the datasheet and the notes come from the runs listed here. Each run is .ci/run, or the command named, on a clean clone of the commit given, and its figures are schematic, model or extracted as the README's tables say. The newest run is named in the README, and older ones stay here so that a note that cites them can still be followed.
+
+## 1. Clean-clone runs
+
+The clean-clone runs of .ci/run are described below, newest first.
+
+- CI-10 is .ci/run on a clean clone of commit ac75736 on 2026-12-23 with an empty HOME, held to six of the 8 cores (taskset -c 0-5) while make ring-noise, make power and make phase-noise ran on the other two, with the ring's second cut in the design. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 43 of 45 items in 3757 s with random_jitter and pump_slope failing, both pending, caught the three planted faults in 970 s and took 82.1 minutes. Its vco_bypass figures equal those of the signoff sim runs of the same tree to the printed digits. Against the whole configuration run of attempt 13, whose tree differs only in the boost's base pull-down (doc/notes/ring-second-cut.md, section 5), the oscillator figures moved by at most 0.01% and the loop's within the settling run's spread (static phase 4.47 against 4.93 ps and spur -61.81 against -62.32 dBc at fast_cold).
+
+- CI-9 is .ci/run on a clean clone of commit addb21c on 2026-12-23 with an empty HOME, held to six of the 8 cores (taskset -c 0-5) while hand benches of the ring's second cut ran on the other two. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1015 s and took 83.1 minutes, and every worst-corner figure in its report equals the tables' to the printed digits.
+
+- CI-8 is .ci/run on a clean clone of commit b8fb106 on 2026-12-22 with an empty HOME, with the band DAC as its own cell and bench, the vco_bypass bench, the estimate's shares by source and the logic bench's bypass checks. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 844 s (1268 s in CI-7, because the band DAC slip now runs the band DAC's bench alone) and took 58.9 minutes on the 8 cores. Every figure that CI-7 also gave is equal to the printed digits, except reference_spur and static_phase_error at typical and fast_cold (-54.58 and -60.85 dBc, 0.56 and 1.16 ps) and model_agreement at typical and fast_cold (5.90 and 11.50%), which moved within the settling run's numerical spread.
+
+- CI-7 is .ci/run on a clean clone of commit 9d4e5b9 on 2026-12-22 with an empty HOME, with clk_mc timed at the oscillator's top frequency. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1268 s and took 78.0 minutes. Its figures equal CI-6's except the flow's, which are given with the flow below.
+
+- CI-6 is .ci/run on a clean clone of commit 6c9cb11 on 2026-12-22 with an empty HOME. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock with every failure pending, caught the three planted faults in 1241 s and took 78.4 minutes. It gave CI-5's figures except the clamp rows, now from the pump-driven bench (1.196 / 1.200 / 1.195 V and 1.910 / 1.904 / 1.915 V), and quad_above_vco, which moved by less than 1 MHz.
+
+- CI-5 is .ci/run on a clean clone of commit 07fc06e on 2026-12-22 with an empty HOME and the flow bench in it. It ended SIGNOFF OPEN on gendramclock with every failure pending and SIGNOFF PASS on div2_quad, caught the three planted faults of the models configuration in 1632 s, took 94.4 minutes beside the supply-noise runs, and gave the flow's figures. Every other figure equals CI-3's.
+
+- CI-3 is .ci/run on a clean clone of commit 995f730 on 2026-12-21 with an empty HOME, with div2_quad drawn and extracted, the two-stage converters, the vco's four output followers a side and the 2.0 us settling run, and it gave every figure in the tables. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, with every failure on the pending list, and it caught the three planted faults of the models configuration in 1309 s. It took 80.9 minutes in all, while two other jobs kept about four more cores busy (doc/notes/bench-time-extracted-divider.md). Its figures equal those of CI-2, the same run of commit ace5715, wherever both gave one, except the settling run's static phase and spur: in CI-2 the settling run ended at 1.5 us and still drifted by 2.13 ps over its last 200 ns at slow_hot, so no static phase was printed there (doc/notes/settling-drift-slow-hot.md).
+
+- CI, named in the text below, is .ci/run on a clean clone of commit c065c30, before the divider was drawn. The divider's quadrature figures are the worst of 20 mismatch samples at slow_hot, and the quad figures come from signoff/div2_quad.toml in the same run. doc/phase_noise.png comes from `make phase-noise` at typical on commit d003d95 (8.34 ps with the nominal loop parameters).
+
+## 2. The loop bench in earlier runs
+
+In CI, at typical the loop bench's calibration picked band 37 and pump code 18 for N = 32, at slow_hot band 54 and at fast_cold band 25 with code 17. In CI-2 and CI-3 it picks band 37 with code 19 at typical, band 55 with code 21 at slow_hot and band 25 with code 17 at fast_cold, and the settling run of CI-3 ends with a static error of 0.57, 3.05 and 1.21 ps. The rest of this paragraph describes the loop bench of CI. The loop's trimmed bandwidth is worst at N = 24 with the gain count slipped by one. In the loop bench the transistor run follows the model at every corner (at typical -194.6 ps at the tenth edge against the model's -210.8 ps, at fast_cold -313.2 against -338.9 ps), and the settling run locks with a static error of 0.66 to 1.38 ps, about what the PFD, pump and leakage offsets of the block runs give. The 7 to 8 ps of earlier runs came from the settling run's 150 ps time step (doc/notes/settling-time-step.md). Both runs start from a supply ramp with bypass asserted and then a 15 us hold at the preset, because a start before the pump's reference and the filter's common mode had settled put the ring 0.3% off and read a model error of 62.7% (doc/notes/loop-start-state.md). In a hand run of the settling deck at typical at its former 150 ps step (doc/notes/settling-run-start.md, run r3, schematic) the pump delivered 0.81 to 0.97 of 2 Icp a pulse, against 0.97 to 1.03 in the transfer bench at the same code. This has not been measured again at the 50 ps step. The random-jitter figure is an estimate from the impulse sensitivity function and .noise at bias points, and the ring's own devices give almost all of it (doc/notes/random-jitter-ring.md, doc/phase_noise.png). The crossing runs are in doc/crossings.md. Since then the clamp bench drives the filter with the pump itself at code 31 in place of ideal 320 uA sources, and the lowest clamped node holds 1.190 V at slow_cold, where the ideal sources had given 0.43 V (doc/notes/clamp-hold-cold.md). The clamp figures in the tables come from CI-3's ideal-source bench and lie within 2.1 mV of the pump-driven bench's at the three corners.
+
+## 3. Planted faults in earlier runs
+
+Three planted faults are patches in tests/faults/ that signoff applies to a copy, and the run CI caught all three. The band DAC slip then raised step_pct to 44.7 to 46.4% (vco_band_step). Since commit 8409c49 it is aimed at the band DAC's own bench, where it raised dac_step_pct to 38.69, 38.29 and 38.71% (vco_dac_step) in 36 s, in place of three vco benches of 5 to 14 minutes (doc/notes/band-dac-bench.md). In the run CI the sequencer slip failed 22 of the 25 logic cases (logic_failures), and the pump code slip moved the model's bandwidth to 2.12 MHz at typical, 2.45 MHz at slow_hot and 2.05 MHz at fast_cold, below the 3.0 MHz of loop_bandwidth.
+
+The fourth planted fault crosses the base and collector wires of one hold transistor in layout/div2_quad.py (tests/faults/div2_quad_layout_crossed_hold.patch), and signoff/div2_quad.toml caught it by LVS in CI-3, as it caught it in every run of that configuration. CI-3 caught the other three as well. div2_quad occupies 3572.1 um2 (div2_quad.area_um2 in CI-3), and doc/div2_quad_layout.png shows it, drawn by `make layout-plot` from the GDS of `make layout`.
+
+## 4. Release check of the first cut
+
+The release check was run on a clean clone of commit 771d864 on 2026-12-22 with `signoff run --release` on both configurations. div2_quad ended SIGNOFF PASS in 2.9 minutes. gendramclock ended SIGNOFF FAIL after 91.9 minutes, because a release admits no open row, and the four rows that failed are the specification rows that stand in signoff/pending. It caught the three planted faults in 1299 s, and its figures equal CI-5's. The rows that stand at the release are given in the following table with the records of their attempts.
+
+| Row | Figure in the release check | Limit | Attempts |
+|---|---|---|---|
+| random_jitter | 13.21 ps at typical | at most 6 ps | three, doc/notes/random-jitter-ring.md |
+| vco_kvco_min | 11.20 %/V at slow_hot | at least 12 %/V | three, doc/notes/vco-kvco-spread.md |
+| vco_drift_temperature | 5.398% at fast_cold | at most 2% | three, doc/notes/vco-drift-temperature.md |
+| pump_slope | 21.85% at typical | at most 3% | seven, doc/notes/pump-transfer-surplus.md |
+| divider_headroom (own) | hold pairs' Vce 0.26 to 0.35 V | 0.4 V in the plan | three, doc/notes/divider-headroom-hot.md |
+| crossing_vco_kvco (own) | 11.07 to 15.62 %/V over the crossings | 12 to 15 %/V | those of vco_kvco_min |
+| vco_line_jitter (own) | 8.34 ps at typical (CI-8) | at most 1.0 ps | the second cut's eleven attempts, doc/notes/ring-second-cut.md |
+| bench_time (own) | loop 43.6 to 51.4 minutes a corner | 25 minutes in the plan | doc/notes/vco-bench-time.md, model-bench-time.md, ci-time.md, bench-time-extracted-divider.md |
+
+The first three, vco_line_jitter and crossing_vco_kvco are the ring's. Its second cut (architecture, section 4) landed with the thirteenth recorded attempt (doc/notes/ring-second-cut.md, section 5). It puts three units of current in the mixer, its weight network and the three shared cells, filters the ring's copies of vg and vm at 20 kHz with no DC current in either resistor and shorts both resistors while bypass is high, and hangs both tail lines from sg13_hv followers, which removes the tail mirror's base-current term. Since it landed, vco_kvco_min and vco_drift_temperature are met at every corner and vco_line_jitter at typical (CI-10), every row that the first cut met stays met, and random_jitter and pump_slope are the specification's rows that still stand: the estimate fell from 13.22 to 8.65 ps, of which the mixer gives 7.81 ps against its 3.0 ps budget. The table above gives the release check of the first cut. Attempts 10 to 12 missed the band settling at slow_hot: the band DAC's wider bit switches turned off slowly under their 1.2 uA pull-ups, and the master loop and the swing loop carried the filter capacitors while bypass was high (doc/notes/ring-band-settling-bypass.md). Attempt 11 also found no operating point for the supply run at slow_hot (doc/notes/vco-supply-operating-point.md), and the whole configuration run of attempt 10 showed that the solver's 1 Gohm shunt pulls a filtered line whose resistor carries no DC current (doc/notes/rshunt-filtered-lines.md). `make sweep` was rerun on the first cut's parameter sets from CI-3's model benches (doc/sweep.md), and no figure misses its limit over the three corners, the three ratios and the 32 pump codes. The parameter sets and the sweep have not been made again from the second cut; the plots and the datasheet have.
