@@ -18,14 +18,23 @@ export SDC_FILE           = $(FLOW_DIR)/pll_ctrl.sdc
 # The SDC is read again after the clock tree, where ORFS has unset SDC_FILE
 export PLL_CTRL_SDC       = $(FLOW_DIR)/pll_ctrl.sdc
 
-# abc maps for the clk_mc period, the fastest clock
-export ABC_CLOCK_PERIOD_IN_PS = 763
-
 # abc maps a flat netlist against its slowest path, the REFCLK logic,
 # and trades the speed of every shorter path for area, which left the
 # VCO/8 counter a ripple chain. The clk_mc logic is synthesised as its
 # own module (slang's name for the instance) to get its own mapping.
 export SYNTH_KEEP_MODULES = pll_ctrl_ref_monitor$$pll_ctrl.u_ref_monitor
+
+# ----------------------------------------------------------------------
+# clk_mc period
+# ----------------------------------------------------------------------
+# clk_mc is VCO/4 at the oscillator's highest frequency, the top band at
+# the filter's clamped control at fast_cold: 5.2412 GHz (vco_dividers
+# fmax_all_ghz, clean-clone CI of commit 6c9cb11). The loss detector must
+# count there when the loop runs to a clamp. pll_ctrl.sdc reads the
+# period from CLK_MC_PERIOD_NS, and abc maps for the same figure.
+VCO_FMAX_GHZ                  = 5.2412
+export CLK_MC_PERIOD_NS      := $(shell awk 'BEGIN { printf "%.6f", 4 / $(VCO_FMAX_GHZ) }')
+export ABC_CLOCK_PERIOD_IN_PS := $(shell awk 'BEGIN { printf "%.0f", 1000 * $(CLK_MC_PERIOD_NS) }')
 
 # ----------------------------------------------------------------------
 # Corners

@@ -6,21 +6,21 @@ current_design pll_ctrl
 # ----------------------------------------------------------------------
 # Clocks
 # ----------------------------------------------------------------------
-# clk_mc is VCO/4 at the oscillator's highest frequency, the top band at
-# the filter's clamped control at fast_cold: 5.2412 GHz (vco_dividers
-# fmax_all_ghz, clean-clone CI of commit 6c9cb11), above the vco bench's
-# 5.1638 GHz at +/- 0.5 V. The loss detector must count there when the
-# loop runs to a clamp. The slow library is timed at the same figure,
+# clk_mc's period comes from flow/config.mk (CLK_MC_PERIOD_NS), which
+# also sets abc's target. The slow library is timed at the same figure,
 # because ORFS reads one SDC for both corners, although slow_hot's own
 # top is lower (3.7951 GHz).
+if {![info exists ::env(CLK_MC_PERIOD_NS)]
+    || ![string is double -strict $::env(CLK_MC_PERIOD_NS)]} {
+    error "CLK_MC_PERIOD_NS is not a number, read pll_ctrl.sdc through flow/config.mk"
+}
 set refclk_period 10.0
-set vco_fmax_ghz  5.2412
-set mc_period     [expr {4.0 / $vco_fmax_ghz}]
+set mc_period     $::env(CLK_MC_PERIOD_NS)
 set count_period  [expr {2.0 * $mc_period}]
 
 # fb is 100 MHz in lock. While the loop is open it reaches at most the
-# top band over the smallest ratio (5.2412 GHz / 24 = 218 MHz), so a
-# 250 MHz clock bounds it.
+# oscillator's top frequency over the smallest ratio of 24 (218 MHz), so
+# a 250 MHz clock bounds it.
 set fb_period     4.0
 
 create_clock -name refclk -period $refclk_period [get_ports refclk]
