@@ -22,7 +22,13 @@ export PLL_CTRL_SDC       = $(FLOW_DIR)/pll_ctrl.sdc
 # and trades the speed of every shorter path for area, which left the
 # VCO/8 counter a ripple chain. The clk_mc logic is synthesised as its
 # own module (slang's name for the instance) to get its own mapping.
-export SYNTH_KEEP_MODULES = pll_ctrl_ref_monitor$$pll_ctrl.u_ref_monitor
+#
+# u_toggle_reset is kept as well. Flat, it is the same logic as u_mc_reset
+# (same clock, reset and input), and opt_merge folded the two into one
+# synchroniser, which put half and vco8_clock back on the shared reset
+# net.
+export SYNTH_KEEP_MODULES = pll_ctrl_ref_monitor$$pll_ctrl.u_ref_monitor \
+                            pll_ctrl_reset_sync$$pll_ctrl.u_toggle_reset
 
 # ----------------------------------------------------------------------
 # clk_mc period

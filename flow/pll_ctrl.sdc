@@ -81,8 +81,9 @@ set_false_path -hold -from $toggle -to $toggle_sync
 # ----------------------------------------------------------------------
 # rst_n and ref_lost assert the reset synchronisers at once, and each
 # releases through two flops of its own clock. The assertion is bounded
-# and gets no removal check.
-set reset_sync_clear [get_pins {u_*_reset.stages*/RESET_B}]
+# and gets no removal check. u_toggle_reset is kept as a module of its
+# own (see config.mk), so its flops carry a hierarchical name.
+set reset_sync_clear [get_pins {u_*_reset.stages*/RESET_B u_toggle_reset/stages*/RESET_B}]
 set ref_lost         [get_cells {u_ref_monitor/ref_lost*}]
 set_max_delay 2.0 -ignore_clock_latency -from [get_ports rst_n] -to $reset_sync_clear
 set_false_path -hold -from [get_ports rst_n]
