@@ -62,7 +62,7 @@ Lock windows are 32 REFCLK cycles long. The fb count is a Gray counter on fb, sa
 
 ## 5. Clock domains and reference loss
 
-The VCO/8 count is a 12-bit Gray counter on a clock of its own, clk_mc divided by 2 in a flop, because at the oscillator's highest frequency an enable on clk_mc leaves one clk_mc period for the next-state logic, which the slow library can't meet (doc/notes/flow-vco8-clock.md). The divide-by-2 flop and its clock copy are released by a reset synchroniser of their own on clk_mc, beside the one that releases the VCO/8 logic, so that their recovery check has a short reset net of its own (doc/notes/flow-clock-top-band.md). Two flops on rising REFCLK edges bring the count into the sequencer's domain, where the count of a window is a difference of two samples and is right to within one count. The fb count crosses the same way with 8 bits on falling REFCLK edges.
+The VCO/8 count is a 12-bit Gray counter on a clock of its own, clk_mc divided by 2 in a flop, because at the oscillator's highest frequency an enable on clk_mc leaves one clk_mc period for the next-state logic, which the slow library can't meet (doc/notes/flow-vco8-clock.md). The divide-by-2 flop and its clock copy are released by a reset synchroniser of their own on clk_mc, beside the one that releases the VCO/8 logic, so that their recovery check has a short reset net of its own (doc/notes/flow-clock-top-band.md). Its binary count is split into two 6-bit halves, and the upper half adds a carry taken from a flop that is set one increment ahead, so no carry runs through all twelve bits in one VCO/8 period. The Gray register is loaded from the next count, so one bit moves an increment, and the counts are the same as those of a plain 12-bit counter on the same edges (doc/notes/flow-counter-margin.md). Two flops on rising REFCLK edges bring the count into the sequencer's domain, where the count of a window is a difference of two samples and is right to within one count. The fb count crosses the same way with 8 bits on falling REFCLK edges.
 
 A REFCLK toggle flop is brought into the VCO/8 domain by two flops. When 16 VCO/8 counts pass with no REFCLK edge, the sequencer and lock detector are reset asynchronously, so every switch opens, pfd_rst and div_rst assert and locked falls at once. Sixteen counts are two REFCLK periods with the oscillator at 6.4 GHz, so a slower oscillator only lengthens the detection and never gives a false loss. The reset is released two REFCLK edges after REFCLK returns, and the sequence starts again from reference detect. A lock held on the cycle before that reset sets lol. The registers are reset by rst_n alone and keep their values.
 
