@@ -48,4 +48,4 @@ The worst paths of commit 2993da7 at the slow library are given in the following
 
 The power rise of commit 2993da7 is in the combinational group (0.80 to 3.30 mW at the slow library), and its largest cells sit in the sequencer's arithmetic. Keeping one more module changed abc's mapping of the top module, and OpenSTA's propagated activity puts 0.8 to 2.3 transitions per ns on those nets, which are clocked by REFCLK at 100 MHz. The figure is that estimate and not a measured activity, and it moves with the mapping.
 
-The logic bench (`python3 tb/run_logic.py` at commit 77e1981) passed 26 cases with no failure and no unknown output, and every cold start locked at 17.16 us as before.
+The logic bench (`python3 tb/run_logic.py` at commits 77e1981 and a3a76d9, whose RTL is the same) passed 26 cases with no failure and no unknown output, and every cold start locked at 17.16 us as before.
