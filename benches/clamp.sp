@@ -48,6 +48,11 @@ vdnb    dnb     0  pwl(0 {dvdd} 3u {dvdd} {3u + edge} 0)
 vprobe  probe   0  1.55
 vna     na_probe 0 {vdd - 0.9}
 
+* half input of the probe's segment, low for the first sweep and high
+* for the second
+vhalf   half_src 0 0
+rhalf   half_src half 1k
+
 * ----------------------------------------------------------------------
 * Device under test and its loads
 * ----------------------------------------------------------------------
@@ -71,6 +76,11 @@ xl_vcm  vctrl_m 0 cparasitic c=40f
 xcb     avdd 0 vcal_hi vcal_lo ni pc vthi vtlo na_probe loopfilter_clamp_bias
 xcl     avdd 0 probe ni vthi vtlo loopfilter_clamp
 
+* the node's half-mode segment, with both switch terminals at the probe
+xls     avdd 0 half half_h half_hb loopfilter_shift
+xhs     avdd 0 probe probe_c1 half_h half_hb loopfilter_half_segment
+xw_half half    0 cparasitic c=10f
+
 * ----------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------
@@ -81,10 +91,17 @@ xcl     avdd 0 probe ni vthi vtlo loopfilter_clamp
 * Control
 * ----------------------------------------------------------------------
 .option method=gear maxord=2
+.csparam dvdd_level = {dvdd}
 .control
 dc vprobe 1.25 1.85 0.01
-wrdata leak.txt i(vprobe)
-tran 2n 5.5u
+wrdata leak_integer.txt i(vprobe)
+alter vhalf dc = $&dvdd_level
+dc vprobe 1.25 1.85 0.01
+wrdata leak_half.txt i(vprobe)
+alter vhalf dc = 0
+* 1 ns steps, because at 2 ns the transient stopped at the up to dn swap
+* at fast_cold once the filter carried its half-mode segments
+tran 1n 5.5u
 write clamp.raw v(outp) v(outm) v(vctrl_p) v(vctrl_m)
 .endc
 .end

@@ -8,6 +8,9 @@
 * ----------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------
+* half is 1 for the half-mode filter
+.param half = 0
+
 * The references stand in for the bias cell's low-impedance buffers and
 * its PTAT bleed sink, so that the operating point needs no start-up.
 vavdd   avdd    0  {vdd}
@@ -18,6 +21,7 @@ ibleed  ib_bleed 0 20u
 vpre    pre     0  0
 vcallo  cal_lo  0  0
 vcalhi  cal_hi  0  0
+vhalf   half    0  {dvdd * half}
 
 * differential test current, one ampere into outp and out of outm
 iacp    0 outp  dc 0 ac 1
@@ -27,7 +31,7 @@ iacm    outm 0  dc 0 ac 1
 * Device under test and its loads
 * ----------------------------------------------------------------------
 xfilter avdd 0 outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi ib_bleed
-+       vctrl_p vctrl_m 0 loopfilter
++       vctrl_p vctrl_m half loopfilter
 xw_outp outp     0 cparasitic c=10f
 xw_outm outm     0 cparasitic c=10f
 xw_vcp  vctrl_p  0 cparasitic c=10f

@@ -198,6 +198,7 @@ def main():
         filter_job = jobs.submit(pump_filter.filter_values, corner, folder / "filter")
         clamps_job = jobs.submit(pump_filter.clamps, corner, folder / "clamps")
         release_job = jobs.submit(pump_filter.switch_release, corner, folder / "switches")
+        segment_job = jobs.submit(pump_filter.half_segment, corner, folder / "half_segment")
     transfers = {code: job.result() for code, job in transfer_jobs.items()}
     currents = currents_job.result()
     ratio_code = min(SLOPE_CODES, key=lambda code: abs(code - trim))
@@ -276,6 +277,8 @@ def main():
     figures["clamp_hold_max_v"] = clamps["hold_max_v"]
     figures["clamp_leak_na"] = clamps["leak_max_na"]
     figures["switch_release_ns"] = release
+    figures["rz_switch_pct"] = segment_job.result()["switch_pct"]
+    figures["rz_half_kohm"] = segment_job.result()["rz_half_ohm"] / 1e3
     figures["kvco_rel_pct"] = (probe(lock_band, tuning.CAL_VDIFF) - probe(lock_band, -tuning.CAL_VDIFF)) \
         / (2 * tuning.CAL_VDIFF) / (32 * tuning.FREF) * 100
     if common_band is not None:

@@ -217,10 +217,11 @@ def pump_current_at(corner, folder, code):
 # ----------------------------------------------------------------------
 # Filter
 # ----------------------------------------------------------------------
-def filter_values(corner, folder):
-    """Rz, C1 and C2 of each side, fitted to its differential impedance."""
-    folder = Path(folder) / "loopfilter_ac"
-    run_deck(corner, folder, "loopfilter_ac")
+def filter_values(corner, folder, half=False):
+    """Rz, C1 and C2 of each side, fitted to its differential impedance, with
+    the half-mode segment shorted or, with half, in series."""
+    folder = Path(folder) / ("loopfilter_ac_half" if half else "loopfilter_ac")
+    run_deck(corner, folder, "loopfilter_ac", {"half": int(half)})
     result = {}
     for side in ("p", "m"):
         data = pumpfilter.read_table(folder / f"impedance_{side}.txt", 3)
@@ -252,10 +253,14 @@ def clamps(corner, folder):
     clamped = max(np.abs(vdiff[pushed]).max(), np.abs(vdiff[pulled]).max())
 
     # vprobe's current is positive into its + terminal, so a clamp that
-    # sinks from the node reads negative
-    leak = pumpfilter.read_table(folder / "leak.txt", 2)
-    worst = pumpfilter.largest_leak(leak[:, 0], leak[:, 1], LEAK_LOW, LEAK_HIGH)
-    return {"hold_min_v": hold_min, "hold_max_v": hold_max, "leak_max_na": worst * 1e9,
+    # sinks from the node reads negative. The probe carries the node's
+    # half-mode switch too, swept closed and then open.
+    leaks = {}
+    for state in ("integer", "half"):
+        leak = pumpfilter.read_table(folder / f"leak_{state}.txt", 2)
+        leaks[state] = pumpfilter.largest_leak(leak[:, 0], leak[:, 1], LEAK_LOW, LEAK_HIGH)
+    return {"hold_min_v": hold_min, "hold_max_v": hold_max, "leak_max_na": max(leaks.values()) * 1e9,
+            "leak_na": {state: value * 1e9 for state, value in leaks.items()},
             "clamped_vdiff_v": float(clamped), "pump_current_a": current}
 
 
@@ -267,6 +272,20 @@ def bleed_current(corner):
 # ----------------------------------------------------------------------
 # Filter switches
 # ----------------------------------------------------------------------
+def half_segment(corner, folder):
+    """Worst on-resistance of the half-mode switches over the control range,
+    in percent of Rz, and the filter's Rz in half mode."""
+    folder = Path(folder)
+    run_deck(corner, folder / "rz_switch", "rz_switch")
+    shares = []
+    for side in ("p", "m"):
+        sweep = pumpfilter.read_table(folder / "rz_switch" / f"segment_{side}.txt", 4)
+        shares.append(pumpfilter.switch_share(sweep[:, 0], sweep[:, 1], sweep[:, 3], LEAK_LOW, LEAK_HIGH))
+    values = filter_values(corner, folder, half=True)
+    rz_half = sum(values[side]["rz_ohm"] for side in ("p", "m")) / 2
+    return {"switch_pct": max(shares), "rz_half_ohm": rz_half}
+
+
 def switch_release(corner, folder):
     """Time in ns from a falling shifter input to its switch gates crossing
     mid-supply, the later of the two."""
@@ -312,6 +331,12 @@ def main():
     print(f"clamp_hold_max_v = {clamp['hold_max_v']:.4f}")
     print(f"clamp_leak_na = {clamp['leak_max_na']:.3f}")
     print(f"clamped_vdiff_v = {clamp['clamped_vdiff_v']:.4f}")
+    print("clamp leak by state of half (nA): "
+          + ", ".join(f"{state} {value:.3f}" for state, value in clamp["leak_na"].items()), file=sys.stderr)
+
+    segment = half_segment(corner, folder)
+    print(f"rz_switch_pct = {segment['switch_pct']:.4f}")
+    print(f"rz_half_kohm = {segment['rz_half_ohm'] / 1e3:.4f}")
 
     print(f"switch_release_ns = {switch_release(corner, folder):.3f}")
 

@@ -7,7 +7,8 @@
 * ----------------------------------------------------------------------
 * Filter
 * ----------------------------------------------------------------------
-xr_zp     outp    c1p     avss         rppd w=2u l=27.6u                 $ Rz 3.6 kohm
+xr_zp     outp    rzp     avss         rppd w=2u l=27.6u                 $ Rz 3.6 kohm
+xhs_p     avdd avss rzp c1p half_h half_hb loopfilter_half_segment
 xc_1pa    c1p     avss                 cap_cmim w=129.1u l=129.1u        $ C1 100 pF as four 25 pF plates
 xc_1pb    c1p     avss                 cap_cmim w=129.1u l=129.1u
 xc_1pc    c1p     avss                 cap_cmim w=129.1u l=129.1u
@@ -15,13 +16,18 @@ xc_1pd    c1p     avss                 cap_cmim w=129.1u l=129.1u
 xc_2p     outp    avss                 cap_cmim w=40.8u l=40.8u          $ C2 2.5 pF
 xr_vp     outp    vctrl_p avss         rppd w=2u l=1.4u                  $ 216 ohm, keeps vctrl_p a separate net
 
-xr_zm     outm    c1m     avss         rppd w=2u l=27.6u
+xr_zm     outm    rzm     avss         rppd w=2u l=27.6u
+xhs_m     avdd avss rzm c1m half_h half_hb loopfilter_half_segment
 xc_1ma    c1m     avss                 cap_cmim w=129.1u l=129.1u
 xc_1mb    c1m     avss                 cap_cmim w=129.1u l=129.1u
 xc_1mc    c1m     avss                 cap_cmim w=129.1u l=129.1u
 xc_1md    c1m     avss                 cap_cmim w=129.1u l=129.1u
 xc_2m     outm    avss                 cap_cmim w=40.8u l=40.8u
 xr_vm     outm    vctrl_m avss         rppd w=2u l=1.4u
+
+* The segment sits between Rz and C1, so that the switch's capacitance
+* adds to C1 and leaves C2 and the upper pole alone.
+xls_half  avdd avss half   half_h half_hb loopfilter_shift
 
 * ----------------------------------------------------------------------
 * Precharge and cal switches
@@ -80,6 +86,9 @@ xr_bm     sbm     avss    avss         rhigh w=1u l=36u
 * Wire loads
 * ----------------------------------------------------------------------
 xw_avg       avg       avss cparasitic c=5f
+xw_half      half      avss cparasitic c=2f
+xw_half_h    half_h    avss cparasitic c=5f
+xw_half_hb   half_hb   avss cparasitic c=5f
 xw_c1m       c1m       avss cparasitic c=5f
 xw_c1p       c1p       avss cparasitic c=5f
 xw_cal_hi    cal_hi    avss cparasitic c=2f
@@ -244,3 +253,26 @@ xw_onb       onb       avss cparasitic c=2f
 xw_out       out       avss cparasitic c=2f
 xw_ref       ref       avss cparasitic c=4f
 .ends loopfilter_switch_pair
+
+* ----------------------------------------------------------------------
+* Half-mode Rz segment and its switch
+* ----------------------------------------------------------------------
+* The gates come from the half shifter, so the switch is closed while half
+* is low. Both ends sit at the control node's DC level, 1.3 to 1.8 V, where
+* neither device alone stays below 72 ohm with a 2.375 V gate drive.
+* The PMOS body stays on avdd. A well tied to the node would lower its
+* threshold, but that well's diode to the substrate is not in the device
+* model and would leak onto the node unseen by the leakage sweep.
+.subckt loopfilter_half_segment avdd avss top bottom half_h half_hb
+xr_h      top     bottom  avss         rppd w=2u l=27.6u                 $ equal to Rz, same device
+xmn_h     top     half_hb bottom avss  sg13_hv_nmos w=250u l=0.45u ng=25 $ carries the low end of the range
+xmp_h     top     half_h  bottom avdd  sg13_hv_pmos w=500u l=0.45u ng=50 $ 54 ohm together at slow_hot, worst near 1.4 V
+
+* ----------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------
+xw_top       top       avss cparasitic c=10f
+xw_bottom    bottom    avss cparasitic c=10f
+xw_half_h    half_h    avss cparasitic c=8f
+xw_half_hb   half_hb   avss cparasitic c=8f
+.ends loopfilter_half_segment

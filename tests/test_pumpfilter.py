@@ -259,3 +259,54 @@ def test_read_table_of_a_garbled_file_fails(tmp_path):
         pumpfilter.read_table(path, 3)
     with pytest.raises(MeasurementError):
         pumpfilter.read_table(tmp_path / "missing.txt", 3)
+
+
+# ----------------------------------------------------------------------
+# Half-mode segment switch
+# ----------------------------------------------------------------------
+def segment_sweep(switch, segment=3600.0):
+    voltage = np.linspace(1.25, 1.85, 61)
+    closed = 1 / (1 / switch(voltage) + 1 / segment)
+    return voltage, closed, np.full_like(voltage, segment)
+
+
+def test_switch_share_of_a_flat_switch():
+    voltage, closed, opened = segment_sweep(lambda v: np.full_like(v, 54.0))
+    assert pumpfilter.switch_share(voltage, closed, opened, 1.30, 1.80) == pytest.approx(1.5)
+
+
+def test_switch_share_takes_the_worst_at_either_end():
+    rising = lambda v: 40.0 + 100.0 * (v - 1.30)
+    falling = lambda v: 40.0 + 100.0 * (1.80 - v)
+    for switch in (rising, falling):
+        voltage, closed, opened = segment_sweep(switch)
+        assert pumpfilter.switch_share(voltage, closed, opened, 1.30, 1.80) == pytest.approx(2.5)
+        assert pumpfilter.switch_share(voltage[::-1], closed[::-1], opened[::-1], 1.30, 1.80) \
+            == pytest.approx(2.5)
+
+
+def test_switch_share_ignores_points_beyond_the_range():
+    voltage, closed, opened = segment_sweep(lambda v: np.where(v > 1.81, 500.0, 36.0))
+    assert pumpfilter.switch_share(voltage, closed, opened, 1.30, 1.80) == pytest.approx(1.0)
+
+
+def test_switch_share_of_a_short_sweep_fails():
+    voltage, closed, opened = segment_sweep(lambda v: np.full_like(v, 54.0))
+    short = voltage < 1.70
+    with pytest.raises(MeasurementError):
+        pumpfilter.switch_share(voltage[short], closed[short], opened[short], 1.30, 1.80)
+
+
+def test_switch_share_of_swapped_states_fails():
+    voltage, closed, opened = segment_sweep(lambda v: np.full_like(v, 54.0))
+    with pytest.raises(MeasurementError):
+        pumpfilter.switch_share(voltage, opened, closed, 1.30, 1.80)
+
+
+def test_switch_share_of_a_garbled_sweep_fails():
+    voltage, closed, opened = segment_sweep(lambda v: np.full_like(v, 54.0))
+    closed[30] = np.nan
+    with pytest.raises(MeasurementError):
+        pumpfilter.switch_share(voltage, closed, opened, 1.30, 1.80)
+    with pytest.raises(MeasurementError):
+        pumpfilter.switch_share(voltage, closed[:-1], opened, 1.30, 1.80)

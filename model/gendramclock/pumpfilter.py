@@ -9,7 +9,7 @@ from .rawfile import MeasurementError
 
 __all__ = ["falling_edges", "window_charge", "held_charge", "edge_offsets", "transfer_fit", "zero_charge_offset",
            "worst_chord", "slope_error_pct", "pump_current", "fit_filter", "filter_impedance", "hold_range",
-           "largest_leak", "release_time", "read_table"]
+           "largest_leak", "switch_share", "release_time", "read_table"]
 
 # ----------------------------------------------------------------------
 # Transfer fit range
@@ -243,6 +243,33 @@ def largest_leak(voltage, current, low, high):
     if not np.all(np.isfinite(current[inside])):
         raise MeasurementError("a leakage current is not finite")
     return float(np.max(np.abs(current[inside])))
+
+
+def switch_share(voltage, closed, opened, low, high):
+    """Largest on-resistance of the half-mode switch over low to high, in
+    percent of the open segment.
+
+    closed and opened are the segment's resistance with its switch closed
+    and open, in ohms, at each node voltage. The switch alone is the closed
+    value with the segment's own conductance taken out. The open segment
+    stands for Rz, because it is the same device.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    closed = np.asarray(closed, dtype=float)
+    opened = np.asarray(opened, dtype=float)
+    if voltage.size == 0 or voltage.shape != closed.shape or voltage.shape != opened.shape:
+        raise MeasurementError("switch sweep is empty or its columns differ in length")
+    if voltage.min() > low + 1e-3 or voltage.max() < high - 1e-3:
+        raise MeasurementError(f"sweep covers {voltage.min():.3f} to {voltage.max():.3f} V, "
+                               f"not {low:.3f} to {high:.3f} V")
+    inside = (voltage >= low - 1e-3) & (voltage <= high + 1e-3)
+    closed, opened = closed[inside], opened[inside]
+    if not np.all(np.isfinite(closed)) or not np.all(np.isfinite(opened)):
+        raise MeasurementError("a segment resistance is not finite")
+    if np.any(closed <= 0) or np.any(closed >= opened):
+        raise MeasurementError("the closed segment is not below the open one, so the switch does not close")
+    switch = 1 / (1 / closed - 1 / opened)
+    return float(np.max(100 * switch / opened))
 
 
 def release_time(t, control, control_threshold, gates, after):
