@@ -280,6 +280,8 @@ def half_segment(corner, folder):
     shares = []
     for side in ("p", "m"):
         sweep = pumpfilter.read_table(folder / "rz_switch" / f"segment_{side}.txt", 4)
+        if not np.array_equal(sweep[:, 0], sweep[:, 2]):
+            raise measure.MeasurementError(f"segment_{side}.txt: the two sweeps differ in node voltage")
         shares.append(pumpfilter.switch_share(sweep[:, 0], sweep[:, 1], sweep[:, 3], LEAK_LOW, LEAK_HIGH))
     values = filter_values(corner, folder, half=True)
     rz_half = sum(values[side]["rz_ohm"] for side in ("p", "m")) / 2

@@ -1,7 +1,7 @@
 # Clamp transient stopped at fast_cold
 
 ## Seen
-Once the loop filter carried its half-mode segments, the clamp deck's transient stopped at fast_cold at 3.0022 us with `Timestep too small` at node iz_pump, so the pump and filter bench printed no clamp figures there. The run was a hand run of pump_filter.clamps through `signoff sim` at fast_cold on the tree of commit e1e2794 before its clamp deck took the change below. The same deck of commit e191c7c ran through.
+Once the loop filter carried its half-mode segments, the clamp deck's transient stopped at fast_cold at 3.0022 us with `Timestep too small` at node iz_pump, so the pump and filter bench printed no clamp figures there. The run was a hand run of pump_filter.clamps through `signoff sim` at fast_cold on the tree of commit e1e2794 with the clamp deck's 2 ns print step of commit e191c7c. The same deck of commit e191c7c ran through.
 
 ## Cause
 The stop comes at the swap from up to dn held, the same event that stopped the pump current deck under the pump code slip (doc/notes/pump-current-swap.md). The leakage probe's own segment is not the trigger, because the deck without it stopped at the same time. The segment inside the filter changes the node's impedance on the C1 side of Rz, and that was enough to lose the step at the swap.
