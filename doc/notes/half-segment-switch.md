@@ -9,7 +9,7 @@ Both ends of the switch sit at the control node's DC level, and the gate drive i
 ## Fix
 The gate is now 250 um of NMOS and 500 um of PMOS, which gave 54.3 ohm at slow_hot (worst at 1.40 V), 33.4 ohm at typical and 21.0 ohm at fast_cold in the same hand runs. The equal total width as a single PMOS gave 66.2 ohm, so the NMOS is kept. The segment sits between Rz and C1, so the switch's capacitance adds to C1 and leaves C2 alone. A PMOS well tied to the node would lower its threshold, but the well's diode to the substrate is not in the device model, so its leakage would not show in the clamp_leakage sweep. The body stays on avdd for that reason.
 
-The switch's capacitance shows in the filter's fitted values. The following table compares the loopfilter_ac fit of commit e191c7c with that of commit e1e2794 in integer mode, from hand runs of pump_filter.filter_values through `signoff sim` at each corner (schematic).
+The switch's capacitance shows in the filter's fitted values. The following table compares the integer-mode loopfilter_ac fit before and after the segment, on the schematic. The figures before come from hand runs of pump_filter.filter_values through `signoff sim` on commit e191c7c, and those after from `signoff sim benches/crossings.toml pumpfilter --corner CORNER` on commit e1e2794 (slow_hot, fast_cold) and f107896 (typical).
 
 | Corner | Rz before | Rz after | C1 before | C1 after | C2 before and after |
 |---|---|---|---|---|---|
@@ -17,4 +17,4 @@ The switch's capacitance shows in the filter's fitted values. The following tabl
 | slow_hot | 4015.2 ohm | 4058.1 ohm | 110.22 pF | 111.92 pF | 3.123 pF |
 | fast_cold | 3214.6 ohm | 3232.5 ohm | 90.18 pF | 92.35 pF | 2.574 pF |
 
-In half mode the open switch's capacitance sits on the node between Rz and the segment. The fit of the half-mode impedance then leaves up to 4.32% at 1 GHz (slow_hot) against the 5% that fit_filter accepts, where the integer-mode fit leaves 3.22%. Below 50 MHz both fits stay within 0.8%.
+In half mode the open switch's capacitance sits on the node between Rz and the segment. In the same bench runs the fit of the half-mode impedance then leaves up to 4.32% at 1 GHz (slow_hot) against the 5% that fit_filter accepts, where the integer-mode fit leaves 3.22%. Below 50 MHz both fits stay within 0.8%.
