@@ -7,17 +7,18 @@ module pll_ctrl_lock_detect (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       half,
     input  logic [7:0] fb_count,
     output logic       locked,
     output logic       lost
 );
 
-    localparam int WINDOW_CYCLES = 32;
+    localparam int WINDOW_CYCLES = 32;    // fb cycles, so 64 REFCLK cycles in half mode
     localparam int STABLE_WINDOWS = 8;
     localparam int LOSS_STEP = 2;
 
     logic [7:0]        fb_sampled;
-    logic [4:0]        window_timer;
+    logic [5:0]        window_timer;
     logic              primed;
     logic [7:0]        fb_previous;
     logic signed [9:0] difference;
@@ -37,7 +38,7 @@ module pll_ctrl_lock_detect (
         if (!rst_n) fb_sampled <= '0;
         else        fb_sampled <= fb_count;
 
-    assign window_end      = window_timer == 5'(WINDOW_CYCLES - 1);
+    assign window_end      = window_timer == (half ? 6'(2 * WINDOW_CYCLES - 1) : 6'(WINDOW_CYCLES - 1));
     assign fb_step         = fb_sampled - fb_previous;
     assign difference_next = difference + $signed({2'b00, fb_step}) - 10'sd32;
     assign moved           = difference_next - difference_at_lock;
@@ -55,13 +56,18 @@ module pll_ctrl_lock_detect (
         end else begin
             lost <= 1'b0;
             if (!enable) begin
+                // In half mode the first window counts from the sample
+                // taken here, because a priming window of 64 cycles would
+                // end the cold start at 20.04 us. Integer mode keeps its
+                // priming window and its signed-off lock time.
                 window_timer   <= '0;
-                primed         <= 1'b0;
+                primed         <= half;
+                fb_previous    <= fb_sampled;
                 difference     <= '0;
                 stable_windows <= '0;
                 locked         <= 1'b0;
             end else begin
-                window_timer <= window_timer + 1'b1;
+                window_timer <= window_end ? 6'd0 : window_timer + 1'b1;
                 if (window_end) begin
                     fb_previous <= fb_sampled;
                     primed      <= 1'b1;

@@ -11,6 +11,7 @@ module pll_ctrl_registers (
     input  logic        we,
     output logic [7:0]  rdata,
     output logic [1:0]  nsel,
+    output logic        half,
     output logic        band_override,
     output logic [5:0]  band_value,
     output logic        icp_override,
@@ -55,6 +56,7 @@ module pll_ctrl_registers (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             nsel            <= NSEL_RESET;
+            half            <= 1'b0;
             band_override   <= 1'b0;
             band_value      <= '0;
             icp_override    <= 1'b0;
@@ -70,6 +72,7 @@ module pll_ctrl_registers (
                 case (addr)
                     A_CONTROL: begin
                         nsel    <= wdata[1:0];
+                        half    <= wdata[2];
                         restart <= 1'b1;
                     end
                     A_BAND_OVR: begin
@@ -99,7 +102,7 @@ module pll_ctrl_registers (
     // ------------------------------------------------------------------
     always_comb begin
         case (addr)
-            A_CONTROL:   rdata = {6'd0, nsel};
+            A_CONTROL:   rdata = {5'd0, half, nsel};
             A_BAND_OVR:  rdata = {band_override, 1'b0, band_value};
             A_ICP_OVR:   rdata = {icp_override, 2'd0, icp_value};
             A_STATUS:    rdata = {5'd0, cal_err, lol, locked};

@@ -7,6 +7,7 @@ module pll_ctrl_sequencer (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [1:0]  nsel,
+    input  logic        half,
     input  logic        band_override,
     input  logic [5:0]  band_value,
     input  logic        icp_override,
@@ -49,8 +50,11 @@ module pll_ctrl_sequencer (
     localparam logic [5:0] BAND_PRESET = 6'd32;
     localparam logic [4:0] ICP_PRESET  = 5'd21;
 
-    // Trim constant K = 40.76, held as 100 K
-    localparam int K_TIMES_100 = 4076;
+    // Trim constants K = 40.76 and K_half = 37.68, held as 100 K. K_half
+    // is lower because the half-mode loop, with Rz doubled and sampled at
+    // 50 MHz, runs about 8% faster at the same pump code.
+    localparam int K_TIMES_100      = 4076;
+    localparam int K_HALF_TIMES_100 = 3768;
 
     typedef enum logic [4:0] {
         S_DETECT      = 5'd0,
@@ -86,7 +90,11 @@ module pll_ctrl_sequencer (
     // ------------------------------------------------------------------
     // Targets for the selected ratio
     // ------------------------------------------------------------------
+    // Every target scales with 2N in integer mode and 2N + 1 in half mode,
+    // because the oscillator runs at (N + 0.5) x 100 MHz there while the
+    // counts still run over REFCLK cycles.
     logic [5:0]  ratio;
+    logic [6:0]  twice_ratio;
     logic [11:0] target_search;
     logic [11:0] target_choice;
     logic [11:0] target_gain;
@@ -94,15 +102,25 @@ module pll_ctrl_sequencer (
     logic [19:0] two_kn;
 
     always_comb begin
-        case (nsel)
-            2'd0:    begin ratio = 6'd24; min_gain = 12'd35; end
-            2'd1:    begin ratio = 6'd28; min_gain = 12'd40; end
-            default: begin ratio = 6'd32; min_gain = 12'd46; end
+        case ({half, nsel})
+            3'b000:  min_gain = 12'd35;
+            3'b001:  min_gain = 12'd40;
+            3'b100:  min_gain = 12'd36;
+            3'b101:  min_gain = 12'd42;
+            3'b010,
+            3'b011:  min_gain = 12'd46;
+            default: min_gain = 12'd47;
         endcase
-        target_search = 12'(ratio) << 2;
-        target_choice = 12'(ratio) << 4;
-        target_gain   = 12'(ratio) << 5;
-        two_kn        = 20'(2 * K_TIMES_100) * 20'(ratio);
+        case (nsel)
+            2'd0:    ratio = 6'd24;
+            2'd1:    ratio = 6'd28;
+            default: ratio = 6'd32;
+        endcase
+        twice_ratio   = {ratio, half};
+        target_search = 12'(twice_ratio) << 1;
+        target_choice = 12'(twice_ratio) << 3;
+        target_gain   = 12'(twice_ratio) << 4;
+        two_kn        = 20'(half ? K_HALF_TIMES_100 : K_TIMES_100) * 20'(twice_ratio);
     end
 
     // ------------------------------------------------------------------
@@ -141,10 +159,11 @@ module pll_ctrl_sequencer (
     assign target_inside   = count_low <= target_gain && target_gain <= count_high;
     assign gain_enough     = gain_difference >= $signed({1'b0, min_gain});
 
-    // icp = round(K N / d) - 1 lies in 0..31 when K N / d lies in [0.5, 32.5)
+    // icp = round(K M / d) - 1 lies in 0..31 when K M / d lies in [0.5, 32.5),
+    // with M = N, or N + 0.5 in half mode
     assign code_in_range = gain_times_100 <= 26'(two_kn) && 26'(two_kn) < gain_times_6500;
 
-    // round(K N / d) = floor((2 K N + d) / 2d), scaled by 100
+    // round(K M / d) = floor((2 K M + d) / 2d), scaled by 100
     pll_ctrl_divider u_divider (
         .clk         (clk),
         .rst_n       (rst_n),

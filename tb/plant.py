@@ -19,6 +19,7 @@ VDIFF_POINTS = (-0.5, -0.25, 0.0, 0.25, 0.5)
 CAL_VDIFF    = 0.25
 RATIOS       = {0: 24, 1: 28, 2: 32, 3: 32}
 TRIM_K       = cases.TRIM_K
+TRIM_K_HALF  = cases.TRIM_K_HALF
 
 SCHEMA = cases.FIELDS
 
@@ -109,10 +110,14 @@ class Filter:
     def __init__(self, rz, c1, c2, clamp):
         self.c1 = c1
         self.c2 = c2
-        self.tau = rz * c1 * c2 / (c1 + c2)
         self.clamp = clamp
         self.charge = 0.0
         self.across = 0.0
+        self.set_rz(rz)
+
+    def set_rz(self, rz):
+        self.rz = rz
+        self.tau = rz * self.c1 * self.c2 / (self.c1 + self.c2)
 
     def vdiff(self):
         return 2.0 * (self.charge + self.c1 * self.across) / (self.c1 + self.c2)
@@ -155,7 +160,8 @@ class Plant:
         self.fref = params["fref_hz"]
         self.period = 1.0 / self.fref
         self.oscillator = Oscillator(params["band_freq_hz"], params["clamp_vdiff_v"])
-        self.filter = Filter(params["rz_ohm"], params["c1_f"], params["c2_f"], params["clamp_vdiff_v"])
+        self.rz = params["rz_ohm"]
+        self.filter = Filter(self.rz, params["c1_f"], params["c2_f"], params["clamp_vdiff_v"])
         self.icp = params["icp_a"]
         self.gain_ratio = params["pump_gain_ratio"]
         self.offset = params["static_offset_s"]
@@ -166,6 +172,8 @@ class Plant:
         self.divider_start = None
         self.fb_index = 0
         self.ratio = 32
+        self.half = 0
+        self.half_phase = 0
         self.band = 32
         self.current = 0.0
         self.last_frequency = self.oscillator.frequency(self.band, 0.0)
@@ -186,7 +194,8 @@ class Plant:
         self.drift = (start, ramp, relative)
 
     def force_fb(self, start, offset, error):
-        """fb edges at start + offset + k T / (1 + error), the loop opened."""
+        """fb edges at start + offset + k T / (1 + error), the loop opened,
+        with T the reference period at the PFD (twice REFCLK's in half mode)."""
         self.forced = (start, offset, error)
         self.forced_index = 0
 
@@ -255,7 +264,19 @@ class Plant:
         """One REFCLK period from start; returns fb edges [(time, level)] and the mean frequency."""
         end = start + self.period
         self._update_drift(start)
-        self.ratio = RATIOS[outputs["nsel"]]
+
+        # Half mode: fb at 2N + 1 oscillator cycles against REFCLK halved,
+        # Rz doubled by the filter's series segment
+        self.half = outputs.get("half", 0)
+        self.ratio = 2 * RATIOS[outputs["nsel"]] + 1 if self.half else RATIOS[outputs["nsel"]]
+        rz = 2.0 * self.rz if self.half else self.rz
+        if self.filter.rz != rz:
+            self.filter.set_rz(rz)
+        reference_edge = True
+        if reference:
+            self.half_phase ^= 1
+            reference_edge = not self.half or self.half_phase == 1
+        fb_period = self.period * (2.0 if self.half else 1.0)
         self.band = outputs["band"]
         self.icp_code = outputs["icp"]
         phase_start = self.phase
@@ -280,7 +301,7 @@ class Plant:
         # Forced fb edges stand in for the oscillator
         if self.forced is not None:
             first, offset, error = self.forced
-            fb_period = self.period / (1.0 + error)
+            fb_period = fb_period / (1.0 + error)
             # Every edge is emitted once; float rounding may put one a
             # hair before start, and dropping it would slip a cycle.
             while True:
@@ -290,14 +311,14 @@ class Plant:
                 edges.append((edge, 1))
                 edges.append((edge + fb_period / 2.0, 0))
                 self.forced_index += 1
-            frequency = self.ratio * self.fref * (1.0 + error)
+            frequency = self.ratio * self.fref * (1.0 + error) / (2.0 if self.half else 1.0)
             self.phase += frequency * self.period
             self.time = end
             self.last_frequency = frequency
             return edges, frequency
 
         active = reference and not outputs["pfd_rst"] and not switched
-        if active:
+        if active and reference_edge:
             self._advance(start)
             self.pfd = 0 if self.pfd < 0 else 1
 
@@ -307,9 +328,9 @@ class Plant:
                 break
             self._advance(edge)
             self.fb_index += 1
-            half = self.ratio / 2.0 / max(self.frequency(), 1.0)
+            high_time = self.ratio / 2.0 / max(self.frequency(), 1.0)
             edges.append((edge, 1))
-            edges.append((edge + half, 0))
+            edges.append((edge + high_time, 0))
             if active:
                 # The static offset shifts the zero-charge point of the PFD
                 self._advance(max(edge - self.offset, self.time))

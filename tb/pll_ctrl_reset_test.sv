@@ -5,7 +5,7 @@
 
 module pll_ctrl_reset_test;
 
-    localparam int OUTPUT_BITS = 34;
+    localparam int OUTPUT_BITS = 35;
 
     logic       refclk = 1'b0;
     logic       rst_n;
@@ -19,6 +19,7 @@ module pll_ctrl_reset_test;
     logic [5:0] band;
     logic [4:0] icp;
     logic [1:0] nsel;
+    logic       half;
     logic       pre;
     logic       cal_lo;
     logic       cal_hi;
@@ -45,7 +46,7 @@ module pll_ctrl_reset_test;
 
     pll_ctrl dut (.*);
 
-    assign outputs = {rdata, band, icp, nsel, pre, cal_lo, cal_hi, bypass,
+    assign outputs = {rdata, band, icp, nsel, half, pre, cal_lo, cal_hi, bypass,
                       pfd_rst, div_rst, locked, lol, cal_err};
 
     // ------------------------------------------------------------------
@@ -135,8 +136,8 @@ module pll_ctrl_reset_test;
         #300ns bypass_due = 1'b0;
         #29700ns;
 
-        // Ratio and band override writes, then an asynchronous reset
-        write_register(4'h0, 8'h00);
+        // Ratio, half bit and band override writes, then an asynchronous reset
+        write_register(4'h0, 8'h04);
         write_register(4'h1, 8'h80 | 8'd5);
         #5us;
         #3333 rst_n = 1'b0;

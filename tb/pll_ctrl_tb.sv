@@ -20,6 +20,7 @@ module pll_ctrl_tb;
     logic [5:0] band;
     logic [4:0] icp;
     logic [1:0] nsel;
+    logic       half;
     logic       pre;
     logic       cal_lo;
     logic       cal_hi;

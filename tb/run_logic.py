@@ -92,12 +92,13 @@ def run_reset_test(folder):
 # ----------------------------------------------------------------------
 # Modes
 # ----------------------------------------------------------------------
-def cold_start(params, ratio):
+def cold_start(params, ratio, half=False):
     if ratio not in (24, 28, 32):
         raise SystemExit(f"ratio must be 24, 28 or 32, not {ratio}")
-    folder = build_folder("logic_cold_start")
+    folder = build_folder("logic_cold_start_half" if half else "logic_cold_start")
     cases, figures = run_cases(folder, {"LOGIC_COLD_PARAMS": str(Path(params).resolve()),
-                                        "LOGIC_COLD_RATIO": str(ratio)})
+                                        "LOGIC_COLD_RATIO": str(ratio),
+                                        "LOGIC_COLD_HALF": "1" if half else "0"})
     lock_us = figures[-1].get("lock_us") if figures else None
     if lock_us is None or len(cases) != 1 or cases[0][1] is not None:
         reason = cases[0][1] if cases else "no case ran"
@@ -131,12 +132,13 @@ def main():
     parser = argparse.ArgumentParser(description="pll_ctrl cocotb cases and reset test")
     parser.add_argument("--cold-start", metavar="PARAMS.json")
     parser.add_argument("--ratio", type=int, default=32)
+    parser.add_argument("--half", action="store_true", help="cold start in half-integer mode")
     parser.add_argument("--cases", default=str(ROOT / "tests" / "cases"),
                         help="folder of loop_CORNER.json parameter sets")
     parser.add_argument("--case", help="run only the cases whose names match this pattern")
     args = parser.parse_args()
     if args.cold_start:
-        return cold_start(args.cold_start, args.ratio)
+        return cold_start(args.cold_start, args.ratio, args.half)
     return whole_bench(args.cases, args.case)
 
 

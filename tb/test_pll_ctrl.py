@@ -14,7 +14,7 @@ from cocotb.triggers import Timer
 import plant
 
 FS = 1e-15
-OUTPUTS = ("band", "icp", "nsel", "pre", "cal_lo", "cal_hi", "bypass",
+OUTPUTS = ("band", "icp", "nsel", "half", "pre", "cal_lo", "cal_hi", "bypass",
            "pfd_rst", "div_rst", "locked", "lol", "cal_err")
 SWITCHES = ("pre", "cal_lo", "cal_hi")
 GAP_CYCLES = 4
@@ -35,6 +35,7 @@ A_BAND, A_ICP, A_GAIN_LOW, A_GAIN_HIGH, A_STATE = 4, 5, 6, 7, 8
 
 CORNERS = ("typical", "slow_hot", "fast_cold")
 NSEL = {24: 0, 28: 1, 32: 2}
+HALF_BIT = 0x04
 
 
 # ----------------------------------------------------------------------
@@ -233,8 +234,12 @@ def locked(bench):
     return bench.outputs["locked"] == 1
 
 
-def ratio_target(ratio, params):
-    return ratio * params["fref_hz"]
+def ratio_target(ratio, params, half=False):
+    return (ratio + 0.5 if half else ratio) * params["fref_hz"]
+
+
+def control_word(ratio, half=False):
+    return NSEL[ratio] | (HALF_BIT if half else 0)
 
 
 async def gain_count(bench):
@@ -243,9 +248,9 @@ async def gain_count(bench):
     return low + 256 * high
 
 
-async def cold_lock(dut, params, ratio, limit_cycles=4000):
+async def cold_lock(dut, params, ratio, limit_cycles=4000, half=False):
     bench = Bench(dut, params)
-    await bench.reset(nsel=NSEL[ratio] if ratio != 32 else None)
+    await bench.reset(nsel=control_word(ratio, half) if ratio != 32 or half else None)
     await bench.run(limit_cycles, until=locked)
     return bench
 
@@ -263,19 +268,24 @@ def check_bypass(bench, first, last=None):
     return first + end
 
 
-def check_calibration(bench, params, ratio, count):
+def check_calibration(bench, params, ratio, count, half=False):
     """Band residual and pump code against the plant's own table."""
     out = bench.outputs
     oscillator = plant.Oscillator(params["band_freq_hz"], params["clamp_vdiff_v"])
-    target = ratio_target(ratio, params)
+    target = ratio_target(ratio, params, half)
     residual = oscillator.frequency(out["band"], 0.0) / target - 1.0
     assert abs(residual) <= RESIDUAL_LIMIT, f"band {out['band']} lies {residual:+.2%} from the target"
     expected_count = (oscillator.frequency(out["band"], plant.CAL_VDIFF)
                       - oscillator.frequency(out["band"], -plant.CAL_VDIFF)) * 256 / 8 / params["fref_hz"]
     assert abs(count - expected_count) <= 2, f"gain count {count}, plant gives {expected_count:.1f}"
-    code = min(max(math.floor(plant.TRIM_K * ratio / count + 0.5) - 1, 0), 31)
+    carrier = ratio + 0.5 if half else ratio
+    code = min(max(math.floor(trim_constant(half) * carrier / count + 0.5) - 1, 0), 31)
     assert out["icp"] == code, f"icp {out['icp']}, expected {code} from count {count}"
     return residual
+
+
+def trim_constant(half):
+    return plant.TRIM_K_HALF if half else plant.TRIM_K
 
 
 # ----------------------------------------------------------------------
@@ -287,11 +297,13 @@ if os.environ.get("LOGIC_COLD_PARAMS"):
     async def cold_start_from_file(dut):
         params = plant.load_parameters(os.environ["LOGIC_COLD_PARAMS"])
         ratio = int(os.environ["LOGIC_COLD_RATIO"])
-        bench = await cold_lock(dut, params, ratio)
+        half = os.environ.get("LOGIC_COLD_HALF") == "1"
+        bench = await cold_lock(dut, params, ratio, half=half)
         lock_us = bench.lock_us()
         record("cold_start_from_file", lock_us=lock_us, band=bench.outputs["band"],
-               icp=bench.outputs["icp"], cal_err=bench.outputs["cal_err"])
+               icp=bench.outputs["icp"], cal_err=bench.outputs["cal_err"], half=bench.outputs["half"])
         bench.assert_clean()
+        assert bench.outputs["half"] == int(half), "half output differs from the mode asked for"
         assert lock_us is not None, "no lock within 40 us"
 
 else:

@@ -22,6 +22,7 @@ CEILING_RATIO = 24
 TABLE_VDIFF   = (-0.5, -0.25, 0.0, 0.25, 0.5)
 CODES         = 32
 TRIM_K        = 0.965 * 42.24     # 22 * 16 * 0.12, at 0.965 of the continuous-time value
+TRIM_K_HALF   = tuning.K_HALF
 GAIN_FLOOR    = 0.09              # least chord that the gain count accepts, per volt
 GAIN_CYCLES   = 256
 GAIN_PRESCALE = 8
@@ -43,15 +44,29 @@ def gain_count(f_lo, f_hi, fref=tuning.FREF):
     return count(f_hi) - count(f_lo)
 
 
-def trim_code(count, n):
+def trim_code(count, n, half=False):
     """Pump code round(K N / count) - 1, with the sequencer's cal_err tests made
-    before the division."""
-    if count < 16 * n * GAIN_FLOOR:
-        raise CalibrationError(f"gain count {count} is below {16 * n * GAIN_FLOOR:.1f} at N = {n}")
-    code = math.floor(TRIM_K * n / count + 0.5) - 1
+    before the division. Half mode takes K_half and N + 0.5."""
+    ratio = tuning.carrier_ratio(n, half)
+    constant = TRIM_K_HALF if half else TRIM_K
+    if count < 16 * ratio * GAIN_FLOOR:
+        raise CalibrationError(f"gain count {count} is below {16 * ratio * GAIN_FLOOR:.1f} at N = {ratio}")
+    code = math.floor(constant * ratio / count + 0.5) - 1
     if not 0 <= code < CODES:
-        raise CalibrationError(f"pump code {code} from count {count} at N = {n} is outside 0 to {CODES - 1}")
+        raise CalibrationError(f"pump code {code} from count {count} at N = {ratio} is outside 0 to {CODES - 1}")
     return code
+
+
+def loop_parameters(icp_a, kvco_hz_per_v, n, pset, half=False):
+    """Sampled loop at ratio n. In half mode the PFD compares at fref / 2,
+    fb divides by 2N + 1 and Rz is doubled."""
+    return LoopParameters(icp_a=icp_a, kvco_hz_per_v=kvco_hz_per_v,
+                          n=2 * n + 1 if half else n,
+                          rz_ohm=2 * pset["rz_ohm"] if half else pset["rz_ohm"],
+                          c1_f=pset["c1_f"], c2_f=pset["c2_f"],
+                          pump_gain_ratio=pset["pump_gain_ratio"],
+                          fref_hz=pset["fref_hz"] / 2 if half else pset["fref_hz"],
+                          offset_s=pset["static_offset_s"])
 
 
 def local_gain(f_lo, f_mid, f_hi, vdiff):
@@ -60,27 +75,25 @@ def local_gain(f_lo, f_mid, f_hi, vdiff):
     return float(2 * a * vdiff + b)
 
 
-def calibrated_loop(probe, n, pset, count_slip=0):
+def calibrated_loop(probe, n, pset, count_slip=0, half=False):
     """Loop that the sequencer closes at ratio n, probe(band, vdiff) giving Hz.
 
     The count may be slipped by a count either way, as the sequencer's own
     count can be. The oscillator gain is the local slope at the lock control,
     which is what the closed loop sees.
     """
-    choice = tuning.calibrate(probe, n)
+    choice = tuning.calibrate(probe, n, half)
     band = choice["band"]
     f_lo = probe(band, -tuning.CAL_VDIFF)
     f_mid = probe(band, 0.0)
     f_hi = probe(band, tuning.CAL_VDIFF)
     count = gain_count(f_lo, f_hi, pset["fref_hz"]) + count_slip
-    code = trim_code(count, n)
+    code = trim_code(count, n, half)
     kvco = local_gain(f_lo, f_mid, f_hi, choice["vdiff"])
-    loop = LoopParameters(icp_a=pset["icp_a"][code], kvco_hz_per_v=kvco, n=n,
-                          rz_ohm=pset["rz_ohm"], c1_f=pset["c1_f"], c2_f=pset["c2_f"],
-                          pump_gain_ratio=pset["pump_gain_ratio"], fref_hz=pset["fref_hz"],
-                          offset_s=pset["static_offset_s"])
+    loop = loop_parameters(pset["icp_a"][code], kvco, n, pset, half)
+    carrier = tuning.carrier_ratio(n, half) * pset["fref_hz"]
     return loop, {"band": band, "code": code, "count": count, "vdiff": float(choice["vdiff"]),
-                  "kvco_rel": (f_hi - f_lo) / (2 * tuning.CAL_VDIFF) / (n * pset["fref_hz"])}
+                  "kvco_rel": (f_hi - f_lo) / (2 * tuning.CAL_VDIFF) / carrier}
 
 
 # ----------------------------------------------------------------------
@@ -95,12 +108,12 @@ def worst_in_window(values, low, high):
     return float(values[np.argmin(margin)])
 
 
-def trimmed_figures(probe, pset, ratios=RATIOS, slips=COUNT_SLIPS):
+def trimmed_figures(probe, pset, ratios=RATIOS, slips=COUNT_SLIPS, half=False):
     """Worst bandwidth and peaking over the ratios and count slips, with each loop."""
     rows = []
     for n in ratios:
         for slip in slips:
-            loop, choice = calibrated_loop(probe, n, pset, slip)
+            loop, choice = calibrated_loop(probe, n, pset, slip, half)
             bandwidth, peaking = closed_loop(loop)
             rows.append({"n": n, "slip": slip, "bandwidth_hz": bandwidth, "peaking_db": peaking,
                          **choice})

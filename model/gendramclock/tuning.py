@@ -21,6 +21,7 @@ SEARCH_CYCLES  = 32
 NEIGHBOUR_CYCLES = 128
 GAIN_CYCLES    = 256
 PRESCALE       = 8           # every count runs on VCO/8
+K_HALF         = 37.68       # half-mode trim constant, from the sampled model
 
 
 class CalibrationError(RuntimeError):
@@ -192,12 +193,15 @@ def drift_percent(reference, moved):
     return abs(moved - reference) / reference * 100.0
 
 
-def gain_constant(n_nominal=32):
+def gain_constant(n_nominal=32, half=False):
     """K of the pump trim, icp = round(K N / count) - 1.
 
     In continuous time KVCO_NOMINAL would give ICP_NOMINAL. The sampled
-    loop runs faster, so K is TRIM_SAMPLED of that value (40.76).
+    loop runs faster, so K is TRIM_SAMPLED of that value (40.76). Half mode
+    takes K_HALF, which puts the nominal half-mode loop at 3.96 MHz.
     """
+    if half:
+        return K_HALF
     target = n_nominal * FREF
     count = KVCO_NOMINAL * 2 * CAL_VDIFF * target / PRESCALE * GAIN_CYCLES / FREF
     return TRIM_SAMPLED * (ICP_NOMINAL / ICP_STEP) * count / n_nominal
@@ -208,9 +212,15 @@ def vco_count(frequency, cycles):
     return math.floor(frequency / PRESCALE / FREF * cycles)
 
 
-def calibrate(probe, n):
+def carrier_ratio(n, half=False):
+    """Oscillator frequency over FREF: N, or N + 0.5 in half mode."""
+    return n + 0.5 if half else n
+
+
+def calibrate(probe, n, half=False):
     """Band, gain and pump code that the sequencer picks, probe(band, vdiff) giving Hz."""
-    target = n * FREF
+    ratio = carrier_ratio(n, half)
+    target = ratio * FREF
 
     # binary search, one probe a bit
     band = 0
@@ -238,9 +248,9 @@ def calibrate(probe, n):
             f"target {target / 1e9:.4f} GHz outside band {band} "
             f"({f_lo / 1e9:.4f} to {f_hi / 1e9:.4f} GHz at cal_lo and cal_hi)")
     count = count_hi - count_lo
-    if count < PRESCALE * 2 * n * KVCO_FLOOR:
-        raise CalibrationError(f"gain count {count} below {PRESCALE * 2 * n * KVCO_FLOOR:.1f}")
-    icp_code = round(gain_constant() * n / count) - 1
+    if count < PRESCALE * 2 * ratio * KVCO_FLOOR:
+        raise CalibrationError(f"gain count {count} below {PRESCALE * 2 * ratio * KVCO_FLOOR:.1f}")
+    icp_code = round(gain_constant(half=half) * ratio / count) - 1
     if not 0 <= icp_code < ICP_CODES:
         raise CalibrationError(f"pump code {icp_code} outside 0 to {ICP_CODES - 1}")
 
