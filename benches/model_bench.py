@@ -115,11 +115,12 @@ def run_name(corner):
     return f"model bench at {corner['corner']}, run folder {where}, commit {commit}"
 
 
-def cold_start(parameters, n):
+def cold_start(parameters, n, half=False):
     """lock_us of the logic's cold start around the model at ratio n."""
     if not LOGIC.exists():
         raise MeasurementError(f"{LOGIC.relative_to(ROOT)} is missing, so no cold start ran")
-    result = subprocess.run([sys.executable, str(LOGIC), "--cold-start", str(parameters), "--ratio", str(n)],
+    mode = ["--half"] if half else []
+    result = subprocess.run([sys.executable, str(LOGIC), "--cold-start", str(parameters), "--ratio", str(n), *mode],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
@@ -134,6 +135,55 @@ def jitter_estimate(corner, folder, parameters, probe):
     except ImportError as error:
         raise MeasurementError(f"benches/jitter.py cannot be imported: {error}") from None
     return jitter.estimate(corner, folder, parameters, probe)
+
+
+# ----------------------------------------------------------------------
+# Half-integer ratio
+# ----------------------------------------------------------------------
+def half_figures(probe, pset, parameters, folder):
+    """bw_half_mhz, peaking_half_db and lock_half_us, with the reasons for
+    any that could not be made.
+
+    Runs after every integer figure, because the bands that the half mode
+    adds to the probe must not enter the integer parameter set.
+    """
+    figures, missing = {}, []
+
+    # half-mode picks predicted from the table, then measured in one batch
+    predicted = cases.table_probe(pset)
+    centre, full = set(), set()
+
+    def recording(band, vdiff):
+        (centre if vdiff == 0.0 else full).add(band)
+        return predicted(band, vdiff)
+
+    for n in cases.RATIOS:
+        try:
+            tuning.calibrate(recording, n, half=True)
+        except CalibrationError:
+            pass
+    probe.measure(centre, full)
+
+    try:
+        bandwidth, peaking, rows = cases.trimmed_figures(probe, pset, half=True)
+        figures["bw_half_mhz"] = bandwidth / 1e6
+        figures["peaking_half_db"] = peaking
+        with open(folder / "loops_half.csv", "w") as out:
+            out.write("n,count_slip,band,count,code,kvco_rel_pct,vdiff_v,bandwidth_mhz,peaking_db\n")
+            for row in rows:
+                out.write(f"{row['n']},{row['slip']:+d},{row['band']},{row['count']},{row['code']},"
+                          f"{row['kvco_rel'] * 100:.3f},{row['vdiff']:+.4f},"
+                          f"{row['bandwidth_hz'] / 1e6:.4f},{row['peaking_db']:.4f}\n")
+    except (CalibrationError, MeasurementError) as error:
+        missing.append(f"half-mode trimmed loop: {error}")
+
+    try:
+        if parameters is None:
+            raise MeasurementError("no parameter set")
+        figures["lock_half_us"] = max(cold_start(parameters, n, half=True) for n in cases.RATIOS)
+    except MeasurementError as error:
+        missing.append(f"lock_half_us: {error}")
+    return figures, missing
 
 
 # ----------------------------------------------------------------------
@@ -252,6 +302,11 @@ def main():
         figures["lock_us"] = max(cold_start(parameters, n) for n in cases.RATIOS)
     except MeasurementError as error:
         missing.append(f"lock_us: {error}")
+
+    # half-integer ratio, its own stack and K_half
+    half, reasons = half_figures(probe, pset, parameters if common_band is not None else None, folder)
+    figures.update(half)
+    missing.extend(reasons)
 
     # jitter at typical, loop of N = 32 after trim
     if corner["corner"] == TYPICAL:

@@ -21,6 +21,8 @@ GAP_CYCLES = 4
 LOCK_LIMIT_US = 20.0
 RESIDUAL_LIMIT = 0.014
 BYPASS_RISE_CYCLES = 8
+CARRIER_LIMIT = 0.002
+UNIFORM_CHORD = 0.125
 
 # Sequencer state codes, as read through the STATE register
 S_SEARCH = 3
@@ -585,4 +587,105 @@ else:
         status = await bench.read(A_STATUS)
         record("register_readback", state=state, status=status)
         assert state == int(dut.dut.u_sequencer.state.value)
+        bench.assert_clean()
+
+    # ------------------------------------------------------------------
+    # Half-integer ratio
+    # ------------------------------------------------------------------
+    def check_carrier(bench, params, ratio, half):
+        target = ratio_target(ratio, params, half)
+        error = bench.plant.last_frequency / target - 1.0
+        assert abs(error) <= CARRIER_LIMIT, f"oscillator {error:+.3%} from {target / 1e9:.3f} GHz in lock"
+
+    @cocotb.test()
+    @cocotb.parametrize(corner=CORNERS, ratio=(24, 28, 32))
+    async def half_cold_start(dut, corner, ratio):
+        params = parameters(corner)
+        bench = await cold_lock(dut, params, ratio, half=True)
+        lock_us = bench.lock_us()
+        count = await gain_count(bench)
+        record(f"half_cold_start/{corner}/{ratio}", lock_us=lock_us, band=bench.outputs["band"],
+               icp=bench.outputs["icp"], count=count)
+        assert bench.outputs["half"] == 1, "half output low"
+        assert lock_us is not None and lock_us <= LOCK_LIMIT_US, f"lock after {lock_us} us"
+        await bench.run(8 * 64 * 4)
+        assert bench.outputs["locked"] and not bench.outputs["lol"], "lock not held"
+        assert not bench.outputs["cal_err"]
+        check_calibration(bench, params, ratio, count, half=True)
+        check_carrier(bench, params, ratio, half=True)
+        check_bypass(bench, 0)
+        bench.assert_clean()
+
+    def uniform_table(chord):
+        """Bands 65/64 apart with band 37 at 3.2 GHz and band 38 at 3.25 GHz,
+        every band with the same relative chord, so both modes see one gain."""
+        return [[3.2e9 * (65 / 64) ** (band - 37) * (1.0 + chord * v) for v in plant.VDIFF_POINTS]
+                for band in range(64)]
+
+    @cocotb.test()
+    async def half_code_matches_integer(dut):
+        params = copy.deepcopy(parameters("typical"))
+        params["band_freq_hz"] = uniform_table(UNIFORM_CHORD)
+        codes, counts = {}, {}
+        for half in (False, True):
+            bench = await cold_lock(dut, params, 32, half=half)
+            assert bench.lock_us() is not None, f"no lock with half {int(half)}"
+            counts[half] = await gain_count(bench)
+            codes[half] = bench.outputs["icp"]
+            check_calibration(bench, params, 32, counts[half], half=half)
+            bench.assert_clean()
+        same_gain = math.floor(plant.TRIM_K_HALF * 32 / counts[False] + 0.5) - 1
+        record("half_code_matches_integer", counts=[counts[False], counts[True]],
+               codes=[codes[False], codes[True]], same_gain_code=same_gain)
+        assert abs(counts[True] * 32 - counts[False] * 32.5) <= 32.5, \
+            f"gain counts {counts[False]} and {counts[True]} do not scale as N + 0.5"
+        assert codes[True] == same_gain, \
+            f"half-mode code {codes[True]}, the integer count gives {same_gain} with K_half"
+
+    @cocotb.test()
+    async def half_write_in_lock(dut):
+        params = parameters("typical")
+        bench = await cold_lock(dut, params, 32)
+        assert bench.lock_us() is not None
+        for half in (True, False):
+            bench.states.clear()
+            await bench.write(A_CONTROL, control_word(32, half))
+            pulsed = await bench.run(20, until=lambda b: b.outputs["div_rst"] == 1)
+            await bench.run(4000, until=locked)
+            count = await gain_count(bench)
+            record(f"half_write_in_lock/{int(half)}", band=bench.outputs["band"], icp=bench.outputs["icp"])
+            assert pulsed, "no div_rst pulse after the half bit was written"
+            assert S_SEARCH in bench.states, "no band search after the write"
+            assert bench.outputs["half"] == int(half) and bench.outputs["locked"] == 1
+            assert bench.outputs["lol"] == 0, "a write of the half bit counted as a loss of lock"
+            check_calibration(bench, params, 32, count, half=half)
+            check_carrier(bench, params, 32, half)
+        bench.assert_clean()
+
+    @cocotb.test()
+    async def half_reference_lost(dut):
+        params = parameters("typical")
+        bench = await cold_lock(dut, params, 32, half=True)
+        assert bench.lock_us() is not None
+        loss = bench.cycle
+
+        bench.reference = False
+        await bench.run(200)
+        out = bench.outputs
+        assert out["locked"] == 0, "locked without REFCLK"
+        assert out["pfd_rst"] == 1 and not any(out[name] for name in SWITCHES)
+        assert out["half"] == 1, "half bit lost with REFCLK"
+        rise = next((cycle for cycle in range(loss, bench.cycle)
+                     if bench.trace[cycle]["bypass"] == 1), None)
+        assert rise is not None and rise - loss <= BYPASS_RISE_CYCLES, "bypass late after the loss of REFCLK"
+
+        bench.reference = True
+        await bench.run(4000, until=locked)
+        count = await gain_count(bench)
+        record("half_reference_lost", lol=bench.outputs["lol"], relocked=bench.outputs["locked"])
+        assert bench.outputs["locked"] == 1, "no lock after REFCLK returned"
+        assert bench.outputs["lol"] == 1, "loss of REFCLK not flagged"
+        check_calibration(bench, params, 32, count, half=True)
+        check_carrier(bench, params, 32, half=True)
+        check_bypass(bench, rise)
         bench.assert_clean()

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 import json
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -228,3 +230,86 @@ def test_figure_read():
 def test_figure_missing_or_garbled_raises(text):
     with pytest.raises(MeasurementError):
         cases.figure(text, "lock_us")
+
+
+# ----------------------------------------------------------------------
+# Half-integer ratio
+# ----------------------------------------------------------------------
+def nominal_half_loop(constant, kvco_rel=0.135, n=32):
+    """Half-mode loop at the unrounded trim: code + 1 = K (N + 0.5) / count."""
+    ratio = n + 0.5
+    count = 16 * kvco_rel * ratio
+    icp = constant * ratio / count * 10e-6
+    return cases.loop_parameters(icp, kvco_rel * ratio * 100e6, n, parameter_set(), half=True)
+
+
+def test_half_loop_doubles_rz_and_divides_at_50_mhz():
+    p = nominal_half_loop(cases.TRIM_K_HALF)
+    assert (p.n, p.rz_ohm, p.fref_hz) == (65, 7.2e3, 50e6)
+    # zero and C2 pole worked by hand: 221 kHz and 9.05 MHz with Rz doubled
+    assert 1 / (2 * math.pi * p.rz_ohm * p.c1_f) == pytest.approx(221e3, rel=0.005)
+    assert 1 / (2 * math.pi * p.tau2) == pytest.approx(9.05e6, rel=0.005)
+
+
+def test_half_loop_same_crossover_as_integer_at_equal_pump():
+    # Icp Kvco Rz / N is held: 196 uA, 13.5 %/V, so 2 Icp Kvco Rz' / (2 pi N) = 2.958 MHz
+    # in both modes, and |Lc| there is that of the zero and the C2 pole alone.
+    integer = loop.LoopParameters(icp_a=196e-6, kvco_hz_per_v=0.135 * 3.2e9, n=32, rz_ohm=3.6e3,
+                                  c1_f=100e-12, c2_f=2.5e-12)
+    half = cases.loop_parameters(196e-6, 0.135 * 3.25e9, 32, parameter_set(), half=True)
+    f = 2.958e6
+    for p, pole in ((integer, 18.1e6), (half, 9.05e6)):
+        zero = 1 / (2 * math.pi * p.rz_ohm * p.c1_f)
+        by_hand = math.sqrt(1 + (zero / f) ** 2) / math.sqrt(1 + (f / pole) ** 2)
+        assert abs(loop.continuous_loop(p, f)) == pytest.approx(by_hand, rel=0.01)
+
+
+def test_half_constant_centres_the_sampled_loop():
+    # K would put the half mode near 4.36 MHz, K_half near 3.96 MHz
+    assert loop.closed_loop(nominal_half_loop(cases.TRIM_K))[0] == pytest.approx(4.36e6, rel=0.01)
+    assert loop.closed_loop(nominal_half_loop(cases.TRIM_K_HALF))[0] == pytest.approx(3.96e6, rel=0.005)
+
+
+def test_half_constant_matches_the_rtl():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl_sequencer.sv").read_text()
+    held = re.search(r"K_HALF_TIMES_100\s*=\s*(\d+);", text)
+    assert held, "K_HALF_TIMES_100 not found in the sequencer"
+    assert int(held[1]) == round(100 * cases.TRIM_K_HALF)
+
+
+@pytest.mark.parametrize("count, n, code", [(67, 32, 17), (53, 24, 16), (61, 28, 17), (36, 24, 25)])
+def test_half_trim_code(count, n, code):
+    # round(37.68 (N + 0.5) / count) - 1, e.g. 37.68 x 32.5 / 67 = 18.28
+    assert cases.trim_code(count, n, half=True) == code
+
+
+@pytest.mark.parametrize("count, n", [(35, 24), (41, 28), (46, 32), (30, 32)])
+def test_half_trim_refuses_weak_gain(count, n):
+    # floor 16 (N + 0.5) x 0.09: 35.28, 41.04 and 46.8
+    with pytest.raises(CalibrationError):
+        cases.trim_code(count, n, half=True)
+
+
+def test_half_targets():
+    for n, search in ((24, 98), (28, 114), (32, 130)):
+        carrier = tuning.carrier_ratio(n, half=True) * tuning.FREF
+        assert tuning.vco_count(carrier, 32) == search
+        assert tuning.vco_count(carrier, 128) == 4 * search
+
+
+def test_half_calibration_picks_the_band_of_the_half_carrier():
+    probe = law()
+    for n in cases.RATIOS:
+        band = tuning.calibrate(probe, n, half=True)["band"]
+        assert abs(probe(band, 0.0) / ((n + 0.5) * 100e6) - 1) < 0.014
+
+
+@pytest.mark.parametrize("ratios", [(24, 28, 32), (32, 28, 24)])
+def test_half_worst_either_order(ratios):
+    pset = parameter_set()
+    probe = cases.table_probe(pset)
+    bandwidth, peaking, rows = cases.trimmed_figures(probe, pset, ratios=ratios, half=True)
+    values = [row["bandwidth_hz"] for row in rows]
+    assert len(set(values)) > 1
+    assert bandwidth == cases.worst_in_window(sorted(values), *cases.BW_LIMITS)
+    assert peaking == max(row["peaking_db"] for row in rows)
