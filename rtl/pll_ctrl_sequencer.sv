@@ -52,7 +52,7 @@ module pll_ctrl_sequencer (
 
     // Trim constants K = 40.76 and K_half = 37.68, held as 100 K. K_half
     // is lower because the half-mode loop, with Rz doubled and sampled at
-    // 50 MHz, runs about 8% faster at the same pump code.
+    // 50 MHz, is about 10% wider at the same pump code.
     localparam int K_TIMES_100      = 4076;
     localparam int K_HALF_TIMES_100 = 3768;
 

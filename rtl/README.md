@@ -17,6 +17,7 @@ The ports are listed in the following table. Every output leaves a flop.
 | band | out | 6 | Oscillator band code |
 | icp | out | 5 | Pump code, (icp + 1) x 10 uA |
 | nsel | out | 2 | TSPC ratio: 0 gives 6 (N = 24), 1 gives 7 (N = 28), 2 and 3 give 8 (N = 32) |
+| half | out | 1 | Half-integer ratio: the PFD compares at 50 MHz, fb divides by 2N + 1 and Rz is doubled |
 | pre, cal_lo, cal_hi | out | 1 each | Filter precharge and cal switches, never two at once |
 | bypass | out | 1 | Bypass of the reference low-pass filters |
 | pfd_rst | out | 1 | Holds the PFD in reset, so the pump is off |
@@ -32,8 +33,8 @@ The sequencer steps through the table below after reset, after a loss of REFCLK 
 | Reference detect | 0 | 0 | 0 | 1 | 1 | at least 32 | 32 consecutive periods with 1 to 15 VCO/8 counts each |
 | Gap | 0 | 0 | 0 | 1 | 1 | 4 | Every switch open |
 | Precharge | 1 | 0 | 0 | 1 | 1 | 100 | Band 32 (or the override), div_rst high for the first 4 cycles |
-| Band search | 1 | 0 | 0 | 1 | 1 | 6 x (8 + 32) | One bit a probe from bit 5, kept when the count is at most 4N |
-| Band choice | 1 | 0 | 0 | 1 | 1 | 2 x (8 + 128) | The band and the one above, keeping the count nearer 16N (the lower one on a tie) |
+| Band search | 1 | 0 | 0 | 1 | 1 | 6 x (8 + 32) | One bit a probe from bit 5, kept when the count is at most 4M |
+| Band choice | 1 | 0 | 0 | 1 | 1 | 2 x (8 + 128) | The band and the one above, keeping the count nearer 16M (the lower one on a tie) |
 | Gap | 0 | 0 | 0 | 1 | 1 | 4 | pre released |
 | Gain count, low | 0 | 1 | 0 | 1 | 1 | 48 + 256 | count_lo |
 | Gap | 0 | 0 | 0 | 1 | 1 | 4 | cal_lo released |
@@ -42,7 +43,7 @@ The sequencer steps through the table below after reset, after a loss of REFCLK 
 | Close | 0 | 0 | 0 | 0 | 0 | 150 | Loop acquires |
 | Run | 0 | 0 | 0 | 0 | 0 | | Lock detector enabled |
 
-A band override skips the search and the choice. A pump override skips the gain count and the trim, and the loop closes 4 cycles after pre falls. Outputs follow the sequencer state by one cycle, so every length above holds at the pins.
+M is the oscillator frequency over REFCLK, N in integer mode and N + 0.5 in half mode (section 7). A band override skips the search and the choice. A pump override skips the gain count and the trim, and the loop closes 4 cycles after pre falls. Outputs follow the sequencer state by one cycle, so every length above holds at the pins.
 
 bypass is high from reset, and from the reset that a loss of REFCLK gives, to the end of the gain count, and it falls with pfd_rst when the loop closes. The logic bench checks this on every REFCLK cycle of its cold_start and reference_lost cases, and every case checks that bypass is high exactly while pfd_rst is. The reset test counts the stretches in which bypass is wrong through reset, a failed calibration, a REFCLK loss and a closed loop, and prints them as bypass_errors.
 
@@ -50,15 +51,24 @@ bypass is high from reset, and from the reset that a loss of REFCLK gives, to th
 
 The gain count is d = count_hi - count_lo over 256 cycles of VCO/8. Calibration fails when any of the following holds, and then the sequencer opens cal_hi, waits the 4-cycle gap, holds pre with the PFD in reset and sets cal_err until a register write restarts it:
 
-- the target count 32N lies outside count_lo to count_hi,
-- d is below 35, 40 or 46 at N = 24, 28 or 32 (16 N x 0.09),
-- the unclamped code round(K N / d) - 1 lies outside 0 to 31, with K = 40.76.
+- the target count 32M lies outside count_lo to count_hi,
+- d is below the least gain count of the table below (16 M x 0.09),
+- the unclamped code round(K M / d) - 1 lies outside 0 to 31.
 
-All three tests are made on the counts before the division starts, so a dead or weak control path never reaches the divider. The trim is icp = floor((2 x 4076 N + 100 d) / (200 d)) - 1, which is round(K N / d) - 1 with halves rounded up. A six-step restoring divider computes it, because the quotient is at most 32 once the tests pass.
+All three tests are made on the counts before the division starts, so a dead or weak control path never reaches the divider. The trim is icp = floor((2 x 100 K M + 100 d) / (200 d)) - 1, which is round(K M / d) - 1 with halves rounded up. The sequencer forms 2M = 2N + half and holds K as 100 K, so every product is an integer. A six-step restoring divider computes the trim, because the quotient is at most 32 once the tests pass.
+
+The targets and constants are given in the following table. Every count scales with M, so at equal Kvco_rel the gain count in half mode is (N + 0.5)/N times the integer one and K M / d sees the same gain in both modes.
+
+| Mode | N | M | Search target (32 cycles) | Choice target (128 cycles) | Gain target (256 cycles) | Least d | K |
+|---|---|---|---|---|---|---|---|
+| integer | 24, 28, 32 | N | 96, 112, 128 | 384, 448, 512 | 768, 896, 1024 | 35, 40, 46 | 40.76 |
+| half | 24, 28, 32 | N + 0.5 | 98, 114, 130 | 392, 456, 520 | 784, 912, 1040 | 36, 42, 47 | 37.68 |
+
+K_half is lower than K because the half-mode loop, with Rz doubled and the PFD sampling at 50 MHz, is about 10% faster at the same pump code. 37.68 puts the nominal half-mode loop (13.5 %/V at 3.25 GHz, unrounded code) at 3.96 MHz in the sampled model, where K would put it at 4.35 MHz. The half-mode code is therefore K_half/K of the integer code at equal gain, and it equals the code that the integer count gives with K_half.
 
 ## 4. Lock detection
 
-Lock windows are 32 REFCLK cycles long. The fb count is a Gray counter on fb, sampled by two flops on falling REFCLK edges, which lie half a period from the fb edges in lock, so a window boundary never meets an fb edge. The sample is registered once more on the rising edge, so that the window arithmetic has a whole REFCLK period. At the end of each window the detector adds the window's fb count less 32 to a difference that it keeps from the moment the loop closes. Lock is declared after 8 consecutive windows of exactly 32 fb edges, and the difference at that moment is stored. Loss of lock is declared when the difference moves by 2 from the stored value. It clears locked, sets lol and restarts the sequence from the gap before precharge. lol stays set until a 1 is written to bit 1 of STATUS or rst_n is asserted.
+Lock windows hold 32 fb cycles, which is 32 REFCLK cycles in integer mode and 64 in half mode. The fb count is a Gray counter on fb, sampled by two flops on falling REFCLK edges, which lie half a period from the fb edges in lock, so a window boundary never meets an fb edge. The sample is registered once more on the rising edge, so that the window arithmetic has a whole REFCLK period. At the end of each window the detector adds the window's fb count less 32 to a difference that it keeps from the moment the loop closes. In integer mode the first window only takes the count that the next one is measured from. In half mode the count is taken on every cycle before the detector is enabled, so the first window already counts, because a priming window of 64 cycles would end the cold start at 20.04 us (doc/notes/logic-half-lock-time.md). Lock is declared after 8 consecutive windows of exactly 32 fb edges, and the difference at that moment is stored. Loss of lock is declared when the difference moves by 2 from the stored value. It clears locked, sets lol and restarts the sequence from the gap before precharge. lol stays set until a 1 is written to bit 1 of STATUS or rst_n is asserted.
 
 ## 5. Clock domains and reference loss
 
@@ -68,11 +78,11 @@ A REFCLK toggle flop is brought into the VCO/8 domain by two flops. When 16 VCO/
 
 ## 6. Registers
 
-The register map is given in the following table. A write to CONTROL, BAND_OVR or ICP_OVR restarts the sequence from the gap before precharge, unless reference detect is still running.
+The register map is given in the following table. A write to CONTROL, BAND_OVR or ICP_OVR restarts the sequence from the gap before precharge, unless reference detect is still running. A write of the half bit therefore restarts the sequence as a write of nsel does.
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0x0 | CONTROL | read, write | [1:0] nsel | 0x02 |
+| 0x0 | CONTROL | read, write | [1:0] nsel, [2] half | 0x02 |
 | 0x1 | BAND_OVR | read, write | [7] enable, [5:0] band | 0x00 |
 | 0x2 | ICP_OVR | read, write | [7] enable, [4:0] pump code | 0x00 |
 | 0x3 | STATUS | read, write 1 to clear lol | [0] locked, [1] lol, [2] cal_err | 0x00 |
@@ -82,3 +92,7 @@ The register map is given in the following table. A write to CONTROL, BAND_OVR o
 | 0x7 | GAIN_HIGH | read | [3:0] = [11:8] of d | 0x00 |
 | 0x8 | STATE | read | [4:0] sequencer state | 0x00 |
 | 0x9 to 0xF | | read | 0 | 0x00 |
+
+## 7. Half-integer ratio
+
+With CONTROL bit 2 set, the half output is asserted, REFCLK is halved in the analog reference path, the oscillator runs at (N + 0.5) x 100 MHz and fb runs at 50 MHz (2N + 1 oscillator cycles after the phase selector). pll_ctrl keeps running on REFCLK and counts VCO/8 over REFCLK cycles, so only the targets, the least gain count and the trim constant change (section 3) and the lock windows double in REFCLK cycles (section 4). The cold start then locks at 19.40 us in the logic bench against 17.16 us in integer mode. half comes from the register flop, as nsel does, and like nsel it is kept through a loss of REFCLK and cleared by rst_n alone.
