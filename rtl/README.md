@@ -68,7 +68,7 @@ K_half is lower than K because the half-mode loop, with Rz doubled and the PFD s
 
 ## 4. Lock detection
 
-Lock windows hold 32 fb cycles, which is 32 REFCLK cycles in integer mode and 64 in half mode. The fb count is a Gray counter on fb, sampled by two flops on falling REFCLK edges, which lie half a period from the fb edges in lock, so a window boundary never meets an fb edge. The sample is registered once more on the rising edge, so that the window arithmetic has a whole REFCLK period. At the end of each window the detector adds the window's fb count less 32 to a difference that it keeps from the moment the loop closes. In integer mode the first window only takes the count that the next one is measured from. In half mode the count is taken on every cycle before the detector is enabled, so the first window already counts, because a priming window of 64 cycles would end the cold start at 20.04 us (doc/notes/logic-half-lock-time.md). Lock is declared after 8 consecutive windows of exactly 32 fb edges, and the difference at that moment is stored. Loss of lock is declared when the difference moves by 2 from the stored value. It clears locked, sets lol and restarts the sequence from the gap before precharge. lol stays set until a 1 is written to bit 1 of STATUS or rst_n is asserted.
+Lock windows are 32 REFCLK cycles long in integer mode and 64 in half mode, so each holds 32 fb cycles in lock. The fb count is a Gray counter on fb, sampled by two flops on falling REFCLK edges, which lie half a period from the fb edges in lock, so a window boundary never meets an fb edge. The sample is registered once more on the rising edge, so that the window arithmetic has a whole REFCLK period. At the end of each window the detector adds the window's fb count less 32 to a difference that it keeps from the moment the loop closes. In integer mode the first window only takes the count that the next one is measured from. In half mode the count is taken on every cycle before the detector is enabled, so the first window already counts, because a priming window of 64 cycles would end the cold start at 20.04 us (doc/notes/logic-half-lock-time.md). Lock is declared after 8 consecutive windows of exactly 32 fb edges, and the difference at that moment is stored. Loss of lock is declared when the difference moves by 2 from the stored value. It clears locked, sets lol and restarts the sequence from the gap before precharge. lol stays set until a 1 is written to bit 1 of STATUS or rst_n is asserted.
 
 ## 5. Clock domains and reference loss
 
