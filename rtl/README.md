@@ -64,7 +64,7 @@ The targets and constants are given in the following table. Every count scales w
 | integer | 24, 28, 32 | N | 96, 112, 128 | 384, 448, 512 | 768, 896, 1024 | 35, 40, 46 | 40.76 |
 | half | 24, 28, 32 | N + 0.5 | 98, 114, 130 | 392, 456, 520 | 784, 912, 1040 | 36, 42, 47 | 37.68 |
 
-K_half is lower than K because the half-mode loop, with Rz doubled and the PFD sampling at 50 MHz, is about 10% faster at the same pump code. 37.68 puts the nominal half-mode loop (13.5 %/V at 3.25 GHz, unrounded code) at 3.96 MHz in the sampled model, where K would put it at 4.35 MHz. The half-mode code is therefore K_half/K of the integer code at equal gain, and it equals the code that the integer count gives with K_half.
+K_half is lower than K because the half-mode loop, with Rz doubled and the PFD sampling at 50 MHz, is about 10% wider at the same pump code. 37.68 puts the nominal half-mode loop (13.5 %/V at 3.25 GHz, unrounded code) at 3.96 MHz in the sampled model, where K would put it at 4.35 MHz. At equal gain the half-mode icp + 1 is therefore K_half/K of the integer one, and the half-mode code equals the code that the integer count gives with K_half.
 
 ## 4. Lock detection
 
