@@ -117,6 +117,6 @@ set_input_delay  {*}$outside 0.0 [get_ports rst_n]
 
 # The analog controls settle within half a refclk period, so the pump,
 # filter switches and divider see them well before the next edge.
-set analog_outputs [get_ports {band* icp* nsel* pre cal_lo cal_hi bypass pfd_rst div_rst locked lol cal_err}]
+set analog_outputs [get_ports {band* icp* nsel* half pre cal_lo cal_hi bypass pfd_rst div_rst locked lol cal_err}]
 set_output_delay {*}$outside -max 5.0 $analog_outputs
 set_output_delay {*}$outside -min 0.0 $analog_outputs
