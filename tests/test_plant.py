@@ -109,3 +109,52 @@ def test_nominal_bandwidth_from_the_loop_model():
     assert 0.5 < peaking < 1.5
     double, _ = plant.closed_loop_bandwidth(params, 10, 0.0, 31, 32)
     assert double > 1.4 * bandwidth
+
+
+# ----------------------------------------------------------------------
+# Half-integer ratio
+# ----------------------------------------------------------------------
+def fb_rises(half, cycles=100, carrier=3.25e9):
+    params = parameter_set()
+    params["band_freq_hz"] = [[carrier * (1 + KVCO_REL * v) for v in plant.VDIFF_POINTS]] * 64
+    loop = plant.Plant(params)
+    outputs = {"nsel": 2, "half": half, "band": 10, "icp": 18, "pre": 0, "cal_lo": 0, "cal_hi": 0,
+               "pfd_rst": 1, "div_rst": 0}
+    rises = []
+    for k in range(cycles):
+        edges, _ = loop.step(k * 10e-9, outputs)
+        rises += [time for time, level in edges if level == 1]
+    return rises, loop
+
+
+def test_half_mode_divides_by_2n_plus_1():
+    # 3.25 GHz over 65 is 50 MHz, over 32 it is 101.5625 MHz, from a divider
+    # started at 0 and counted to 1 us
+    rises, loop = fb_rises(half=1)
+    assert len(rises) == 49
+    assert rises[-1] - rises[-2] == pytest.approx(20e-9, rel=1e-6)
+    assert loop.filter.tau == pytest.approx(2 * 3600.0 * 100e-12 * 2.5e-12 / 102.5e-12, rel=1e-9)
+    rises, loop = fb_rises(half=0)
+    assert len(rises) == 101
+    assert loop.filter.tau == pytest.approx(3600.0 * 100e-12 * 2.5e-12 / 102.5e-12, rel=1e-9)
+
+
+def half_control_after(relative, periods=120):
+    params = parameter_set()
+    params["band_freq_hz"] = [[3.25e9 * (1 + KVCO_REL * v) for v in plant.VDIFF_POINTS]] * 64
+    loop = plant.Plant(params)
+    loop.set_drift(0.0, 0.0, relative)
+    outputs = {"nsel": 2, "half": 1, "band": 10, "icp": 18, "pre": 0, "cal_lo": 0, "cal_hi": 0,
+               "bypass": 0, "pfd_rst": 0, "div_rst": 0}
+    for k in range(periods):
+        loop.step(k * loop.period, outputs)
+    return loop.vdiff()
+
+
+def test_half_mode_pump_sign_at_50_mhz():
+    # Compared at every REFCLK edge, a 50 MHz fb would drive the control to
+    # its clamp whatever the oscillator's error
+    slow, exact, fast = half_control_after(-0.01), half_control_after(0.0), half_control_after(0.01)
+    assert slow > exact + 0.02
+    assert fast < exact - 0.02
+    assert abs(exact) < 0.5
