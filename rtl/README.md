@@ -95,4 +95,4 @@ The register map is given in the following table. A write to CONTROL, BAND_OVR o
 
 ## 7. Half-integer ratio
 
-With CONTROL bit 2 set, the half output is asserted, REFCLK is halved in the analog reference path, the oscillator runs at (N + 0.5) x 100 MHz and fb runs at 50 MHz (2N + 1 oscillator cycles after the phase selector). pll_ctrl keeps running on REFCLK and counts VCO/8 over REFCLK cycles, so only the targets, the least gain count and the trim constant change (section 3) and the lock windows double in REFCLK cycles (section 4). The cold start then locks at 19.40 us in the logic bench against 17.16 us in integer mode. half comes from the register flop, as nsel does, and like nsel it is kept through a loss of REFCLK and cleared by rst_n alone.
+With CONTROL bit 2 set, the half output is asserted, REFCLK is halved in the analog reference path, the oscillator runs at (N + 0.5) x 100 MHz and fb runs at 50 MHz (2N + 1 oscillator cycles after the phase selector). pll_ctrl keeps running on REFCLK and counts VCO/8 over REFCLK cycles, so only the targets, the least gain count and the trim constant change (section 3) and the lock windows double in REFCLK cycles (section 4). The cold start then locks at 19.40 us at every ratio and corner of the logic bench, against 17.16 us in integer mode (`signoff sim signoff/gendramclock.toml logic` on commit 6a31a9f). half comes from the register flop, as nsel does, and like nsel it is kept through a loss of REFCLK and cleared by rst_n alone.
