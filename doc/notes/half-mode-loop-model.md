@@ -19,7 +19,7 @@ The figures of the model bench are given in the following table. Each comes from
 | peaking_db | at most 1.5 dB | 0.993 | 0.824 | 1.214 |
 | lock_us | at most 20 us | 17.16 | 17.16 | 17.16 |
 
-The integer figures equal CI-10's to the printed digits at every corner. The half-mode bandwidth is worst at N = 28 with the count slipped down at typical and slow_hot, and at N = 24 at fast_cold. The half-mode cold start leaves 0.60 us to its limit, and that margin is set by the sequence, not by the loop, because every corner locks on the first eight windows after the close.
+The integer figures equal CI-10's to the printed digits at every corner. The half-mode bandwidth is worst at N = 28 at typical (every slip gives the same code), at N = 28 with the count slipped down at slow_hot and at N = 24 with the count slipped up at fast_cold. The half-mode cold start leaves 0.60 us to its limit, and that margin is set by the sequence, not by the loop, because every corner locks on the first eight windows after the close.
 
 ## 3. Not covered
 
