@@ -2,9 +2,9 @@
 
 ## 1. Model
 
-In half mode the sampled model of the loop is the integer one with three parameters changed: the PFD samples at 50 MHz, fb divides the oscillator by 2N + 1 (49, 57 or 65), and Rz is twice the measured Rz of one side, because the series rppd segment that the filter switch shorts in integer mode is equal to it. The switch's on-resistance is left out. Its bound of 2% of Rz is a row of the filter's own. The model bench calibrates at (N + 0.5) x 100 MHz with the half-mode targets and trims with K_half = 37.68, at every ratio and with the gain count off by one either way, and prints the worst bandwidth (least margin to 3.0 or 5.0 MHz) and the largest peaking as bw_half_mhz and peaking_half_db. lock_half_us is the latest half-mode cold start of pll_ctrl in Icarus around the corner's parameter set, over the three ratios.
+In half mode the sampled model of the loop is the integer one with three parameters changed: the PFD samples at 50 MHz, fb divides the oscillator by 2N + 1 (49, 57 or 65), and Rz is taken as twice the measured Rz of one side, with the series rppd segment that the filter switch shorts in integer mode assumed equal to Rz. The switch's on-resistance is left out. Its bound of 2% of Rz is a row of the filter's own. The model bench calibrates at (N + 0.5) x 100 MHz with the half-mode targets and trims with K_half = 37.68, at every ratio and with the gain count off by one either way, and prints the worst bandwidth (least margin to 3.0 or 5.0 MHz) and the largest peaking as bw_half_mhz and peaking_half_db. lock_half_us is the latest half-mode cold start of pll_ctrl in Icarus around the corner's parameter set, over the three ratios.
 
-K_half was set from the nominal loop (13.5 %/V, unrounded pump code, the plan's filter). With K the half-mode loop sits at 4.35 MHz, and 37.68 puts it at 3.96 MHz, 0.924 of K. The integer stack is judged with K as before.
+K_half was set from the nominal loop (13.5 %/V at 3.25 GHz, unrounded pump code, 3.6 kohm, 100 pF and 2.5 pF a side). With K the half-mode loop sits at 4.35 MHz, and 37.68 puts it at 3.96 MHz, 0.924 of K. The integer stack is judged with K as before.
 
 ## 2. Results
 
