@@ -8,7 +8,7 @@ K_half was set from the nominal loop (13.5 %/V at 3.25 GHz, unrounded pump code,
 
 ## 2. Results
 
-The figures of the model bench are given in the following table. Each comes from `signoff sim signoff/gendramclock.toml model --corner CORNER` with PYTHONPATH set to the worktree's model folder. The typical run was made on the tree of commit f1d6136, the slow_hot run on commit 735d528 and the fast_cold run on commit 6a31a9f. The three trees differ only in comments, documents, tests and the flow's constraints.
+The figures of the model bench are given in the following table. Each comes from `signoff sim signoff/gendramclock.toml model --corner CORNER` with PYTHONPATH set to the worktree's model folder. The typical run was made on commit ec1a294 (an earlier run on the tree of commit f1d6136 printed the same figures), the slow_hot run on commit 735d528 and the fast_cold run on commit 6a31a9f. These trees differ only in comments, documents, tests and the flow's constraints.
 
 | Figure | Limit | typical | slow_hot | fast_cold |
 |---|---|---|---|---|
