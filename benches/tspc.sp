@@ -13,14 +13,11 @@
 * Sources
 * ----------------------------------------------------------------------
 .param period=1.25n  nsel1=0  nsel0=0
-.param ratio={6 + 2*nsel1 + nsel0}
 .param edge={period/8}
-.csparam stop={(16 + 3*ratio + 4) * period}
-.csparam step={period/20}
 
 vdvdd    dvdd    0  {dvdd}
-vnsel1   nsel1   0  {nsel1*dvdd}
-vnsel0   nsel0   0  {nsel0*dvdd}
+vnsel1   nsel1   0  dc {nsel1*dvdd}
+vnsel0   nsel0   0  dc {nsel0*dvdd}
 vrst     rst     0  0
 vclk     clksrc  0  pulse(0 {dvdd} {period/2} {edge} {edge} {period/2-edge} {period})
 
@@ -208,13 +205,21 @@ xwf15   fb15   0 cparasitic c=14f
 * Control
 * ----------------------------------------------------------------------
 * The dynamic nodes float at DC, so every node gets a 1 Gohm shunt.
-.option method=trap klu rshunt=1e9
+* Plain Newton never finds the operating point with those nodes, so
+* noopiter goes straight to gmin stepping.
+.option method=trap klu rshunt=1e9 noopiter
 .save v(clk0) v(fb0) v(clk1) v(fb1) v(clk2) v(fb2) v(clk3) v(fb3)
 .save v(clk4) v(fb4) v(clk5) v(fb5) v(clk6) v(fb6) v(clk7) v(fb7)
 .save v(clk8) v(fb8) v(clk9) v(fb9) v(clk10) v(fb10) v(clk11) v(fb11)
 .save v(clk12) v(fb12) v(clk13) v(fb13) v(clk14) v(fb14) v(clk15) v(fb15)
+* One transient a clock and ratio, each with its own operating point,
+* all in one ngspice session to parse the deck once. A hand run does the
+* first case only (800 MHz, divide-by-6: 16 + 3*6 + 4 clocks, 20 steps a
+* clock). benches/tspc_bench.py writes every case here.
 .control
-tran $&step $&stop
-write tspc.raw
+alter vnsel1 dc = 0
+alter vnsel0 dc = 0
+tran 62.5p 47.5n
+write div6_800mhz.raw
 .endc
 .end
