@@ -205,8 +205,8 @@ xwf15   fb15   0 cparasitic c=14f
 * Control
 * ----------------------------------------------------------------------
 * The dynamic nodes float at DC, so every node gets a 1 Gohm shunt.
-* Plain Newton never finds the operating point with those nodes, so
-* noopiter goes straight to gmin stepping.
+* Every case needed gmin stepping for its operating point at typical, so
+* noopiter skips the plain Newton attempt.
 .option method=trap klu rshunt=1e9 noopiter
 .save v(clk0) v(fb0) v(clk1) v(fb1) v(clk2) v(fb2) v(clk3) v(fb3)
 .save v(clk4) v(fb4) v(clk5) v(fb5) v(clk6) v(fb6) v(clk7) v(fb7)

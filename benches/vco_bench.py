@@ -53,10 +53,62 @@ def coverage(corner):
     return tuning.band_figures(table)
 
 
+def search_band(probe, target):
+    """(band, Hz) of the band whose frequency at zero control lies nearest the target.
+
+    The answer is that of tuning.bisect_band wherever the frequency rises
+    with the band code. Each guess is probed with its neighbour towards the
+    target, and the next guess follows the slope of that pair, so a smooth
+    law takes four to seven probes where bisection takes eight. A guess
+    that fails to halve the bracket is followed by a plain bisection step.
+    """
+    known = {}
+
+    def frequency(band):
+        if band not in known:
+            known[band] = probe(band)
+        return known[band]
+
+    low, high = 0, tuning.BANDS - 1
+    if not frequency(low) < frequency(high):
+        raise tuning.TuningError("frequency does not rise from the lowest band to the highest")
+    if target <= known[low]:
+        return low, known[low]
+    if target >= known[high]:
+        return high, known[high]
+
+    pair, slope, bisect = None, None, False
+    while high - low > 1:
+        width = high - low
+        if bisect or (pair is not None and slope <= 0):
+            guess = (low + high) // 2
+        elif pair is None:
+            guess = low + round((target - known[low]) / (known[high] - known[low]) * width)
+        else:
+            guess = pair + round((target - known[pair]) / slope)
+        guess = min(max(guess, low + 1), high - 1)
+
+        if frequency(guess) <= target:
+            low, neighbour = guess, guess + 1
+        else:
+            high, neighbour = guess, guess - 1
+        if not bisect and low < neighbour < high:
+            if frequency(neighbour) <= target:
+                low = neighbour
+            else:
+                high = neighbour
+            pair = min(guess, neighbour)
+            slope = known[pair + 1] - known[pair]
+        bisect = not bisect and 2 * (high - low) > width
+
+    band = low if target - known[low] <= known[high] - target else high
+    return band, known[band]
+
+
 def drift_band(corner):
+    """Band nearest 3.2 GHz at zero control and its frequency from the search's own run."""
     folder = corner["folder"]
-    return tuning.bisect_band(lambda code: moved_frequency(code, corner, folder / f"search_b{code:02d}"),
-                              DRIFT_TARGET)
+    return search_band(lambda code: moved_frequency(code, corner, folder / f"search_b{code:02d}"), DRIFT_TARGET)
 
 
 def temperature_drift(corner):
@@ -65,8 +117,7 @@ def temperature_drift(corner):
     The runs of the band share one control history, so their settling is alike.
     """
     folder = corner["folder"]
-    band = drift_band(corner)
-    centre = moved_frequency(band, corner, folder / "drift_reference")
+    band, centre = drift_band(corner)
     moved = moved_frequency(band, corner, folder / "drift_temperature",
                             temperature=other_temperature(corner["temp"]))
     return {"drift_band": band, "drift_pct": tuning.drift_percent(centre, moved)}
@@ -75,8 +126,7 @@ def temperature_drift(corner):
 def supply_drift(corner):
     """Band nearest 3.2 GHz at zero control with AVDD moved 5% the other way."""
     folder = corner["folder"]
-    band = drift_band(corner)
-    centre = moved_frequency(band, corner, folder / "drift_reference")
+    band, centre = drift_band(corner)
     worst = max(tuning.drift_percent(centre, moved_frequency(band, corner, folder / f"drift_supply_{vdd:.3f}",
                                                              vdd=vdd))
                 for vdd in other_supplies(corner["vdd"]))
@@ -102,7 +152,7 @@ def divider_range(corner):
 def bypass(corner):
     """Bypass move, band settling and vco power at the band nearest 3.2 GHz."""
     folder = corner["folder"]
-    band = drift_band(corner)
+    band, _ = drift_band(corner)
     iref = oscillator.ptat_current(corner)
     figures = {"drift_band": band}
     figures.update(vco_bypass.bypass_move(band, corner, folder / "bypass", iref))
