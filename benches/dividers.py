@@ -66,7 +66,7 @@ def ptat_current(corner):
 
 def corner_deck(corner, f_hz):
     text = DECK.read_text()
-    include = re.compile(r"^\.lib cornerMOSlv.*?^\.include \.\./spice/tspc_div678\.sp$", re.MULTILINE | re.DOTALL)
+    include = re.compile(r"^\.lib cornerMOSlv.*?^\.include \.\./spice/half_div2\.sp$", re.MULTILINE | re.DOTALL)
     settings = re.compile(r"^\.param fclk=\S+\s+iptat=\S+$", re.MULTILINE)
     if not include.search(text) or not settings.search(text):
         raise BenchError(f"{DECK}: Include section or .param line of fclk not in the expected form")

@@ -14,6 +14,7 @@
 .include ../spice/div2.sp
 .include ../spice/cml2cmos.sp
 .include ../spice/tspc_div678.sp
+.include ../spice/half_div2.sp
 
 * ----------------------------------------------------------------------
 * Sources
@@ -34,6 +35,7 @@ vsel1_7  sel1_7  0  0
 vsel0_7  sel0_7  0  {dvdd}
 vsel1_8  sel1_8  0  {dvdd}
 vsel0_8  sel0_8  0  0
+vhalf    half    0  0
 
 * ring levels inside the vco, AVDD high and 300 mV swing
 vring_p  ring_p  0  pulse({vdd} {vdd-0.3} {period/2} {edge} {edge} {period/2-edge} {period})
@@ -79,9 +81,12 @@ xbuf_mc  avdd 0 dvdd 0 d4_p d4_m ib_mc clk_mc cml2cmos
 xbuf_fb6 avdd 0 dvdd 0 d4_p d4_m ib_fb6 d4_cmos6 cml2cmos
 xbuf_fb7 avdd 0 dvdd 0 d4_p d4_m ib_fb7 d4_cmos7 cml2cmos
 xbuf_fb8 avdd 0 dvdd 0 d4_p d4_m ib_fb8 d4_cmos8 cml2cmos
-xtspc6   dvdd 0 d4_cmos6 sel1_6 sel0_6 rst fb6 tspc_div678
-xtspc7   dvdd 0 d4_cmos7 sel1_7 sel0_7 rst fb7 tspc_div678
-xtspc8   dvdd 0 d4_cmos8 sel1_8 sel0_8 rst fb8 tspc_div678
+xtspc6   dvdd 0 d4_cmos6 sel1_6 sel0_6 rst fbt6 tspc_div678
+xtspc7   dvdd 0 d4_cmos7 sel1_7 sel0_7 rst fbt7 tspc_div678
+xtspc8   dvdd 0 d4_cmos8 sel1_8 sel0_8 rst fbt8 tspc_div678
+xhalf6   dvdd 0 fbt6 half fb6 half_div2
+xhalf7   dvdd 0 fbt7 half fb7 half_div2
+xhalf8   dvdd 0 fbt8 half fb8 half_div2
 
 * phy and memory controller clock inputs
 xlp_cki  ld_cki  ck_i   dvdd dvdd sg13_lv_pmos w=4u   l=0.13u
@@ -132,6 +137,9 @@ xw_mc    clk_mc   0 cparasitic c=30f
 xw_d4c6  d4_cmos6 0 cparasitic c=10f
 xw_d4c7  d4_cmos7 0 cparasitic c=10f
 xw_d4c8  d4_cmos8 0 cparasitic c=10f
+xw_fbt6  fbt6     0 cparasitic c=10f
+xw_fbt7  fbt7     0 cparasitic c=10f
+xw_fbt8  fbt8     0 cparasitic c=10f
 xw_fb6   fb6      0 cparasitic c=14f
 xw_fb7   fb7      0 cparasitic c=14f
 xw_fb8   fb8      0 cparasitic c=14f

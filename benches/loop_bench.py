@@ -19,6 +19,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 TRANSISTOR_DECK = "loop_transistor.sp"
+REF             = "v(xpll.ref_pfd)"  # ref after its halver, as the PFD takes it
 CLOCK_SEED      = "loop_clock_seed_{corner}.txt"
 SEED_CORNER     = "typical"         # seed for a corner without its own file
 SEED_STOP       = 20e-12            # a seed run keeps its operating point and a few steps
@@ -382,11 +383,11 @@ def start_probe(name, corner, choice, vdiff, folder, start, extra=None, seed=Non
     ngspice.run(fill(name, corner, values, control=TRANSIENT.format(raw="start.raw"),
                      state=start_state(start, values, seed), options=options), folder, "start")
     transistor = name == TRANSISTOR_DECK
-    names = ["v(ref)", "v(fb)"] + (["v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)"] if transistor else [])
+    names = [REF, "v(fb)"] + (["v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)"] if transistor else [])
     time, traces = measure.read_raw(folder / "start.raw", names)
     half = corner["dvdd"] / 2
 
-    receiver_delay = measure.rising_edges(time, traces["v(ref)"], half)[0] - (PROBE_REF + REF_EDGE / 2)
+    receiver_delay = measure.rising_edges(time, traces[REF], half)[0] - (PROBE_REF + REF_EDGE / 2)
     fb_edges = measure.rising_edges(time, traces["v(fb)"], half)
     fb_edges = fb_edges[fb_edges > DIV_RELEASE]
     if fb_edges.size == 0:
@@ -413,15 +414,15 @@ def transistor_run(corner, choice, vdiff, timing, start, seed, options):
     values = run_values(choice, vdiff, timing, stop, VCO_STEP)
     ngspice.run(fill(TRANSISTOR_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw"),
                      state=start_state(start, values, seed), options=options), folder, "loop")
-    names = ["v(ref)", "v(fb)", "v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)", "v(vctrl_p)",
+    names = [REF, "v(fb)", "v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)", "v(vctrl_p)",
              "v(vctrl_m)", "i(vavdd)", "i(vdvdd)"]
     time, traces = measure.read_raw(folder / "loop.raw", names)
     half = corner["dvdd"] / 2
 
     counted_from = timing[0] - REF_PERIOD / 2
-    ref_edges = measure.rising_edges(time, traces["v(ref)"], half)
+    ref_edges = measure.rising_edges(time, traces[REF], half)
     fb_edges = measure.rising_edges(time, traces["v(fb)"], half)
-    edge_times, errors = measure.phase_errors(time, traces["v(ref)"], traces["v(fb)"], half)
+    edge_times, errors = measure.phase_errors(time, traces[REF], traces["v(fb)"], half)
 
     # ring before the PFD is released
     vco = traces["v(xpll.xclock.vco_p)"] - traces["v(xpll.xclock.vco_m)"]
@@ -505,7 +506,7 @@ def settling_run(corner, choice, vdiff, start, law, kcm, delay, fb_rise, stop_af
     values.update(extra)
     ngspice.run(fill(SETTLING_DECK, corner, values, control=TRANSIENT.format(raw="loop.raw"),
                      state=start_state(start, values)), folder, "loop")
-    names = ["v(ref)", "v(fb)", "v(xpll.xclock.phase)", "v(vctrl_p)", "v(vctrl_m)"]
+    names = [REF, "v(fb)", "v(xpll.xclock.phase)", "v(vctrl_p)", "v(vctrl_m)"]
     time, traces = measure.read_raw(folder / "loop.raw", names)
 
     # preset held up to the PFD release
@@ -620,16 +621,16 @@ def main():
 
     # settling run
     time, traces, settling_error = settling_job.result()
-    edges, errors = measure.phase_errors(time, traces["v(ref)"], traces["v(fb)"], half)
+    edges, errors = measure.phase_errors(time, traces[REF], traces["v(fb)"], half)
     control = traces["v(vctrl_p)"] - traces["v(vctrl_m)"]
     write_csv(folder / "lock.csv", "time_us,phase_error_ps,vdiff_v",
               [(t * 1e6, e * 1e12, np.interp(t, time, control)) for t, e in zip(edges, errors)])
-    settled = measure.locked(time, traces["v(ref)"], traces["v(fb)"], half, LOCK_CYCLES)
+    settled = measure.locked(time, traces[REF], traces["v(fb)"], half, LOCK_CYCLES)
     print(f"settling run locked {settled}", file=sys.stderr)
     print(f"locked = {int(settled == 1 and follows)}")
 
     try:
-        static = measure.static_phase_error(time, traces["v(ref)"], traces["v(fb)"], half, FINAL_WINDOW)
+        static = measure.static_phase_error(time, traces[REF], traces["v(fb)"], half, FINAL_WINDOW)
         print(f"static_phase_ps = {static * 1e12:.2f}")
     except measure.MeasurementError as error:
         print(f"static phase not printed: {error}", file=sys.stderr)

@@ -26,6 +26,7 @@
 .include ../spice/div2.sp
 .include ../spice/cml2cmos.sp
 .include ../spice/tspc_div678.sp
+.include ../spice/half_div2.sp
 
 * fitted clock_path in place of the transistor one
 .include behavioural/vco_behav.sp
@@ -130,7 +131,7 @@ xlw_fb   fb      0      cparasitic c=10f
 * ----------------------------------------------------------------------
 * The bench script takes edges, phase error and the spur from these
 * waveforms. The oscillator phase is in cycles.
-.save v(ref) v(fb) v(xpll.xclock.phase) v(vctrl_p) v(vctrl_m)
+.save v(xpll.ref_pfd) v(fb) v(xpll.xclock.phase) v(vctrl_p) v(vctrl_m)
 +     v(xpll.up) v(xpll.dn) v(xpll.outp) v(xpll.outm)
 
 * ----------------------------------------------------------------------

@@ -26,6 +26,7 @@
 .include ../spice/div2.sp
 .include ../spice/cml2cmos.sp
 .include ../spice/tspc_div678.sp
+.include ../spice/half_div2.sp
 
 * levels above the cells
 .include ../spice/vco.sp
@@ -125,7 +126,7 @@ xlw_fb   fb      0      cparasitic c=10f
 * ----------------------------------------------------------------------
 * The bench script takes edges, phase error, frequency and power from
 * these waveforms.
-.save v(ref) v(fb) v(xpll.xclock.vco_p) v(xpll.xclock.vco_m)
+.save v(xpll.ref_pfd) v(fb) v(xpll.xclock.vco_p) v(xpll.xclock.vco_m)
 +     v(vctrl_p) v(vctrl_m) i(vavdd) i(vdvdd)
 
 * ----------------------------------------------------------------------

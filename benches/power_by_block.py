@@ -219,12 +219,12 @@ def power_run(corner, point):
     _, options = ngspice.with_solvers("power run", attempt, solvers)
     print(f"power run solved with '{options}'", file=sys.stderr)
 
-    names = ["v(ref)", "v(fb)", "v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)", "i(vavdd)", "i(vdvdd)", *traces]
+    names = [loop_bench.REF, "v(fb)", "v(xpll.xclock.vco_p)", "v(xpll.xclock.vco_m)", "i(vavdd)", "i(vdvdd)", *traces]
     time, waves = measure.read_raw(folder / "power.raw", names)
     half = corner["dvdd"] / 2
 
     # window of whole reference cycles
-    ref_edges = measure.rising_edges(time, waves["v(ref)"], half)
+    ref_edges = measure.rising_edges(time, waves[loop_bench.REF], half)
     ref_edges = ref_edges[ref_edges > pfd_release]
     if ref_edges.size < SETTLE_CYCLES + WINDOW_CYCLES + 1:
         raise PowerError(f"{ref_edges.size} reference edges after the PFD release, "
@@ -232,7 +232,7 @@ def power_run(corner, point):
     begin, end = ref_edges[SETTLE_CYCLES], ref_edges[SETTLE_CYCLES + WINDOW_CYCLES]
 
     # lock in the window
-    edges, errors = measure.phase_errors(time, waves["v(ref)"], waves["v(fb)"], half)
+    edges, errors = measure.phase_errors(time, waves[loop_bench.REF], waves["v(fb)"], half)
     inside = (edges >= begin) & (edges <= end)
     fb_edges = measure.rising_edges(time, waves["v(fb)"], half)
     fb_count = np.count_nonzero((fb_edges >= begin - loop_bench.REF_PERIOD / 2) &
@@ -260,8 +260,9 @@ def power_run(corner, point):
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
-BLOCK_ORDER = ("bias_ptat", "refclk_rx", "pfd", "chargepump", "loopfilter", "vco", "div2_quad", "div2",
-               "cml2cmos_i", "cml2cmos_q", "cml2cmos_mc", "cml2cmos_fb", "tspc_div678")
+BLOCK_ORDER = ("bias_ptat", "refclk_rx", "half_div2_ref", "pfd", "chargepump", "loopfilter", "vco", "div2_quad",
+               "div2", "phase_sel", "cml2cmos_i", "cml2cmos_q", "cml2cmos_mc", "cml2cmos_fb", "cml2cmos_dummy",
+               "tspc_div678", "half_div2_fb")
 
 
 def write_csv(path, command, result):

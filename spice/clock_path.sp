@@ -20,7 +20,12 @@ xbuf_i    avdd avss dvdd dvss i_p i_m ib_cki ck_i cml2cmos
 xbuf_q    avdd avss dvdd dvss q_p q_m ib_ckq ck_q cml2cmos
 xbuf_mc   avdd avss dvdd dvss d4_p d4_m ib_mc clk_mc cml2cmos
 xbuf_fb   avdd avss dvdd dvss d4_p d4_m ib_fb d4_cmos cml2cmos
-xtspc     dvdd dvss d4_cmos nsel1 nsel0 div_rst fb tspc_div678
+
+* ----------------------------------------------------------------------
+* Feedback divider
+* ----------------------------------------------------------------------
+xtspc     dvdd dvss d4_cmos nsel1 nsel0 div_rst fb_tspc tspc_div678
+xhalf_fb  dvdd dvss fb_tspc half fb half_div2
 
 * ----------------------------------------------------------------------
 * Wire load between cells, 10 fF a net
@@ -34,4 +39,6 @@ xw_qm      q_m      avss cparasitic c=10f
 xw_d4p     d4_p     avss cparasitic c=10f
 xw_d4m     d4_m     avss cparasitic c=10f
 xw_d4c     d4_cmos  avss cparasitic c=10f
+xw_fbt     fb_tspc  avss cparasitic c=10f
+
 .ends clock_path

@@ -16,7 +16,10 @@ xbias     avdd avss en ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ib_bleed
 * Reference path
 * ----------------------------------------------------------------------
 xrx       dvdd dvss refclk ref refclk_rx
-xpfd      dvdd dvss ref fb pfd_rst up upb dn dnb pfd
+* The pfd takes ref through the same halver as fb, so that the halver's
+* delay cancels in both modes. pll_ctrl keeps the undivided ref.
+xhalf_ref dvdd dvss ref half ref_pfd half_div2
+xpfd      dvdd dvss ref_pfd fb pfd_rst up upb dn dnb pfd
 xpump     avdd avss dvdd up upb dn dnb icp4 icp3 icp2 icp1 icp0 iz_pump
 +         outp outm bypass chargepump
 xfilter   avdd avss outp outm pre cal_lo cal_hi vcm_ref vcal_lo vcal_hi
@@ -35,6 +38,7 @@ xclock    avdd avss dvdd dvss vctrl_p vctrl_m band5 band4 band3 band2 band1 band
 * Wire load between cells, 10 fF a net
 * ----------------------------------------------------------------------
 xw_ref     ref      avss cparasitic c=10f
+xw_refpfd  ref_pfd  avss cparasitic c=10f
 xw_fb      fb       avss cparasitic c=10f
 xw_up      up       avss cparasitic c=10f
 xw_upb     upb      avss cparasitic c=10f

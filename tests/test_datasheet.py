@@ -203,3 +203,16 @@ def test_unknown_device_has_no_area(tmp_path):
     (tmp_path / "top.sp").write_text(".subckt top a b\nx1 a b sg13_hv_varactor w=1u l=1u\n.ends\n")
     with pytest.raises(DatasheetError, match="no footprint rule"):
         datasheet.block_area("top", datasheet.read_subcircuits(tmp_path), {})
+
+
+def test_half_mode_rows_are_own_rows_with_the_mode_prefixes():
+    def row(name, own):
+        return datasheet.Row(name=name, figure="model.x", unit="", low=None, high=1.0, corners=["typical"],
+                             samples=0, stretch=False, own=own, config="gendramclock")
+
+    assert datasheet.half_mode(row("half_loop_bandwidth", True))
+    assert datasheet.half_mode(row("phase_sel_runts", True))
+    assert datasheet.half_mode(row("rz_switch", True))
+    assert not datasheet.half_mode(row("half_loop_bandwidth", False))
+    assert not datasheet.half_mode(row("loop_bandwidth", True))
+    assert not datasheet.half_mode(row("vco_halfspan", True))

@@ -4,7 +4,8 @@
 * Same name and ports as spice/clock_path.sp, so that a deck includes
 * one or the other. The fitted values come from global parameters that
 * the settling deck sets: vco_f0, vco_k1, vco_k2, vco_kcm, vco_cm0, div_td
-* and div_tr.
+* and div_tr. It models integer mode only: half is left open, and fb
+* divides the fitted phase by N whatever its level.
 .subckt clock_path avdd avss dvdd dvss vctrl_p vctrl_m
 + band5 band4 band3 band2 band1 band0 bypass nsel1 nsel0 div_rst
 + ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ck_i ck_q clk_mc fb half

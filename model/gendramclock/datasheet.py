@@ -585,6 +585,14 @@ def add_note(row, pending, notes):
         row.note = len(notes)
 
 
+HALF_MODE_ROWS = ("half_", "phase_sel_", "rz_switch")
+
+
+def half_mode(row):
+    """True for a row of the half-integer ratio, which gets a table of its own."""
+    return row.own and row.name.startswith(HALF_MODE_ROWS)
+
+
 def rows_section(configurations, pending, run, build):
     corners = [corner["name"] for corner in configurations[0].corners]
     rows = [row for configuration in configurations for row in configuration.rows]
@@ -631,9 +639,15 @@ def rows_section(configurations, pending, run, build):
     lines += heading("2.4 The project's own rows", "-")
     lines += ["The project's own rows hold the budgets that the specification's rows rest on. They are given in "
               "the following table.", ""]
-    lines += table(header, [row_cells(row, corners) for row in rows if row.own and not row.stretch])
+    lines += table(header, [row_cells(row, corners) for row in rows
+                            if row.own and not row.stretch and not half_mode(row)])
 
-    lines += heading("2.5 Notes", "-")
+    lines += heading("2.5 Half-integer ratio", "-")
+    lines += ["The half-integer ratio is a mode of the project's own beyond the specification's rows. Its rows "
+              "are given in the following table.", ""]
+    lines += table(header, [row_cells(row, corners) for row in rows if half_mode(row) and not row.stretch])
+
+    lines += heading("2.6 Notes", "-")
     if notes:
         lines += ["The notes of the tables follow. A pending reason is the row's entry in signoff/pending, which "
                   "lists every row and part not met yet.", ""]

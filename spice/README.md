@@ -40,10 +40,14 @@ The ports of each cell, in order, are listed in the following table. Buses are w
 | div2_quad | avdd avss clk_p clk_m iptat i_p i_m q_p q_m |
 | div2 | avdd avss clk_p clk_m iptat out_p out_m |
 | cml2cmos | avdd avss dvdd dvss in_p in_m iptat out |
+| cml2cmos_dummy | avdd avss in_p in_m pbias |
 | tspc_div678 | dvdd dvss clk nsel1 nsel0 rst fb |
-| clock_path | avdd avss dvdd dvss vctrl_p vctrl_m band5 ... band0 bypass nsel1 nsel0 div_rst ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ck_i ck_q clk_mc fb (a level, not a leaf) |
+| half_div2 | dvdd dvss in half out |
+| clock_path | avdd avss dvdd dvss vctrl_p vctrl_m band5 ... band0 bypass nsel1 nsel0 div_rst ib_vco ib_quad ib_div ib_cki ib_ckq ib_mc ib_fb ck_i ck_q clk_mc fb half (a level, not a leaf) |
 
-The bias sinks are assigned in pll_analog as follows: iptat7 to vco, iptat6 to div2_quad, iptat5 to div2, iptat4 to iptat1 to the four cml2cmos, iptat0 to the loop filter's bleed, and iztc to the chargepump. nsel selects the TSPC ratio: 0 divides by 6, 1 by 7 and 2 by 8, so N = 4 (6 + nsel).
+The bias sinks are assigned in pll_analog as follows: iptat7 to vco, iptat6 to div2_quad, iptat5 to div2, iptat4 to iptat1 to the four cml2cmos, iptat0 to the loop filter's bleed, and iztc to the chargepump. cml2cmos_dummy takes no sink, because its pbias pin only copies the gate line of the clk_mc converter's PTAT diode (ib_mc). nsel selects the TSPC ratio: 0 divides by 6, 1 by 7 and 2 by 8, so N = 4 (6 + nsel).
+
+half_div2 passes in to out while half is low, and divides it by 2 on its rising edges while half is high. One sits between refclk_rx and the pfd in pll_analog, and one after the TSPC in clock_path, so the pfd's two inputs pass through equal cells in both modes and pll_ctrl still gets the undivided ref. cml2cmos_dummy loads div2's slave outputs as the clk_mc converter loads its master outputs.
 
 ## 3. Estimated wire load
 
