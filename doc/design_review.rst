@@ -335,3 +335,59 @@ The findings DR-27 to DR-32 of the review of the closed corners are listed below
      - medium
      - `make ring-noise` compares the period jitter of about 1000 cycles of the free-running ring, with seeded trrandom sources sized from the white part of .noise, against the white part of the estimate, with a noiseless run of the same deck as the floor.
      - make ring-noise at typical on the first-cut ring: 1.90 and 1.86 dB below the estimate in two runs, floor 41.4 and 41.3 dB down (doc/notes/ring-noise-cross-check.md). On attempt 11 of the second cut, 0.82 dB from the estimate with the floor 35.5 dB down (branch tree of commit fc2b299), and on the landed attempt 13, 0.81 dB with the floor 27.6 dB down (commit 3e78b78).
+
+
+8. Review of the drawn divider, the flow and the datasheet, and of the two modes
+================================================================================
+
+The findings DR-33 to DR-40 of the review of the drawn divider, the flow, the datasheet and the plan of the half-integer ratio and the duty-cycle corrector are listed below with the runs and tests that cover them. Where the covering part is not built yet, the row of signoff/pending that stands for it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-33
+     - A half-mode trim written for the ratio 2N + 1 while the gain count scales with N + 0.5 gives codes of 34 to 43, so every half-mode cold start sets cal_err.
+     - high
+     - The half-mode trim is icp = round(K_half (N + 0.5) / count) - 1, so that at equal gain the half-mode code equals the integer code to within the ratio of the constants.
+     - HALF_LOGIC_COVER
+   * - DR-34
+     - The integer trim constant in half mode, with Rz doubled and sampling at 50 MHz, centres the loop near 4.36 MHz and puts the budget's edge at 5.42 MHz.
+     - medium
+     - A half-mode constant K_half from the sampled model, judged on its own stack.
+     - HALF_MODEL_COVER
+   * - DR-35
+     - A corrector stepping one LSB every 20 ns behind a 1 MHz detector pole oscillates by +/- 3.6 LSB.
+     - high
+     - Detector pole near 1 MHz, one step every 32 REFCLK cycles, a 6-bit code reaching +/- 5.5% in steps of at most 0.2%.
+     - Not built: the corrector stands in signoff/pending as duty_cycle_corrector.
+   * - DR-36
+     - Swapping the comparator's inputs on alternate decisions cannot cancel its offset.
+     - medium
+     - The offset is trimmed at start by a DAC of 1 mV or finer, and the swap stays as a stuck-comparator check.
+     - Not built: duty_cycle_corrector in signoff/pending.
+   * - DR-37
+     - A trim of both edges moves the rising-edge I/Q spacing by half its correction.
+     - medium
+     - The trim moves only the falling edge through the pull-down strength.
+     - Not built: duty_cycle_corrector in signoff/pending.
+   * - DR-38
+     - The first cut's vg capacitor returned to AVSS, and a 10 mV sine on AVDD left spurs of -21.5, -11.4 and -19.8 dBc at ck_i.
+     - high
+     - The ring's second cut returns the vg capacitors to AVDD.
+     - The second cut carries the fix. `make supply-noise` has not been run on it, so the datasheet's supply-noise section is still the first cut's.
+   * - DR-39
+     - The flow's setup slack at the slow library was 3 ps on the VCO/8 counter's carry chain, and the clk_mc period was typed in two files.
+     - low
+     - The counter's binary count is split into two 6-bit halves with a registered carry, and flow/config.mk sets the clk_mc period once for the SDC and abc.
+     - flow rows; tests/test_gray_counter.py; doc/notes/flow-counter-margin.md. FLOW_COVER
+   * - DR-40
+     - The datasheet's first line named a build folder of one machine and an uncommitted tree.
+     - low
+     - The datasheet is generated from a clean clone's run of a named commit, with the folder given relative to the project.
+     - DATASHEET_COVER
