@@ -355,12 +355,12 @@ The findings DR-33 to DR-40 of the review of the drawn divider, the flow, the da
      - A half-mode trim written for the ratio 2N + 1 while the gain count scales with N + 0.5 gives codes of 34 to 43, so every half-mode cold start sets cal_err.
      - high
      - The half-mode trim is icp = round(K_half (N + 0.5) / count) - 1, so that at equal gain the half-mode code equals the integer code to within the ratio of the constants.
-     - HALF_LOGIC_COVER
+     - logic bench cases half_cold_start (every corner and ratio), half_code_matches_integer, half_write_in_lock and half_reference_lost; row half_cold_start_lock at every corner. Because K_half is 0.92 K, the half-mode code is K_half/K of the integer code at equal gain (19 against 18 in the case), so the case checks that the gain counts scale as (N + 0.5)/N and that the code is the one K_half gives; doc/notes/half-mode-loop-model.md
    * - DR-34
      - The integer trim constant in half mode, with Rz doubled and sampling at 50 MHz, centres the loop near 4.36 MHz and puts the budget's edge at 5.42 MHz.
      - medium
      - A half-mode constant K_half from the sampled model, judged on its own stack.
-     - HALF_MODEL_COVER
+     - rows half_loop_bandwidth and half_loop_peaking at every corner, the worst over the three ratios and the gain count off by one either way; K_half = 37.68 in rtl/ and in model/gendramclock/cases.py, tested against 3.96 MHz in tests/; doc/notes/half-mode-loop-model.md
    * - DR-35
      - A corrector stepping one LSB every 20 ns behind a 1 MHz detector pole oscillates by +/- 3.6 LSB.
      - high
@@ -385,9 +385,9 @@ The findings DR-33 to DR-40 of the review of the drawn divider, the flow, the da
      - The flow's setup slack at the slow library was 3 ps on the VCO/8 counter's carry chain, and the clk_mc period was typed in two files.
      - low
      - The counter's binary count is split into two 6-bit halves with a registered carry, and flow/config.mk sets the clk_mc period once for the SDC and abc.
-     - flow rows; tests/test_gray_counter.py; doc/notes/flow-counter-margin.md. FLOW_COVER
+     - flow rows; tests/test_gray_counter.py; doc/notes/flow-counter-margin.md. `make flow` on a clean clone of commit d882a55 gave 0.142 ns of setup slack at the slow library, on a recovery check of the VCO/8 loss detector, with the counter at about 0.17 ns.
    * - DR-40
      - The datasheet's first line named a build folder of one machine and an uncommitted tree.
      - low
      - The datasheet is generated from a clean clone's run of a named commit, with the folder given relative to the project.
-     - DATASHEET_COVER
+     - make datasheet from the clean-clone run named in the datasheet's first line, read from build/signoff relative to the project, with the half-mode rows in a table of their own (section 2.5).
