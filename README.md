@@ -28,66 +28,66 @@ The tables below give every row of the specification and of the project's own co
 
 | Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| vco_low_edge | at most 2.4 GHz | 1.922 | 1.648 | 2.219 | schematic, extracted divider | CI-10 | met |
-| vco_high_edge | at least 3.2 GHz | 4.765 | 3.892 | 5.651 | schematic, extracted divider | CI-10 | met |
-| vco_band_overlap | at least 5% | 12.59 | 11.61 | 13.00 | schematic, extracted divider | CI-10 | met |
-| loop_bandwidth | 3.0 to 5.0 MHz | 3.867 | 4.501 | 3.676 | model | CI-10 | met |
-| loop_peaking | at most 1.5 dB | 0.993 | 0.824 | 1.214 | model | CI-10 | met |
-| bandwidth_ceiling | at most 10 MHz | 7.827 | 8.130 | 7.600 | model | CI-10 | met |
-| random_jitter | at most 6 ps rms | 8.65 (estimate) | | | model estimate | CI-10 | unmet |
-| cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | CI-10 | met |
-| lock_typical | locked = 1 | 1 | | | schematic, extracted divider, two runs | CI-10 | met |
-| lock_corners | locked = 1 | 1 | 1 | 1 | schematic, extracted divider, two runs | CI-10 | met |
-| reference_spur | at most -32 dBc | -54.28 | -49.61 | -61.81 | schematic, settling run | CI-10 | met |
-| static_phase_error | at most 80 ps | 2.32 | 4.53 | 4.47 | schematic, settling run | CI-10 | met |
-| model_agreement | at most 20% | 5.93 | 11.63 | 11.54 | model against schematic | CI-10 | met |
-| power | at most 40 mW | 30.84 | | | schematic, extracted divider, transistor run | CI-10 | met |
-| iq_spacing_error | at most 3 degrees | | 2.748 (20 samples) | | extracted divider, both converters | CI-3 | met |
-| duty_cycle_low, duty_cycle_high | 48 to 52% | | 49.12, 50.07 (20 samples) | | extracted divider, both converters | CI-3 | met |
+| vco_low_edge | at most 2.4 GHz | 1.922 | 1.648 | 2.219 | schematic, extracted divider | CI-11 | met |
+| vco_high_edge | at least 3.2 GHz | 4.765 | 3.892 | 5.651 | schematic, extracted divider | CI-11 | met |
+| vco_band_overlap | at least 5% | 12.59 | 11.61 | 13 | schematic, extracted divider | CI-11 | met |
+| loop_bandwidth | 3.0 to 5.0 MHz | 4.167 | 4.557 | 3.686 | model | CI-11 | met |
+| loop_peaking | at most 1.5 dB | 0.9627 | 0.7995 | 1.18 | model | CI-11 | met |
+| bandwidth_ceiling | at most 10 MHz | 7.907 | 8.221 | 7.645 | model | CI-11 | met |
+| random_jitter | at most 6 ps rms | 8.62 (estimate) |  |  | model estimate | CI-11 | unmet |
+| cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | CI-11 | met |
+| lock_typical | locked = 1 | 1 |  |  | schematic, extracted divider, two runs | CI-11 | met |
+| lock_corners | locked = 1 | 1 | 1 | 1 | schematic, extracted divider, two runs | CI-11 | met |
+| reference_spur | at most -32 dBc | -54.02 | -49.51 | -61.91 | schematic, settling run | CI-11 | met |
+| static_phase_error | at most 80 ps | 4.11 | 9.38 | 0.93 | schematic, settling run | CI-11 | met |
+| model_agreement | at most 20% | 8.21 | 13.4 | 12.81 | model against schematic | CI-11 | met |
+| power | at most 40 mW | 30.86 |  |  | schematic, extracted divider, transistor run | CI-11 | met |
+| iq_spacing_error | at most 3 degrees |  | 2.748 (20 samples) |  | extracted divider, both converters | CI-11 | met |
+| duty_cycle_low, duty_cycle_high | 48 to 52% |  | 49.12, 50.07 (20 samples) |  | extracted divider, both converters | CI-11 | met |
 | quad_max_input (signoff/div2_quad.toml) | at least 6 GHz | 22.64 | 17.62 | 26.77 | extracted | CI-3 | met |
-| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 26, 0 | | | RTL | CI-8 | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.003 ns, 0.113 ns | | | stock OpenROAD flow, slow and fast libraries with 5% derate | CI-7 | met |
-| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 8.65, 3.867 | , 4.501 | , 3.676 | model | CI-10 | stretch, gates nothing |
+| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 38, 0 |  |  | RTL | CI-11 | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.1416, 0.1122 |  |  | stock OpenROAD flow, slow and fast libraries with 5% derate | CI-11 | met |
+| random_jitter_stretch, loop_bandwidth_stretch | 4 ps, 3.4 to 4.6 MHz | 8.62, 4.167 | 4.557 | 3.686 | model | CI-11 | stretch, gates nothing |
 
 The project's own rows are given in the following table. They hold the plan's budgets that the specification's rows rest on.
 
 | Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| vco_fmin_margin, vco_fmax_margin | at most 2.28 GHz, at least 3.36 GHz | 1.922, 4.765 | 1.648, 3.892 | 2.219, 5.651 | schematic, extracted divider | CI-10 | met |
-| vco_band_step | at most 3.5% | 2.364 | 2.315 | 2.418 | schematic, extracted divider | CI-10 | met |
-| vco_halfspan | at least 5% | 6.192 | 5.920 | 6.247 | schematic, extracted divider | CI-10 | met |
-| vco_kvco_min, vco_kvco_max | 12 to 15 %/V | 12.69, 14.67 | 12.03, 14.10 | 13.18, 14.97 | schematic, extracted divider | CI-10 | met |
-| vco_drift_temperature | at most 2% | 0.605 | 1.299 | 1.527 | schematic, extracted divider | CI-10 | met |
-| vco_drift_supply | at most 0.5% | 0.229 | 0.207 | 0.366 | schematic, extracted divider | CI-10 | met |
-| bias_startup | at most 5 us | 0.199 | 0.335 | 0.169 | schematic | CI-3 | met |
-| divider_range | 0 failing dividers at fmax_all | 0 (5.105 GHz) | 0 (4.172 GHz) | 0 (6.036 GHz) | schematic, extracted divider | CI-10 | met |
-| quad_above_vco | quad fmax above fmax_all | 17.54 GHz | 13.44 GHz | 20.73 GHz | schematic oscillator, extracted divider | CI-10 | met |
-| tspc_self_correction | 0 bad states | 0 | 0 | 0 | schematic | CI-3 | met |
-| pump_slope | at most 3% | 21.85 | 17.47 | 15.38 | schematic | CI-3 | unmet |
-| clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.197, 1.910 | 1.198, 1.904 | 1.195, 1.914 | schematic | CI-3 | met |
-| clamp_leakage | at most 20 nA | 0.006 | 0.52 | 0.009 | schematic | CI-3 | met |
-| filter_switch_release | at most 5 ns | 2.56 | 3.75 | 1.78 | schematic | CI-3 | met |
-| vco_dac_step | at most 4.5% | 3.025 | 3.023 | 3.026 | schematic, band DAC alone | CI-10 | met |
-| vco_bypass_move | at most 1% | 0.156 | 0.415 | 0.607 | schematic | CI-10 | met |
-| vco_band_settle | at most 80 ns | 43.8 | 62.7 | 31.8 | schematic | CI-10 | met |
-| vco_power | at most 14 mW at typical | 12.45 | | | schematic | CI-10 | met |
-| vco_line_jitter | at most 1.0 ps at typical | 0.73 | | | model estimate | CI-10 | met |
+| vco_fmin_margin, vco_fmax_margin | at most 2.28 GHz, at least 3.36 GHz | 1.922, 4.765 | 1.648, 3.892 | 2.219, 5.651 | schematic, extracted divider | CI-11 | met |
+| vco_band_step | at most 3.5% | 2.364 | 2.315 | 2.418 | schematic, extracted divider | CI-11 | met |
+| vco_halfspan | at least 5% | 6.191 | 5.92 | 6.247 | schematic, extracted divider | CI-11 | met |
+| vco_kvco_min, vco_kvco_max | 12 to 15 %/V | 12.69, 14.67 | 12.03, 14.1 | 13.18, 14.97 | schematic, extracted divider | CI-11 | met |
+| vco_drift_temperature | at most 2% | 0.6047 | 1.299 | 1.527 | schematic, extracted divider | CI-11 | met |
+| vco_drift_supply | at most 0.5% | 0.2286 | 0.2068 | 0.3664 | schematic, extracted divider | CI-11 | met |
+| bias_startup | at most 5 us | 0.199 | 0.335 | 0.169 | schematic | CI-11 | met |
+| divider_range | 0 failing dividers at fmax_all | 0 | 0 | 0 | schematic, extracted divider | CI-11 | met |
+| quad_above_vco | quad fmax above fmax_all | 17.54 | 13.44 | 20.73 | schematic oscillator, extracted divider | CI-11 | met |
+| tspc_self_correction | 0 bad states | 0 | 0 | 0 | schematic | CI-11 | met |
+| pump_slope | at most 3% | 21.87 | 17.49 | 15.38 | schematic | CI-11 | unmet |
+| clamp_hold_low, clamp_hold_high | at least 1.15 V, at most 1.95 V | 1.196, 1.91 | 1.2, 1.904 | 1.195, 1.915 | schematic | CI-11 | met |
+| clamp_leakage | at most 20 nA | 0.006131 | 0.4251 | 0.009104 | schematic | CI-11 | met |
+| filter_switch_release | at most 5 ns | 2.564 | 3.748 | 1.785 | schematic | CI-11 | met |
+| vco_dac_step | at most 4.5% | 3.025 | 3.023 | 3.026 | schematic, band DAC alone | CI-11 | met |
+| vco_bypass_move | at most 1% | 0.1558 | 0.4151 | 0.6065 | schematic | CI-11 | met |
+| vco_band_settle | at most 80 ns | 43.79 | 62.69 | 31.76 | schematic | CI-11 | met |
+| vco_power | at most 14 mW at typical | 12.45 |  |  | schematic | CI-11 | met |
+| vco_line_jitter | at most 1.0 ps at typical | 0.728 |  |  | model estimate | CI-11 | met |
 
 The half-integer ratio's rows are rows of the project's own, given in the following table. The half-mode figures come from the sampled model with K_half and from pll_ctrl's half-mode cold start in Icarus, and rz_switch from a DC sweep of the filter's segment and its switch.
 
 | Row | Limit | typical | slow_hot | fast_cold | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| rz_switch | at most 2% of Rz | | | | schematic | CI-10 | met |
-| half_loop_bandwidth, half_loop_peaking | 3.0 to 5.0 MHz, at most 1.5 dB | | | | model | CI-10 | met |
-| half_cold_start_lock | at most 20 us | | | | model and RTL | CI-10 | met |
+| rz_switch | at most 2% of Rz | 0.9161 | 1.331 | 0.6481 | schematic | CI-11 | met |
+| half_loop_bandwidth, half_loop_peaking | 3.0 to 5.0 MHz, at most 1.5 dB | 4.134, 0.6133 | 4.567, 0.5165 | 3.676, 0.7468 | model | CI-11 | met |
+| half_cold_start_lock | at most 20 us | 19.4 | 19.4 | 19.4 | model and RTL | CI-11 | met |
 
-CI-10 is .ci/run on a clean clone of commit ac75736 with an empty HOME. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, with random_jitter and pump_slope failing, both pending, and it caught the three planted faults of the models configuration. CI-3 and the earlier runs named in the tables, with what each changed, are described in doc/runs.md.
+CI-11 is .ci/run on a clean clone of commit f09e4a9 on 2026-12-23 with an empty HOME, on six of the 8 cores (taskset -c 2-7). It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 47 of 49 items in 2363 s with random_jitter and pump_slope failing, both pending, and it caught the three planted faults of the models configuration. The commits after f09e4a9 change only README.md, doc/ and the datasheet. Earlier runs, with what each changed, are described in doc/runs.md. The filter's half-mode switch adds about 32 ohm to Rz in integer mode, which moved the trimmed bandwidth by about 0.8% (3.867 to 4.167 MHz at typical, where the worst of the stack moved from its low to its high end), and the halver in the feedback path adds its delay inside the loop, which moved model_agreement from 5.93 to 8.21% at typical and static_phase_error at slow_hot from 4.53 to 9.38 ps.
 
 The fourth planted fault crosses the base and collector wires of one hold transistor in layout/div2_quad.py (tests/faults/div2_quad_layout_crossed_hold.patch), and signoff/div2_quad.toml caught it by LVS in CI-3, as it caught it in every run of that configuration. CI-3 caught the other three as well. div2_quad occupies 3572.1 um2 (div2_quad.area_um2 in CI-3), and doc/div2_quad_layout.png shows it, drawn by `make layout-plot` from the GDS of `make layout`.
 
-The datasheet that the chip team integrates from is [doc/datasheet.rst](doc/datasheet.rst). It is generated by `make datasheet` from a signoff run, which it names, and gives every row with its margin and source beside the ports, registers, start-up times, supply-noise sensitivity, power and area. The present one is generated from CI-10 with the power figures of run p13. Its supply-noise section is still that of run s02 on the first cut (commit 995f730), since `make supply-noise` has not been run on the second cut.
+The datasheet that the chip team integrates from is [doc/datasheet.rst](doc/datasheet.rst). It is generated by `make datasheet` from a signoff run, which it names, and gives every row with its margin and source beside the ports, registers, start-up times, supply-noise sensitivity, power and area. The present one is generated in the clone of CI-11 from its build folder, build/signoff, with the power figures of run p13, and gives the half-integer ratio's rows in a table of their own (section 2.5). Its supply-noise section is still that of run s02 on the first cut (commit 995f730), since `make supply-noise` has not been run on the second cut.
 
-pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (configuration flow/config.mk, constraints flow/pll_ctrl.sdc), from Yosys's read_slang to a routed and filled layout, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session and a 5% derate. REFCLK is constrained at 100 MHz, clk_mc at the oscillator's top frequency over 4 at both libraries (the top band at the filter's clamped control at fast_cold, 5.2412 GHz in vco_dividers of CI-6, so 0.763 ns, set once as CLK_MC_PERIOD_NS in flow/config.mk, which the SDC and abc read), the VCO/8 clock at twice that, and fb at 250 MHz, above the 218 MHz that the top band gives at N = 24. The Gray buses into REFCLK and the REFCLK toggle into the VCO/8 domain cross with their delay bounded by the period of the VCO/8 clock (1.526 ns) or of fb (4 ns), and rst_n reaches the reset synchronisers within 2 ns. Until commit 7eb4b95 clk_mc was timed at 0.817 ns, from band 63 at cal_hi, which is below what the oscillator reaches at a clamp (doc/notes/flow-clock-top-band.md). CI-5, CI-6 and the release check ran the flow at that constraint (setup slack 0.131 and 0.547 ns, hold slack 0.248 and 0.101 ns at the slow and fast libraries, 119375 um2, 5.70 and 8.78 mW). `make flow` on a clean clone of commit 7eb4b95 gave a setup slack of 3 ps at the slow library, on the VCO/8 counter's carry chain at 1.526 ns. The counter's binary count is now split into two 6-bit halves with a registered carry, and `make flow` on a clean clone of commit d882a55, with pll_ctrl's half mode, gave the figures in the following table (2 cores, 6.5 minutes). The least setup slack at the slow library, 0.142 ns, is a recovery check of the VCO/8 loss detector's flops, and the counter keeps about 0.17 ns (doc/notes/flow-counter-margin.md). The power estimate rose from 9.84 to 13.70 mW at the fast library because keeping u_toggle_reset as a module changed abc's mapping of the sequencer's arithmetic, whose nets OpenSTA's activity estimate toggles far above their 100 MHz clock. It counts routing, antenna and KLayout DRC results as violations; the deck's nine whole-die density results are printed apart as density_violations, because those rules judge a filled chip inside its seal ring (doc/notes/flow-density-rules.md).
+pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (configuration flow/config.mk, constraints flow/pll_ctrl.sdc), from Yosys's read_slang to a routed and filled layout, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session and a 5% derate. REFCLK is constrained at 100 MHz, clk_mc at the oscillator's top frequency over 4 at both libraries (the top band at the filter's clamped control at fast_cold, 5.2412 GHz in vco_dividers of CI-6, so 0.763 ns, set once as CLK_MC_PERIOD_NS in flow/config.mk, which the SDC and abc read), the VCO/8 clock at twice that, and fb at 250 MHz, above the 218 MHz that the top band gives at N = 24. The Gray buses into REFCLK and the REFCLK toggle into the VCO/8 domain cross with their delay bounded by the period of the VCO/8 clock (1.526 ns) or of fb (4 ns), and rst_n reaches the reset synchronisers within 2 ns. Until commit 7eb4b95 clk_mc was timed at 0.817 ns, from band 63 at cal_hi, which is below what the oscillator reaches at a clamp (doc/notes/flow-clock-top-band.md). CI-5, CI-6 and the release check ran the flow at that constraint (setup slack 0.131 and 0.547 ns, hold slack 0.248 and 0.101 ns at the slow and fast libraries, 119375 um2, 5.70 and 8.78 mW). `make flow` on a clean clone of commit 7eb4b95 gave a setup slack of 3 ps at the slow library, on the VCO/8 counter's carry chain at 1.526 ns. The counter's binary count is now split into two 6-bit halves with a registered carry, and `make flow` on a clean clone of commit d882a55, with pll_ctrl's half mode, gave the figures in the following table (2 cores, 6.5 minutes), and the flow bench of CI-11 printed the same. The least setup slack at the slow library, 0.142 ns, is a recovery check of the VCO/8 loss detector's flops, and the counter keeps about 0.17 ns (doc/notes/flow-counter-margin.md). The power estimate rose from 9.84 to 13.70 mW at the fast library because keeping u_toggle_reset as a module changed abc's mapping of the sequencer's arithmetic, whose nets OpenSTA's activity estimate toggles far above their 100 MHz clock. It counts routing, antenna and KLayout DRC results as violations; the deck's nine whole-die density results are printed apart as density_violations, because those rules judge a filled chip inside its seal ring (doc/notes/flow-density-rules.md).
 
 | Figure | slow library | fast library |
 |---|---|---|
@@ -99,11 +99,11 @@ pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (con
 
 Three changes to the logic came from the flow. The VCO/8 counter, the reference synchroniser and the loss detector run on a clock of their own, clk_mc divided by 2 in a flop, because an enable on clk_mc at 1.22 GHz left one clk_mc period for the next-state logic (doc/notes/flow-vco8-clock.md). The lock detector registers its falling-edge fb sample once more on the rising edge, so that the window arithmetic has a whole REFCLK period (doc/notes/flow-lock-window-arithmetic.md). The clk_mc divide-by-2 flop and its clock copy are released by a reset synchroniser of their own, because on the shared reset net their recovery check missed by 10 ps at 0.763 ns (doc/notes/flow-clock-top-band.md). The logic bench passed its 25 cases with all three. The flow now keeps u_toggle_reset as a module of its own, because synthesis had merged it into u_mc_reset, which removed that separate release from the layout.
 
-The power and area by block are given in the following table, with the ring's second cut. pll_analog's 30.84 mW is the loop bench's power_mw at typical in lock (CI-10). Its split by block is the power bench's (`make power`, run p13 on the analog design of commit ac75736, AVDD and DVDD together, 30.84 mW in all, doc/power_by_block.csv), and pll_ctrl's power is the flow's, with clk_mc at 1.31 GHz, above the 0.8 GHz of lock at 3.2 GHz. The second cut raised the vco from 8.62 to 12.53 mW, within the 14 mW of vco_power, and the whole from 27.09 to 30.84 mW, within the 40 mW of the power row. The datasheet, section 4, gives each block's current by supply and an area estimate for each schematic block.
+The power and area by block are given in the following table, with the ring's second cut. pll_analog's 30.86 mW is the loop bench's power_mw at typical in lock (CI-11), with both halvers in place. Its split by block is the power bench's (`make power`, run p13 on the analog design of commit ac75736, AVDD and DVDD together, 30.84 mW in all, doc/power_by_block.csv), and pll_ctrl's power is the flow's, with clk_mc at 1.31 GHz, above the 0.8 GHz of lock at 3.2 GHz. The second cut raised the vco from 8.62 to 12.53 mW, within the 14 mW of vco_power, and the whole from 27.09 to 30.84 mW, within the 40 mW of the power row. The datasheet, section 4, gives each block's current by supply and an area estimate for each schematic block.
 
 | Part | Power | Area | Source |
 |---|---|---|---|
-| pll_analog | 30.84 mW at typical | | loop bench, transistor run, CI-10 |
+| pll_analog | 30.86 mW at typical | | loop bench, transistor run, CI-11 |
 | bias_ptat | 1.045 mW | | power bench, p13 |
 | refclk_rx, pfd | 0.011, 0.118 mW | | power bench, p13 |
 | chargepump, loopfilter | 1.871, 0.085 mW | | power bench, p13 |
@@ -111,7 +111,7 @@ The power and area by block are given in the following table, with the ring's se
 | div2_quad (drawn), div2 | 5.697, 2.536 mW | 3572.1 um2 (div2_quad) | power bench, p13; div2_quad.area_um2, CI-5 |
 | cml2cmos i, q, mc, fb | 1.792, 1.792, 1.635, 1.648 mW | | power bench, p13 |
 | tspc_div678 | 0.086 mW | | power bench, p13 |
-| pll_ctrl | 6.38 mW (slow), 9.84 mW (fast) | 126551 um2 core | flow bench, CI-7 |
+| pll_ctrl | 8.93 mW (slow), 13.70 mW (fast) | 127574 um2 core | flow bench, CI-11 |
 
 A 10 mV sine on AVDD modulates the ring far more than its DC pushing of -17.96 MHz/V predicts. In lock it leaves a spur at ck_i of -21.5, -11.4 and -19.8 dBc at 1, 10 and 100 MHz, against -38.7, -38.4 and -44.3 dBc for the same sine on DVDD (`make supply-noise`, run s02 at typical, datasheet section 3). The cause is the ring's vg capacitor, returned to AVSS while the loads it biases sit on AVDD (doc/notes/vco-supply-ripple.md). The second cut returns both vg capacitors to AVDD, and `make supply-noise` has not been run on it.
 
@@ -150,18 +150,20 @@ The benches are command benches. Each ngspice run has one thread and its own fol
 
 | Bench | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| vco | 9.3 | 10.9 | 12.7 |
-| vco_drift, vco_supply | 0.9, 1.4 | 1.1, 1.1 | 1.4, 1.4 |
-| vco_dividers | 2.9 | 3.0 | 3.4 |
-| model | 13.4, with the jitter estimate | 8.1 | 10.1 |
-| loop | 17.2 | 15.0 | 13.2 |
-| tspc | 7.5 | 7.8 | 7.6 |
-| bias | 0.1 | 0.1 | 0.2 |
-| logic (no corners) | 1.2 | | |
+| vco | 10.8 | 10.4 | 12.9 |
+| vco_drift, vco_supply | 1.2, 1.6 | 1.3, 1.3 | 1.4, 1.5 |
+| vco_bypass | 5.5 | 6.5 | 5.9 |
+| vco_dividers | 5.8 | 5.5 | 5.2 |
+| model, with the jitter estimate at typical | 13.2 | 9.9 | 10.5 |
+| loop | 23.9 | 19.2 | 19.1 |
+| tspc | 5.8 | 6.4 | 6.7 |
+| band_dac, bias | 0.2, 0.2 | 0.2, 0.2 | 0.2, 0.2 |
+| divider, 20 samples | | 5.7 in all | |
+| logic, flow (no corners) | 1.9, 12.7 | | |
 
-The times are wall-clock minutes of the run CI in section 2, from each run folder's first and last file, with signoff running the benches side by side on the 8 cores. Every bench keeps the plan's 15 minutes (vco and model) and 25 minutes (loop) a corner. The whole of .ci/run took 36.3 minutes: 22.6 for the spec benches and 13.2 for the planted faults (doc/notes/ci-time.md). A second clean-clone run, of commit 64279ef, gave the same figures in 38.7 minutes. The first eight spec runs found the machine full, so they mostly ran one job at a time. The slow_hot and fast_cold loop benches ran their settling run beside the transistor run, and the typical one found no free core until its transistor run had ended. In the fault runs the vco and model benches took 5.2 to 8.6 minutes a corner, against 10.1 to 14.9 in the clean-clone CI of commit 0b4e212. In the clean-clone CI of commit bc75c6b, with the extracted divider, the vco bench took 22 minutes at typical, and the vco bench at fast_cold, the model bench at typical and the loop bench at slow_hot passed their time-outs of 25, 25 and 30 minutes. The time-outs are now 45 minutes for vco and model and 50 for loop, and the benches' length stands in signoff/pending as bench_time (doc/notes/bench-time-extracted-divider.md). A divider sample takes about 35 s of simulator CPU and a quad sweep 190 to 220 s a corner, in hand runs with signoff sim.
+The times are wall-clock minutes of CI-11 (section 2), from each bench folder's first and last file, with signoff running the benches side by side on six cores (taskset -c 2-7) while another clean-clone run held the other two. Every bench keeps the plan's 15 minutes (vco and model) and 25 minutes (loop) a corner. The spec stage took 2363 s. The history of earlier bench times is in doc/runs.md and doc/notes/ci-time.md.
 
-The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency, and then the quad bench's sweep on the same extracted divider, so that the divider's range is held above the oscillator's (row quad_above_vco). The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate.
+The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency, and then the quad bench's sweep on the same extracted divider, so that the divider's range is held above the oscillator's (row quad_above_vco). The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate. The tspc bench runs its six ratio and clock cases in one ngspice session, and the drift benches find the band nearest 3.2 GHz in fewer probes and reuse the search's run of it (doc/notes/tspc-bench-time.md).
 
 The band DAC (spice/vco_band_dac.sp) has a bench of its own, benches/band_dac.sp, which feeds it from bias_ptat through a diode of the vco's reference size, loads it with the tail master, steps all 64 codes in one transient and prints the largest relative current step (dac_step_pct), so that the band DAC slip is caught in seconds. The vco_bypass bench works at the band nearest 3.2 GHz at zero control. It compares the frequency with bypass high against the frequency 10 us after bypass falls, with the ring held at its balanced point for those 10 us so that the run stays short, and it times the settling of a 32-code band step up and down with bypass high and the filter capacitance in place, and reads the vco's own AVDD power (doc/notes/vco-bypass-bench.md).
 
