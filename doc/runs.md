@@ -10,7 +10,7 @@ The clean-clone runs of .ci/run are described below, newest first.
 
 - The run of commit 528c84b on 2026-12-23, held to six cores (taskset -c 2-7) beside the run of bb16c19, carried div2 with its slave outputs and the phase selector's bench as well. Its spec stage failed iq_spacing_error, 3.512 deg at slow_hot sample 18 against 3 deg (doc/notes/div2-slave-phases-iq.md), and passed every other row that is not pending, including the phase selector's nominal rows (step_error_ps 0.302, 0.680 and 0.191 ps, runt_count 0, at typical, slow_hot and fast_cold) and the loop bench at the three corners (power_mw 34.55 mW at typical). It was stopped in its fault stage, and that tree did not land.
 
-- The run of commit bb16c19 on 2026-12-23 is .ci/run under taskset -c 0,1, started to measure the two-core time of the tree before the halvers. TWO_CORE_TEXT
+- The run of commit bb16c19 on 2026-12-23 is .ci/run under taskset -c 0,1, started to measure the two-core time of the tree before the halvers, with the other six cores running CI-11 and then the run of 528c84b. div2_quad ended SIGNOFF PASS, and the gendramclock spec stage passed 47 of 49 items in 6393 s with only the pending random_jitter and pump_slope failing. The run was stopped in its fault stage, after about 111 minutes, so the two-core bound of 100 minutes is missed (signoff/pending, ci_two_core_time).
 
 - CI-10 is .ci/run on a clean clone of commit ac75736 on 2026-12-23 with an empty HOME, held to six of the 8 cores (taskset -c 0-5) while make ring-noise, make power and make phase-noise ran on the other two, with the ring's second cut in the design. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 43 of 45 items in 3757 s with random_jitter and pump_slope failing, both pending, caught the three planted faults in 970 s and took 82.1 minutes. Its vco_bypass figures equal those of the signoff sim runs of the same tree to the printed digits. Against the whole configuration run of attempt 13, whose tree differs only in the boost's base pull-down (doc/notes/ring-second-cut.md, section 5), the oscillator figures moved by at most 0.01% and the loop's within the settling run's spread (static phase 4.47 against 4.93 ps and spur -61.81 against -62.32 dBc at fast_cold).
 
