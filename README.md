@@ -161,7 +161,7 @@ The benches are command benches. Each ngspice run has one thread and its own fol
 | divider, 20 samples | | 5.7 in all | |
 | logic, flow (no corners) | 1.9, 12.7 | | |
 
-The times are wall-clock minutes of CI-11 (section 2), from each bench folder's first and last file, with signoff running the benches side by side on six cores (taskset -c 2-7) while another clean-clone run held the other two. Every bench keeps the plan's 15 minutes (vco and model) and 25 minutes (loop) a corner. The spec stage took 2363 s. The history of earlier bench times is in doc/runs.md and doc/notes/ci-time.md.
+The times are wall-clock minutes of CI-11 (section 2), from each bench folder's first and last file, with signoff running the benches side by side on six cores (taskset -c 2-7) while another clean-clone run held the other two. Every bench keeps the plan's 15 minutes (vco and model) and 25 minutes (loop) a corner. The spec stage took 2363 s. A run of the tree before the halvers under taskset -c 0,1 spent 6393 s in its spec stage alone, so .ci/run no longer fits 100 minutes on two cores, and signoff/pending lists it as ci_two_core_time. The history of earlier bench times is in doc/runs.md and doc/notes/ci-time.md.
 
 The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency, and then the quad bench's sweep on the same extracted divider, so that the divider's range is held above the oscillator's (row quad_above_vco). The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate. The tspc bench runs its six ratio and clock cases in one ngspice session, and the drift benches find the band nearest 3.2 GHz in fewer probes and reuse the search's run of it (doc/notes/tspc-bench-time.md).
 
