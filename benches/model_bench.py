@@ -140,6 +140,16 @@ def jitter_estimate(corner, folder, parameters, probe):
 # ----------------------------------------------------------------------
 # Half-integer ratio
 # ----------------------------------------------------------------------
+def write_loops(path, rows):
+    """The trimmed loop of each ratio and count slip, one line a loop."""
+    with open(path, "w") as out:
+        out.write("n,count_slip,band,count,code,kvco_rel_pct,vdiff_v,bandwidth_mhz,peaking_db\n")
+        for row in rows:
+            out.write(f"{row['n']},{row['slip']:+d},{row['band']},{row['count']},{row['code']},"
+                      f"{row['kvco_rel'] * 100:.3f},{row['vdiff']:+.4f},"
+                      f"{row['bandwidth_hz'] / 1e6:.4f},{row['peaking_db']:.4f}\n")
+
+
 def half_figures(probe, pset, parameters, folder):
     """bw_half_mhz, peaking_half_db and lock_half_us, with the reasons for
     any that could not be made.
@@ -168,12 +178,7 @@ def half_figures(probe, pset, parameters, folder):
         bandwidth, peaking, rows = cases.trimmed_figures(probe, pset, half=True)
         figures["bw_half_mhz"] = bandwidth / 1e6
         figures["peaking_half_db"] = peaking
-        with open(folder / "loops_half.csv", "w") as out:
-            out.write("n,count_slip,band,count,code,kvco_rel_pct,vdiff_v,bandwidth_mhz,peaking_db\n")
-            for row in rows:
-                out.write(f"{row['n']},{row['slip']:+d},{row['band']},{row['count']},{row['code']},"
-                          f"{row['kvco_rel'] * 100:.3f},{row['vdiff']:+.4f},"
-                          f"{row['bandwidth_hz'] / 1e6:.4f},{row['peaking_db']:.4f}\n")
+        write_loops(folder / "loops_half.csv", rows)
     except (CalibrationError, MeasurementError) as error:
         missing.append(f"half-mode trimmed loop: {error}")
 
@@ -286,12 +291,7 @@ def main():
             bandwidth, peaking, rows = cases.trimmed_figures(probe, pset)
             figures["bw_mhz"] = bandwidth / 1e6
             figures["peaking_db"] = peaking
-            with open(folder / "loops.csv", "w") as out:
-                out.write("n,count_slip,band,count,code,kvco_rel_pct,vdiff_v,bandwidth_mhz,peaking_db\n")
-                for row in rows:
-                    out.write(f"{row['n']},{row['slip']:+d},{row['band']},{row['count']},{row['code']},"
-                              f"{row['kvco_rel'] * 100:.3f},{row['vdiff']:+.4f},"
-                              f"{row['bandwidth_hz'] / 1e6:.4f},{row['peaking_db']:.4f}\n")
+            write_loops(folder / "loops.csv", rows)
         except (CalibrationError, MeasurementError) as error:
             missing.append(f"trimmed loop: {error}")
     figures["bw_ceiling_mhz"] = cases.ceiling(pset) / 1e6
