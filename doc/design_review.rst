@@ -254,6 +254,12 @@ The loop and block benches were run at every corner after the second cut of each
      - high
      - The settling run steps at up to 50 ps. In hand runs of the same deck, the static phase error fell to 0.5 to 1.3 ps at the three corners, and the model error at slow_hot to 11.3%.
      - signoff bench loop at every corner in the clean-clone CI of commit c065c30 (static phase 0.66 / 0.71 / 1.38 ps, model_error_pct 6.18 / 11.35 / 11.81% at typical / slow_hot / fast_cold); doc/notes/settling-time-step.md
+   * - SC-6
+     - A phase offset held at the trimmed code loses part of each pulse's charge in the pump's dump followers, so the model's per-cycle pump transfer overstates the transistor loop's bandwidth.
+     - medium
+     - None in the circuit yet. The datasheet labels the bandwidth rows' source.
+     - pump_slope in signoff/pending; datasheet section 2.2
+
 
 6. Findings of the drawn divider
 ================================

@@ -50,7 +50,7 @@ def test_margin_is_negative_outside_and_takes_the_nearer_edge():
     bandwidth = rows["loop_bandwidth"]
     assert bandwidth.worst == 3.2
     assert datasheet.margin(bandwidth.worst, bandwidth.low, bandwidth.high) == pytest.approx(0.2)
-    assert bandwidth.source == "model"
+    assert bandwidth.source == "model, per-cycle pump transfer"
     assert datasheet.margin(21.8547, None, 3) == pytest.approx(-18.8547)
     assert rows["pump_slope"].source == "schematic"
 
@@ -73,6 +73,23 @@ def test_pending_row_is_unmet_with_its_reason():
     assert "- flow: the stock flow of pll_ctrl is not built yet" in text
     stretch = next(line for line in text.splitlines() if line.startswith("loop_bandwidth_stretch "))
     assert stretch.split()[-1] == "missed"
+
+
+def test_power_status_names_pll_analog_and_the_sum_with_the_logic():
+    row = datasheet.Row(name="power", figure="loop.power_mw", unit="mW", low=None, high=40, corners=["typical"],
+                        samples=0, stretch=False, own=False, config="tiny", worst=30.86, verdict="met")
+    assert datasheet.power_status(row, 13.70) == ("met by pll_analog alone (30.86 mW); with pll_ctrl's flow figure "
+                                                  "the clock generator draws up to 44.6 mW")
+    assert datasheet.power_status(row, None) == ("met by pll_analog alone (30.86 mW); pll_ctrl's power is not given "
+                                                 "in this run")
+    row.verdict = "unmet"
+    assert datasheet.power_status(row, 13.70) == "unmet"
+
+
+def test_bandwidth_rows_carry_the_held_offset_sentence():
+    found, _ = filled()
+    text = "\n".join(datasheet.rows_section(found, {}, RUN, "run"))
+    assert "Under a phase offset held for a microsecond the pump delivers less charge per cycle" in text
 
 
 def test_release_run_says_why_pending_rows_fail():

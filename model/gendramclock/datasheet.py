@@ -192,8 +192,8 @@ def bench_figure(folder, bench, corner, name):
 # bench prints loop model figures beside its block benches', and the loop
 # bench's settling run replaces the clock path by its fitted model.
 FIGURE_SOURCES = {
-    "model.bw_mhz":          "model",
-    "model.peaking_db":      "model",
+    "model.bw_mhz":          "model, per-cycle pump transfer",
+    "model.peaking_db":      "model, per-cycle pump transfer",
     "model.bw_ceiling_mhz":  "model",
     "model.rj_ps":           "model estimate",
     "model.lock_us":         "model and RTL",
@@ -593,6 +593,20 @@ def add_note(row, pending, notes):
         row.note = len(notes)
 
 
+def power_status(row, logic_mw):
+    """Status of the power row, which the loop bench judges on pll_analog alone.
+
+    logic_mw is pll_ctrl's power from the flow, or None where the flow gave none.
+    """
+    if row.verdict != "met" or row.worst is None:
+        return row.verdict
+    status = f"met by pll_analog alone ({number(row.worst)} mW)"
+    if logic_mw is None:
+        return status + "; pll_ctrl's power is not given in this run"
+    return (status + f"; with pll_ctrl's flow figure the clock generator draws up to "
+            f"{number(row.worst + logic_mw, 3)} mW")
+
+
 HALF_MODE_ROWS = ("half_", "phase_sel_", "rz_switch")
 
 
@@ -605,7 +619,10 @@ def rows_section(configurations, pending, run, build):
     corners = [corner["name"] for corner in configurations[0].corners]
     rows = [row for configuration in configurations for row in configuration.rows]
     notes = []
+    logic_mw = flow_figures(configurations)[1].get("power_mw")
     for row in rows:
+        if row.figure == "loop.power_mw" and not row.stretch:
+            row.verdict = power_status(row, logic_mw)
         add_note(row, pending, notes)
 
     lines = heading("2. Performance", "=")
@@ -639,6 +656,9 @@ def rows_section(configurations, pending, run, build):
               "(capacitance only). Run names the signoff configuration and bench, and a figure with samples is "
               "the worst of that many fixed-seed mismatch samples.", ""]
     lines += table(header, [row_cells(row, corners) for row in rows if not row.own and not row.stretch])
+    if any(row.figure in ("model.bw_mhz", "model.peaking_db") for row in rows if not row.own):
+        lines += ["Under a phase offset held for a microsecond the pump delivers less charge per cycle than the model "
+                  "assumes, so the transistor loop's bandwidth lies below these figures.", ""]
 
     lines += heading("2.3 Stretch rows", "-")
     lines += ["The stretch rows gate nothing. They are given in the following table.", ""]
