@@ -295,6 +295,11 @@ div2_quad was drawn (layout/div2_quad.py) and every bench now simulates its extr
      - low
      - Collector jogs that span both cuts, no Via1 of the script's own over the cell's emitter Metal2, and rppd bodies placed by their pSD.
      - signoff configuration div2_quad (drc, lvs, faults); doc/notes/div2-quad-layout.md
+   * - DD-5
+     - Driven by the transistor oscillator, the I/Q error reached 7.25 deg at slow_hot, because the ring's duty spreads from 47.11 to 51.85% with mismatch.
+     - high
+     - Not mended yet.
+     - divider bench; doc/notes/vco-duty-iq-skew.md
 
 
 7. Review of the corners closed, and of the ring's second cut
