@@ -31,8 +31,8 @@ The tables below give every row of the specification and of the project's own co
 | vco_low_edge | at most 2.4 GHz | 1.922 | 1.648 | 2.219 | schematic, extracted divider | CI-12 | met |
 | vco_high_edge | at least 3.2 GHz | 4.765 | 3.892 | 5.651 | schematic, extracted divider | CI-12 | met |
 | vco_band_overlap | at least 5% | 12.59 | 11.61 | 13 | schematic, extracted divider | CI-12 | met |
-| loop_bandwidth | 3.0 to 5.0 MHz | 4.167 | 4.557 | 3.686 | model | CI-12 | met |
-| loop_peaking | at most 1.5 dB | 0.9627 | 0.7995 | 1.18 | model | CI-12 | met |
+| loop_bandwidth | 3.0 to 5.0 MHz | 4.167 | 4.557 | 3.686 | model, per-cycle pump transfer | CI-12 | met |
+| loop_peaking | at most 1.5 dB | 0.9627 | 0.7995 | 1.18 | model, per-cycle pump transfer | CI-12 | met |
 | bandwidth_ceiling | at most 10 MHz | 7.907 | 8.221 | 7.645 | model | CI-12 | met |
 | random_jitter | at most 6 ps rms | 8.631 (estimate) |  |  | model estimate | CI-12 | unmet |
 | cold_start_lock | at most 20 us | 17.16 | 17.16 | 17.16 | model and RTL | CI-12 | met |
@@ -41,9 +41,9 @@ The tables below give every row of the specification and of the project's own co
 | reference_spur | at most -32 dBc | -54.02 | -49.51 | -61.91 | schematic, settling run | CI-12 | met |
 | static_phase_error | at most 80 ps | 4.11 | 9.38 | 0.93 | schematic, settling run | CI-12 | met |
 | model_agreement | at most 20% | 8.21 | 13.4 | 12.81 | model against schematic | CI-12 | met |
-| power | at most 40 mW | 30.86 |  |  | schematic, extracted divider, transistor run | CI-12 | met |
-| iq_spacing_error | at most 3 degrees |  | 2.748 (20 samples) |  | extracted divider, both converters | CI-12 | met |
-| duty_cycle_low, duty_cycle_high | 48 to 52% |  | 49.12, 50.07 (20 samples) |  | extracted divider, both converters | CI-12 | met |
+| power | at most 40 mW | 30.86 |  |  | schematic, extracted divider, transistor run | CI-12 | met by pll_analog alone (30.86 mW); with pll_ctrl's flow figure the clock generator draws up to 44.6 mW |
+| iq_spacing_error | at most 3 degrees |  | not measured (sample 19 gave no figure; 7.253 at sample 15, the worst of the other 19) |  | extracted divider, both converters, transistor oscillator | CI-15 | unmet |
+| duty_cycle_low, duty_cycle_high | 48 to 52% |  | not measured (49.08, 50.25 over the other 19 samples) |  | extracted divider, both converters, transistor oscillator | CI-15 | unmet |
 | quad_max_input (signoff/div2_quad.toml) | at least 6 GHz | 22.64 | 17.62 | 26.77 | extracted | CI-3 | met |
 | logic_failures, logic_cases, logic_unknown_outputs | 0, at least 5, 0 | 0, 38, 0 |  |  | RTL | CI-12 | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.1416, 0.1122 |  |  | stock OpenROAD flow, slow and fast libraries with 5% derate | CI-12 | met |
@@ -86,11 +86,11 @@ The half-integer ratio's rows are rows of the project's own, given in the follow
 | half_reference_spur | at most -32 dBc | -54.16 | -48.84 | -60.61 | schematic, settling run, ideal selector | CI-12 | met |
 | half_static_phase | at most 80 ps | 10.55 | 15.73 | 5.34 | schematic, settling run, ideal selector | CI-12 | met |
 
-CI-12 is .ci/run on a clean clone of commit 7aa3d05 on 2026-12-23 with an empty HOME, on the 8 cores (taskset -c 0-7), while hand runs of other benches held about four of them for its first half. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 51 of 54 items in 2317 s with random_jitter, pump_slope and half_random_jitter failing, all three pending, and it caught the three planted faults of the models configuration in 63 s. The whole run took 2456 s. The commits after 7aa3d05 change only README.md, doc/, the datasheet, its generator's source labels for the half-mode rows and the reasons and own items of signoff/pending. CI-14, the same run on a clean clone of commit f344595 on an otherwise idle machine, gave every figure of CI-12 to the printed digits, ended green and took 2209 s. Earlier runs, with what each changed, are described in doc/runs.md. The filter's half-mode switch adds about 32 ohm to Rz in integer mode, which moved the trimmed bandwidth by about 0.8% (3.867 to 4.167 MHz at typical, where the worst of the stack moved from its low to its high end), and the halver in the feedback path adds its delay inside the loop, which moved model_agreement from 5.93 to 8.21% at typical and static_phase_error at slow_hot from 4.53 to 9.38 ps.
+CI-12 is .ci/run on a clean clone of commit 7aa3d05 on 2026-12-23 with an empty HOME, on the 8 cores (taskset -c 0-7), while hand runs of other benches held about four of them for its first half. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 51 of 54 items in 2317 s with random_jitter, pump_slope and half_random_jitter failing, all three pending, and it caught the three planted faults of the models configuration in 63 s. The whole run took 2456 s. The commits after 7aa3d05 change only README.md, doc/, the datasheet, its generator's source labels for the half-mode rows and the reasons and own items of signoff/pending. CI-14, the same run on a clean clone of commit f344595 on an otherwise idle machine, gave every figure of CI-12 to the printed digits, ended green and took 2209 s. CI-15, the same run on a clean clone of commit 46b5a33 on 2026-12-24, carries the divider bench driven by the transistor oscillator. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 48 of 54 items in 2718 s with random_jitter, pump_slope, half_random_jitter, iq_spacing_error, duty_cycle_low and duty_cycle_high failing, all six pending, caught the three planted faults in 62 s and took 2875 s. Every figure that it shares with CI-12 is equal to the printed digits, so the tables name CI-12 for those rows and CI-15 for the divider's. On the oscillator-driven bench the I/Q spacing error reaches 7.25 deg, because the ring's duty spreads from 47.11 to 51.85% with mismatch (doc/notes/vco-duty-iq-skew.md). Earlier runs, with what each changed, are described in doc/runs.md. The filter's half-mode switch adds about 32 ohm to Rz in integer mode, which moved the trimmed bandwidth by about 0.8% (3.867 to 4.167 MHz at typical, where the worst of the stack moved from its low to its high end), and the halver in the feedback path adds its delay inside the loop, which moved model_agreement from 5.93 to 8.21% at typical and static_phase_error at slow_hot from 4.53 to 9.38 ps.
 
 Three planted faults of the models configuration are patches in tests/faults/ that signoff applies to a copy: a pump code slip caught by the pump DAC's own bench (pump_dac_step, doc/notes/pump-dac-bench.md), a band DAC slip caught by the band DAC's own bench (vco_dac_step), and a sequencer slip caught by the logic bench (logic_failures). CI-12 caught all three. A fourth patch, tests/faults/phase_sel_wrong_edge.patch, swaps the phase selector's retiming clocks; it has no [[fault]] entry until the selector's bench is in the configuration. The fourth planted fault of the specification crosses the base and collector wires of one hold transistor in layout/div2_quad.py (tests/faults/div2_quad_layout_crossed_hold.patch), and signoff/div2_quad.toml caught it by LVS in CI-3, as it caught it in every run of that configuration. CI-3 caught the other three as well. div2_quad occupies 3572.1 um2 (div2_quad.area_um2 in CI-3), and doc/div2_quad_layout.png shows it, drawn by `make layout-plot` from the GDS of `make layout`.
 
-The datasheet that the chip team integrates from is [doc/datasheet.rst](doc/datasheet.rst). It is generated by `make datasheet` from a signoff run, which it names, and gives every row with its margin and source beside the ports, registers, start-up times, supply-noise sensitivity, power and area. The present one is generated in the clone of CI-12 from its build folder, build/signoff, with the power figures of run p13, and gives the half-integer ratio's rows in a table of their own (section 2.5). Its supply-noise section is still that of run s02 on the first cut (commit 995f730), since `make supply-noise` has not been run on the second cut.
+The datasheet that the chip team integrates from is [doc/datasheet.rst](doc/datasheet.rst). It is generated by `make datasheet` from a signoff run, which it names, and gives every row with its margin and source beside the ports, registers, start-up times, supply-noise sensitivity, power and area. The present one is generated in the clone of CI-15 from its build folder, build/signoff, with the power figures of run p13, and gives the half-integer ratio's rows in a table of their own (section 2.5). Its supply-noise section is still that of run s02 on the first cut (commit 995f730), since `make supply-noise` has not been run on the second cut.
 
 pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (configuration flow/config.mk, constraints flow/pll_ctrl.sdc), from Yosys's read_slang to a routed and filled layout, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session and a 5% derate. REFCLK is constrained at 100 MHz, clk_mc at the oscillator's top frequency over 4 at both libraries (the top band at the filter's clamped control at fast_cold, 5.2412 GHz in vco_dividers of CI-6, so 0.763 ns, set once as CLK_MC_PERIOD_NS in flow/config.mk, which the SDC and abc read), the VCO/8 clock at twice that, and fb at 250 MHz, above the 218 MHz that the top band gives at N = 24. The Gray buses into REFCLK and the REFCLK toggle into the VCO/8 domain cross with their delay bounded by the period of the VCO/8 clock (1.526 ns) or of fb (4 ns), and rst_n reaches the reset synchronisers within 2 ns. Until commit 7eb4b95 clk_mc was timed at 0.817 ns, from band 63 at cal_hi, which is below what the oscillator reaches at a clamp (doc/notes/flow-clock-top-band.md). CI-5, CI-6 and the release check ran the flow at that constraint (setup slack 0.131 and 0.547 ns, hold slack 0.248 and 0.101 ns at the slow and fast libraries, 119375 um2, 5.70 and 8.78 mW). `make flow` on a clean clone of commit 7eb4b95 gave a setup slack of 3 ps at the slow library, on the VCO/8 counter's carry chain at 1.526 ns. The counter's binary count is now split into two 6-bit halves with a registered carry, and `make flow` on a clean clone of commit d882a55, with pll_ctrl's half mode, gave the figures in the following table (2 cores, 6.5 minutes), and the flow bench of CI-12 printed the same. The least setup slack at the slow library, 0.142 ns, is a recovery check of the VCO/8 loss detector's flops, and the counter keeps about 0.17 ns (doc/notes/flow-counter-margin.md). The power estimate rose from 9.84 to 13.70 mW at the fast library because keeping u_toggle_reset as a module changed abc's mapping of the sequencer's arithmetic, whose nets OpenSTA's activity estimate toggles far above their 100 MHz clock. It counts routing, antenna and KLayout DRC results as violations; the deck's nine whole-die density results are printed apart as density_violations, because those rules judge a filled chip inside its seal ring (doc/notes/flow-density-rules.md).
 
@@ -104,7 +104,7 @@ pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (con
 
 Three changes to the logic came from the flow. The VCO/8 counter, the reference synchroniser and the loss detector run on a clock of their own, clk_mc divided by 2 in a flop, because an enable on clk_mc at 1.22 GHz left one clk_mc period for the next-state logic (doc/notes/flow-vco8-clock.md). The lock detector registers its falling-edge fb sample once more on the rising edge, so that the window arithmetic has a whole REFCLK period (doc/notes/flow-lock-window-arithmetic.md). The clk_mc divide-by-2 flop and its clock copy are released by a reset synchroniser of their own, because on the shared reset net their recovery check missed by 10 ps at 0.763 ns (doc/notes/flow-clock-top-band.md). The logic bench passed its 25 cases with all three. The flow now keeps u_toggle_reset as a module of its own, because synthesis had merged it into u_mc_reset, which removed that separate release from the layout.
 
-The power and area by block are given in the following table, with the ring's second cut. pll_analog's 30.86 mW is the loop bench's power_mw at typical in lock (CI-12), with both halvers in place. Its split by block is the power bench's (`make power`, run p13 on the analog design of commit ac75736, AVDD and DVDD together, 30.84 mW in all, doc/power_by_block.csv), and pll_ctrl's power is the flow's, with clk_mc at 1.31 GHz, above the 0.8 GHz of lock at 3.2 GHz. The second cut raised the vco from 8.62 to 12.53 mW, within the 14 mW of vco_power, and the whole from 27.09 to 30.84 mW, within the 40 mW of the power row. The datasheet, section 4, gives each block's current by supply and an area estimate for each schematic block.
+The power row is met by pll_analog alone (30.86 mW); with pll_ctrl's flow figure the clock generator draws up to 44.6 mW. The power and area by block are given in the following table, with the ring's second cut. pll_analog's 30.86 mW is the loop bench's power_mw at typical in lock (CI-12), with both halvers in place. Its split by block is the power bench's (`make power`, run p13 on the analog design of commit ac75736, AVDD and DVDD together, 30.84 mW in all, doc/power_by_block.csv), and pll_ctrl's power is the flow's, with clk_mc at 1.31 GHz, above the 0.8 GHz of lock at 3.2 GHz. The second cut raised the vco from 8.62 to 12.53 mW, within the 14 mW of vco_power, and the whole from 27.09 to 30.84 mW, within the 40 mW of the power row. The datasheet, section 4, gives each block's current by supply and an area estimate for each schematic block.
 
 | Part | Power | Area | Source |
 |---|---|---|---|
@@ -164,10 +164,10 @@ The benches are command benches. Each ngspice run has one thread and its own fol
 | loop_half | 14.5 | 14.1 | 16.2 |
 | tspc | 4.4 | 4.6 | 5.0 |
 | band_dac, bias, pump_dac | 0.1, 0.1, 0.4 | 0.1, 0.1, 0.5 | 0.1, 0.1, 0.4 |
-| divider, 20 samples | | 1.9 in all | |
+| divider, 20 samples | | 11.6 in all (CI-15) | |
 | logic, flow (no corners) | 1.3, 7.8 | | |
 
-The times are wall-clock minutes of CI-14, .ci/run on a clean clone of commit f344595 on an otherwise idle 8-core machine, from each bench folder's first and last file. Its spec stage took 2072 s, its planted faults 64 s and the whole run 2209 s. loop_half started only after the loop benches, about 19 minutes into the spec stage, so it ended the stage. Every bench keeps the plan's 15 minutes (vco and model) and 25 minutes (loop) a corner. A run of the tree before the halvers under taskset -c 0,1 spent 6393 s in its spec stage alone, so .ci/run does not fit 100 minutes on two cores, and signoff/pending lists it as ci_two_core_time. The history of earlier bench times is in doc/runs.md and doc/notes/ci-time.md.
+The divider's time is CI-15's, in which the oscillator drives div2_quad. The other times are wall-clock minutes of CI-14, .ci/run on a clean clone of commit f344595 on an otherwise idle 8-core machine, from each bench folder's first and last file. Its spec stage took 2072 s, its planted faults 64 s and the whole run 2209 s. loop_half started only after the loop benches, about 19 minutes into the spec stage, so it ended the stage. Every bench keeps the plan's 15 minutes (vco and model) and 25 minutes (loop) a corner. A run of the tree before the halvers under taskset -c 0,1 spent 6393 s in its spec stage alone, so .ci/run does not fit 100 minutes on two cores, and signoff/pending lists it as ci_two_core_time. The history of earlier bench times is in doc/runs.md and doc/notes/ci-time.md.
 
 The vco bench steps five controls in one transient a band over all 64 bands, with the ring's reference current taken from a supply ramp of bias_ptat at the corner. vco_drift and vco_supply move the band nearest 3.2 GHz at zero control to the other end of the temperature range and AVDD 5% the other way. vco_dividers runs the top band at the control that the filter's clamps hold and then the dividers and converters at that frequency, and then the quad bench's sweep on the same extracted divider, so that the divider's range is held above the oscillator's (row quad_above_vco). The model bench measures the oscillator's differential and common-mode gain, the PFD-plus-pump transfer, the pump current at every code, the filter and its clamps and switches, applies the calibration arithmetic for N = 24, 28 and 32, and runs the sampled loop model and pll_ctrl's cold start around it. At typical it also makes the random-jitter estimate, at 3.2 GHz for the integer row and at 3.25 GHz with the half-mode loop for half_random_jitter (doc/notes/half-mode-jitter.md). The tspc bench runs its six ratio and clock cases in one ngspice session, and the drift benches find the band nearest 3.2 GHz in fewer probes and reuse the search's run of it (doc/notes/tspc-bench-time.md).
 
@@ -193,7 +193,7 @@ The loop bench uses the two runs that the specification allows when a corner's w
 
 The loop_half bench closes the half-mode loop at N = 32.5 (3.25 GHz) with the half pin high, both halvers and the filter's half-mode segment on transistors, around a fitted clock path whose selector steps one VCO/4 phase forward every fb cycle (benches/behavioural/clock_path_half_behav.sp and divider_half_behav.sp). Its preset comes from the half-mode calibration, and it starts from a supply ramp and a 15 us hold as the loop bench does. Each selector phase can carry a timing offset, which the phase_sel deck is to measure at the corner. Until div2 brings out its slave phases the offsets are zero (--ideal-selector), and the fractional-spur row stays out of the configuration (signoff/pending, half_loop_spacing). The run lasts 2.0 us at a 20 ps step, because at 50 ps the PFD edges wandered by 5 to 10 ps at fast_cold (doc/notes/half-loop-time-step.md). It prints locked over the last 40 fb cycles, spur_dbc at 50 MHz and fractional_spur_dbc, the worst of 12.5, 25 and 37.5 MHz, over the last 40 cycles, and static_phase_ps over the last 16 edges, which are four whole turns of the selector.
 
-The divider bench drives the extracted div2_quad at 3.2 GHz from the vco's output stage (ring levels through its 845 ohm loads and four followers a side), with both cml2cmos on I and Q loaded by the PHY's clock inputs, the follower on I into div2 and the dummy on Q. It measures the I/Q spacing and both duty cycles at ck_i and ck_q at DVDD/2 over 32 output periods after 20 ns, fails when the two halves of that window disagree, and runs with 20 fixed-seed mismatch samples at slow_hot, the converters' devices included. The quad bench of signoff/div2_quad.toml drives the extracted divider alone from the same stage with its pll_analog loads, sweeps the input upward from 2 GHz in steps of 1.25 and then 8 finer steps, and prints the highest input frequency below which every point divides by two with I leading Q by 90 +/- 10 degrees and every output period reaching +/- 0.12 V differential. Both decks try the sparse solver when KLU fails (doc/notes/divider-bench-operating-point.md).
+The divider bench drives the extracted div2_quad from the vco on transistors, with the vco's, div2_quad's, div2's and the four converters' sinks at bias_ptat's own currents from a supply ramp at the corner, and the control held 40 mV positive about vcm_ref through Rz and C2. Mismatch moves a sample's bands by up to about 15%, so short probe runs choose for each sample the band within 2.5% of 3.2 GHz, and the measured run must lie within 3% of it. div2 and the clk_mc and fb converters load div2_quad as in clock_path, and ck_i, ck_q and clk_mc each drive a PHY clock input and 30 fF. The bench measures the I/Q spacing and both duty cycles at ck_i and ck_q at DVDD/2 over 32 output periods after 20 ns, fails when the two halves of that window disagree, and prints beside them the spacing at div2_quad's CML outputs and the vco's duty at the crossing of vco_p and vco_m. It runs with 20 fixed-seed mismatch samples at slow_hot. A sample whose operating point fails with self-heating is seeded by an isothermal sweep of the same deck, and where that fails too it runs without self-heating (selft=0) and prints self_heating = 0. On the bench's former form, ideal ring levels through a copy of the vco's loads and followers, the ring's own offsets never reached the divider (doc/notes/vco-duty-iq-skew.md). The quad bench of signoff/div2_quad.toml drives the extracted divider alone from ideal ring levels through a copy of the vco's 845 ohm loads and four followers a side, with its pll_analog loads, sweeps the input upward from 2 GHz in steps of 1.25 and then 8 finer steps, and prints the highest input frequency below which every point divides by two with I leading Q by 90 +/- 10 degrees and every output period reaching +/- 0.12 V differential. Both decks try the sparse solver when KLU fails (doc/notes/divider-bench-operating-point.md).
 
 ## 5. Registers
 

@@ -6,6 +6,8 @@ The figures of the README, the datasheet and the notes come from the runs listed
 
 The clean-clone runs of .ci/run are described below, newest first.
 
+- CI-15 is .ci/run on a clean clone of commit 46b5a33 on 2026-12-24 with an empty HOME on the 8 cores (taskset -c 0-7) of an otherwise idle machine. Its tree is CI-14's with the divider bench driven by the transistor oscillator (benches/divider.sp), the datasheet generator's source labels of the bandwidth rows and status of the power row, and signoff/pending. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 48 of 54 items in 2718 s with the pending random_jitter, pump_slope, half_random_jitter, iq_spacing_error, duty_cycle_low and duty_cycle_high failing, caught the three planted faults in 62 s and took 2875 s in all. The divider bench took 11.6 minutes. Its sample 19 found no operating point at bands 35 to 41, so the three divider rows have no figure. Over the other 19 samples the I/Q spacing error reached 7.253 deg at sample 15 (4.890 deg at the CML outputs), the spacing spread with a sigma of 3.59 deg, the duty at ck stayed within 49.08 to 50.25%, and three samples ran without self-heating. Every other figure equals CI-12's.
+
 - CI-14 is .ci/run on a clean clone of commit f344595 on 2026-12-24 with an empty HOME on the 8 cores (taskset -c 0-7) of an otherwise idle machine. Its tree is CI-12's with README.md, doc/, the datasheet, the datasheet generator's source labels of the half-mode rows and the reasons and own items of signoff/pending changed. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 51 of 54 items in 2072 s with the pending random_jitter, pump_slope and half_random_jitter failing, caught the three planted faults in 64 s and took 2209 s in all. Every figure of its values table equals CI-12's.
 
 - CI-13 is .ci/run on a clean clone on 2026-12-24 of a tree that did not land: CI-12's tree with div2's slave outputs, the lower-mismatch converter, the phase selector's bench and its wrong-edge fault in the configuration, and loop_half carrying the measured spacing (doc/notes/div2-slave-phases-iq.md, section 7). It ran on the 8 cores with an empty HOME and ended SIGNOFF PASS on div2_quad and SIGNOFF FAIL on gendramclock after 2758 s. Its spec stage passed 52 of 59 items in 2483 s. iq_spacing_error, duty_cycle_low and duty_cycle_high had no figure from sample 6, whose transient operating point failed, while sample 11's log printed an I/Q error of 3.72 deg, and phase_sel_step_error_mismatch reached 9.00 ps against 2 ps. The pending random_jitter, pump_slope and half_random_jitter failed as in CI-12. Its fault stage caught the four planted faults in 159 s. power_mw read 35.72 mW at typical.
