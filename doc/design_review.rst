@@ -298,7 +298,7 @@ div2_quad was drawn (layout/div2_quad.py) and every bench now simulates its extr
    * - DD-5
      - Driven by the transistor oscillator, the I/Q error reached 7.25 deg at slow_hot, because the ring's duty spreads from 47.11 to 51.85% with mismatch.
      - high
-     - Not mended yet.
+     - Not mended; redesign after the rest of the specification (eleven attempts).
      - divider bench; doc/notes/vco-duty-iq-skew.md
 
 
