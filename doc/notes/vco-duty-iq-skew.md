@@ -6,7 +6,7 @@ The divider bench drove div2_quad from ideal, symmetric ring levels through a co
 The bench now takes the vco on transistors as the source (benches/divider.sp). On the landed circuits (commit fbcbafb, same command) 19 of 20 samples give figures. The spacing error at ck_i and ck_q reaches 7.25 deg at sample 15 (4.89 deg at div2_quad's CML outputs), the spacing spreads with a sigma of 3.59 deg, and 10 samples lie beyond 3 deg. The vco's duty at the differential crossing of vco_p and vco_m spreads from 47.11 to 51.85%, while the duty at ck stays within 49.08 to 50.25%. Sample 19 finds no operating point at bands 35 to 41, with or without self-heating.
 
 ## 2. Cause
-div2_quad's master and slave latch on opposite clock edges, so each percent of input duty error gives 1.8 deg of I/Q skew. The duty error comes from the ring itself, 47.0 to 53.6% at its node n6 in samples 16 and 19, and the output buffer and followers pass it on. The kit draws one area (10% sigma) per npn13G2 and one threshold per MOS instance whatever its size, and the ring cells are single instances.
+div2_quad's master and slave latch on opposite clock edges, so each percent of input duty error gives 1.8 deg of I/Q skew. The duty error comes from the pairs of the ring's delay cells, 47.0 to 53.6% at its node n6 in samples 16 and 19, and from the output buffer's pair, which adds its own. The kit draws one area (10% sigma) for each npn13G2 instance whatever its Nx, and each ring cell and the buffer hold one instance a side.
 
 Which devices carry it was read from the sample decks of a run of that command on the landed circuits (those of commit 491a2dd; its samples gave the figures of section 1), shortened to 6 ns of settling and 48 oscillator periods and run by hand, with the kit's per-instance mismatch switch mm_ok=0 on every device of the vco outside one group. Samples 4, 5 and 15 are left out, because their isothermal decks carry the vco inline, and sample 19 has no deck. With the whole vco drawn, the duty over the other 16 samples lies within 47.26 to 51.85% (sigma 1.36%). With one group drawn:
 
