@@ -33,7 +33,7 @@ Attempts 1 to 8 are hand runs of the divider bench at slow_hot with 20 samples o
 7. A limiter of gain 8 before a single sense pair. Without mismatch the output sat at 50.10%, but sample 11 drifted across the window, sample 16 stayed at 54.8% and sample 19 found no operating point. With the buffer undegenerated the static offset at the operating point exceeds the steering range (110 mV), so the integrator starts at its rail and slews back far more slowly than the bench runs.
 8. The converters (cml2cmos) with every timing device split into separate instances, stacked bias diodes and the output and dummy halves coupled by weak inverters, on the tree of attempt 2. The spacing sigma fell from 2.30 to 1.68 deg, the worst ck error from 4.74 to 3.97 deg, at 2.28 mW a converter against 1.79 mW. It did not land without a vco that holds its duty.
 9. A proportional loop, with no integrator: the limiter of attempt 7, a sense pair into 30 kohm loads with 0.1 pF, and the steering pair's bases on the sense loads. A current of 10 uA into bo_p moves the duty by 0.56% with no mismatch in the vco (sample 11's deck), so the loop needs about 18 uA of steering a percent. Over the 12 samples that found an operating point without the bench's recipes the duty lay within 48.87 to 51.13%. The sense pair's collectors sat below its bases' high level and saturated.
-10. The same with followers before the sense pair, and then with the limiter's common mode lowered instead. The followers' 20 uA sinks slew the sense pair's bases, and their mismatch moved the sensed crossing by 1.6% in sample 17 (48.32% at the limiter, 49.89% after the followers), so the duty lay within 48.13 to 51.08% over 13 samples. The lowered common mode saturated the limiter (47.36 to 51.04% over 14 samples). An OTA with a leak of 100 or 200 kohm in place of the pure integrator railed from the operating point in sample 16 (54.56 and 54.42%).
+10. The same with followers before the sense pair, and then with the limiter's common mode lowered instead. In sample 17 the crossing moved by 1.6% across the followers (48.32% at the limiter, 49.89% after them), whose 20 uA sinks slew the sense pair's bases, so the duty lay within 48.13 to 51.08% over 13 samples. The lowered common mode saturated the limiter (47.36 to 51.04% over 14 samples). An OTA with a leak of 100 or 200 kohm in place of the pure integrator railed from the operating point in sample 16 (54.56 and 54.42%).
 11. The integrator of attempt 7 cleared by a switch to its reference while bypass is high, with bypass held for the first 8 ns and the decks' settling at 20 ns, as pll_ctrl asserts it from reset. Samples 16 and 17 stayed at 51.39 and 48.20% (11 samples within 48.20 to 51.39%). In sample 17 the loop had nulled its sense at 48.2%. There the limiter's high levels differ by 46 mV between the halves and the sense pair's emitter moves by 41 mV between its two states; the charge that moves that node at each edge is the likely path of the misreading, which was not tested apart.
 
 ## 4. Fix
