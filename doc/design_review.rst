@@ -300,6 +300,11 @@ div2_quad was drawn (layout/div2_quad.py) and every bench now simulates its extr
      - high
      - Not mended; redesign after the rest of the specification (eleven attempts).
      - divider bench; doc/notes/vco-duty-iq-skew.md
+   * - DD-6
+     - The datasheet of CI-16 printed iq_spacing_error as not measured and not judged, though 19 of 20 samples gave up to 7.253 deg.
+     - low
+     - The worst of the samples with a figure, and their count; unmet where one lies outside.
+     - tests/test_datasheet.py
 
 
 7. Review of the corners closed, and of the ring's second cut

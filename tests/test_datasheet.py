@@ -114,6 +114,28 @@ def test_corner_without_a_figure_is_not_measured():
     assert "No figure was given at slow_hot" in text
 
 
+def test_sample_without_a_figure_leaves_the_worst_of_the_others_and_their_count():
+    found, rows = filled()
+    spacing = rows["iq_spacing_error"]
+    assert spacing.values == {"slow_hot": 4.25}
+    assert spacing.given == {"slow_hot": 2}
+    assert spacing.worst == 4.25
+    assert spacing.verdict == "unmet"
+    duty = rows["duty_cycle_low"]
+    assert duty.values == {"slow_hot": 49.1}
+    assert duty.verdict == "not judged"
+
+    text = "\n".join(datasheet.rows_section(found, datasheet.read_pending(CASE / "signoff" / "pending"), RUN, "run"))
+    line = next(line for line in text.splitlines() if line.startswith("iq_spacing_error "))
+    assert line.split()[5:15] == ["4.25", "(2", "of", "3", "samples)", "4.25", "(2", "of", "3", "samples)"]
+    assert line.split()[15] == "-1.25"
+    assert line.endswith("unmet, note 3")
+    assert "3. iq_spacing_error: Pending: the spacing reaches 4.25 deg at sample 3 of this test's run." in text
+    line = next(line for line in text.splitlines() if line.startswith("duty_cycle_low "))
+    assert line.split()[5:15] == ["49.1", "(2", "of", "3", "samples)", "49.1", "(2", "of", "3", "samples)"]
+    assert line.endswith("not judged")
+
+
 # ----------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------

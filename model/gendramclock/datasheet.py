@@ -185,6 +185,15 @@ def bench_figure(folder, bench, corner, name):
         return None
 
 
+def sample_figures(folder, bench, corner, name):
+    """The figures that the bench printed in the logs of a corner's mismatch samples, one for each sample
+    that gave one; signoff names a sample's folder CORNER_sample_SEED."""
+    samples = sorted(path for path in (Path(folder) / "spec" / bench).glob(f"{corner}_sample_*")
+                     if re.fullmatch(rf"{re.escape(corner)}_sample_\d+", path.name))
+    figures = [bench_figure(folder, bench, sample.name, name) for sample in samples]
+    return [figure for figure in figures if figure is not None]
+
+
 # ----------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------
@@ -233,6 +242,7 @@ class Row:
     source:     str = ""
     values:     dict = field(default_factory=dict)      # worst at each corner
     from_log:   list = field(default_factory=list)      # corners read from the bench's log
+    given:      dict = field(default_factory=dict)      # samples read from their logs at each corner
     worst:      float | None = None
     verdict:    str = ""
     note:       int | None = None
@@ -354,6 +364,14 @@ def fill(row, configuration):
             netlists += [netlist for _, netlist in found]
             continue
         if row.samples:
+            # signoff gives a sampled row no figure when a sample gave none; the samples that did still count.
+            figures = sample_figures(configuration.folder, row.bench, corner, row.figure.split(".", 1)[1])
+            if len(figures) > row.samples:
+                raise DatasheetError(f"{configuration.name}: {len(figures)} samples of {row.bench} at {corner} "
+                                     f"print {row.figure}, and row {row.name} has {row.samples}")
+            if figures:
+                row.values[corner] = worst_of(figures, row.low, row.high)
+                row.given[corner] = len(figures)
             continue
         value = bench_figure(configuration.folder, row.bench, corner, row.figure.split(".", 1)[1])
         if value is not None:
@@ -368,6 +386,9 @@ def fill(row, configuration):
                              f"gives {row.worst}; the two are not from one run")
     row.source = source_of(row, configuration, netlists)
     row.verdict = verdict_of(row, configuration.report)
+    if row.verdict == "not judged" and any(margin(value, row.low, row.high) < 0 for value in row.values.values()):
+        # A row holds only at every corner and sample, so one figure outside decides it whatever the rest give.
+        row.verdict = "unmet"
 
 
 # ----------------------------------------------------------------------
@@ -565,12 +586,18 @@ def row_cells(row, corners):
     def at(corner):
         if corner not in row.corners:
             return ""
-        return number(row.values[corner]) if corner in row.values else "not measured"
+        if corner not in row.values:
+            return "not measured"
+        return number(row.values[corner]) + (f" ({row.given[corner]} of {row.samples} samples)"
+                                             if corner in row.given else "")
 
     status = row.verdict
     if row.note is not None:
         status += f", note {row.note}"
     worst = number(row.worst) if row.worst is not None else "not measured"
+    if row.worst is not None and row.given:
+        given = sum(row.given.get(corner, row.samples) for corner in row.corners)
+        worst += f" ({given} of {row.samples * len(row.corners)} samples)"
     margin_text = signed(margin(row.worst, row.low, row.high)) if row.worst is not None else ""
     run = f"{row.config} {row.bench}" if row.values else "none"
     return [row.name, row.limit_text(), worst, *(at(corner) for corner in corners), margin_text,
@@ -654,7 +681,10 @@ def rows_section(configurations, pending, run, build):
               "parameters come from block benches of the same run, schematic for the hand-written cells in "
               "ngspice, and extracted where the bench simulates the drawn divider's extracted netlist "
               "(capacitance only). Run names the signoff configuration and bench, and a figure with samples is "
-              "the worst of that many fixed-seed mismatch samples.", ""]
+              "the worst of that many fixed-seed mismatch samples. Where a sample gave no figure, signoff "
+              "judged none for the row; the table then gives the worst of the samples that gave one, as the "
+              "bench printed them in their logs of the same run, with their count. A row that signoff did not "
+              "judge is unmet when one of its figures lies outside its limit.", ""]
     lines += table(header, [row_cells(row, corners) for row in rows if not row.own and not row.stretch])
     if any(row.figure in ("model.bw_mhz", "model.peaking_db") for row in rows if not row.own):
         lines += ["Under a phase offset held for a microsecond the pump delivers less charge per cycle than the model "

@@ -61,3 +61,23 @@ min     = 3.4
 max     = 4.6
 unit    = "MHz"
 stretch = true
+
+[[spec]]
+name    = "iq_spacing_error"
+about   = "I/Q spacing error at 1.6 GHz"
+figure  = "divider.iq_error_deg"
+max     = 3
+unit    = "deg"
+samples = 3
+corners = ["slow_hot"]
+reason  = "the specification sets quadrature accuracy at the slow corner with mismatch"
+
+[[spec]]
+name    = "duty_cycle_low"
+about   = "Least duty cycle of I and Q at 1.6 GHz"
+figure  = "divider.duty_min_pct"
+min     = 48
+unit    = "%"
+samples = 3
+corners = ["slow_hot"]
+reason  = "the specification sets duty cycle at the slow corner with mismatch"

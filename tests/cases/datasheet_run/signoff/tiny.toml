@@ -24,6 +24,11 @@ name    = "loop"
 command = "python3 benches/loop_bench.py"
 cell    = ["bias_ptat", "chargepump", "loopfilter", "div2_quad"]
 
+[[bench]]
+name    = "divider"
+command = "python3 benches/divider_bench.py"
+cell    = ["bias_ptat", "vco_delay", "vco_mixer", "div2_quad", "cml2cmos"]
+
 [[spec]]
 name   = "pump_slope"
 about  = "PFD and pump charge slope against 2 Icp, schematic"
