@@ -86,11 +86,11 @@ The half-integer ratio's rows are rows of the project's own, given in the follow
 | half_reference_spur | at most -32 dBc | -54.16 | -48.84 | -60.61 | schematic, settling run, ideal selector | CI-12 | met |
 | half_static_phase | at most 80 ps | 10.55 | 15.73 | 5.34 | schematic, settling run, ideal selector | CI-12 | met |
 
-CI-12 is .ci/run on a clean clone of commit 7aa3d05 on 2026-12-23 with an empty HOME, on the 8 cores (taskset -c 0-7), while hand runs of other benches held about four of them for its first half. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 51 of 54 items in 2317 s with random_jitter, pump_slope and half_random_jitter failing, all three pending, and it caught the three planted faults of the models configuration in 63 s. The whole run took 2456 s. The commits after 7aa3d05 change only README.md, doc/, the datasheet, its generator's source labels for the half-mode rows and the reasons and own items of signoff/pending. CI-14, the same run on a clean clone of commit f344595 on an otherwise idle machine, gave every figure of CI-12 to the printed digits, ended green and took 2209 s. CI-15, the same run on a clean clone of commit 46b5a33 on 2026-12-24, carries the divider bench driven by the transistor oscillator. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 48 of 54 items in 2718 s with random_jitter, pump_slope, half_random_jitter, iq_spacing_error, duty_cycle_low and duty_cycle_high failing, all six pending, caught the three planted faults in 62 s and took 2875 s. Every figure that it shares with CI-12 is equal to the printed digits, so the tables name CI-12 for those rows and CI-15 for the divider's. CI-16, the same run on a clean clone of commit 6e3b200, whose circuits, benches and configuration are CI-15's, gave every figure of CI-15 to the printed digits and ended green in 3010 s. On the oscillator-driven bench the I/Q spacing error reaches 7.25 deg, because the ring's duty spreads from 47.11 to 51.85% with mismatch (doc/notes/vco-duty-iq-skew.md). Earlier runs, with what each changed, are described in doc/runs.md. The filter's half-mode switch adds about 32 ohm to Rz in integer mode, which moved the trimmed bandwidth by about 0.8% (3.867 to 4.167 MHz at typical, where the worst of the stack moved from its low to its high end), and the halver in the feedback path adds its delay inside the loop, which moved model_agreement from 5.93 to 8.21% at typical and static_phase_error at slow_hot from 4.53 to 9.38 ps.
+CI-12 is .ci/run on a clean clone of commit 7aa3d05 on 2026-12-23 with an empty HOME, on the 8 cores (taskset -c 0-7), while hand runs of other benches held about four of them for its first half. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 51 of 54 items in 2317 s with random_jitter, pump_slope and half_random_jitter failing, all three pending, and it caught the three planted faults of the models configuration in 63 s. The whole run took 2456 s. The commits after 7aa3d05 change only README.md, doc/, the datasheet, its generator's source labels for the half-mode rows and the reasons and own items of signoff/pending. CI-14, the same run on a clean clone of commit f344595 on an otherwise idle machine, gave every figure of CI-12 to the printed digits, ended green and took 2209 s. CI-15, the same run on a clean clone of commit 46b5a33 on 2026-12-24, carries the divider bench driven by the transistor oscillator. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 48 of 54 items in 2718 s with random_jitter, pump_slope, half_random_jitter, iq_spacing_error, duty_cycle_low and duty_cycle_high failing, all six pending, caught the three planted faults in 62 s and took 2875 s. Every figure that it shares with CI-12 is equal to the printed digits, so the tables name CI-12 for those rows and CI-15 for the divider's. CI-16, the same run on a clean clone of commit 6e3b200, whose circuits, benches and configuration are CI-15's, gave every figure of CI-15 to the printed digits and ended green in 3010 s. CI-17, the same run on a clean clone of commit 2b71abb on 2026-12-25, whose circuits, benches and configuration are CI-16's, gave every figure of CI-16 to the printed digits and ended green in 3014 s. On the oscillator-driven bench the I/Q spacing error reaches 7.25 deg, because the ring's duty spreads from 47.11 to 51.85% with mismatch (doc/notes/vco-duty-iq-skew.md). Earlier runs, with what each changed, are described in doc/runs.md. The filter's half-mode switch adds about 32 ohm to Rz in integer mode, which moved the trimmed bandwidth by about 0.8% (3.867 to 4.167 MHz at typical, where the worst of the stack moved from its low to its high end), and the halver in the feedback path adds its delay inside the loop, which moved model_agreement from 5.93 to 8.21% at typical and static_phase_error at slow_hot from 4.53 to 9.38 ps.
 
 Three planted faults of the models configuration are patches in tests/faults/ that signoff applies to a copy: a pump code slip caught by the pump DAC's own bench (pump_dac_step, doc/notes/pump-dac-bench.md), a band DAC slip caught by the band DAC's own bench (vco_dac_step), and a sequencer slip caught by the logic bench (logic_failures). CI-12 caught all three. A fourth patch, tests/faults/phase_sel_wrong_edge.patch, swaps the phase selector's retiming clocks; it has no [[fault]] entry until the selector's bench is in the configuration. The fourth planted fault of the specification crosses the base and collector wires of one hold transistor in layout/div2_quad.py (tests/faults/div2_quad_layout_crossed_hold.patch), and signoff/div2_quad.toml caught it by LVS in CI-3, as it caught it in every run of that configuration. CI-3 caught the other three as well. div2_quad occupies 3572.1 um2 (div2_quad.area_um2 in CI-3), and doc/div2_quad_layout.png shows it, drawn by `make layout-plot` from the GDS of `make layout`.
 
-The datasheet that the chip team integrates from is [doc/datasheet.rst](doc/datasheet.rst). It is generated by `make datasheet` from a signoff run, which it names, and gives every row with its margin and source beside the ports, registers, start-up times, supply-noise sensitivity, power and area. The present one is generated in the clone of CI-16 from its build folder, build/signoff, with the power figures of run p13, and gives the half-integer ratio's rows in a table of their own (section 2.5). Its supply-noise section is still that of run s02 on the first cut (commit 995f730), since `make supply-noise` has not been run on the second cut.
+The datasheet that the chip team integrates from is [doc/datasheet.rst](doc/datasheet.rst). It is generated by `make datasheet` from a signoff run, which it names, and gives every row with its margin and source beside the ports, registers, start-up times, supply-noise sensitivity, power and area. The present one is generated in the clone of CI-17 from its build folder, build/signoff, with the power figures of run p13, and gives the half-integer ratio's rows in a table of their own (section 2.5). Its supply-noise section is still that of run s02 on the first cut (commit 995f730), since `make supply-noise` has not been run on the second cut.
 
 pll_ctrl goes through the stock OpenROAD flow for ihp-sg13g2 by flow/run.sh (configuration flow/config.mk, constraints flow/pll_ctrl.sdc), from Yosys's read_slang to a routed and filled layout, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session and a 5% derate. REFCLK is constrained at 100 MHz, clk_mc at the oscillator's top frequency over 4 at both libraries (the top band at the filter's clamped control at fast_cold, 5.2412 GHz in vco_dividers of CI-6, so 0.763 ns, set once as CLK_MC_PERIOD_NS in flow/config.mk, which the SDC and abc read), the VCO/8 clock at twice that, and fb at 250 MHz, above the 218 MHz that the top band gives at N = 24. The Gray buses into REFCLK and the REFCLK toggle into the VCO/8 domain cross with their delay bounded by the period of the VCO/8 clock (1.526 ns) or of fb (4 ns), and rst_n reaches the reset synchronisers within 2 ns. Until commit 7eb4b95 clk_mc was timed at 0.817 ns, from band 63 at cal_hi, which is below what the oscillator reaches at a clamp (doc/notes/flow-clock-top-band.md). CI-5, CI-6 and the release check ran the flow at that constraint (setup slack 0.131 and 0.547 ns, hold slack 0.248 and 0.101 ns at the slow and fast libraries, 119375 um2, 5.70 and 8.78 mW). `make flow` on a clean clone of commit 7eb4b95 gave a setup slack of 3 ps at the slow library, on the VCO/8 counter's carry chain at 1.526 ns. The counter's binary count is now split into two 6-bit halves with a registered carry, and `make flow` on a clean clone of commit d882a55, with pll_ctrl's half mode, gave the figures in the following table (2 cores, 6.5 minutes), and the flow bench of CI-12 printed the same. The least setup slack at the slow library, 0.142 ns, is a recovery check of the VCO/8 loss detector's flops, and the counter keeps about 0.17 ns (doc/notes/flow-counter-margin.md). The power estimate rose from 9.84 to 13.70 mW at the fast library because keeping u_toggle_reset as a module changed abc's mapping of the sequencer's arithmetic, whose nets OpenSTA's activity estimate toggles far above their 100 MHz clock. It counts routing, antenna and KLayout DRC results as violations; the deck's nine whole-die density results are printed apart as density_violations, because those rules judge a filled chip inside its seal ring (doc/notes/flow-density-rules.md).
 
