@@ -86,7 +86,7 @@ The half-integer ratio's rows are rows of the project's own, given in the follow
 | half_reference_spur | at most -32 dBc | -54.16 | -48.84 | -60.61 | schematic, settling run, ideal selector | CI-12 | met |
 | half_static_phase | at most 80 ps | 10.55 | 15.73 | 5.34 | schematic, settling run, ideal selector | CI-12 | met |
 
-CI-12 is .ci/run on a clean clone of commit 7aa3d05 on 2026-12-23 with an empty HOME, on the 8 cores (taskset -c 0-7), while hand runs of other benches held about four of them for its first half. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 51 of 54 items in 2317 s with random_jitter, pump_slope and half_random_jitter failing, all three pending, and it caught the three planted faults of the models configuration in 63 s. The whole run took 2456 s. The commits after 7aa3d05 change only README.md, doc/, the datasheet, its generator's source labels for the half-mode rows and the reasons and own items of signoff/pending. CI-14, the same run on a clean clone of commit f344595 on an otherwise idle machine, gave every figure of CI-12 to the printed digits, ended green and took 2209 s. CI-15, the same run on a clean clone of commit 46b5a33 on 2026-12-24, carries the divider bench driven by the transistor oscillator. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 48 of 54 items in 2718 s with random_jitter, pump_slope, half_random_jitter, iq_spacing_error, duty_cycle_low and duty_cycle_high failing, all six pending, caught the three planted faults in 62 s and took 2875 s. Every figure that it shares with CI-12 is equal to the printed digits, so the tables name CI-12 for those rows and CI-15 for the divider's. CI-16, the same run on a clean clone of commit 6e3b200, whose circuits, benches and configuration are CI-15's, gave every figure of CI-15 to the printed digits and ended green in 3010 s. CI-17, the same run on a clean clone of commit 2b71abb on 2026-12-25, whose circuits, benches and configuration are CI-16's, gave every figure of CI-16 to the printed digits and ended green in 3014 s. On the oscillator-driven bench the I/Q spacing error reaches 7.25 deg, because the ring's duty spreads from 47.11 to 51.85% with mismatch (doc/notes/vco-duty-iq-skew.md). Earlier runs, with what each changed, are described in doc/runs.md. The filter's half-mode switch adds about 32 ohm to Rz in integer mode, which moved the trimmed bandwidth by about 0.8% (3.867 to 4.167 MHz at typical, where the worst of the stack moved from its low to its high end), and the halver in the feedback path adds its delay inside the loop, which moved model_agreement from 5.93 to 8.21% at typical and static_phase_error at slow_hot from 4.53 to 9.38 ps.
+CI-12 is .ci/run on a clean clone of commit 7aa3d05 on 2026-12-23 with an empty HOME, on the 8 cores (taskset -c 0-7), while hand runs of other benches held about four of them for its first half. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 51 of 54 items in 2317 s with random_jitter, pump_slope and half_random_jitter failing, all three pending, and it caught the three planted faults of the models configuration in 63 s. The whole run took 2456 s. The commits after 7aa3d05 change only README.md, doc/, the datasheet, its generator's source labels for the half-mode rows and the reasons and own items of signoff/pending. CI-14, the same run on a clean clone of commit f344595 on an otherwise idle machine, gave every figure of CI-12 to the printed digits, ended green and took 2209 s. CI-15, the same run on a clean clone of commit 46b5a33 on 2026-12-24, carries the divider bench driven by the transistor oscillator. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 48 of 54 items in 2718 s with random_jitter, pump_slope, half_random_jitter, iq_spacing_error, duty_cycle_low and duty_cycle_high failing, all six pending, caught the three planted faults in 62 s and took 2875 s. Every figure that it shares with CI-12 is equal to the printed digits, so the tables name CI-12 for those rows and CI-15 for the divider's. CI-16 and CI-17, the same run on clean clones of commits 6e3b200 and 2b71abb, whose circuits, benches and configuration are CI-15's, gave every figure of CI-15 to the printed digits and ended green in 3010 and 3014 s. On the oscillator-driven bench the I/Q spacing error reaches 7.25 deg, because the ring's duty spreads from 47.11 to 51.85% with mismatch (doc/notes/vco-duty-iq-skew.md). Earlier runs, with what each changed, are described in doc/runs.md. The filter's half-mode switch adds about 32 ohm to Rz in integer mode, which moved the trimmed bandwidth by about 0.8% (3.867 to 4.167 MHz at typical, where the worst of the stack moved from its low to its high end), and the halver in the feedback path adds its delay inside the loop, which moved model_agreement from 5.93 to 8.21% at typical and static_phase_error at slow_hot from 4.53 to 9.38 ps.
 
 Three planted faults of the models configuration are patches in tests/faults/ that signoff applies to a copy: a pump code slip caught by the pump DAC's own bench (pump_dac_step, doc/notes/pump-dac-bench.md), a band DAC slip caught by the band DAC's own bench (vco_dac_step), and a sequencer slip caught by the logic bench (logic_failures). CI-12 caught all three. A fourth patch, tests/faults/phase_sel_wrong_edge.patch, swaps the phase selector's retiming clocks; it has no [[fault]] entry until the selector's bench is in the configuration. The fourth planted fault of the specification crosses the base and collector wires of one hold transistor in layout/div2_quad.py (tests/faults/div2_quad_layout_crossed_hold.patch), and signoff/div2_quad.toml caught it by LVS in CI-3, as it caught it in every run of that configuration. CI-3 caught the other three as well. div2_quad occupies 3572.1 um2 (div2_quad.area_um2 in CI-3), and doc/div2_quad_layout.png shows it, drawn by `make layout-plot` from the GDS of `make layout`.
 

@@ -6,7 +6,7 @@ The figures of the README, the datasheet and the notes come from the runs listed
 
 The clean-clone runs of .ci/run are described below, newest first.
 
-- CI-17 is .ci/run on a clean clone of commit 2b71abb on 2026-12-25 with an empty HOME on the 8 cores (taskset -c 0-7) of an otherwise idle machine. Its circuits, benches and configuration are CI-16's; the datasheet generator, its test case, doc/design_review.rst and the README differ. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 48 of 54 items in 2829 s with the same six pending rows failing, caught the three planted faults in 86 s and took 3014 s in all. Each of the divider bench's 19 samples that gave figures printed CI-16's, and sample 19 again found no operating point; the datasheet's other figures equal CI-16's to the printed digits. doc/datasheet.rst is generated from this run.
+- CI-17 is .ci/run on a clean clone of commit 2b71abb on 2026-12-25 with an empty HOME on the 8 cores (taskset -c 0-7) of an otherwise idle machine. Its circuits, benches and configuration are CI-16's; only README.md, doc/, the datasheet generator and its test differ. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 48 of 54 items in 2829 s with the same six pending rows failing, caught the three planted faults in 86 s and took 3014 s in all. Each of the divider bench's 19 samples that gave figures printed CI-16's, and sample 19 again found no operating point; the datasheet's other figures equal CI-16's to the printed digits. doc/datasheet.rst is generated from this run.
 - CI-16 is the same run as CI-15 on a clean clone of commit 6e3b200 on 2026-12-24, on an otherwise idle machine. Its circuits, benches and configuration are CI-15's; only doc/notes/vco-duty-iq-skew.md, doc/design_review.rst and the reason of iq_spacing_error in signoff/pending differ. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 48 of 54 items in 2828 s with the same six pending rows failing, caught the three planted faults in 74 s and took 3010 s in all. The divider bench took 12.7 minutes, and each of its 20 samples printed CI-15's figures; every other figure equals CI-15's to the printed digits. doc/datasheet.rst was generated from this run until CI-17.
 - CI-15 is .ci/run on a clean clone of commit 46b5a33 on 2026-12-24 with an empty HOME on the 8 cores (taskset -c 0-7) of an otherwise idle machine. Its tree is CI-14's with the divider bench driven by the transistor oscillator (benches/divider.sp), the datasheet generator's source labels of the bandwidth rows and status of the power row, and signoff/pending. It ended SIGNOFF PASS on div2_quad and SIGNOFF OPEN on gendramclock, whose spec stage passed 48 of 54 items in 2718 s with the pending random_jitter, pump_slope, half_random_jitter, iq_spacing_error, duty_cycle_low and duty_cycle_high failing, caught the three planted faults in 62 s and took 2875 s in all. The divider bench took 11.6 minutes. Its sample 19 found no operating point at bands 35 to 41, so the three divider rows have no figure. Over the other 19 samples the I/Q spacing error reached 7.253 deg at sample 15 (4.890 deg at the CML outputs), the spacing spread with a sigma of 3.59 deg, the duty at ck stayed within 49.08 to 50.25%, and three samples ran without self-heating. Every other figure equals CI-12's.
 
